@@ -1,0 +1,164 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "sharpread.limits.toml"
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner(name=None):
+    """Corner values from the signoff environment, else from the locked corner table."""
+    name = name or os.environ.get("SIGNOFF_CORNER") or "tt"
+    if os.environ.get("SIGNOFF_CORNER") == name:
+        return {
+            "name": name,
+            "process": os.environ.get("SIGNOFF_PROCESS", name),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "res_scale": float(os.environ["SIGNOFF_RES_SCALE"]),
+            "cap_scale": float(os.environ["SIGNOFF_CAP_SCALE"]),
+            "wire_cap": float(os.environ["SIGNOFF_WIRE_CAP"]),
+        }
+    table = tomllib.loads(LIMITS.read_text())
+    for entry in table["corner"]:
+        if entry["name"] == name:
+            return {"name": name, "process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"], **entry["params"]}
+    raise SimulationError(f"unknown corner {name}")
+
+
+def header(values):
+    """Model, temperature and parameter lines for a corner, in the form signoff writes them."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return "\n".join([
+        f"* {values['name']}",
+        f".include {pdk}/asap7/models/ngspice/{MODELS[values['process']]}",
+        f".temp {values['temp']}",
+        f".param vdd={values['vdd']}",
+        f".param res_scale={values['res_scale']}",
+        f".param cap_scale={values['cap_scale']}",
+        f".param wire_cap={values['wire_cap']}",
+        "",
+    ])
+
+
+def prepare(folder, values, overrides=None):
+    """Header path for a run folder: the signoff header when given, else one written here.
+
+    Overrides (such as res_scale for a swept run) are appended as .param lines after it.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    given = os.environ.get("SIGNOFF_HEADER")
+    text = Path(given).read_text() if given else header(values)
+    for key, value in (overrides or {}).items():
+        text += f".param {key}={value}\n"
+    path = folder / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def cells(paths):
+    """Netlist of the cells: the signoff netlist when given, else the listed files joined."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given).read_text()
+    return "\n".join(Path(ROOT, path).read_text() for path in paths)
+
+
+def _init_dir():
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given:
+        return given
+    folder = ROOT / "build" / "spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+    )
+    return str(folder)
+
+
+_FATAL = re.compile(r"(?im)^.*(timestep too small|singular matrix|error[: ]|no such vector|"
+                    r"could not find|unknown subckt|doAnalyses: |simulation\(s\) aborted|"
+                    r"gmin stepping failed|source stepping failed).*$")
+
+
+def run(deck, folder, name="run", minutes=30, final_time=None):
+    """Run one ngspice deck in batch mode and return its log.
+
+    Raises SimulationError on a non-zero exit, a fatal line in the log, or (when final_time is
+    given) a transient that stopped short, because ngspice can abort with exit code 0.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, SPICE_USERINIT_DIR=_init_dir(), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{path} ran past {minutes} minutes") from exc
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"{path} exited {done.returncode}; see {log}")
+    fatal = _FATAL.search(text)
+    if fatal:
+        raise SimulationError(f"{path}: {fatal.group(0).strip()}; see {log}")
+    if final_time is not None and not re.search(r"(?i)transient analysis|tran", text):
+        raise SimulationError(f"{path} ran no transient; see {log}")
+    return text
+
+
+def measures(log, names):
+    """Values of 'name = number' lines in a log; every name must be present and finite."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+        if not hits:
+            raise SimulationError(f"measure {name} is missing from the log")
+        value = float(hits[-1])
+        if not np.isfinite(value):
+            raise SimulationError(f"measure {name} is not finite")
+        found[name] = value
+    return found
+
+
+def read_table(path, names, final_time=None):
+    """Columns of an ngspice wrdata file as arrays keyed by name (time first).
+
+    wrdata writes a time column before every vector, and each time column must agree. A missing
+    file, a short or garbled row, or (with final_time) data that ends early raise SimulationError.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path} is garbled: {exc}") from exc
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path} has shape {data.shape}, expected {2 * len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise SimulationError(f"{path} has time running backwards")
+    if final_time is not None and time[-1] < final_time * (1 - 1e-6):
+        raise SimulationError(f"{path} ends at {time[-1]:.4g} s, before {final_time:.4g} s")
+    columns = {"time": time}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns
