@@ -81,10 +81,13 @@ def _init_dir():
     folder = ROOT / "build" / "spice"
     folder.mkdir(parents=True, exist_ok=True)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(
+    # written aside and renamed, so a run starting in parallel never reads a half-written file
+    spare = folder / f".spiceinit.{os.getpid()}"
+    spare.write_text(
         "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
         f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
     )
+    os.replace(spare, folder / ".spiceinit")
     return str(folder)
 
 
@@ -114,7 +117,9 @@ def run(deck, folder, name="run", minutes=30, final_time=None):
     log.write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"{path} exited {done.returncode}; see {log}")
-    fatal = _FATAL.search(text)
+    # a paused transient (stop when ... then resume) reports the pause on a doAnalyses line
+    checked = re.sub(r"(?m)(condition met: stop[^\n]*\n)doAnalyses: [^\n]*\n", r"\1", text)
+    fatal = _FATAL.search(checked)
     if fatal:
         raise SimulationError(f"{path}: {fatal.group(0).strip()}; see {log}")
     if final_time is not None and not re.search(r"(?i)transient analysis|tran", text):

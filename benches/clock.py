@@ -1,0 +1,159 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sharpread import clock, spice  # noqa: E402
+
+CELLS = ["circuits/rx_term.sp", "circuits/bias_gen.sp", "circuits/clock_rx.sp", "circuits/dll_delay.sp",
+         "circuits/dll_pfd.sp", "circuits/dll_cp.sp"]
+LEVEL = ROOT / "circuits" / "rx_clock.sp"
+CHANNEL = ROOT / "benches" / "channel_model.sp"
+PERIOD = 1 / 6e9
+EDGE = 15e-12
+RESET = 2e-9
+CYCLES = 150
+WINDOW = 10
+STEP = 2e-12
+DUTIES = (0.45, 0.55)
+
+# interpolator inputs of this lane and its routing, as the bench load on each tap
+TAP_LOAD = 12e-15
+
+# stand-in for the channel when its model is absent: a first-order 2.3 GHz low-pass on the
+# driver control (9 dB at 6 GHz) and the pad capacitance
+EMULATED_POLE_OHMS = 1e3
+EMULATED_POLE_F = 70e-15
+PAD_F = 200e-15
+
+PROBES = ["wck_t", "wck_c", "ref", "fb", "ph0", "ph90", "ph180", "ph270", "vctrl", "locked", "idd"]
+
+
+def control(first, second, fraction):
+    """Driver control between 0 and 1 V, at second for the given fraction of each period."""
+    width = fraction * PERIOD - EDGE
+    return f"pulse({first} {second} {EDGE:.4e} {EDGE:.4e} {EDGE:.4e} {width:.4e} {PERIOD:.6e})"
+
+
+def stimulus(duty):
+    # a sinking driver pulls its pad low, so wck_t's driver is on while wck_t is low; the
+    # pads start apart, because with both high the receiver's latch has no operating point
+    # that gmin stepping can find at ss
+    lines = [f"vctl_t ctl_t 0 {control(0, 1, 1 - duty)}", f"vctl_c ctl_c 0 {control(1, 0, 1 - duty)}"]
+    if CHANNEL.exists():
+        lines += [f".include {CHANNEL}",
+                  "xdrv_t ctl_t far_t 0 far_driver",
+                  "xdrv_c ctl_c far_c 0 far_driver",
+                  "xch far_t far_c wck_t wck_c 0 channel_wck",
+                  "xesd_t wck_t 0 pad_esd",
+                  "xesd_c wck_c 0 pad_esd"]
+    else:
+        for side in ("t", "c"):
+            lines += [f"rpole_{side} ctl_{side} pole_{side} {EMULATED_POLE_OHMS}",
+                      f"cpole_{side} pole_{side} 0 {EMULATED_POLE_F}",
+                      f"gdrv_{side} wck_{side} 0 pole_{side} 0 6m",
+                      f"cpad_{side} wck_{side} 0 {PAD_F}"]
+    return lines
+
+
+def deck(values, header, netlist, duty, stop):
+    probes = " ".join(["v(wck_t)", "v(wck_c)", "v(xclk.ref)", "v(xclk.fb)", "v(ph0)", "v(ph90)",
+                       "v(ph180)", "v(ph270)", "v(vctrl)", "v(locked)", "i(vdd)"])
+    lines = ["clock path from reset", f".include {header}", netlist, f".include {LEVEL}",
+             "vdd vdd 0 {vdd}",
+             "vtt vtt 0 {vdd}",
+             "vbias vbias 0 {vdd}",
+             f"vreset reset_dll 0 pwl(0 {{vdd}} {RESET:.4e} {{vdd}} {RESET + EDGE:.4e} 0)"]
+    lines += stimulus(duty)
+    if (ROOT / "circuits" / "bias_gen.sp").exists():
+        lines.append("xbias nbias vbias 0 bias_gen")
+    else:
+        lines += ["rbias vbias nbias {5k*res_scale}", "nbiasdiode nbias nbias 0 0 nmos_lvt nfin=2"]
+    lines.append("xclk wck_t wck_c vtt reset_dll ph0 ph90 ph180 ph270 locked vctrl nbias vdd 0 rx_clock")
+    for tap in ("ph0", "ph90", "ph180", "ph270"):
+        lines.append(f"cload_{tap} {tap} 0 {TAP_LOAD}")
+    lines += [f".tran {STEP:.3e} {stop:.4e}", ".control", "run", f"wrdata clock.txt {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(table, values, stop):
+    time = table["time"]
+    half = values["vdd"] / 2
+    start = stop - (WINDOW + 1.5) * PERIOD
+    finish = stop - 1.5 * PERIOD
+    ref = clock.edges(time, table["ref"], half)
+    fb = clock.edges(time, table["fb"], half)
+    rising = [clock.edges(time, table[tap], half, True) for tap in ("ph0", "ph90", "ph180", "ph270")]
+    falling = [clock.edges(time, table[tap], half, False) for tap in ("ph0", "ph90", "ph180", "ph270")]
+    tail = (time >= start) & (time <= finish)
+    whole = (time >= finish - WINDOW * PERIOD) & (time <= finish)
+    spacings = np.vstack([clock.phase_spacings(rising, start, finish),
+                          clock.phase_spacings(falling, start, finish)])
+    pad = table["wck_t"] - table["wck_c"]
+    pad_rise = clock.edges(time, pad, 0.0, True)
+    pad_fall = clock.edges(time, pad, 0.0, False)
+    locked = table["locked"][-1] > half
+    return {
+        "locked": float(locked),
+        "lock_ns": clock.lock_time(time, table["locked"], half, RESET) * 1e9 if locked else float("nan"),
+        "tap_error_ps": clock.tap_error(ref, fb, PERIOD, start) * 1e12,
+        "phase_error_ps": clock.phase_error(rising, PERIOD, start, finish) * 1e12,
+        "phase_error_fall_ps": clock.phase_error(falling, PERIOD, start, finish) * 1e12,
+        "spacing_spread_ps": float(np.max(np.ptp(spacings, axis=0))) * 1e12,
+        "vctrl_v": float(np.mean(table["vctrl"][tail])),
+        "ripple_mv": float(np.ptp(table["vctrl"][tail])) * 1e3,
+        "idd_ua": -float(np.trapezoid(table["idd"][whole], time[whole]) / (time[whole][-1] - time[whole][0])) * 1e6,
+        "pad_duty": _duty(pad_rise, pad_fall, start, finish),
+        "out_duty": _duty(rising[0], falling[0], start, finish),
+    }
+
+
+def _duty(rises, falls, start, finish):
+    chosen = rises[(rises >= start) & (rises <= finish)]
+    highs = [falls[falls > moment][0] - moment for moment in chosen if np.any(falls > moment)]
+    if not highs:
+        raise spice.SimulationError("no whole cycle to take a duty cycle from")
+    return float(np.mean(highs) / PERIOD)
+
+
+def run_duty(values, netlist, duty):
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "clock" / values["name"])) / f"duty{round(duty * 100)}"
+    header = spice.prepare(folder, values)
+    stop = RESET + CYCLES * PERIOD
+    spice.run(deck(values, header, netlist, duty, stop), folder, "clock", final_time=stop)
+    table = spice.read_table(folder / "clock.txt", PROBES, final_time=stop)
+    return measure(table, values, stop)
+
+
+def main():
+    values = spice.corner()
+    netlist = spice.cells(CELLS)
+    given = os.environ.get("SIGNOFF_CLOCK_DUTY")
+    duties = [float(given)] if given else list(DUTIES)
+    # one init folder for both runs, so parallel runs do not race to write it
+    os.environ.setdefault("SPICE_USERINIT_DIR", spice._init_dir())
+    with ThreadPoolExecutor(max_workers=len(duties)) as pool:
+        results = list(pool.map(lambda duty: run_duty(values, netlist, duty), duties))
+    for duty, result in zip(duties, results):
+        detail = " ".join(f"{key} {value:.4g}" for key, value in result.items())
+        print(f"# duty {duty:.2f}: {detail}")
+    print(f"locked = {int(min(result['locked'] for result in results))}")
+    if not all(result["locked"] for result in results):
+        print("the DLL did not lock", file=sys.stderr)
+        return 1
+    print(f"lock_ns = {max(result['lock_ns'] for result in results):.3f}")
+    print(f"tap_error_ps = {max(result['tap_error_ps'] for result in results):.3f}")
+    phase = max(max(result["phase_error_ps"], result["phase_error_fall_ps"]) for result in results)
+    print(f"phase_error_ps = {phase:.3f}")
+    print(f"vctrl_v = {np.mean([result['vctrl_v'] for result in results]):.4f}")
+    print(f"idd_ua = {max(result['idd_ua'] for result in results):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+import numpy as np
+import pytest
+
+from sharpread import clock
+from sharpread.spice import SimulationError, read_table
+
+PERIOD = 1 / 6e9
+STEP = 0.25e-12
+
+
+def square(time, delay, duty=0.5, period=PERIOD, vdd=0.7, edge=15e-12):
+    """A trapezoid clock with its rising mid-point at delay and every period after."""
+    phase = np.mod(time - delay + edge / 2, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - duty * period) / edge, 0, 1)
+    return vdd * (rise - fall)
+
+
+@pytest.fixture
+def time():
+    return np.arange(0, 20 * PERIOD, STEP)
+
+
+def test_edges_land_on_the_mid_points(time):
+    wave = square(time, 30e-12, duty=0.45)
+    rises = clock.edges(time, wave, 0.35, True)
+    falls = clock.edges(time, wave, 0.35, False)
+    assert rises[0] == pytest.approx(30e-12, abs=0.05e-12)
+    assert np.diff(rises) == pytest.approx(np.full(len(rises) - 1, PERIOD), abs=0.05e-12)
+    assert falls[0] - rises[0] == pytest.approx(0.45 * PERIOD, abs=0.05e-12)
+
+
+def test_edges_reject_garbled_input():
+    with pytest.raises(SimulationError):
+        clock.edges([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(SimulationError):
+        clock.edges([0, 1, 2], [0, np.nan, 1], 0.5)
+
+
+def taps(time, spacing, offsets=(0, 0, 0, 0), rising=True, duty=0.45):
+    waves = [square(time, 20e-12 + index * spacing + offsets[index], duty) for index in range(4)]
+    return [clock.edges(time, wave, 0.35, rising) for wave in waves]
+
+
+def test_exact_quadrature_has_no_phase_error(time):
+    error = clock.phase_error(taps(time, PERIOD / 4), PERIOD, 5 * PERIOD, 15 * PERIOD)
+    assert error == pytest.approx(0, abs=0.05e-12)
+
+
+def test_one_late_tap_is_caught_on_both_of_its_sides(time):
+    found = taps(time, PERIOD / 4, offsets=(0, 3e-12, 0, 0))
+    assert clock.phase_error(found, PERIOD, 5 * PERIOD, 15 * PERIOD) == pytest.approx(3e-12, abs=0.05e-12)
+    spacings = clock.phase_spacings(found, 5 * PERIOD, 15 * PERIOD)
+    assert spacings[0][0] - PERIOD / 4 == pytest.approx(3e-12, abs=0.05e-12)
+    assert spacings[0][1] - PERIOD / 4 == pytest.approx(-3e-12, abs=0.05e-12)
+
+
+def test_worst_tap_is_picked_in_either_order(time):
+    first = taps(time, PERIOD / 4, offsets=(0, 2e-12, 0, -5e-12))
+    second = taps(time, PERIOD / 4, offsets=(0, -5e-12, 0, 2e-12))
+    for found in (first, second):
+        assert clock.phase_error(found, PERIOD, 5 * PERIOD, 15 * PERIOD) == pytest.approx(5e-12, abs=0.05e-12)
+
+
+def test_swapped_taps_are_caught(time):
+    found = taps(time, PERIOD / 4)
+    found[1], found[2] = found[2], found[1]
+    assert clock.phase_error(found, PERIOD, 5 * PERIOD, 15 * PERIOD) > 20e-12
+
+
+def test_half_period_line_is_caught(time):
+    # a line locked to half a period puts the taps a factor of 2 too close
+    error = clock.phase_error(taps(time, PERIOD / 8), PERIOD, 5 * PERIOD, 15 * PERIOD)
+    assert error == pytest.approx(3 * PERIOD / 8, abs=0.1e-12)
+
+
+def test_falling_edges_follow_the_duty_cycle(time):
+    found = taps(time, PERIOD / 4, rising=False, duty=0.45)
+    assert clock.phase_error(found, PERIOD, 5 * PERIOD, 15 * PERIOD) == pytest.approx(0, abs=0.05e-12)
+
+
+def test_tap_error_measures_the_line_against_one_period(time):
+    reference = clock.edges(time, square(time, 20e-12), 0.35)
+    late = clock.edges(time, square(time, 20e-12 + PERIOD + 4e-12), 0.35)
+    early = clock.edges(time, square(time, 20e-12 + PERIOD - 6e-12), 0.35)
+    assert clock.tap_error(reference, late, PERIOD, 5 * PERIOD) == pytest.approx(4e-12, abs=0.05e-12)
+    assert clock.tap_error(reference, early, PERIOD, 5 * PERIOD) == pytest.approx(6e-12, abs=0.05e-12)
+    half = clock.edges(time, square(time, 20e-12 + PERIOD / 2), 0.35)
+    assert clock.tap_error(reference, half, PERIOD, 5 * PERIOD) > 0.4 * PERIOD
+
+
+def test_tap_error_without_feedback_edges_fails(time):
+    reference = clock.edges(time, square(time, 20e-12), 0.35)
+    with pytest.raises(SimulationError):
+        clock.tap_error(reference, np.array([]), PERIOD, 5 * PERIOD)
+
+
+def test_lock_time_is_the_last_rise_after_release(time):
+    flag = np.where((time > 1e-9) & (time < 1.2e-9) | (time > 2e-9), 0.7, 0.0)
+    assert clock.lock_time(time, flag, 0.35, 0.5e-9) == pytest.approx(1.5e-9, abs=STEP)
+
+
+def test_lock_time_fails_when_the_flag_ends_low(time):
+    flag = np.where((time > 1e-9) & (time < 2e-9), 0.7, 0.0)
+    with pytest.raises(SimulationError):
+        clock.lock_time(time, flag, 0.35, 0.5e-9)
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "absent.txt", ["ph0"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1 0 0.2\n1e-12 zz 1e-12 0.3\n")
+    with pytest.raises(SimulationError):
+        read_table(garbled, ["ph0", "ph90"])
