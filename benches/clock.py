@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from sharpread import clock, spice  # noqa: E402
 
 CELLS = ["circuits/rx_term.sp", "circuits/bias_gen.sp", "circuits/clock_rx.sp", "circuits/dll_delay.sp",
-         "circuits/dll_pfd.sp", "circuits/dll_cp.sp"]
+         "circuits/dll_pfd.sp", "circuits/dll_cp.sp", "circuits/dll_buffer.sp", "circuits/dll_lock.sp"]
 LEVEL = ROOT / "circuits" / "rx_clock.sp"
 CHANNEL = ROOT / "benches" / "channel_model.sp"
 PERIOD = 1 / 6e9

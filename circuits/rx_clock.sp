@@ -1,54 +1,3 @@
-.subckt rx_clock_inv in out vdd vss
-N1 out in vdd vdd pmos_lvt nfin=2
-N2 out in vss vss nmos_lvt nfin=2
-Cout out vss {wire_cap}
-.ends rx_clock_inv
-
-.subckt rx_clock_nand2 a b y vdd vss
-N1 y a vdd vdd pmos_lvt nfin=2
-N2 y b vdd vdd pmos_lvt nfin=2
-N3 y a mid vss nmos_lvt nfin=2
-N4 mid b vss vss nmos_lvt nfin=2
-Cmid mid vss {wire_cap}
-Cy y vss {wire_cap}
-.ends rx_clock_nand2
-
-* tap buffer, input as light as a delay stage input
-.subckt rx_clock_buf in out vdd vss
-N1 mid in vdd vdd pmos_lvt nfin=2
-N2 mid in vss vss nmos_lvt nfin=2
-* 6 and 4 fins: about 30 fF of interpolator inputs and routing at 6 GHz
-N3 out mid vdd vdd pmos_lvt nfin=6
-N4 out mid vss vss nmos_lvt nfin=4
-Cmid mid vss {wire_cap}
-Cout out vss {wire_cap}
-.ends rx_clock_buf
-
-* lock detector: a resistor charges a capacitor while each cycle's up/dn mismatch
-* pulse discharges it, so the flag rises only after the phase error has stayed
-* under a few picoseconds for about ten cycles
-.subckt rx_clock_lock up dn reset_dll locked vdd vss
-X1 up upb vdd vss rx_clock_inv
-X2 dn dnb vdd vss rx_clock_inv
-X3 up dnb early vdd vss rx_clock_nand2
-X4 upb dn late vdd vss rx_clock_nand2
-X5 early late mismatch vdd vss rx_clock_nand2
-N1 settle mismatch vss vss nmos_lvt nfin=2
-N2 settle reset_dll vss vss nmos_lvt nfin=2
-R1 vdd settle {100k*res_scale}
-C1 settle vss {40f*cap_scale}
-X6 settle flagb vdd vss rx_clock_inv
-X7 flagb locked vdd vss rx_clock_inv
-Cupb upb vss {wire_cap}
-Cdnb dnb vss {wire_cap}
-Cearly early vss {wire_cap}
-Clate late vss {wire_cap}
-Cmismatch mismatch vss {wire_cap}
-Csettle settle vss {wire_cap}
-Cflagb flagb vss {wire_cap}
-Clocked locked vss {wire_cap}
-.ends rx_clock_lock
-
 .subckt rx_clock wck_t wck_c vtt reset_dll ph0 ph90 ph180 ph270 locked vctrl nbias vdd vss
 * pads and receiver
 Xterm_t wck_t vtt rx_term
@@ -60,24 +9,24 @@ Xd1 line0 line1 vctrl vdd vss dll_delay
 Xd2 line1 line2 vctrl vdd vss dll_delay
 Xd3 line2 line3 vctrl vdd vss dll_delay
 Xd4 line3 line4 vctrl vdd vss dll_delay
-* dummy stage input on the last tap
-Xload line4 loaddummy vdd vss rx_clock_inv
+* the last tap sees a stage input like the others
+Xload line4 loaddummy vdd vss dll_buffer
 
 * taps
-Xb0 line0 ph0 vdd vss rx_clock_buf
-Xb1 line1 ph90 vdd vss rx_clock_buf
-Xb2 line2 ph180 vdd vss rx_clock_buf
-Xb3 line3 ph270 vdd vss rx_clock_buf
+Xb0 line0 ph0 vdd vss dll_buffer
+Xb1 line1 ph90 vdd vss dll_buffer
+Xb2 line2 ph180 vdd vss dll_buffer
+Xb3 line3 ph270 vdd vss dll_buffer
 
 * detector inputs through the same buffers as the taps
-Xbref line0 ref vdd vss rx_clock_buf
-Xbfb line4 fb vdd vss rx_clock_buf
+Xbref line0 ref vdd vss dll_buffer
+Xbfb line4 fb vdd vss dll_buffer
 Xpfd ref fb reset_dll up dn vdd vss dll_pfd
 Xcp up dn reset_dll vctrl nbias vdd vss dll_cp
 * loop capacitor: with 80 uA each cycle corrects about a quarter of the error at tt and
 * under two thirds at ff, where the line is steepest
 Cloop vctrl vss {300f*cap_scale}
-Xlock up dn reset_dll locked vdd vss rx_clock_lock
+Xlock up dn reset_dll locked vdd vss dll_lock
 
 Cline0 line0 vss {wire_cap}
 Cline1 line1 vss {wire_cap}
