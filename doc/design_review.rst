@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was read against the specification before design work began, by readers who had no part
+in it, working concrete cases by hand. Nothing was simulated for the review itself. Each finding
+below changed the plan. The last column says which test or run covers the finding and whether that
+test or run exists in this tree. A pending item is also listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With the DFE tap live during offset calibration, the two slicers hold each other through
+       the taps and the trim stops 12 to 25 mV from the true null.
+     - fatal
+     - ``cal_en`` splits the tap current equally between both sides.
+     - Offset bench (CTLE, both summers at full tap in the neutral state, both slicers, 20 seeds,
+       every corner), row ``slicer_offset``. The logic-bench check that ``cal_en`` stays asserted
+       through calibration is pending with the logic.
+   * - DR2
+     - A calibration switch tying the idle pad to Vref pulls the termination current into the
+       divider and moves the byte's Vref by 60 to 85 mV.
+     - serious
+     - A series PMOS opens between pad and CTLE gate, and the shunt to Vref sits on the CTLE side.
+     - CTLE bench prints ``vref_shift_mv`` with ``cal_en`` asserted. The offset bench contains
+       both switches.
+   * - DR3
+     - The 15% resistor spread moves the signal mid-level 24 mV from Vref at ss and ff, which
+       shuts a 44 mV eye at the threshold.
+     - fatal at ss and ff
+     - Vertical centring in training, a trim range of +-120 mV, and separate upper and lower
+       eye halves in the model.
+     - Lane rows at ss and ff (``prbs_corners``, eye rows). The lane bench sets the trims from the
+       measured mid-level until the logic does it. The logic-bench case is pending.
+   * - DR4
+     - A sampling phase detector cannot start the DLL over the corner spread of the line delay.
+     - fatal at ff
+     - A phase-frequency detector with the first reference edge masked after ``reset_dll``, and a
+       line range of at most 150 ps at ss and at least 185 ps at ff.
+     - Clock bench from reset at every corner with 45% and 55% input. The lane bench fails when
+       the DLL does not lock.
+   * - DR5
+     - A detector that averages a clock and its complement cannot see the skew of an extra
+       inverter in the ``clkb`` path.
+     - serious
+     - A splitter with equal stage counts and an SR-latch detector at the slicer pins.
+     - DCC bench, row ``duty_error`` at every corner with 45% and 55% input.
+   * - DR6
+     - A pair-and-mirror detector with 12 mV per device leaves about 20 mV of offset, more than
+       the 2% duty budget allows.
+     - serious
+     - An offset-insensitive detector (SR latch into a balanced charge pump).
+     - Fixed-seed mismatch sweep of the clock path, 20 seeds at tt, as a make target. Pending.
+   * - DR7
+     - Dividers with no reset leave every lane on one of 16 word rotations.
+     - serious
+     - A word-alignment step writes ``word_slip[lane]``.
+     - Logic bench over all 16 rotations on every lane. Pending with the logic.
+   * - DR8
+     - The model had no clock-path latency, which moves by about half a unit interval between
+       corners.
+     - fatal for ``prbs_corners``
+     - The model samples in absolute time, with the slicer clock edges of every interpolator code
+       timed from the same far-end launch as the DQ responses.
+     - The lane bench already chooses the interpolator code from absolute edge times at the corner.
+       Rows ``model_agreement`` and ``prbs_corners`` and the model test with a clock delayed by one
+       unit interval are pending with the model.
+   * - DR9
+     - The timing budget counted interpolator INL and half a step once instead of twice.
+     - serious
+     - Budget recounted. Worst-case eye width 0.50 UI at every corner, PRBS7 summer eye 0.60 UI
+       at ss, INL design target 8 degrees.
+     - Row ``timing_margin`` and a model test with a known sampling offset. Pending with the model.
+   * - DR10
+     - Slow devices with resistors 15% low give the smallest swing and were not judged.
+     - serious
+     - Lane rows at ss with ``res_scale = 0.85``.
+     - Rows ``prbs_slow_low_r``, ``eye_height_slow_low_r``, ``eye_width_slow_low_r``.
+   * - DR11
+     - The CTLE input range did not reach the pad's low level at ss.
+     - serious
+     - The CTLE stays linear from Vref - 180 mV to Vref + 140 mV at ss, loaded by both summers.
+     - CTLE bench prints the gain compression at both ends. Row ``model_agreement`` is pending.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - Word alignment finds each lane's rotation modulo 16 only, so two lanes can deliver words
+       sent 16 UI apart while every step passes.
+     - serious
+     - Training must use a pattern that identifies whole words, with a per-lane word delay after
+       the FIFO that aligns all eight lanes.
+     - Logic-bench case with differing divider and FIFO pointer states. Pending with the logic.
+   * - R2.2
+     - The self-synchronising PRBS7 checker passes an all-zero stream, so a stuck lane or a trim
+       beyond the signal counts as error-free.
+     - serious
+     - Seven consecutive zeros count as an error in training and in ``prbs_errors``, because
+       PRBS7 never contains them.
+     - Logic-bench cases with a stuck-low lane and with trims beyond the signal. Pending with the
+       logic.
+   * - R2.3
+     - A signed duty-cycle error lets a large early ``clkb`` pass the row and raises the model's
+       margin.
+     - serious
+     - The DCC bench reports the largest absolute error over both input duties, and the model
+       subtracts the absolute value.
+     - DCC bench measurement test with an early and a late ``clkb``. The model part is pending.
+   * - R2.4
+     - Read centring can miss the eye centre by a whole interpolator step, while the margin
+       counts half a step on each side.
+     - serious
+     - The model counts a full step on each side, so the worst-case eye width needed rises to
+       0.55 UI.
+     - Row ``timing_margin``. Pending with the model.
+   * - R2.5
+     - No edge was agreed between the demultiplexer's data and the logic, so a clock-tree delay
+       in the logic can capture changing bits.
+     - serious
+     - Data changes just after ``clk_div`` falls and is captured on its rising edge. The flow's
+       input delays must come from the transistor lane at slow and fast.
+     - Demultiplexer bench prints setup and hold against the rising edge of ``clk_div``. The flow
+       constraints are pending with the flow.
