@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG = signoff/sharpread.toml
 
-.PHONY: install unit lane channel signoff test clean
+.PHONY: install unit lane channel plots characterise signoff test clean
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,6 +15,20 @@ lane: install
 
 channel: install
 	$(PYTHON) -m sharpread.channel --write
+
+plots: channel
+	$(PYTHON) -m sharpread.lane --corner tt --plot doc/eye_tt.png
+
+characterise:
+	$(PYTHON) benches/dfe_loop.py --corner tt
+	$(PYTHON) benches/summer_char.py --corner tt
+	$(PYTHON) benches/dll_range.py --corner tt
+	$(PYTHON) benches/dfe_loop.py --corner ss
+	$(PYTHON) benches/summer_char.py --corner ss
+	$(PYTHON) benches/dll_range.py --corner ss
+	$(PYTHON) benches/dfe_loop.py --corner ff
+	$(PYTHON) benches/summer_char.py --corner ff
+	$(PYTHON) benches/dll_range.py --corner ff
 
 signoff:
 	@echo "open items (signoff/pending):"

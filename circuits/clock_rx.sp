@@ -11,22 +11,25 @@ R10 source1 vss {900*res_scale}
 C1 source1b source1 {60f*cap_scale}
 
 * second pair, common mode near the threshold of the inverters below
-N3 stage2b stage1 tail2 vss nmos_slvt nfin=24
-N4 stage2 stage1b tail2 vss nmos_slvt nfin=24
+* 40 fins: deep in weak inversion, so the tail voltage and the common mode move little
+* when res_scale raises the current
+N3 stage2b stage1 tail2 vss nmos_slvt nfin=40
+N4 stage2 stage1b tail2 vss nmos_slvt nfin=40
 R4 vdd stage2b {1.6k*res_scale}
 R5 vdd stage2 {1.6k*res_scale}
 R6 tail2 vss {300*res_scale}
 
 * both sides squared, then a cross-coupled pair averages their crossings
-* pmos twice the nmos: threshold up at the second pair's common mode
-N5 rail stage2b vdd vdd pmos_lvt nfin=4
-N6 rail stage2b vss vss nmos_lvt nfin=2
-N7 railb stage2 vdd vdd pmos_lvt nfin=4
-N8 railb stage2 vss vss nmos_lvt nfin=2
-N9 rail railb vdd vdd pmos_lvt nfin=2
-N10 rail railb vss vss nmos_lvt nfin=2
-N11 railb rail vdd vdd pmos_lvt nfin=2
-N12 railb rail vss vss nmos_lvt nfin=2
+* 3 and 3 fins: rail edges balanced at the second pair's common mode
+N5 rail stage2b vdd vdd pmos_lvt nfin=3
+N6 rail stage2b vss vss nmos_lvt nfin=3
+N7 railb stage2 vdd vdd pmos_lvt nfin=3
+N8 railb stage2 vss vss nmos_lvt nfin=3
+* 1 fin: the latch must flip on the 160 mV swing left at ss with low resistors
+N9 rail railb vdd vdd pmos_lvt nfin=1
+N10 rail railb vss vss nmos_lvt nfin=1
+N11 railb rail vdd vdd pmos_lvt nfin=1
+N12 railb rail vss vss nmos_lvt nfin=1
 
 * output buffer, with a matching dummy on the other side
 * pmos one fin wider than nmos to balance the rising and falling edges

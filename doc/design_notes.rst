@@ -64,3 +64,52 @@ Simulation cost
   1 ps maximum step. KLU cut this by 22%, and a 2 ps maximum step (the solver still shortens it at
   edges) cut it by another 40%, moving the summer waveforms by at most 3 mV during slicer
   kickback. Lane runs use KLU and a 2 ps maximum step.
+
+Operating point of the byte lane
+  The operating point of the whole lane with its clock path does not converge, because the
+  interpolator restore stage and the duty-cycle corrector are chains of self-biased mid-rail
+  stages. Lane runs skip it and power up from initial conditions (``uic``), with the DLL and DCC
+  control voltages set where the clock-path run settled and the first 24 bits left out of every
+  measurement.
+
+Vref in a cold start
+  The first cold lane run at tt gave 50 errors in 306 bits, all in the first 111 bits. The
+  divider's 2 pF decoupling capacitor charges through 3.4 kohm, so Vref took tens of ns to reach
+  its value and the summer outputs carried a large offset meanwhile. Vref now starts at 0.829 VDD.
+
+Time step
+  A 4 ps largest step stalled with a time step too small at 0.7 ns at tt, and 2 ps stalled in the
+  lane at ff. Lane runs use 2 ps, 1 ps at ff, and any run that stalls is repeated once at half
+  its step.
+
+Warm start of the DLL
+  The lane first ran in two parts: a clock-path run from reset, whose settled DLL and DCC
+  control voltages then started the lane run with ``.ic``. At tt this gave no errors, but at ss
+  and at tt with doubled wire loads the lane ran unlocked (13 errors in 182 compared bits, 18 in
+  179). The phase detector, the charge pump and the delay line power up from 0 V in a cold start,
+  so their glitches reach the loop before the first reference edge and pull the control voltage
+  about 44 mV off, and nothing masks them because ``reset_dll`` is never asserted. The lane now
+  runs as one transient like the hardware: ``reset_dll`` for 2 ns, 120 WCK cycles to lock, the
+  interpolator code chosen from the clock edge at that point (the transient pauses, the code's
+  register levels change and it resumes), then six cycles for the DCC to follow before the PRBS
+  starts. The lane fails when the DLL has not locked at the choice.
+
+Clock receiver at low resistors
+  At ss with every resistor 15% low the WCK pads swing only 87 mV and the first stage's gain at
+  6 GHz falls with its load resistors, so the squaring stage's 2-fin latch could never be flipped
+  and the receiver output stayed at 0 V. The second pair was widened from 24 to 40 fins, which
+  holds its common mode within 22 mV over the resistor spread, the squaring inverters were
+  balanced at 3 and 3 fins and the latch was cut to 1 fin. The receiver now toggles at every
+  corner with resistors 15% low, nominal and 15% high. Its duty cycle moves 1.5 points at most
+  (56.5% out for 55% in at ss), which the DLL and the DCC absorb.
+
+Singular-matrix warnings
+  The runner first failed any log with a singular-matrix or gmin-stepping warning, but ngspice
+  prints these on the way to an operating point that it then finds. Only the outcome counts now:
+  a transient that stops short, an operating point that is not found, or an error line.
+
+Eye of the neighbouring bit
+  The first eye measurement kept the latency with the tallest opening anywhere within a unit
+  interval of the clock edge. At tt it took the previous bit's eye, cut off at the window's edge,
+  and gave 0.57 UI against 0.92 UI. The latency is now chosen by the opening at the sampling edge
+  itself, and a test with a taller neighbouring eye covers it.

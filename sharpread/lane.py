@@ -31,7 +31,10 @@ LAUNCH = 400e-12
 VREF_RATIO = 0.829
 TRIM_STEP = 3.6e-3
 TRIM_NEUTRAL = 31.5
-SETTLE_CYCLES = 150
+# the DLL locks from reset and the DCC settles by here, where the interpolator code is chosen
+SETTLE_CYCLES = 120
+# the PRBS starts this many cycles later, once the DCC has followed the new code
+DATA_CYCLES = 126
 PULSE_ZEROS = 16
 LANE_BITS = 2 * 127 + 64
 SKIP_BITS = 24
@@ -39,10 +42,6 @@ SKIP_BITS = 24
 
 class LaneError(RuntimeError):
     pass
-
-
-def bits_text(prefix, bits):
-    return [f"{prefix}{index} {prefix}{index} 0 dc {{vdd*{int(bit)}}}" for index, bit in enumerate(bits)]
 
 
 def code_bits(value, width):
@@ -78,13 +77,13 @@ class Deck:
         # the divider's decoupling capacitor would take tens of ns to charge in a cold start
         self.ics["vref"] = VREF_RATIO * self.values["vdd"]
 
-    def data_channel(self, victim, first, second, aggressor_delay):
+    def data_channel(self, victim, first, second, aggressor_delay, start=LAUNCH):
         """Far-end drivers, coupled route and pads of the victim and both aggressors."""
         levels = {"v": victim, "a1": first, "a2": second}
         for name, bits in levels.items():
             delay = 0.0 if name == "v" else aggressor_delay
             # logical 1 leaves the open-drain driver off
-            points = stimulus.nrz_pwl(1 - np.asarray(bits), UNIT, EDGE, start=LAUNCH, delay=delay)
+            points = stimulus.nrz_pwl(1 - np.asarray(bits), UNIT, EDGE, start=start, delay=delay)
             self.source(f"vctl_{name}", f"ctl_{name}", points)
             self.lines.append(f"xdrv_{name} ctl_{name} far_{name} 0 far_driver")
         self.lines.append("xroute far_a1 far_v far_a2 pad_a1 pad pad_a2 0 channel_dq")
@@ -137,68 +136,35 @@ class Deck:
     def save(self, *nodes):
         self.saves += nodes
 
-    def run(self, name, stop, cold=False, step=STEP):
+    def run(self, name, stop, cold=False, step=STEP, pause=None):
         """Simulate to stop. A cold run skips the operating point and powers up from the .ic values,
         because the operating point of the whole byte lane does not converge.
 
         A run that stalls with a time step too small is repeated once at half the largest step.
         """
         try:
-            return self._run(name, stop, cold, step)
+            return self._run(name, stop, cold, step, pause)
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower():
                 raise
-            return self._run(name, stop, cold, step / 2)
+            return self._run(name, stop, cold, step / 2, pause)
 
-    def _run(self, name, stop, cold, step):
+    def _run(self, name, stop, cold, step, pause):
+        """pause is (time, control lines): the transient stops there, runs the lines and resumes."""
         lines = list(self.lines)
         if self.ics:
             lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in self.ics.items()))
-        lines += [
-            f".tran {step:.3g} {stop:.6g}" + (" uic" if cold else ""),
-            ".options klu",
-            ".control",
-            "set wr_singlescale=0",
-            "run",
-            f"wrdata {name}.txt " + " ".join(self.saves),
-            ".endc",
-            ".end",
-        ]
-        spice.run("\n".join(lines) + "\n", self.folder, name)
-        return spice.read_table(self.folder / f"{name}.txt", self.saves, final_time=stop)
-
-
-def last_edges(table, node, threshold, count, rising=True):
-    edges = eye.crossings(table["time"], table[node], threshold, rising)
-    if edges.size < count:
-        raise LaneError(f"{node} has {edges.size} edges, expected at least {count}")
-    return edges[-count:]
-
-
-def settle(values, folder, pi_code):
-    """Clock path from reset with the data idle: DLL and DCC control voltages and the clock timing."""
-    deck = Deck(folder, values, "sharpread clock-path settling from reset")
-    deck.common()
-    idle = np.ones(8, dtype=int)
-    deck.data_channel(idle, idle, idle, 0.0)
-    deck.clock_channel(SETTLE_CYCLES + 4)
-    deck.clock_path(reset_until=2e-9)
-    deck.lane({"pi": pi_code, "ctle": 3, "dfe": 0, "trim_even": 32, "trim_odd": 32})
-    deck.save("v(locked)", "v(dll_ctrl)", "v(dcc_ctrl)", "v(xlane.clk)", "v(xlane.clkb)")
-    stop = LAUNCH + SETTLE_CYCLES * PERIOD
-    # the settled control voltages and clock phase need no finer step than this
-    table = deck.run("settle", stop, cold=True, step=2 * STEP)
-    vdd = values["vdd"]
-    if table["v(locked)"][-1] < vdd / 2:
-        raise LaneError("the DLL did not lock")
-    clk = last_edges(table, "v(xlane.clk)", vdd / 2, 8)
-    clkb = last_edges(table, "v(xlane.clkb)", vdd / 2, 8)
-    return {
-        "dll_ctrl": float(table["v(dll_ctrl)"][-1]),
-        "dcc_ctrl": float(table["v(dcc_ctrl)"][-1]),
-        "clk_phase": float(np.mean((clk - LAUNCH) % PERIOD)),
-        "clkb_phase": float(np.mean((clkb - LAUNCH) % PERIOD)),
-    }
+        lines += [".options klu", ".control"]
+        tran = f"tran {step:.3g} {stop:.6g}" + (" uic" if cold else "")
+        if pause:
+            lines += [f"stop when time = {pause[0]:.6e}", tran, *pause[1], "resume"]
+        else:
+            lines.append(tran)
+        lines += [f"wrdata {name}.txt " + " ".join(self.saves), ".endc", ".end"]
+        log = spice.run("\n".join(lines) + "\n", self.folder, name)
+        table = spice.read_table(self.folder / f"{name}.txt", self.saves, final_time=stop)
+        table["log"] = log
+        return table
 
 
 def pulse(values, folder):
@@ -295,18 +261,37 @@ def response(time, wave, setting, tap):
     }
 
 
-def choose(responses, clock):
-    """Register values from the block responses and the settled clock timing."""
+def choose(responses):
+    """CTLE setting, DFE tap, trims and the best sampling delay from the block responses."""
     chosen = max(responses, key=lambda item: item["height"])
     tap_full = chosen["tap_full"]
     dfe = int(np.clip(round(chosen["post"] / (2 * tap_full) * 15), 0, 15)) if tap_full > 0 else 0
-    # a bit launched at LAUNCH + n*UNIT is best sampled chosen["delay"] later
-    target = (LAUNCH + chosen["delay"] - (LAUNCH + clock["clk_phase"])) % UNIT
-    pi_code = int(round(target / (PERIOD / 32))) % 16
     # a higher code moves the slicer towards 1, so it lowers the threshold
     trim = int(np.clip(round(TRIM_NEUTRAL - chosen["mid"] / TRIM_STEP), 0, 63))
-    return {"ctle": chosen["setting"], "dfe": dfe, "pi": pi_code, "trim_even": trim, "trim_odd": trim,
-            "estimate_mv": chosen["height"] * 1e3}
+    return {"ctle": chosen["setting"], "dfe": dfe, "pi": 0, "trim_even": trim, "trim_odd": trim,
+            "delay": chosen["delay"], "estimate_mv": chosen["height"] * 1e3}
+
+
+def code_choice(vdd, delay, at):
+    """ngspice control lines that choose the interpolator code from the clock edge before at.
+
+    A bit launched at LAUNCH + n*UNIT is best sampled delay later. With code 0 the even slicer's
+    clock rises at t0, and each code moves it by a 32nd of a period, so the code that puts an edge
+    on the sampling instant is the fraction of a unit interval from t0 to it, in 16ths. Codes c and
+    c + 16 sample alike, so the high bit stays 0.
+    """
+    lines = [
+        f"meas tran edge when v(xlane.clk)={vdd / 2:.4f} rise=last",
+        f"meas tran lock_flag find v(locked) at={at - 2e-12:.6e}",
+        f"let turns = ({LAUNCH + delay:.6e} - edge) / {UNIT:.6e}",
+        "let code = floor((turns - floor(turns)) * 16 + 0.5)",
+        "let code = code - 16 * floor(code / 16)",
+    ]
+    for bit, weight in zip((3, 2, 1, 0), (8, 4, 2, 1)):
+        lines += [f"let level = {vdd:.4f} * (floor(code / {weight}) - 2 * floor(code / {2 * weight}))",
+                  f"alter vr_pi{bit} dc = $&level"]
+    lines += ["echo pi_chosen = $&code", "echo lock_at_choice = $&lock_flag"]
+    return lines
 
 
 def aggressor_delay():
@@ -316,28 +301,37 @@ def aggressor_delay():
     return (victim - crosstalk) % UNIT
 
 
-def run_lane(values, folder, codes, clock, aggressor, plot=None):
+def run_lane(values, folder, codes, aggressor, plot=None):
+    """The byte lane from reset: the DLL locks, the code is chosen, then PRBS7 with both aggressors."""
+    vdd = values["vdd"]
     deck = Deck(folder, values, "sharpread lane, PRBS7 through the route with both aggressors")
     deck.common()
+    launch = LAUNCH + DATA_CYCLES * PERIOD
     victim = np.tile(prbs.prbs(7, 127), 3)[:LANE_BITS]
     first = prbs.prbs(9, LANE_BITS, seed=0x1A5)
     second = prbs.prbs(11, LANE_BITS, seed=0x2C3)
-    deck.data_channel(victim, first, second, aggressor)
-    deck.clock_channel(LANE_BITS // 2 + 8)
-    deck.clock_path(reset_until=0.0)
+    deck.data_channel(victim, first, second, aggressor, start=launch)
+    stop = launch + LANE_BITS * UNIT + 1.5e-9
+    deck.clock_channel(int((stop - LAUNCH) / PERIOD) + 2)
+    deck.clock_path(reset_until=2e-9)
     deck.lane(codes)
-    deck.ics.update({"dll_ctrl": clock["dll_ctrl"], "dcc_ctrl": clock["dcc_ctrl"]})
     summers = ["v(xlane.sum_even_p)", "v(xlane.sum_even_n)", "v(xlane.sum_odd_p)", "v(xlane.sum_odd_n)"]
     data = [f"v(data{index})" for index in range(8)]
-    deck.save(*summers, "v(xlane.clk)", "v(xlane.clkb)", "v(clk_div)", *data, "i(vdd)", "i(vshared)", "v(locked)")
-    stop = LAUNCH + LANE_BITS * UNIT + 1.5e-9
-    table = deck.run("lane", stop, cold=True)
+    deck.save(*summers, "v(xlane.clk)", "v(xlane.clkb)", "v(clk_div)", *data, "i(vdd)", "i(vshared)",
+              "v(locked)", "v(dll_ctrl)", "v(dcc_ctrl)")
+    choice = LAUNCH + SETTLE_CYCLES * PERIOD
+    table = deck.run("lane", stop, cold=True, pause=(choice, code_choice(vdd, codes["delay"], choice)),
+                     step=STEP / 2 if values["process"] == "ff" else STEP)
+    found = spice.measures(table["log"], ["pi_chosen", "lock_at_choice"])
+    if found["lock_at_choice"] < vdd / 2:
+        raise LaneError("the DLL had not locked when the interpolator code was chosen")
+    codes["pi"] = int(found["pi_chosen"])
     if plot:
         from sharpread import plots
-        title = (f"summer outputs, transistor lane at {values['name']}, {LANE_BITS} PRBS7 bits with both "
+        title = (f"summer outputs, transistor lane at {values['name']}, {LANE_BITS} PRBS7 bits sent with both "
                  f"aggressors (schematic, python3 -m sharpread.lane)")
-        plots.eye_plot(plot, table, values["vdd"], UNIT, LAUNCH + SKIP_BITS * UNIT, title)
-    return measure(table, values["vdd"], victim, stop)
+        plots.eye_plot(plot, table, vdd, UNIT, launch + SKIP_BITS * UNIT, title)
+    return measure(table, vdd, victim, launch, stop)
 
 
 def recover(table, vdd, settle_from):
@@ -350,17 +344,17 @@ def recover(table, vdd, settle_from):
     return (words > vdd / 2).astype(np.int8).reshape(-1)
 
 
-def measure(table, vdd, victim, stop):
-    settle_from = LAUNCH + SKIP_BITS * UNIT
+def measure(table, vdd, victim, launch, stop):
+    settle_from = launch + SKIP_BITS * UNIT
     received = recover(table, vdd, settle_from)
     offset, errors, compared = prbs.align(received, victim)
     time = table["time"]
     heights, widths = [], []
     for path, clock in (("even", "v(xlane.clk)"), ("odd", "v(xlane.clkb)")):
         edges = eye.crossings(time, table[clock], vdd / 2, rising=True)
-        edges = edges[(edges > settle_from) & (edges < LAUNCH + victim.size * UNIT)]
+        edges = edges[(edges > settle_from) & (edges < launch + victim.size * UNIT)]
         wave = table[f"v(xlane.sum_{path}_p)"] - table[f"v(xlane.sum_{path}_n)"]
-        height, width, _, _ = eye.eye(time, wave, edges, victim, LAUNCH, UNIT)
+        height, width, _, _ = eye.eye(time, wave, edges, victim, launch, UNIT)
         heights.append(height)
         widths.append(width)
     own = eye.energy_per_bit(time, -table["i(vdd)"], vdd, settle_from, stop - UNIT, RATE)
@@ -394,11 +388,10 @@ def main(argv=None):
     values.update(overrides)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "lane" / values["name"])
     responses = pulse(values, folder)
-    clock = settle(values, folder, pi_code=0)
-    codes = choose(responses, clock)
+    codes = choose(responses)
     aggressor = aggressor_delay()
-    figures = run_lane(values, folder, codes, clock, aggressor, plot=args.plot)
-    record = {"corner": values["name"], "codes": codes, "clock": clock, "aggressor_delay_ps": aggressor * 1e12,
+    figures = run_lane(values, folder, codes, aggressor, plot=args.plot)
+    record = {"corner": values["name"], "codes": codes, "aggressor_delay_ps": aggressor * 1e12,
               "responses": responses, "figures": figures}
     (folder / "lane.json").write_text(json.dumps(record, indent=2, default=float))
     print(f"codes: ctle {codes['ctle']} dfe {codes['dfe']} pi {codes['pi']} trim {codes['trim_even']}")

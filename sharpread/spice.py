@@ -91,9 +91,18 @@ def _init_dir():
     return str(folder)
 
 
-_FATAL = re.compile(r"(?im)^.*(timestep too small|singular matrix|error[: ]|no such vector|"
-                    r"could not find|unknown subckt|doAnalyses: |simulation\(s\) aborted|"
-                    r"gmin stepping failed|source stepping failed).*$")
+# gmin and source stepping failures and singular-matrix warnings are steps on the way to an
+# operating point, so only their final outcome counts
+_FATAL = re.compile(r"(?im)^.*(timestep too small|error[: ]|no such vector|could not find|unknown subckt|"
+                    r"doAnalyses: |simulation\(s\) aborted|transient op failed|transient solution failed).*$")
+
+
+def fatal_line(text):
+    """The first line of an ngspice log that means the run failed, or None."""
+    # a paused transient (stop when ... then resume) reports the pause on a doAnalyses line
+    checked = re.sub(r"(?m)(condition met: stop[^\n]*\n)doAnalyses: [^\n]*\n", r"\1", text)
+    found = _FATAL.search(checked)
+    return found.group(0).strip() if found else None
 
 
 def run(deck, folder, name="run", minutes=30, final_time=None):
@@ -115,13 +124,11 @@ def run(deck, folder, name="run", minutes=30, final_time=None):
         raise SimulationError(f"{path} ran past {minutes} minutes") from exc
     text = done.stdout + done.stderr
     log.write_text(text)
+    fatal = fatal_line(text)
+    if fatal:
+        raise SimulationError(f"{path}: {fatal}; see {log}")
     if done.returncode != 0:
         raise SimulationError(f"{path} exited {done.returncode}; see {log}")
-    # a paused transient (stop when ... then resume) reports the pause on a doAnalyses line
-    checked = re.sub(r"(?m)(condition met: stop[^\n]*\n)doAnalyses: [^\n]*\n", r"\1", text)
-    fatal = _FATAL.search(checked)
-    if fatal:
-        raise SimulationError(f"{path}: {fatal.group(0).strip()}; see {log}")
     if final_time is not None and not re.search(r"(?i)transient analysis|tran", text):
         raise SimulationError(f"{path} ran no transient; see {log}")
     return text

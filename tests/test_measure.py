@@ -144,3 +144,13 @@ def test_measures_must_be_present():
     assert spice.measures(log, ["td"]) == {"td": 1.5e-12}
     with pytest.raises(spice.SimulationError):
         spice.measures(log, ["missing"])
+
+
+def test_fatal_lines_of_a_log():
+    assert spice.fatal_line("Warning: singular matrix:  check node n4\nNo. of Data Rows : 10\n") is None
+    assert spice.fatal_line("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n") is None
+    assert "Timestep too small" in spice.fatal_line("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert spice.fatal_line("Error: Transient op failed, timestep too small\n") is not None
+    assert spice.fatal_line("Error: unknown subckt: x1 a b inv\n") is not None
+    paused = "condition met: stop at 1e-9\ndoAnalyses: Simulation interrupted\nNo. of Data Rows : 5\n"
+    assert spice.fatal_line(paused) is None
