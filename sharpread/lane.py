@@ -161,7 +161,8 @@ class Deck:
         else:
             lines.append(tran)
         lines += [f"wrdata {name}.txt " + " ".join(self.saves), ".endc", ".end"]
-        log = spice.run("\n".join(lines) + "\n", self.folder, name)
+        # a lane at ff runs at 1 ps and takes about half an hour; the limit only catches a hang
+        log = spice.run("\n".join(lines) + "\n", self.folder, name, minutes=75)
         table = spice.read_table(self.folder / f"{name}.txt", self.saves, final_time=stop)
         table["log"] = log
         return table
