@@ -1,5 +1,3 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -187,15 +185,8 @@ def loop_times(time, clk, q, tap, vdd, span=UI - GUARD, band=BAND, skip=WARMUP):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", choices=sorted(spice.MODELS))
-    args = parser.parse_args(argv)
-    given = os.environ.get("SIGNOFF_CORNER")
-    if args.corner and given and args.corner != given:
-        parser.error(f"--corner {args.corner} disagrees with SIGNOFF_CORNER={given}")
-    values = spice.corner(args.corner)
+    values, folder = spice.development_bench("dfe_loop", argv)
     vdd = values["vdd"]
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "dfe_loop" / values["name"]))
     header = spice.prepare(folder, values)
     netlist = spice.cells(CELLS)
     bits = np.random.default_rng(SEED).integers(0, 2, BITS)

@@ -1,5 +1,3 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -90,15 +88,8 @@ def delays(time, source, output, vdd, period=PERIOD, last=LAST):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", choices=sorted(spice.MODELS))
-    args = parser.parse_args(argv)
-    given = os.environ.get("SIGNOFF_CORNER")
-    if args.corner and given and args.corner != given:
-        parser.error(f"--corner {args.corner} disagrees with SIGNOFF_CORNER={given}")
-    values = spice.corner(args.corner)
+    values, folder = spice.development_bench("dll_range", argv)
     vdd = values["vdd"]
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "dll_range" / values["name"]))
     header = spice.prepare(folder, values)
 
     controls = [vdd] + [float(vctrl) for vctrl in CONTROLS if vctrl < vdd]

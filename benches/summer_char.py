@@ -1,5 +1,3 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -68,14 +66,7 @@ def steps(vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", choices=sorted(spice.MODELS))
-    args = parser.parse_args(argv)
-    given = os.environ.get("SIGNOFF_CORNER")
-    if args.corner and given and args.corner != given:
-        parser.error(f"--corner {args.corner} disagrees with SIGNOFF_CORNER={given}")
-    values = spice.corner(args.corner)
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "summer_char" / values["name"]))
+    values, folder = spice.development_bench("summer_char", argv)
     header = spice.prepare(folder, values)
     deck = DECK.format(header=header, netlist=spice.cells(CELLS), cm=INPUT_CM, steps=steps(values["vdd"]))
     log = spice.run(deck, folder, "summer")

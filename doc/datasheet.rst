@@ -235,7 +235,69 @@ The benches named by file are development benches (``make characterise``) and ar
 Lane results
 ------------
 
-LANE_TABLE
+The lane bench runs the whole lane on transistors: the far-end open-drain drivers, the coupled
+route with both aggressors switching (PRBS9 and PRBS11, launched at the phase where their crosstalk
+peaks at the victim's sampling instant), the pads and terminations, the clock path from
+``reset_dll`` and the data path. The DLL locks in 120 WCK cycles, the interpolator code is chosen
+from the clock edge at that point, and 318 PRBS7 bits follow. The bits from the demultiplexer after
+the first 24 are compared with those sent. The CTLE setting, the DFE tap and the trims are chosen
+before the run from the transistor pulse responses of all four CTLE settings at the corner. Each
+figure below is from ``python3 -m sharpread.lane`` at the corner, as ``signoff run`` runs it
+(schematic). A run this short proves no error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, resistors -15%
+     - tt, wire loads x2
+   * - PRBS7 errors / bits compared
+     - 0 / 304
+     - 0 / 309
+     - FF_PRBS
+     - 0 / 309
+     - 0 / 308
+   * - Summer eye height, worse path (mV)
+     - 281
+     - 240
+     - FF_HEIGHT
+     - 135
+     - 282
+   * - Summer eye width, worse path (UI)
+     - 0.92
+     - 0.89
+     - FF_WIDTH
+     - 0.91
+     - 0.92
+   * - Energy, clock path charged whole (pJ/bit)
+     - 0.20
+     - 0.16
+     - FF_ENERGY
+     - 0.19
+     - 0.21
+   * - Energy, shared clock path over eight lanes (pJ/bit)
+     - 0.12
+     - 0.09
+     - FF_BYTE
+     - 0.11
+     - 0.12
+   * - CTLE setting, DFE tap code, trim code, interpolator code
+     - 3, 0, 34, 4
+     - 3, 2, 40, 10
+     - FF_CODES
+     - 3, 2, 31, 8
+     - 3, 0, 34, 0
+
+The energy excludes the termination supply ``vtt`` and includes the clock receiver, DLL, Vref and
+bias charged whole to the lane. It is far below the plan's 11.7 mW estimate, mainly because the
+CTLE (0.29 mW), the demultiplexer (35 uW) and the interpolator with the DCC (0.17 mW) draw much less
+than budgeted. Doubling every wire load moves the tt eye by less than 1 mV and 0.01 UI. The summer
+eye at tt is shown in ``eye_tt.png`` (made by ``make plots``).
+
+.. image:: eye_tt.png
 
 Open items
 ----------

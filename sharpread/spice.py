@@ -35,6 +35,21 @@ def corner(name=None):
     raise SimulationError(f"unknown corner {name}")
 
 
+def development_bench(name, argv=None):
+    """Corner values and run folder of a development bench from --corner or the signoff environment."""
+    import argparse
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=sorted(MODELS))
+    args = parser.parse_args(argv)
+    given = os.environ.get("SIGNOFF_CORNER")
+    if args.corner and given and args.corner != given:
+        parser.error(f"--corner {args.corner} disagrees with SIGNOFF_CORNER={given}")
+    values = corner(args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / name / values["name"]))
+    return values, folder
+
+
 def header(values):
     """Model, temperature and parameter lines for a corner, in the form signoff writes them."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")

@@ -35,7 +35,31 @@ None comes from the peak-distortion model, which is not built yet, and none from
 (no block is drawn). A PRBS result proves only the bits it counts: transient noise is absent in
 ngspice, so no error rate is claimed from it.
 
-RESULTS_TABLE
+The lane figures are from the `lane` bench (`python3 -m sharpread.lane`, run by `signoff run` at
+each corner): the whole lane on transistors from the far-end drivers through the coupled route,
+pads, clock path and data path, with both aggressors switching on PRBS9 and PRBS11 at their worst
+phase. 318 PRBS7 bits are sent after the DLL has locked from reset, and the bits recovered from the
+demultiplexer after the first 24 are compared with those sent. The block figures are from the block
+benches named in the datasheet.
+
+| figure | specification | tt | ss | ff | ss, resistors -15% | tt, wire loads x2 |
+|---|---|---|---|---|---|---|
+| PRBS7 errors / bits compared | 0 errors, 254 bits or more | 0 / 304 | 0 / 309 | FF_PRBS | 0 / 309 | 0 / 308 |
+| summer eye height, worse path (mV) | 44 or more at ss | 281 | 240 | FF_HEIGHT | 135 | 282 |
+| summer eye width, worse path (UI) | 0.40 or more at ss | 0.92 | 0.89 | FF_WIDTH | 0.91 | 0.92 |
+| energy, clock path included, termination excluded (pJ/bit) | 1.5 or less at tt | 0.20 | 0.16 | FF_ENERGY | 0.19 | 0.21 |
+| energy with the clock receiver, DLL, Vref and bias shared by eight lanes (pJ/bit) | | 0.12 | 0.09 | FF_BYTE | 0.11 | 0.12 |
+| channel loss at 6 GHz, 40 ohm ports with the pad (dB) | 9.0 to 9.5 | 9.25 | | | | |
+| CTLE boost at 6 GHz over DC, strongest setting (dB) | 6 or more at ss | 9.32 | 8.56 | 8.95 | | |
+| slicer residual offset after trim, worst of 20 seeds (mV) | 10 or less | 8.31 | 9.19 | 6.26 | | |
+| duty-cycle error after correction, 45% and 55% input (%) | 2 or less | 0.16, 0.02 | 0.73, 1.20 | 0.07, 0.13 | | |
+| interpolator codes over one period, INL (degrees) | 32, INL 15 or less at ss | 32, 2.45 | 32, 1.64 | 32, 4.85 | | |
+
+The CTLE boost and the interpolator figures at tt and ff are from the block benches run while
+designing; `signoff run` holds them at ss, where the specification sets them, and holds the slicer
+offset and the duty-cycle error at every corner. Not yet built, and so not in the table: the peak-distortion model (timing margin and model
+agreement), the training logic and its bench, and the logic's OpenROAD flow. They stand in
+`signoff/pending`.
 
 ## Sign-off
 
