@@ -257,37 +257,37 @@ figure below is from ``python3 -m sharpread.lane`` at the corner, as ``signoff r
    * - PRBS7 errors / bits compared
      - 0 / 304
      - 0 / 309
-     - FF_PRBS
+     - 0 / 304
      - 0 / 309
      - 0 / 308
    * - Summer eye height, worse path (mV)
      - 281
      - 240
-     - FF_HEIGHT
+     - 258
      - 135
      - 282
    * - Summer eye width, worse path (UI)
      - 0.92
      - 0.89
-     - FF_WIDTH
+     - 0.93
      - 0.91
      - 0.92
    * - Energy, clock path charged whole (pJ/bit)
      - 0.20
      - 0.16
-     - FF_ENERGY
+     - 0.27
      - 0.19
      - 0.21
    * - Energy, shared clock path over eight lanes (pJ/bit)
      - 0.12
      - 0.09
-     - FF_BYTE
+     - 0.16
      - 0.11
      - 0.12
    * - CTLE setting, DFE tap code, trim code, interpolator code
      - 3, 0, 34, 4
      - 3, 2, 40, 10
-     - FF_CODES
+     - 3, 0, 25, 10
      - 3, 2, 31, 8
      - 3, 0, 34, 0
 

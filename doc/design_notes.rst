@@ -78,10 +78,11 @@ Vref in a cold start
   its value and the summer outputs carried a large offset meanwhile. Vref now starts at 0.829 VDD.
 
 Time step
-  A 4 ps largest step stalled with a time step too small at 0.7 ns at tt. At ff, 2 ps stalled at
-  2.3 ns in a warm-started lane run with the Gear method, at the Vref node, while the lane run
-  from reset with the default method runs through at 2 ps (19 CPU minutes). Lane runs use 2 ps,
-  and a run that stalls is repeated once at half its step.
+  A 4 ps largest step stalled with a time step too small at 0.7 ns at tt. At ff a 2 ps step
+  stalls on the Vref node, at 2.3 ns in a warm-started run with the Gear method and at 44 ns in
+  the lane run from reset, after the code change, while a copy of that run without the pause went
+  through in 19 CPU minutes. Lane runs use 2 ps, 1 ps at ff (about 35 CPU minutes), and a run that
+  stalls is repeated once at half its step.
 
 Warm start of the DLL
   The lane first ran in two parts: a clock-path run from reset, whose settled DLL and DCC

@@ -161,7 +161,7 @@ class Deck:
         else:
             lines.append(tran)
         lines += [f"wrdata {name}.txt " + " ".join(self.saves), ".endc", ".end"]
-        # a lane repeated at 1 ps takes about half an hour; the limit only catches a hang
+        # a lane at 1 ps takes about half an hour; the limit only catches a hang
         log = spice.run("\n".join(lines) + "\n", self.folder, name, minutes=75)
         table = spice.read_table(self.folder / f"{name}.txt", self.saves, final_time=stop)
         table["log"] = log
@@ -321,7 +321,9 @@ def run_lane(values, folder, codes, aggressor, plot=None):
     deck.save(*summers, "v(xlane.clk)", "v(xlane.clkb)", "v(clk_div)", *data, "i(vdd)", "i(vshared)",
               "v(locked)", "v(dll_ctrl)", "v(dcc_ctrl)")
     choice = LAUNCH + SETTLE_CYCLES * PERIOD
-    table = deck.run("lane", stop, cold=True, pause=(choice, code_choice(vdd, codes["delay"], choice)))
+    # at ff a 2 ps step stalls on the Vref node late in the run
+    table = deck.run("lane", stop, cold=True, pause=(choice, code_choice(vdd, codes["delay"], choice)),
+                     step=STEP / 2 if values["process"] == "ff" else STEP)
     found = spice.measures(table["log"], ["pi_chosen", "lock_at_choice"])
     if found["lock_at_choice"] < vdd / 2:
         raise LaneError("the DLL had not locked when the interpolator code was chosen")

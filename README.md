@@ -44,11 +44,11 @@ benches named in the datasheet.
 
 | figure | specification | tt | ss | ff | ss, resistors -15% | tt, wire loads x2 |
 |---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 errors, 254 bits or more | 0 / 304 | 0 / 309 | FF_PRBS | 0 / 309 | 0 / 308 |
-| summer eye height, worse path (mV) | 44 or more at ss | 281 | 240 | FF_HEIGHT | 135 | 282 |
-| summer eye width, worse path (UI) | 0.40 or more at ss | 0.92 | 0.89 | FF_WIDTH | 0.91 | 0.92 |
-| energy, clock path included, termination excluded (pJ/bit) | 1.5 or less at tt | 0.20 | 0.16 | FF_ENERGY | 0.19 | 0.21 |
-| energy with the clock receiver, DLL, Vref and bias shared by eight lanes (pJ/bit) | | 0.12 | 0.09 | FF_BYTE | 0.11 | 0.12 |
+| PRBS7 errors / bits compared | 0 errors, 254 bits or more | 0 / 304 | 0 / 309 | 0 / 304 | 0 / 309 | 0 / 308 |
+| summer eye height, worse path (mV) | 44 or more at ss | 281 | 240 | 258 | 135 | 282 |
+| summer eye width, worse path (UI) | 0.40 or more at ss | 0.92 | 0.89 | 0.93 | 0.91 | 0.92 |
+| energy, clock path included, termination excluded (pJ/bit) | 1.5 or less at tt | 0.20 | 0.16 | 0.27 | 0.19 | 0.21 |
+| energy with the clock receiver, DLL, Vref and bias shared by eight lanes (pJ/bit) | | 0.12 | 0.09 | 0.16 | 0.11 | 0.12 |
 | channel loss at 6 GHz, 40 ohm ports with the pad (dB) | 9.0 to 9.5 | 9.25 | | | | |
 | CTLE boost at 6 GHz over DC, strongest setting (dB) | 6 or more at ss | 9.32 | 8.56 | 8.95 | | |
 | slicer residual offset after trim, worst of 20 seeds (mV) | 10 or less | 8.31 | 9.19 | 6.26 | | |
