@@ -226,7 +226,7 @@ ones that a row of the specification holds.
    * - Duty-cycle error after correction, 45% and 55% input (%)
      - 0.16, 0.02
      - 0.73, 1.20
-     - 0.07, 0.13
+     - 0.08, 0.08
      - ``dcc``, absolute value
 
 The benches named by file are development benches (``make characterise``) and are not part of

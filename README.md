@@ -52,7 +52,7 @@ benches named in the datasheet.
 | channel loss at 6 GHz, 40 ohm ports with the pad (dB) | 9.0 to 9.5 | 9.25 | | | | |
 | CTLE boost at 6 GHz over DC, strongest setting (dB) | 6 or more at ss | 9.32 | 8.56 | 8.95 | | |
 | slicer residual offset after trim, worst of 20 seeds (mV) | 10 or less | 8.31 | 9.19 | 6.26 | | |
-| duty-cycle error after correction, 45% and 55% input (%) | 2 or less | 0.16, 0.02 | 0.73, 1.20 | 0.07, 0.13 | | |
+| duty-cycle error after correction, 45% and 55% input (%) | 2 or less | 0.16, 0.02 | 0.73, 1.20 | 0.08, 0.08 | | |
 | interpolator codes over one period, INL (degrees) | 32, INL 15 or less at ss | 32, 2.45 | 32, 1.64 | 32, 4.85 | | |
 
 The CTLE boost and the interpolator figures at tt and ff are from the block benches run while
