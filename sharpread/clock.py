@@ -1,5 +1,6 @@
 import numpy as np
 
+from sharpread.eye import crossings
 from sharpread.spice import SimulationError
 
 
@@ -11,14 +12,7 @@ def edges(time, wave, level, rising=True):
         raise SimulationError("edges needs two equal one-dimensional arrays of at least two samples")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
         raise SimulationError("edges got a value that is not finite")
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    before, after = wave[index], wave[index + 1]
-    fraction = (level - before) / (after - before)
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return crossings(time, wave, level, rising)
 
 
 def _next_after(times, moment):

@@ -237,7 +237,6 @@ def pulse(values, folder):
 def response(time, wave, setting, tap):
     """Pulse response, mid-level and eye estimate of one CTLE setting from the pulse pattern."""
     one = LAUNCH + PULSE_ZEROS * UNIT
-    ones_from = LAUNCH + (2 * PULSE_ZEROS + 1) * UNIT
     baseline = float(np.interp(one - UNIT, time, wave))
     high = float(np.interp(time[-1], time, wave))
     offsets = np.arange(0, 12 * UNIT, 0.5e-12)
@@ -258,7 +257,6 @@ def response(time, wave, setting, tap):
     return {
         "setting": setting, "tap_full": tap, "mid": (baseline + high) / 2, "swing": high - baseline,
         "height": float(best["height"]), "delay": float(best["sample"]), "post": float(best["post"]),
-        "ones_from": ones_from,
     }
 
 
