@@ -77,7 +77,9 @@ def deck(values, header, netlist, duty, stop):
     lines.append("xclk wck_t wck_c vtt reset_dll ph0 ph90 ph180 ph270 locked vctrl nbias vdd 0 rx_clock")
     for tap in ("ph0", "ph90", "ph180", "ph270"):
         lines.append(f"cload_{tap} {tap} 0 {TAP_LOAD}")
-    lines += [f".tran {STEP:.3e} {stop:.4e}", ".control", "run", f"wrdata clock.txt {probes}", ".endc", ".end"]
+    # uic: with the narrower latch of the receiver the operating point no longer converges, and
+    # reset_dll holds the loop for the first 2 ns anyway
+    lines += [f".tran {STEP:.3e} {stop:.4e} uic", ".control", "run", f"wrdata clock.txt {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
