@@ -104,6 +104,8 @@ Clock receiver at low resistors
   balanced at 3 and 3 fins and the latch was cut to 1 fin. The receiver now toggles at every
   corner with resistors 15% low, nominal and 15% high. Its duty cycle moves 1.5 points at most
   (56.5% out for 55% in at ss), which the DLL and the DCC absorb.
+  With the narrower latch the clock bench's operating point no longer converged at tt, so that
+  bench now starts cold from reset like the lane (locked in 7.0 ns at tt with a 45% input).
 
 Singular-matrix warnings
   The runner first failed any log with a singular-matrix or gmin-stepping warning, but ngspice
