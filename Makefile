@@ -1,10 +1,14 @@
-PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 CORNER ?= tt
 CONFIG = signoff/sharpread.toml
 
 .PHONY: install unit lane channel plots characterise signoff test clean
 
-install:
+$(PYTHON):
+	python3 -m venv $(VENV)
+
+install: $(PYTHON)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 unit: install

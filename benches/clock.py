@@ -15,7 +15,8 @@ CELLS = ["circuits/rx_term.sp", "circuits/bias_gen.sp", "circuits/clock_rx.sp", 
 LEVEL = ROOT / "circuits" / "rx_clock.sp"
 CHANNEL = ROOT / "benches" / "channel_model.sp"
 PERIOD = 1 / 6e9
-EDGE = 15e-12
+# control edges of the far-end driver, as in the lane
+EDGE = 20e-12
 RESET = 2e-9
 CYCLES = 150
 WINDOW = 10
@@ -24,12 +25,6 @@ DUTIES = (0.45, 0.55)
 
 # interpolator inputs of this lane and its routing, as the bench load on each tap
 TAP_LOAD = 12e-15
-
-# stand-in for the channel when its model is absent: a first-order 2.3 GHz low-pass on the
-# driver control (9 dB at 6 GHz) and the pad capacitance
-EMULATED_POLE_OHMS = 1e3
-EMULATED_POLE_F = 70e-15
-PAD_F = 200e-15
 
 PROBES = ["wck_t", "wck_c", "ref", "fb", "ph0", "ph90", "ph180", "ph270", "vctrl", "locked", "idd"]
 
@@ -41,27 +36,23 @@ def control(first, second, fraction):
 
 
 def stimulus(duty):
+    if not CHANNEL.exists():
+        raise spice.SimulationError(f"{CHANNEL} is missing (python3 -m sharpread.channel --write makes it)")
     # a sinking driver pulls its pad low, so wck_t's driver is on while wck_t is low; the
     # pads start apart, because with both high the receiver's latch has no operating point
     # that gmin stepping can find at ss
-    lines = [f"vctl_t ctl_t 0 {control(0, 1, 1 - duty)}", f"vctl_c ctl_c 0 {control(1, 0, 1 - duty)}"]
-    if CHANNEL.exists():
-        lines += [f".include {CHANNEL}",
-                  "xdrv_t ctl_t far_t 0 far_driver",
-                  "xdrv_c ctl_c far_c 0 far_driver",
-                  "xch far_t far_c wck_t wck_c 0 channel_wck",
-                  "xesd_t wck_t 0 pad_esd",
-                  "xesd_c wck_c 0 pad_esd"]
-    else:
-        for side in ("t", "c"):
-            lines += [f"rpole_{side} ctl_{side} pole_{side} {EMULATED_POLE_OHMS}",
-                      f"cpole_{side} pole_{side} 0 {EMULATED_POLE_F}",
-                      f"gdrv_{side} wck_{side} 0 pole_{side} 0 6m",
-                      f"cpad_{side} wck_{side} 0 {PAD_F}"]
-    return lines
+    return [f"vctl_t ctl_t 0 {control(0, 1, 1 - duty)}", f"vctl_c ctl_c 0 {control(1, 0, 1 - duty)}",
+            f".include {CHANNEL}",
+            "xdrv_t ctl_t far_t 0 far_driver",
+            "xdrv_c ctl_c far_c 0 far_driver",
+            "xch far_t far_c wck_t wck_c 0 channel_wck",
+            "xesd_t wck_t 0 pad_esd",
+            "xesd_c wck_c 0 pad_esd"]
 
 
 def deck(values, header, netlist, duty, stop):
+    if ".subckt bias_gen " not in netlist.lower():
+        raise spice.SimulationError("the netlist has no bias_gen, which the clock receiver needs")
     probes = " ".join(["v(wck_t)", "v(wck_c)", "v(xclk.ref)", "v(xclk.fb)", "v(ph0)", "v(ph90)",
                        "v(ph180)", "v(ph270)", "v(vctrl)", "v(locked)", "i(vdd)"])
     lines = ["clock path from reset", f".include {header}", netlist, f".include {LEVEL}",
@@ -70,10 +61,7 @@ def deck(values, header, netlist, duty, stop):
              "vbias vbias 0 {vdd}",
              f"vreset reset_dll 0 pwl(0 {{vdd}} {RESET:.4e} {{vdd}} {RESET + EDGE:.4e} 0)"]
     lines += stimulus(duty)
-    if (ROOT / "circuits" / "bias_gen.sp").exists():
-        lines.append("xbias nbias vbias 0 bias_gen")
-    else:
-        lines += ["rbias vbias nbias {5k*res_scale}", "nbiasdiode nbias nbias 0 0 nmos_lvt nfin=2"]
+    lines.append("xbias nbias vbias 0 bias_gen")
     lines.append("xclk wck_t wck_c vtt reset_dll ph0 ph90 ph180 ph270 locked vctrl nbias vdd 0 rx_clock")
     for tap in ("ph0", "ph90", "ph180", "ph270"):
         lines.append(f"cload_{tap} {tap} 0 {TAP_LOAD}")
@@ -133,7 +121,7 @@ def run_duty(values, netlist, duty):
 
 
 def main():
-    values = spice.corner()
+    values, _ = spice.development_bench("clock")
     netlist = spice.cells(CELLS)
     given = os.environ.get("SIGNOFF_CLOCK_DUTY")
     duties = [float(given)] if given else list(DUTIES)
@@ -158,4 +146,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except spice.SimulationError as error:
+        print(f"clock bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

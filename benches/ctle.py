@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -21,9 +20,6 @@ SKIP = 8
 BOOST_HZ = 6e9
 LOW = -0.18
 HIGH = 0.14
-
-# two summer input pairs at about 1.5 fF each, used while the summer netlist is missing
-SUMMER_INPUT_F = 3e-15
 
 
 def prbs7(count, seed=0x7F):
@@ -102,7 +98,19 @@ def pattern_source(bits, low, ui, edge):
     return "pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in points) + ")"
 
 
-def deck(values, header, netlist, summer, calibrating=False):
+def with_loads(netlist, root=ROOT):
+    """The cells' netlist with rx_term and dfe_summer added from their schematics when absent."""
+    for name, path in (("rx_term", CELLS[0]), ("dfe_summer", SUMMER)):
+        if f".subckt {name} " in netlist.lower():
+            continue
+        source = Path(root, path)
+        if not source.exists():
+            raise spice.SimulationError(f"{source} is missing, so the bench has no {name} to load the CTLE")
+        netlist += "\n" + source.read_text()
+    return netlist
+
+
+def deck(values, header, netlist, calibrating=False):
     vdd = values["vdd"]
     vref = RATIO * vdd
     termination = 40 * values["res_scale"]
@@ -115,16 +123,12 @@ def deck(values, header, netlist, summer, calibrating=False):
     sweep_low = source_for(vref + LOW - 0.03)
     sweep_high = source_for(vref + HIGH + 0.03)
     bits = prbs7(BITS)
-    if summer:
-        load = "\n".join(
-            f"xsummer{side} outp outn vdd 0 summer{side}p summer{side}n 0 0 0 0 0 nbias vdd 0 dfe_summer"
-            for side in ("even", "odd"))
-    else:
-        load = f"cloadp outp 0 {SUMMER_INPUT_F}\ncloadn outn 0 {SUMMER_INPUT_F}"
+    load = "\n".join(
+        f"xsummer{side} outp outn vdd 0 summer{side}p summer{side}n 0 0 0 0 0 nbias vdd 0 dfe_summer"
+        for side in ("even", "odd"))
     guesses = ["v(nbias)=0.5", "v(xctle.tailbias)=0.35", f"v(xctle.cal_enb)={0 if calibrating else vdd}"]
-    if summer:
-        for side in ("even", "odd"):
-            guesses += [f"v(xsummer{side}.gatep)={vdd}", f"v(xsummer{side}.gaten)=0", f"v(xsummer{side}.calb)={vdd}"]
+    for side in ("even", "odd"):
+        guesses += [f"v(xsummer{side}.gatep)={vdd}", f"v(xsummer{side}.gaten)=0"]
     nodeset = ".nodeset " + " ".join(guesses)
     if calibrating:
         control = f""".control
@@ -207,18 +211,13 @@ iprobe 0 outp dc 0
 
 
 def main():
-    values = spice.corner(sys.argv[1] if len(sys.argv) > 1 else None)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "dev" / "frontend" / f"bench_{values['name']}")
+    values, folder = spice.development_bench("frontend")
     header = spice.prepare(folder, values)
-    netlist = spice.cells(CELLS)
     # cells that signoff does not list are read from their schematics
-    for name, path in (("rx_term", CELLS[0]), ("dfe_summer", SUMMER)):
-        if f".subckt {name} " not in netlist.lower() and (ROOT / path).exists():
-            netlist += "\n" + (ROOT / path).read_text()
-    summer = ".subckt dfe_summer " in netlist.lower()
-    log = spice.run(deck(values, header, netlist, summer), folder, "ctle")
+    netlist = with_loads(spice.cells(CELLS))
+    log = spice.run(deck(values, header, netlist), folder, "ctle")
     op = spice.measures(log, ["cm_out", "idd", "offset", "probe", "vref_idle"])
-    log = spice.run(deck(values, header, netlist, summer, calibrating=True), folder, "ctle_cal")
+    log = spice.run(deck(values, header, netlist, calibrating=True), folder, "ctle_cal")
     op.update(spice.measures(log, ["vref_cal"]))
 
     curves = {}
@@ -262,10 +261,13 @@ def main():
         "tran_out_max": max(wave["outp"][settled].max(), wave["outn"][settled].max()),
         "tran_vref_ripple_mv": 1e3 * np.ptp(wave["vref"][settled]),
     })
-    print(f"load: {'two dfe_summer instances' if summer else 'capacitors for two summer input pairs'}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"ctle bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -3,6 +3,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
+import skrf
 from scipy.linalg import expm
 from scipy.optimize import nnls
 
@@ -173,11 +174,26 @@ DRIVER_RESISTANCE = 5e3
 EDGE = 20e-12
 
 
+def s_parameters(freq, route=DQ, pad=PAD_CAP):
+    """S-parameters in 40 ohm of the route with the pad at each near end, far-end ports first."""
+    freq = np.atleast_1d(np.asarray(freq, dtype=float))
+    n = route.lines
+    chain = route.abcd(freq)
+    a, b, d = chain[:, :n, :n], chain[:, :n, n:], chain[:, n:, n:]
+    inverse = np.linalg.inv(b)
+    # the route is reciprocal, so the far-to-near block is the transpose of the near-to-far one;
+    # C - D B^-1 A would cancel to rounding noise far above the ladder's cutoff
+    y_pad = (2j * np.pi * freq * pad)[:, None, None] * np.eye(n)
+    y = np.block([[d @ inverse, -np.swapaxes(inverse, 1, 2)], [-inverse, inverse @ a + y_pad]])
+    return skrf.network.y2s(y, PORT)
+
+
 def victim(freq, route=DQ):
     """Victim S21 and the far-end crosstalk from each aggressor, keyed by name."""
-    h = route.transfer(freq)
+    s = s_parameters(freq, route)
     middle = route.lines // 2
-    return {"victim": h[:, middle, middle], "aggressor1": h[:, middle, 0], "aggressor2": h[:, middle, -1]}
+    near = route.lines + middle
+    return {"victim": s[:, near, middle], "aggressor1": s[:, near, 0], "aggressor2": s[:, near, route.lines - 1]}
 
 
 def driver_transfer(freq, route=DQ):

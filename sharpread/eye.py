@@ -16,70 +16,81 @@ def crossings(time, wave, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def opening(time, wave, edges, classes, offsets):
-    """Inner opening (lowest 1 less highest 0) of the wave at each offset from the sampling edges."""
+class EyeError(ValueError):
+    pass
+
+
+def margins(time, wave, edges, classes, offsets, threshold):
+    """Worst distance of the ones above and the zeros below the threshold at each offset from the edges."""
     sample = np.interp(np.add.outer(offsets, edges), time, wave)
     ones = classes.astype(bool)
     if ones.all() or not ones.any():
-        raise ValueError("the sampled bits hold only one value")
-    return sample[:, ones].min(axis=1) - sample[:, ~ones].max(axis=1)
+        raise EyeError("the sampled bits hold only one value")
+    return np.minimum(sample[:, ones].min(axis=1) - threshold, threshold - sample[:, ~ones].max(axis=1))
 
 
-def eye(time, wave, edges, bits, launch, unit, span=40, step=0.25e-12):
-    """Inner eye height and width of one half-rate path around its sampling edges.
+def sampled_eye(time, wave, edges, bits, launch, unit, threshold, span=16, step=0.25e-12):
+    """Eye height and width of one slicer at its own clock edges, about its threshold.
 
-    edges are the path's sampling instants; bit n of bits is launched at launch + n*unit. The bit
-    that each edge decides is found by trying every latency of up to span bits and keeping the one
-    with the widest opening at the edges themselves, so a neighbouring bit's eye is never taken.
-    Edges that fall outside the pattern at a latency are left out at it. The eye is the open
-    interval around the edges (or the nearest one within half a unit); its height is the largest
-    opening in it. Returns (height, width in units, latency in bits, offset of the interval's centre
-    from the edges). A shut eye gives its least-closed opening within half a unit and width 0.
+    edges are the slicer's sampling instants, and bit n of bits is launched at launch + n*unit. The
+    bit an edge decides is bits[floor((edge - launch)/unit) - latency]. Every latency from 0 to
+    span - 1 is tried, and the one with the most correct decisions at the edges is kept (of equal
+    counts, the shortest). At the kept latency every edge must decide a bit of the pattern.
+
+    The height is twice the smaller of (lowest one less threshold) and (threshold less highest
+    zero) at the edges, negative when the eye is shut. The width is twice the shorter time from the
+    edges to the nearest offset, earlier or later, at which a one falls to the threshold or a zero
+    rises to it, so a late or early clock narrows it by twice its error. It is 0 when the eye is
+    shut at the edges. Returns (height in volts, width in units, latency in bits).
     """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
     edges = np.asarray(edges, dtype=float)
     bits = np.asarray(bits)
-    if edges.size < 8:
-        raise ValueError("too few sampling edges for an eye")
+    if time.ndim != 1 or time.size != wave.size or time.size < 2:
+        raise EyeError("time and wave must be equal arrays of two or more points")
+    if not (np.all(np.isfinite(wave)) and np.all(np.diff(time) > 0)):
+        raise EyeError("the waveform must be finite with time rising")
+    if bits.ndim != 1 or not np.isin(bits, (0, 1)).all():
+        raise EyeError("bits must be 0 or 1")
+    if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)):
+        raise EyeError("too few sampling edges for an eye")
     if edges.min() < time[0] + 1.5 * unit or edges.max() > time[-1] - 1.5 * unit:
-        raise ValueError("sampling edges run outside the waveform")
-    offsets = np.arange(-1.5 * unit, 1.5 * unit + step / 2, step)
-    centre = int(np.argmin(np.abs(offsets)))
+        raise EyeError("sampling edges run outside the waveform")
+
+    # decision latency
+    levels = np.interp(edges, time, wave) > threshold
     position = np.floor((edges - launch) / unit).astype(int)
     best = None
     for latency in range(span):
         index = position - latency
         inside = (index >= 0) & (index < bits.size)
-        if np.count_nonzero(inside) < 8:
-            continue
-        classes = bits[index[inside]]
-        if classes.all() or not classes.any():
-            continue
-        open_ = opening(time, wave, edges[inside], classes, offsets)
-        if best is None or open_[centre] > best[1][centre]:
-            best = (latency, open_)
-    if best is None:
-        raise ValueError("no latency places the sampled bits inside the pattern")
-    latency, open_ = best
-    near = np.abs(offsets) <= unit / 2
-    candidates = np.nonzero(near & (open_ > 0))[0]
-    if candidates.size == 0:
-        peak = int(np.argmax(np.where(near, open_, -np.inf)))
-        return open_[peak], 0.0, latency, offsets[peak]
-    seed = candidates[np.argmin(np.abs(offsets[candidates]))]
-    left = seed
-    while left > 0 and open_[left - 1] > 0:
-        left -= 1
-    right = seed
-    while right < open_.size - 1 and open_[right + 1] > 0:
-        right += 1
-    height = open_[left:right + 1].max()
-    first = offsets[left]
-    if left > 0:
-        first -= step * open_[left] / (open_[left] - open_[left - 1])
-    last = offsets[right]
-    if right < open_.size - 1:
-        last += step * open_[right] / (open_[right] - open_[right + 1])
-    return height, (last - first) / unit, latency, (first + last) / 2
+        correct = int(np.count_nonzero(levels[inside] == bits[index[inside]].astype(bool)))
+        if best is None or correct > best[1]:
+            best = (latency, correct)
+    latency = best[0]
+    index = position - latency
+    if index.min() < 0 or index.max() >= bits.size:
+        raise EyeError(f"at latency {latency} some edges decide no bit of the pattern")
+    classes = bits[index]
+
+    # height at the edges, width about them
+    count = int(np.ceil(1.5 * unit / step))
+    offsets = step * np.arange(-count, count + 1)
+    margin = margins(time, wave, edges, classes, offsets, threshold)
+    height = 2 * margin[count]
+    if margin[count] <= 0:
+        return height, 0.0, latency
+    shut = np.nonzero(margin <= 0)[0]
+    later = shut[shut > count]
+    earlier = shut[shut < count]
+    if later.size == 0 or earlier.size == 0:
+        raise EyeError("the eye does not close within 1.5 units of the edges")
+    right = later[0]
+    left = earlier[-1]
+    after = offsets[right - 1] + step * margin[right - 1] / (margin[right - 1] - margin[right])
+    before = offsets[left + 1] - step * margin[left + 1] / (margin[left + 1] - margin[left])
+    return height, 2 * min(after, -before) / unit, latency
 
 
 def energy_per_bit(time, current, voltage, start, stop, rate):

@@ -19,28 +19,38 @@ def prbs(order, count, seed=1):
     return bits
 
 
-def align(received, sent, skip=0):
-    """Best latency of a received stream against the sent one.
+class AlignError(ValueError):
+    pass
 
-    received[i] is compared with sent[i + offset] for i >= skip; every offset that keeps at least
-    half the received bits inside the sent stream is tried. Returns (offset, errors, compared).
+
+def _bits(values, name):
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size == 0:
+        raise AlignError(f"{name} must be a non-empty sequence of bits")
+    if not np.isin(array, (0, 1)).all():
+        raise AlignError(f"{name} holds values other than 0 and 1")
+    return array.astype(np.int8)
+
+
+def align(received, sent, period=127, minimum=254):
+    """Latency of a received stream within one pattern period, with its errors.
+
+    received[i] is compared with sent[i + offset] for every offset in 0 .. period - 1, and every
+    received bit that falls inside the sent stream at that offset is counted. The offset with the
+    most matching bits is kept, and of equal ones the smallest. A later offset compares fewer bits,
+    so it cannot win by leaving errors at the end of the stream out. Raises AlignError on garbled
+    input and when fewer than minimum bits are compared. Returns (offset, errors, compared).
     """
-    received = np.asarray(received, dtype=np.int8)
-    sent = np.asarray(sent, dtype=np.int8)
-    if received.ndim != 1 or sent.ndim != 1 or received.size <= skip:
-        raise ValueError("nothing to compare")
-    if not (np.isin(received, (0, 1)).all() and np.isin(sent, (0, 1)).all()):
-        raise ValueError("bits must be 0 or 1")
-    tail = received[skip:]
+    received = _bits(received, "the received stream")
+    sent = _bits(sent, "the sent stream")
+    if period < 1:
+        raise AlignError("the pattern period must be one bit or more")
     best = None
-    for offset in range(-skip, sent.size - skip):
-        start = skip + offset
-        length = min(tail.size, sent.size - start)
-        if length < tail.size // 2 or start < 0:
-            continue
-        errors = int(np.count_nonzero(tail[:length] != sent[start:start + length]))
-        if best is None or errors < best[1] or (errors == best[1] and length > best[2]):
+    for offset in range(min(period, sent.size)):
+        length = min(received.size, sent.size - offset)
+        errors = int(np.count_nonzero(received[:length] != sent[offset:offset + length]))
+        if best is None or length - errors > best[2] - best[1]:
             best = (offset, errors, length)
-    if best is None:
-        raise ValueError("the sent stream is too short for the received one")
+    if best[2] < minimum:
+        raise AlignError(f"only {best[2]} bits compared at offset {best[0]}, {minimum} needed")
     return best

@@ -1,11 +1,19 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from sharpread import clock
 from sharpread.spice import SimulationError, read_table
 
+spec = importlib.util.spec_from_file_location("clock_bench", Path(__file__).resolve().parent.parent / "benches" / "clock.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
 PERIOD = 1 / 6e9
 STEP = 0.25e-12
+BIAS = ".subckt bias_gen nbias vdd vss\n.ends bias_gen\n"
 
 
 def square(time, delay, duty=0.5, period=PERIOD, vdd=0.7, edge=15e-12):
@@ -113,3 +121,30 @@ def test_missing_or_garbled_table_fails(tmp_path):
     garbled.write_text("0 0.1 0 0.2\n1e-12 zz 1e-12 0.3\n")
     with pytest.raises(SimulationError):
         read_table(garbled, ["ph0", "ph90"])
+
+
+def test_bench_deck_drives_the_channel_model():
+    deck = bench.deck({"vdd": 0.7}, "header.spice", BIAS, 0.45, 10e-9)
+    assert f".include {bench.CHANNEL}" in deck
+    assert "xch far_t far_c wck_t wck_c 0 channel_wck" in deck
+    assert "xbias nbias vbias 0 bias_gen" in deck
+
+
+def test_bench_without_the_channel_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "CHANNEL", tmp_path / "channel_model.sp")
+    with pytest.raises(SimulationError, match="channel_model.sp is missing"):
+        bench.deck({"vdd": 0.7}, "header.spice", BIAS, 0.45, 10e-9)
+
+
+def test_bench_without_the_bias_generator_fails():
+    with pytest.raises(SimulationError, match="bias_gen"):
+        bench.deck({"vdd": 0.7}, "header.spice", ".subckt clock_rx a b\n.ends clock_rx\n", 0.45, 10e-9)
+
+
+def test_bench_driver_control_has_the_far_end_edges():
+    first, second, delay, rise, fall, width, period = (
+        float(item) for item in bench.control(0, 1, 0.55)[len("pulse("):-1].split())
+    assert (rise, fall) == pytest.approx((20e-12, 20e-12))
+    # the 50% points are half an edge from the corners, so the high time is the fraction given
+    assert width + rise == pytest.approx(0.55 * PERIOD, rel=1e-3)
+    assert period == pytest.approx(PERIOD, rel=1e-6)

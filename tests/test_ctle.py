@@ -128,3 +128,18 @@ def test_pattern_source_levels_and_edges():
     assert all(b >= a for a, b in zip(times, times[1:]))
     assert times[2] - times[1] == pytest.approx(15e-12, rel=1e-3)
     assert (times[1] + times[2]) / 2 == pytest.approx(ui, rel=1e-3)
+
+
+def test_missing_summer_schematic_fails(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "rx_term.sp").write_text(".subckt rx_term pad vtt\n.ends rx_term\n")
+    with pytest.raises(ctle.spice.SimulationError, match="dfe_summer"):
+        ctle.with_loads(".subckt ctle in out\n.ends ctle\n", root=tmp_path)
+    (tmp_path / "circuits" / "dfe_summer.sp").write_text(".subckt dfe_summer a b\n.ends dfe_summer\n")
+    netlist = ctle.with_loads(".subckt ctle in out\n.ends ctle\n", root=tmp_path)
+    assert ".subckt rx_term " in netlist and ".subckt dfe_summer " in netlist
+
+
+def test_summer_given_by_the_netlist_is_not_read_again(tmp_path):
+    given = ".subckt rx_term pad vtt\n.ends rx_term\n.subckt dfe_summer a b\n.ends dfe_summer\n"
+    assert ctle.with_loads(given, root=tmp_path) == given

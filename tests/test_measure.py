@@ -19,20 +19,77 @@ def test_prbs_rejects_zero_seed():
         prbs.prbs(7, 10, seed=0)
 
 
+def lane_pattern():
+    return np.tile(prbs.prbs(7, 127), 3)[:318]
+
+
 def test_align_finds_latency_and_counts_one_flip_once():
-    sent = prbs.prbs(7, 300)
-    received = sent[37:37 + 254].copy()
-    assert prbs.align(received, sent) == (37, 0, 254)
+    sent = lane_pattern()
+    received = sent[37:37 + 260].copy()
+    assert prbs.align(received, sent) == (37, 0, 260)
     received[100] ^= 1
+    assert prbs.align(received, sent) == (37, 1, 260)
+
+
+def test_align_counts_late_errors():
+    sent = lane_pattern()
+    received = sent[30:].copy()
+    # 56 flips, every one past bit 200 of the sent stream
+    late = np.arange(201, 313, 2) - 30
+    received[late] ^= 1
+    assert late.size == 56
+    assert prbs.align(received, sent) == (30, 56, 288)
+
+
+def test_align_stream_longer_than_the_pattern_tail():
+    sent = lane_pattern()
+    received = np.r_[sent[20:], np.zeros(18, dtype=np.int8)]
+    assert prbs.align(received, sent) == (20, 0, 298)
+
+
+@pytest.mark.parametrize("kind", ["stuck0", "stuck1", "inverted", "slipped"])
+def test_align_reports_broken_streams(kind):
+    sent = lane_pattern()
+    received = sent[30:].copy()
+    if kind == "stuck0":
+        received[:] = 0
+    elif kind == "stuck1":
+        received[:] = 1
+    elif kind == "inverted":
+        received ^= 1
+    else:
+        received = np.delete(received, 140)
     offset, errors, compared = prbs.align(received, sent)
-    assert (offset, errors, compared) == (37, 1, 254)
+    assert compared >= 254
+    assert errors > 50
 
 
-def test_align_rejects_garbage():
+def test_align_fails_on_a_short_comparison():
+    sent = lane_pattern()
+    with pytest.raises(prbs.AlignError):
+        prbs.align(sent[30:30 + 253], sent)
+    assert prbs.align(sent[30:30 + 100], sent, minimum=100) == (30, 0, 100)
+
+
+def test_align_counts_idle_bits_after_a_stream_a_period_late():
+    sent = lane_pattern()
+    received = np.r_[sent[150:], np.ones(100, dtype=np.int8)]
+    offset, errors, compared = prbs.align(received, sent)
+    assert offset == 23 and compared == 268
+    assert errors > 30
+
+
+@pytest.mark.parametrize("received", [[0, 1, 2, 1], [0, 0.5, 1, 1], [0, np.nan, 1, 1], [], [[0, 1], [1, 0]]])
+def test_align_rejects_garbage(received):
     with pytest.raises(ValueError):
-        prbs.align([0, 1, 2, 1], [0, 1, 1, 0, 1])
+        prbs.align(received, lane_pattern(), minimum=1)
+
+
+def test_align_rejects_a_garbled_pattern():
     with pytest.raises(ValueError):
-        prbs.align([], [0, 1])
+        prbs.align([0, 1, 1, 0], [0, 1, 3, 0, 1], minimum=1)
+    with pytest.raises(ValueError):
+        prbs.align([0, 1, 1, 0], [], minimum=1)
 
 
 def nrz(bits, amplitude, post, edge, time, launch):
@@ -55,31 +112,66 @@ def nrz(bits, amplitude, post, edge, time, launch):
     return amplitude * wave(bits, 0.0) + post * wave(bits, UNIT)
 
 
-def synthetic(amplitude=0.05, post=0.0, edge=20e-12, skew=0.0):
+def synthetic(amplitude=0.1, post=0.0, edge=20e-12, skew=0.0, latency=0, level=0.3):
     bits = prbs.prbs(7, 200)
     launch = 100e-12
-    time = np.arange(0, launch + 200 * UNIT, 0.5e-12)
-    wave = nrz(bits, amplitude, post, edge, time, launch)
+    time = np.arange(0, launch + 210 * UNIT, 0.5e-12)
+    wave = level + nrz(bits, amplitude, post, edge, time - latency * UNIT, launch)
     # even path decides the even bits, at their centres
-    edges = launch + (np.arange(20, 180, 2) + 0.5) * UNIT + skew
+    edges = launch + (np.arange(20, 180, 2) + latency + 0.5) * UNIT + skew
     return time, wave, edges, bits, launch
 
 
-def test_eye_height_and_width_of_clean_nrz():
+def test_eye_centred_on_the_threshold():
     time, wave, edges, bits, launch = synthetic()
-    height, width, latency, offset = eye.eye(time, wave, edges, bits, launch, UNIT)
-    assert height == pytest.approx(0.1, rel=0.01)
-    assert width == pytest.approx(1.0, abs=0.02)
+    height, width, latency = eye.sampled_eye(time, wave, edges, bits, launch, UNIT, 0.3)
+    assert height == pytest.approx(0.2, abs=1e-3)
+    assert width == pytest.approx(1.0, abs=0.01)
     assert latency == 0
 
 
-def test_eye_with_post_cursor_and_skewed_edges():
-    time, wave, edges, bits, launch = synthetic(amplitude=0.05, post=0.02, skew=20e-12)
-    height, width, latency, offset = eye.eye(time, wave, edges, bits, launch, UNIT)
-    assert height == pytest.approx(2 * (0.05 - 0.02), rel=0.02)
-    assert offset == pytest.approx(-20e-12, abs=12e-12)
-    # crossings spread over 0.4 of the 10 ps half-edge, so 4 ps comes off the unit interval
-    assert width == pytest.approx(1 - 4e-12 / UNIT, abs=0.005)
+def test_eye_finds_the_latency():
+    time, wave, edges, bits, launch = synthetic(latency=3)
+    height, width, latency = eye.sampled_eye(time, wave, edges, bits, launch, UNIT, 0.3)
+    assert latency == 3
+    assert height == pytest.approx(0.2, abs=1e-3)
+    # a span short of the latency must not find an open eye elsewhere
+    height, width, latency = eye.sampled_eye(time, wave, edges, bits, launch, UNIT, 0.3, span=3)
+    assert height < 0 and width == 0.0
+
+
+@pytest.mark.parametrize("shift", [0.06, -0.06])
+def test_eye_off_the_threshold(shift):
+    time, wave, edges, bits, launch = synthetic()
+    height, width, _ = eye.sampled_eye(time, wave + shift, edges, bits, launch, UNIT, 0.3)
+    assert height == pytest.approx(0.2 - 0.12, abs=1e-3)
+    # a 60 mV shift moves one side's crossings 6 ps into the 20 ps edge at each end
+    assert width == pytest.approx(1 - 12e-12 / UNIT, abs=0.01)
+
+
+def test_eye_threshold_off_the_mid_level():
+    time, wave, edges, bits, launch = synthetic()
+    height, width, _ = eye.sampled_eye(time, wave, edges, bits, launch, UNIT, 0.24)
+    assert height == pytest.approx(0.08, abs=1e-3)
+    assert width == pytest.approx(1 - 12e-12 / UNIT, abs=0.01)
+
+
+@pytest.mark.parametrize("skew", [38e-12, -38e-12])
+def test_eye_sampled_late_or_early(skew):
+    time, wave, edges, bits, launch = synthetic(skew=skew)
+    height, width, latency = eye.sampled_eye(time, wave, edges, bits, launch, UNIT, 0.3)
+    assert latency == 0
+    # 3.7 ps from the bit boundary on a 20 ps edge of 0.2 V
+    assert height == pytest.approx(2 * 0.1 * (UNIT / 2 - 38e-12) / 10e-12, abs=2e-3)
+    assert width == pytest.approx(2 * (UNIT / 2 - 38e-12) / UNIT, abs=0.01)
+
+
+def test_eye_with_post_cursor():
+    time, wave, edges, bits, launch = synthetic(amplitude=0.05, post=0.02)
+    height, width, _ = eye.sampled_eye(time, wave, edges, bits, launch, UNIT, 0.3)
+    assert height == pytest.approx(2 * (0.05 - 0.02), abs=1e-3)
+    # crossings spread over 0.4 of the 10 ps half-edge, so 4 ps comes off each side
+    assert width == pytest.approx(1 - 8e-12 / UNIT, abs=0.01)
 
 
 def test_eye_takes_the_bit_at_the_edge_not_a_taller_neighbour():
@@ -87,22 +179,45 @@ def test_eye_takes_the_bit_at_the_edge_not_a_taller_neighbour():
     index = np.clip(np.floor((time - launch) / UNIT).astype(int), 0, None)
     # odd bits are 60% taller, and the even path samples the even bits
     gain = np.where(index % 2 == 1, 1.6, 1.0)
-    height, width, latency, offset = eye.eye(time, wave * gain, edges, bits, launch, UNIT)
+    height, width, latency = eye.sampled_eye(time, 0.3 + (wave - 0.3) * gain, edges, bits, launch, UNIT, 0.3)
     assert latency == 0
-    assert height == pytest.approx(0.1, rel=0.02)
-    assert offset == pytest.approx(0.0, abs=3e-12)
+    assert height == pytest.approx(0.2, abs=2e-3)
 
 
-def test_eye_inverted_data_is_closed():
+def test_eye_swapped_polarity_is_shut():
     time, wave, edges, bits, launch = synthetic()
-    height, width, _, _ = eye.eye(time, -wave, edges, bits, launch, UNIT, span=1)
+    height, width, _ = eye.sampled_eye(time, 0.6 - wave, edges, bits, launch, UNIT, 0.3)
     assert height < 0 and width == 0.0
 
 
-def test_eye_rejects_edges_outside_waveform():
+def test_eye_errors_late_in_the_pattern_close_it():
     time, wave, edges, bits, launch = synthetic()
-    with pytest.raises(ValueError):
-        eye.eye(time, wave, edges + 1e-6, bits, launch, UNIT)
+    flipped = bits.copy()
+    flipped[170] ^= 1
+    height, width, latency = eye.sampled_eye(time, wave, edges, flipped, launch, UNIT, 0.3)
+    assert latency == 0
+    assert height == pytest.approx(-0.2, abs=1e-3) and width == 0.0
+
+
+def test_eye_rejects_bad_input():
+    time, wave, edges, bits, launch = synthetic()
+    with pytest.raises(eye.EyeError):
+        eye.sampled_eye(time, wave, edges + 1e-6, bits, launch, UNIT, 0.3)
+    with pytest.raises(eye.EyeError):
+        eye.sampled_eye(time, wave, edges[:4], bits, launch, UNIT, 0.3)
+    broken = wave.copy()
+    broken[500] = np.nan
+    with pytest.raises(eye.EyeError):
+        eye.sampled_eye(time, broken, edges, bits, launch, UNIT, 0.3)
+    with pytest.raises(eye.EyeError):
+        eye.sampled_eye(time, wave[:-1], edges, bits, launch, UNIT, 0.3)
+    garbled = bits.astype(float)
+    garbled[40] = 0.5
+    with pytest.raises(eye.EyeError):
+        eye.sampled_eye(time, wave, edges, garbled, launch, UNIT, 0.3)
+    # edges that run past the end of the pattern at every latency
+    with pytest.raises(eye.EyeError):
+        eye.sampled_eye(time, wave, edges, bits[:150], launch, UNIT, 0.3)
 
 
 def test_crossings_direction():
