@@ -1,0 +1,362 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from sharpread import model, prbs
+from model_synthetic import PERIOD, UNIT, synthetic_responses, write_responses
+
+STEP = PERIOD / 32
+PEAK = 300e-12
+
+
+def quiet(**options):
+    """Synthetic responses without crosstalk."""
+    options.setdefault("crosstalk_v", (0.0, 0.0))
+    return synthetic_responses(**options)
+
+
+def peak_levels(responses, ctle, dfe):
+    """Worst-case levels where the cursors were placed, which is not the pulse maximum."""
+    eye = model.Eye(responses, ctle, dfe)
+    index = int(np.argmin(np.abs(eye.offsets + eye.peak - PEAK)))
+    return eye.one_low[index], eye.zero_high[index]
+
+
+# peak distortion
+
+def test_two_cursor_pulse_has_hand_computed_halves():
+    main, post = 0.10, 0.03
+    responses = quiet(cursors={0: main, 1: post}, mid_v=0.01)
+    baseline = 0.01 - (main + post) / 2
+    one_low, zero_high = peak_levels(responses, 2, 0)
+    assert one_low == pytest.approx(baseline + main, abs=1e-4)
+    assert zero_high == pytest.approx(baseline + post, abs=1e-4)
+
+    # trim 31 sits 1.9 mV above 0 V, so the lower half (threshold less highest zero) limits the eye
+    threshold = 0.5 * 3.8e-3
+    upper = baseline + main - threshold
+    lower = threshold - baseline - post
+    assert upper == pytest.approx(0.0431) and lower == pytest.approx(0.0269)
+    height, _ = model.pattern_eye(responses, 2, 0, 8, (31, 31), prbs.prbs(7, 300))
+    assert height == pytest.approx(2 * lower, abs=2e-4)
+
+    assert model.worst_eye(responses, 2, 0, (31, 31), (0.0, 0.0))["height_v"] == pytest.approx(2 * lower, abs=2e-4)
+
+    # the same signal 10 mV below 0 V: now the upper half limits
+    low = quiet(cursors={0: main, 1: post}, mid_v=-0.01)
+    upper = -0.01 - (main + post) / 2 + main - threshold
+    assert model.worst_eye(low, 2, 0, (31, 31), (0.0, 0.0))["height_v"] == pytest.approx(2 * upper, abs=2e-4)
+    assert 2 * upper == pytest.approx(0.0462)
+
+    # centred threshold: the opening main - post
+    eye = model.worst_eye(responses, 2, 0, delays=(0.0, 0.0))
+    assert eye["height_v"] == pytest.approx(main - post, rel=0.01)
+    assert eye["thresholds_v"][0] == pytest.approx(0.01, abs=1e-3)
+
+
+def test_gaussian_tail_at_q():
+    assert model.error_rate(model.Q) == pytest.approx(1e-12, rel=0.05)
+    assert model.error_rate(model.Q / 2) > 1e-4
+    terms = model.margin(quiet(), 2, 8, 8)
+    assert terms["margin_rj_ui"] == pytest.approx(2 * 7.03 * 0.7e-12 / UNIT)
+
+
+def test_tap_of_right_sign_opens_the_eye():
+    cursors = {0: 0.10, 1: 0.04}
+    right = quiet(cursors=cursors, tap_step_v=2.5e-3)
+    wrong = quiet(cursors=cursors, tap_step_v=-2.5e-3)
+    # code 8 gives 20 mV, half the post-cursor, so the right tap cancels it and the wrong one doubles it
+    openings = {}
+    for name, responses in (("right", right), ("wrong", wrong), ("none", quiet(cursors=cursors))):
+        one_low, zero_high = peak_levels(responses, 2, 8 if name != "none" else 0)
+        openings[name] = one_low - zero_high
+    assert openings["right"] == pytest.approx(0.10, abs=5e-4)
+    assert openings["none"] == pytest.approx(0.06, abs=5e-4)
+    assert openings["wrong"] == pytest.approx(0.02, abs=5e-4)
+
+
+def test_worst_setting_picked_in_both_orders():
+    good = {-1: 0.01, 0: 0.12, 1: 0.04}
+    poor = {-1: 0.03, 0: 0.09, 1: 0.05}
+    forward = quiet(settings=[poor, good, poor, poor])
+    backward = quiet(settings=[poor, poor, good, poor])
+    assert model.choose_settings(forward) == (1, 8)
+    assert model.choose_settings(backward) == (2, 8)
+
+
+# aggressors
+
+def test_worst_aggressor_phases_follow_the_aggressors():
+    forward = synthetic_responses(crosstalk_v=(0.008, 0.003), crosstalk_peak_s=(PEAK, PEAK + 20e-12))
+    backward = synthetic_responses(crosstalk_v=(0.003, 0.008), crosstalk_peak_s=(PEAK + 20e-12, PEAK))
+    first, clean, closed = model.worst_phases(forward, 2, 8)
+    second, clean_again, closed_again = model.worst_phases(backward, 2, 8)
+    assert first[0] != first[1]
+    assert second == (first[1], first[0])
+    assert closed == pytest.approx(closed_again) and clean == pytest.approx(clean_again)
+
+    # doublets of peak a close the opening by at least 2a each
+    assert clean == pytest.approx(0.098, abs=1e-3)
+    assert clean - closed >= 2 * (0.008 + 0.003) - 1e-4
+    percent = model.crosstalk_closure(forward, 2, 8)
+    assert percent == pytest.approx(100 * (clean - closed) / clean)
+    assert model.crosstalk_closure(quiet(), 2, 8) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_stronger_aggressor_closes_more():
+    weak = model.crosstalk_closure(synthetic_responses(crosstalk_v=(0.002, 0.0)), 2, 8)
+    strong = model.crosstalk_closure(synthetic_responses(crosstalk_v=(0.008, 0.0)), 2, 8)
+    assert strong == pytest.approx(4 * weak, rel=0.05)
+
+
+# clock terms
+
+def test_clock_delay_moves_the_chosen_code():
+    assert model.best_code(quiet(), 2, 8) == 8
+    # a later clock needs an earlier code: a quarter UI is four codes, and c and c + 16 sample alike
+    assert model.best_code(quiet(clock_delay_s=UNIT / 4), 2, 8) % 16 == 4
+    assert model.best_code(quiet(peak_s=PEAK + UNIT / 4, clock_delay_s=-UNIT / 4), 2, 8) % 16 == 12
+
+
+def test_clock_delayed_by_one_unit_interval():
+    # codes c and c + 16 sample alike, so the code stays and the other slicer takes bit 0
+    plain, late = quiet(), quiet(clock_delay_s=UNIT)
+    assert np.allclose(np.mod(np.array(late["clock"]["clk_s"]) - plain["clock"]["clk_s"], PERIOD), UNIT)
+    assert model.best_code(late, 2, 8) % 16 == model.best_code(plain, 2, 8) % 16
+    bits = prbs.prbs(7, 254)
+    paths = []
+    for responses in (plain, late):
+        receiver = model.Receiver(responses, ctle=2, dfe=8)
+        assert np.array_equal(receiver.decide(bits, 8, trims=(31, 32)), bits)
+        paths.append(receiver.first_path)
+    assert sorted(paths) == ["even", "odd"]
+
+
+def test_sampling_offset_of_a_code_off_centre():
+    responses = quiet()
+    assert model.sampling_offset(responses, 2, 8, 8) < 0.5e-12
+    assert model.margin(responses, 2, 8, 10)["sampling_offset_ui"] == pytest.approx(2 * STEP / UNIT, abs=0.01)
+
+
+def test_duty_error_counts_as_its_size():
+    early = model.margin(quiet(duty_error=-0.02), 2, 8, 8)
+    late = model.margin(quiet(duty_error=0.02), 2, 8, 8)
+    plain = model.margin(quiet(), 2, 8, 8)
+    assert early["margin_dce_ui"] == pytest.approx(0.04, abs=1e-6)
+    assert late["margin_dce_ui"] == pytest.approx(0.04, abs=1e-6)
+    assert early["margin_ui"] == pytest.approx(late["margin_ui"], abs=1e-6)
+    assert plain["margin_ui"] - late["margin_ui"] == pytest.approx(0.04, abs=1e-6)
+    assert model.duty_errors(quiet(duty_error=-0.02)) == pytest.approx(np.full(32, -0.02))
+
+
+def test_interpolator_inl_and_step():
+    # edges that wrap past the period must not count as a full-period error
+    responses = quiet(inl_s=3e-12, clock_delay_s=0.9 * PERIOD)
+    assert model.interpolator_inl(responses) == pytest.approx(3e-12, rel=1e-6)
+    terms = model.margin(responses, 2, 8, 8)
+    assert terms["margin_inl_ui"] == pytest.approx(6e-12 / UNIT, rel=1e-6)
+    assert terms["margin_step_ui"] == pytest.approx(2 * STEP / UNIT)
+    total = terms["margin_eye_width_ui"] - sum(terms[name] for name in
+                                               ("margin_rj_ui", "margin_dce_ui", "margin_inl_ui", "margin_step_ui"))
+    assert terms["margin_ui"] == pytest.approx(total)
+
+
+def test_widest_run_in_both_orders():
+    flags = np.zeros(32, dtype=bool)
+    flags[2:6] = True
+    flags[20:27] = True
+    assert model.widest_run(flags) == (20, 7)
+    assert model.widest_run(flags[::-1]) == (5, 7)
+    # a run through code 31 into code 0, broken late by code 31 being shut
+    wrapped = np.zeros(32, dtype=bool)
+    wrapped[28:] = True
+    wrapped[:5] = True
+    assert model.widest_run(wrapped) == (28, 9)
+    wrapped[31] = False
+    assert model.widest_run(wrapped) == (0, 5)
+    # equal runs: the one that ends first in a scan from code 0, so a run through code 0 loses
+    equal = np.zeros(32, dtype=bool)
+    equal[[30, 31, 0, 1]] = True
+    equal[10:14] = True
+    assert model.widest_run(equal) == (10, 4)
+    assert model.widest_run(np.roll(equal, 8)) == (6, 4)
+    assert model.widest_run(np.ones(32, dtype=bool)) == (0, 32)
+    with pytest.raises(model.ModelError):
+        model.widest_run(np.zeros(32, dtype=bool))
+
+
+def test_best_code_is_the_centre_of_the_run(monkeypatch):
+    flags = np.zeros(32, dtype=bool)
+    flags[10:14] = True
+    monkeypatch.setattr(model, "open_codes", lambda *args: flags)
+    assert model.best_code(None, 2, 8) == 12
+    flags[14] = True
+    assert model.best_code(None, 2, 8) == 12
+    flags[:] = False
+    flags[[29, 30, 31, 0, 1]] = True
+    assert model.best_code(None, 2, 8) == 31
+
+
+def test_shut_eye_has_no_best_code():
+    responses = quiet(cursors={0: 0.05, 1: 0.06}, tap_step_v=0.0)
+    with pytest.raises(model.ModelError):
+        model.best_code(responses, 2, 0)
+
+
+# responses files
+
+def test_trim_table_is_extended_past_its_ends():
+    corner = model.Corner(quiet(trim_codes=[8, 16, 24, 40, 56]))
+    for code in (0, 5, 31, 63):
+        assert corner.threshold(code) == pytest.approx(-(code - 31.5) * 3.8e-3)
+
+
+def test_good_file_loads(tmp_path):
+    path = tmp_path / "responses.json"
+    write_responses(path)
+    assert model.load(path)["unit_s"] == pytest.approx(UNIT)
+
+
+@pytest.mark.parametrize("damage", ["missing key", "wrong length", "nan", "short pulse", "settings", "rising trim"])
+def test_garbled_responses_fail(tmp_path, damage):
+    responses = synthetic_responses(length_ui=12 if damage == "short pulse" else 24)
+    if damage == "missing key":
+        del responses["clock"]["clkb_s"]
+    elif damage == "wrong length":
+        responses["settings"][1]["tap_v"] = responses["settings"][1]["tap_v"][:15]
+    elif damage == "nan":
+        responses["settings"][3]["pulse_v"][100] = float("nan")
+    elif damage == "settings":
+        responses["settings"] = responses["settings"][:3]
+    elif damage == "rising trim":
+        responses["trim"]["threshold_v"] = responses["trim"]["threshold_v"][::-1]
+    path = tmp_path / "responses.json"
+    path.write_text(json.dumps(responses))
+    with pytest.raises(model.ModelError):
+        model.load(path)
+    with pytest.raises(model.ModelError):
+        model.Receiver(responses)
+
+
+def test_missing_and_bad_json_fail(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.load(tmp_path / "absent.json")
+    path = tmp_path / "bad.json"
+    path.write_text('{"unit_s": 8.3e-11, "settings": [')
+    with pytest.raises(model.ModelError):
+        model.load(path)
+
+
+# receiver
+
+def test_receiver_returns_the_sent_bits():
+    bits = prbs.prbs(7, 1000)
+    receiver = model.Receiver(synthetic_responses(), ctle=2, dfe=8, noise_v=1e-3, seed=3)
+    aggressors = [(prbs.prbs(9, 1000, seed=0x1A5), 38e-12), (prbs.prbs(11, 1000, seed=0x2C3), 38e-12)]
+    decisions = receiver.decide(bits, 8, trims=(31, 32), aggressors=aggressors)
+    assert decisions.dtype == np.int8 and decisions.size == bits.size
+    assert receiver.latency_bits == 0 and receiver.first_path in ("even", "odd")
+    assert np.array_equal(decisions, bits)
+    # trims at the ends of the range
+    assert not receiver.decide(bits, 8, trims=(0, 0)).any()
+    assert receiver.decide(bits, 8, trims=(63, 63)).all()
+
+
+def test_receiver_fails_between_bits():
+    bits = prbs.prbs(7, 1000)
+    receiver = model.Receiver(quiet(), ctle=2, dfe=8, seed=3)
+    errors = np.count_nonzero(receiver.decide(bits, 16, trims=(31, 32)) != bits)
+    assert errors > 50
+
+
+def test_receiver_path_trims_are_separate():
+    bits = prbs.prbs(7, 254)
+    receiver = model.Receiver(quiet(), ctle=2, dfe=8, noise_v=0.0)
+    decisions = receiver.decide(bits, 8, trims=(0, 32))
+    even = 0 if receiver.first_path == "even" else 1
+    assert not decisions[even::2].any()
+    assert np.array_equal(decisions[1 - even::2], bits[1 - even::2])
+
+
+def test_mid_shift_moves_the_signal():
+    bits = prbs.prbs(7, 254)
+    # a zero decided after a one sits at baseline - tap, 111 mV below the mid-level
+    assert receiver_with_shift(0.13).decide(bits, 8, trims=(31, 32)).all()
+    assert not receiver_with_shift(-0.13).decide(bits, 8, trims=(31, 32)).any()
+    assert np.array_equal(receiver_with_shift(0.03).decide(bits, 8, trims=(31, 32)), bits)
+
+
+def receiver_with_shift(shift):
+    return model.Receiver(quiet(), ctle=2, dfe=8, noise_v=0.0, mid_shift_v=shift)
+
+
+def test_calibration_flips_at_the_matching_trim():
+    # cal_v 21 mV and a 20 mV tap: held to 0 the null is at 41 mV, held to 1 at 1 mV, midpoint 21 mV
+    responses = quiet(cal_v=0.021)
+    receiver = model.Receiver(responses, ctle=2, dfe=8, noise_v=0.0)
+    count = 64
+    bits = np.zeros(count, dtype=np.int8)
+
+    def votes(trim, other):
+        decisions = receiver.decide(bits, 8, trims=(trim, other), cal=True)
+        even = 0 if receiver.first_path == "even" else 1
+        return decisions[even::2].mean()
+
+    held_low = [votes(code, 0) for code in range(64)]
+    held_high = [votes(code, 63) for code in range(64)]
+    assert held_low[20] == 0 and held_low[21] == 1
+    assert held_high[31] == 0 and held_high[32] == 1
+    assert (20.5 + 31.5) / 2 == pytest.approx(31.5 - 0.021 / 3.8e-3, abs=0.1)
+
+    # an offset of 9.5 mV on the even slicer raises its null by 2.5 codes of 3.8 mV
+    shifted = model.Receiver(responses, ctle=2, dfe=8, offsets=(0.0095, 0.0), noise_v=0.0)
+    decisions = [shifted.decide(bits, 8, trims=(code, 0), cal=True) for code in (23, 24)]
+    even = 0 if shifted.first_path == "even" else 1
+    assert not decisions[0][even::2].any() and decisions[1][even::2].all()
+
+
+def test_calibration_with_noise_votes_half_at_the_null():
+    responses = quiet(cal_v=0.0, tap_step_v=0.0)
+    receiver = model.Receiver(responses, ctle=2, dfe=0, noise_v=1e-3, seed=5)
+    decisions = receiver.decide(np.zeros(4000, dtype=np.int8), 8, trims=(31, 31), cal=True)
+    # threshold 1.9 mV above the level with 1 mV of noise: about 3% ones
+    assert decisions.mean() == pytest.approx(0.5 * math.erfc(1.9 / math.sqrt(2)), abs=0.01)
+
+
+def test_receiver_rejects_bad_inputs():
+    receiver = model.Receiver(quiet(), ctle=2, dfe=8)
+    with pytest.raises(model.ModelError):
+        receiver.decide([0, 1, 2], 8)
+    with pytest.raises(model.ModelError):
+        receiver.decide([0, 1, 1], 32)
+    with pytest.raises(model.ModelError):
+        model.Receiver(quiet(), ctle=4, dfe=8)
+
+
+# the transistor lane's pattern
+
+def test_pattern_eye_shrinks_with_an_aggressor():
+    responses = synthetic_responses()
+    victim = np.tile(prbs.prbs(7, 127), 3)[:318]
+    first, second = prbs.prbs(9, 318, seed=0x1A5), prbs.prbs(11, 318, seed=0x2C3)
+    height, width = model.pattern_eye(responses, 2, 8, 8, (31, 32), victim)
+    closed, narrower = model.pattern_eye(responses, 2, 8, 8, (31, 32), victim, (first, second), (38e-12, 38e-12))
+    assert 0 < closed < height and 0 < narrower < width < 1
+    # a slicer clock half a UI away samples between bits
+    shut, none = model.pattern_eye(responses, 2, 8, 16, (31, 32), victim)
+    assert shut < 0 and none == 0
+
+
+def test_report_prints_signoff_names(capsys, tmp_path):
+    path = tmp_path / "responses.json"
+    write_responses(path)
+    assert model.main([str(path), "--code", "8"]) == 0
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.strip().splitlines())
+    for name in ("margin_ui", "margin_eye_width_ui", "margin_rj_ui", "margin_dce_ui", "margin_inl_ui",
+                 "margin_step_ui", "crosstalk_closure_pct", "eye_height_mv"):
+        float(figures[name])
+    assert figures["pi_code"] == "8"
+    assert model.main([str(tmp_path / "absent.json")]) == 1
