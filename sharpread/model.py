@@ -444,15 +444,27 @@ def widest_run(flags):
 def best_code(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=Q):
     """Centre of the widest circular run of open codes, the rule of read centring.
 
-    32 codes span two UI, so two runs of equal width can appear, and the one that ends first in a
-    scan from code 0 is taken. A run of even length gives the upper of its two middle codes. Raises
-    ModelError when no code is open.
+    32 codes span two UI, so two runs of equal width appear when the paths sample alike. The model
+    samples in absolute time, so it takes the run at whose centre the even slicer decides the bits
+    launched with the rising WCK edges (even bits). Where that does not separate them, the run that
+    ends first in a scan from code 0 is taken, as read centring does. A run of even length gives the
+    upper of its two middle codes. Raises ModelError when no code is open.
     """
     flags = open_codes(responses, ctle, dfe, trims, delays, noise_v, q)
     if not flags.any():
         raise ModelError(f"no interpolator code opens the eye at 1e-12 (CTLE {ctle}, DFE {dfe})")
     start, length = widest_run(flags)
-    return (start + length - 1 - (length - 1) // 2) % CODES
+    centres = [(start + length - 1 - (length - 1) // 2) % CODES]
+    if length < CODES:
+        for other in range(CODES):
+            window = [(other + index) % CODES for index in range(length)]
+            if other != start and flags[window].all() and not flags[(other - 1) % CODES]:
+                centres.append((other + length - 1 - (length - 1) // 2) % CODES)
+    if len(centres) == 1:
+        return centres[0]
+    receiver = Receiver(responses, ctle, dfe)
+    even = [code for code in centres if receiver.phases(code)[0] == 0]
+    return even[0] if even else centres[0]
 
 
 # timing margin

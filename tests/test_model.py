@@ -121,10 +121,11 @@ def test_clock_delay_moves_the_chosen_code():
 
 
 def test_clock_delayed_by_one_unit_interval():
-    # codes c and c + 16 sample alike, so the code stays and the other slicer takes bit 0
+    # codes c and c + 16 sample the same eye, so the even slicer's bit parity picks the run
     plain, late = quiet(), quiet(clock_delay_s=UNIT)
     assert np.allclose(np.mod(np.array(late["clock"]["clk_s"]) - plain["clock"]["clk_s"], PERIOD), UNIT)
-    assert model.best_code(late, 2, 8) % 16 == model.best_code(plain, 2, 8) % 16
+    assert model.best_code(late, 2, 8) == (model.best_code(plain, 2, 8) + 16) % 32
+    assert model.best_code(quiet(clock_delay_s=-UNIT), 2, 8) == (model.best_code(plain, 2, 8) + 16) % 32
     bits = prbs.prbs(7, 254)
     paths = []
     for responses in (plain, late):
