@@ -65,8 +65,8 @@ vcal cal_en 0 0
 {codes}
 xsum_even inp inn q_odd qb_odd even_p even_n even3 even2 even1 even0 cal_en nbias vdd 0 dfe_summer
 xsum_odd {odd_inputs} q_even qb_even odd_p odd_n odd3 odd2 odd1 odd0 cal_en nbias vdd 0 dfe_summer
-xslice_even even_p even_n clk q_even qb_even 0 {{vdd}} {{vdd}} {{vdd}} {{vdd}} {{vdd}} vdd 0 slicer
-xslice_odd odd_p odd_n clkb q_odd qb_odd 0 {{vdd}} {{vdd}} {{vdd}} {{vdd}} {{vdd}} vdd 0 slicer
+xslice_even even_p even_n clk q_even qb_even 0 vdd vdd vdd vdd vdd vdd 0 slicer
+xslice_odd odd_p odd_n clkb q_odd qb_odd 0 vdd vdd vdd vdd vdd vdd 0 slicer
 * demultiplexer input
 cdemux_even q_even 0 1f
 cdemux_odd q_odd 0 1f

@@ -12,18 +12,41 @@ from sharpread import mismatch, spice
 SEEDS = range(1, int(os.environ.get("OFFSET_SEEDS", "20")) + 1)
 PERIOD = 166.67e-12
 FIRST_EDGE = 40e-12
-VOTES = 16
-QUIET = 3
-RAMP = 16
-RAMP_SPAN = (-0.003, 0.012)
+READ = 0.45
+SLICERS = ("even", "odd")
+TOP = 63
+# about a quarter of the full tap: above the codes the lane chooses, so the midpoint has a real tap
+# to cancel, and far enough below code 15 that the searches keep clear of the ends of the trim
+DFE_CODE = 4
 # the fast corner's sharper edges stall a 5 ps step in most runs
 STEPS = {"ff": "3.3p"}
 STEP = "5p"
 RETRY_STEP = "2.5p"
-SLICERS = ("even", "odd")
-READ = 0.45
 # the slicer input is averaged over 30 to 10 ps before each edge, clear of the kickback
 LEADS = np.linspace(10e-12, 30e-12, 5)
+# the first decision after the operating point is never counted: it comes before the trim gates
+# have taken their share of kickback (up to 3 mV), and the even slicer's comes before the other
+# slicer has set the tap
+SETTLE = 1
+
+# calibration votes
+# a noiseless run gives every vote the same way, so the last trial of each search is voted three
+# times with the input moved by half a trim step either way, standing in for the input noise
+# that spreads the votes on silicon; its vote fraction then tells on which side of the half code
+# the null lies, and the earlier trials need one vote each
+# nominal step at the slicer input: the present rail-to-rail trim runs from about 1.2 mV per code
+# at mid range to 7 mV at the ends (tt), so the dither and the ramp centres are rough there
+TRIM_STEP = 3.6e-3
+DITHER = (-0.5, 0.0, 0.5)
+
+# residual ramps, centred on the flip level that the searched codes predict
+RAMP = 9
+RAMP_SPACING = 1.25e-3
+WIDE_SPACINGS = (3.5e-3, 8e-3)
+# the other slicer's trim settles with about 175 ps in the rail-to-rail dac, so its new decision
+# can take three of its edges to appear
+SWITCH_SETTLE = 4
+TRIM_SETTLE = 2
 
 BENCH = """offset
 .include {header}
@@ -33,7 +56,10 @@ vref vref 0 {{0.829*vdd}}
 rpad pad vdd {{40*res_scale}}
 * pad and esd capacitance
 cpad pad 0 200f
-vcal cal_en 0 {{vdd}}
+* far end through the line impedance, idle at vdd or sinking enough to hold the pad at vref
+rfar pad far 40
+vfar far 0 {far}
+vcal cal_en 0 {cal}
 
 * bias copy of bias_gen, no mismatch
 rbias vdd nbias {{5k*res_scale}}
@@ -51,22 +77,23 @@ xclk2 clk1 clk vdd 0 offset_driver
 xclkb1 clkb0 clkb1 vdd 0 offset_driver
 xclkb2 clkb1 clkb vdd 0 offset_driver
 
+{trims}
 xctle pad vref ctle_p ctle_n vdd vdd cal_en nbias vdd 0 ctle
-xsum_even ctle_p ctle_n q_odd qb_odd even_p even_n vdd vdd vdd vdd cal_en nbias vdd 0 dfe_summer_even
-xsum_odd ctle_p ctle_n q_even qb_even odd_p odd_n vdd vdd vdd vdd cal_en nbias vdd 0 dfe_summer_odd
-xslice_even even_p even_n clk q_even qb_even {trim_even} vdd 0 slicer_even
-xslice_odd odd_p odd_n clkb q_odd qb_odd {trim_odd} vdd 0 slicer_odd
+xsum_even ctle_p ctle_n q_odd qb_odd even_p even_n {dfe} cal_en nbias vdd 0 dfe_summer_even
+xsum_odd ctle_p ctle_n q_even qb_even odd_p odd_n {dfe} cal_en nbias vdd 0 dfe_summer_odd
+xslice_even even_p even_n clk q_even qb_even te5 te4 te3 te2 te1 te0 vdd 0 slicer_even
+xslice_odd odd_p odd_n clkb q_odd qb_odd to5 to4 to3 to2 to1 to0 vdd 0 slicer_odd
 cdemux_even q_even 0 1f
 cdemux_odd q_odd 0 1f
 
 * the latches start symmetric, which stalls newton and gmin stepping, so the operating point
 * comes from source stepping with a hint
-.nodeset v(q_even)=0 v(qb_even)={{vdd}} v(q_odd)=0 v(qb_odd)={{vdd}}
+.nodeset {nodeset}
 .options noopiter gminsteps=0
 
 * test current, a differential step at each slicer input
-itest_even even_n even_p pwl({ramp_even})
-itest_odd odd_n odd_p pwl({ramp_odd})
+itest_even even_n even_p {test_even}
+itest_odd odd_n odd_p {test_odd}
 
 .tran {step} {stop}
 .control
@@ -76,34 +103,91 @@ wrdata {table} v(clk) v(clkb) v(q_even) v(q_odd) v(even_p,even_n) v(odd_p,odd_n)
 .end
 """
 COLUMNS = ["clk", "clkb", "q_even", "q_odd", "in_even", "in_odd"]
+PREFIXES = {"even": "te", "odd": "to"}
 
 
-def trim_nodes(code):
-    return " ".join("{vdd}" if code >> bit & 1 else "0" for bit in reversed(range(6)))
+def code_nodes(code, bits=4):
+    return " ".join("vdd" if code >> bit & 1 else "0" for bit in reversed(range(bits)))
+
+
+def trim_sources(slicer, changes):
+    """Sources on one slicer's trim pins; changes is [(time, code), ...] with the first at time 0.
+
+    Every change is a 10 ps edge centred on its time.
+    """
+    lines = []
+    for bit in range(6):
+        levels = [(moment, "{vdd}" if code >> bit & 1 else "0") for moment, code in changes]
+        name = f"{PREFIXES[slicer]}{bit}"
+        if all(level == levels[0][1] for _, level in levels):
+            lines.append(f"v{name} {name} 0 {levels[0][1]}")
+            continue
+        points = [f"0 {levels[0][1]}"]
+        for (moment, level), (_, before) in zip(levels[1:], levels[:-1]):
+            points += [f"{moment - 5e-12:.5e} {before}", f"{moment + 5e-12:.5e} {level}"]
+        lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
 
 
 def staircase(levels, start):
-    """PWL points holding level k from start + (k - 1/2) periods, 10 ps transitions."""
-    points = [(0.0, levels[0])]
+    """PWL points that pass through level k at start + k periods.
+
+    Levels that change by equal amounts form one straight segment, and the change between
+    segments is a 10 ps edge half a period from the decisions. Few corners keep the time step
+    long, because ngspice shortens its step after every corner of a source.
+    """
+    levels = np.asarray(levels, dtype=float)
+    groups = [[0]]
     for index in range(1, len(levels)):
-        edge = start + (index - 0.5) * PERIOD
-        points += [(edge - 5e-12, levels[index - 1]), (edge + 5e-12, levels[index])]
+        group = groups[-1]
+        if len(group) == 1 or np.isclose(levels[index] - levels[index - 1], levels[group[1]] - levels[group[0]],
+                                         rtol=1e-6, atol=1e-12):
+            group.append(index)
+        else:
+            groups.append([index])
+    points = []
+    for group in groups:
+        first, last = group[0], group[-1]
+        slope = (levels[last] - levels[first]) / (last - first) if last > first else 0.0
+        ends = (first - 0.5, last + 0.5)
+        for end, nudge in zip(ends, (5e-12, -5e-12)):
+            moment = max(start + end * PERIOD + nudge, 0.0)
+            points.append((moment, levels[first] + slope * (moment - start - first * PERIOD) / PERIOD))
+    if points[0][0] > 0.0:
+        points.insert(0, (0.0, points[0][1]))
     return " ".join(f"{t:.5e} {v:.5e}" for t, v in points)
 
 
-def simulate(folder, name, header, netlist, codes, currents, cycles, values):
-    """One run of both paths; the decisions and the slicer input before each edge."""
+def first_edge(slicer):
+    return FIRST_EDGE + (PERIOD / 2 if slicer == "odd" else 0.0)
+
+
+def simulate(folder, name, header, netlist, values, slicer, levels, trims, calibrating):
+    """One run; the decisions of slicer, its input before each edge and the other slicer's decisions.
+
+    levels are the test inputs (volts at the slicer input) for its successive decisions, and
+    trims maps each slicer to its code changes as trim_sources takes them.
+    """
     table = f"{name}.txt"
+    cycles = len(levels)
     stop = FIRST_EDGE + (cycles + READ) * PERIOD
     step = STEPS.get(values["process"], STEP)
-    # the test current changes half a period after each slicer's own edge, away from its decision
+    scale = 1 / (1200 * values["res_scale"])
+    tests = {side: "0" for side in SLICERS}
+    tests[slicer] = f"pwl({staircase([level * scale for level in levels], first_edge(slicer))})"
+    nodeset = []
+    for side in SLICERS:
+        high = trims[side][0][1] == TOP and side != slicer
+        nodeset += [f"v(q_{side})={'{vdd}' if high else 0}", f"v(qb_{side})={0 if high else '{vdd}'}"]
+    # the far end sinks (vdd - vref) / 40 ohm through its own 40 ohm in data mode
+    far = "{vdd}" if calibrating else "{vdd - 0.171*vdd*(40*res_scale + 40)/(40*res_scale)}"
     deck = BENCH.format(
         header=header, netlist=netlist, step=step, stop=f"{stop:.5e}", table=table,
         period=f"{PERIOD:.5e}", half=f"{PERIOD / 2 - 15e-12:.5e}",
         clk_delay=f"{FIRST_EDGE - 20e-12:.5e}", clkb_delay=f"{FIRST_EDGE - 20e-12 + PERIOD / 2:.5e}",
-        trim_even=trim_nodes(codes[0]), trim_odd=trim_nodes(codes[1]),
-        ramp_even=staircase(currents, FIRST_EDGE),
-        ramp_odd=staircase(currents, FIRST_EDGE + PERIOD / 2),
+        far=far, cal="{vdd}" if calibrating else "0", dfe=code_nodes(DFE_CODE),
+        trims="\n".join(trim_sources(side, trims[side]) for side in SLICERS),
+        nodeset=" ".join(nodeset), test_even=tests["even"], test_odd=tests["odd"],
     )
     try:
         spice.run(deck, folder, name)
@@ -115,63 +199,144 @@ def simulate(folder, name, header, netlist, codes, currents, cycles, values):
             raise
         spice.run(deck.replace(f".tran {step} ", f".tran {RETRY_STEP} "), folder, name)
     data = spice.read_table(Path(folder) / table, COLUMNS, final_time=stop)
-    vdd = values["vdd"]
-    found = []
-    for slicer, clock in zip(SLICERS, ("clk", "clkb")):
-        decisions, times = mismatch.sample_decisions(data["time"], data[clock], data[f"q_{slicer}"], vdd,
-                                                     READ * PERIOD, cycles)
-        inputs = np.mean([np.interp(times - lead, data["time"], data[f"in_{slicer}"]) for lead in LEADS], axis=0)
-        found.append((decisions, inputs))
-    return found
+    found = {}
+    for side, clock in zip(SLICERS, ("clk", "clkb")):
+        found[side] = mismatch.sample_decisions(data["time"], data[clock], data[f"q_{side}"], values["vdd"],
+                                                READ * PERIOD, cycles)
+    decisions, times = found[slicer]
+    inputs = np.mean([np.interp(times - lead, data["time"], data[f"in_{slicer}"]) for lead in LEADS], axis=0)
+    other = SLICERS[1 - SLICERS.index(slicer)]
+    return decisions, inputs, found[other][0]
+
+
+def check_held(decisions, state, what):
+    """The other slicer must decide state throughout, or the tap was never held."""
+    if not np.all(np.asarray(decisions) == state):
+        raise mismatch.CalibrationError(f"the other slicer did not hold {state} {what}: {list(decisions)}")
+
+
+def ramp(centre, spacing):
+    return list(centre + (np.arange(RAMP) - (RAMP - 1) / 2) * spacing)
+
+
+def measure(folder, header, netlist, values, slicer, code, searched, spacing):
+    """Flip levels of slicer at its code with the tap held each way, and at code + 1.
+
+    The other slicer's trim starts at 0 and goes to the top code after the first ramp. The
+    slicer's own trim goes to code + 1 after the second. Each flip level is taken against the
+    quiescent input of its state.
+    """
+    other = SLICERS[1 - SLICERS.index(slicer)]
+    low, high = searched
+    centres = [(low - code) * TRIM_STEP, (high - code) * TRIM_STEP, (high - code - 1) * TRIM_STEP]
+    first = [0.0] * (SETTLE + 1)
+    second = [0.0] * (SWITCH_SETTLE + 1)
+    third = [0.0] * TRIM_SETTLE
+    levels = (first + ramp(centres[0], spacing) + second + ramp(centres[1], spacing) + third
+              + ramp(centres[2], spacing))
+
+    # each change comes a quarter period after the slicer's last decision before it
+    start = first_edge(slicer)
+    switch = start + (len(first) + RAMP - 0.75) * PERIOD
+    bump = start + (len(first) + len(second) + 2 * RAMP - 0.75) * PERIOD
+    trims = {other: [(0.0, 0), (switch, TOP)], slicer: [(0.0, code), (bump, code + 1)]}
+    decisions, inputs, held = simulate(folder, f"{slicer}_residual", header, netlist, values, slicer, levels, trims,
+                                       calibrating=False)
+    # the other slicer's decision nearest the switch may go either way
+    last = len(first) + RAMP - 1
+    check_held(held[SETTLE:last], 0, f"before the switch ({slicer} residual)")
+    check_held(held[last + SWITCH_SETTLE:], 1, f"after the switch ({slicer} residual)")
+
+    spans = []
+    index = 0
+    for head in (first, second, third):
+        index += len(head)
+        spans.append(slice(index, index + RAMP))
+        index += RAMP
+    quiet = [inputs[len(first) - 1], inputs[spans[0].stop + len(second) - 1]]
+    flips = []
+    for span, quiescent in zip(spans, [quiet[0], quiet[1], quiet[1]]):
+        flips.append(mismatch.flip_level(inputs[span], decisions[span]) - quiescent)
+    return flips
 
 
 def trim_seed(seed, base, header, root, values):
     folder = Path(root) / f"seed{seed:02d}"
     copies = {"dfe_summer": ["dfe_summer_even", "dfe_summer_odd"], "slicer": ["slicer_even", "slicer_odd"]}
     netlist, _ = mismatch.add_delvtrand(mismatch.split_instances(base, copies), seed)
-    steps = []
+    runs = []
 
-    def decide(codes):
-        found = simulate(folder, f"search{len(steps)}", header, netlist, codes, [0.0], VOTES, values)
-        votes = [mismatch.majority(decisions) for decisions, _ in found]
-        steps.append((list(codes), votes))
-        return votes
+    def decide(codes, index, last):
+        slicer = SLICERS[index]
+        levels = [0.0] * SETTLE + ([shift * TRIM_STEP for shift in DITHER] if last else [0.0])
+        trims = {side: [(0.0, code)] for side, code in zip(SLICERS, codes)}
+        decisions, _, held = simulate(folder, f"search{len(runs)}", header, netlist, values, slicer, levels, trims,
+                                      calibrating=True)
+        other = codes[1 - index]
+        check_held(held[SETTLE:], int(other == TOP), f"at trims {codes}")
+        runs.append(codes)
+        return mismatch.vote_fraction(decisions[SETTLE:])
 
-    codes = mismatch.sar_search(decide, len(SLICERS))
+    codes, searched = mismatch.calibrate(decide)
 
-    # residual: quiet periods, then a rising differential current that must flip both slicers
-    scale = 1 / (1200 * values["res_scale"])
-    currents = [0.0] * QUIET + list(np.linspace(*RAMP_SPAN, RAMP) * scale)
-    found = simulate(folder, "residual", header, netlist, codes, currents, QUIET + RAMP, values)
-    residuals = []
-    for (decisions, inputs), slicer in zip(found, SLICERS):
-        quiescent = inputs[1:QUIET].mean()
-        flip = mismatch.flip_level(inputs[QUIET:], decisions[QUIET:])
-        residuals.append(mismatch.residual(quiescent, flip))
-    return seed, codes, residuals
+    found = []
+    for slicer, code, pair in zip(SLICERS, codes, searched):
+        # the searched codes place each ramp within a few millivolts; a flip outside the ramp is
+        # measured again on wider ramps, and a miss on the widest stands
+        for spacing in (RAMP_SPACING,) + WIDE_SPACINGS:
+            try:
+                flips = measure(folder, header, netlist, values, slicer, code, pair, spacing)
+                break
+            except spice.SimulationError as error:
+                if "inside the ramp" not in str(error) or spacing == WIDE_SPACINGS[-1]:
+                    raise
+        found.append((slicer, code, pair, mismatch.residual(flips[0], flips[1]), flips[1] - flips[2]))
+    return seed, found, len(runs)
 
 
-def main():
-    values = spice.corner()
-    root = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dev" / "dfe" / "offset" / values["name"])
+def run_seed(seed, base, header, root, values):
+    """trim_seed, with a failure returned as its message so that every seed is reported."""
+    try:
+        return trim_seed(seed, base, header, root, values)
+    except mismatch.CalibrationError as error:
+        return seed, str(error), 0
+
+
+def main(argv=None):
+    values, root = spice.development_bench("dfe/offset", argv)
     header = str(spice.prepare(root, values))
     base = spice.cells(["circuits/ctle.sp", "circuits/dfe_summer.sp", "circuits/slicer.sp"])
-    workers = int(os.environ.get("OFFSET_WORKERS", "4"))
+    # signoff runs its benches side by side, so there the seeds run one after another
+    workers = 1 if os.environ.get("SIGNOFF_DIR") else int(os.environ.get("OFFSET_WORKERS", "2"))
     with ProcessPoolExecutor(workers) as pool:
-        results = list(pool.map(trim_seed, SEEDS, [base] * len(SEEDS), [header] * len(SEEDS),
+        results = list(pool.map(run_seed, SEEDS, [base] * len(SEEDS), [header] * len(SEEDS),
                                 [root] * len(SEEDS), [values] * len(SEEDS)))
 
     table = []
-    for seed, codes, residuals in results:
-        for slicer, code, value in zip(SLICERS, codes, residuals):
-            print(f"seed {seed:2d} {slicer:4s} code {code:2d} residual {value * 1e3:6.2f} mV")
+    failed = 0
+    print("# seed slicer code (searched low, high) residual mV, local step mV")
+    for seed, found, _ in results:
+        if isinstance(found, str):
+            print(f"seed {seed:2d} failed: {found}")
+            failed += 1
+            continue
+        for slicer, code, (low, high), value, step in found:
+            print(f"seed {seed:2d} {slicer:4s} code {code:2d} ({low:2d}, {high:2d}) residual {value * 1e3:6.2f} "
+                  f"step {step * 1e3:5.2f}")
             table.append((seed, slicer, value))
+    if not table:
+        print("# no seed calibrated, so no residual is given")
+        return 1
+    # a seed that cannot be calibrated is left out of the residual and out of the seed count, so
+    # the seeds row shows it
     largest, index = mismatch.worst([value for _, _, value in table])
     seed, slicer, _ = table[index]
-    print(f"worst seed {seed} {slicer}")
+    print(f"# worst seed {seed} {slicer}, {sum(runs for _, _, runs in results)} calibration runs")
     print(f"residual_mv = {largest * 1e3:.3f}")
-    print(f"seeds = {len(results)}")
+    print(f"seeds = {len(results) - failed}")
+    print(f"failed_seeds = {failed}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -34,7 +34,7 @@ vdfe1 dfe1 0 0
 vdfe0 dfe0 0 0
 xsum inp inn tapp tapn outp outn dfe3 dfe2 dfe1 dfe0 cal_en nbias vdd 0 dfe_summer
 * slicer load, clock low
-xslice outp outn 0 q qb 0 {{vdd}} {{vdd}} {{vdd}} {{vdd}} {{vdd}} vdd 0 slicer
+xslice outp outn 0 q qb 0 vdd vdd vdd vdd vdd vdd 0 slicer
 
 .control
 {steps}
@@ -50,13 +50,13 @@ def set_code(code, vdd):
 def steps(vdd):
     lines = []
 
-    # tap per code, against the split current of calibration
+    # tap per code, half the output step between a previous 0 and a previous 1
     for code in CODES:
         lines += set_code(code, vdd)
-        lines += ["alter vcal dc=0", "op", f"let tapped{code} = v(outp) - v(outn)",
+        lines += ["op", f"let tapped{code} = v(outp) - v(outn)",
                   f"let cm{code} = (v(outp) + v(outn)) / 2", f"print tapped{code} cm{code}",
-                  f"alter vcal dc={vdd}", "op", f"let split{code} = v(outp) - v(outn)", f"print split{code}"]
-    lines.append("alter vcal dc=0")
+                  "alter vtapp dc=0", f"alter vtapn dc={vdd}", "op", f"let untapped{code} = v(outp) - v(outn)",
+                  f"print untapped{code}", f"alter vtapp dc={vdd}", "alter vtapn dc=0"]
 
     # small-signal gain at the ends and middle of the input common-mode range
     for name, cm in (("low", CM_RANGE[0]), ("mid", INPUT_CM), ("high", CM_RANGE[1])):
@@ -70,7 +70,7 @@ def main(argv=None):
     header = spice.prepare(folder, values)
     deck = DECK.format(header=header, netlist=spice.cells(CELLS), cm=INPUT_CM, steps=steps(values["vdd"]))
     log = spice.run(deck, folder, "summer")
-    names = [f"{kind}{code}" for code in CODES for kind in ("tapped", "cm", "split")]
+    names = [f"{kind}{code}" for code in CODES for kind in ("tapped", "cm", "untapped")]
     found = spice.measures(log, names + ["gain_low", "gain_mid", "gain_high"])
 
     print(f"# gain at input common mode {CM_RANGE[0]} and {CM_RANGE[1]} V: "
@@ -80,7 +80,7 @@ def main(argv=None):
     print(f"output_cm_code0_v = {found['cm0']:.4f}")
     for code in CODES:
         # a previous 1 pulls outp - outn negative, so the tap is quoted as a magnitude
-        print(f"tap_code{code}_mv = {(found[f'split{code}'] - found[f'tapped{code}']) * 1e3:.2f}")
+        print(f"tap_code{code}_mv = {(found[f'untapped{code}'] - found[f'tapped{code}']) / 2 * 1e3:.2f}")
     return 0
 
 

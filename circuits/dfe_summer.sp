@@ -13,45 +13,35 @@ N2 outp inn src vss nmos_slvt nfin=30
 R3 src vss {330*res_scale}
 
 * tap gate drive
-* cal_en forces both gates high, so the tap current splits equally
+* cal_en stays in the port list but drives nothing: the tap follows the other slicer in
+* calibration as well, and calibration holds it through that slicer's trim code
 * 3 fins drive the 16-fin tap gates in about 5 ps at ss
-N3 calb cal_en vss vss nmos_lvt nfin=1
-N4 calb cal_en vdd vdd pmos_lvt nfin=1
-* calb sits next to the output so that, in calibration, a toggling tap input cannot share charge
-* with the held-high gate and split the tap current unevenly
-N5 gatep calb mid1 vss nmos_lvt nfin=3
-N6 mid1 tapn vss vss nmos_lvt nfin=3
-N7 gatep tapn vdd vdd pmos_lvt nfin=3
-N8 gatep calb vdd vdd pmos_lvt nfin=3
-N9 gaten calb mid2 vss nmos_lvt nfin=3
-N10 mid2 tapp vss vss nmos_lvt nfin=3
-N11 gaten tapp vdd vdd pmos_lvt nfin=3
-N12 gaten calb vdd vdd pmos_lvt nfin=3
+N3 gatep tapn vss vss nmos_lvt nfin=3
+N4 gatep tapn vdd vdd pmos_lvt nfin=3
+N5 gaten tapp vss vss nmos_lvt nfin=3
+N6 gaten tapp vdd vdd pmos_lvt nfin=3
 
 * tap pair
 * tapp high steers the tap current out of outp
 * 16 slvt fins hold tsrc near 0.3 V at ss, so the dac mirrors stay saturated
-N13 outp gatep tsrc vss nmos_slvt nfin=16
-N14 outn gaten tsrc vss nmos_slvt nfin=16
+N7 outp gatep tsrc vss nmos_slvt nfin=16
+N8 outn gaten tsrc vss nmos_slvt nfin=16
 
 * tap current dac, mirrors of nbias at 20 uA per fin
 * bit 0 is two stacked fins for about 10 uA, and each switch has twice its mirror's fins
-N15 tsrc dfe0 b0 vss nmos_lvt nfin=2
-N16 b0 nbias s0 vss nmos_lvt nfin=1
-N17 s0 nbias vss vss nmos_lvt nfin=1
-N18 tsrc dfe1 b1 vss nmos_lvt nfin=2
-N19 b1 nbias vss vss nmos_lvt nfin=1
-N20 tsrc dfe2 b2 vss nmos_lvt nfin=4
-N21 b2 nbias vss vss nmos_lvt nfin=2
-N22 tsrc dfe3 b3 vss nmos_lvt nfin=8
-N23 b3 nbias vss vss nmos_lvt nfin=4
+N9 tsrc dfe0 b0 vss nmos_lvt nfin=2
+N10 b0 nbias s0 vss nmos_lvt nfin=1
+N11 s0 nbias vss vss nmos_lvt nfin=1
+N12 tsrc dfe1 b1 vss nmos_lvt nfin=2
+N13 b1 nbias vss vss nmos_lvt nfin=1
+N14 tsrc dfe2 b2 vss nmos_lvt nfin=4
+N15 b2 nbias vss vss nmos_lvt nfin=2
+N16 tsrc dfe3 b3 vss nmos_lvt nfin=8
+N17 b3 nbias vss vss nmos_lvt nfin=4
 
 Coutp outp vss {wire_cap}
 Coutn outn vss {wire_cap}
 Csrc src vss {wire_cap}
-Ccalb calb vss {wire_cap}
-Cmid1 mid1 vss {wire_cap}
-Cmid2 mid2 vss {wire_cap}
 Cgatep gatep vss {wire_cap}
 Cgaten gaten vss {wire_cap}
 Ctsrc tsrc vss {wire_cap}

@@ -4,6 +4,11 @@ import numpy as np
 
 from sharpread.spice import SimulationError
 
+
+class CalibrationError(SimulationError):
+    """A slicer that the trim cannot bring to its null, as opposed to a run that failed."""
+
+
 MODELS = {"nmos_lvt", "nmos_rvt", "nmos_slvt", "pmos_lvt", "pmos_rvt", "pmos_slvt"}
 SIGMA = 0.012
 
@@ -71,32 +76,73 @@ def add_delvtrand(netlist, seed, sigma=SIGMA):
     return "\n".join(lines) + "\n", values
 
 
-def majority(decisions):
-    """1 when more than half of the decisions are 1, else 0."""
+def vote_fraction(decisions):
+    """Fraction of the decisions that are 1."""
     decisions = np.asarray(decisions)
     if decisions.size == 0:
         raise SimulationError("no decisions to vote on")
-    return int(2 * np.count_nonzero(decisions) > decisions.size)
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise SimulationError("a decision is neither 0 nor 1")
+    return np.count_nonzero(decisions) / decisions.size
 
 
-def sar_search(decide, count, bits=6):
-    """Trim codes, one per slicer, each the largest code whose majority decision is 0.
+def sar_search(decide, bits=6):
+    """Trim code of one slicer by successive approximation, ended on the nearest code.
 
-    decide(codes) returns the majority decision of every slicer at its code. A higher code pushes
-    a slicer towards 1. A result at either end of the range means the offset is out of reach.
+    decide(code, last) returns the fraction of the slicer's votes that are 1 at code, where last
+    marks the final trial, and a higher code pushes the slicer towards 1. Each bit is kept while
+    the majority is 0. With c the last code kept, both c and c + 1 have been tried, and the search
+    ends on the one whose vote fraction is nearer one half, or on a tie on the one tried first.
+    A result at either end of the range means the slicer never changed state, so the null is
+    out of reach.
     """
-    codes = [0] * count
+    fractions = {}
+    code = 0
     for bit in reversed(range(bits)):
-        trial = [code | (1 << bit) for code in codes]
-        votes = decide(trial)
-        if len(votes) != count:
-            raise SimulationError(f"expected {count} decisions, got {len(votes)}")
-        codes = [t if vote == 0 else c for t, c, vote in zip(trial, codes, votes)]
+        trial = code | (1 << bit)
+        fraction = decide(trial, bit == 0)
+        if not np.isfinite(fraction) or not 0.0 <= fraction <= 1.0:
+            raise SimulationError(f"vote fraction {fraction} at code {trial} is not a fraction")
+        fractions[trial] = float(fraction)
+        if fraction <= 0.5:
+            code = trial
     top = (1 << bits) - 1
-    for index, code in enumerate(codes):
-        if code in (0, top):
-            raise SimulationError(f"slicer {index} trim search ended at code {code}, the end of the range")
-    return codes
+    if code in (0, top):
+        raise CalibrationError(f"trim search ended at code {code}, the end of the range")
+    tried = list(fractions)
+    first, second = sorted((code, code + 1), key=tried.index)
+    if abs(fractions[second] - 0.5) < abs(fractions[first] - 0.5):
+        return second
+    return first
+
+
+def midpoint(low, high):
+    """Code halfway between two codes, a half code rounded to the even neighbour."""
+    return int(round((low + high) / 2))
+
+
+def calibrate(decide, bits=6):
+    """Both trims by the two-point procedure, with the searched codes.
+
+    decide(codes, slicer, last) returns the vote fraction of slicer (0 even, 1 odd) with the
+    trims at codes, last marking the final trial of a search. Each slicer is searched with the
+    other slicer's trim at 0, where it always decides 0, and again at the top code, where it
+    always decides 1, so the tap is held one way and then the other. Its trim is the midpoint of
+    the two codes. The even slicer goes first.
+    """
+    top = (1 << bits) - 1
+    trims, searched = [], []
+    for slicer in (0, 1):
+        found = []
+        for held in (0, top):
+            def vote(code, last, slicer=slicer, held=held):
+                codes = [held, held]
+                codes[slicer] = code
+                return decide(tuple(codes), slicer, last)
+            found.append(sar_search(vote, bits))
+        searched.append(tuple(found))
+        trims.append(midpoint(*found))
+    return trims, searched
 
 
 def flip_level(levels, decisions, tolerance=3e-3):
@@ -111,16 +157,22 @@ def flip_level(levels, decisions, tolerance=3e-3):
         raise SimulationError("ramp levels and decisions do not match")
     zeros, ones = levels[decisions == 0], levels[decisions == 1]
     if zeros.size == 0 or ones.size == 0:
-        raise SimulationError("the decision does not flip inside the ramp")
+        raise CalibrationError("the decision does not flip inside the ramp")
     high, low = zeros.max(), ones.min()
     if high - low > tolerance:
         raise SimulationError(f"a 0 at {high * 1e3:.2f} mV lies above a 1 at {low * 1e3:.2f} mV")
     return 0.5 * (high + low)
 
 
-def residual(quiescent, flip):
-    """Input-referred residual offset: the input needed on top of the quiescent level to flip."""
-    return flip - quiescent
+def residual(low, high):
+    """Input-referred residual offset, the midpoint of the flip levels with the tap held each way.
+
+    Each flip level is the input on top of the quiescent level that flips the slicer, once with
+    the other slicer deciding 0 and once with it deciding 1.
+    """
+    if not (np.isfinite(low) and np.isfinite(high)):
+        raise SimulationError("a flip level is not finite")
+    return 0.5 * (low + high)
 
 
 def worst(values):
