@@ -442,29 +442,23 @@ def widest_run(flags):
 
 
 def best_code(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=Q):
-    """Centre of the widest circular run of open codes, the rule of read centring.
+    """Interpolator code at the centre of the widest circular run of open codes, as read centring finds it.
 
-    32 codes span two UI, so two runs of equal width appear when the paths sample alike. The model
-    samples in absolute time, so it takes the run at whose centre the even slicer decides the bits
-    launched with the rising WCK edges (even bits). Where that does not separate them, the run that
-    ends first in a scan from code 0 is taken, as read centring does. A run of even length gives the
-    upper of its two middle codes. Raises ModelError when no code is open.
+    32 codes span two UI, so a code counts as open only when the code one UI later (c + 16) is open
+    too, and the widest circular run of the 16 folded codes is centred (the upper middle code of a run
+    of even length). The model samples in absolute time, so of c and c + 16 it takes the one at which
+    the even slicer decides the bits launched with the rising WCK edges (even bits); read centring
+    itself returns c, and both sample the same eye. Raises ModelError when no code is open.
     """
-    flags = open_codes(responses, ctle, dfe, trims, delays, noise_v, q)
-    if not flags.any():
-        raise ModelError(f"no interpolator code opens the eye at 1e-12 (CTLE {ctle}, DFE {dfe})")
-    start, length = widest_run(flags)
-    centres = [(start + length - 1 - (length - 1) // 2) % CODES]
-    if length < CODES:
-        for other in range(CODES):
-            window = [(other + index) % CODES for index in range(length)]
-            if other != start and flags[window].all() and not flags[(other - 1) % CODES]:
-                centres.append((other + length - 1 - (length - 1) // 2) % CODES)
-    if len(centres) == 1:
-        return centres[0]
+    flags = np.asarray(open_codes(responses, ctle, dfe, trims, delays, noise_v, q), dtype=bool)
+    half = CODES // 2
+    folded = flags[:half] & flags[half:]
+    if not folded.any():
+        raise ModelError(f"no interpolator code opens the eye at 1e-12 one UI apart (CTLE {ctle}, DFE {dfe})")
+    start, length = widest_run(folded)
+    centre = (start + length - 1 - (length - 1) // 2) % half
     receiver = Receiver(responses, ctle, dfe)
-    even = [code for code in centres if receiver.phases(code)[0] == 0]
-    return even[0] if even else centres[0]
+    return centre if receiver.phases(centre)[0] == 0 else centre + half
 
 
 # timing margin

@@ -190,14 +190,27 @@ def test_widest_run_in_both_orders():
 
 def test_best_code_is_the_centre_of_the_run(monkeypatch):
     flags = np.zeros(32, dtype=bool)
-    flags[10:14] = True
     monkeypatch.setattr(model, "open_codes", lambda *args: flags)
-    assert model.best_code(None, 2, 8) == 12
+    flags[[10, 11, 12, 13, 26, 27, 28, 29]] = True
+    assert model.best_code(quiet(), 2, 8) % 16 == 12
+    # open one UI but not the next, so it does not widen the run
     flags[14] = True
-    assert model.best_code(None, 2, 8) == 12
+    assert model.best_code(quiet(), 2, 8) % 16 == 12
+    flags[30] = True
+    assert model.best_code(quiet(), 2, 8) % 16 == 12
     flags[:] = False
-    flags[[29, 30, 31, 0, 1]] = True
-    assert model.best_code(None, 2, 8) == 31
+    flags[[13, 14, 15, 0, 1, 29, 30, 31, 16, 17]] = True
+    assert model.best_code(quiet(), 2, 8) % 16 == 15
+
+
+def test_a_code_open_in_one_unit_interval_does_not_join_the_runs(monkeypatch):
+    flags = np.zeros(32, dtype=bool)
+    monkeypatch.setattr(model, "open_codes", lambda *args: flags)
+    # two runs of six, and code 8 open only in the first UI, where it would join them into thirteen
+    flags[[2, 3, 4, 5, 6, 7, 18, 19, 20, 21, 22, 23]] = True
+    flags[[9, 10, 11, 12, 13, 14, 25, 26, 27, 28, 29]] = True
+    flags[8] = True
+    assert model.best_code(quiet(), 2, 8) % 16 == 5
 
 
 def test_shut_eye_has_no_best_code():

@@ -1,0 +1,169 @@
+module register_block (
+    input  logic         clk,
+    input  logic         reset_n,
+
+    input  logic         reg_write,
+    input  logic         reg_read,
+    input  logic [7:0]   reg_address,
+    input  logic [15:0]  reg_write_data,
+    output logic [15:0]  reg_read_data,
+
+    output logic [1:0]   ctle_code,
+    output logic [3:0]   dfe_code,
+    output logic         start,
+    output logic [3:0]   skip,
+    output logic         prbs_loopback,
+    output logic [15:0]  timeout,
+    output logic [39:0]  pi_register,
+    output logic [47:0]  trim_even_register,
+    output logic [47:0]  trim_odd_register,
+    output logic [31:0]  slip_register,
+    output logic [23:0]  delay_register,
+
+    input  logic         busy,
+    input  logic         done,
+    input  logic         timed_out,
+    input  logic [3:0]   step_timed_out,
+    input  logic [2:0]   step,
+    input  logic [15:0]  failed_slicers,
+    input  logic [7:0]   failed_lanes,
+
+    input  logic         commit_trims,
+    input  logic         commit_pi,
+    input  logic         commit_slip,
+    input  logic [47:0]  trained_trim_even,
+    input  logic [47:0]  trained_trim_odd,
+    input  logic [39:0]  trained_pi,
+    input  logic [31:0]  trained_slip,
+    input  logic [23:0]  trained_delay,
+
+    input  logic [47:0]  lane_errors,
+    input  logic [7:0]   lane_errors_valid
+);
+
+    localparam logic [7:0] ADDRESS_CTLE          = 8'h00;
+    localparam logic [7:0] ADDRESS_DFE           = 8'h01;
+    localparam logic [7:0] ADDRESS_TRAIN_CTRL    = 8'h02;
+    localparam logic [7:0] ADDRESS_TIMEOUT       = 8'h03;
+    localparam logic [7:0] ADDRESS_STATUS        = 8'h04;
+    localparam logic [7:0] ADDRESS_FAILED_SLICER = 8'h05;
+    localparam logic [7:0] ADDRESS_FAILED_LANE   = 8'h06;
+    localparam logic [7:0] ADDRESS_LOOPBACK      = 8'h07;
+    localparam logic [7:0] ADDRESS_PI            = 8'h08;
+    localparam logic [7:0] ADDRESS_TRIM          = 8'h10;
+    localparam logic [7:0] ADDRESS_SLIP          = 8'h20;
+    localparam logic [7:0] ADDRESS_DELAY         = 8'h28;
+    localparam logic [7:0] ADDRESS_ERRORS        = 8'h30;
+
+    logic [15:0] prbs_errors [0:7];
+    logic        prbs_enable;
+    logic [2:0]  lane;
+
+    assign lane = reg_address[2:0];
+
+    // lane codes belong to the sequencer while it runs, so host writes to them are dropped
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            ctle_code <= '0;
+            dfe_code <= '0;
+            start <= 1'b0;
+            skip <= '0;
+            prbs_enable <= 1'b0;
+            prbs_loopback <= 1'b0;
+            timeout <= 16'd4096;
+            pi_register <= '0;
+            trim_even_register <= {8{6'd32}};
+            trim_odd_register <= {8{6'd32}};
+            slip_register <= '0;
+            delay_register <= '0;
+        end else begin
+            start <= 1'b0;
+            if (reg_write) begin
+                case (reg_address)
+                    ADDRESS_CTLE: ctle_code <= reg_write_data[1:0];
+                    ADDRESS_DFE: dfe_code <= reg_write_data[3:0];
+                    ADDRESS_TRAIN_CTRL: begin
+                        start <= reg_write_data[0] && !busy;
+                        skip <= reg_write_data[4:1];
+                        prbs_enable <= reg_write_data[5];
+                    end
+                    ADDRESS_TIMEOUT: timeout <= reg_write_data;
+                    ADDRESS_LOOPBACK: prbs_loopback <= reg_write_data[0];
+                    default: ;
+                endcase
+                if (!busy) begin
+                    if (reg_address[7:3] == ADDRESS_PI[7:3])
+                        pi_register[5*lane +: 5] <= reg_write_data[4:0];
+                    if (reg_address[7:4] == ADDRESS_TRIM[7:4]) begin
+                        if (reg_address[0])
+                            trim_odd_register[6*reg_address[3:1] +: 6] <= reg_write_data[5:0];
+                        else
+                            trim_even_register[6*reg_address[3:1] +: 6] <= reg_write_data[5:0];
+                    end
+                    if (reg_address[7:3] == ADDRESS_SLIP[7:3])
+                        slip_register[4*lane +: 4] <= reg_write_data[3:0];
+                    if (reg_address[7:3] == ADDRESS_DELAY[7:3])
+                        delay_register[3*lane +: 3] <= reg_write_data[2:0];
+                end
+            end
+            if (commit_trims) begin
+                trim_even_register <= trained_trim_even;
+                trim_odd_register <= trained_trim_odd;
+            end
+            if (commit_pi)
+                pi_register <= trained_pi;
+            if (commit_slip) begin
+                slip_register <= trained_slip;
+                delay_register <= trained_delay;
+            end
+        end
+    end
+
+    // PRBS error counters, saturating, cleared by their read
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            for (int index = 0; index < 8; index++)
+                prbs_errors[index] <= '0;
+        end else begin
+            for (int index = 0; index < 8; index++) begin
+                logic [16:0] sum;
+                logic        cleared;
+                cleared = reg_read && reg_address[7:3] == ADDRESS_ERRORS[7:3] && lane == index[2:0];
+                sum = (cleared ? 17'd0 : {1'b0, prbs_errors[index]})
+                      + (prbs_enable && lane_errors_valid[index] ? {11'd0, lane_errors[6*index +: 6]} : 17'd0);
+                prbs_errors[index] <= sum[16] ? 16'hffff : sum[15:0];
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            reg_read_data <= '0;
+        end else if (reg_read) begin
+            reg_read_data <= '0;
+            case (reg_address)
+                ADDRESS_CTLE: reg_read_data <= {14'd0, ctle_code};
+                ADDRESS_DFE: reg_read_data <= {12'd0, dfe_code};
+                ADDRESS_TRAIN_CTRL: reg_read_data <= {10'd0, prbs_enable, skip, 1'b0};
+                ADDRESS_TIMEOUT: reg_read_data <= timeout;
+                ADDRESS_STATUS: reg_read_data <= {5'd0, step, 1'b0, step_timed_out, timed_out, done, busy};
+                ADDRESS_FAILED_SLICER: reg_read_data <= failed_slicers;
+                ADDRESS_FAILED_LANE: reg_read_data <= {8'd0, failed_lanes};
+                ADDRESS_LOOPBACK: reg_read_data <= {15'd0, prbs_loopback};
+                default: ;
+            endcase
+            if (reg_address[7:3] == ADDRESS_PI[7:3])
+                reg_read_data <= {11'd0, pi_register[5*lane +: 5]};
+            if (reg_address[7:4] == ADDRESS_TRIM[7:4])
+                reg_read_data <= {10'd0, reg_address[0] ? trim_odd_register[6*reg_address[3:1] +: 6]
+                                                       : trim_even_register[6*reg_address[3:1] +: 6]};
+            if (reg_address[7:3] == ADDRESS_SLIP[7:3])
+                reg_read_data <= {12'd0, slip_register[4*lane +: 4]};
+            if (reg_address[7:3] == ADDRESS_DELAY[7:3])
+                reg_read_data <= {13'd0, delay_register[3*lane +: 3]};
+            if (reg_address[7:3] == ADDRESS_ERRORS[7:3])
+                reg_read_data <= prbs_errors[lane];
+        end
+    end
+
+endmodule
