@@ -3,7 +3,7 @@ PYTHON = $(VENV)/bin/python
 CORNER ?= tt
 CONFIG = signoff/sharpread.toml
 
-.PHONY: install unit lane channel plots characterise signoff test clean
+.PHONY: install unit lane model channel plots characterise signoff test clean responses
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -16,6 +16,9 @@ unit: install
 
 lane: install
 	$(PYTHON) -m sharpread.lane --corner $(CORNER)
+
+model: install
+	$(PYTHON) -m sharpread.lane --until model --corner $(CORNER)
 
 channel: install
 	$(PYTHON) -m sharpread.channel --write
@@ -43,3 +46,11 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+responses: install
+	$(PYTHON) -m sharpread.characterise --corner tt --out tests/cases/responses_tt.json
+
+.PHONY: logic
+
+logic: install
+	$(PYTHON) tests/logic/run.py --plot doc/training_trace.png

@@ -117,3 +117,109 @@ Eye of the neighbouring bit
   interval of the clock edge. At tt it took the previous bit's eye, cut off at the window's edge,
   and gave 0.57 UI against 0.92 UI. The latency is now chosen by the opening at the sampling edge
   itself, and a test with a taller neighbouring eye covers it.
+
+Offset calibration
+------------------
+
+Trim bits left floating
+  The first offset bench and the DFE loop and summer benches wrote ``{vdd}`` as the node name of
+  the trim bits, and ngspice made it a floating node at about 0.44 V, so every trim input sat
+  between the rails. The residuals of 8.31, 9.19 and 6.26 mV and the DFE loop figures of the first
+  lane were measured that way. The bits are now driven by sources or tied to ``vdd``. The DFE loop
+  at tt with the bits driven is 44.2 ps (0 errors in 92 bits).
+
+Calibration state is not data mode
+  With ``cal_en`` splitting the tap current, both tap devices conduct, so their mismatch and the
+  summer's lower gain move the null away from the data-mode threshold. ``cal_en`` now only opens
+  the pad switch and ties the CTLE gate to Vref. Calibration holds the tap one way and then the
+  other by setting the other slicer's trim to code 0 and then 63, and sets the midpoint.
+
+Trim range in data mode
+  With the tap held each way, the summer outputs with the CTLE at Vref reach -96 to +82 mV over
+  20 seeds, mostly from the CTLE and common to both paths, and the slicer adds its own offset. Some
+  seeds need about +-160 mV of trim against the slicer's +-120 mV, so 4 or 5 of 20 seeds cannot be
+  calibrated at each corner (offset bench, data mode). Three trim DACs with a uniform step were
+  tried on a summer and slicer without mismatch (binary search of the flip level to 0.3 mV):
+
+  1. Both trim gates held between 0.55 VDD and VDD with a constant sum, 2 fins, 33 kohm pull-ups:
+     3.3 to 3.5 mV a code and +-106 mV at tt and ss. Seeds 4, 7 and 9 ran out of range.
+  2. The same with 3 fins and 22 kohm: 4.75 mV a code and +-149 mV. Seed 7 still needed about
+     160 mV.
+  3. 4 fins and 22 kohm: 6.4 mV a code and +-205 mV, DFE loop 45.3 ps at tt and 60.3 ps at ss.
+     The large trim pair at a high gate voltage drains the StrongARM's integrating nodes within
+     the clock edge, so the latch's own mismatch decides. Seed 4's flip level moved from 0.8 to
+     24.8 mV with the simulator's largest step.
+
+  All three were withdrawn and the rail-to-rail DAC stays, with its uneven step (about 1.5 mV a
+  code at mid range and 8 mV at the ends at tt, characterisation run). A trim that reaches
+  +-160 mV needs a current trim at the summer loads or less CTLE offset. ``slicer_offset`` stays
+  pending.
+
+First decision after the operating point
+  The SR latches leave source stepping in arbitrary states, and the first decision of a run was
+  off by up to 3 mV. Each calibration run now starts with one decision that is not counted.
+
+Characterisation
+----------------
+
+Calibration level settling
+  ``cal_en`` was first asserted at the end of the all-ones stretch of the summer run, which stepped
+  the CTLE input by half the swing while its boost networks were still settling (-1.4 to -3.5 mV
+  at tt, -10.9 mV at ss). The calibration level now comes from a short run of its own with
+  ``cal_en`` asserted from the operating point (0.004 mV at tt).
+
+DCC settling per code
+  After a one-code step the duty error jumps by 1 to 3% (8 to 9% at a quadrant step) and settles
+  with a time constant of about 2 cycles at tt and 5 at ss. Six cycles a code left 0.3% a cycle
+  of drift at tt. The sweep now gives 16 cycles a code and 28 at quadrant steps, and fails when
+  the duty error still drifts by more than 0.1% of a period a cycle at the end of a code.
+
+Linear superposition
+  The summed 24-UI cursors of a pulse exceed the measured all-ones level by 7 mV at CTLE setting 0
+  and 25 mV at setting 3 (tt), because the CTLE and summer compress a long run of ones and the
+  pulse tail is still -0.3 to -0.65 mV at 24 UI. The model therefore slightly over-predicts long
+  runs, which bears on the model agreement row.
+
+Model and logic
+---------------
+
+Read centring across a unit-interval boundary
+  The eye at tt is open at 14 of the 16 codes of each unit interval. A marginal code at one
+  boundary sometimes passed its 256-bit window, so the two open runs joined into one of 31 codes
+  whose centre fell on the other boundary, and two lanes of the logic bench centred on a closed
+  code. A code now counts as open only when the code one unit interval later is open too, and
+  the widest run of the 16 folded codes is centred, in the logic and in the model.
+
+Code glitch at commit
+  The lane code outputs fell back to the old register value for one cycle when a step committed
+  its codes. The sequencer now holds its codes through the commit cycle.
+
+Long compare chains
+  The word-alignment target was a 64-compare chain and the checker count a 32-input increment
+  chain, 54 gate levels in all. The target is now found by an 8-cycle scan and the count by an
+  adder tree (35 levels).
+
+Slicer parity in the logic bench
+  The model numbers its slicer paths from the start of each call, so chunks of the bench stream
+  that started on an odd bit calibrated the wrong slicer and every slicer was flagged. Chunks now
+  start on an even bit.
+
+First tap in calibration
+  The model's first calibration decision saw the tap of an assumed 0 from the other slicer, so
+  with the other slicer held at 1 one vote in 32 was wrong. Both slicers now decide on the idle
+  level for eight bits before a stream, which sets the first tap.
+
+Measurements
+------------
+
+PRBS alignment hid late errors
+  The alignment kept the offset with the fewest errors among all that kept half the stream, so on
+  a repeated PRBS7 an offset of 127 dropped the tail and its errors. A first rewrite over one
+  period still picked the fewest errors, and a stuck stream chose a late offset that compared
+  only 192 to 198 bits. The offset with the most matching bits is now kept, every bit inside the
+  sent stream is counted, and a run under 254 compared bits fails.
+
+Chain matrix at high frequency
+  Forming the channel's Y-parameters from its chain matrix failed above the ladder's cutoff,
+  because the block C - D B^-1 A cancels to rounding noise where the chain terms reach about
+  1e143 (2 THz). That block is now taken from reciprocity as the negative transpose of B^-1.

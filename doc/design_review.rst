@@ -140,3 +140,83 @@ Second review
        input delays must come from the transistor lane at slow and fast.
      - Demultiplexer bench prints setup and hold against the rising edge of ``clk_div``. The flow
        constraints are pending with the flow.
+
+Review of the first lane
+------------------------
+
+The first lane's netlists, benches and waveforms were read after it landed. Each finding below was
+shown by a run or by the netlist, and was fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The offset row was measured with ``cal_en`` asserted, where both tap devices conduct. Seed 7
+       at tt left -11.6 and -14.9 mV in data mode against 8.31 mV reported, and 12 of 40 slicers
+       at tt exceeded 10 mV in data mode.
+     - fatal for ``slicer_offset``
+     - ``cal_en`` no longer splits the tap. Calibration holds the tap one way and then the other by
+       setting the other slicer's trim to code 0 and then 63, finds the null in each state and sets
+       the midpoint. The logic carries out the same procedure. The residual is measured in data
+       mode with the pad at Vref through the termination and the tap held each way.
+     - Offset bench, row ``slicer_offset`` (pending: 4 or 5 of 20 seeds need more trim range than
+       the slicer has). Procedure tests in ``tests/test_offset.py``. Logic bench main case: each
+       slicer within 10 mV of its null on the model, ``cal_en`` held through calibration.
+   * - R2
+     - The trim step ran from about 3.8 mV at mid range to 8.5 mV near the ends, and the search kept
+       the last code that voted 0, so a slicer could sit most of a step from its null.
+     - serious
+     - The search ends on the nearer of the last two codes by vote fraction, in the offset bench
+       and in the logic. The bench prints each seed's code and local step. Three trim DAC designs
+       with a uniform step were tried and withdrawn (design notes), so the step is still uneven.
+     - Nearest-code tests in ``tests/test_offset.py``. The uneven step stays open with
+       ``slicer_offset``.
+   * - R3
+     - ``prbs.align`` tried every offset that kept half the stream, so on repeated PRBS7 an offset of
+       127 dropped late errors. 56 errors forced into a run were reported as 0 errors in 182 bits.
+     - fatal for the PRBS rows
+     - One PRBS period is searched, every received bit inside the sent stream is counted, and a run
+       that compares fewer than 254 bits fails.
+     - ``tests/test_measure.py``: late errors, stuck, inverted and slipped streams, a short compare.
+       Rows ``prbs_bits``, ``prbs_bits_slow_low_r``, ``wire_load_prbs_bits``.
+   * - R4
+     - The eye rows took the largest opening near the edge at any level, so an eye 60 mV off the
+       threshold or sampled 38 ps late still reported full height and width.
+     - serious
+     - Height is measured at the slicer clock edge about the threshold that the trim sets, and
+       width is centred on the edge at that threshold.
+     - ``tests/test_measure.py`` with a shifted, a late and an inverted eye. The lane's eye rows.
+   * - R5
+     - The aggressor phase aligned the crosstalk peak with the victim's peak at the pad, from one
+       aggressor in the Python channel, not with the sampling instant at the summer.
+     - serious
+     - The model finds each aggressor's worst phase from the transistor crosstalk responses at the
+       summer, and the lane launches each aggressor at its own phase.
+     - Model tests with two unequal aggressors in both orders. The lane bench prints both delays.
+   * - R6
+     - ``.ci/run`` relied on a Python set up by hand. The machine's own ``python3`` refuses
+       ``pip install`` and ``np.trapezoid`` needs numpy 2.
+     - fatal for CI on a new machine
+     - ``.ci/run`` makes a virtual environment under ``build/``, installs ``requirements.txt``
+       (numpy 2, cocotb) and fails with a plain message when ngspice, the ASAP7 OSDI file,
+       ``iverilog`` or ``signoff`` is missing. The channel's S-parameters are formed with
+       scikit-rf.
+     - ``.ci/run`` on a clean clone.
+   * - R7
+     - The offset bench started its own pool of four ngspice processes inside signoff's parallel
+       run, and 20 ngspice processes on 8 cores were seen.
+     - minor
+     - One worker when ``SIGNOFF_DIR`` is set.
+     - ``benches/offset.py``.
+   * - R8
+     - The CTLE bench replaced both summers by 3 fF when the summer netlist was missing, and the
+       clock bench fell back to a controlled source with 15 ps edges when the channel was missing.
+     - serious
+     - Both benches fail instead, and the clock bench drives 20 ps edges.
+     - ``tests/test_ctle.py`` and ``tests/test_clock.py``.

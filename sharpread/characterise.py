@@ -63,7 +63,8 @@ class Deck(lane.Deck):
         lines = list(self.lines)
         if self.ics:
             lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in self.ics.items()))
-        lines += [".options klu", ".control"]
+        # only the saved vectors are kept in memory
+        lines += [".save " + " ".join(self.saves), ".options klu", ".control"]
         pauses = pause or []
         lines += [f"stop when time = {moment:.6e}" for moment, _ in pauses]
         lines.append(f"tran {step:.3g} {stop:.9g}" + (" uic" if cold else ""))

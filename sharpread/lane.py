@@ -1,18 +1,21 @@
 import argparse
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from sharpread import eye, prbs, spice, stimulus
+from sharpread import clock, eye, prbs, spice, stimulus
 
 RATE = 12e9
 UNIT = 1 / RATE
 PERIOD = 2 * UNIT
 EDGE = 20e-12
 STEP = 2e-12
+# at ff a 2 ps step stalls on a clk edge, where the splitter's cross-coupled pairs switch
+FAST_STEP = 1.5e-12
 
 LEAVES = [
     "circuits/rx_term.sp", "circuits/vref_gen.sp", "circuits/bias_gen.sp", "circuits/ctle.sp",
@@ -26,18 +29,26 @@ CHANNEL = "benches/channel_model.sp"
 # phase loads of the seven other lanes' interpolators and the byte routing
 PHASE_LOAD = 7 * 0.63e-15 + 5e-15
 
-# far-end launch of the first bit and the first WCK rising edge at the pads' far side
+# far-end launch of the first WCK rising edge
 LAUNCH = 400e-12
 VREF_RATIO = 0.829
-TRIM_STEP = 3.6e-3
-TRIM_NEUTRAL = 31.5
-# the DLL locks from reset and the DCC settles by here, where the interpolator code is chosen
-SETTLE_CYCLES = 120
-# the PRBS starts this many cycles later, once the DCC has followed the new code
-DATA_CYCLES = 126
-PULSE_ZEROS = 16
+
+# the DCC integrates the standing clock until the first WCK edges arrive and then needs about
+# 4.5 ns to settle, so the lane's clock starts early and the PRBS follows 15 periods later
+CLOCK_START = 50e-12
+SETTLE_CYCLES = 15
 LANE_BITS = 2 * 127 + 64
 SKIP_BITS = 24
+MIN_BITS = 254
+TAIL = 0.7e-9
+# the lane stands this long with its inputs idle and reset_dll asserted to find its resting state
+REST = 1e-9
+# a relative tolerance of 2e-3 moves the summer eye by about 1 mV and saves a fifth of the run
+OPTIONS = ".options klu reltol=2e-3"
+RECEIVER = ("xclock.", "xlane.", "xvref.", "xbias.", "vref", "nbias", "ph0", "ph90", "ph180", "ph270", "locked",
+            "dll_ctrl", "dcc_ctrl", "data", "clk_div")
+
+REGISTERS = (("pi", "pi", 5), ("ctle", "ctle", 2), ("dfe", "dfe", 4), ("trim_even", "te", 6), ("trim_odd", "to", 6))
 
 
 class LaneError(RuntimeError):
@@ -46,6 +57,45 @@ class LaneError(RuntimeError):
 
 def code_bits(value, width):
     return [(value >> (width - 1 - index)) & 1 for index in range(width)]
+
+
+def register_levels(codes, vdd):
+    """Static level of every register bit of the lane, keyed by its port name (pi4 ... to0)."""
+    levels = {}
+    for key, prefix, width in REGISTERS:
+        if key not in codes:
+            raise LaneError(f"register value {key} is missing")
+        value = codes[key]
+        if int(value) != value or not 0 <= value < 1 << width:
+            raise LaneError(f"{key} = {value} does not fit {width} bits")
+        for index, bit in enumerate(code_bits(int(value), width)):
+            levels[f"{prefix}{width - 1 - index}"] = vdd * bit
+    return levels
+
+
+def trim_threshold(trim, code):
+    """Slicer threshold at a trim code, interpolated in the characterised trim table."""
+    try:
+        codes = np.asarray(trim["code"], dtype=float)
+        levels = np.asarray(trim["threshold_v"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise LaneError(f"trim table is garbled: {error}") from error
+    if codes.ndim != 1 or codes.shape != levels.shape or codes.size < 2:
+        raise LaneError("trim table needs two or more codes, each with one threshold")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(levels))) or np.any(np.diff(codes) <= 0):
+        raise LaneError("trim table codes must rise and every entry must be finite")
+    if not codes[0] <= code <= codes[-1]:
+        raise LaneError(f"trim code {code} lies outside the table ({codes[0]:g} to {codes[-1]:g})")
+    return float(np.interp(code, codes, levels))
+
+
+def model_eye_error(model_height, lane_height):
+    """Model eye height against the transistor eye height, in percent of the latter."""
+    if not (np.isfinite(model_height) and np.isfinite(lane_height)):
+        raise LaneError("an eye height to compare is not finite")
+    if lane_height <= 0:
+        raise LaneError(f"the transistor eye is shut ({lane_height * 1e3:.1f} mV), so the model cannot be held to it")
+    return 100 * abs(model_height - lane_height) / lane_height
 
 
 class Deck:
@@ -57,8 +107,10 @@ class Deck:
         self.lines = [title]
         self.saves = []
         self.ics = {}
+        self.idle = {}
 
     def source(self, name, plus, points):
+        self.idle[name] = (len(self.lines), plus, points[0][1])
         self.lines.append(f"{name} {plus} 0 {stimulus.pwl_text(points)}")
 
     def common(self):
@@ -78,10 +130,13 @@ class Deck:
         self.ics["vref"] = VREF_RATIO * self.values["vdd"]
 
     def data_channel(self, victim, first, second, aggressor_delay, start=LAUNCH):
-        """Far-end drivers, coupled route and pads of the victim and both aggressors."""
-        levels = {"v": victim, "a1": first, "a2": second}
-        for name, bits in levels.items():
-            delay = 0.0 if name == "v" else aggressor_delay
+        """Far-end drivers, coupled route and pads of the victim and both aggressors.
+
+        aggressor_delay is one launch delay for both aggressors or a pair, one for each.
+        """
+        first_delay, second_delay = np.broadcast_to(np.asarray(aggressor_delay, dtype=float), 2)
+        levels = {"v": (victim, 0.0), "a1": (first, first_delay), "a2": (second, second_delay)}
+        for name, (bits, delay) in levels.items():
             # logical 1 leaves the open-drain driver off
             points = stimulus.nrz_pwl(1 - np.asarray(bits), UNIT, EDGE, start=start, delay=delay)
             self.source(f"vctl_{name}", f"ctl_{name}", points)
@@ -90,12 +145,12 @@ class Deck:
         self.lines += ["xesd_v pad 0 pad_esd", "xesd_a1 pad_a1 0 pad_esd", "xesd_a2 pad_a2 0 pad_esd",
                        "xterm_a1 pad_a1 vtt rx_term", "xterm_a2 pad_a2 vtt rx_term"]
 
-    def clock_channel(self, cycles, duty=0.5):
+    def clock_channel(self, cycles, duty=0.5, start=LAUNCH):
         """Forwarded clock from two far-end drivers over its own pair of the route.
 
-        The true pad rises at LAUNCH + k*PERIOD, when its driver lets go, and stays high for duty*PERIOD.
+        The true pad rises at start + k*PERIOD, when its driver lets go, and stays high for duty*PERIOD.
         """
-        true_high = stimulus.clock_pwl(cycles, PERIOD, duty, EDGE, start=LAUNCH)
+        true_high = stimulus.clock_pwl(cycles, PERIOD, duty, EDGE, start=start)
         self.source("vctl_wt", "ctl_wt", [(time, 1 - level) for time, level in true_high])
         self.source("vctl_wc", "ctl_wc", true_high)
         self.lines += [
@@ -111,24 +166,52 @@ class Deck:
         for phase in ("ph0", "ph90", "ph180", "ph270"):
             self.lines.append(f"cload_{phase} {phase} 0 {PHASE_LOAD:.4g}")
 
+    def settled_clock(self, dll_ctrl, dcc_ctrl):
+        """Start the DLL and the lane's DCC at the control voltages that the clock path settles to.
+
+        The DCC's loop capacitor starts at its control voltage and its filters at three quarters of
+        VDD, their level at a 50% duty cycle.
+        """
+        vdd = self.values["vdd"]
+        self.ics.update({
+            "dll_ctrl": dll_ctrl, "dcc_ctrl": dcc_ctrl, "xlane.xdcc.lz": dcc_ctrl,
+            "xlane.xdcc.fa1": 0.75 * vdd, "xlane.xdcc.fa2": 0.75 * vdd,
+            "xlane.xdcc.fb1": 0.75 * vdd, "xlane.xdcc.fb2": 0.75 * vdd,
+        })
+
+    def rest(self, until=REST):
+        """Hold every source at its starting level and reset_dll asserted, and start the run from
+        the node voltages reached at until, with the values already set in ics kept and reset_dll
+        released.
+
+        The whole lane has no operating point that ngspice finds, and a cold start with reset_dll
+        released lets the phase detector's power-up edges pump the DLL control voltage 80 mV off.
+        With every receiver node given, the operating point holds them and sets the channel's
+        inductor currents, and the transient then starts without uic. The channel's nodes are left
+        free, because two held ends of an inductor that disagree drive an unbounded current.
+        """
+        lines = list(self.lines)
+        for name, (index, plus, level) in self.idle.items():
+            level = self.values["vdd"] if plus == "reset_dll" else level
+            lines[index] = f"{name} {plus} 0 {level:.6g}"
+        lines += ics_lines(self.ics)
+        lines += [OPTIONS, ".control", f"tran {STEP:.3g} {until:.6g} uic", "set filetype=binary",
+                  "write rest.raw", ".endc", ".end"]
+        spice.run("\n".join(lines) + "\n", self.folder, "rest", final_time=until)
+        raw = self.folder / "rest.raw"
+        nodes = {node: value for node, value in last_point(raw).items() if node.startswith(RECEIVER)}
+        raw.unlink()
+        vdd = self.values["vdd"]
+        self.ics = {**nodes, "xclock.xpfd.resetb": vdd, "xclock.xcp.resetb": vdd, **self.ics}
+
     def lane(self, codes):
         """The victim lane with its register values as static levels."""
-        registers = {
-            "pi": code_bits(codes["pi"], 5), "ctle": code_bits(codes["ctle"], 2),
-            "dfe": code_bits(codes["dfe"], 4), "te": code_bits(codes["trim_even"], 6),
-            "to": code_bits(codes["trim_odd"], 6),
-        }
-        names = {}
-        for register, bits in registers.items():
-            width = len(bits)
-            for index, bit in enumerate(bits):
-                node = f"{register}{width - 1 - index}"
-                names[register] = names.get(register, []) + [node]
-                self.lines.append(f"vr_{node} {node} 0 {{vdd*{bit}}}")
+        levels = register_levels(codes, self.values["vdd"])
+        for node, level in levels.items():
+            self.lines.append(f"vr_{node} {node} 0 {level:.4g}")
         self.lines.append("vr_cal cal_en 0 0")
-        ports = " ".join(names["pi"] + names["ctle"] + names["dfe"] + names["te"] + names["to"])
         data = " ".join(f"data{index}" for index in range(8))
-        self.lines.append(f"xlane pad vtt vref nbias ph0 ph90 ph180 ph270 {ports} cal_en {data} clk_div dcc_ctrl vdd 0 rx_lane")
+        self.lines.append(f"xlane pad vtt vref nbias ph0 ph90 ph180 ph270 {' '.join(levels)} cal_en {data} clk_div dcc_ctrl vdd 0 rx_lane")
         for index in range(8):
             self.lines.append(f"cdata{index} data{index} 0 1f")
         self.lines.append("cclk_div clk_div 0 1f")
@@ -137,8 +220,8 @@ class Deck:
         self.saves += nodes
 
     def run(self, name, stop, cold=False, step=STEP, pause=None):
-        """Simulate to stop. A cold run skips the operating point and powers up from the .ic values,
-        because the operating point of the whole byte lane does not converge.
+        """Simulate to stop. A cold run skips the operating point and powers up from the .ic values.
+        pause is for decks that stop the transient to change levels, and the lane deck takes none.
 
         A run that stalls with a time step too small is repeated once at half the largest step.
         """
@@ -150,188 +233,79 @@ class Deck:
             return self._run(name, stop, cold, step / 2, pause)
 
     def _run(self, name, stop, cold, step, pause):
-        """pause is (time, control lines): the transient stops there, runs the lines and resumes."""
-        lines = list(self.lines)
-        if self.ics:
-            lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in self.ics.items()))
-        lines += [".options klu", ".control"]
-        tran = f"tran {step:.3g} {stop:.6g}" + (" uic" if cold else "")
         if pause:
-            lines += [f"stop when time = {pause[0]:.6e}", tran, *pause[1], "resume"]
-        else:
-            lines.append(tran)
+            raise LaneError("the lane deck runs its transient without pauses")
+        lines = list(self.lines) + ics_lines(self.ics)
+        # only the saved vectors are kept in memory
+        lines += [".save " + " ".join(self.saves), OPTIONS, ".control"]
+        lines.append(f"tran {step:.3g} {stop:.6g}" + (" uic" if cold else ""))
         lines += [f"wrdata {name}.txt " + " ".join(self.saves), ".endc", ".end"]
-        # a lane at 1 ps takes about half an hour; the limit only catches a hang
+        # the limit only catches a hang
         log = spice.run("\n".join(lines) + "\n", self.folder, name, minutes=75)
         table = spice.read_table(self.folder / f"{name}.txt", self.saves, final_time=stop)
         table["log"] = log
         return table
 
 
-def pulse(values, folder):
-    """Summer responses to an isolated one, an all-zero and an all-one run, for every CTLE setting.
-
-    Each setting gets its own route and front end. Both summers run at the strongest tap with the
-    tap held one way in one and the other way in the other, so half their difference is the tap.
-    """
-    deck = Deck(folder, values, "sharpread pulse responses at the summer")
-    deck.common()
-    vdd = values["vdd"]
-    bits = np.array([0] * PULSE_ZEROS + [1] + [0] * PULSE_ZEROS + [1] * PULSE_ZEROS)
-    clock = stimulus.clock_pwl(int(bits.size / 2) + 8, PERIOD, 0.5, EDGE)
-    deck.source("vclk_src", "clk_src", [(time, level * vdd) for time, level in clock])
-    deck.source("vclkb_src", "clkb_src", [(time, (1 - level) * vdd) for time, level in clock])
-    deck.lines += [
-        "xclk_drive clk_src clk_drive vdd 0 clk_buffer_stand",
-        "xclkb_drive clkb_src clkb_drive vdd 0 clk_buffer_stand",
-        ".subckt clk_buffer_stand in out vdd vss",
-        "N1 mid in vss vss nmos_lvt nfin=4",
-        "N2 mid in vdd vdd pmos_lvt nfin=4",
-        "N3 out mid vss vss nmos_lvt nfin=8",
-        "N4 out mid vdd vdd pmos_lvt nfin=8",
-        ".ends clk_buffer_stand",
-        "vr_cal cal_en 0 0",
-        "vr_tap_high tap_high 0 {vdd}",
-        "vr_tap_low tap_low 0 0",
-        "vr_dfe dfe_on 0 {vdd}",
-        "vr_trim trim_mid 0 {vdd}",
-        "vr_trim_low trim_low 0 0",
-    ]
-    trim = " ".join(["trim_mid"] + ["trim_low"] * 5)
-    for setting in range(4):
-        ctle = " ".join(f"c{setting}_{bit}" for bit in (1, 0))
-        for bit, level in zip((1, 0), code_bits(setting, 2)):
-            deck.lines.append(f"vr_c{setting}_{bit} c{setting}_{bit} 0 {{vdd*{level}}}")
-        points = stimulus.nrz_pwl(1 - bits, UNIT, EDGE, start=LAUNCH)
-        deck.source(f"vctl{setting}", f"ctl{setting}", points)
-        prefix = f"s{setting}"
-        deck.lines += [
-            f"xdrv{setting} ctl{setting} far{setting} 0 far_driver",
-            f"vq{setting} quiet{setting} 0 0",
-            f"xroute{setting} quiet{setting} far{setting} quiet{setting} {prefix}_qa {prefix}_pad {prefix}_qb 0 channel_dq",
-            f"xesd{setting} {prefix}_pad 0 pad_esd",
-            f"xterm{setting} {prefix}_pad vtt rx_term",
-            f"xtqa{setting} {prefix}_qa vtt rx_term",
-            f"xtqb{setting} {prefix}_qb vtt rx_term",
-            f"xctle{setting} {prefix}_pad vref {prefix}_cp {prefix}_cn {ctle} cal_en nbias vdd 0 ctle",
-            f"xsa{setting} {prefix}_cp {prefix}_cn tap_high tap_low {prefix}_ap {prefix}_an dfe_on dfe_on dfe_on dfe_on cal_en nbias vdd 0 dfe_summer",
-            f"xsb{setting} {prefix}_cp {prefix}_cn tap_low tap_high {prefix}_bp {prefix}_bn dfe_on dfe_on dfe_on dfe_on cal_en nbias vdd 0 dfe_summer",
-            f"xka{setting} {prefix}_ap {prefix}_an clk_drive {prefix}_qa_out {prefix}_qa_bar {trim} vdd 0 slicer",
-            f"xkb{setting} {prefix}_bp {prefix}_bn clkb_drive {prefix}_qb_out {prefix}_qb_bar {trim} vdd 0 slicer",
-        ]
-        deck.save(f"v({prefix}_ap)", f"v({prefix}_an)", f"v({prefix}_bp)", f"v({prefix}_bn)")
-    stop = LAUNCH + bits.size * UNIT + 0.6e-9
-    table = deck.run("pulse", stop)
-    time = table["time"]
-    results = []
-    for setting in range(4):
-        prefix = f"s{setting}"
-        first = table[f"v({prefix}_ap)"] - table[f"v({prefix}_an)"]
-        second = table[f"v({prefix}_bp)"] - table[f"v({prefix}_bn)"]
-        linear = (first + second) / 2
-        tap = float(np.median(second - first)) / 2
-        results.append(response(time, linear, setting, tap))
-    return results
+def ics_lines(ics, per_line=8):
+    pairs = [f"v({node})={value:.6g}" for node, value in ics.items()]
+    return [".ic " + " ".join(pairs[start:start + per_line]) for start in range(0, len(pairs), per_line)]
 
 
-def response(time, wave, setting, tap):
-    """Pulse response, mid-level and eye estimate of one CTLE setting from the pulse pattern."""
-    one = LAUNCH + PULSE_ZEROS * UNIT
-    baseline = float(np.interp(one - UNIT, time, wave))
-    high = float(np.interp(time[-1], time, wave))
-    offsets = np.arange(0, 12 * UNIT, 0.5e-12)
-    shape = np.interp(one + offsets, time, wave) - baseline
-    if high - baseline <= 0 or shape.max() <= 0:
-        raise LaneError(f"CTLE setting {setting}: the summer does not follow the pad")
-    best = None
-    for start in np.arange(0, UNIT, 1e-12):
-        cursors = np.interp(start + UNIT * np.arange(12), offsets, shape)
-        main = int(np.argmax(cursors[:-1]))
-        post = cursors[main + 1]
-        others = np.delete(cursors, [main, main + 1])
-        # the tap cancels the first post-cursor within half a DAC step
-        residue = min(abs(post - 2 * tap * code / 15) for code in range(16))
-        height = cursors[main] - np.abs(others).sum() - residue
-        if best is None or height > best["height"]:
-            best = {"height": height, "sample": start + main * UNIT, "post": post}
-    return {
-        "setting": setting, "tap_full": tap, "mid": (baseline + high) / 2, "swing": high - baseline,
-        "height": float(best["height"]), "delay": float(best["sample"]), "post": float(best["post"]),
-    }
+def last_point(path):
+    """Node voltages at the last point of a binary raw file, keyed by node name."""
+    data = Path(path).read_bytes()
+    header, found, values = data.partition(b"Binary:\n")
+    variables = re.findall(r"(?m)^\t\d+\t(\S+)\t(\S+)$", header.decode(errors="replace"))
+    if not found or not variables or len(values) < 8 * len(variables) or len(values) % (8 * len(variables)):
+        raise spice.SimulationError(f"{path} is not a whole raw file of real values")
+    last = np.frombuffer(values, dtype="<f8").reshape(-1, len(variables))[-1]
+    nodes = {}
+    for (name, kind), value in zip(variables, last):
+        matched = re.fullmatch(r"v\(([^#()]+)\)", name)
+        if kind == "voltage" and matched and np.isfinite(value):
+            nodes[matched.group(1)] = float(value)
+    if not nodes:
+        raise spice.SimulationError(f"{path} holds no node voltage")
+    return nodes
 
 
-def choose(responses):
-    """CTLE setting, DFE tap, trims and the best sampling delay from the block responses."""
-    chosen = max(responses, key=lambda item: item["height"])
-    tap_full = chosen["tap_full"]
-    dfe = int(np.clip(round(chosen["post"] / (2 * tap_full) * 15), 0, 15)) if tap_full > 0 else 0
-    # a higher code moves the slicer towards 1, so it lowers the threshold
-    trim = int(np.clip(round(TRIM_NEUTRAL - chosen["mid"] / TRIM_STEP), 0, 63))
-    return {"ctle": chosen["setting"], "dfe": dfe, "pi": 0, "trim_even": trim, "trim_odd": trim,
-            "delay": chosen["delay"], "estimate_mv": chosen["height"] * 1e3}
-
-
-def code_choice(vdd, delay, at):
-    """ngspice control lines that choose the interpolator code from the clock edge before at.
-
-    A bit launched at LAUNCH + n*UNIT is best sampled delay later. With code 0 the even slicer's
-    clock rises at t0, and each code moves it by a 32nd of a period, so the code that puts an edge
-    on the sampling instant is the fraction of a unit interval from t0 to it, in 16ths. Codes c and
-    c + 16 sample alike, so the high bit stays 0.
-    """
-    lines = [
-        f"meas tran edge when v(xlane.clk)={vdd / 2:.4f} rise=last",
-        f"meas tran lock_flag find v(locked) at={at - 2e-12:.6e}",
-        f"let turns = ({LAUNCH + delay:.6e} - edge) / {UNIT:.6e}",
-        "let code = floor((turns - floor(turns)) * 16 + 0.5)",
-        "let code = code - 16 * floor(code / 16)",
-    ]
-    for bit, weight in zip((3, 2, 1, 0), (8, 4, 2, 1)):
-        lines += [f"let level = {vdd:.4f} * (floor(code / {weight}) - 2 * floor(code / {2 * weight}))",
-                  f"alter vr_pi{bit} dc = $&level"]
-    lines += ["echo pi_chosen = $&code", "echo lock_at_choice = $&lock_flag"]
-    return lines
-
-
-def aggressor_delay():
-    """Aggressor launch delay that puts the crosstalk peak on the victim's sampling instant."""
-    from sharpread import channel
-    victim, crosstalk = channel.peak_times()
-    return (victim - crosstalk) % UNIT
-
-
-def run_lane(values, folder, codes, aggressor, plot=None):
-    """The byte lane from reset: the DLL locks, the code is chosen, then PRBS7 with both aggressors."""
-    vdd = values["vdd"]
-    deck = Deck(folder, values, "sharpread lane, PRBS7 through the route with both aggressors")
-    deck.common()
-    launch = LAUNCH + DATA_CYCLES * PERIOD
+def patterns():
+    """Victim PRBS7 and the two aggressors' PRBS9 and PRBS11, LANE_BITS each."""
     victim = np.tile(prbs.prbs(7, 127), 3)[:LANE_BITS]
     first = prbs.prbs(9, LANE_BITS, seed=0x1A5)
     second = prbs.prbs(11, LANE_BITS, seed=0x2C3)
-    deck.data_channel(victim, first, second, aggressor, start=launch)
-    stop = launch + LANE_BITS * UNIT + 1.5e-9
-    deck.clock_channel(int((stop - LAUNCH) / PERIOD) + 2)
-    deck.clock_path(reset_until=2e-9)
+    return victim, first, second
+
+
+def run_lane(values, folder, codes, delays, settled, plot=None):
+    """The byte lane with static register values and the DLL and DCC started where they settle.
+
+    settled holds dll_ctrl_v and dcc_ctrl_v, the latter at the interpolator code of codes.
+    """
+    vdd = values["vdd"]
+    deck = Deck(folder, values, "sharpread lane, PRBS7 through the route with both aggressors")
+    deck.common()
+    launch = CLOCK_START + SETTLE_CYCLES * PERIOD
+    victim, first, second = patterns()
+    deck.data_channel(victim, first, second, delays, start=launch)
+    stop = launch + LANE_BITS * UNIT + TAIL
+    deck.clock_channel(int((stop - CLOCK_START) / PERIOD) + 2, start=CLOCK_START)
+    deck.clock_path(reset_until=0)
     deck.lane(codes)
+    deck.settled_clock(settled["dll_ctrl_v"], settled["dcc_ctrl_v"])
     summers = ["v(xlane.sum_even_p)", "v(xlane.sum_even_n)", "v(xlane.sum_odd_p)", "v(xlane.sum_odd_n)"]
     data = [f"v(data{index})" for index in range(8)]
     deck.save(*summers, "v(xlane.clk)", "v(xlane.clkb)", "v(clk_div)", *data, "i(vdd)", "i(vshared)",
-              "v(locked)", "v(dll_ctrl)", "v(dcc_ctrl)")
-    choice = LAUNCH + SETTLE_CYCLES * PERIOD
-    # at ff a 2 ps step stalls on the Vref node late in the run
-    table = deck.run("lane", stop, cold=True, pause=(choice, code_choice(vdd, codes["delay"], choice)),
-                     step=STEP / 2 if values["process"] == "ff" else STEP)
-    found = spice.measures(table["log"], ["pi_chosen", "lock_at_choice"])
-    if found["lock_at_choice"] < vdd / 2:
-        raise LaneError("the DLL had not locked when the interpolator code was chosen")
-    codes["pi"] = int(found["pi_chosen"])
+              "v(locked)", "v(dll_ctrl)", "v(dcc_ctrl)", "v(xclock.ref)", "v(xclock.fb)")
+    deck.rest(REST)
+    table = deck.run("lane", stop, step=FAST_STEP if values["process"] == "ff" else STEP)
     if plot:
         from sharpread import plots
         title = (f"summer outputs, transistor lane at {values['name']}, {LANE_BITS} PRBS7 bits sent with both "
                  f"aggressors (schematic, python3 -m sharpread.lane)")
         plots.eye_plot(plot, table, vdd, UNIT, launch + SKIP_BITS * UNIT, title)
-    return measure(table, vdd, victim, launch, stop)
+    return table, launch, stop
 
 
 def recover(table, vdd, settle_from):
@@ -344,17 +318,23 @@ def recover(table, vdd, settle_from):
     return (words > vdd / 2).astype(np.int8).reshape(-1)
 
 
-def measure(table, vdd, victim, launch, stop):
+def measure(table, vdd, victim, launch, stop, thresholds):
+    """Figures of one lane run. thresholds holds the even and the odd slicer's threshold (V)."""
     settle_from = launch + SKIP_BITS * UNIT
-    received = recover(table, vdd, settle_from)
-    offset, errors, compared = prbs.align(received, victim)
+    if table["v(locked)"][-1] < vdd / 2:
+        raise LaneError("the DLL lock flag is low at the end of the lane run")
     time = table["time"]
+    reference = eye.crossings(time, table["v(xclock.ref)"], vdd / 2)
+    feedback = eye.crossings(time, table["v(xclock.fb)"], vdd / 2)
+    tap_error = clock.tap_error(reference, feedback, PERIOD, settle_from)
+    received = recover(table, vdd, settle_from)
+    _, errors, compared = prbs.align(received, victim, period=127, minimum=MIN_BITS)
     heights, widths = [], []
-    for path, clock in (("even", "v(xlane.clk)"), ("odd", "v(xlane.clkb)")):
-        edges = eye.crossings(time, table[clock], vdd / 2, rising=True)
+    for path, edge, threshold in (("even", "v(xlane.clk)", thresholds[0]), ("odd", "v(xlane.clkb)", thresholds[1])):
+        edges = eye.crossings(time, table[edge], vdd / 2, rising=True)
         edges = edges[(edges > settle_from) & (edges < launch + victim.size * UNIT)]
         wave = table[f"v(xlane.sum_{path}_p)"] - table[f"v(xlane.sum_{path}_n)"]
-        height, width, _, _ = eye.eye(time, wave, edges, victim, launch, UNIT)
+        height, width, _ = eye.sampled_eye(time, wave, edges, victim, launch, UNIT, threshold)
         heights.append(height)
         widths.append(width)
     own = eye.energy_per_bit(time, -table["i(vdd)"], vdd, settle_from, stop - UNIT, RATE)
@@ -364,15 +344,68 @@ def measure(table, vdd, victim, launch, stop):
         "prbs_bits": compared,
         "eye_height_mv": min(heights) * 1e3,
         "eye_width_ui": min(widths),
+        "eye_height_even_mv": heights[0] * 1e3,
+        "eye_height_odd_mv": heights[1] * 1e3,
         "energy_pj_per_bit": (own + shared) * 1e12,
         "energy_byte_pj_per_bit": (own + shared / 8) * 1e12,
-        "locked": float(table["v(locked)"][-1] > vdd / 2),
+        "dll_tap_error_ps": tap_error * 1e12,
     }
 
 
+def model_bench(values, folder):
+    """Characterise the blocks, choose the settings and aggressor phases on the model and train the
+    logic on it.
+
+    Returns the responses (as written and as the model's corner), the lane's codes, the aggressor
+    delays and the model's figures as "name = number" lines.
+    """
+    from sharpread import characterise, model, training
+
+    # blocks and model
+    blocks = folder / "blocks"
+    responses = characterise.characterise(values, blocks)
+    path = blocks / "responses.json"
+    corner = model.Corner(model.load(path))
+    ctle, dfe = model.choose_settings(corner)
+    delays, _, _ = model.worst_phases(corner, ctle, dfe)
+
+    # training in rtl on the model
+    trained = training.run(path, folder / "training")
+    first = trained["lanes"][0]
+    if (first["ctle"], first["dfe"]) != (ctle, dfe):
+        raise LaneError(f"training used CTLE {first['ctle']} and DFE {first['dfe']}, the model chose {ctle} and {dfe}")
+    codes = {"ctle": ctle, "dfe": dfe, "pi": first["pi"], "trim_even": first["trim_even"], "trim_odd": first["trim_odd"]}
+
+    lines = model.report(corner, ctle, dfe, codes["pi"], (codes["trim_even"], codes["trim_odd"]))
+    lines.append(f"training_us = {trained['training_us']:.3f}")
+    return responses, corner, codes, delays, lines
+
+
+def lane_bench(values, folder, responses, corner, codes, delays, plot=None):
+    """The transistor lane at the trained codes, and the model's eye on the same patterns."""
+    from sharpread import model
+
+    trims = (codes["trim_even"], codes["trim_odd"])
+    thresholds = tuple(trim_threshold(responses["trim"], code) for code in trims)
+    settled = {"dll_ctrl_v": responses["clock"]["dll_ctrl_v"], "dcc_ctrl_v": responses["clock"]["dcc_ctrl_v"][codes["pi"]]}
+    table, launch, stop = run_lane(values, folder / "lane", codes, delays, settled, plot)
+    victim, first, second = patterns()
+    figures = measure(table, values["vdd"], victim, launch, stop, thresholds)
+
+    # the model on the lane's own patterns
+    height, width = model.pattern_eye(corner, codes["ctle"], codes["dfe"], codes["pi"], trims, victim,
+                                      (first, second), delays, skip=SKIP_BITS)
+    figures["model_eye_height_mv"] = height * 1e3
+    figures["model_eye_width_ui"] = width
+    figures["model_eye_error_pct"] = model_eye_error(height, figures["eye_height_mv"] / 1e3)
+    return figures
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="transistor lane at one corner")
+    parser = argparse.ArgumentParser(description="model bench and transistor lane at one corner")
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--until", choices=("model", "lane"), default="lane",
+                        help="stop after the model's figures, or go on to the transistor lane")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--wire-cap", type=float, default=None)
     parser.add_argument("--res-scale", type=float, default=None)
@@ -387,14 +420,18 @@ def main(argv=None):
     values["overrides"] = overrides
     values.update(overrides)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "lane" / values["name"])
-    responses = pulse(values, folder)
-    codes = choose(responses)
-    aggressor = aggressor_delay()
-    figures = run_lane(values, folder, codes, aggressor, plot=args.plot)
-    record = {"corner": values["name"], "codes": codes, "aggressor_delay_ps": aggressor * 1e12,
-              "responses": responses, "figures": figures}
+
+    responses, corner, codes, delays, lines = model_bench(values, folder)
+    if args.until == "model":
+        print("\n".join(lines))
+        return 0
+
+    figures = lane_bench(values, folder, responses, corner, codes, delays, args.plot)
+    record = {"corner": values["name"], "codes": codes, "aggressor_delays_ps": [delay * 1e12 for delay in delays],
+              "figures": figures}
     (folder / "lane.json").write_text(json.dumps(record, indent=2, default=float))
-    print(f"codes: ctle {codes['ctle']} dfe {codes['dfe']} pi {codes['pi']} trim {codes['trim_even']}")
+    print(f"# codes: ctle {codes['ctle']} dfe {codes['dfe']} pi {codes['pi']} trims {codes['trim_even']} {codes['trim_odd']}, "
+          f"aggressor delays {delays[0] * 1e12:.1f} and {delays[1] * 1e12:.1f} ps")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -403,6 +440,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, spice.SimulationError, ValueError) as error:
+    except (RuntimeError, ValueError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)
