@@ -3,10 +3,11 @@ sharpread datasheet
 
 sharpread receives one byte of a graphics-memory read port: eight single-ended DQ lanes at
 12 Gb/s NRZ and a forwarded 6 GHz clock (WCK), on the ASAP7 predictive 7 nm PDK at 0.70 V. Each lane
-delivers eight bits in time order with their own 1.5 GHz clock. This sheet describes one lane and
-the clock path that the byte shares. Every figure is from a schematic simulation in ngspice 45 with
-the ASAP7 BSIM-CMG models and names the bench that made it. No figure comes from the peak-distortion
-model, which is not built yet, and none from an extracted layout, because no block is drawn.
+delivers eight bits in time order with their own 1.5 GHz clock, and the byte's logic trains the
+lanes and assembles 16-bit words at 750 MHz. Every figure is marked with its source. A schematic
+figure is from a simulation in ngspice 45 with the ASAP7 BSIM-CMG models, a model figure is from
+the peak-distortion model built from those simulations at the same corner, and an RTL figure is
+from the training logic in Icarus. None comes from an extracted layout, because no block is drawn.
 
 Corners
 -------
@@ -81,8 +82,10 @@ The pad is terminated in 40 ohm to ``vtt``. The CTLE is a pseudo-differential ``
 with 1.8 kohm of degeneration and a 2-bit degeneration capacitor, referenced to Vref. A series PMOS
 opens between pad and CTLE gate while ``cal_en`` is asserted, and a shunt PMOS ties the gate to
 Vref, so the pad is never tied to Vref. Two summers add the CTLE output to a 4-bit tap current that
-the other path's slicer steers directly. While ``cal_en`` is asserted the tap current is split
-equally, so the slicers cannot hold each other during offset calibration. Each StrongARM slicer
+the other path's slicer steers directly, in data mode and in calibration alike. Offset calibration
+holds the tap one way and then the other by setting the other slicer's trim to code 0 (it then
+always decides 0) and to code 63 (always 1), finds the slicer's null in each state and sets its trim
+to the midpoint, so the trim is found in the state the receiver runs in. Each StrongARM slicer
 has a 6-bit trim by an unbalanced auxiliary pair and a NOR SR latch that holds its decision for a
 full clock period. Each path is divided 1:4 by C2MOS latches clocked at 3 GHz and 1.5 GHz from
 dividers of the slicer clock, with no reset, so word alignment in the logic sets the rotation.
@@ -127,6 +130,186 @@ moves the interpolator's phase. Its detector is a NAND SR latch set by the risin
 and reset by the rising edge of ``clkb``, both at the slicer pins, filtered on both outputs and
 integrated onto ``dcc_ctrl``. A splitter with equal stage counts drives ``clk`` and ``clkb``.
 
+Logic
+-----
+
+The byte's logic (``rtl/``, top module ``byte_receiver``) takes each lane's eight bits on the lane's
+own ``clk_div``, assembles 16-bit words on that clock and moves them through a four-entry
+mesochronous FIFO with Gray-coded pointers to the controller's 750 MHz clock. A word rotator
+(``word_slip``) and a word delay of up to seven words after the FIFO line all eight lanes up on the
+same unit interval. Each lane has a self-synchronising PRBS7 checker that also counts every run of
+seven zeros as an error, because PRBS7 never holds one and a dead lane would otherwise pass.
+
+.. list-table:: byte_receiver ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - ``clk``, ``reset_n``
+     - in
+     - 1, 1
+     - controller clock at 750 MHz, asynchronous reset released through a synchroniser in every clock domain
+   * - ``lane_clk_div``, ``lane_data``
+     - in
+     - 8, 64
+     - each lane's ``clk_div`` and its eight bits at ``[8l +: 8]``, bit 0 earliest (even slicer); data change after ``clk_div`` falls and are captured as it rises
+   * - ``reg_write``, ``reg_read``, ``reg_address``, ``reg_write_data``
+     - in
+     - 1, 1, 8, 16
+     - register bus, one-cycle strobes
+   * - ``reg_read_data``
+     - out
+     - 16
+     - valid the cycle after ``reg_read``
+   * - ``pi_code``, ``trim_even``, ``trim_odd``
+     - out
+     - 40, 48, 48
+     - each lane's interpolator code at ``[5l +: 5]`` and trims at ``[6l +: 6]``
+   * - ``cal_en``, ``ctle_code``, ``dfe_code``
+     - out
+     - 1, 2, 4
+     - shared by the byte
+   * - ``pattern_select``
+     - out
+     - 1
+     - asks the memory for the read-training pattern during word alignment
+   * - ``byte_words``, ``byte_valid``
+     - out
+     - 128, 1
+     - lane ``l`` at ``[16l +: 16]``, bit 0 earliest, all lanes from the same unit interval
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Width
+     - Access
+     - Use
+   * - 0x00
+     - ``ctle_code``
+     - 2
+     - rw
+     - CTLE degeneration setting
+   * - 0x01
+     - ``dfe_code``
+     - 4
+     - rw
+     - DFE tap current
+   * - 0x02
+     - ``train_ctrl``
+     - 6
+     - rw
+     - bit 0 start (reads 0), bits 1 to 4 skip offset calibration, read centring, vertical centring, word alignment, bit 5 enables PRBS error counting
+   * - 0x03
+     - ``timeout``
+     - 16
+     - rw
+     - cycles allowed for each training step, 4096 after reset
+   * - 0x04
+     - ``train_status``
+     - 11
+     - ro
+     - bit 0 busy, bit 1 done, bit 2 timed out, bits 6:3 the step that timed out, bits 10:8 the current step
+   * - 0x05
+     - ``failed_slicers``
+     - 16
+     - ro
+     - bit 2l + path (0 even): the search ended at a range end without the slicer changing state, or the step timed out
+   * - 0x06
+     - ``failed_lanes``
+     - 8
+     - ro
+     - no error-free code, errors at the centred trims, no word rotation found, or a time-out
+   * - 0x07
+     - ``prbs_loopback``
+     - 1
+     - rw
+     - the checkers read the byte's own PRBS7 generator
+   * - 0x08 + l
+     - ``pi_code[l]``
+     - 5
+     - rw
+     - written by read centring
+   * - 0x10 + 2l + path
+     - ``trim[l][path]``
+     - 6
+     - rw
+     - 32 after reset, written by calibration and vertical centring
+   * - 0x20 + l
+     - ``word_slip[l]``
+     - 4
+     - rw
+     - word rotation, written by word alignment
+   * - 0x28 + l
+     - ``word_delay[l]``
+     - 3
+     - rw
+     - words of delay after the FIFO, written by word alignment
+   * - 0x30 + l
+     - ``prbs_errors[l]``
+     - 16
+     - ro, clear on read
+     - saturating count of checker errors
+
+Host writes to the lane code registers are ignored while training runs. The CTLE setting and the
+DFE tap are written before training starts. Training then runs four steps, each under the
+``timeout`` count, and every trial applies its codes, waits 16 cycles and counts over a fixed
+window that includes its last cycle.
+
+.. list-table:: Training at tt (RTL on the model, ``logic`` bench)
+   :header-rows: 1
+
+   * - Step
+     - Work
+     - Cycles
+   * - offset calibration
+     - ``cal_en`` asserted throughout. Four searches a lane (each slicer, with the other slicer's trim at 0 and then 63), each six successive-approximation steps and a last comparison of codes c and c + 1 over 64 decisions, ending on the code whose vote is nearer one half. The trim is set to the midpoint.
+     - 833
+   * - read centring
+     - all 32 interpolator codes, 256 bits each. A code counts as open when it and the code one unit interval later are both error-free, and the widest circular run of the 16 folded codes is centred.
+     - 1121
+   * - vertical centring
+     - both trims of each lane moved together by bisection up and down to the edges of the error-free range, then set to its middle
+     - 443
+   * - word alignment
+     - the read-training pattern (eight distinct 16-bit words, any wrong window at least 3 bits from every word) finds each lane's rotation among 16 and its word delay
+     - 425
+   * - total
+     - 3.76 us at 750 MHz
+     - 2822
+
+A step that finds nothing flags the lane or slicer in ``failed_lanes`` or ``failed_slicers``, and a
+step that runs out of cycles sets ``timed out`` and the step's bit. The logic bench
+(``python3 tests/logic/run.py``, cocotb on Icarus) closes these loops around the model with the tt
+responses, with every slicer's offset and every lane's divider and FIFO pointer state drawn from
+fixed seeds. It checks that all eight lanes train error-free and deliver words of the same unit
+interval, that all 16 rotations are met, that a 24 mV mid-level shift is centred, that ``cal_en``
+stays asserted through calibration, that errors placed late in read centring's windows are seen,
+and that a stuck-low lane, thresholds beyond the signal and a slicer offset 80 mV beyond the trim
+range are flagged. Its last run printed 0 failures, 4 flagged calibrations and 0 unknown outputs
+after reset (RTL).
+
+Model
+-----
+
+The peak-distortion model (``sharpread/model.py``) is built at each corner from transistor runs
+made by the same bench at that corner (``sharpread/characterise.py``): the summer pulse response of
+every CTLE setting from the far-end launch, each aggressor's crosstalk at the summer, the tap at all
+16 DFE codes, the calibration level, the slicer threshold against trim code, and the times of the
+``clk`` and ``clkb`` rising edges at the slicer pins for all 32 interpolator codes, timed from the
+far-end WCK launch through the channel pair, clock receiver, DLL, interpolator, DCC and splitter.
+The model samples in absolute time. It finds the worst data pattern and the worst phase of each
+aggressor by peak distortion, keeps the eye's upper and lower halves apart against the threshold,
+chooses the CTLE setting and DFE tap with the largest worst-case eye, and gives the timing margin at
+1e-12 as the worst-case eye width where both halves clear 7.03 mV (1 mV rms input noise, Q = 7.03)
+less four separate terms: random jitter (2 x 7.03 x 0.7 ps rms), the absolute duty-cycle error at
+the trained code, twice the interpolator INL, and a full interpolator step on each side, because
+read centring finds both edges of the open run only to a step. A margin from the model is an
+estimate under those noise and jitter assumptions, not a measured error rate.
+
 Block results
 -------------
 
@@ -170,24 +353,24 @@ ones that a row of the specification holds.
      - ``ctle``
    * - Summer tap at code 15 (mV differential)
      - 78.6
-     - 65.1
-     - 90.8
+     -
+     -
      - ``benches/summer_char.py``
    * - Slicer clock to ``q``, mean (ps)
-     - 29.2
-     - 39.1
-     - 23.5
+     - 29.3
+     -
+     -
      - ``benches/dfe_loop.py``
    * - DFE loop, slicer clock to tap settled within 10% (ps)
-     - 46.1
-     - 61.5
-     - 37.5
-     - ``benches/dfe_loop.py``
-   * - Slicer residual offset after trim, worst of 20 seeds (mV)
-     - 8.31
-     - 9.19
-     - 6.26
-     - ``offset``
+     - 44.2
+     -
+     -
+     - ``benches/dfe_loop.py``, 0 errors in 92 bits
+   * - Slicer residual offset after trim in data mode, calibrated seeds only (mV)
+     - 7.09 (15 of 20 seeds)
+     - 5.48 (16 of 20 seeds)
+     - 9.43 (15 of 20 seeds)
+     - ``offset``, the other seeds cannot be calibrated (open items)
    * - Demultiplexer setup and hold to ``clk_div`` rising (ps)
      - 299, 361
      - 288, 370
@@ -230,20 +413,27 @@ ones that a row of the specification holds.
      - ``dcc``, absolute value
 
 The benches named by file are development benches (``make characterise``) and are not part of
-``signoff run``. The longest delay at ff is a lower bound from a 20 mV grid of control voltages.
+``signoff run``. The summer and DFE loop figures at ss and ff of the first lane were measured with the
+trim bits floating at about 0.44 V and have not been measured again since the bits were driven. The longest delay at ff is a lower bound from a 20 mV grid of control voltages.
 
 Lane results
 ------------
 
-The lane bench runs the whole lane on transistors: the far-end open-drain drivers, the coupled
-route with both aggressors switching (PRBS9 and PRBS11, launched at the phase where their crosstalk
-peaks at the victim's sampling instant), the pads and terminations, the clock path from
-``reset_dll`` and the data path. The DLL locks in 120 WCK cycles, the interpolator code is chosen
-from the clock edge at that point, and 318 PRBS7 bits follow. The bits from the demultiplexer after
-the first 24 are compared with those sent. The CTLE setting, the DFE tap and the trims are chosen
-before the run from the transistor pulse responses of all four CTLE settings at the corner. Each
-figure below is from ``python3 -m sharpread.lane`` at the corner, as ``signoff run`` runs it
-(schematic). A run this short proves no error rate.
+The lane bench is the model bench carried on. At its corner it characterises the blocks on
+transistors, builds the model, chooses the CTLE setting, the DFE tap and each aggressor's worst
+phase on it, runs the RTL training of the byte in Icarus on that model (the victim lane with no
+slicer offset, because the transistor lane has no mismatch), and then runs the whole lane on
+transistors with the codes that the logic chose: the far-end open-drain drivers, the coupled route
+with both aggressors switching (PRBS9 and PRBS11, each at its own worst phase), the pads and
+terminations, the clock path and the data path. The lane first stands for 1 ns with ``reset_dll``
+asserted, then starts with the DLL and DCC control voltages that the characterisation settled to
+at that corner, and the lock flag must rise during the run. 318 PRBS7 bits are sent and the bits
+from the demultiplexer after the first 24 are compared with those sent, over one PRBS period of
+alignment, and a run that compares fewer than 254 bits fails. The eye is measured at the slicer
+clock edges about the threshold that the trained trim sets (from the characterised trim table), and
+the model's eye is computed for the same victim and aggressor patterns and codes. Each figure below
+is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of this tree (the ``signoff run`` of commit 51dabf5 on a clean clone).
+A run this short proves no error rate.
 
 .. list-table::
    :header-rows: 1
@@ -254,56 +444,147 @@ figure below is from ``python3 -m sharpread.lane`` at the corner, as ``signoff r
      - ff
      - ss, resistors -15%
      - tt, wire loads x2
-   * - PRBS7 errors / bits compared
+   * - PRBS7 errors / bits compared (schematic)
      - 0 / 304
-     - 0 / 309
      - 0 / 304
-     - 0 / 309
-     - 0 / 308
-   * - Summer eye height, worse path (mV)
+     - 
+     - 0 / 304
+     - 0 / 304
+   * - Summer eye height at the slicer clock edge about the trim threshold, worse path (mV, schematic)
+     - 269
+     - 184
+     - 
+     - 128
+     - 269
+   * - Summer eye width at the trim threshold, worse path (UI, schematic)
+     - 0.82
+     - 0.75
+     - 
+     - 0.86
+     - 0.83
+   * - Model eye height on the same pattern and codes (mV, model)
+     - 283
+     - 213
+     - 
+     - 126
      - 281
-     - 240
-     - 258
-     - 135
-     - 282
-   * - Summer eye width, worse path (UI)
-     - 0.92
-     - 0.89
-     - 0.93
-     - 0.91
-     - 0.92
-   * - Energy, clock path charged whole (pJ/bit)
+   * - Model against schematic eye height (%)
+     - 5.2
+     - 15.8
+     - 
+     - 1.5
+     - 4.2
+   * - Energy, clock path charged whole (pJ/bit, schematic)
      - 0.20
      - 0.16
-     - 0.27
+     - 
      - 0.19
      - 0.21
-   * - Energy, shared clock path over eight lanes (pJ/bit)
+   * - Energy, shared clock path over eight lanes (pJ/bit, schematic)
      - 0.12
      - 0.09
-     - 0.16
+     - 
      - 0.11
      - 0.12
-   * - CTLE setting, DFE tap code, trim code, interpolator code
-     - 3, 0, 34, 4
-     - 3, 2, 40, 10
-     - 3, 0, 25, 10
-     - 3, 2, 31, 8
-     - 3, 0, 34, 0
+   * - DLL fourth-tap error during the run (ps, schematic)
+     - 0.09
+     - 1.23
+     - 
+     - 1.24
+     - 2.46
+   * - CTLE, DFE, interpolator, even and odd trim codes (RTL on the model)
+     - 3, 0, 4, 31, 31
+     - 3, 2, 9, 33, 33
+     - 
+     - 3, 1, 8, 30, 30
+     - 3, 0, 0, 31, 31
+   * - Aggressor delays (ps, model)
+     - 58, 58
+     - 64, 64
+     - 
+     - 66, 66
+     - 58, 58
 
 The energy excludes the termination supply ``vtt`` and includes the clock receiver, DLL, Vref and
 bias charged whole to the lane. It is far below the plan's 11.7 mW estimate, mainly because the
-CTLE (0.29 mW), the demultiplexer (35 uW) and the interpolator with the DCC (0.17 mW) draw much less
-than budgeted. Doubling every wire load moves the tt eye by less than 1 mV and 0.01 UI. The summer
-eye at tt is shown in ``eye_tt.png`` (made by ``make plots``).
+CTLE, the demultiplexer and the interpolator with the DCC draw much less than budgeted. The summer
+eye at tt from the first lane is shown in ``eye_tt.png`` (made by ``make plots``, not remade for
+this tree).
 
 .. image:: eye_tt.png
+
+Timing margin
+-------------
+
+The model bench (``python3 -m sharpread.lane --until model``) prints the margin at the code that
+the logic trained, split into its terms. The figures are from the same run
+and are model estimates that assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred
+noise at 1e-12 (Q = 7.03).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (UI unless named, model)
+     - tt
+     - ss
+     - ff
+   * - worst-case eye width at the threshold at 1e-12
+     - 0.867
+     - 0.845
+     - 
+   * - random jitter, 2 x 7.03 x 0.7 ps
+     - 0.118
+     - 0.118
+     - 
+   * - absolute duty-cycle error at the trained code
+     - 0.001
+     - 0.035
+     - 
+   * - twice the interpolator INL
+     - 0.039
+     - 0.036
+     - 
+   * - a full interpolator step on each side
+     - 0.125
+     - 0.125
+     - 
+   * - timing margin
+     - 0.584
+     - 0.532
+     - 
+   * - worst-case eye height (mV)
+     - 256
+     - 200
+     - 
+   * - crosstalk closure of the eye height (%)
+     - 12.7
+     - 9.6
+     - 
+   * - duty-cycle error at the trained code (%)
+     - 0.03
+     - -1.73
+     - 
+   * - interpolator INL (degrees)
+     - 3.51
+     - 3.25
+     - 
+   * - training time of the byte (us, RTL on the model)
+     - 3.76
+     - 3.76
+     - 
+   * - CTLE, DFE and interpolator codes
+     - 3, 0, 4
+     - 3, 2, 9
+     -
 
 Open items
 ----------
 
-The peak-distortion model, the training logic with its bench and its OpenROAD flow, and the four
-planted faults are not built yet, so the rows that judge them (timing margin, model agreement,
-logic and flow) stand in ``signoff/pending``. Nothing was simulated with mismatch except the slicer
-offset bench. The CTLE does not yet stay linear over Vref - 180 mV to Vref + 140 mV at ss: its
-incremental gain changes by about 20% at both ends of that range (ctle bench).
+The slicer offset after calibration does not hold in data mode for every seed. With the DFE tap
+held each way, 4 or 5 of the 20 seeds need about +-160 mV of trim at each corner, more than the
+slicer's +-120 mV, so they cannot be calibrated and the rows ``slicer_offset`` and
+``slicer_offset_seeds`` stay pending. The trim step is uneven (about 1.5 mV a code at mid range
+and 8 mV at the ends at tt). The duty-cycle corrector has not been simulated with mismatch, the
+logic has not been through the OpenROAD flow, and the circuit fault of a block bench and the flow
+fault are not planted. The CTLE does not yet stay linear over Vref - 180 mV to Vref + 140 mV at
+ss: its incremental gain changes by about 20% at both ends of that range (ctle bench).

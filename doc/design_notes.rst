@@ -223,3 +223,33 @@ Chain matrix at high frequency
   Forming the channel's Y-parameters from its chain matrix failed above the ladder's cutoff,
   because the block C - D B^-1 A cancels to rounding noise where the chain terms reach about
   1e143 (2 THz). That block is now taken from reciprocity as the negative transpose of B^-1.
+
+Lane on the trained codes
+-------------------------
+
+Warm start from the settled control voltages
+  The lane now starts the DLL and DCC control voltages at the values that the same bench's
+  characterisation settles to, as the plan asks, instead of locking from reset in every run. With
+  ``.ic`` on the DLL control voltage and ``reset_dll`` released at 0 s, a feedback edge at power-up
+  held the pump's ``dn`` for 0.35 ns and pulled the control voltage from 0.352 to 0.271 V at tt,
+  the same failure as the first warm start. The lane now stands for 1 ns with every source idle and
+  ``reset_dll`` asserted, and the main run starts from that state with the control voltages set.
+  The control voltage then stays within 0.3518 to 0.3535 V and the lock flag rises at about 4 ns.
+
+Held route nodes
+  Holding the route's nodes as well gave a time step too small at the first time point, because
+  every inductor is a short in the operating point and two held ends that disagree drive an
+  unbounded current. Only receiver nodes are held.
+
+DCC start-up
+  The DCC integrates the standing clock until the first WCK edges arrive, and its duty error swings
+  from +23% to -5% before settling within 0.3% after about 4.5 ns. Measured from 3.05 ns the odd
+  eye read -401 mV. WCK now starts at 50 ps and the PRBS 15 periods later.
+
+Stall at ff
+  The ff lane still stalls with a 2 ps largest step, on a falling ``clk`` edge where the splitter's
+  cross-coupled pairs switch (0.56, 1.56 and 44.24 ns in three runs), while the error names the
+  first node in netlist order (``vref`` or a route node). The sparse solver, tighter and looser
+  tolerances, ``gmin`` and ``rshunt`` left it in place, and the Gear method only moved it. Removing
+  either cross-coupled pair of ``clk_buffer`` removed it. The circuit is unchanged and ff runs at a
+  1.5 ps largest step (13.1 CPU minutes for the lane transient, against 35 at 1 ps before).

@@ -22,10 +22,12 @@ First review
      - With the DFE tap live during offset calibration, the two slicers hold each other through
        the taps and the trim stops 12 to 25 mV from the true null.
      - fatal
-     - ``cal_en`` splits the tap current equally between both sides.
-     - Offset bench (CTLE, both summers at full tap in the neutral state, both slicers, 20 seeds,
-       every corner), row ``slicer_offset``. The logic-bench check that ``cal_en`` stays asserted
-       through calibration is pending with the logic.
+     - First fix: ``cal_en`` split the tap current equally between both sides. That is not data
+       mode (R1 below), so calibration now holds the tap one way and then the other through the
+       other slicer's trim and sets the midpoint.
+     - Offset bench in data mode (CTLE, both summers, both slicers, 20 seeds, every corner), row
+       ``slicer_offset``, pending (R1). Logic-bench check that ``cal_en`` stays asserted through
+       calibration.
    * - DR2
      - A calibration switch tying the idle pad to Vref pulls the termination current into the
        divider and moves the byte's Vref by 60 to 85 mV.
@@ -39,8 +41,8 @@ First review
      - fatal at ss and ff
      - Vertical centring in training, a trim range of +-120 mV, and separate upper and lower
        eye halves in the model.
-     - Lane rows at ss and ff (``prbs_corners``, eye rows). The lane bench sets the trims from the
-       measured mid-level until the logic does it. The logic-bench case is pending.
+     - Lane rows at ss and ff (``prbs_corners``, eye rows) on the trims that vertical centring
+       finds on the model. Logic-bench case with a 24 mV mid-level shift.
    * - DR4
      - A sampling phase detector cannot start the DLL over the corner spread of the line delay.
      - fatal at ff
@@ -64,22 +66,23 @@ First review
      - Dividers with no reset leave every lane on one of 16 word rotations.
      - serious
      - A word-alignment step writes ``word_slip[lane]``.
-     - Logic bench over all 16 rotations on every lane. Pending with the logic.
+     - Logic bench: eight lanes with differing divider and FIFO pointer states, all 16 rotations
+       met across its cases.
    * - DR8
      - The model had no clock-path latency, which moves by about half a unit interval between
        corners.
      - fatal for ``prbs_corners``
      - The model samples in absolute time, with the slicer clock edges of every interpolator code
        timed from the same far-end launch as the DQ responses.
-     - The lane bench already chooses the interpolator code from absolute edge times at the corner.
-       Rows ``model_agreement`` and ``prbs_corners`` and the model test with a clock delayed by one
-       unit interval are pending with the model.
+     - Rows ``model_agreement`` and ``prbs_corners`` on the code that the logic finds on the
+       model. Model test with a clock delayed by one unit interval, which moves the chosen code by
+       16.
    * - DR9
      - The timing budget counted interpolator INL and half a step once instead of twice.
      - serious
      - Budget recounted. Worst-case eye width 0.50 UI at every corner, PRBS7 summer eye 0.60 UI
        at ss, INL design target 8 degrees.
-     - Row ``timing_margin`` and a model test with a known sampling offset. Pending with the model.
+     - Row ``timing_margin`` and a model test with a known sampling offset.
    * - DR10
      - Slow devices with resistors 15% low give the smallest swing and were not judged.
      - serious
@@ -109,29 +112,31 @@ Second review
      - serious
      - Training must use a pattern that identifies whole words, with a per-lane word delay after
        the FIFO that aligns all eight lanes.
-     - Logic-bench case with differing divider and FIFO pointer states. Pending with the logic.
+     - Logic-bench case with differing divider and FIFO pointer states, whose bytes must come from
+       one unit interval.
    * - R2.2
      - The self-synchronising PRBS7 checker passes an all-zero stream, so a stuck lane or a trim
        beyond the signal counts as error-free.
      - serious
      - Seven consecutive zeros count as an error in training and in ``prbs_errors``, because
        PRBS7 never contains them.
-     - Logic-bench cases with a stuck-low lane and with trims beyond the signal. Pending with the
-       logic.
+     - Logic-bench cases with a stuck-low lane and with thresholds beyond the signal. The planted
+       fault that drops the rule is caught by ``logic_failures``.
    * - R2.3
      - A signed duty-cycle error lets a large early ``clkb`` pass the row and raises the model's
        margin.
      - serious
      - The DCC bench reports the largest absolute error over both input duties, and the model
        subtracts the absolute value.
-     - DCC bench measurement test with an early and a late ``clkb``. The model part is pending.
+     - DCC bench measurement test with an early and a late ``clkb``. Model test with a negative
+       duty-cycle error.
    * - R2.4
      - Read centring can miss the eye centre by a whole interpolator step, while the margin
        counts half a step on each side.
      - serious
      - The model counts a full step on each side, so the worst-case eye width needed rises to
        0.55 UI.
-     - Row ``timing_margin``. Pending with the model.
+     - Row ``timing_margin``, whose step term is printed on its own.
    * - R2.5
      - No edge was agreed between the demultiplexer's data and the logic, so a clock-tree delay
        in the logic can capture changing bits.

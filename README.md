@@ -16,6 +16,12 @@ termination to its own supply `vtt`, a CTLE against Vref = 0.829 VDD, a half-rat
 direct feedback into two StrongARM slicers with 6-bit offset trim, and a latch-based 1:4
 demultiplexer on each path.
 
+The byte's logic (`rtl/`, SystemVerilog) assembles 16-bit words at 750 MHz and trains every lane:
+slicer offset calibration with the DFE tap held each way, read centring of the interpolator code,
+vertical centring of the trims and word alignment, each under its own time-out. A peak-distortion
+model in Python, built at each corner from transistor pulse, crosstalk, tap, trim and clock-edge
+responses, predicts the timing margin and closes the logic's loops in its testbench.
+
 ```
  far end                 channel                      rx_lane
  open-drain  --> coupled 3-line RLGC --> pad --+-- rx_term (40 ohm to vtt)
@@ -30,36 +36,36 @@ demultiplexer on each path.
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice 45 with the ASAP7 BSIM-CMG models.
-None comes from the peak-distortion model, which is not built yet, and none from an extracted layout
-(no block is drawn). A PRBS result proves only the bits it counts: transient noise is absent in
-ngspice, so no error rate is claimed from it.
+Each figure below names its source. A schematic figure is from ngspice 45 with the ASAP7 BSIM-CMG
+models, a model figure is from the peak-distortion model built from transistor runs at the same
+corner, and none comes from an extracted layout (no block is drawn). All are from the
+`signoff run` of commit 51dabf5 on a clean clone. The lane and model figures are printed by
+`python3 -m sharpread.lane` (the `lane` bench) and `python3 -m sharpread.lane --until model` (the
+`model` bench): each characterises the blocks on transistors at its corner, builds the model,
+trains the byte's RTL in Icarus on it, and the lane bench then runs the whole lane on transistors
+with the codes that the logic chose, from the far-end drivers through the coupled route with both
+aggressors switching at the model's worst phases. Every PRBS result is one run of 318 PRBS7 bits
+sent, of which the bits after the first 24 are compared; transient noise is absent in ngspice, so
+no error rate is claimed from it. The timing margin is a model estimate at 1e-12 that assumes
+0.7 ps rms clock-to-data jitter and 1 mV rms input-referred noise.
 
-The lane figures are from the `lane` bench (`python3 -m sharpread.lane`, run by `signoff run` at
-each corner): the whole lane on transistors from the far-end drivers through the coupled route,
-pads, clock path and data path, with both aggressors switching on PRBS9 and PRBS11 at their worst
-phase. 318 PRBS7 bits are sent after the DLL has locked from reset, and the bits recovered from the
-demultiplexer after the first 24 are compared with those sent. The block figures are from the block
-benches named in the datasheet.
+| figure | source | specification | tt | ss | ff | ss, resistors -15% | tt, wire loads x2 |
+|---|---|---|---|---|---|---|---|
+| PRBS7 errors / bits compared | schematic | 0 errors, 254 bits or more | 0 / 304 | 0 / 304 |  | 0 / 304 | 0 / 304 |
+| summer eye height at the slicer edge about the trim threshold, worse path (mV) | schematic | 44 or more at ss | 269 | 184 |  | 128 | 269 |
+| summer eye width at the trim threshold, worse path (UI) | schematic | 0.40 or more at ss | 0.82 | 0.75 |  | 0.86 | 0.83 |
+| model eye height on the lane's pattern against the schematic (%) | model and schematic | 20 or less | 5.2 | 15.8 |  | 1.5 | 4.2 |
+| energy, clock path included, termination excluded (pJ/bit) | schematic | 1.5 or less at tt | 0.20 | 0.16 |  | 0.19 | 0.21 |
+| timing margin at 1e-12 (UI) | model | 0.10 or more | 0.584 | 0.532 |  | | |
+| crosstalk closure of the eye height (%) | model | 15 or less (stretch) | 12.7 | 9.6 |  | | |
+| byte training time (us) | RTL on the model | 20 or less (stretch) | 3.76 | 3.76 |  | | |
 
-| figure | specification | tt | ss | ff | ss, resistors -15% | tt, wire loads x2 |
-|---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 errors, 254 bits or more | 0 / 304 | 0 / 309 | 0 / 304 | 0 / 309 | 0 / 308 |
-| summer eye height, worse path (mV) | 44 or more at ss | 281 | 240 | 258 | 135 | 282 |
-| summer eye width, worse path (UI) | 0.40 or more at ss | 0.92 | 0.89 | 0.93 | 0.91 | 0.92 |
-| energy, clock path included, termination excluded (pJ/bit) | 1.5 or less at tt | 0.20 | 0.16 | 0.27 | 0.19 | 0.21 |
-| energy with the clock receiver, DLL, Vref and bias shared by eight lanes (pJ/bit) | | 0.12 | 0.09 | 0.16 | 0.11 | 0.12 |
-| channel loss at 6 GHz, 40 ohm ports with the pad (dB) | 9.0 to 9.5 | 9.25 | | | | |
-| CTLE boost at 6 GHz over DC, strongest setting (dB) | 6 or more at ss | 9.32 | 8.56 | 8.95 | | |
-| slicer residual offset after trim, worst of 20 seeds (mV) | 10 or less | 8.31 | 9.19 | 6.26 | | |
-| duty-cycle error after correction, 45% and 55% input (%) | 2 or less | 0.16, 0.02 | 0.73, 1.20 | 0.08, 0.08 | | |
-| interpolator codes over one period, INL (degrees) | 32, INL 15 or less at ss | 32, 2.45 | 32, 1.64 | 32, 4.85 | | |
-
-The CTLE boost and the interpolator figures at tt and ff are from the block benches run while
-designing; `signoff run` holds them at ss, where the specification sets them, and holds the slicer
-offset and the duty-cycle error at every corner. Not yet built, and so not in the table: the peak-distortion model (timing margin and model
-agreement), the training logic and its bench, and the logic's OpenROAD flow. They stand in
-`signoff/pending`.
+The block figures (CTLE boost 8.56 dB at ss, interpolator 32 codes with 1.64 degrees INL at ss,
+duty-cycle error after correction at most 1.20% at 45% and 55% input, channel loss 9.25 dB) and
+the margin split into its terms at each corner are in the datasheet. The logic bench (RTL on the
+tt model) prints 0 failures, 4 flagged calibrations and 0 unknown outputs after reset. Still open,
+and listed in `signoff/pending`: the slicer offset in data mode (4 or 5 of 20 seeds need more trim
+range than the slicer has), the duty-cycle corrector under mismatch, and the logic's OpenROAD flow.
 
 ## Sign-off
 
@@ -73,14 +79,22 @@ items stand in `signoff/pending` the run ends in SIGNOFF OPEN, and nothing is re
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the whole transistor lane at tt (`CORNER=ss` or `ff` for another) and prints the PRBS result with its bit count, the summer eye and the energy per bit |
-| `make unit` | installs the Python packages and runs the unit tests |
+| `make install` | makes the virtual environment `build/venv` and installs `requirements.txt` into it |
+| `make unit` | the unit tests, the logic's reset test and a short cocotb case |
 | `make test` | the unit tests, then `signoff run signoff/sharpread.toml` whole; `.ci/run` calls this |
+| `make model` | characterises the blocks at tt (`CORNER=ss` or `ff` for another), trains the RTL on the model and prints the margin with its terms |
+| `make lane` | the same, then the whole transistor lane on the trained codes, with the PRBS result and its bit count, the summer eye, the energy per bit and the model's eye on the same pattern |
+| `make logic` | the logic bench on the committed tt responses, and `doc/training_trace.png` |
+| `make responses` | regenerates the committed tt responses `tests/cases/responses_tt.json` from the transistors |
 | `make channel` | regenerates `benches/channel_model.sp` and `doc/channel_loss.png` from `sharpread/channel.py` |
 
 The tools come from the design machine: ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`,
-and `signoff`. Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest is installed from
-`requirements.txt`.
+Icarus Verilog and `signoff`. `make install` and `.ci/run` make a virtual environment under
+`build/venv` from the machine's `python3` (3.11 or later) and install numpy 2, scipy, scikit-rf,
+matplotlib, pytest and cocotb 2 into it from `requirements.txt`. `build/venv/bin` must come first
+on PATH for `signoff run`, because signoff starts bench commands with `python3`; `.ci/run` sees to
+it and stops with a plain message when ngspice, the ASAP7 OSDI model, `iverilog` or `signoff` is
+missing.
 
 ## Tree
 
@@ -88,7 +102,8 @@ and `signoff`. Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest i
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE; `rx_lane.sp` and `rx_clock.sp` are the levels that instantiate them |
 | `benches/` | block benches, the generated channel model and the far-end driver |
-| `sharpread/` | the lane bench and the measurement code in Python |
+| `sharpread/` | the characterisation, the peak-distortion model, the training runner, the lane bench and the measurement code in Python |
+| `rtl/` | the byte's training logic in SystemVerilog, one module a file |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of every measurement |
+| `tests/` | unit tests of every measurement; `logic/` the cocotb bench and reset test; `cases/` the tt responses written by `make responses`; `faults/` the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |
