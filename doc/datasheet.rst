@@ -586,5 +586,7 @@ slicer's +-120 mV, so they cannot be calibrated and the rows ``slicer_offset`` a
 ``slicer_offset_seeds`` stay pending. The trim step is uneven (about 1.5 mV a code at mid range
 and 8 mV at the ends at tt). The duty-cycle corrector has not been simulated with mismatch, the
 logic has not been through the OpenROAD flow, and the circuit fault of a block bench and the flow
-fault are not planted. The CTLE does not yet stay linear over Vref - 180 mV to Vref + 140 mV at
+fault are not planted. The planted logic fault (the seven-zero rule dropped) is caught by
+``logic_failures``. The interpolator fault (quadrant bits swapped at the decoder) is written but
+not run by sign-off, because its three reruns of the model bench would take CI past its limit. The CTLE does not yet stay linear over Vref - 180 mV to Vref + 140 mV at
 ss: its incremental gain changes by about 20% at both ends of that range (ctle bench).
