@@ -433,8 +433,8 @@ alignment, and a run that compares fewer than 254 bits fails. The eye is measure
 clock edges about the threshold that the trained trim sets (from the characterised trim table), and
 the model's eye is computed for the same victim and aggressor patterns and codes. Each figure below
 is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of this tree (the ``signoff run`` of commit 51dabf5 on a clean clone).
-A run this short proves no error rate. The ff lane and model runs of that sign-off run had not
-finished when this page was written, so their cells are empty.
+A run this short proves no error rate. The ff lane and model runs of that sign-off run hit their
+time limits (75 and 45 minutes, since raised), so their cells are empty.
 
 .. list-table::
    :header-rows: 1

@@ -48,7 +48,7 @@ aggressors switching at the model's worst phases. Every PRBS result is one run o
 sent, of which the bits after the first 24 are compared; transient noise is absent in ngspice, so
 no error rate is claimed from it. The timing margin is a model estimate at 1e-12 that assumes
 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred noise. The ff lane and model runs of
-that sign-off run had not finished when this page was written, so their cells are empty.
+that sign-off run hit their time limits (75 and 45 minutes, since raised), so their cells are empty.
 
 | figure | source | specification | tt | ss | ff | ss, resistors -15% | tt, wire loads x2 |
 |---|---|---|---|---|---|---|---|
