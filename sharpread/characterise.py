@@ -35,6 +35,8 @@ CAL_CYCLES = 3
 
 # clock run
 LOCK_CYCLES = 100
+# at ff a 2 ps step stalls on the DLL phases during the sweep, so ff starts at 1.5 ps
+CLOCK_STEP = {"ff": 1.5e-12}
 CODE_CYCLES = 16
 QUADRANT_CYCLES = 28
 MEASURED = 2
@@ -59,12 +61,14 @@ class CharacteriseError(RuntimeError):
 class Deck(lane.Deck):
     """A lane deck whose transient pauses at several times to change dc levels."""
 
+    options = ".options klu"
+
     def _run(self, name, stop, cold, step, pause):
         lines = list(self.lines)
         if self.ics:
             lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in self.ics.items()))
         # only the saved vectors are kept in memory
-        lines += [".save " + " ".join(self.saves), ".options klu", ".control"]
+        lines += [".save " + " ".join(self.saves), self.options, ".control"]
         pauses = pause or []
         lines += [f"stop when time = {moment:.6e}" for moment, _ in pauses]
         lines.append(f"tran {step:.3g} {stop:.9g}" + (" uic" if cold else ""))
@@ -430,6 +434,8 @@ def clock_deck(values, folder):
         "cdemux_ckb demux_ckb 0 {wire_cap}",
     ]
     deck.ics["dcc_ctrl"] = 0.4 * vdd
+    # the lane's relative tolerance, which moved no edge by 0.01 ps at tt
+    deck.options = ".options klu reltol=2e-3"
     deck.save("v(clk)", "v(clkb)", "v(locked)", "v(dll_ctrl)", "v(dcc_ctrl)", "v(xclock.ref)", "v(xclock.fb)")
     pauses = [(end, deck.alter("pi", index + 1, 5, index)) for index, (_, end) in enumerate(plan[:-1])]
     return deck, plan, pauses
@@ -652,7 +658,8 @@ def run_summer(values, folder, cpu):
 
 def run_clock(values, folder, cpu):
     deck, plan, pauses = clock_deck(values, Path(folder) / "clock")
-    table = deck.run("clock", plan[-1][1], cold=True, pause=pauses)
+    step = CLOCK_STEP.get(values["process"], lane.STEP)
+    table = deck.run("clock", plan[-1][1], cold=True, step=step, pause=pauses)
     cpu["clock"] = analysis_seconds(table["log"])
     return clock_fields(table, plan, values["vdd"])
 
