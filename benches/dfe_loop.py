@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from sharpread import clock, mismatch, spice  # noqa: E402
 
-CELLS = ["circuits/bias_gen.sp", "circuits/dfe_summer.sp", "circuits/slicer.sp"]
+CELLS = ["circuits/bias_gen.sp", "circuits/dfe_summer.sp", "circuits/slicer.sp", "circuits/demux.sp"]
 PERIOD = 166.67e-12
 UI = PERIOD / 2
 FIRST = 60e-12
@@ -22,13 +22,18 @@ BAND = 0.1
 # the odd slicer's kickback moves the odd summer output from its own clock edge on, so the
 # tap is read up to 2 ps before that edge
 GUARD = 2e-12
+# smallest tap or data step at a summer output whose sign is taken
+SMALLEST = 5e-3
 
-FUNCTIONAL = {"main": 0.045, "post": 0.016, "codes": (4, 4), "static": None}
+# the full-code tap is about 79 mV at the summer output and the summer gain about 1.45 at tt, so
+# the post-cursor is sized for the full tap to cancel it. A tap of the wrong sign then closes the
+# eye after every change of bit, while main and post at 30 and 20 mV lock the two slicers at full code
+FUNCTIONAL = {"main": 0.081, "post": 0.054, "codes": (15, 15), "static": None}
 # a small main cursor gives the slowest decision. Only the odd summer carries the tap, and its
 # input is held, so its output moves with the tap alone
 LOOP = {"main": 0.010, "post": 0.0, "codes": (0, 15), "static": 0.020}
 
-COLUMNS = ["clk", "clkb", "q_even", "q_odd", "odd_diff"]
+COLUMNS = ["clk", "clkb", "q_even", "q_odd", "odd_diff", "even_diff"]
 
 DECK = """two-path dfe loop
 .include {header}
@@ -67,16 +72,23 @@ xsum_even inp inn q_odd qb_odd even_p even_n even3 even2 even1 even0 cal_en nbia
 xsum_odd {odd_inputs} q_even qb_even odd_p odd_n odd3 odd2 odd1 odd0 cal_en nbias vdd 0 dfe_summer
 xslice_even even_p even_n clk q_even qb_even 0 vdd vdd vdd vdd vdd vdd 0 slicer
 xslice_odd odd_p odd_n clkb q_odd qb_odd 0 vdd vdd vdd vdd vdd vdd 0 slicer
-* demultiplexer input
-cdemux_even q_even 0 1f
-cdemux_odd q_odd 0 1f
+* demultiplexer inputs
+* each slicer output drives two first-stage latches in antiphase, so one is open and one holds
+* at any moment, and each clock a 2-fin inverter. The whole demultiplexer gave the same loop time
+* at tt in almost three times the run time
+xload_even_open q_even load_even_open vdd 0 vdd 0 demux_latch
+xload_even_held q_even load_even_held 0 vdd vdd 0 demux_latch
+xload_odd_open q_odd load_odd_open vdd 0 vdd 0 demux_latch
+xload_odd_held q_odd load_odd_held 0 vdd vdd 0 demux_latch
+xload_clk clk load_clk vdd 0 demux_inv nf=2
+xload_clkb clkb load_clkb vdd 0 demux_inv nf=2
 
 .nodeset v(q_even)=0 v(qb_even)={{vdd}} v(q_odd)=0 v(qb_odd)={{vdd}}
 .options noopiter gminsteps=0
 .tran 1p {stop}
 .control
 run
-wrdata {table} v(clk) v(clkb) v(q_even) v(q_odd) v(odd_p,odd_n)
+wrdata {table} v(clk) v(clkb) v(q_even) v(q_odd) v(odd_p,odd_n) v(even_p,even_n)
 .endc
 .end
 """
@@ -110,7 +122,11 @@ def simulate(header, netlist, folder, name, bits, case):
                        codes=code_sources("even", even_code) + "\n" + code_sources("odd", odd_code),
                        stop=f"{stop:.5e}", table=f"{name}.txt")
     spice.run(deck, folder, name, final_time=stop)
-    return spice.read_table(Path(folder) / f"{name}.txt", COLUMNS, final_time=stop)
+    return waves(Path(folder) / f"{name}.txt", stop)
+
+
+def waves(path, stop):
+    return spice.read_table(path, COLUMNS, final_time=stop)
 
 
 def decision_errors(sent, decided, skip=WARMUP):
@@ -184,6 +200,38 @@ def loop_times(time, clk, q, tap, vdd, span=UI - GUARD, band=BAND, skip=WARMUP):
     return np.array(delays), step
 
 
+def data_step(time, clk, wave, sent, vdd, skip=WARMUP):
+    """Summer output just before each rising clk edge, the median level for a 1 sent less that for a 0.
+
+    Edge n samples sent[n], and the first skip edges are left out.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    sent = np.asarray(sent)
+    if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+        raise spice.SimulationError("the summer waveform does not match the time axis")
+    edges = clock.edges(time, clk, vdd / 2, True)
+    if edges.size < sent.size or edges[0] - GUARD < time[0]:
+        raise spice.SimulationError(f"found {edges.size} clock edges for {sent.size} bits sent")
+    levels = np.interp(edges[:sent.size] - GUARD, time, wave)[skip:]
+    sent = sent[skip:]
+    if not (np.any(sent == 1) and np.any(sent == 0)):
+        raise spice.SimulationError("the bits sent do not hold both a 0 and a 1")
+    return float(np.median(levels[sent == 1]) - np.median(levels[sent == 0]))
+
+
+def tap_sign(tap, data, smallest=SMALLEST):
+    """+1 when the tap step opposes the data step, so a previous 1 is taken off, -1 when it adds.
+
+    The tap step is the output after a decision of 1 less that after a 0, and the data step is
+    the output for a 1 sent less that for a 0.
+    """
+    for name, step in (("tap", tap), ("data", data)):
+        if not np.isfinite(step) or abs(step) < smallest:
+            raise spice.SimulationError(f"the {name} step of {step * 1e3:.2f} mV is too small to give a sign")
+    return -1 if np.sign(tap) == np.sign(data) else 1
+
+
 def main(argv=None):
     values, folder = spice.development_bench("dfe_loop", argv)
     vdd = values["vdd"]
@@ -208,9 +256,15 @@ def main(argv=None):
     loops, step = loop_times(table["time"], table["clk"], table["q_even"], table["odd_diff"], vdd)
     print(f"# loop: {loops.size} steps, mean {loops.mean() * 1e12:.1f} ps, tap step {step * 1e3:.1f} mV")
 
+    # tap sign
+    # both summers are the same cell, and the even one carries no tap here, so it gives the data polarity
+    polarity = data_step(table["time"], table["clk"], table["even_diff"], bits[::2][:decisions], vdd)
+    print(f"# data step {polarity * 1e3:.1f} mV at the even summer")
+
+    print(f"tap_sign = {tap_sign(step, polarity)}")
     print(f"loop_ps = {loops.max() * 1e12:.2f}")
-    print(f"errors = {errors}")
-    print(f"bits = {total}")
+    print(f"functional_errors = {errors}")
+    print(f"functional_bits = {total}")
     print(f"clk_to_q_ps = {delays.mean() * 1e12:.2f}")
     return 0
 

@@ -114,3 +114,93 @@ def test_decision_errors():
         bench.decision_errors(sent, sent[:-1])
     with pytest.raises(SimulationError):
         bench.decision_errors(sent[:2], sent[:2])
+
+
+def levels_per_bit(time, bits, level):
+    """level * (2 * bit - 1) for bit n from half a period before its clock edge to half a period after."""
+    index = np.clip(np.floor((time - FIRST + PERIOD / 2) / PERIOD).astype(int), 0, len(bits) - 1)
+    return level * (2 * np.asarray(bits)[index] - 1)
+
+
+def test_data_step_of_known_levels(waves):
+    time, clk, _, _, bits = waves
+    summer = levels_per_bit(time, bits, 0.02)
+    assert bench.data_step(time, clk, summer, bits, VDD) == pytest.approx(0.04, rel=1e-6)
+    assert bench.data_step(time, clk, -summer, bits, VDD) == pytest.approx(-0.04, rel=1e-6)
+
+
+def test_data_step_fails_on_short_or_garbled_input(waves):
+    time, clk, _, _, bits = waves
+    summer = levels_per_bit(time, bits, 0.02)
+    with pytest.raises(SimulationError):
+        bench.data_step(time, clk, summer, np.concatenate([bits, bits]), VDD)
+    with pytest.raises(SimulationError):
+        bench.data_step(time, clk, summer[:-3], bits, VDD)
+    with pytest.raises(SimulationError):
+        bench.data_step(time, clk, summer, np.ones_like(bits), VDD)
+    garbled = summer.copy()
+    garbled[500] = np.inf
+    with pytest.raises(SimulationError):
+        bench.data_step(time, clk, garbled, bits, VDD)
+
+
+def test_tap_sign_of_each_step():
+    assert bench.tap_sign(-0.15, 0.03) == 1
+    assert bench.tap_sign(0.15, -0.03) == 1
+    assert bench.tap_sign(0.15, 0.03) == -1
+    assert bench.tap_sign(-0.15, -0.03) == -1
+    for tap, data in ((0.001, 0.03), (-0.15, 0.002), (np.nan, 0.03), (-0.15, np.inf)):
+        with pytest.raises(SimulationError):
+            bench.tap_sign(tap, data)
+
+
+def test_tap_sign_from_waveforms(waves):
+    time, clk, q, tap, bits = waves
+    summer = levels_per_bit(time, bits, 0.02)
+    data = bench.data_step(time, clk, summer, bits, VDD)
+    _, cancelling = bench.loop_times(time, clk, q, -tap, VDD)
+    _, adding = bench.loop_times(time, clk, q, tap, VDD)
+    assert bench.tap_sign(cancelling, data) == 1
+    assert bench.tap_sign(adding, data) == -1
+    assert bench.tap_sign(adding, -data) == 1
+
+
+def test_tap_that_moves_before_its_decision_is_caught(waves):
+    time, clk, q, tap, _ = waves
+    early = np.interp(time + 60e-12, time, tap)
+    with pytest.raises(SimulationError):
+        bench.loop_times(time, clk, q, early, VDD)
+
+
+def test_loop_time_takes_the_slowest_step_placed_late(waves):
+    time, clk, q, tap, bits = waves
+    changes = np.flatnonzero(np.diff(bits)) + 1
+    last = changes[-1]
+    edge = FIRST + last * PERIOD
+    change = 2 * (2 * bits[last] - 1)
+    slow = tap - TAP * change * ramp(time, edge + TAP_START, TAP_RAMP) + TAP * change * ramp(time, edge + TAP_START, 1.2 * TAP_RAMP)
+    delays, _ = bench.loop_times(time, clk, q, slow, VDD)
+    assert delays.max() == pytest.approx(TAP_START + 0.9 * 1.2 * TAP_RAMP, abs=0.3e-12)
+    assert np.median(delays) == pytest.approx(TAP_START + 0.9 * TAP_RAMP, abs=0.3e-12)
+
+
+def test_waves_fail_on_a_missing_or_garbled_file(tmp_path):
+    stop = 1e-9
+    with pytest.raises(SimulationError):
+        bench.waves(tmp_path / "missing.txt", stop)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1 0 0.2\nnot a number\n")
+    with pytest.raises(SimulationError):
+        bench.waves(garbled, stop)
+    columns = 2 * len(bench.COLUMNS)
+    short = tmp_path / "short.txt"
+    short.write_text("".join(" ".join([f"{moment:.3e}", "0.1"] * len(bench.COLUMNS)) + "\n" for moment in (0, 0.5e-9)))
+    with pytest.raises(SimulationError):
+        bench.waves(short, stop)
+    narrow = tmp_path / "narrow.txt"
+    narrow.write_text("".join(" ".join(["0"] * (columns - 2)) + "\n" for _ in range(3)))
+    with pytest.raises(SimulationError):
+        bench.waves(narrow, stop)
+    whole = tmp_path / "whole.txt"
+    whole.write_text("".join(" ".join([f"{moment:.3e}", "0.1"] * len(bench.COLUMNS)) + "\n" for moment in (0, stop)))
+    assert set(bench.waves(whole, stop)) == {"time", *bench.COLUMNS}
