@@ -50,7 +50,15 @@ clean:
 responses: install
 	$(PYTHON) -m sharpread.characterise --corner tt --out tests/cases/responses_tt.json
 
-.PHONY: logic
+.PHONY: logic crossed
+
+crossed: install
+	$(PYTHON) benches/crossed.py
 
 logic: install
 	$(PYTHON) tests/logic/run.py --plot doc/training_trace.png
+
+.PHONY: flow
+
+flow:
+	python3 flow/run.py
