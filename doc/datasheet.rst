@@ -357,15 +357,25 @@ ones that a row of the specification holds.
      -
      - ``benches/summer_char.py``
    * - Slicer clock to ``q``, mean (ps)
-     - 29.3
-     -
-     -
-     - ``benches/dfe_loop.py``
-   * - DFE loop, slicer clock to tap settled within 10% (ps)
-     - 44.2
-     -
-     -
-     - ``benches/dfe_loop.py``, 0 errors in 92 bits
+     - 24.6
+     - 32.3
+     - 20.2
+     - ``dfe``, each slicer loaded by the demultiplexer's first latches
+   * - DFE loop, slicer clock to the other summer's tap settled within 10%, full tap (ps)
+     - 39.7
+     - 51.8
+     - 32.7
+     - ``dfe``
+   * - Sign of the tap step against a positive first post-cursor
+     - cancels
+     - cancels
+     - cancels
+     - ``dfe``
+   * - DFE functional case, errors in 92 bits (main cursor 81 mV, post-cursor 54 mV, full tap)
+     - 0
+     - 0
+     - 0
+     - ``dfe``; with the tap polarity swapped, 32 errors at tt
    * - Slicer residual offset after trim in data mode, calibrated seeds only (mV)
      - 7.09 (15 of 20 seeds)
      - 5.48 (16 of 20 seeds)
@@ -413,8 +423,7 @@ ones that a row of the specification holds.
      - ``dcc``, absolute value
 
 The benches named by file are development benches (``make characterise``) and are not part of
-``signoff run``. The summer and DFE loop figures at ss and ff of the first lane were measured with the
-trim bits floating at about 0.44 V and have not been measured again since the bits were driven. The longest delay at ff is a lower bound from a 20 mV grid of control voltages.
+``signoff run``. The ``dfe`` figures are from one ``signoff sim`` run at each corner on the schematic. The longest delay at ff is a lower bound from a 20 mV grid of control voltages.
 
 Lane results
 ------------

@@ -84,6 +84,15 @@ Time step
   through in 19 CPU minutes. Lane runs use 2 ps, 1 ps at ff (about 35 CPU minutes), and a run that
   stalls is repeated once at half its step.
 
+Clock characterisation at ff
+  The clock-edge run of the characterisation stalled at 2 ps at ff during the code sweep, with
+  ngspice reporting trouble at ``ph0`` at 28.5 ns, even with ``itl4=100``. In sign-off it was then
+  repeated at half the step, so about 19 minutes of the ff lane bench went into the failed run.
+  The ff clock run now starts at 1.5 ps (2020 CPU seconds on a loaded machine), and its edges lie
+  within 0.33 ps of the 1 ps run. The relative tolerance of that run is 2e-3, as in the lane,
+  which moved no edge by more than 0.01 ps at tt, because its time points follow the largest
+  step.
+
 Warm start of the DLL
   The lane first ran in two parts: a clock-path run from reset, whose settled DLL and DCC
   control voltages then started the lane run with ``.ic``. At tt this gave no errors, but at ss
@@ -224,6 +233,134 @@ Chain matrix at high frequency
   because the block C - D B^-1 A cancels to rounding noise where the chain terms reach about
   1e143 (2 THz). That block is now taken from reciprocity as the negative transpose of B^-1.
 
+DFE bench
+---------
+
+Functional case at full tap
+  With a main cursor of 30 mV and a first post-cursor of 20 mV at the summer input and the tap at
+  its full code, the correct tap sign gave 26 and 21 errors at tt, because the full tap (78.6 mV at
+  the summer output) exceeds what 50 mV of input gives there (about 72 mV), so each slicer's
+  decision held the other's. The case keeps the full code and the 3 to 2 ratio with cursors that
+  the full tap cancels (81 and 54 mV). The correct sign then gives no errors in 92 bits and the
+  swapped sign 32.
+
+Demultiplexer as the slicer load
+  With the whole demultiplexer on the slicer outputs the bench's operating point failed with
+  ``noopiter`` and no gmin steps (trouble at ``nbias``), and with gmin stepping the run took 330 CPU
+  seconds at tt. Each slicer output now drives the demultiplexer's two first-stage latches and
+  each clock a 2-fin inverter taken from the demultiplexer cell. The loop time moved from 39.67 to
+  39.69 ps at tt and the run takes 121 CPU seconds.
+
+Wire loads
+----------
+
+DLL at ss with doubled wire loads
+  The characterisation at ss with every wire load doubled (``--wire-cap 3e-16``) failed before the
+  interpolator sweep, because the DLL's lock flag never rose. The feedback edge trailed the
+  reference by 93 to 100 ps for the whole run while the control voltage sat at 355 mV (395 mV at
+  nominal loads). The cause has not been found, so no lane or model figures exist at ss with
+  doubled loads. The wire-load rows of the specification are at tt, where the DLL locks.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside sign-off (``make crossed``, which writes
+``doc/crossed_corners.csv`` with every printed figure) at four crossed corners: ss devices at 0 C
+and 0.665 V, ff devices at 100 C and 0.665 V, ss devices with resistors and capacitors 15% low,
+and ff devices with resistors and capacitors 15% high (the last two at their own corner's
+temperature and supply). The clock receiver also ran at ss, 0 C, 0.665 V with resistors 15% low.
+The offset bench ran seeds 1 to 5 of its 20. All figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bench and figure
+     - ss, 0 C
+     - ff, 100 C, 0.665 V
+     - ss, R and C -15%
+     - ff, R and C +15%
+   * - ``clock``: DLL locked, lock time (ns)
+     - yes, 7.49
+     - yes, 5.77
+     - yes, 6.55
+     - yes, 7.56
+   * - ``ctle``: boost at 6 GHz, setting 3 (dB)
+     - 9.41
+     - 7.91
+     - 6.87
+     - 11.08
+   * - ``dll_range``: shortest line (ps)
+     - 114
+     - 93
+     - 125
+     - 76
+   * - ``dfe``: loop (ps), errors in 92 bits, tap sign
+     - 47.3, 0, cancels
+     - 39.5, 0, cancels
+     - 51.8, 0, cancels
+     - 33.9, 0, cancels
+   * - ``demux``: errors
+     - 0 in 168
+     - 0 in 176
+     - 0 in 168
+     - 0 in 176
+   * - ``pi``: codes, INL (degrees)
+     - 32, 3.34
+     - 32, 3.42
+     - 32, 2.15
+     - 32, 2.77
+   * - ``dcc``: duty error, 45% and 55% input (%)
+     - 0.64
+     - 0.44
+     - 1.78
+     - 0.08
+   * - ``offset``: residual (mV), seeds calibrated of 5
+     - 8.82, 5
+     - 3.72, 5
+     - 2.92, 5
+     - **10.46**, 4
+   * - ``channel``: loss at 6 GHz (dB)
+     - 9.25
+     - 9.25
+     - 9.25
+     - 9.25
+
+The clock receiver at ss, 0 C with resistors 15% low locked in 6.38 ns. The one failure is the
+slicer offset at ff with resistors and capacitors high, where seed 1's odd slicer is left at
+10.46 mV and seed 4 cannot be calibrated. The two nulls found with the tap held each way lie 21
+to 23 codes apart there (codes 18 and 39, 16 and 39), and the trim step is uneven across that
+range, so the midpoint in codes probably misses the midpoint in voltage; no run has separated this
+cause yet. It belongs with the trim range and step problem of the slicer offset, which is not
+mended. The CTLE's gain compression reaches 32% at ff, 100 C, 0.665 V, which no row
+holds. An earlier pass ran the two cold cases at 0.70 V, where the offset bench also failed at
+ss, 0 C (10.93 mV), and the table above replaces it.
+
+Logic flow
+----------
+
+Size of the logic
+  Synthesis gives about 28,500 cells with 4,738 registers, and the placed logic about 36,000
+  instances (4,840 um2). Global route takes 12 minutes on 3 threads. The first detailed-route pass
+  ended with 7,712 violations after 38 minutes on 3 threads and peaked near 10 GB, and the run was
+  stopped in its second pass, so the logic has not been routed and the flow is not in sign-off.
+
+Slow setup through the register decode
+  At global route the slow setup slack is -132 ps. Every failing path runs from ``reg_address``
+  through the clear-on-read decode of ``register_block`` into the 17-bit saturating add of the
+  error count. Adding first and selecting afterwards would keep the decode out of the carry chain;
+  it has not been tried.
+
+Flow settings
+  The floorplan's setup repair spent minutes on -23.7 ns over 4,099 endpoints, because the reset
+  and clock nets are not buffered yet at that point, so it is skipped (``REMOVE_ABC_BUFFERS``).
+  Timing- and routability-driven placement and the per-stage metrics cost about 7 minutes and are
+  off. The kit's full-adder cells are slow at the slow corner, so the adders are built from plain
+  gates (worst slack after placement -571 ps against -812 ps). Hold repair stuck at -126.5 ps on
+  the register-bus inputs while their delays counted from the ideal clock edge. They now count from
+  the mean clock arrival at the registers, and repair after the clock tree runs in
+  ``flow/post_cts.tcl`` after the constraints are read again.
+
 Lane on the trained codes
 -------------------------
 
@@ -252,4 +389,6 @@ Stall at ff
   first node in netlist order (``vref`` or a route node). The sparse solver, tighter and looser
   tolerances, ``gmin`` and ``rshunt`` left it in place, and the Gear method only moved it. Removing
   either cross-coupled pair of ``clk_buffer`` removed it. The circuit is unchanged and ff runs at a
-  1.5 ps largest step (13.1 CPU minutes for the lane transient, against 35 at 1 ps before).
+  1.5 ps largest step (13.1 CPU minutes for the lane transient, against 35 at 1 ps before). With
+  the transient iteration limit raised from 10 to 100 (``itl4``) one ff lane run went through at
+  2 ps, in 16 CPU minutes on a loaded machine, which is no saving, so the lane keeps 1.5 ps.
