@@ -441,9 +441,8 @@ from the demultiplexer after the first 24 are compared with those sent, over one
 alignment, and a run that compares fewer than 254 bits fails. The eye is measured at the slicer
 clock edges about the threshold that the trained trim sets (from the characterised trim table), and
 the model's eye is computed for the same victim and aggressor patterns and codes. Each figure below
-is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of this tree (the ``signoff run`` of commit 51dabf5 on a clean clone).
-A run this short proves no error rate. The ff lane and model runs of that sign-off run hit their
-time limits (75 and 45 minutes, since raised), so their cells are empty.
+is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit 3448662 on a
+clean clone. A run this short proves no error rate.
 
 .. list-table::
    :header-rows: 1
@@ -457,61 +456,61 @@ time limits (75 and 45 minutes, since raised), so their cells are empty.
    * - PRBS7 errors / bits compared (schematic)
      - 0 / 304
      - 0 / 304
-     - 
+     - 0 / 304
      - 0 / 304
      - 0 / 304
    * - Summer eye height at the slicer clock edge about the trim threshold, worse path (mV, schematic)
      - 269
      - 184
-     - 
+     - 205
      - 128
      - 269
    * - Summer eye width at the trim threshold, worse path (UI, schematic)
      - 0.82
      - 0.75
-     - 
+     - 0.77
      - 0.86
      - 0.83
    * - Model eye height on the same pattern and codes (mV, model)
      - 283
      - 213
-     - 
+     - 206
      - 126
      - 281
    * - Model against schematic eye height (%)
      - 5.2
      - 15.8
-     - 
+     - 0.4
      - 1.5
      - 4.2
    * - Energy, clock path charged whole (pJ/bit, schematic)
      - 0.20
      - 0.16
-     - 
+     - 0.27
      - 0.19
      - 0.21
    * - Energy, shared clock path over eight lanes (pJ/bit, schematic)
      - 0.12
      - 0.09
-     - 
+     - 0.16
      - 0.11
      - 0.12
    * - DLL fourth-tap error during the run (ps, schematic)
      - 0.09
      - 1.23
-     - 
+     - 0.71
      - 1.24
      - 2.46
    * - CTLE, DFE, interpolator, even and odd trim codes (RTL on the model)
      - 3, 0, 4, 31, 31
      - 3, 2, 9, 33, 33
-     - 
+     - 3, 0, 11, 28, 28
      - 3, 1, 8, 30, 30
      - 3, 0, 0, 31, 31
    * - Aggressor delays (ps, model)
      - 58, 58
      - 64, 64
-     - 
+     - 49, 49
      - 66, 66
      - 58, 58
 
@@ -527,8 +526,8 @@ Timing margin
 -------------
 
 The model bench (``python3 -m sharpread.lane --until model``) prints the margin at the code that
-the logic trained, split into its terms. The figures are from the same run
-and are model estimates that assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred
+the logic trained, split into its terms. The figures are from the same run. They
+are model estimates that assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred
 noise at 1e-12 (Q = 7.03).
 
 .. list-table::
@@ -541,62 +540,97 @@ noise at 1e-12 (Q = 7.03).
    * - worst-case eye width at the threshold at 1e-12
      - 0.867
      - 0.845
-     - 
+     - 0.789
    * - random jitter, 2 x 7.03 x 0.7 ps
      - 0.118
      - 0.118
-     - 
+     - 0.118
    * - absolute duty-cycle error at the trained code
      - 0.001
      - 0.035
-     - 
+     - 0.001
    * - twice the interpolator INL
      - 0.039
      - 0.036
-     - 
+     - 0.074
    * - a full interpolator step on each side
      - 0.125
      - 0.125
-     - 
+     - 0.125
    * - timing margin
      - 0.584
      - 0.532
-     - 
+     - 0.471
    * - worst-case eye height (mV)
      - 256
      - 200
-     - 
+     - 177
    * - crosstalk closure of the eye height (%)
      - 12.7
      - 9.6
-     - 
+     - 15.5
    * - duty-cycle error at the trained code (%)
      - 0.03
      - -1.73
-     - 
+     - 0.06
    * - interpolator INL (degrees)
-     - 3.51
-     - 3.25
-     - 
+     - 3.50
+     - 3.27
+     - 6.63
    * - training time of the byte (us, RTL on the model)
      - 3.76
      - 3.76
-     - 
+     - 3.76
    * - CTLE, DFE and interpolator codes
      - 3, 0, 4
      - 3, 2, 9
-     -
+     - 3, 0, 11
+
+Wire loads
+----------
+
+No block is drawn, so the layout is stood in for by doubling the wire load of every local net
+(``wire_cap`` from 0.15 to 0.3 fF). At tt the lane bench runs with doubled loads in sign-off, and
+its figures are in the lane results above beside the nominal run. At ss with doubled loads the
+characterisation stopped before the interpolator sweep, because the DLL's lock flag never rose:
+the feedback edge trailed the reference by 93 to 100 ps while the control voltage sat at 355 mV
+(395 mV at nominal loads). So there are no lane or model figures at ss with doubled loads, and the
+cause is open (design notes, section Wire loads). The phase routing load is a fixed capacitance
+that does not yet follow ``wire_cap``.
+
+Crossed corners
+---------------
+
+Each block bench was run once at ss at 0 C, at ff at 100 C and 0.665 V, and with resistors and
+capacitors 15% against the transistors (``make crossed``). The table is in the design notes
+(section Crossed corners) and every printed figure in ``doc/crossed_corners.csv``. Every block
+held its rows there except the slicer offset at ff with resistors and capacitors high (10.46 mV,
+and one of five seeds not calibrated).
+
+Logic flow
+----------
+
+``make flow`` runs the kit's stock OpenROAD flow on the logic with ``flow/config.mk`` and
+``flow/constraint.sdc``. The lane clocks are 1.5 GHz, the controller clock 750 MHz, and each lane's
+data arrive 28.8 to 56.9 ps after its ``clk_div`` falls (the demultiplexer bench at ff and ss).
+The flow has not routed the logic yet. At global route the logic holds about 36,000 instances in
+4,840 um2. Timed there with a 5% derate, setup slack is -132 ps at the slow library and 254 ps at
+the fast one, hold slack 39.5 and 11.4 ps, with no unconstrained endpoint. The detailed route was
+stopped in its second pass after 38 minutes on 3 threads with 7,712 violations left from its
+first. The flow rows therefore stay open.
 
 Open items
 ----------
 
-The slicer offset after calibration does not hold in data mode for every seed. With the DFE tap
-held each way, 4 or 5 of the 20 seeds need about +-160 mV of trim at each corner, more than the
-slicer's +-120 mV, so they cannot be calibrated and the rows ``slicer_offset`` and
-``slicer_offset_seeds`` stay pending. The trim step is uneven (about 1.5 mV a code at mid range
-and 8 mV at the ends at tt). The duty-cycle corrector has not been simulated with mismatch, the
-logic has not been through the OpenROAD flow, and the circuit fault of a block bench and the flow
-fault are not planted. The planted logic fault (the seven-zero rule dropped) is caught by
-``logic_failures``. The interpolator fault (quadrant bits swapped at the decoder) is written but
-not run by sign-off, because its three reruns of the model bench would take CI past its limit. The CTLE does not yet stay linear over Vref - 180 mV to Vref + 140 mV at
-ss: its incremental gain changes by about 20% at both ends of that range (ctle bench).
+The slicer offset after calibration holds in data mode over the seeds that can be calibrated, but
+4 or 5 of the 20 seeds need about +-160 mV of trim at each corner, more than the slicer's
++-120 mV, so ``slicer_offset_seeds`` stays pending. The trim step is uneven (about 1.5 mV a code at
+mid range and 8 mV at the ends at tt). The duty-cycle corrector has not been simulated with
+mismatch, and the clock path has no mismatch sweep. The logic has not been routed (above). The
+planted logic fault (the seven-zero rule dropped) is caught by ``logic_failures`` and the planted
+circuit fault (the DFE tap polarity swapped) by ``dfe_tap_sign``. The interpolator fault
+(quadrant bits swapped at the decoder) and the flow fault (the derate dropped) are written but not
+run by sign-off: the first because its reruns of the model bench would add 25 to 40 minutes a
+corner to CI, the second until the flow routes. The CTLE does not yet stay linear over
+Vref - 180 mV to Vref + 140 mV at ss: its incremental gain changes by about 20% at both ends of
+that range (ctle bench), and by up to 32% at ff, 100 C, 0.665 V.

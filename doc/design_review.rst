@@ -226,3 +226,38 @@ shown by a run or by the netlist, and was fixed at its cause.
      - serious
      - Both benches fail instead, and the clock bench drives 20 ps edges.
      - ``tests/test_ctle.py`` and ``tests/test_clock.py``.
+
+Corners and the DFE tap
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - No bench in sign-off held the sign of the DFE tap, so a tap pair wired the wrong way round
+       would have passed every row until the lane ran.
+     - serious
+     - A ``dfe`` bench at every corner prints the tap sign, the loop time and the errors of a
+       functional case at full tap that only the correct sign passes.
+     - Rows ``dfe_tap_sign``, ``dfe_loop_slow``, ``dfe_functional`` and ``dfe_functional_bits``.
+       The planted fault ``dfe_tap_polarity_swapped`` gives a sign of -1 and 32 errors in 92 bits
+       at tt. Tests in ``tests/test_dfe_loop.py``.
+   * - C2
+     - The blocks had been run only at the three locked corners, not at the crossings that the
+       specification's ranges allow.
+     - serious
+     - Each block bench ran once at four crossed corners and the clock receiver at a fifth. The
+       slicer offset fails at ff with resistors and capacitors high (10.46 mV), and is listed.
+     - ``make crossed`` and ``doc/crossed_corners.csv``; the table in the design notes.
+   * - C3
+     - At ss with every wire load doubled the DLL does not lock in the characterisation.
+     - fatal at ss with doubled loads
+     - None yet; the cause is open.
+     - ``python3 -m sharpread.lane --corner ss --wire-cap 3e-16`` (design notes, section Wire
+       loads).

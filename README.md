@@ -39,34 +39,39 @@ responses, predicts the timing margin and closes the logic's loops in its testbe
 Each figure below names its source. A schematic figure is from ngspice 45 with the ASAP7 BSIM-CMG
 models, a model figure is from the peak-distortion model built from transistor runs at the same
 corner, and none comes from an extracted layout (no block is drawn). All are from the
-`signoff run` of commit 51dabf5 on a clean clone. The lane and model figures are printed by
-`python3 -m sharpread.lane` (the `lane` bench) and `python3 -m sharpread.lane --until model` (the
-`model` bench): each characterises the blocks on transistors at its corner, builds the model,
-trains the byte's RTL in Icarus on it, and the lane bench then runs the whole lane on transistors
-with the codes that the logic chose, from the far-end drivers through the coupled route with both
-aggressors switching at the model's worst phases. Every PRBS result is one run of 318 PRBS7 bits
-sent, of which the bits after the first 24 are compared; transient noise is absent in ngspice, so
-no error rate is claimed from it. The timing margin is a model estimate at 1e-12 that assumes
-0.7 ps rms clock-to-data jitter and 1 mV rms input-referred noise. The ff lane and model runs of
-that sign-off run hit their time limits (75 and 45 minutes, since raised), so their cells are empty.
+`signoff run` of commit 3448662 on a clean clone, which `.ci/run` finished in 80 minutes on
+8 cores with SIGNOFF OPEN. The lane and model figures are printed by `python3 -m sharpread.lane`
+(the `lane` bench) and `python3 -m sharpread.lane --until model` (the `model` bench): each
+characterises the blocks on transistors at its corner, builds the model, trains the byte's RTL in
+Icarus on it, and the lane bench then runs the whole lane on transistors with the codes that the
+logic chose, from the far-end drivers through the coupled route with both aggressors switching at
+the model's worst phases. Every PRBS result is one run of 318 PRBS7 bits sent, of which the bits
+after the first 24 are compared; transient noise is absent in ngspice, so no error rate is claimed
+from it. The timing margin is a model estimate at 1e-12 that assumes 0.7 ps rms clock-to-data
+jitter and 1 mV rms input-referred noise.
 
 | figure | source | specification | tt | ss | ff | ss, resistors -15% | tt, wire loads x2 |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | schematic | 0 errors, 254 bits or more | 0 / 304 | 0 / 304 |  | 0 / 304 | 0 / 304 |
-| summer eye height at the slicer edge about the trim threshold, worse path (mV) | schematic | 44 or more at ss | 269 | 184 |  | 128 | 269 |
-| summer eye width at the trim threshold, worse path (UI) | schematic | 0.40 or more at ss | 0.82 | 0.75 |  | 0.86 | 0.83 |
-| model eye height on the lane's pattern against the schematic (%) | model and schematic | 20 or less | 5.2 | 15.8 |  | 1.5 | 4.2 |
-| energy, clock path included, termination excluded (pJ/bit) | schematic | 1.5 or less at tt | 0.20 | 0.16 |  | 0.19 | 0.21 |
-| timing margin at 1e-12 (UI) | model | 0.10 or more | 0.584 | 0.532 |  | | |
-| crosstalk closure of the eye height (%) | model | 15 or less (stretch) | 12.7 | 9.6 |  | | |
-| byte training time (us) | RTL on the model | 20 or less (stretch) | 3.76 | 3.76 |  | | |
+| PRBS7 errors / bits compared | schematic | 0 errors, 254 bits or more | 0 / 304 | 0 / 304 | 0 / 304 | 0 / 304 | 0 / 304 |
+| summer eye height at the slicer edge about the trim threshold, worse path (mV) | schematic | 44 or more at ss | 269 | 184 | 205 | 128 | 269 |
+| summer eye width at the trim threshold, worse path (UI) | schematic | 0.40 or more at ss | 0.82 | 0.75 | 0.77 | 0.86 | 0.83 |
+| model eye height on the lane's pattern against the schematic (%) | model and schematic | 20 or less | 5.2 | 15.8 | 0.4 | 1.5 | 4.2 |
+| energy, clock path included, termination excluded (pJ/bit) | schematic | 1.5 or less at tt | 0.20 | 0.16 | 0.27 | 0.19 | 0.21 |
+| timing margin at 1e-12 (UI) | model | 0.10 or more | 0.584 | 0.532 | 0.471 | | |
+| crosstalk closure of the eye height (%) | model | 15 or less (stretch) | 12.7 | 9.6 | 15.5 | | |
+| byte training time (us) | RTL on the model | 20 or less (stretch) | 3.76 | 3.76 | 3.76 | | |
 
-The block figures (CTLE boost 8.56 dB at ss, interpolator 32 codes with 1.64 degrees INL at ss,
-duty-cycle error after correction at most 1.20% at 45% and 55% input, channel loss 9.25 dB) and
-the margin split into its terms at each corner are in the datasheet. The logic bench (RTL on the
-tt model) prints 0 failures, 4 flagged calibrations and 0 unknown outputs after reset. Still open,
-and listed in `signoff/pending`: the slicer offset in data mode (4 or 5 of 20 seeds need more trim
-range than the slicer has), the duty-cycle corrector under mismatch, and the logic's OpenROAD flow.
+The crosstalk closure at ff misses its stretch bar. The block figures (CTLE boost 8.56 dB at ss,
+interpolator 32 codes with 1.64 degrees INL at ss, duty-cycle error after correction at most 1.20%
+at 45% and 55% input, channel loss 9.25 dB, DFE loop 51.8 ps at ss with the tap of the right sign
+at every corner) and the margin split into its terms at each corner are in the datasheet. The
+logic bench (RTL on the tt model) prints 0 failures, 4 flagged calibrations and 0 unknown outputs
+after reset. The planted logic fault (the seven-zero rule dropped) and circuit fault (the DFE tap
+polarity swapped) are both caught. Still open, and listed in `signoff/pending`: 4 or 5 of the 20
+offset seeds at each corner need more trim range than the slicer has, the duty-cycle corrector
+under mismatch, the logic's OpenROAD flow (it reaches global route, but detailed route does not
+finish), the interpolator and flow faults, the slicer offset at ff with resistors and capacitors
+high, and the DLL at ss with doubled wire loads, which does not lock.
 
 ## Sign-off
 
@@ -88,6 +93,8 @@ items stand in `signoff/pending` the run ends in SIGNOFF OPEN, and nothing is re
 | `make logic` | the logic bench on the committed tt responses, and `doc/training_trace.png` |
 | `make responses` | regenerates the committed tt responses `tests/cases/responses_tt.json` from the transistors |
 | `make channel` | regenerates `benches/channel_model.sp` and `doc/channel_loss.png` from `sharpread/channel.py` |
+| `make crossed` | runs each block bench once at four crossed corners and writes `doc/crossed_corners.csv` (outside sign-off, about 2.5 CPU hours) |
+| `make flow` | takes the logic through the stock OpenROAD flow for ASAP7 and times it at the slow and fast libraries (not yet in sign-off, see below) |
 
 The tools come from the design machine: ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`,
 Icarus Verilog and `signoff`. `make install` and `.ci/run` make a virtual environment under
@@ -105,6 +112,7 @@ missing.
 | `benches/` | block benches, the generated channel model and the far-end driver |
 | `sharpread/` | the characterisation, the peak-distortion model, the training runner, the lane bench and the measurement code in Python |
 | `rtl/` | the byte's training logic in SystemVerilog, one module a file |
+| `flow/` | the logic's OpenROAD design configuration, constraints and flow script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of every measurement; `logic/` the cocotb bench and reset test; `cases/` the tt responses written by `make responses`; `faults/` the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |
