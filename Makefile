@@ -62,3 +62,10 @@ logic: install
 
 flow:
 	python3 flow/run.py
+
+.PHONY: margin-scan
+
+# reads the responses that make model CORNER=tt, ss and ff leave under build/lane
+margin-scan: install
+	$(PYTHON) -m sharpread.margin_scan tt=build/lane/tt/blocks/responses.json ss=build/lane/ss/blocks/responses.json \
+		ff=build/lane/ff/blocks/responses.json --out doc/margin_scan.png

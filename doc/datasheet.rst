@@ -586,6 +586,14 @@ noise at 1e-12 (Q = 7.03).
      - 3, 2, 9
      - 3, 0, 11
 
+The margin scan below is the model's vertical margin at 1e-12 (worse half, centred threshold,
+aggressors at their worst phase, less 7.03 x 1 mV of noise) over the sampling phase at each
+corner's chosen settings, with the even and odd sampling instants of the chosen code dotted. It
+is a model estimate from the responses of the three model benches of the sign-off run above
+(``make margin-scan`` draws it from the responses that ``make model`` leaves under ``build/lane``).
+
+.. image:: margin_scan.png
+
 Wire loads
 ----------
 

@@ -93,6 +93,7 @@ items stand in `signoff/pending` the run ends in SIGNOFF OPEN, and nothing is re
 | `make logic` | the logic bench on the committed tt responses, and `doc/training_trace.png` |
 | `make responses` | regenerates the committed tt responses `tests/cases/responses_tt.json` from the transistors |
 | `make channel` | regenerates `benches/channel_model.sp` and `doc/channel_loss.png` from `sharpread/channel.py` |
+| `make margin-scan` | draws `doc/margin_scan.png`, the model's vertical margin over the sampling phase at tt, ss and ff, from the responses that `make model` leaves |
 | `make crossed` | runs each block bench once at four crossed corners and writes `doc/crossed_corners.csv` (outside sign-off, about 2.5 CPU hours) |
 | `make flow` | takes the logic through the stock OpenROAD flow for ASAP7 and times it at the slow and fast libraries (not yet in sign-off, see below) |
 
