@@ -602,8 +602,10 @@ No block is drawn, so the layout is stood in for by doubling the wire load of ev
 its figures are in the lane results above beside the nominal run. At ss with doubled loads the
 characterisation stopped before the interpolator sweep, because the DLL's lock flag never rose:
 the feedback edge trailed the reference by 93 to 100 ps while the control voltage sat at 355 mV
-(395 mV at nominal loads). So there are no lane or model figures at ss with doubled loads, and the
-cause is open (design notes, section Wire loads). The phase routing load is a fixed capacitance
+(395 mV at nominal loads). The delay-line bench gives the shortest line at ss as 162.8 ps with
+doubled loads (125.1 ps at nominal loads), only 4 ps under one period, which is the likely cause
+(design notes, section Wire loads). So there are no lane or model figures at ss with doubled
+loads. The phase routing load is a fixed capacitance
 that does not yet follow ``wire_cap``.
 
 Crossed corners

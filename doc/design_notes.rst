@@ -258,8 +258,12 @@ DLL at ss with doubled wire loads
   The characterisation at ss with every wire load doubled (``--wire-cap 3e-16``) failed before the
   interpolator sweep, because the DLL's lock flag never rose. The feedback edge trailed the
   reference by 93 to 100 ps for the whole run while the control voltage sat at 355 mV (395 mV at
-  nominal loads). The cause has not been found, so no lane or model figures exist at ss with
-  doubled loads. The wire-load rows of the specification are at tt, where the DLL locks.
+  nominal loads). The delay-line bench (``benches/dll_range.py`` at ss) gives the shortest line as
+  162.8 ps with doubled loads against 125.1 ps at nominal loads, so the line is left with 4 ps of
+  range under one WCK period (166.7 ps) before the lane's phase loads are added, and misses the
+  150 ps the plan asks at ss. That is the likely cause, and the control voltage standing at
+  355 mV is not explained yet. No lane or model figures exist at ss with doubled loads. The
+  wire-load rows of the specification are at tt, where the DLL locks.
 
 Crossed corners
 ---------------

@@ -256,8 +256,10 @@ Corners and the DFE tap
        slicer offset fails at ff with resistors and capacitors high (10.46 mV), and is listed.
      - ``make crossed`` and ``doc/crossed_corners.csv``; the table in the design notes.
    * - C3
-     - At ss with every wire load doubled the DLL does not lock in the characterisation.
+     - At ss with every wire load doubled the DLL does not lock in the characterisation. The
+       shortest line there is 162.8 ps, 4 ps under one period and over the 150 ps that the plan
+       asks at ss.
      - fatal at ss with doubled loads
-     - None yet; the cause is open.
-     - ``python3 -m sharpread.lane --corner ss --wire-cap 3e-16`` (design notes, section Wire
-       loads).
+     - None yet.
+     - ``python3 -m sharpread.lane --corner ss --wire-cap 3e-16`` and ``benches/dll_range.py``
+       at ss with ``wire_cap`` doubled (design notes, section Wire loads).
