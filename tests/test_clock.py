@@ -1,15 +1,11 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from sharpread import clock
 from sharpread.spice import SimulationError, read_table
+import scripts
 
-spec = importlib.util.spec_from_file_location("clock_bench", Path(__file__).resolve().parent.parent / "benches" / "clock.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = scripts.load("benches/clock.py", "clock_bench")
 
 PERIOD = 1 / 6e9
 STEP = 0.25e-12

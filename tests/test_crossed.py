@@ -1,16 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "crossed.py"
+import scripts
 
 
 def load_script():
-    spec = importlib.util.spec_from_file_location("crossed", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches/crossed.py", "crossed")
 
 
 crossed = load_script()

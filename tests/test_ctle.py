@@ -1,12 +1,9 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-spec = importlib.util.spec_from_file_location("ctle_bench", Path(__file__).resolve().parent.parent / "benches" / "ctle.py")
-ctle = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(ctle)
+import scripts
+
+ctle = scripts.load("benches/ctle.py", "ctle_bench")
 
 
 def first_order(freq, zero, pole):

@@ -1,20 +1,13 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from sharpread import clockmeas
 from sharpread.clockmeas import MeasureError, PERIOD
-
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "dcc.py"
+import scripts
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("dcc_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches/dcc.py", "dcc_bench")
 
 
 def square(time, delay, edge=10e-12, vdd=0.7):

@@ -1,15 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from sharpread import spice
+import scripts
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("demux_bench", ROOT / "benches" / "demux.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = scripts.load("benches/demux.py", "demux_bench")
 
 VDD = 0.7
 STEP = 1e-12

@@ -1,15 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from sharpread.spice import SimulationError
+import scripts
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("dfe_loop_bench", ROOT / "benches" / "dfe_loop.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = scripts.load("benches/dfe_loop.py", "dfe_loop_bench")
 
 VDD = 0.7
 PERIOD = bench.PERIOD

@@ -1,13 +1,11 @@
-import importlib.util
 import json
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
-flow = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(flow)
+import scripts
+
+flow = scripts.load("flow/run.py", "flow_run")
 
 
 def path_report(slack, group="clk"):

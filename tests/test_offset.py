@@ -1,17 +1,13 @@
-import importlib.util
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from sharpread import mismatch
 from sharpread.spice import SimulationError, read_table
+import scripts
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("offset_bench", ROOT / "benches" / "offset.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = scripts.load("benches/offset.py", "offset_bench")
 
 NETLIST = """.subckt cell a b vdd vss
 * pair
