@@ -35,7 +35,7 @@ CORNERS = {
 # cheapest, so a run cut short loses the longest
 BENCHES = ["clock", "channel", "ctle", "dll_range", "dfe", "demux", "pi", "dcc", "offset"]
 # development benches, unless a part declares them
-DEVELOPMENT = {"dfe": "python3 benches/dfe_loop.py", "dll_range": "python3 benches/dll_range.py"}
+DEVELOPMENT = {"dfe": ("python3 benches/dfe_loop.py", 30), "dll_range": ("python3 benches/dll_range.py", 30)}
 # the clock bench runs both input duties side by side
 PROCESSES = {"clock": 2}
 OFFSET_SEEDS = 5
@@ -151,10 +151,7 @@ def plain_corners():
 def corner_values(name):
     plain = plain_corners()
     process, crossed = CORNERS[name]
-    values = dict(plain[process])
-    for key, value in crossed.items():
-        values[key] = value
-    values["label"] = name
+    values = {**plain[process], **crossed, "label": name}
     return values
 
 
@@ -171,7 +168,7 @@ def bench_commands():
     missing = [name for name in BENCHES if name not in commands]
     if missing:
         raise CrossedError(f"no bench command for {', '.join(missing)}")
-    return {name: value if isinstance(value, tuple) else (value, 30) for name, value in commands.items()}
+    return commands
 
 
 def cases():
