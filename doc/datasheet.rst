@@ -586,6 +586,11 @@ noise at 1e-12 (Q = 7.03).
      - 3, 2, 9
      - 3, 0, 11
 
+The interpolator INL in this table is measured on the DLL's real phases, from the far-end WCK
+through the whole clock path to the slicer pins. The project's own row ``pi_inl_real_phases``
+holds it to the specification's 15 degrees at every corner; it lists ff first because sign-off
+starts its runs in the order of the rows and the model run at ff is among the longest.
+
 The margin scan below is the model's vertical margin at 1e-12 (worse half, centred threshold,
 aggressors at their worst phase, less 7.03 x 1 mV of noise) over the sampling phase at each
 corner's chosen settings, with the even and odd sampling instants of the chosen code dotted. It
@@ -639,8 +644,13 @@ mid range and 8 mV at the ends at tt). The duty-cycle corrector has not been sim
 mismatch, and the clock path has no mismatch sweep. The logic has not been routed (above). The
 planted logic fault (the seven-zero rule dropped) is caught by ``logic_failures`` and the planted
 circuit fault (the DFE tap polarity swapped) by ``dfe_tap_sign``. The interpolator fault
-(quadrant bits swapped at the decoder) and the flow fault (the derate dropped) are written but not
-run by sign-off: the first because its reruns of the model bench would add 25 to 40 minutes a
-corner to CI, the second until the flow routes. The CTLE does not yet stay linear over
+(quadrant bits swapped at the decoder) is aimed at ``pi_inl_slow``, because a fault reruns its row
+at every corner that the row names and the pi bench at ss takes about 7 CPU minutes, against about
+25 a corner for the model bench. Outside sign-off, on a patched copy of the project, the pi bench
+at ss gave 92.40 degrees of INL and 31 codes over the period (2.45 degrees and 32 codes on the
+project itself), and the model bench at tt gave a timing margin of -0.392 UI with 91.31 degrees of
+INL on real phases (0.584 UI and 3.50 degrees on the project itself), so the fault also moves
+``timing_margin``; sign-off itself reruns only ``pi_inl_slow``. The flow fault (the derate
+dropped) is written but not run by sign-off until the flow routes. The CTLE does not yet stay linear over
 Vref - 180 mV to Vref + 140 mV at ss: its incremental gain changes by about 20% at both ends of
 that range (ctle bench), and by up to 32% at ff, 100 C, 0.665 V.

@@ -180,8 +180,28 @@ Calibration level settling
 DCC settling per code
   After a one-code step the duty error jumps by 1 to 3% (8 to 9% at a quadrant step) and settles
   with a time constant of about 2 cycles at tt and 5 at ss. Six cycles a code left 0.3% a cycle
-  of drift at tt. The sweep now gives 16 cycles a code and 28 at quadrant steps, and fails when
+  of drift at tt. The sweep then gave 16 cycles a code and 28 at quadrant steps, and fails when
   the duty error still drifts by more than 0.1% of a period a cycle at the end of a code.
+
+Length of the clock run
+  The clock run was the largest part of every model and lane run: 1418 CPU seconds at tt (2 ps,
+  60,984 time points) and 1745 at ff (1.5 ps), for 100 lock cycles and 16 or 28 cycles a code.
+  Read off those two runs, the DLL came within 1 ps of lock 45 cycles after the WCK launch at tt
+  and 35 at ff, its lock flag rose at 9.1 and 7.0 ns, and after a one-code step the clk edge was
+  within 0.1 ps of its final place after at most 9 cycles and the duty cycle within 0.1 point
+  after at most 11 (a quadrant change: 23). A run with 70 lock cycles and 12 cycles a code (24 at
+  quadrant steps) gave edges within 0.05 ps (clk) and 0.18 ps (clkb) of the long run at tt, in
+  1251 CPU seconds on a machine running five other simulations. At ss the same plan left the
+  duty cycle moving up to 0.08 point between the two measured cycles, near the 0.1 point at which
+  the run fails, so the clock run now gives 75 lock cycles and 14 cycles a code (24 at quadrant
+  steps), 549 cycles against 644 before. Larger steps did not help: at tt, runs with a 3 ps and a
+  4 ps largest step had not ended after 17.6 and 21.1 CPU minutes, against 23.6 for the whole run
+  at 2 ps, and were stopped.
+
+Coarse trim ramp
+  Halving the coarse trim ramp to 40 cycles (20 mV a cycle) put the coarse flip of trim code 32 at
+  -9.5 mV at tt, and the fine ramp about it (40 mV below to 12 mV above) then found the flip at its
+  upper end, so the characterisation failed. The coarse ramp is back at 80 cycles.
 
 Linear superposition
   The summed 24-UI cursors of a pulse exceed the measured all-ones level by 7 mV at CTLE setting 0

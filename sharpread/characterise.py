@@ -34,11 +34,17 @@ SUMMER_TRIM = 32
 CAL_CYCLES = 3
 
 # clock run
-LOCK_CYCLES = 100
+# from reset the DLL is within 1 ps of lock after 45 cycles at tt and 35 at ff, and its lock
+# flag rises at 9.1 and 7.0 ns; the sweep starts 75 cycles after the WCK launch
+LOCK_CYCLES = 75
 # at ff a 2 ps step stalls on the DLL phases during the sweep, so ff starts at 1.5 ps
 CLOCK_STEP = {"ff": 1.5e-12}
-CODE_CYCLES = 16
-QUADRANT_CYCLES = 28
+# after a one-code step the clk edge is within 0.1 ps of where it settles after 9 cycles and the
+# duty cycle within 0.1 point after 11 (tt); a quadrant change at code 16 takes 23 cycles. At ss
+# 12 cycles left the duty cycle moving 0.08 point between the two measured cycles, close to
+# SETTLED_DUTY, so each code stands 14
+CODE_CYCLES = 14
+QUADRANT_CYCLES = 24
 MEASURED = 2
 LOCK_WINDOW = 8
 TAP_ERROR_LIMIT = 3e-12

@@ -70,7 +70,7 @@ after reset. The planted logic fault (the seven-zero rule dropped) and circuit f
 polarity swapped) are both caught. Still open, and listed in `signoff/pending`: 4 or 5 of the 20
 offset seeds at each corner need more trim range than the slicer has, the duty-cycle corrector
 under mismatch, the logic's OpenROAD flow (it reaches global route, but detailed route does not
-finish), the interpolator and flow faults, the slicer offset at ff with resistors and capacitors
+finish), the flow fault, the slicer offset at ff with resistors and capacitors
 high, and the DLL at ss with doubled wire loads, which does not lock.
 
 ## Sign-off
