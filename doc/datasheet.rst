@@ -441,7 +441,7 @@ from the demultiplexer after the first 24 are compared with those sent, over one
 alignment, and a run that compares fewer than 254 bits fails. The eye is measured at the slicer
 clock edges about the threshold that the trained trim sets (from the characterised trim table), and
 the model's eye is computed for the same victim and aggressor patterns and codes. Each figure below
-is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit 3448662 on a
+is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit 475168c on a
 clean clone. A run this short proves no error rate.
 
 .. list-table::
@@ -481,7 +481,7 @@ clean clone. A run this short proves no error rate.
      - 5.2
      - 15.8
      - 0.4
-     - 1.5
+     - 1.6
      - 4.2
    * - Energy, clock path charged whole (pJ/bit, schematic)
      - 0.20
@@ -500,7 +500,7 @@ clean clone. A run this short proves no error rate.
      - 1.23
      - 0.71
      - 1.24
-     - 2.46
+     - 2.45
    * - CTLE, DFE, interpolator, even and odd trim codes (RTL on the model)
      - 3, 0, 4, 31, 31
      - 3, 2, 9, 33, 33
@@ -547,7 +547,7 @@ noise at 1e-12 (Q = 7.03).
      - 0.118
    * - absolute duty-cycle error at the trained code
      - 0.001
-     - 0.035
+     - 0.034
      - 0.001
    * - twice the interpolator INL
      - 0.039
@@ -571,11 +571,11 @@ noise at 1e-12 (Q = 7.03).
      - 15.5
    * - duty-cycle error at the trained code (%)
      - 0.03
-     - -1.73
+     - -1.71
      - 0.06
    * - interpolator INL (degrees)
      - 3.50
-     - 3.27
+     - 3.20
      - 6.63
    * - training time of the byte (us, RTL on the model)
      - 3.76
@@ -588,8 +588,7 @@ noise at 1e-12 (Q = 7.03).
 
 The interpolator INL in this table is measured on the DLL's real phases, from the far-end WCK
 through the whole clock path to the slicer pins. The project's own row ``pi_inl_real_phases``
-holds it to the specification's 15 degrees at every corner; it lists ff first because sign-off
-starts its runs in the order of the rows and the model run at ff is among the longest.
+holds it to the specification's 15 degrees at every corner.
 
 The margin scan below is the model's vertical margin at 1e-12 (worse half, centred threshold,
 aggressors at their worst phase, less 7.03 x 1 mV of noise) over the sampling phase at each
@@ -645,12 +644,12 @@ mismatch, and the clock path has no mismatch sweep. The logic has not been route
 planted logic fault (the seven-zero rule dropped) is caught by ``logic_failures`` and the planted
 circuit fault (the DFE tap polarity swapped) by ``dfe_tap_sign``. The interpolator fault
 (quadrant bits swapped at the decoder) is aimed at ``pi_inl_slow``, because a fault reruns its row
-at every corner that the row names and the pi bench at ss takes about 7 CPU minutes, against about
-25 a corner for the model bench. Outside sign-off, on a patched copy of the project, the pi bench
-at ss gave 92.40 degrees of INL and 31 codes over the period (2.45 degrees and 32 codes on the
-project itself), and the model bench at tt gave a timing margin of -0.392 UI with 91.31 degrees of
-INL on real phases (0.584 UI and 3.50 degrees on the project itself), so the fault also moves
-``timing_margin``; sign-off itself reruns only ``pi_inl_slow``. The flow fault (the derate
+at every corner that the row names, and the pi bench ran in 6 minutes at ss in the sign-off run of
+commit 475168c, against about 30 minutes a corner for the model bench. In that run the fault gave
+90.82 degrees of INL and 31 codes over the period at ss (1.64 degrees and 32 codes without it).
+Outside sign-off, on a patched copy of the project, the model bench at tt gave a timing margin of
+-0.392 UI with 91.31 degrees of INL on real phases (0.584 UI and 3.50 degrees on the project
+itself), so the fault also moves ``timing_margin``; sign-off itself reruns only ``pi_inl_slow``. The flow fault (the derate
 dropped) is written but not run by sign-off until the flow routes. The CTLE does not yet stay linear over
 Vref - 180 mV to Vref + 140 mV at ss: its incremental gain changes by about 20% at both ends of
 that range (ctle bench), and by up to 32% at ff, 100 C, 0.665 V.

@@ -198,6 +198,19 @@ Length of the clock run
   4 ps largest step had not ended after 17.6 and 21.1 CPU minutes, against 23.6 for the whole run
   at 2 ps, and were stopped.
 
+Order of the sign-off runs
+  Sign-off starts the runs in the order of the rows on 8 slots. In the ``.ci/run`` of commit
+  475168c (4747 s in all, the spec check 4257 s, the faults 348 s) the five lane runs and the
+  CTLE and three offset runs started first; the lane runs took 41 to 52 minutes, the offset runs
+  14 to 21, and the nine dcc runs (3 to 11 minutes each, the three without an input duty running
+  both duties for the pending mismatch rows) and the pi run followed on the three free slots. So
+  the model runs, whose rows come late in the specification's table, started 34 to 39 minutes in
+  and took 29 to 34 minutes, and the model run at ff ended the spec check. A project row on the
+  model bench (``pi_inl_real_phases``) was included ahead of the specification's file to start
+  them first, but sign-off merges the specification's file first whatever the order of the
+  includes, so the order did not change; the row stays as a check of the interpolator on real
+  phases. The shorter clock run saved about 4 minutes of the spec check (4521 s before).
+
 Coarse trim ramp
   Halving the coarse trim ramp to 40 cycles (20 mV a cycle) put the coarse flip of trim code 32 at
   -9.5 mV at tt, and the fine ramp about it (40 mV below to 12 mV above) then found the flip at its

@@ -39,7 +39,7 @@ responses, predicts the timing margin and closes the logic's loops in its testbe
 Each figure below names its source. A schematic figure is from ngspice 45 with the ASAP7 BSIM-CMG
 models, a model figure is from the peak-distortion model built from transistor runs at the same
 corner, and none comes from an extracted layout (no block is drawn). All are from the
-`signoff run` of commit 3448662 on a clean clone, which `.ci/run` finished in 80 minutes on
+`signoff run` of commit 475168c on a clean clone, which `.ci/run` finished in 79 minutes (4747 s) on
 8 cores with SIGNOFF OPEN. The lane and model figures are printed by `python3 -m sharpread.lane`
 (the `lane` bench) and `python3 -m sharpread.lane --until model` (the `model` bench): each
 characterises the blocks on transistors at its corner, builds the model, trains the byte's RTL in
@@ -55,7 +55,7 @@ jitter and 1 mV rms input-referred noise.
 | PRBS7 errors / bits compared | schematic | 0 errors, 254 bits or more | 0 / 304 | 0 / 304 | 0 / 304 | 0 / 304 | 0 / 304 |
 | summer eye height at the slicer edge about the trim threshold, worse path (mV) | schematic | 44 or more at ss | 269 | 184 | 205 | 128 | 269 |
 | summer eye width at the trim threshold, worse path (UI) | schematic | 0.40 or more at ss | 0.82 | 0.75 | 0.77 | 0.86 | 0.83 |
-| model eye height on the lane's pattern against the schematic (%) | model and schematic | 20 or less | 5.2 | 15.8 | 0.4 | 1.5 | 4.2 |
+| model eye height on the lane's pattern against the schematic (%) | model and schematic | 20 or less | 5.2 | 15.8 | 0.4 | 1.6 | 4.2 |
 | energy, clock path included, termination excluded (pJ/bit) | schematic | 1.5 or less at tt | 0.20 | 0.16 | 0.27 | 0.19 | 0.21 |
 | timing margin at 1e-12 (UI) | model | 0.10 or more | 0.584 | 0.532 | 0.471 | | |
 | crosstalk closure of the eye height (%) | model | 15 or less (stretch) | 12.7 | 9.6 | 15.5 | | |
@@ -66,8 +66,9 @@ interpolator 32 codes with 1.64 degrees INL at ss, duty-cycle error after correc
 at 45% and 55% input, channel loss 9.25 dB, DFE loop 51.8 ps at ss with the tap of the right sign
 at every corner) and the margin split into its terms at each corner are in the datasheet. The
 logic bench (RTL on the tt model) prints 0 failures, 4 flagged calibrations and 0 unknown outputs
-after reset. The planted logic fault (the seven-zero rule dropped) and circuit fault (the DFE tap
-polarity swapped) are both caught. Still open, and listed in `signoff/pending`: 4 or 5 of the 20
+after reset. The planted logic fault (the seven-zero rule dropped) and the two circuit faults (the
+DFE tap polarity swapped, and the interpolator's quadrant bits swapped, which `pi_inl_slow`
+catches) are all caught. Still open, and listed in `signoff/pending`: 4 or 5 of the 20
 offset seeds at each corner need more trim range than the slicer has, the duty-cycle corrector
 under mismatch, the logic's OpenROAD flow (it reaches global route, but detailed route does not
 finish), the flow fault, the slicer offset at ff with resistors and capacitors
