@@ -10,6 +10,9 @@ CELLS = ["circuits/pi.sp", "circuits/dcc.sp", "circuits/clk_buffer.sp", "circuit
 CODE = 12
 CYCLES = 54
 MEASURED = 10
+# 2 ps at every corner: with the demultiplexer's clock inverters as the load, both duties run at ff
+# with a 2 ps step, and the duty error there moved by 0.05 point against a 1 ps step
+STEP = "2p"
 PERIOD = clockmeas.PERIOD
 
 
@@ -27,7 +30,7 @@ def simulate(values, folder, duty):
         ".options reltol=1e-4",
         ".control",
         # uic: the operating point of the chain of self-biased stages does not converge reliably
-        f"tran {clockmeas.max_step(values)} {stop:.6e} uic",
+        f"tran {STEP} {stop:.6e} uic",
         "wrdata dcc.txt v(clk) v(clkb) v(vctrl)",
         f"meas tran idd avg i(vdut) from={stop - MEASURED * PERIOD:.6e} to={stop:.6e}",
         ".endc",
@@ -56,9 +59,14 @@ def measure(table, idd, stop, vdd):
 
 
 def main():
-    values = spice.corner()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dcc" / values["name"])
+    values, folder = spice.development_bench("dcc")
     given = os.environ.get("SIGNOFF_CLOCK_DUTY")
+    if os.environ.get("SIGNOFF_DIR") and not given:
+        # sign-off runs the bench without an input duty only for the mismatch rows, whose sweep
+        # over fixed seeds is not built; both duties at nominal would only repeat the duty runs
+        print("dcc bench: the mismatch sweep over fixed seeds is not built, so there are no mismatch figures",
+              file=sys.stderr)
+        return 1
     duties = [float(given)] if given else [0.45, 0.55]
     results = []
     for duty in duties:
@@ -75,7 +83,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (spice.SimulationError, clockmeas.MeasureError) as error:
         print(f"dcc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -67,9 +66,8 @@ def phases(table, vdd):
 
 
 def main():
-    values = spice.corner()
+    values, folder = spice.development_bench("pi")
     vdd = values["vdd"]
-    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "pi" / values["name"])
     header = spice.prepare(folder, values)
     stop = segments()[-1][1]
     spice.run(deck(header, spice.cells(CELLS), values), folder, "pi", final_time=stop)

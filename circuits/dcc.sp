@@ -20,6 +20,11 @@ Xd3 d2 d3 vdd vss dcc_inv fins=1
 Xd4 d3 d4 vdd vss dcc_inv fins=1
 Xd5 d4 d5 vdd vss dcc_inv fins=1
 Xn in d5 pulse vdd vss dcc_nand2
+Cd1 d1 vss {wire_cap}
+Cd2 d2 vss {wire_cap}
+Cd3 d3 vss {wire_cap}
+Cd4 d4 vss {wire_cap}
+Cd5 d5 vss {wire_cap}
 .ends dcc_edge
 
 .subckt dcc in out clk_sense clkb_sense vctrl vdd vss
@@ -81,7 +86,16 @@ R2t t2 vss {10k*res_scale}
 Rz vctrl lz {6k*res_scale}
 Cloop lz vss {150f*cap_scale}
 
+Ca a vss {wire_cap}
 Csw s vss {wire_cap}
+Cr1 r1 vss {wire_cap}
+Cout out vss {wire_cap}
+Cset set_n vss {wire_cap}
+Creset reset_n vss {wire_cap}
+Cq q vss {wire_cap}
+Cqb qb vss {wire_cap}
+Cqd qd vss {wire_cap}
+Cqbd qbd vss {wire_cap}
 Csp sp vss {wire_cap}
 Csn sn vss {wire_cap}
 Cfa1 fa1 vss {wire_cap}

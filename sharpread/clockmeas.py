@@ -162,7 +162,8 @@ def max_step(values):
 
 
 def lane_clock_deck(header, netlist, vdd, duty, code, loads=True):
-    """pi -> dcc -> clk_buffer from four bench phases, with both slicers and the demux as loads.
+    """pi -> dcc -> clk_buffer from four bench phases, with both slicers and the demultiplexer's
+    clock input stage as loads.
 
     The clock blocks run from vdut, so the supply current excludes the drivers and the loads.
     """
@@ -186,7 +187,13 @@ def lane_clock_deck(header, netlist, vdd, duty, code, loads=True):
             "Vtrimhi trimhi 0 {vdd}",
             "Xse sinp sinn clk q_even qb_even 0 trimhi trimhi trimhi trimhi trimhi vload 0 slicer",
             "Xso sinp sinn clkb q_odd qb_odd 0 trimhi trimhi trimhi trimhi trimhi vload 0 slicer",
-            "Xdm q_even q_odd clk clkb d0 d1 d2 d3 d4 d5 d6 d7 clk_div vload 0 demux",
+            # the demultiplexer meets clk and clkb only at its two input inverters, so they stand
+            # for it: with its other 358 devices the slicer edges moved by under 0.01 ps at tt and
+            # the run took 1.6 times as long
+            "Xdm_ck clk dm_ck vload 0 demux_inv nf=2",
+            "Xdm_ckb clkb dm_ckb vload 0 demux_inv nf=2",
+            "Cdm_ck dm_ck 0 {wire_cap}",
+            "Cdm_ckb dm_ckb 0 {wire_cap}",
         ]
     else:
         lines += [
