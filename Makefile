@@ -42,7 +42,9 @@ signoff:
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
-test: unit signoff
+# the unit tests take about a minute beside the first sign-off runs, so they go side by side
+test:
+	$(MAKE) -j2 --output-sync=target unit signoff
 
 clean:
 	rm -rf build

@@ -37,8 +37,6 @@ CAL_CYCLES = 3
 # from reset the DLL is within 1 ps of lock after 45 cycles at tt and 35 at ff, and its lock
 # flag rises at 9.1 and 7.0 ns; the sweep starts 75 cycles after the WCK launch
 LOCK_CYCLES = 75
-# at ff a 2 ps step stalls on the DLL phases during the sweep, so ff starts at 1.5 ps
-CLOCK_STEP = {"ff": 1.5e-12}
 # after a one-code step the clk edge is within 0.1 ps of where it settles after 9 cycles and the
 # duty cycle within 0.1 point after 11 (tt); a quadrant change at code 16 takes 23 cycles. At ss
 # 12 cycles left the duty cycle moving 0.08 point between the two measured cycles, close to
@@ -52,9 +50,10 @@ SETTLED_DUTY = 1e-3
 SETTLED_PHASE = 0.5e-12
 
 # trim run
-# a coarse rising ramp over the summer's whole swing, then a fine ramp up and down about each
-# coarse flip, reaching further down because a run of ones can lower the threshold
-TRIM_COARSE = (-0.4, 0.4, 80)
+# a coarse rising ramp of 10 mV a cycle over the trim range (thresholds reach 152 mV at ff), then
+# a fine ramp up and down about each coarse flip, reaching further down because a run of ones can
+# lower the threshold
+TRIM_COARSE = (-0.22, 0.22, 44)
 TRIM_FINE = (-0.04, 0.012, 36)
 TRIM_WARMUP = 4
 TRIM_GUARD = 5e-12
@@ -664,8 +663,7 @@ def run_summer(values, folder, cpu):
 
 def run_clock(values, folder, cpu):
     deck, plan, pauses = clock_deck(values, Path(folder) / "clock")
-    step = CLOCK_STEP.get(values["process"], lane.STEP)
-    table = deck.run("clock", plan[-1][1], cold=True, step=step, pause=pauses)
+    table = deck.run("clock", plan[-1][1], cold=True, pause=pauses)
     cpu["clock"] = analysis_seconds(table["log"])
     return clock_fields(table, plan, values["vdd"])
 

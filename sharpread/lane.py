@@ -13,9 +13,10 @@ RATE = 12e9
 UNIT = 1 / RATE
 PERIOD = 2 * UNIT
 EDGE = 20e-12
+# largest time step at every corner; ngspice can stall on a clk edge where the splitter's
+# cross-coupled pairs switch, so a stalled run is repeated with the smaller steps
 STEP = 2e-12
-# at ff a 2 ps step stalls on a clk edge, where the splitter's cross-coupled pairs switch
-FAST_STEP = 1.5e-12
+RETRY_STEPS = (1.5e-12, 1e-12)
 
 LEAVES = [
     "circuits/rx_term.sp", "circuits/vref_gen.sp", "circuits/bias_gen.sp", "circuits/ctle.sp",
@@ -37,7 +38,9 @@ VREF_RATIO = 0.829
 # 4.5 ns to settle, so the lane's clock starts early and the PRBS follows 15 periods later
 CLOCK_START = 50e-12
 SETTLE_CYCLES = 15
-LANE_BITS = 2 * 127 + 64
+# two PRBS7 periods and 30 bits: the demultiplexer delivers about 268 of them after the first
+# SKIP_BITS, with 14 more to spare over MIN_BITS for a longer latency
+LANE_BITS = 2 * 127 + 30
 SKIP_BITS = 24
 MIN_BITS = 254
 TAIL = 0.7e-9
@@ -223,14 +226,16 @@ class Deck:
         """Simulate to stop. A cold run skips the operating point and powers up from the .ic values.
         pause is for decks that stop the transient to change levels, and the lane deck takes none.
 
-        A run that stalls with a time step too small is repeated once at half the largest step.
+        A run that stalls with a time step too small is repeated at each smaller step of
+        RETRY_STEPS in turn, and the last stall stands.
         """
-        try:
-            return self._run(name, stop, cold, step, pause)
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            return self._run(name, stop, cold, step / 2, pause)
+        steps = [step] + [retry for retry in RETRY_STEPS if retry < step]
+        for attempt in steps:
+            try:
+                return self._run(name, stop, cold, attempt, pause)
+            except spice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or attempt == steps[-1]:
+                    raise
 
     def _run(self, name, stop, cold, step, pause):
         if pause:
@@ -299,7 +304,7 @@ def run_lane(values, folder, codes, delays, settled, plot=None):
     deck.save(*summers, "v(xlane.clk)", "v(xlane.clkb)", "v(clk_div)", *data, "i(vdd)", "i(vshared)",
               "v(locked)", "v(dll_ctrl)", "v(dcc_ctrl)", "v(xclock.ref)", "v(xclock.fb)")
     deck.rest(REST)
-    table = deck.run("lane", stop, step=FAST_STEP if values["process"] == "ff" else STEP)
+    table = deck.run("lane", stop)
     if plot:
         from sharpread import plots
         title = (f"summer outputs, transistor lane at {values['name']}, {LANE_BITS} PRBS7 bits sent with both "

@@ -88,7 +88,7 @@ items stand in `signoff/pending` the run ends in SIGNOFF OPEN, and nothing is re
 |---|---|
 | `make install` | makes the virtual environment `build/venv` and installs `requirements.txt` into it |
 | `make unit` | the unit tests, the logic's reset test and a short cocotb case |
-| `make test` | the unit tests, then `signoff run signoff/sharpread.toml` whole; `.ci/run` calls this |
+| `make test` | the unit tests beside `signoff run signoff/sharpread.toml` whole; `.ci/run` calls this |
 | `make model` | characterises the blocks at tt (`CORNER=ss` or `ff` for another), trains the RTL on the model and prints the margin with its terms |
 | `make lane` | the same, then the whole transistor lane on the trained codes, with the PRBS result and its bit count, the summer eye, the energy per bit and the model's eye on the same pattern |
 | `make logic` | the logic bench on the committed tt responses, and `doc/training_trace.png` |
