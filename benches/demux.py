@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -18,7 +17,8 @@ SLICER_CLOCK = "1.5f"
 SUMMER_TAP = "1f"
 OUTPUTS = [f"data{index}" for index in range(8)] + ["clk_div"]
 PINS = ["clk", "clkb", "d_even", "d_odd"]
-INNER = ["pa", "pb", "ps", "even_early", "even_late", "odd_early", "odd_late"]
+STAGE = ["even_early", "even_late", "odd_early", "odd_late"]
+INNER = ["pa", "pb", "ps"] + STAGE
 COLUMNS = OUTPUTS + PINS + ["idd"] + [f"i_{pin}" for pin in PINS] + INNER
 
 
@@ -197,54 +197,77 @@ wrdata {table} {vectors}
 """
 
 
-def report(waves, sent, vdd):
+def latch_margins(time, clock, data, vdd, start):
+    """Worst setup and hold of the data around both edges of a latch clock after start."""
+    edges = crossings(time, clock, vdd / 2)
+    changes = np.sort(np.concatenate([crossings(time, wave, vdd / 2) for wave in data]))
+    return window(edges[edges > start], changes)
+
+
+def input_margins(waves, vdd, start):
+    """Worse setup and hold of the even and odd inputs at their first-stage latches."""
+    time = waves["time"]
+    even = latch_margins(time, waves["pa"], [waves["d_even"]], vdd, start)
+    odd = latch_margins(time, waves["pb"], [waves["d_odd"]], vdd, start)
+    return min(even[0], odd[0]), min(even[1], odd[1])
+
+
+def input_lag(time, clock, data, vdd):
+    """Mean delay from the last clock rising edge to each change of the data."""
+    rising = crossings(time, clock, vdd / 2, +1)
+    lags = [change - rising[rising < change][-1] for change in crossings(time, data, vdd / 2)
+            if np.any(rising < change)]
+    if not lags:
+        raise ValueError("no data change follows a clock rising edge")
+    return float(np.mean(lags))
+
+
+def mean_current(time, current, clock, vdd, start):
+    """Mean supply current drawn over whole clock periods after start."""
+    edges = crossings(time, clock, vdd / 2, +1)
+    edges = edges[edges > start]
+    if len(edges) < 2:
+        raise ValueError("fewer than two clock rising edges to average the supply current over")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    return -np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def measure(waves, sent, vdd):
+    """Printed figures in order, as name and text; every one is measured before any is printed."""
     time = waves["time"]
     data = [waves[name] for name in OUTPUTS[:8]]
     words = sample(time, data, waves["clk_div"], vdd, SETTLE)
     result = recover(words, sent)
     timing = margins(time, data, waves["clk_div"], vdd, SETTLE)
+    input_setup, input_hold = input_margins(waves, vdd, SETTLE)
+    stage_setup, stage_hold = latch_margins(time, waves["ps"], [waves[name] for name in STAGE], vdd, SETTLE)
+    idd = mean_current(time, waves["idd"], waves["clk_div"], vdd, SETTLE)
 
-    edges = crossings(time, waves["clk_div"], vdd / 2, +1)
-    edges = edges[edges > SETTLE]
-    inside = (time >= edges[0]) & (time <= edges[-1])
-    idd = -np.trapezoid(waves["idd"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-    clock_rise = crossings(time, waves["clk"], vdd / 2, +1)
-    even_change = crossings(time, waves["d_even"], vdd / 2)
-    lag = [change - clock_rise[clock_rise < change][-1] for change in even_change if np.any(clock_rise < change)]
-
-    def inner(clock, names):
-        edges = crossings(time, waves[clock], vdd / 2)
-        changes = np.sort(np.concatenate([crossings(time, waves[name], vdd / 2) for name in names]))
-        return window(edges[edges > SETTLE], changes)
-
-    even_setup, even_hold = inner("pa", ["d_even"])
-    odd_setup, odd_hold = inner("pb", ["d_odd"])
-    stage_setup, stage_hold = inner("ps", ["even_early", "even_late", "odd_early", "odd_late"])
-
-    print(f"errors = {result['errors']}")
-    print(f"bits = {result['bits']}")
-    print(f"offset = {result['offset']}")
-    print(f"setup_ps = {timing['setup'] * 1e12:.2f}")
-    print(f"hold_ps = {timing['hold'] * 1e12:.2f}")
-    print(f"delay_min_ps = {timing['delay_min'] * 1e12:.2f}")
-    print(f"delay_max_ps = {timing['delay_max'] * 1e12:.2f}")
-    print(f"input_setup_ps = {min(even_setup, odd_setup) * 1e12:.2f}")
-    print(f"input_hold_ps = {min(even_hold, odd_hold) * 1e12:.2f}")
-    print(f"stage_setup_ps = {stage_setup * 1e12:.2f}")
-    print(f"stage_hold_ps = {stage_hold * 1e12:.2f}")
-    print(f"idd_ua = {idd * 1e6:.2f}")
-    print(f"clock_edge_ps = {edge_time(time, waves['clk'], vdd) * 1e12:.2f}")
-    print(f"input_lag_ps = {np.mean(lag) * 1e12:.2f}")
+    figures = [
+        ("errors", f"{result['errors']}"),
+        ("bits", f"{result['bits']}"),
+        ("offset", f"{result['offset']}"),
+        ("setup_ps", f"{timing['setup'] * 1e12:.2f}"),
+        ("hold_ps", f"{timing['hold'] * 1e12:.2f}"),
+        ("delay_min_ps", f"{timing['delay_min'] * 1e12:.2f}"),
+        ("delay_max_ps", f"{timing['delay_max'] * 1e12:.2f}"),
+        ("input_setup_ps", f"{input_setup * 1e12:.2f}"),
+        ("input_hold_ps", f"{input_hold * 1e12:.2f}"),
+        ("stage_setup_ps", f"{stage_setup * 1e12:.2f}"),
+        ("stage_hold_ps", f"{stage_hold * 1e12:.2f}"),
+        ("idd_ua", f"{idd * 1e6:.2f}"),
+        ("clock_edge_ps", f"{edge_time(time, waves['clk'], vdd) * 1e12:.2f}"),
+        ("input_lag_ps", f"{input_lag(time, waves['clk'], waves['d_even'], vdd) * 1e12:.2f}"),
+    ]
     for pin in PINS:
         farads = pin_capacitance(time, waves[pin], waves[f"i_{pin}"], vdd)
-        print(f"cin_{pin}_ff = {farads * 1e15:.3f}")
+        figures.append((f"cin_{pin}_ff", f"{farads * 1e15:.3f}"))
+    return figures
 
 
 def main():
-    values = spice.corner()
+    values, folder = spice.development_bench("demux")
     vdd = values["vdd"]
-    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dev" / "demux" / values["name"])
     header = spice.prepare(folder, values)
     netlist = spice.cells(["circuits/demux.sp"])
 
@@ -258,8 +281,13 @@ def main():
     spice.run(text, folder, "demux", final_time=stop)
     waves = spice.read_table(table, COLUMNS, final_time=stop)
 
-    report(waves, sent, vdd)
+    for name, shown in measure(waves, sent, vdd):
+        print(f"{name} = {shown}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"demux bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

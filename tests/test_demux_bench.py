@@ -94,6 +94,61 @@ def test_margins_fail_without_clock():
         bench.margins(time, data, np.zeros_like(time), VDD, 1.2e-9)
 
 
+def test_margins_fail_without_data_changes():
+    time, clock, data = clock_and_data(40e-12, 90e-12)
+    with pytest.raises(ValueError):
+        bench.margins(time, [np.zeros_like(time)] * 2, clock, VDD, 1.2e-9)
+
+
+def latch_clock_and_data(lag, shift=0.0):
+    """Clock toggling every 500 ps from 1 ns, data toggling once a period, lag after each rising edge."""
+    stop = 6e-9
+    rising = np.arange(1000e-12, stop - 500e-12, 1000e-12) + shift
+    time, clock = square(np.sort(np.concatenate([rising, rising + 500e-12])), stop)
+    _, data = square(rising + lag, stop)
+    return time, clock, data
+
+
+def test_latch_margins_use_both_clock_edges():
+    time, clock, data = latch_clock_and_data(120e-12)
+    setup, hold = bench.latch_margins(time, clock, [data], VDD, 1.2e-9)
+    assert setup == pytest.approx(380e-12, abs=1e-12)
+    assert hold == pytest.approx(120e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("lags", [(120e-12, 200e-12), (200e-12, 120e-12)])
+def test_input_margins_take_the_worse_path(lags):
+    time, pa, even = latch_clock_and_data(lags[0])
+    _, pb, odd = latch_clock_and_data(lags[1], shift=250e-12)
+    waves = {"time": time, "pa": pa, "pb": pb, "d_even": even, "d_odd": odd}
+    setup, hold = bench.input_margins(waves, VDD, 1.2e-9)
+    assert setup == pytest.approx(300e-12, abs=1e-12)
+    assert hold == pytest.approx(120e-12, abs=1e-12)
+
+
+def test_input_margins_fail_with_a_dead_path():
+    time, pa, even = latch_clock_and_data(120e-12)
+    waves = {"time": time, "pa": pa, "pb": pa, "d_even": even, "d_odd": np.zeros_like(time)}
+    with pytest.raises(ValueError):
+        bench.input_margins(waves, VDD, 1.2e-9)
+
+
+def test_input_lag_from_rising_edges():
+    time, clock, data = latch_clock_and_data(30e-12)
+    assert bench.input_lag(time, clock, data, VDD) == pytest.approx(30e-12, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        bench.input_lag(time, clock, np.zeros_like(time), VDD)
+
+
+def test_mean_current_over_whole_periods():
+    time, clock, _ = latch_clock_and_data(0.0)
+    # a surge before the first edge after the start must stay out of the mean
+    current = np.where(time < 1.5e-9, -100e-6, -2e-6)
+    assert bench.mean_current(time, current, clock, VDD, 1.2e-9) == pytest.approx(2e-6, rel=0.01)
+    with pytest.raises(ValueError):
+        bench.mean_current(time, current, clock, VDD, 4.2e-9)
+
+
 def test_sample_reads_levels_at_rising_edges():
     time, clock = square([100e-12, 600e-12, 1100e-12, 1600e-12], 2e-9)
     _, data = square([300e-12], 2e-9)
@@ -111,6 +166,8 @@ def test_pin_capacitance_from_charge():
 def test_edge_time():
     time, wave = square([100e-12, 300e-12, 500e-12], 1e-9, edge=20e-12)
     assert bench.edge_time(time, wave, VDD) == pytest.approx(12e-12, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        bench.edge_time(time, np.zeros_like(time), VDD)
 
 
 def test_missing_or_garbled_table_fails(tmp_path):
