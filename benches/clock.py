@@ -22,6 +22,8 @@ CYCLES = 150
 WINDOW = 10
 STEP = 2e-12
 DUTIES = (0.45, 0.55)
+# after the measured window the far-end drivers are held and the lock flag must fall
+HOLD = 8e-9
 
 # interpolator inputs of this lane and its routing, as the bench load on each tap
 TAP_LOAD = 12e-15
@@ -29,20 +31,29 @@ TAP_LOAD = 12e-15
 PROBES = ["wck_t", "wck_c", "ref", "fb", "ph0", "ph90", "ph180", "ph270", "vctrl", "locked", "idd"]
 
 
-def control(first, second, fraction):
-    """Driver control between 0 and 1 V, at second for the given fraction of each period."""
+def control(first, second, fraction, pulses=None):
+    """Driver control between 0 and 1 V, at second for the given fraction of each period.
+
+    With a number of pulses the control rests at first after the last of them.
+    """
     width = fraction * PERIOD - EDGE
-    return f"pulse({first} {second} {EDGE:.4e} {EDGE:.4e} {EDGE:.4e} {width:.4e} {PERIOD:.6e})"
+    count = f" {pulses}" if pulses else ""
+    return f"pulse({first} {second} {EDGE:.4e} {EDGE:.4e} {EDGE:.4e} {width:.4e} {PERIOD:.6e}{count})"
 
 
-def stimulus(duty):
+def stimulus(duty, pulses=None):
+    """Far-end drivers and the channel; without a duty cycle both drivers are held from the start."""
     if not CHANNEL.exists():
         raise spice.SimulationError(f"{CHANNEL} is missing (python3 -m sharpread.channel --write makes it)")
     # a sinking driver pulls its pad low, so wck_t's driver is on while wck_t is low; the
     # pads start apart, because with both high the receiver's latch has no operating point
-    # that gmin stepping can find at ss
-    return [f"vctl_t ctl_t 0 {control(0, 1, 1 - duty)}", f"vctl_c ctl_c 0 {control(1, 0, 1 - duty)}",
-            f".include {CHANNEL}",
+    # that gmin stepping can find at ss. A held clock rests in the same state.
+    if duty is None:
+        controls = ["vctl_t ctl_t 0 0", "vctl_c ctl_c 0 1"]
+    else:
+        controls = [f"vctl_t ctl_t 0 {control(0, 1, 1 - duty, pulses)}",
+                    f"vctl_c ctl_c 0 {control(1, 0, 1 - duty, pulses)}"]
+    return controls + [f".include {CHANNEL}",
             "xdrv_t ctl_t far_t 0 far_driver",
             "xdrv_c ctl_c far_c 0 far_driver",
             "xch far_t far_c wck_t wck_c 0 channel_wck",
@@ -50,7 +61,7 @@ def stimulus(duty):
             "xesd_c wck_c 0 pad_esd"]
 
 
-def deck(values, header, netlist, duty, stop):
+def deck(values, header, netlist, duty, stop, pulses=None):
     if ".subckt bias_gen " not in netlist.lower():
         raise spice.SimulationError("the netlist has no bias_gen, which the clock receiver needs")
     probes = " ".join(["v(wck_t)", "v(wck_c)", "v(xclk.ref)", "v(xclk.fb)", "v(ph0)", "v(ph90)",
@@ -60,7 +71,7 @@ def deck(values, header, netlist, duty, stop):
              "vtt vtt 0 {vdd}",
              "vbias vbias 0 {vdd}",
              f"vreset reset_dll 0 pwl(0 {{vdd}} {RESET:.4e} {{vdd}} {RESET + EDGE:.4e} 0)"]
-    lines += stimulus(duty)
+    lines += stimulus(duty, pulses)
     lines.append("xbias nbias vbias 0 bias_gen")
     lines.append("xclk wck_t wck_c vtt reset_dll ph0 ph90 ph180 ph270 locked vctrl nbias vdd 0 rx_clock")
     for tap in ("ph0", "ph90", "ph180", "ph270"):
@@ -111,13 +122,63 @@ def _duty(rises, falls, start, finish):
     return float(np.mean(highs) / PERIOD)
 
 
+def unlock_time(time, pad, flag, level):
+    """Time from the last WCK edge at the pads until the lock flag falls past level, or nan if it stays high.
+
+    The flag must be high when the clock stops.
+    """
+    time = np.asarray(time, dtype=float)
+    last = max(clock.edges(time, pad, 0.0, True).max(initial=-np.inf),
+               clock.edges(time, pad, 0.0, False).max(initial=-np.inf))
+    if not np.isfinite(last):
+        raise spice.SimulationError("the pads never switched")
+    if np.interp(last, time, flag) <= level:
+        raise spice.SimulationError("the lock flag was already low when WCK stopped")
+    falls = clock.edges(time, flag, level, False)
+    falls = falls[falls > last]
+    return float(falls[0] - last) if falls.size else float("nan")
+
+
+def idle_flag(time, flag, level, release):
+    """1 if the lock flag goes past level at any time after release, else 0."""
+    time = np.asarray(time, dtype=float)
+    flag = np.asarray(flag, dtype=float)
+    after = time >= release
+    if np.count_nonzero(after) < 2 or not np.all(np.isfinite(flag)):
+        raise spice.SimulationError("the idle run holds no usable samples after reset")
+    return int(np.max(flag[after]) > level)
+
+
+def _until(table, moment):
+    kept = table["time"] <= moment
+    return {name: column[kept] for name, column in table.items()}
+
+
 def run_duty(values, netlist, duty):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "clock" / values["name"])) / f"duty{round(duty * 100)}"
     header = spice.prepare(folder, values)
     stop = RESET + CYCLES * PERIOD
-    spice.run(deck(values, header, netlist, duty, stop), folder, "clock", final_time=stop)
+    # the clock runs two cycles past the measured stretch and is then held
+    pulses = int(np.ceil(stop / PERIOD)) + 2
+    final = stop + HOLD
+    spice.run(deck(values, header, netlist, duty, final, pulses), folder, "clock", final_time=final)
+    table = spice.read_table(folder / "clock.txt", PROBES, final_time=final)
+    result = measure(_until(table, stop), values, stop)
+    result["unlock_ns"] = float("nan")
+    if result["locked"]:
+        unlock = unlock_time(table["time"], table["wck_t"] - table["wck_c"], table["locked"], values["vdd"] / 2)
+        result["unlock_ns"] = unlock * 1e9
+    return result
+
+
+def run_idle(values, netlist):
+    """The clock path from reset with both far-end drivers held, so no WCK edge arrives."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "clock" / values["name"])) / "idle"
+    header = spice.prepare(folder, values)
+    stop = RESET + CYCLES * PERIOD
+    spice.run(deck(values, header, netlist, None, stop), folder, "clock", final_time=stop)
     table = spice.read_table(folder / "clock.txt", PROBES, final_time=stop)
-    return measure(table, values, stop)
+    return idle_flag(table["time"], table["locked"], values["vdd"] / 2, RESET + EDGE)
 
 
 def main():
@@ -127,15 +188,24 @@ def main():
     duties = [float(given)] if given else list(DUTIES)
     # one init folder for both runs, so parallel runs do not race to write it
     os.environ.setdefault("SPICE_USERINIT_DIR", spice._init_dir())
-    with ThreadPoolExecutor(max_workers=len(duties)) as pool:
+    with ThreadPoolExecutor(max_workers=len(duties) + 1) as pool:
+        idle = pool.submit(run_idle, values, netlist)
         results = list(pool.map(lambda duty: run_duty(values, netlist, duty), duties))
+        idle_locked = idle.result()
     for duty, result in zip(duties, results):
         detail = " ".join(f"{key} {value:.4g}" for key, value in result.items())
         print(f"# duty {duty:.2f}: {detail}")
     print(f"locked = {int(min(result['locked'] for result in results))}")
+    print(f"idle_locked = {idle_locked}")
     if not all(result["locked"] for result in results):
         print("the DLL did not lock", file=sys.stderr)
         return 1
+    stopped = [np.isfinite(result["unlock_ns"]) for result in results]
+    print(f"stop_unlocked = {int(all(stopped))}")
+    if idle_locked or not all(stopped):
+        print("the lock flag does not follow WCK", file=sys.stderr)
+        return 1
+    print(f"unlock_ns = {max(result['unlock_ns'] for result in results):.3f}")
     print(f"lock_ns = {max(result['lock_ns'] for result in results):.3f}")
     print(f"tap_error_ps = {max(result['tap_error_ps'] for result in results):.3f}")
     phase = max(max(result["phase_error_ps"], result["phase_error_fall_ps"]) for result in results)

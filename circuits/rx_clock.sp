@@ -23,10 +23,12 @@ Xbref line0 ref vdd vss dll_buffer
 Xbfb line4 fb vdd vss dll_buffer
 Xpfd ref fb reset_dll up dn vdd vss dll_pfd
 Xcp up dn reset_dll vctrl nbias vdd vss dll_cp
-* loop capacitor: with 80 uA each cycle corrects about a quarter of the error at tt and
-* under two thirds at ff, where the line is steepest
+* loop capacitor: with the pump's 39 uA at tt and 53 uA at ff each cycle corrects about an
+* eighth of the error at tt and under a half at ff, where the line is steepest
 Cloop vctrl vss {300f*cap_scale}
-Xlock up dn reset_dll locked vdd vss dll_lock
+Xlock ref up dn reset_dll locked vdd vss dll_lock
+* the lock detector's input inverter on ref, matched on fb so the detector sees equal loads
+Xfbload fb fbload vdd vss dll_lock_inv
 
 Cline0 line0 vss {wire_cap}
 Cline1 line1 vss {wire_cap}
@@ -36,6 +38,7 @@ Cline4 line4 vss {wire_cap}
 Cloaddummy loaddummy vss {wire_cap}
 Cref ref vss {wire_cap}
 Cfb fb vss {wire_cap}
+Cfbload fbload vss {wire_cap}
 Cup up vss {wire_cap}
 Cdn dn vss {wire_cap}
 Cph0 ph0 vss {wire_cap}

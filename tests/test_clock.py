@@ -144,3 +144,50 @@ def test_bench_driver_control_has_the_far_end_edges():
     # the 50% points are half an edge from the corners, so the high time is the fraction given
     assert width + rise == pytest.approx(0.55 * PERIOD, rel=1e-3)
     assert period == pytest.approx(PERIOD, rel=1e-6)
+
+
+def test_unlock_time_counts_from_the_last_pad_edge(time):
+    pad = np.where(time < 10 * PERIOD, square(time, 20e-12) - 0.35, 0.35)
+    last = clock.edges(time, pad, 0.0, True).max()
+    flag = np.where(time < last + 1e-9, 0.7, 0.0)
+    assert bench.unlock_time(time, pad, flag, 0.35) == pytest.approx(1e-9, abs=2 * STEP)
+
+
+def test_unlock_time_is_nan_while_the_flag_stays_high(time):
+    pad = np.where(time < 10 * PERIOD, square(time, 20e-12) - 0.35, 0.35)
+    assert np.isnan(bench.unlock_time(time, pad, np.full_like(time, 0.7), 0.35))
+
+
+def test_unlock_time_rejects_garbled_input(time):
+    pad = np.where(time < 10 * PERIOD, square(time, 20e-12) - 0.35, 0.35)
+    with pytest.raises(SimulationError):
+        bench.unlock_time(time, np.full_like(time, 0.35), np.full_like(time, 0.7), 0.35)
+    with pytest.raises(SimulationError, match="already low"):
+        bench.unlock_time(time, pad, np.zeros_like(time), 0.35)
+    garbled = np.full_like(time, 0.7)
+    garbled[5] = np.nan
+    with pytest.raises(SimulationError):
+        bench.unlock_time(time, pad, garbled, 0.35)
+
+
+def test_idle_flag_catches_a_rise_after_reset(time):
+    assert bench.idle_flag(time, np.full_like(time, 0.02), 0.35, 1e-9) == 0
+    assert bench.idle_flag(time, np.where(time > 2e-9, 0.7, 0.0), 0.35, 1e-9) == 1
+    # held high by reset only, before the release
+    assert bench.idle_flag(time, np.where(time < 0.5e-9, 0.7, 0.0), 0.35, 1e-9) == 0
+
+
+def test_idle_flag_rejects_garbled_input(time):
+    with pytest.raises(SimulationError):
+        bench.idle_flag(time, np.full_like(time, np.nan), 0.35, 1e-9)
+    with pytest.raises(SimulationError):
+        bench.idle_flag(time, np.zeros_like(time), 0.35, time[-1] + 1e-9)
+
+
+def test_bench_deck_holds_the_drivers():
+    held = bench.deck({"vdd": 0.7}, "header.spice", BIAS, None, 10e-9)
+    assert "vctl_t ctl_t 0 0\n" in held and "vctl_c ctl_c 0 1\n" in held
+    assert "xch far_t far_c wck_t wck_c 0 channel_wck" in held
+    stopped = bench.deck({"vdd": 0.7}, "header.spice", BIAS, 0.45, 10e-9, pulses=40)
+    assert bench.control(0, 1, 0.55, 40) in stopped
+    assert bench.control(0, 1, 0.55, 40).endswith(" 40)")
