@@ -110,7 +110,7 @@ Clock path
      - quadrature phases at 6 GHz
    * - ``locked``
      - out
-     - asserted once the phase error has stayed small for about ten cycles
+     - asserted once reference edges have arrived with a small phase error for about ten cycles, and low while WCK is stopped
    * - ``vctrl``
      - out
      - DLL control voltage, for start-up and probing
@@ -121,9 +121,11 @@ Clock path
 The clock receiver is a two-stage differential amplifier whose first stage is degenerated with a
 capacitor, so it undoes the channel's extra loss at 6 GHz and keeps the input duty cycle. Four
 delay stages, each of four inverters starved on both sides from a replica, are locked to one
-period by a phase-frequency detector and an 80 uA charge pump into a 300 fF loop capacitor. The
-first reference edge after ``reset_dll`` is masked, so any shortest delay below one period locks to
-exactly one period. Each lane's interpolator picks two adjacent phases with its two high code bits
+period by a phase-frequency detector and a charge pump of about 39 uA each way at tt into a 300 fF
+loop capacitor. The first reference edge after ``reset_dll`` is masked, so any shortest delay below
+one period locks to exactly one period. Each reference edge charges the lock detector a little and
+each up/dn mismatch drains it, so ``locked`` needs a running WCK and falls within 0.5 ns when WCK
+stops, because the last feedback edge then leaves ``dn`` asserted. Each lane's interpolator picks two adjacent phases with its two high code bits
 and mixes them in eight steps of tri-state units on a 24 fF node, which is then restored through an
 AC-coupled self-biased inverter. The duty-cycle corrector skews the falling edge only, so it never
 moves the interpolator's phase. Its detector is a NAND SR latch set by the rising edge of ``clk``
@@ -381,26 +383,41 @@ ones that a row of the specification holds.
      - 5.48 (16 of 20 seeds)
      - 9.43 (15 of 20 seeds)
      - ``offset``, the other seeds cannot be calibrated (open items)
-   * - Demultiplexer setup and hold to ``clk_div`` rising (ps)
-     - 299, 361
-     - 288, 370
-     - 306, 355
-     - ``demux``
-   * - DLL lock time from reset (ns)
-     - 7.7
-     - 13.4
-     - 5.0
-     - ``clock``, 45% and 55% input
-   * - DLL fourth-tap error after lock (ps)
-     - 0.03
-     - 1.20
-     - 0.74
-     - ``clock``
-   * - DLL tap spacing error, rising and falling (ps)
-     - 1.7, 1.3
-     - 2.0, 5.3
-     - 2.0, 2.3
-     - ``clock``
+   * - DLL lock flag from reset (ns, schematic)
+     - 8.14
+     - 5.31
+     - 6.38
+     - ``python3 benches/clock.py``, 45% and 55% input
+   * - DLL fourth-tap error after lock (ps, schematic)
+     - 0.34
+     - 0.60
+     - 1.41
+     - ``python3 benches/clock.py``
+   * - DLL tap spacing error, rising and falling (ps, schematic)
+     - 1.64, 1.26
+     - 1.70, 5.43
+     - 1.87, 2.17
+     - ``python3 benches/clock.py``
+   * - DLL control voltage ripple after lock (mV, schematic)
+     - 0.39
+     - 0.10
+     - 0.83
+     - ``python3 benches/clock.py``
+   * - DLL lock flag with WCK held at the far end from reset (schematic)
+     - low
+     - low
+     - low
+     - ``python3 benches/clock.py``, ``idle_locked``
+   * - DLL lock flag fall after WCK stops (ns, schematic)
+     - 0.38
+     - 0.49
+     - 0.32
+     - ``python3 benches/clock.py``, ``unlock_ns``
+   * - DLL charge pump up and down at the lock point (uA, schematic)
+     - 38.6, 39.0
+     - 28.3, 29.2
+     - 52.7, 52.7
+     - ``python3 benches/pump.py``
    * - DLL line delay, shortest at ss and longest at ff (ps)
      -
      - 125
@@ -424,6 +441,91 @@ ones that a row of the specification holds.
 
 The benches named by file are development benches (``make characterise``) and are not part of
 ``signoff run``. The ``dfe`` figures are from one ``signoff sim`` run at each corner on the schematic. The longest delay at ff is a lower bound from a 20 mV grid of control voltages.
+
+Demultiplexer
+-------------
+
+.. list-table:: demux ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``d_even``, ``d_odd``
+     - in
+     - decisions of the even and odd slicers, each held for one period of ``clk``
+   * - ``clk``, ``clkb``
+     - in
+     - slicer clocks at 6 GHz, taken at the slicer pins
+   * - ``data0`` to ``data7``
+     - out
+     - eight bits in time order, ``data0`` from the even slicer
+   * - ``clk_div``
+     - out
+     - 1.5 GHz clock of the eight bits
+   * - ``vdd``, ``vss``
+     - supply
+     - core supply and ground
+
+The demultiplexer divides ``clk`` by two into two 3 GHz phases in quadrature and divides again to
+the 1.5 GHz word clock. Each slicer output is split into an early and a late bit by C2MOS latches
+on its 3 GHz phase, and a second stage on the 1.5 GHz clock lines the four bits up on the eight
+outputs. The bits change just after ``clk_div`` falls, and the logic captures them on the next
+rising edge, half a period (333 ps) later.
+
+The demux testbench (``python3 benches/demux.py``) drives ``clk`` and ``clkb`` through 3-fin
+inverters from 15 ps source edges and the slicer inputs through 2-fin inverters. It loads the
+clocks with 1.5 fF and the inputs with 1 fF in place of the slicer clock input and the summer tap,
+and every output with 1 fF. It sends 192 PRBS7 bits, each changing 28.4 to 30.4 ps after its slicer
+clock (``clk`` for ``d_even``, ``clkb`` for ``d_odd``) rises at the pins, samples the outputs at every rising edge of ``clk_div`` after the first 2 ns and
+compares them with the bits sent at the best even offset. Setup and hold are taken at the pins from
+the last change of any output before each rising edge of ``clk_div`` and the first change after
+it. The input figures are taken the same way at the first-stage latches, against both edges of
+their 3 GHz clocks, and the worse of the two paths is given.
+
+.. list-table:: Demultiplexer timing (schematic, ``python3 benches/demux.py --corner`` at the column's corner)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Bit errors / bits compared (schematic)
+     - 0 / 168
+     - 0 / 168
+     - 0 / 176
+   * - Setup of ``data0`` to ``data7`` to ``clk_div`` rising (ps, schematic)
+     - 299.17
+     - 287.93
+     - 305.69
+   * - Hold of ``data0`` to ``data7`` after ``clk_div`` rising (ps, schematic)
+     - 360.52
+     - 369.80
+     - 355.11
+   * - Data change after ``clk_div`` falls, earliest and latest (ps, schematic)
+     - 36.08, 42.46
+     - 48.75, 56.94
+     - 28.79, 34.08
+   * - Input setup at the first-stage latches, worse path (ps, schematic)
+     - 81.15
+     - 89.35
+     - 76.02
+   * - Input hold at the first-stage latches, worse path (ps, schematic)
+     - 79.01
+     - 67.01
+     - 85.83
+
+``signoff sim signoff/sharpread.toml demux --corner ss`` gave the same ss figures to the last digit.
+The flow's input delays are the earliest data change at ff and the latest at ss.
+
+The rows ``demux_setup`` and ``demux_hold`` hold setup and hold at the pins to at least 70 and 74 ps at every corner. These are the
+largest setup and hold times of the flip-flop that captures the bits in the logic
+(``DFFASRHQNx1_ASAP7_75t_R``) over the whole slew table of the kit's slow RVT library at 0.63 V and
+100 C. The input rows ask for 9 ps of setup and 14 ps of hold. The slicer's clock to ``q`` runs from
+16.7 ps at ff to 37.3 ps at ss (schematic, every change of ``q`` in the functional case of
+``python3 benches/dfe_loop.py --corner ff`` and ``--corner ss``), so the slicer's data can change
+up to 9 ps later and 14 ps earlier than the testbench's. The first-stage latches' own aperture has
+not been measured.
 
 Lane results
 ------------
@@ -626,7 +728,8 @@ Logic flow
 
 ``make flow`` runs the kit's stock OpenROAD flow on the logic with ``flow/config.mk`` and
 ``flow/constraint.sdc``. The lane clocks are 1.5 GHz, the controller clock 750 MHz, and each lane's
-data arrive 28.8 to 56.9 ps after its ``clk_div`` falls (the demultiplexer bench at ff and ss).
+data arrive within the demultiplexer's window after its ``clk_div`` falls at ff and ss (section
+Demultiplexer).
 The flow has not routed the logic yet. At global route the logic holds about 36,000 instances in
 4,840 um2. Timed there with a 5% derate, setup slack is -132 ps at the slow library and 254 ps at
 the fast one, hold slack 39.5 and 11.4 ps, with no unconstrained endpoint. The detailed route was

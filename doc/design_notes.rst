@@ -214,7 +214,46 @@ Order of the sign-off runs
 Coarse trim ramp
   Halving the coarse trim ramp to 40 cycles (20 mV a cycle) put the coarse flip of trim code 32 at
   -9.5 mV at tt, and the fine ramp about it (40 mV below to 12 mV above) then found the flip at its
-  upper end, so the characterisation failed. The coarse ramp is back at 80 cycles.
+  upper end, so the characterisation failed. The coarse ramp is back at 10 mV a cycle, now over
+  -0.22 to 0.22 V in 44 cycles, because the thresholds of codes 0 and 63 lie within 152 mV of zero
+  at every corner. At ss and ff the thresholds of all nine codes came within 0.08 mV of the 80-cycle
+  ramp's, and the coarse run took 113 and 119 CPU seconds against 153 and 165.
+
+DCC control at the end of a code
+  In the ss clock run of the sign-off run of dd8c04f the DCC control voltage still moves by up to
+  1.75 mV a cycle at the end of a code's 14 cycles, and it settles to levels from 206 to 305 mV
+  over the 32 codes, while the duty cycle at the slicer pins moves by under 0.06 point a cycle
+  there. At tt and ff it moves by under 0.8 mV a cycle. So the per-code duty error that the
+  model takes is that of a loop that has not reached its final level at ss. Halving the DCC's
+  filter and loop capacitors, or the interpolator's coupling capacitor, left the 11 cycles after
+  which the clk edge stays within 0.1 ps of its last value at ss unchanged, so the slow part does
+  not come from those poles. This stands open with the corrector's rebuild.
+
+Length of the sign-off run
+  The spec check is bounded by its work as much as by the order of the runs. In the run of
+  dd8c04f the five lane runs took about 200 core-minutes, the three model runs 99, the offset runs
+  48, the dcc runs 39, and the rest about 13. Eight characterisations (summer, trim and clock runs)
+  are 60% of it, and the clock run alone, at 549 cycles of 551 devices bound by the 2 ps largest
+  step (41,093 of its 52,056 time points at tt take the full step, and about four Newton
+  iterations each), is 40%. The following were changed:
+
+  * the dcc bench loads the slicer clocks with the demultiplexer's two clock inverters in place of
+    the whole demultiplexer, as the clock run does. The slicer edges moved by under 0.01 ps at tt
+    and the run took 97 CPU seconds against 153;
+  * the dcc bench runs at 2 ps at every corner. At ff both duties went through, and the duty error
+    at 55% moved from 0.081 to 0.132%;
+  * the dcc run without an input duty, which serves only the pending mismatch rows, stops with a
+    message instead of running both duties again;
+  * the lane and the clock run go at 2 ps at ff (Stall at ff) and the lane sends 284 bits;
+  * the coarse trim ramp is shorter (Coarse trim ramp);
+  * the unit tests run beside sign-off.
+
+  A 3 ps or 4 ps largest step stalls (time steps of 4e-24 s at 0.38 to 13.3 ns, at different
+  nodes, also with ``itl4=50`` and with the Gear method), the interpolator bench stalls at 2 ps at
+  ff, and the offset bench at ff stalled in all of 81 runs at 4 ps. Fewer trim codes would
+  interpolate the thresholds 6 to 12 mV wrong at the dropped codes, and eight cycles a code in the
+  interpolator bench moved its INL at ss from 1.64 to 1.89 degrees. The phase detector (114 of the
+  clock run's 551 devices) is the largest part left that a redesign could shrink.
 
 Linear superposition
   The summed 24-UI cursors of a pulse exceed the measured all-ones level by 7 mV at CTLE setting 0
@@ -283,6 +322,129 @@ Demultiplexer as the slicer load
   seconds at tt. Each slicer output now drives the demultiplexer's two first-stage latches and
   each clock a 2-fin inverter taken from the demultiplexer cell. The loop time moved from 39.67 to
   39.69 ps at tt and the run takes 121 CPU seconds.
+
+DLL
+---
+
+Charge pump mirrors in triode
+  The pump was meant to give 80 uA each way, but at the ss lock point (0.395 V) it gave about
+  21.5 uA up and 35.5 uA down. Its sink and source were single 4-fin devices mirrored from
+  ``nbias`` at 15 to 20 uA a fin, whose saturation voltage is about 0.22 V at ss, and each sat behind a 2-fin
+  switch between the mirror and the loop capacitor, so both mirrors ran in triode and the up
+  current fell with the control voltage. The pump now makes its own bias from 2 fins of
+  ``nbias`` (40 uA at tt) into a pmos diode and, through a pmos copy, an nmos diode, all near
+  1.2 uA a fin. Every mirror is a stack of two equal devices, which halves the current's change
+  with the control voltage, the switches sit at the rails so the mirror drains stay on the
+  control voltage, and each diode leg carries an always-on copy of its switch. With the up
+  switch driven through a 4-fin to 2-fin inverter the detector's short pulses gave up so much
+  less charge than down that the line settled 1.5 ps long at tt. The inverter is now skewed the
+  other way (2 fins to 4), which leaves 0.33 ps at tt. The currents at each corner's lock point
+  (``python3 benches/pump.py``, schematic) are:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Lock point (V)
+       - Up (uA)
+       - Down (uA)
+       - Up against down (%)
+       - Least margin above saturation, up and down mirror (mV)
+     * - tt
+       - 0.352
+       - 38.6
+       - 39.0
+       - -0.9
+       - 98, 173
+     * - ss
+       - 0.397
+       - 28.3
+       - 29.2
+       - -3.2
+       - 28, 156
+     * - ff
+       - 0.336
+       - 52.7
+       - 52.7
+       - -0.1
+       - 144, 175
+
+  The margins are the least over 0.316 to 0.417 V, which spans the three lock points. The
+  pump bench takes about one CPU second a corner. The DLL
+  locks from reset at every corner with it (``python3 benches/clock.py``, schematic):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt, before
+       - tt, after
+       - ss, before
+       - ss, after
+       - ff, before
+       - ff, after
+     * - Lock flag from reset (ns)
+       - 7.02
+       - 8.14
+       - 6.43
+       - 5.31
+       - 5.05
+       - 6.38
+     * - Fourth-tap error (ps)
+       - 0.05
+       - 0.34
+       - 1.21
+       - 0.60
+       - 0.66
+       - 1.41
+     * - Tap spacing error, rising and falling (ps)
+       - 1.76, 1.37
+       - 1.64, 1.26
+       - 2.18, 4.93
+       - 1.70, 5.43
+       - 2.10, 2.35
+       - 1.87, 2.17
+     * - Control voltage ripple (mV)
+       - 0.47
+       - 0.39
+       - 0.17
+       - 0.10
+       - 0.95
+       - 0.83
+     * - Control voltage (V)
+       - 0.3518
+       - 0.3522
+       - 0.3954
+       - 0.3968
+       - 0.3351
+       - 0.3356
+
+  The spacing error and the ripple are lower than before at tt and ff, and on rising edges at
+  ss. The ss falling-edge spacing error rose by 0.5 ps: before the repair the line settled 1.2 ps
+  long at ss, which happened to offset the delay stages' own falling-edge spread there, and it
+  now settles 0.6 ps short. The fourth-tap error at ff rose from 0.66 to 1.41 ps (line short). A
+  skew of the up inverter that moved ss long would move tt long too, where 1.5 ps cost 0.4 ps of
+  spacing, so the skew was left at the setting above. The lock flag rises 1.1 ns later at tt and
+  1.3 ns later at ff, mostly in the slew of the control voltage from reset, and 1.1 ns earlier
+  at ss.
+
+Lock flag without WCK
+  The flag's settle node was charged by a 100 kohm resistor to ``vdd`` and drained by each
+  up/dn mismatch pulse. With no WCK there are no pulses, so the flag rose within 4 ns of reset.
+  The resistor (400 kohm) now drains the node to ground, and each reference edge tips a 2 fF
+  bucket charged to ``vdd`` onto the 25 fF node, so the flag rises only while reference edges
+  arrive with the phase error under roughly 10 ps a cycle, about ten cycles after lock. Its input
+  inverter loads ``ref``, and a matching inverter loads ``fb``. The clock bench now also runs
+  from reset with both far-end drivers held, and holds them after its measured stretch in the
+  locked runs. It took 487, 440 and 403 CPU seconds at tt, ss and ff against 356, 403 and 451
+  before, on a shared machine. With the drivers held from reset the flag stayed low at tt, ss
+  and ff (under 1 uV at tt). When WCK stopped after lock it fell within 0.32 to 0.49 ns, because
+  the last feedback edge leaves ``dn`` asserted and the mismatch path holds the settle node down.
+  The resistor alone drains the node with a time constant of about 11 ns. In the clock run of
+  the characterisation (``run_clock`` in ``sharpread.characterise``, schematic) the flag rose at
+  7.38 ns at ss and 8.34 ns at ff, against the 12.73 ns by which that run needs it, and the DLL
+  stayed locked through the interpolator sweep (fourth-tap error 0.58 ps at ss and 1.31 ps at
+  ff, 1358 and 1445 CPU seconds).
 
 Wire loads
 ----------
@@ -429,3 +591,11 @@ Stall at ff
   1.5 ps largest step (13.1 CPU minutes for the lane transient, against 35 at 1 ps before). With
   the transient iteration limit raised from 10 to 100 (``itl4``) one ff lane run went through at
   2 ps, in 16 CPU minutes on a loaded machine, which is no saving, so the lane keeps 1.5 ps.
+
+  With the present clock path neither run stalls at 2 ps at ff. The lane transient of the ff
+  sign-off run of dd8c04f, repeated at 2 ps from its own deck, gave 0 errors in 304 compared bits,
+  an eye 207.2 mV high and 0.765 UI wide against 205.5 mV and 0.768 UI at 1.5 ps, with 18,329
+  time points against 23,208. The whole clock run at ff at 2 ps put every edge 0.11 to 0.51 ps
+  later than the 1.5 ps run of that sign-off run, with an INL of 6.68 against 6.63 degrees and a
+  worst duty error of 0.14 against 0.10%. Every corner now runs at 2 ps, and a run that stalls is
+  repeated at 1.5 ps and then at 1 ps.
