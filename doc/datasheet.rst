@@ -429,14 +429,14 @@ ones that a row of the specification holds.
      - 32
      - ``pi``
    * - Interpolator INL (degrees)
-     - 2.45
-     - 1.64
-     - 4.85
+     - 2.40
+     - 1.74
+     - 4.93
      - ``pi``
    * - Duty-cycle error after correction, 45% and 55% input (%)
-     - 0.16, 0.02
-     - 0.73, 1.20
-     - 0.08, 0.08
+     - 0.10, 0.02
+     - 0.79, 0.98
+     - 0.08, 0.07
      - ``dcc``, absolute value
 
 The benches named by file are development benches (``make characterise``) and are not part of
@@ -538,12 +538,12 @@ transistors with the codes that the logic chose: the far-end open-drain drivers,
 with both aggressors switching (PRBS9 and PRBS11, each at its own worst phase), the pads and
 terminations, the clock path and the data path. The lane first stands for 1 ns with ``reset_dll``
 asserted, then starts with the DLL and DCC control voltages that the characterisation settled to
-at that corner, and the lock flag must rise during the run. 318 PRBS7 bits are sent and the bits
+at that corner, and the lock flag must rise during the run. 284 PRBS7 bits are sent and the bits
 from the demultiplexer after the first 24 are compared with those sent, over one PRBS period of
 alignment, and a run that compares fewer than 254 bits fails. The eye is measured at the slicer
 clock edges about the threshold that the trained trim sets (from the characterised trim table), and
 the model's eye is computed for the same victim and aggressor patterns and codes. Each figure below
-is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit 475168c on a
+is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit bb3b6f1 on a
 clean clone. A run this short proves no error rate.
 
 .. list-table::
@@ -556,35 +556,35 @@ clean clone. A run this short proves no error rate.
      - ss, resistors -15%
      - tt, wire loads x2
    * - PRBS7 errors / bits compared (schematic)
-     - 0 / 304
-     - 0 / 304
-     - 0 / 304
-     - 0 / 304
-     - 0 / 304
+     - 0 / 272
+     - 0 / 264
+     - 0 / 264
+     - 0 / 272
+     - 0 / 264
    * - Summer eye height at the slicer clock edge about the trim threshold, worse path (mV, schematic)
-     - 269
-     - 184
+     - 270
+     - 182
      - 205
      - 128
      - 269
    * - Summer eye width at the trim threshold, worse path (UI, schematic)
-     - 0.82
-     - 0.75
-     - 0.77
-     - 0.86
-     - 0.83
+     - 0.87
+     - 0.74
+     - 0.70
+     - 0.89
+     - 0.84
    * - Model eye height on the same pattern and codes (mV, model)
-     - 283
-     - 213
-     - 206
-     - 126
-     - 281
+     - 287
+     - 217
+     - 207
+     - 128
+     - 287
    * - Model against schematic eye height (%)
-     - 5.2
-     - 15.8
-     - 0.4
-     - 1.6
-     - 4.2
+     - 6.2
+     - 19.2
+     - 1.0
+     - 0.5
+     - 6.5
    * - Energy, clock path charged whole (pJ/bit, schematic)
      - 0.20
      - 0.16
@@ -596,19 +596,19 @@ clean clone. A run this short proves no error rate.
      - 0.09
      - 0.16
      - 0.11
-     - 0.12
+     - 0.13
    * - DLL fourth-tap error during the run (ps, schematic)
-     - 0.09
-     - 1.23
-     - 0.71
-     - 1.24
-     - 2.45
+     - 0.39
+     - 0.60
+     - 1.44
+     - 0.62
+     - 2.50
    * - CTLE, DFE, interpolator, even and odd trim codes (RTL on the model)
-     - 3, 0, 4, 31, 31
-     - 3, 2, 9, 33, 33
+     - 3, 0, 3, 31, 31
+     - 3, 2, 8, 33, 33
      - 3, 0, 11, 28, 28
-     - 3, 1, 8, 30, 30
-     - 3, 0, 0, 31, 31
+     - 3, 1, 7, 30, 30
+     - 3, 0, 15, 31, 31
    * - Aggressor delays (ps, model)
      - 58, 58
      - 64, 64
@@ -649,22 +649,22 @@ noise at 1e-12 (Q = 7.03).
      - 0.118
    * - absolute duty-cycle error at the trained code
      - 0.001
-     - 0.034
+     - 0.018
      - 0.001
    * - twice the interpolator INL
-     - 0.039
-     - 0.036
-     - 0.074
+     - 0.037
+     - 0.041
+     - 0.069
    * - a full interpolator step on each side
      - 0.125
      - 0.125
      - 0.125
    * - timing margin
-     - 0.584
-     - 0.532
-     - 0.471
+     - 0.586
+     - 0.543
+     - 0.476
    * - worst-case eye height (mV)
-     - 256
+     - 257
      - 200
      - 177
    * - crosstalk closure of the eye height (%)
@@ -672,20 +672,20 @@ noise at 1e-12 (Q = 7.03).
      - 9.6
      - 15.5
    * - duty-cycle error at the trained code (%)
-     - 0.03
-     - -1.71
-     - 0.06
+     - 0.05
+     - -0.92
+     - 0.05
    * - interpolator INL (degrees)
-     - 3.50
-     - 3.20
-     - 6.63
+     - 3.34
+     - 3.66
+     - 6.22
    * - training time of the byte (us, RTL on the model)
      - 3.76
      - 3.76
      - 3.76
    * - CTLE, DFE and interpolator codes
-     - 3, 0, 4
-     - 3, 2, 9
+     - 3, 0, 3
+     - 3, 2, 8
      - 3, 0, 11
 
 The interpolator INL in this table is measured on the DLL's real phases, from the far-end WCK
@@ -695,8 +695,9 @@ holds it to the specification's 15 degrees at every corner.
 The margin scan below is the model's vertical margin at 1e-12 (worse half, centred threshold,
 aggressors at their worst phase, less 7.03 x 1 mV of noise) over the sampling phase at each
 corner's chosen settings, with the even and odd sampling instants of the chosen code dotted. It
-is a model estimate from the responses of the three model benches of the sign-off run above
-(``make margin-scan`` draws it from the responses that ``make model`` leaves under ``build/lane``).
+is a model estimate from the responses of the three model benches of the sign-off run above, drawn
+by ``python3 -m sharpread.margin_scan`` (``make margin-scan`` draws it from the responses that
+``make model`` leaves under ``build/lane``).
 
 .. image:: margin_scan.png
 
@@ -748,10 +749,10 @@ planted logic fault (the seven-zero rule dropped) is caught by ``logic_failures`
 circuit fault (the DFE tap polarity swapped) by ``dfe_tap_sign``. The interpolator fault
 (quadrant bits swapped at the decoder) is aimed at ``pi_inl_slow``, because a fault reruns its row
 at every corner that the row names, and the pi bench ran in 6 minutes at ss in the sign-off run of
-commit 475168c, against about 30 minutes a corner for the model bench. In that run the fault gave
-90.82 degrees of INL and 31 codes over the period at ss (1.64 degrees and 32 codes without it).
-Outside sign-off, on a patched copy of the project, the model bench at tt gave a timing margin of
--0.392 UI with 91.31 degrees of INL on real phases (0.584 UI and 3.50 degrees on the project
+commit bb3b6f1, against about 25 minutes a corner for the model bench. In that run the fault gave
+90.53 degrees of INL at ss (1.74 degrees and 32 codes without it).
+Outside sign-off, on a patched copy of commit 475168c, the model bench at tt gave a timing margin
+of -0.392 UI with 91.31 degrees of INL on real phases (0.584 UI and 3.50 degrees on that commit
 itself), so the fault also moves ``timing_margin``; sign-off itself reruns only ``pi_inl_slow``. The flow fault (the derate
 dropped) is written but not run by sign-off until the flow routes. The CTLE does not yet stay linear over
 Vref - 180 mV to Vref + 140 mV at ss: its incremental gain changes by about 20% at both ends of

@@ -255,6 +255,23 @@ Length of the sign-off run
   interpolator bench moved its INL at ss from 1.64 to 1.89 degrees. The phase detector (114 of the
   clock run's 551 devices) is the largest part left that a redesign could shrink.
 
+  The ``.ci/run`` of commit bb3b6f1 on a clean clone took 3360 s on 8 cores (spec check 3004 s,
+  faults 310 s, against 4657, 4176 and 366 s for dd8c04f). The unit tests ended 1.4 minutes in,
+  beside the first runs. The lane runs took 38.4 to 41.3 minutes, the offset runs 15.4 to 20.9,
+  each dcc run 1.0 to 1.3 and the pi run 5.7; the model runs started 20.8 to 25.6 minutes in,
+  took 23.3 to 25.2 and the one at ff ended the spec check at 50.8 minutes. The ff lane took 41.3
+  minutes beside seven other runs: 1693 CPU seconds of characterisation (1295 of them the clock
+  run) and about 745 s of lane transient. The 35 CPU minutes asked of it are not reached under
+  that load.
+
+Model agreement at ss
+  In the sign-off run of bb3b6f1 the model's eye on the ss lane's own pattern is 217.4 mV against
+  182.4 mV on transistors (19.2%, against the bar of 20%), where the run of dd8c04f gave 213 and
+  183.9 mV (15.8%). The DLL pump and lock flag and the DCC's wire loads changed in between, and the
+  trained interpolator code moved from 9 to 8. The model's duty-cycle error at the trained code
+  fell from -1.71 to -0.92%. Where the remaining 35 mV comes from has not been traced, so the row
+  has little margin left at ss.
+
 Linear superposition
   The summed 24-UI cursors of a pulse exceed the measured all-ones level by 7 mV at CTLE setting 0
   and 25 mV at setting 3 (tt), because the CTLE and summer compress a long run of ones and the

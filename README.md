@@ -39,32 +39,34 @@ responses, predicts the timing margin and closes the logic's loops in its testbe
 Each figure below names its source. A schematic figure is from ngspice 45 with the ASAP7 BSIM-CMG
 models, a model figure is from the peak-distortion model built from transistor runs at the same
 corner, and none comes from an extracted layout (no block is drawn). All are from the
-`signoff run` of commit 475168c on a clean clone, which `.ci/run` finished in 79 minutes (4747 s) on
+`signoff run` of commit bb3b6f1 on a clean clone, which `.ci/run` finished in 56 minutes (3360 s) on
 8 cores with SIGNOFF OPEN. The lane and model figures are printed by `python3 -m sharpread.lane`
 (the `lane` bench) and `python3 -m sharpread.lane --until model` (the `model` bench): each
 characterises the blocks on transistors at its corner, builds the model, trains the byte's RTL in
 Icarus on it, and the lane bench then runs the whole lane on transistors with the codes that the
 logic chose, from the far-end drivers through the coupled route with both aggressors switching at
-the model's worst phases. Every PRBS result is one run of 318 PRBS7 bits sent, of which the bits
+the model's worst phases. Every PRBS result is one run of 284 PRBS7 bits sent, of which the bits
 after the first 24 are compared; transient noise is absent in ngspice, so no error rate is claimed
 from it. The timing margin is a model estimate at 1e-12 that assumes 0.7 ps rms clock-to-data
 jitter and 1 mV rms input-referred noise.
 
 | figure | source | specification | tt | ss | ff | ss, resistors -15% | tt, wire loads x2 |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | schematic | 0 errors, 254 bits or more | 0 / 304 | 0 / 304 | 0 / 304 | 0 / 304 | 0 / 304 |
-| summer eye height at the slicer edge about the trim threshold, worse path (mV) | schematic | 44 or more at ss | 269 | 184 | 205 | 128 | 269 |
-| summer eye width at the trim threshold, worse path (UI) | schematic | 0.40 or more at ss | 0.82 | 0.75 | 0.77 | 0.86 | 0.83 |
-| model eye height on the lane's pattern against the schematic (%) | model and schematic | 20 or less | 5.2 | 15.8 | 0.4 | 1.6 | 4.2 |
+| PRBS7 errors / bits compared | schematic | 0 errors, 254 bits or more | 0 / 272 | 0 / 264 | 0 / 264 | 0 / 272 | 0 / 264 |
+| summer eye height at the slicer edge about the trim threshold, worse path (mV) | schematic | 44 or more at ss | 270 | 182 | 205 | 128 | 269 |
+| summer eye width at the trim threshold, worse path (UI) | schematic | 0.40 or more at ss | 0.87 | 0.74 | 0.70 | 0.89 | 0.84 |
+| model eye height on the lane's pattern against the schematic (%) | model and schematic | 20 or less | 6.2 | 19.2 | 1.0 | 0.5 | 6.5 |
 | energy, clock path included, termination excluded (pJ/bit) | schematic | 1.5 or less at tt | 0.20 | 0.16 | 0.27 | 0.19 | 0.21 |
-| timing margin at 1e-12 (UI) | model | 0.10 or more | 0.584 | 0.532 | 0.471 | | |
+| timing margin at 1e-12 (UI) | model | 0.10 or more | 0.586 | 0.543 | 0.476 | | |
 | crosstalk closure of the eye height (%) | model | 15 or less (stretch) | 12.7 | 9.6 | 15.5 | | |
 | byte training time (us) | RTL on the model | 20 or less (stretch) | 3.76 | 3.76 | 3.76 | | |
 
-The crosstalk closure at ff misses its stretch bar. The block figures (CTLE boost 8.56 dB at ss,
-interpolator 32 codes with 1.64 degrees INL at ss, duty-cycle error after correction at most 1.20%
+The crosstalk closure at ff misses its stretch bar, and the model agreement at ss (19.2%) sits
+close to its bar of 20%. The block figures (CTLE boost 8.56 dB at ss,
+interpolator 32 codes with 1.74 degrees INL at ss, duty-cycle error after correction at most 0.98%
 at 45% and 55% input, channel loss 9.25 dB, DFE loop 51.8 ps at ss with the tap of the right sign
-at every corner) and the margin split into its terms at each corner are in the datasheet. The
+at every corner, demultiplexer setup and hold to `clk_div` of at least 288 and 355 ps, DLL pump up
+and down currents within 3.2% of each other at the lock point) and the margin split into its terms at each corner are in the datasheet. The
 logic bench (RTL on the tt model) prints 0 failures, 4 flagged calibrations and 0 unknown outputs
 after reset. The planted logic fault (the seven-zero rule dropped) and the two circuit faults (the
 DFE tap polarity swapped, and the interpolator's quadrant bits swapped, which `pi_inl_slow`
