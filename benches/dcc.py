@@ -61,9 +61,10 @@ def measure(table, idd, stop, vdd):
 def main():
     values, folder = spice.development_bench("dcc")
     given = os.environ.get("SIGNOFF_CLOCK_DUTY")
-    if os.environ.get("SIGNOFF_DIR") and not given:
+    if os.environ.get("SIGNOFF_NETLIST") and not given:
         # sign-off runs the bench without an input duty only for the mismatch rows, whose sweep
-        # over fixed seeds is not built; both duties at nominal would only repeat the duty runs
+        # over fixed seeds is not built; both duties at nominal would only repeat the duty runs.
+        # make crossed and hand runs give no netlist and run both duties
         print("dcc bench: the mismatch sweep over fixed seeds is not built, so there are no mismatch figures",
               file=sys.stderr)
         return 1
