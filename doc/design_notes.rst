@@ -261,8 +261,11 @@ Length of the sign-off run
   each dcc run 1.0 to 1.3 and the pi run 5.7; the model runs started 20.8 to 25.6 minutes in,
   took 23.3 to 25.2 and the one at ff ended the spec check at 50.8 minutes. The ff lane took 41.3
   minutes beside seven other runs: 1693 CPU seconds of characterisation (1295 of them the clock
-  run) and about 745 s of lane transient. The 35 CPU minutes asked of it are not reached under
-  that load.
+  run) and about 745 s of lane transient. Run by hand on a clone of the same commit
+  (``python3 -m sharpread.lane --corner ff``) beside two to five other simulations, it printed
+  the same figures to the last digit in 2061 CPU seconds (34.4 CPU minutes), 1432 of them
+  characterisation (1114 the clock run). So the ff lane is just under 35 CPU minutes with the
+  machine partly free and about 41 with all eight cores busy.
 
 Model agreement at ss
   In the sign-off run of bb3b6f1 the model's eye on the ss lane's own pattern is 217.4 mV against
@@ -497,10 +500,15 @@ The offset bench ran seeds 1 to 5 of its 20. All figures are schematic.
      - ss, R and C -15%
      - ff, R and C +15%
    * - ``clock``: DLL locked, lock time (ns)
-     - yes, 7.49
-     - yes, 5.77
-     - yes, 6.55
-     - yes, 7.56
+     - yes, 7.28
+     - yes, 7.09
+     - yes, 6.83
+     - yes, 8.56
+   * - ``clock``: lock flag low with WCK held, falls when WCK stops (ns)
+     - yes, 0.47
+     - yes, 0.35
+     - yes, 0.43
+     - yes, 0.35
    * - ``ctle``: boost at 6 GHz, setting 3 (dB)
      - 9.41
      - 7.91
@@ -522,15 +530,15 @@ The offset bench ran seeds 1 to 5 of its 20. All figures are schematic.
      - 0 in 168
      - 0 in 176
    * - ``pi``: codes, INL (degrees)
-     - 32, 3.34
-     - 32, 3.42
-     - 32, 2.15
+     - 32, 3.25
+     - 32, 3.39
+     - 32, 1.92
      - 32, 2.77
-   * - ``dcc``: duty error, 45% and 55% input (%)
-     - 0.64
-     - 0.44
-     - 1.78
-     - 0.08
+   * - ``dcc``: duty error, worse of 45% and 55% input (%)
+     - 0.03
+     - 0.43
+     - 1.44
+     - 0.13
    * - ``offset``: residual (mV), seeds calibrated of 5
      - 8.82, 5
      - 3.72, 5
@@ -542,7 +550,9 @@ The offset bench ran seeds 1 to 5 of its 20. All figures are schematic.
      - 9.25
      - 9.25
 
-The clock receiver at ss, 0 C with resistors 15% low locked in 6.38 ns. The one failure is the
+The table is from ``make crossed`` on commit 2e0ecf0, after the DLL pump, the lock flag, the DCC's
+wire loads and the dcc bench's load changed, and replaces the pass before them. The clock receiver
+at ss, 0 C with resistors 15% low locked in 6.87 ns. The one failure is the
 slicer offset at ff with resistors and capacitors high, where seed 1's odd slicer is left at
 10.46 mV and seed 4 cannot be calibrated. The two nulls found with the tap held each way lie 21
 to 23 codes apart there (codes 18 and 39, 16 and 39), and the trim step is uneven across that
