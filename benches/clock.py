@@ -154,8 +154,8 @@ def _until(table, moment):
     return {name: column[kept] for name, column in table.items()}
 
 
-def run_duty(values, netlist, duty):
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "clock" / values["name"])) / f"duty{round(duty * 100)}"
+def run_duty(values, root, netlist, duty):
+    folder = Path(root) / f"duty{round(duty * 100)}"
     header = spice.prepare(folder, values)
     stop = RESET + CYCLES * PERIOD
     # the clock runs two cycles past the measured stretch and is then held
@@ -171,9 +171,9 @@ def run_duty(values, netlist, duty):
     return result
 
 
-def run_idle(values, netlist):
+def run_idle(values, root, netlist):
     """The clock path from reset with both far-end drivers held, so no WCK edge arrives."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "clock" / values["name"])) / "idle"
+    folder = Path(root) / "idle"
     header = spice.prepare(folder, values)
     stop = RESET + CYCLES * PERIOD
     spice.run(deck(values, header, netlist, None, stop), folder, "clock", final_time=stop)
@@ -182,15 +182,15 @@ def run_idle(values, netlist):
 
 
 def main():
-    values, _ = spice.development_bench("clock")
+    values, root = spice.development_bench("clock")
     netlist = spice.cells(CELLS)
     given = os.environ.get("SIGNOFF_CLOCK_DUTY")
     duties = [float(given)] if given else list(DUTIES)
     # one init folder for both runs, so parallel runs do not race to write it
     os.environ.setdefault("SPICE_USERINIT_DIR", spice._init_dir())
     with ThreadPoolExecutor(max_workers=len(duties) + 1) as pool:
-        idle = pool.submit(run_idle, values, netlist)
-        results = list(pool.map(lambda duty: run_duty(values, netlist, duty), duties))
+        idle = pool.submit(run_idle, values, root, netlist)
+        results = list(pool.map(lambda duty: run_duty(values, root, netlist, duty), duties))
         idle_locked = idle.result()
     for duty, result in zip(duties, results):
         detail = " ".join(f"{key} {value:.4g}" for key, value in result.items())
