@@ -35,7 +35,8 @@ CAL_CYCLES = 3
 
 # clock run
 # from reset the DLL is within 1 ps of lock after 45 cycles at tt and 35 at ff, and its lock
-# flag rises at 9.1 and 7.0 ns; the sweep starts 75 cycles after the WCK launch
+# flag, charged by reference edges, rose at 7.4 ns at ss and 8.3 ns at ff; the sweep starts 75
+# cycles after the WCK launch, and the flag is checked one period before
 LOCK_CYCLES = 75
 # after a one-code step the clk edge is within 0.1 ps of where it settles after 9 cycles and the
 # duty cycle within 0.1 point after 11 (tt); a quadrant change at code 16 takes 23 cycles. At ss
