@@ -20,6 +20,7 @@ SKIP = 8
 BOOST_HZ = 6e9
 LOW = -0.18
 HIGH = 0.14
+DAC_TOP = 31
 
 
 def prbs7(count, seed=0x7F):
@@ -110,11 +111,96 @@ def with_loads(netlist, root=ROOT):
     return netlist
 
 
-def deck(values, header, netlist, calibrating=False):
+def dac_code(value):
+    """Sign and magnitude code of a signed offset value, bit 5 the sign."""
+    if int(value) != value or not -DAC_TOP <= value <= DAC_TOP:
+        raise ValueError(f"offset value {value} is outside -{DAC_TOP}..{DAC_TOP}")
+    value = int(value)
+    return abs(value) | (32 if value < 0 else 0)
+
+
+def dac_shift(values, outputs):
+    """Output at each signed value less the output at value 0, in value order."""
+    values, outputs = np.asarray(values), np.asarray(outputs, float)
+    expected = np.arange(-DAC_TOP, DAC_TOP + 1)
+    if values.shape != expected.shape or sorted(values.tolist()) != expected.tolist():
+        raise ValueError(f"need every value from -{DAC_TOP} to {DAC_TOP} once")
+    if outputs.shape != values.shape or not np.all(np.isfinite(outputs)):
+        raise ValueError("need one finite output for each value")
+    order = np.argsort(values)
+    outputs = outputs[order]
+    return outputs - outputs[DAC_TOP]
+
+
+def dac_steps(shift):
+    """Mean, largest and smallest step of a shift over all values, and the worst step in mean steps.
+
+    A shift that falls keeps its negative mean and smallest step, so a swapped sign fails the
+    monotonic check instead of stopping the bench.
+    """
+    shift = np.asarray(shift, float)
+    if shift.shape != (2 * DAC_TOP + 1,) or not np.all(np.isfinite(shift)):
+        raise ValueError(f"need {2 * DAC_TOP + 1} finite shifts")
+    steps = np.diff(shift)
+    mean = (shift[-1] - shift[0]) / len(steps)
+    if mean == 0:
+        raise ValueError("the shift does not move between the end values")
+    return {"mean": mean, "largest": steps.max(), "smallest": steps.min(),
+            "dnl": np.abs(steps / mean - 1).max()}
+
+
+def largest_excursion(levels, reference):
+    """Signed level farthest from the reference, less the reference."""
+    levels = np.asarray(levels, float)
+    if levels.size == 0 or not np.all(np.isfinite(levels)) or not np.isfinite(reference):
+        raise ValueError("need finite levels and reference")
+    away = levels - reference
+    return away[np.argmax(np.abs(away))]
+
+
+def _bits(value, vdd):
+    code = dac_code(value)
+    return [f"alter voff{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
+
+
+def _summer_diff():
+    return "((v(summerevenp)-v(summerevenn))+(v(summeroddp)-v(summeroddn)))/2"
+
+
+def _ac_files(vdd, prefix):
+    lines = []
+    for code in range(4):
+        lines += [f"alter vctle1 dc = {vdd if code & 2 else 0}", f"alter vctle0 dc = {vdd if code & 1 else 0}",
+                  "ac dec 50 1e7 40e9", "let h = mag((v(outp)-v(outn))/(v(pad)-v(vref)))"]
+        if code == 3 and not prefix:
+            lines += ["let cin = mag(imag(i(vsense)/v(pad)))/(2*pi*real(frequency))", f"wrdata ac{code}.txt h cin"]
+        else:
+            lines += [f"wrdata {prefix}ac{code}.txt h"]
+    return lines
+
+
+def _dac_control(vdd):
+    lines = []
+    for value in range(-DAC_TOP, DAC_TOP + 1):
+        index = value + DAC_TOP
+        lines += _bits(value, vdd)
+        lines += ["op", f"let dac_diff{index} = {_summer_diff()}", f"let dac_cm{index} = (v(outp)+v(outn))/2",
+                  f"let dac_out{index} = v(outp)-v(outn)", f"print dac_diff{index} dac_cm{index} dac_out{index}"]
+        if value in (-DAC_TOP, 0, DAC_TOP):
+            name = {-DAC_TOP: "minus", 0: "zero", DAC_TOP: "plus"}[value]
+            lines += ["ac dec 10 1e7 1e8",
+                      f"let gain = mag({_summer_diff()}/(v(outp)-v(outn)))",
+                      f"wrdata summer_gain_{name}.txt gain"]
+    return lines
+
+
+def deck(values, header, netlist, mode="data"):
+    """One run of the bench: data (DAC at 0), calibrating, or dac (every offset value)."""
     vdd = values["vdd"]
     vref = RATIO * vdd
     termination = 40 * values["res_scale"]
     divider = (termination + SOURCE_OHMS) / termination
+    calibrating = mode == "calibrating"
 
     def source_for(pad):
         return vdd - (vdd - pad) * divider
@@ -126,59 +212,38 @@ def deck(values, header, netlist, calibrating=False):
     load = "\n".join(
         f"xsummer{side} outp outn vdd 0 summer{side}p summer{side}n 0 0 0 0 0 nbias vdd 0 dfe_summer"
         for side in ("even", "odd"))
-    guesses = ["v(nbias)=0.5", "v(xctle.tailbias)=0.35", f"v(xctle.cal_enb)={0 if calibrating else vdd}"]
+    guesses = ["v(nbias)=0.5", f"v(xctle.cal_enb)={0 if calibrating else vdd}"]
     for side in ("even", "odd"):
         guesses += [f"v(xsummer{side}.gatep)={vdd}", f"v(xsummer{side}.gaten)=0"]
     nodeset = ".nodeset " + " ".join(guesses)
+    dac_sources = "\n".join(f"voff{bit} off{bit} 0 0" for bit in range(6))
+
     if calibrating:
-        control = f""".control
-alter vsource dc = {vdd}
-op
-let vref_cal = v(vref)
-print vref_cal"""
+        steps = [f"alter vsource dc = {vdd}", "op", "let vref_cal = v(vref)", "print vref_cal"]
+    elif mode == "dac":
+        steps = _dac_control(vdd)
     else:
-        control = f""".control
-op
-let cm_out = (v(outp)+v(outn))/2
-let idd = -i(vctle)
-let offset = v(outp)-v(outn)
-print cm_out idd offset
-alter iprobe dc = 2e-6
-op
-let probe = v(outp)
-print probe
-alter iprobe dc = 0
-
-alter vctle1 dc = 0
-alter vctle0 dc = 0
-ac dec 50 1e7 40e9
-let h = mag((v(outp)-v(outn))/(v(pad)-v(vref)))
-wrdata ac0.txt h
-alter vctle0 dc = {vdd}
-ac dec 50 1e7 40e9
-let h = mag((v(outp)-v(outn))/(v(pad)-v(vref)))
-wrdata ac1.txt h
-alter vctle1 dc = {vdd}
-alter vctle0 dc = 0
-ac dec 50 1e7 40e9
-let h = mag((v(outp)-v(outn))/(v(pad)-v(vref)))
-wrdata ac2.txt h
-alter vctle0 dc = {vdd}
-ac dec 50 1e7 40e9
-let h = mag((v(outp)-v(outn))/(v(pad)-v(vref)))
-let cin = mag(imag(i(vsense)/v(pad)))/(2*pi*real(frequency))
-wrdata ac3.txt h cin
-
-dc vsource {sweep_low:.6f} {sweep_high:.6f} 0.001
-wrdata dc.txt v(pad) v(vref) v(outp) v(outn)
-
-alter vsource dc = {vdd}
-tran 0.5p {(BITS + 1) * UI:.8e} 0 1p
-wrdata tran.txt v(pad) v(outp) v(outn) v(vref)
-
-op
-let vref_idle = v(vref)
-print vref_idle"""
+        steps = ["op", "let cm_out = (v(outp)+v(outn))/2", "let idd = -i(vctle)", "let offset = v(outp)-v(outn)",
+                 "print cm_out idd offset",
+                 "alter iprobe dc = 2e-6", "op", "let probe = v(outp)", "print probe", "alter iprobe dc = 0", ""]
+        steps += _ac_files(vdd, "")
+        for name, level in (("low", LOW), ("high", HIGH)):
+            # ac about each pad level, every setting, after its own operating point
+            steps += [f"alter vsource dc = {source_for(vref + level):.6f}", "op",
+                      f"let tail_vds_{name} = v(xctle.sourcep)",
+                      f"let tail_vdsat_{name} = @n.xctle.n7[vdssat]",
+                      f"let input_vds_{name} = v(outn)-v(xctle.sourcep)",
+                      f"let input_vdsat_{name} = @n.xctle.n5[vdssat]",
+                      f"print tail_vds_{name} tail_vdsat_{name} input_vds_{name} input_vdsat_{name}"]
+            steps += _ac_files(vdd, f"{name}_")
+        steps += [f"alter vsource dc = {middle:.6f}", "",
+                  f"dc vsource {sweep_low:.6f} {sweep_high:.6f} 0.001",
+                  "wrdata dc.txt v(pad) v(vref) v(outp) v(outn)", "",
+                  f"alter vsource dc = {vdd}",
+                  f"tran 0.5p {(BITS + 1) * UI:.8e} 0 1p",
+                  "wrdata tran.txt v(pad) v(outp) v(outn) v(vref)", "",
+                  "op", "let vref_idle = v(vref)", "print vref_idle"]
+    control = "\n".join(steps)
     return f"""ctle bench
 .include {header}
 {netlist}
@@ -193,10 +258,11 @@ vdata source level dc 0 {pattern_source(bits, -SWING * divider, UI, EDGE)}
 vsense pad padin 0
 xvref vref vdd 0 vref_gen
 xbias nbias vdd 0 bias_gen
-xctle padin vref outp outn ctle1 ctle0 cal_en nbias vddctle 0 ctle
+xctle padin vref outp outn ctle1 ctle0 off5 off4 off3 off2 off1 off0 cal_en nbias vddctle 0 ctle
 vctle1 ctle1 0 {vdd}
 vctle0 ctle0 0 {vdd}
 vcal cal_en 0 {vdd if calibrating else 0}
+{dac_sources}
 iprobe 0 outp dc 0
 {load}
 
@@ -204,6 +270,7 @@ iprobe 0 outp dc 0
 * internal device nodes, which the runner counts as a failure
 {nodeset}
 
+.control
 {control}
 .endc
 .end
@@ -215,17 +282,23 @@ def main():
     header = spice.prepare(folder, values)
     # cells that signoff does not list are read from their schematics
     netlist = with_loads(spice.cells(CELLS))
+    levels = ["low", "high"]
+    level_names = [f"{kind}_{name}" for name in levels for kind in ("tail_vds", "tail_vdsat", "input_vds", "input_vdsat")]
     log = spice.run(deck(values, header, netlist), folder, "ctle")
-    op = spice.measures(log, ["cm_out", "idd", "offset", "probe", "vref_idle"])
-    log = spice.run(deck(values, header, netlist, calibrating=True), folder, "ctle_cal")
+    op = spice.measures(log, ["cm_out", "idd", "offset", "probe", "vref_idle"] + level_names)
+    log = spice.run(deck(values, header, netlist, mode="calibrating"), folder, "ctle_cal")
     op.update(spice.measures(log, ["vref_cal"]))
+    log = spice.run(deck(values, header, netlist, mode="dac"), folder, "ctle_dac")
+    indices = range(2 * DAC_TOP + 1)
+    dac = spice.measures(log, [f"dac_{kind}{index}" for index in indices for kind in ("diff", "cm", "out")])
 
     curves = {}
-    for code in range(4):
-        names = ["h", "cin"] if code == 3 else ["h"]
-        curves[code] = spice.read_table(folder / f"ac{code}.txt", names)
-    freq = curves[3]["time"]
-    gain = curves[3]["h"]
+    for prefix in ("", "low_", "high_"):
+        for code in range(4):
+            names = ["h", "cin"] if code == 3 and not prefix else ["h"]
+            curves[prefix, code] = spice.read_table(folder / f"{prefix}ac{code}.txt", names)
+    freq = curves["", 3]["time"]
+    gain = curves["", 3]["h"]
     sweep = spice.read_table(folder / "dc.txt", ["pad", "vref", "outp", "outn"])
     vin = sweep["pad"] - sweep["vref"]
     vout = sweep["outp"] - sweep["outn"]
@@ -246,12 +319,60 @@ def main():
         "idd_ua": 1e6 * op["idd"],
     }
     for code in range(4):
-        figures[f"boost_code{code}_db"] = boost_db(curves[code]["time"], curves[code]["h"])
+        figures[f"boost_code{code}_db"] = boost_db(curves["", code]["time"], curves["", code]["h"])
+    for name in levels:
+        curve = curves[f"{name}_", 3]
+        figures[f"boost_{name}_db"] = boost_db(curve["time"], curve["h"])
+        figures[f"dc_gain_{name}"] = curve["h"][0]
+        for code in range(3):
+            curve = curves[f"{name}_", code]
+            figures[f"boost_{name}_code{code}_db"] = boost_db(curve["time"], curve["h"])
+        figures[f"tail_vds_{name}_mv"] = 1e3 * op[f"tail_vds_{name}"]
+        figures[f"tail_vdsat_{name}_mv"] = 1e3 * op[f"tail_vdsat_{name}"]
+        figures[f"input_vds_{name}_mv"] = 1e3 * op[f"input_vds_{name}"]
+        figures[f"input_vdsat_{name}_mv"] = 1e3 * op[f"input_vdsat_{name}"]
+        figures[f"tail_margin_{name}_mv"] = 1e3 * (op[f"tail_vds_{name}"] - op[f"tail_vdsat_{name}"])
+
+    values_signed = np.arange(-DAC_TOP, DAC_TOP + 1)
+    common_dac = dac_shift(values_signed, [dac[f"dac_cm{index}"] for index in indices])
+    summer_gain = {}
+    for name in ("minus", "zero", "plus"):
+        table = spice.read_table(folder / f"summer_gain_{name}.txt", ["gain"])
+        summer_gain[name] = table["gain"][0]
+    # the dac cancels an offset and leaves the summers near balance, so its reach and steps are the
+    # CTLE output's shift through the summers' gain about value 0; the nominal summer outputs
+    # themselves saturate at large values, with nothing to cancel
+    direct = dac_shift(values_signed, [dac[f"dac_diff{index}"] for index in indices])
+    shift = summer_gain["zero"] * dac_shift(values_signed, [dac[f"dac_out{index}"] for index in indices])
+    steps = dac_steps(shift)
+    figures.update({
+        "dac_reach_plus_mv": 1e3 * shift[-1],
+        "dac_reach_minus_mv": -1e3 * shift[0],
+        "dac_step_zero_mv": 1e3 * (shift[DAC_TOP + 1] - shift[DAC_TOP]),
+        "dac_summer_plus_mv": 1e3 * direct[-1],
+        "dac_summer_minus_mv": -1e3 * direct[0],
+        "dac_ctle_plus_mv": 1e3 * (dac[f"dac_out{2 * DAC_TOP}"] - dac[f"dac_out{DAC_TOP}"]),
+        "dac_ctle_minus_mv": 1e3 * (dac[f"dac_out{DAC_TOP}"] - dac["dac_out0"]),
+        "dac_lsb_mv": 1e3 * steps["mean"],
+        "dac_largest_step_mv": 1e3 * steps["largest"],
+        "dac_smallest_step_mv": 1e3 * steps["smallest"],
+        "dac_dnl_lsb": steps["dnl"],
+        "dac_monotonic": float(steps["smallest"] > 0),
+        "summer_cm_minus": dac["dac_cm0"],
+        "summer_cm_zero": dac[f"dac_cm{DAC_TOP}"],
+        "summer_cm_plus": dac[f"dac_cm{2 * DAC_TOP}"],
+        "summer_cm_ends_mv": 1e3 * (dac[f"dac_cm{2 * DAC_TOP}"] - dac["dac_cm0"]),
+        "summer_cm_shift_mv": 1e3 * largest_excursion(common_dac, 0.0),
+        "summer_cm_excursion_mv": 1e3 * abs(largest_excursion(common_dac, 0.0)),
+        "summer_gain_minus": summer_gain["minus"],
+        "summer_gain_zero": summer_gain["zero"],
+        "summer_gain_plus": summer_gain["plus"],
+    })
     figures.update({
         "peak_ghz": freq[np.argmax(gain)] / 1e9,
         "offset_mv": 1e3 * op["offset"],
         "rout_ohm": (op["probe"] - (op["cm_out"] + op["offset"] / 2)) / 2e-6,
-        "cin_ff": 1e15 * np.interp(1e9, freq, curves[3]["cin"]),
+        "cin_ff": 1e15 * np.interp(1e9, freq, curves["", 3]["cin"]),
         "tran_one_mv": 1e3 * eye["one"],
         "tran_zero_mv": 1e3 * eye["zero"],
         "tran_eye_mv": 1e3 * eye["eye"],

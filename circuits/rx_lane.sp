@@ -1,10 +1,10 @@
 .subckt rx_lane pad vtt vref nbias ph0 ph90 ph180 ph270 pi4 pi3 pi2 pi1 pi0 ctle1 ctle0 dfe3 dfe2 dfe1 dfe0
-+ te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 cal_en
++ te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 co5 co4 co3 co2 co1 co0 cal_en
 + data0 data1 data2 data3 data4 data5 data6 data7 clk_div dcc_ctrl vdd vss
 
 * termination and equaliser
 xterm pad vtt rx_term
-xctle pad vref ctle_p ctle_n ctle1 ctle0 cal_en nbias vdd vss ctle
+xctle pad vref ctle_p ctle_n ctle1 ctle0 co5 co4 co3 co2 co1 co0 cal_en nbias vdd vss ctle
 
 * half-rate dfe, each tap from the other path
 xsum_even ctle_p ctle_n q_odd qb_odd sum_even_p sum_even_n dfe3 dfe2 dfe1 dfe0 cal_en nbias vdd vss dfe_summer

@@ -140,3 +140,92 @@ def test_missing_summer_schematic_fails(tmp_path):
 def test_summer_given_by_the_netlist_is_not_read_again(tmp_path):
     given = ".subckt rx_term pad vtt\n.ends rx_term\n.subckt dfe_summer a b\n.ends dfe_summer\n"
     assert ctle.with_loads(given, root=tmp_path) == given
+
+
+def test_dac_code_is_sign_and_magnitude():
+    assert ctle.dac_code(0) == 0
+    assert ctle.dac_code(5) == 5
+    assert ctle.dac_code(-5) == 32 + 5
+    assert ctle.dac_code(31) == 31
+    assert ctle.dac_code(-31) == 63
+
+
+@pytest.mark.parametrize("value", [32, -32, 1.5])
+def test_dac_code_rejects_values_out_of_range(value):
+    with pytest.raises(ValueError):
+        ctle.dac_code(value)
+
+
+def test_dac_shift_orders_and_references_value_zero():
+    values = np.arange(-31, 32)
+    outputs = 0.1 + 0.01 * values
+    shuffled = np.random.default_rng(3).permutation(63)
+    shift = ctle.dac_shift(values[shuffled], outputs[shuffled])
+    assert shift[31] == 0
+    assert shift[-1] == pytest.approx(0.31)
+    assert shift[0] == pytest.approx(-0.31)
+
+
+@pytest.mark.parametrize("values, outputs", [
+    (np.arange(-31, 31), np.zeros(62)),
+    (np.r_[np.arange(-31, 31), 30], np.zeros(63)),
+    (np.arange(-31, 32), np.r_[np.zeros(62), np.nan]),
+    (np.arange(-31, 32), np.zeros(62)),
+])
+def test_dac_shift_rejects_missing_or_garbled_values(values, outputs):
+    with pytest.raises(ValueError):
+        ctle.dac_shift(values, outputs)
+
+
+def test_dac_steps_of_a_compressing_curve():
+    values = np.arange(-31, 32)
+    shift = 0.3 * np.tanh(values / 20)
+    steps = ctle.dac_steps(shift)
+    assert steps["mean"] == pytest.approx(0.6 * np.tanh(31 / 20) / 62)
+    assert steps["largest"] == pytest.approx(0.3 * np.tanh(1 / 20), rel=1e-9)
+    assert steps["smallest"] == pytest.approx(0.3 * (np.tanh(31 / 20) - np.tanh(30 / 20)), rel=1e-9)
+    assert steps["smallest"] > 0
+
+
+def test_dac_steps_see_a_swapped_sign_and_a_step_back():
+    values = np.arange(-31, 32)
+    falling = ctle.dac_steps(-0.01 * values)
+    assert falling["mean"] == pytest.approx(-0.01) and falling["smallest"] < 0
+    kinked = 0.01 * values.astype(float)
+    kinked[40] -= 0.015
+    steps = ctle.dac_steps(kinked)
+    assert steps["smallest"] == pytest.approx(-0.005)
+    assert steps["largest"] == pytest.approx(0.025)
+    assert steps["dnl"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("shift", [np.zeros(63), np.linspace(0, 1, 62), np.r_[np.linspace(-1, 1, 62), np.inf]])
+def test_dac_steps_reject_flat_short_or_broken_shifts(shift):
+    with pytest.raises(ValueError):
+        ctle.dac_steps(shift)
+
+
+def test_largest_excursion_keeps_sign_in_either_order():
+    assert ctle.largest_excursion([0.500, 0.504, 0.493], 0.5) == pytest.approx(-0.007)
+    assert ctle.largest_excursion([0.493, 0.504, 0.500], 0.5) == pytest.approx(-0.007)
+    assert ctle.largest_excursion([0.509, 0.496, 0.500], 0.5) == pytest.approx(0.009)
+    assert ctle.largest_excursion([0.496, 0.509], 0.5) == pytest.approx(0.009)
+
+
+@pytest.mark.parametrize("levels, reference", [([], 0.5), ([0.5, np.nan], 0.5), ([0.5], np.nan)])
+def test_largest_excursion_rejects_broken_input(levels, reference):
+    with pytest.raises(ValueError):
+        ctle.largest_excursion(levels, reference)
+
+
+def test_dac_deck_sets_every_value_once(tmp_path):
+    values = {"vdd": 0.7, "res_scale": 1.0}
+    text = ctle.deck(values, tmp_path / "header.spice", ".subckt ctle\n.ends ctle\n", mode="dac")
+    assert text.count("\nop\n") == 63
+    assert "print dac_diff0 dac_cm0 dac_out0" in text and "print dac_diff62 dac_cm62 dac_out62" in text
+    first = text.index("print dac_diff0 ")
+    block = text[:first].splitlines()[-10:]
+    assert "alter voff5 dc = 0.7" in block and "alter voff0 dc = 0.7" in block
+    zero = text.index("print dac_diff31 ")
+    block = text[:zero].splitlines()[-10:]
+    assert all(f"alter voff{bit} dc = 0" in block for bit in range(6))
