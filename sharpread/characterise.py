@@ -32,6 +32,10 @@ GUARD = 2e-12
 PULSE_DFE = 8
 SUMMER_TRIM = 32
 CAL_CYCLES = 3
+# the offset dac, sign and magnitude
+OFFSET_BITS = 6
+OFFSET_TOP = (1 << OFFSET_BITS - 1) - 1
+OFFSET_VALUES = tuple(range(-OFFSET_TOP, OFFSET_TOP + 1))
 
 # clock run
 # from reset the DLL is within 1 ps of lock after 45 cycles at tt and 35 at ff, and its lock
@@ -255,14 +259,23 @@ def tap_code(segment, setting):
     return SETTINGS * segment + setting
 
 
-def front_end(deck, setting, dfe, trim):
+def offset_code(value):
+    """Register code of a signed offset dac value: sign in the top bit, magnitude below."""
+    if int(value) != value or abs(value) > OFFSET_TOP:
+        raise CharacteriseError(f"offset dac value {value} is outside -{OFFSET_TOP}..{OFFSET_TOP}")
+    value = int(value)
+    return (1 << OFFSET_BITS - 1 if value < 0 else 0) | abs(value)
+
+
+def front_end(deck, setting, dfe, trim, offset="0 0 0 0 0 0"):
     """Route, pad, termination, CTLE and both summers with their slicers for one CTLE setting.
 
     The far-end drivers follow ctl_v, ctl_a1 and ctl_a2. One summer has its tap held as if the
-    other slicer had decided 1 and the other as if it had decided 0.
+    other slicer had decided 1 and the other as if it had decided 0. offset names the CTLE offset
+    dac's six pins, msb first, at value 0 unless given.
     """
     prefix = f"s{setting}"
-    ctle = deck.levels(f"{prefix}_ctle", setting, 2)
+    ctle = deck.levels(f"{prefix}_ctle", setting, 2) + " " + offset
     for line in ("v", "a1", "a2"):
         deck.lines.append(f"xdrv_{prefix}_{line} ctl_{line} {prefix}_far_{line} 0 far_driver")
     deck.lines += [
@@ -320,7 +333,8 @@ def summer_deck(values, folder):
 
 
 def calibration_deck(values, folder):
-    """The four front ends with cal_en asserted from the operating point on and the pads idle.
+    """The four front ends with cal_en asserted from the operating point on, the pads idle and the
+    tap at code 0, as the logic calibrates.
 
     Asserting cal_en in the middle of the summer run steps the CTLE input by half the swing, and
     the boost networks then settle over nanoseconds, so the level is taken in a run of its own.
@@ -332,14 +346,80 @@ def calibration_deck(values, folder):
     deck.lines += ["vctl_v ctl_v 0 0", "vctl_a1 ctl_a1 0 0", "vctl_a2 ctl_a2 0 0", "vr_cal cal_en 0 {vdd}",
                    "vr_tap_high tap_high 0 {vdd}", "vr_tap_low tap_low 0 0"]
     trim = deck.levels("trim", SUMMER_TRIM, 6)
-    dfe = deck.levels("dfe", PULSE_DFE, 4)
+    dfe = deck.levels("dfe", 0, 4)
     for setting in range(SETTINGS):
         front_end(deck, setting, dfe, trim)
     return deck, stop
 
 
+def offset_deck(values, folder):
+    """One front end in calibration with an operating point at every offset dac value.
+
+    The dac moves only dc levels, so operating points serve. Each point starts from the one
+    before, and the slicers sit in whatever state the solver leaves them, which the summer
+    outputs do not see with the tap at code 0. The CTLE outputs are printed beside the summer
+    outputs.
+    """
+    deck = Deck(folder, values, "sharpread summer outputs against the CTLE offset dac")
+    deck.common()
+    deck.slicer_clocks(CAL_CYCLES * PERIOD)
+    deck.lines += ["vctl_v ctl_v 0 0", "vctl_a1 ctl_a1 0 0", "vctl_a2 ctl_a2 0 0", "vr_cal cal_en 0 {vdd}",
+                   "vr_tap_high tap_high 0 {vdd}", "vr_tap_low tap_low 0 0"]
+    trim = deck.levels("trim", SUMMER_TRIM, 6)
+    dfe = deck.levels("dfe", 0, 4)
+    offset = deck.levels("off", 0, OFFSET_BITS)
+    front_end(deck, SETTINGS - 1, dfe, trim, offset)
+    prefix = f"s{SETTINGS - 1}"
+    control = [".options klu", ".control"]
+    previous = None
+    for value in OFFSET_VALUES:
+        code = offset_code(value)
+        control += deck.alter("off", code, OFFSET_BITS, previous)
+        previous = code
+        name = f"{'m' if value < 0 else 'p'}{abs(value):02d}"
+        control += ["op", f"let one_{name} = v({prefix}_one_p)-v({prefix}_one_n)",
+                    f"let zero_{name} = v({prefix}_zero_p)-v({prefix}_zero_n)",
+                    f"let ctle_{name} = v({prefix}_cp)-v({prefix}_cn)", f"print one_{name} zero_{name} ctle_{name}"]
+    control += [".endc", ".end"]
+    return deck, control
+
+
+def offset_shifts(log):
+    """Shift of every offset dac value against value 0, referred to the slicer input.
+
+    Each shift is the CTLE output's change times the summers' small-signal gain about value 0
+    (mean of both summers, from values -1 and +1). In use the dac cancels an offset and leaves the
+    summers near balance, so this is the step it makes there. The nominal summer outputs
+    themselves saturate within ten values of 0, because nothing opposes the dac.
+    """
+    names = []
+    for value in OFFSET_VALUES:
+        name = f"{'m' if value < 0 else 'p'}{abs(value):02d}"
+        names += [f"one_{name}", f"zero_{name}", f"ctle_{name}"]
+    found = spice.measures(log, names)
+    summer, ctle = [], []
+    for value in OFFSET_VALUES:
+        name = f"{'m' if value < 0 else 'p'}{abs(value):02d}"
+        summer.append((found[f"one_{name}"] + found[f"zero_{name}"]) / 2)
+        ctle.append(found[f"ctle_{name}"])
+    summer, ctle = np.asarray(summer), np.asarray(ctle)
+    middle = OFFSET_VALUES.index(0)
+    spread = ctle[middle + 1] - ctle[middle - 1]
+    if spread <= 0:
+        raise CharacteriseError("the offset dac does not move the CTLE output up with its value")
+    gain = (summer[middle + 1] - summer[middle - 1]) / spread
+    if gain <= 0:
+        raise CharacteriseError(f"the summers' gain about dac value 0 is {gain:.3f}, not positive")
+    shifts = (ctle - ctle[middle]) * gain
+    if np.any(np.diff(shifts) <= 0):
+        worst = int(np.argmin(np.diff(shifts)))
+        raise CharacteriseError(f"the offset dac is not monotonic: {shifts[worst] * 1e3:.2f} mV at value "
+                                f"{OFFSET_VALUES[worst]}, {shifts[worst + 1] * 1e3:.2f} mV at the next")
+    return {"value": list(OFFSET_VALUES), "shift_v": [float(value) for value in shifts], "summer_gain": float(gain)}
+
+
 def calibration_levels(table, stop):
-    """Summer output with cal_en asserted per setting, the mean of the tap held each way."""
+    """Summer output with cal_en asserted per setting, the mean of both summers."""
     levels = []
     for setting in range(SETTINGS):
         prefix = f"s{setting}"
@@ -600,6 +680,13 @@ def validate(responses):
         for key in ("clk_s", "clkb_s"):
             if np.any(np.asarray(edges[key]) < 0) or np.any(np.asarray(edges[key]) >= period):
                 raise CharacteriseError(f"clock {key} is not reduced into one period")
+        offset = responses["ctle_offset"]
+        if [int(value) for value in offset["value"]] != list(OFFSET_VALUES):
+            raise CharacteriseError(f"ctle_offset values must run from -{OFFSET_TOP} to {OFFSET_TOP} in order")
+        _check_list("ctle_offset shift_v", offset["shift_v"], len(OFFSET_VALUES))
+        shifts = np.asarray(offset["shift_v"], dtype=float)
+        if shifts[OFFSET_VALUES.index(0)] != 0 or np.any(np.diff(shifts) <= 0):
+            raise CharacteriseError("ctle_offset shift_v must be 0 at value 0 and rise with the value")
         trim = responses["trim"]
         _check_list("trim code", trim["code"], len(trim["code"]))
         _check_list("trim threshold_v", trim["threshold_v"], len(trim["code"]))
@@ -616,7 +703,7 @@ def _rounded(value, digits):
     return round(float(value), digits)
 
 
-def assemble(values, settings, edges, trim):
+def assemble(values, settings, edges, trim, offset):
     corner = {key: values[key] for key in ("name", "process", "vdd", "temp", "res_scale", "cap_scale", "wire_cap")}
     responses = {
         "generator": GENERATOR,
@@ -640,6 +727,7 @@ def assemble(values, settings, edges, trim):
             "dcc_ctrl_v": _rounded(edges["dcc_ctrl_v"], 5),
         },
         "trim": {"code": [int(code) for code in trim["code"]], "threshold_v": _rounded(trim["threshold_v"], 6)},
+        "ctle_offset": {"value": list(offset["value"]), "shift_v": _rounded(offset["shift_v"], 6)},
     }
     return validate(responses)
 
@@ -676,6 +764,13 @@ def run_calibration(values, folder, cpu):
     return calibration_levels(table, stop)
 
 
+def run_offset(values, folder, cpu):
+    deck, control = offset_deck(values, Path(folder) / "offset")
+    log = spice.run("\n".join(deck.lines + control) + "\n", deck.folder, "offset")
+    cpu["offset"] = analysis_seconds(log)
+    return offset_shifts(log)
+
+
 def run_trim(values, folder, operating, cpu):
     centres = dict.fromkeys(TRIM_CODES, 0.0)
     for name, (low, high, cycles), both_ways in (("coarse", TRIM_COARSE, False), ("fine", TRIM_FINE, True)):
@@ -704,20 +799,20 @@ def characterise(values, folder, jobs=None):
         for entry, level in zip(settings, run_calibration(values, folder, cpu)):
             entry["cal_v"] = level
         operating["tap"] = float(settings[0]["tap_v"][PULSE_DFE])
-        return settings, run_trim(values, folder, operating, cpu)
+        return settings, run_trim(values, folder, operating, cpu), run_offset(values, folder, cpu)
 
     if jobs == 1:
-        settings, trim = front()
+        settings, trim, offset = front()
         edges, checks = run_clock(values, folder, cpu)
     else:
         # one init file for both runs, so they do not race to write it
         os.environ.setdefault("SPICE_USERINIT_DIR", spice._init_dir())
         with ThreadPoolExecutor(max_workers=1) as pool:
             clocked = pool.submit(run_clock, values, folder, cpu)
-            settings, trim = front()
+            settings, trim, offset = front()
             edges, checks = clocked.result()
 
-    responses = assemble(values, settings, edges, trim)
+    responses = assemble(values, settings, edges, trim, offset)
     (folder / "responses.json").write_text(json.dumps(responses, separators=(",", ":")) + "\n")
     checks["trim_hysteresis_v"] = trim["hysteresis_v"]
     (folder / "checks.json").write_text(json.dumps({**checks, "cpu_s": cpu}, indent=1) + "\n")
@@ -741,6 +836,9 @@ def summary(responses):
     lines.append(f"clock: duty error worst {np.max(np.abs(duty)) * 100:.2f} %, codes {linearity['codes']}, "
                  f"INL {linearity['inl_deg']:.2f} deg, DNL {linearity['dnl_deg']:.2f} deg, "
                  f"clk at code 0 {edges['clk_s'][0] * 1e12:.2f} ps, dll_ctrl {edges['dll_ctrl_v']:.4f} V")
+    offset = np.asarray(responses["ctle_offset"]["shift_v"])
+    lines.append(f"ctle offset dac: {offset[0] * 1e3:.1f} to {offset[-1] * 1e3:.1f} mV at the slicer input, "
+                 f"step {np.min(np.diff(offset)) * 1e3:.2f} to {np.max(np.diff(offset)) * 1e3:.2f} mV")
     lines.append(f"trim: step {np.mean(steps) * 1e3:.2f} mV per code (from {np.min(steps) * 1e3:.2f} to "
                  f"{np.max(steps) * 1e3:.2f}), threshold {trim['threshold_v'][0] * 1e3:.1f} mV at code "
                  f"{trim['code'][0]} to {trim['threshold_v'][-1] * 1e3:.1f} mV at code {trim['code'][-1]}")

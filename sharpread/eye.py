@@ -29,19 +29,14 @@ def margins(time, wave, edges, classes, offsets, threshold):
     return np.minimum(sample[:, ones].min(axis=1) - threshold, threshold - sample[:, ~ones].max(axis=1))
 
 
-def sampled_eye(time, wave, edges, bits, launch, unit, threshold, span=16, step=0.25e-12):
-    """Eye height and width of one slicer at its own clock edges, about its threshold.
+def decided_bits(time, wave, edges, bits, launch, unit, threshold, span=16):
+    """The pattern bit each edge decides, and the decision latency in bits.
 
     edges are the slicer's sampling instants, and bit n of bits is launched at launch + n*unit. The
     bit an edge decides is bits[floor((edge - launch)/unit) - latency]. Every latency from 0 to
-    span - 1 is tried, and the one with the most correct decisions at the edges is kept (of equal
-    counts, the shortest). At the kept latency every edge must decide a bit of the pattern.
-
-    The height is twice the smaller of (lowest one less threshold) and (threshold less highest
-    zero) at the edges, negative when the eye is shut. The width is twice the shorter time from the
-    edges to the nearest offset, earlier or later, at which a one falls to the threshold or a zero
-    rises to it, so a late or early clock narrows it by twice its error. It is 0 when the eye is
-    shut at the edges. Returns (height in volts, width in units, latency in bits).
+    span - 1 is tried, and the one with the most correct decisions at the edges about threshold is
+    kept (of equal counts, the shortest). At the kept latency every edge must decide a bit of the
+    pattern.
     """
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
@@ -58,7 +53,6 @@ def sampled_eye(time, wave, edges, bits, launch, unit, threshold, span=16, step=
     if edges.min() < time[0] + 1.5 * unit or edges.max() > time[-1] - 1.5 * unit:
         raise EyeError("sampling edges run outside the waveform")
 
-    # decision latency
     levels = np.interp(edges, time, wave) > threshold
     position = np.floor((edges - launch) / unit).astype(int)
     best = None
@@ -72,7 +66,20 @@ def sampled_eye(time, wave, edges, bits, launch, unit, threshold, span=16, step=
     index = position - latency
     if index.min() < 0 or index.max() >= bits.size:
         raise EyeError(f"at latency {latency} some edges decide no bit of the pattern")
-    classes = bits[index]
+    return bits[index], latency
+
+
+def sampled_eye(time, wave, edges, bits, launch, unit, threshold, span=16, step=0.25e-12):
+    """Eye height and width of one slicer at its own clock edges, about its threshold.
+
+    The bits the edges decide come from decided_bits. The height is twice the smaller of (lowest
+    one less threshold) and (threshold less highest zero) at the edges, negative when the eye is
+    shut. The width is twice the shorter time from the edges to the nearest offset, earlier or
+    later, at which a one falls to the threshold or a zero rises to it, so a late or early clock
+    narrows it by twice its error. It is 0 when the eye is shut at the edges. Returns (height in
+    volts, width in units, latency in bits).
+    """
+    classes, latency = decided_bits(time, wave, edges, bits, launch, unit, threshold, span)
 
     # height at the edges, width about them
     count = int(np.ceil(1.5 * unit / step))
@@ -91,6 +98,22 @@ def sampled_eye(time, wave, edges, bits, launch, unit, threshold, span=16, step=
     after = offsets[right - 1] + step * margin[right - 1] / (margin[right - 1] - margin[right])
     before = offsets[left + 1] - step * margin[left + 1] / (margin[left + 1] - margin[left])
     return height, 2 * min(after, -before) / unit, latency
+
+
+def eye_centre(time, wave, edges, bits, launch, unit, threshold, span=16):
+    """Centre and opening of the eye at the edges, free of any threshold.
+
+    The centre is the mean of the lowest one and the highest zero at the edges and the opening
+    their difference, so the height about a threshold equals the opening less twice the distance
+    from the threshold to the centre. The threshold only sets which bit each edge decides.
+    """
+    classes, _ = decided_bits(time, wave, edges, bits, launch, unit, threshold, span)
+    sample = np.interp(np.asarray(edges, dtype=float), np.asarray(time, dtype=float), np.asarray(wave, dtype=float))
+    ones = classes.astype(bool)
+    if ones.all() or not ones.any():
+        raise EyeError("the sampled bits hold only one value")
+    low, high = sample[ones].min(), sample[~ones].max()
+    return (low + high) / 2, low - high
 
 
 def energy_per_bit(time, current, voltage, start, stop, rate):

@@ -51,7 +51,8 @@ OPTIONS = ".options klu reltol=2e-3"
 RECEIVER = ("xclock.", "xlane.", "xvref.", "xbias.", "vref", "nbias", "ph0", "ph90", "ph180", "ph270", "locked",
             "dll_ctrl", "dcc_ctrl", "data", "clk_div")
 
-REGISTERS = (("pi", "pi", 5), ("ctle", "ctle", 2), ("dfe", "dfe", 4), ("trim_even", "te", 6), ("trim_odd", "to", 6))
+REGISTERS = (("pi", "pi", 5), ("ctle", "ctle", 2), ("dfe", "dfe", 4), ("trim_even", "te", 6), ("trim_odd", "to", 6),
+             ("ctle_offset", "co", 6))
 
 
 class LaneError(RuntimeError):
@@ -334,14 +335,17 @@ def measure(table, vdd, victim, launch, stop, thresholds):
     tap_error = clock.tap_error(reference, feedback, PERIOD, settle_from)
     received = recover(table, vdd, settle_from)
     _, errors, compared = prbs.align(received, victim, period=127, minimum=MIN_BITS)
-    heights, widths = [], []
+    heights, widths, openings, centres = [], [], [], {}
     for path, edge, threshold in (("even", "v(xlane.clk)", thresholds[0]), ("odd", "v(xlane.clkb)", thresholds[1])):
         edges = eye.crossings(time, table[edge], vdd / 2, rising=True)
         edges = edges[(edges > settle_from) & (edges < launch + victim.size * UNIT)]
         wave = table[f"v(xlane.sum_{path}_p)"] - table[f"v(xlane.sum_{path}_n)"]
         height, width, _ = eye.sampled_eye(time, wave, edges, victim, launch, UNIT, threshold)
+        centre, opening = eye.eye_centre(time, wave, edges, victim, launch, UNIT, threshold)
         heights.append(height)
         widths.append(width)
+        openings.append(opening)
+        centres[f"eye_centre_{path}_mv"] = (centre - threshold) * 1e3
     own = eye.energy_per_bit(time, -table["i(vdd)"], vdd, settle_from, stop - UNIT, RATE)
     shared = eye.energy_per_bit(time, -table["i(vshared)"], vdd, settle_from, stop - UNIT, RATE)
     return {
@@ -351,6 +355,8 @@ def measure(table, vdd, victim, launch, stop, thresholds):
         "eye_width_ui": min(widths),
         "eye_height_even_mv": heights[0] * 1e3,
         "eye_height_odd_mv": heights[1] * 1e3,
+        "eye_opening_mv": min(openings) * 1e3,
+        **centres,
         "energy_pj_per_bit": (own + shared) * 1e12,
         "energy_byte_pj_per_bit": (own + shared / 8) * 1e12,
         "dll_tap_error_ps": tap_error * 1e12,
@@ -379,9 +385,11 @@ def model_bench(values, folder):
     first = trained["lanes"][0]
     if (first["ctle"], first["dfe"]) != (ctle, dfe):
         raise LaneError(f"training used CTLE {first['ctle']} and DFE {first['dfe']}, the model chose {ctle} and {dfe}")
-    codes = {"ctle": ctle, "dfe": dfe, "pi": first["pi"], "trim_even": first["trim_even"], "trim_odd": first["trim_odd"]}
+    codes = {"ctle": ctle, "dfe": dfe, "pi": first["pi"], "trim_even": first["trim_even"], "trim_odd": first["trim_odd"],
+             "ctle_offset": first["ctle_offset"]}
 
-    lines = model.report(corner, ctle, dfe, codes["pi"], (codes["trim_even"], codes["trim_odd"]))
+    lines = model.report(corner, ctle, dfe, codes["pi"], (codes["trim_even"], codes["trim_odd"]),
+                         ctle_offset=codes["ctle_offset"])
     lines.append(f"training_us = {trained['training_us']:.3f}")
     return responses, corner, codes, delays, lines
 
@@ -399,7 +407,7 @@ def lane_bench(values, folder, responses, corner, codes, delays, plot=None):
 
     # the model on the lane's own patterns
     height, width = model.pattern_eye(corner, codes["ctle"], codes["dfe"], codes["pi"], trims, victim,
-                                      (first, second), delays, skip=SKIP_BITS)
+                                      (first, second), delays, skip=SKIP_BITS, ctle_offset=codes["ctle_offset"])
     figures["model_eye_height_mv"] = height * 1e3
     figures["model_eye_width_ui"] = width
     figures["model_eye_error_pct"] = model_eye_error(height, figures["eye_height_mv"] / 1e3)
@@ -435,7 +443,8 @@ def main(argv=None):
     record = {"corner": values["name"], "codes": codes, "aggressor_delays_ps": [delay * 1e12 for delay in delays],
               "figures": figures}
     (folder / "lane.json").write_text(json.dumps(record, indent=2, default=float))
-    print(f"# codes: ctle {codes['ctle']} dfe {codes['dfe']} pi {codes['pi']} trims {codes['trim_even']} {codes['trim_odd']}, "
+    print(f"# codes: ctle {codes['ctle']} dfe {codes['dfe']} pi {codes['pi']} trims {codes['trim_even']} {codes['trim_odd']} "
+          f"ctle offset {codes['ctle_offset']}, "
           f"aggressor delays {delays[0] * 1e12:.1f} and {delays[1] * 1e12:.1f} ps")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -227,7 +227,8 @@ def good_responses():
     edges = {"clk_s": known_phase(np.arange(32)), "clkb_s": np.mod(known_phase(np.arange(32)) + PERIOD / 2, PERIOD),
              "dll_ctrl_v": 0.4, "dcc_ctrl_v": np.full(32, 0.3)}
     trim = {"code": [0, 32, 63], "threshold_v": [0.11, 0.0, -0.11]}
-    return characterise.assemble(spice.corner("tt"), settings, edges, trim)
+    offset = {"value": list(range(-31, 32)), "shift_v": [0.0095 * value for value in range(-31, 32)]}
+    return characterise.assemble(spice.corner("tt"), settings, edges, trim, offset)
 
 
 def test_assembled_responses_round_trip(tmp_path):
@@ -249,6 +250,11 @@ def test_assembled_responses_round_trip(tmp_path):
     lambda data: data["settings"].pop(),
     lambda data: data["settings"][0]["crosstalk_v"].pop(),
     lambda data: data["trim"].__setitem__("code", [0, 63, 32]),
+    lambda data: data.pop("ctle_offset"),
+    lambda data: data["ctle_offset"]["shift_v"].pop(),
+    lambda data: data["ctle_offset"]["shift_v"].__setitem__(31, 0.001),
+    lambda data: data["ctle_offset"]["shift_v"].__setitem__(40, data["ctle_offset"]["shift_v"][38]),
+    lambda data: data["ctle_offset"]["value"].reverse(),
 ])
 def test_damaged_responses_fail(damage):
     data = json.loads(json.dumps(good_responses()))
@@ -349,3 +355,50 @@ def test_trim_rising_ramp_alone():
     found = characterise.trim_fields(table, plan, VDD, dict.fromkeys(characterise.TRIM_CODES, 0.0))
     assert found["threshold_v"] == pytest.approx(np.full(9, -0.007), abs=0.04 / 20)
     assert found["hysteresis_v"] == pytest.approx(np.zeros(9))
+
+
+def test_offset_code_is_sign_and_magnitude():
+    assert characterise.offset_code(0) == 0
+    assert characterise.offset_code(5) == 5
+    assert characterise.offset_code(-5) == 32 + 5
+    assert characterise.offset_code(-31) == 63
+    for bad in (32, -32, 1.5):
+        with pytest.raises(CharacteriseError):
+            characterise.offset_code(bad)
+
+
+def offset_log(level, gain=lambda value: 1.5):
+    """A log of the offset sweep: CTLE output level(value), summers gain(value) times it, off by 2 and -4 mV."""
+    lines = []
+    for value in characterise.OFFSET_VALUES:
+        name = f"{'m' if value < 0 else 'p'}{abs(value):02d}"
+        out = gain(value) * level(value)
+        lines += [f"one_{name} = {out + 0.002:.6e}", f"zero_{name} = {out - 0.004:.6e}",
+                  f"ctle_{name} = {level(value):.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_offset_shifts_are_referred_through_the_small_signal_gain():
+    # 6 mV a step with a 2 mV bump at the sign change, on a level of -1 mV, through a summer of gain
+    # 1.5 that saturates beyond value 10, which must not show in the table
+    level = lambda value: -0.001 + 0.006 * value + (0.002 if value > 0 else 0.0)
+    saturating = lambda value: 1.5 if abs(value) <= 10 else 1.5 * 10 / abs(value)
+    table = characterise.offset_shifts(offset_log(level, saturating))
+    assert table["value"][0] == -31 and table["value"][-1] == 31
+    assert table["summer_gain"] == pytest.approx(1.5, abs=1e-4)
+    assert table["shift_v"][31] == 0.0
+    assert table["shift_v"][32] == pytest.approx(1.5 * 0.008, abs=1e-6)
+    assert table["shift_v"][0] == pytest.approx(-1.5 * 0.186, abs=1e-5)
+    assert table["shift_v"][-1] == pytest.approx(1.5 * 0.188, abs=1e-5)
+
+
+def test_offset_shifts_fail_when_the_dac_turns_back_or_a_value_is_missing():
+    with pytest.raises(CharacteriseError, match="not monotonic"):
+        characterise.offset_shifts(offset_log(lambda value: 0.009 * value - (0.02 if value == 7 else 0.0)))
+    with pytest.raises(CharacteriseError, match="CTLE output up"):
+        characterise.offset_shifts(offset_log(lambda value: -0.009 * value))
+    with pytest.raises(CharacteriseError, match="gain"):
+        characterise.offset_shifts(offset_log(lambda value: 0.009 * value, lambda value: -1.0))
+    log = offset_log(lambda value: 0.009 * value)
+    with pytest.raises(spice.SimulationError, match="p17"):
+        characterise.offset_shifts(log.replace("ctle_p17", "ctle_q17"))

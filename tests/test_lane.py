@@ -9,7 +9,7 @@ from model_synthetic import synthetic_responses
 from sharpread import characterise, lane, model, spice, training
 
 VDD = 0.7
-CODES = {"pi": 19, "ctle": 2, "dfe": 9, "trim_even": 63, "trim_odd": 0}
+CODES = {"pi": 19, "ctle": 2, "dfe": 9, "trim_even": 63, "trim_odd": 0, "ctle_offset": 32 + 5}
 TRIM = {"code": [0, 16, 32, 48, 63], "threshold_v": [0.12, 0.06, 0.0, -0.06, -0.12]}
 
 
@@ -22,6 +22,7 @@ def test_register_levels_follow_the_codes_msb_first():
     assert [levels[f"dfe{bit}"] for bit in range(3, -1, -1)] == [VDD, 0, 0, VDD]
     assert all(levels[f"te{bit}"] == VDD for bit in range(6))
     assert all(levels[f"to{bit}"] == 0 for bit in range(6))
+    assert [levels[f"co{bit}"] for bit in range(5, -1, -1)] == [VDD, 0, 0, VDD, 0, VDD]
 
 
 def test_register_levels_in_the_port_order_of_the_lane():
@@ -42,7 +43,7 @@ def test_deck_drives_the_lane_with_the_codes(tmp_path):
     assert instance.split()[9:14] == ["pi4", "pi3", "pi2", "pi1", "pi0"]
 
 
-@pytest.mark.parametrize("change", [{"pi": 32}, {"trim_odd": -1}, {"dfe": 2.5}, {"ctle": 4}])
+@pytest.mark.parametrize("change", [{"pi": 32}, {"trim_odd": -1}, {"dfe": 2.5}, {"ctle": 4}, {"ctle_offset": 64}])
 def test_register_levels_reject_a_value_out_of_range(change):
     with pytest.raises(lane.LaneError):
         lane.register_levels({**CODES, **change}, VDD)
@@ -182,10 +183,11 @@ def stand_ins(monkeypatch, lane_codes):
 
 def test_model_bench_prints_the_margin_at_the_trained_codes(monkeypatch, tmp_path):
     ctle, dfe = model.choose_settings(synthetic_responses())
-    stand_ins(monkeypatch, {"pi": 8, "trim_even": 31, "trim_odd": 32, "word_slip": 0, "ctle": ctle, "dfe": dfe})
+    stand_ins(monkeypatch, {"pi": 8, "trim_even": 31, "trim_odd": 32, "word_slip": 0, "ctle": ctle, "dfe": dfe,
+                            "ctle_offset": 34})
     _, _, codes, delays, lines = lane.model_bench({"name": "tt"}, tmp_path)
     printed = dict(line.split(" = ") for line in lines)
-    assert codes == {"ctle": ctle, "dfe": dfe, "pi": 8, "trim_even": 31, "trim_odd": 32}
+    assert codes == {"ctle": ctle, "dfe": dfe, "pi": 8, "trim_even": 31, "trim_odd": 32, "ctle_offset": 34}
     assert int(printed["pi_code"]) == 8
     assert float(printed["training_us"]) == pytest.approx(6.0)
     assert {"margin_ui", "margin_eye_width_ui", "crosstalk_closure_pct"} <= set(printed)
@@ -193,7 +195,8 @@ def test_model_bench_prints_the_margin_at_the_trained_codes(monkeypatch, tmp_pat
 
 
 def test_model_bench_fails_when_training_used_other_settings(monkeypatch, tmp_path):
-    stand_ins(monkeypatch, {"pi": 8, "trim_even": 31, "trim_odd": 32, "word_slip": 0, "ctle": 0, "dfe": 15})
+    stand_ins(monkeypatch, {"pi": 8, "trim_even": 31, "trim_odd": 32, "word_slip": 0, "ctle": 0, "dfe": 15,
+                            "ctle_offset": 0})
     with pytest.raises(lane.LaneError):
         lane.model_bench({"name": "tt"}, tmp_path)
 

@@ -269,3 +269,25 @@ def test_fatal_lines_of_a_log():
     assert spice.fatal_line("Error: unknown subckt: x1 a b inv\n") is not None
     paused = "condition met: stop at 1e-9\ndoAnalyses: Simulation interrupted\nNo. of Data Rows : 5\n"
     assert spice.fatal_line(paused) is None
+
+
+def test_eye_centre_follows_the_levels_not_the_threshold():
+    time, wave, edges, bits, launch = synthetic(amplitude=0.05)
+    centre, opening = eye.eye_centre(time, wave + 0.03, edges, bits, launch, UNIT, 0.31)
+    assert centre == pytest.approx(0.33, abs=1e-3)
+    assert opening == pytest.approx(0.1, abs=1e-3)
+    centre, opening = eye.eye_centre(time, wave - 0.03, edges, bits, launch, UNIT, 0.29)
+    assert centre == pytest.approx(0.27, abs=1e-3)
+    height, _, _ = eye.sampled_eye(time, wave - 0.03, edges, bits, launch, UNIT, 0.29)
+    assert height == pytest.approx(opening - 2 * abs(0.29 - centre), abs=1e-3)
+
+
+def test_eye_centre_sees_the_post_cursor_and_fails_on_one_valued_bits():
+    time, wave, edges, bits, launch = synthetic(amplitude=0.1, post=0.02)
+    centre, opening = eye.eye_centre(time, wave, edges, bits, launch, UNIT, 0.3)
+    assert centre == pytest.approx(0.3, abs=1e-3)
+    assert opening == pytest.approx(0.2 - 2 * 0.02, abs=2e-3)
+    with pytest.raises(eye.EyeError):
+        eye.eye_centre(time, wave, edges, np.ones_like(bits), launch, UNIT, 0.3)
+    with pytest.raises(eye.EyeError):
+        eye.eye_centre(time, wave[:-1], edges, bits, launch, UNIT, 0.3)
