@@ -1,4 +1,6 @@
-module byte_receiver (
+module byte_receiver #(
+    parameter logic [5:0] CTLE_OFFSET_RESET = 6'd0
+) (
     input  logic         clk,
     input  logic         reset_n,
 
@@ -14,6 +16,7 @@ module byte_receiver (
     output logic [39:0]  pi_code,
     output logic [47:0]  trim_even,
     output logic [47:0]  trim_odd,
+    output logic [47:0]  ctle_offset,
     output logic         cal_en,
     output logic [1:0]   ctle_code,
     output logic [3:0]   dfe_code,
@@ -27,6 +30,7 @@ module byte_receiver (
 
     logic         core_reset_n;
 
+    logic [3:0]   dfe_register;
     logic         start;
     logic [3:0]   skip;
     logic         prbs_loopback;
@@ -34,6 +38,7 @@ module byte_receiver (
     logic [39:0]  pi_register;
     logic [47:0]  trim_even_register;
     logic [47:0]  trim_odd_register;
+    logic [47:0]  ctle_offset_register;
     logic [31:0]  slip_register;
     logic [23:0]  delay_register;
 
@@ -44,15 +49,16 @@ module byte_receiver (
     logic [2:0]   step;
     logic [15:0]  failed_slicers;
     logic [7:0]   failed_lanes;
-    logic         drive_trims;
+    logic         drive_thresholds;
     logic         drive_pi;
     logic         drive_slip;
     logic [47:0]  trained_trim_even;
     logic [47:0]  trained_trim_odd;
+    logic [47:0]  trained_ctle_offset;
     logic [39:0]  trained_pi;
     logic [31:0]  trained_slip;
     logic [23:0]  trained_delay;
-    logic         commit_trims;
+    logic         commit_thresholds;
     logic         commit_pi;
     logic         commit_slip;
     logic         sequencer_cal_en;
@@ -154,7 +160,9 @@ module byte_receiver (
         .valid(generator_valid)
     );
 
-    register_block registers (
+    register_block #(
+        .CTLE_OFFSET_RESET(CTLE_OFFSET_RESET)
+    ) registers (
         .clk(clk),
         .reset_n(core_reset_n),
         .reg_write(reg_write),
@@ -163,7 +171,7 @@ module byte_receiver (
         .reg_write_data(reg_write_data),
         .reg_read_data(reg_read_data),
         .ctle_code(ctle_code),
-        .dfe_code(dfe_code),
+        .dfe_code(dfe_register),
         .start(start),
         .skip(skip),
         .prbs_loopback(prbs_loopback),
@@ -171,6 +179,7 @@ module byte_receiver (
         .pi_register(pi_register),
         .trim_even_register(trim_even_register),
         .trim_odd_register(trim_odd_register),
+        .ctle_offset_register(ctle_offset_register),
         .slip_register(slip_register),
         .delay_register(delay_register),
         .busy(busy),
@@ -180,11 +189,12 @@ module byte_receiver (
         .step(step),
         .failed_slicers(failed_slicers),
         .failed_lanes(failed_lanes),
-        .commit_trims(commit_trims),
+        .commit_thresholds(commit_thresholds),
         .commit_pi(commit_pi),
         .commit_slip(commit_slip),
         .trained_trim_even(trained_trim_even),
         .trained_trim_odd(trained_trim_odd),
+        .trained_ctle_offset(trained_ctle_offset),
         .trained_pi(trained_pi),
         .trained_slip(trained_slip),
         .trained_delay(trained_delay),
@@ -204,6 +214,7 @@ module byte_receiver (
         .errors_valid(lane_errors_valid),
         .trim_even_register(trim_even_register),
         .trim_odd_register(trim_odd_register),
+        .ctle_offset_register(ctle_offset_register),
         .pi_register(pi_register),
         .slip_register(slip_register),
         .delay_register(delay_register),
@@ -216,32 +227,37 @@ module byte_receiver (
         .failed_lanes(failed_lanes),
         .cal_en(sequencer_cal_en),
         .pattern_select(sequencer_pattern),
-        .drive_trims(drive_trims),
+        .drive_thresholds(drive_thresholds),
         .drive_pi(drive_pi),
         .drive_slip(drive_slip),
         .trim_even(trained_trim_even),
         .trim_odd(trained_trim_odd),
+        .ctle_offset(trained_ctle_offset),
         .pi_code(trained_pi),
         .word_slip(trained_slip),
         .word_delay(trained_delay),
-        .commit_trims(commit_trims),
+        .commit_thresholds(commit_thresholds),
         .commit_pi(commit_pi),
         .commit_slip(commit_slip)
     );
 
-    // lane codes leave on registers
+    // lane codes leave on registers, and the tap is off for as long as cal_en is asserted
     always_ff @(posedge clk or negedge core_reset_n) begin
         if (!core_reset_n) begin
             pi_code <= '0;
             trim_even <= {8{6'd32}};
             trim_odd <= {8{6'd32}};
+            ctle_offset <= {8{CTLE_OFFSET_RESET}};
             cal_en <= 1'b0;
+            dfe_code <= '0;
             pattern_select <= 1'b0;
         end else begin
             pi_code <= drive_pi || commit_pi ? trained_pi : pi_register;
-            trim_even <= drive_trims || commit_trims ? trained_trim_even : trim_even_register;
-            trim_odd <= drive_trims || commit_trims ? trained_trim_odd : trim_odd_register;
+            trim_even <= drive_thresholds || commit_thresholds ? trained_trim_even : trim_even_register;
+            trim_odd <= drive_thresholds || commit_thresholds ? trained_trim_odd : trim_odd_register;
+            ctle_offset <= drive_thresholds || commit_thresholds ? trained_ctle_offset : ctle_offset_register;
             cal_en <= sequencer_cal_en;
+            dfe_code <= sequencer_cal_en ? 4'd0 : dfe_register;
             pattern_select <= sequencer_pattern;
         end
     end

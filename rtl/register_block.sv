@@ -1,4 +1,6 @@
-module register_block (
+module register_block #(
+    parameter logic [5:0] CTLE_OFFSET_RESET = 6'd0
+) (
     input  logic         clk,
     input  logic         reset_n,
 
@@ -17,6 +19,7 @@ module register_block (
     output logic [39:0]  pi_register,
     output logic [47:0]  trim_even_register,
     output logic [47:0]  trim_odd_register,
+    output logic [47:0]  ctle_offset_register,
     output logic [31:0]  slip_register,
     output logic [23:0]  delay_register,
 
@@ -28,11 +31,12 @@ module register_block (
     input  logic [15:0]  failed_slicers,
     input  logic [7:0]   failed_lanes,
 
-    input  logic         commit_trims,
+    input  logic         commit_thresholds,
     input  logic         commit_pi,
     input  logic         commit_slip,
     input  logic [47:0]  trained_trim_even,
     input  logic [47:0]  trained_trim_odd,
+    input  logic [47:0]  trained_ctle_offset,
     input  logic [39:0]  trained_pi,
     input  logic [31:0]  trained_slip,
     input  logic [23:0]  trained_delay,
@@ -54,6 +58,7 @@ module register_block (
     localparam logic [7:0] ADDRESS_SLIP          = 8'h20;
     localparam logic [7:0] ADDRESS_DELAY         = 8'h28;
     localparam logic [7:0] ADDRESS_ERRORS        = 8'h30;
+    localparam logic [7:0] ADDRESS_CTLE_OFFSET   = 8'h38;
 
     logic [15:0] prbs_errors [0:7];
     logic        prbs_enable;
@@ -74,6 +79,7 @@ module register_block (
             pi_register <= '0;
             trim_even_register <= {8{6'd32}};
             trim_odd_register <= {8{6'd32}};
+            ctle_offset_register <= {8{CTLE_OFFSET_RESET}};
             slip_register <= '0;
             delay_register <= '0;
         end else begin
@@ -104,11 +110,14 @@ module register_block (
                         slip_register[4*lane +: 4] <= reg_write_data[3:0];
                     if (reg_address[7:3] == ADDRESS_DELAY[7:3])
                         delay_register[3*lane +: 3] <= reg_write_data[2:0];
+                    if (reg_address[7:3] == ADDRESS_CTLE_OFFSET[7:3])
+                        ctle_offset_register[6*lane +: 6] <= reg_write_data[5:0];
                 end
             end
-            if (commit_trims) begin
+            if (commit_thresholds) begin
                 trim_even_register <= trained_trim_even;
                 trim_odd_register <= trained_trim_odd;
+                ctle_offset_register <= trained_ctle_offset;
             end
             if (commit_pi)
                 pi_register <= trained_pi;
@@ -163,6 +172,8 @@ module register_block (
                 reg_read_data <= {13'd0, delay_register[3*lane +: 3]};
             if (reg_address[7:3] == ADDRESS_ERRORS[7:3])
                 reg_read_data <= prbs_errors[lane];
+            if (reg_address[7:3] == ADDRESS_CTLE_OFFSET[7:3])
+                reg_read_data <= {10'd0, ctle_offset_register[6*lane +: 6]};
         end
     end
 

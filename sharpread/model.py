@@ -10,7 +10,9 @@ offset the lowest one and the highest zero are
     zero_high = baseline + tap      + sum(max(0, h_k)) + sum(max(0, g))
 
 over the victim cursors h_k (k != 0, h1 less twice the tap) and every aggressor cursor g, and the two halves of the eye against a threshold are one_low - threshold and threshold - zero_high.
-They are kept apart, so a signal mid-level away from the threshold costs margin.
+They are kept apart, so a signal mid-level away from the threshold costs margin. The lane's CTLE
+offset DAC raises both paths' levels by its shift from the responses' "ctle_offset" table, so a
+threshold in signal terms is the trim threshold less that shift.
 """
 
 import argparse
@@ -30,6 +32,7 @@ TAPS = 16
 SETTINGS = 4
 AGGRESSORS = 2
 MIN_PULSE_UI = 20
+DAC_VALUES = 31
 PHASE_STEP_S = 1e-12
 PATTERN_STEP_S = 0.25e-12
 WARM_UP_BITS = 8
@@ -92,6 +95,32 @@ def _field(record, key, name):
     return record[key]
 
 
+def dac_value(code):
+    """Signed value of a 6-bit sign-and-magnitude ctle_offset code."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 63:
+        raise ModelError(f"ctle_offset code {code!r} is not a 6-bit code")
+    return -(code & 31) if code & 32 else code & 31
+
+
+def dac_code(value):
+    """6-bit sign-and-magnitude code of a signed DAC value."""
+    if not -DAC_VALUES <= value <= DAC_VALUES:
+        raise ModelError(f"DAC value {value} is outside -{DAC_VALUES}..{DAC_VALUES}")
+    return 32 | -value if value < 0 else value
+
+
+def _dac_table(table):
+    values = _array(_field(table, "value", "ctle_offset"), "ctle_offset.value", length=2 * DAC_VALUES + 1)
+    shifts = _array(_field(table, "shift_v", "ctle_offset"), "ctle_offset.shift_v", length=values.size)
+    if np.any(values != np.arange(-DAC_VALUES, DAC_VALUES + 1)):
+        raise ModelError(f"ctle_offset.value must run from -{DAC_VALUES} to {DAC_VALUES} in steps of one")
+    if shifts[DAC_VALUES] != 0:
+        raise ModelError("ctle_offset.shift_v must be 0 at value 0")
+    if np.any(np.diff(shifts) <= 0):
+        raise ModelError("ctle_offset.shift_v must rise with the value")
+    return shifts
+
+
 def check(data):
     """Check a responses dict against the format and return it unchanged. Raises ModelError."""
     Corner(data)
@@ -152,7 +181,18 @@ class Corner:
             raise ModelError("trim.code must be whole codes in rising order")
         if np.any(np.diff(self.trim_thresholds) > 0) or self.trim_thresholds[-1] >= self.trim_thresholds[0]:
             raise ModelError("trim.threshold_v must fall as the code rises")
+
+        # a missing DAC table fails only where a DAC code is given, so older files still serve
+        self.dac_shifts = None
+        if "ctle_offset" in data:
+            self.dac_shifts = _dac_table(data["ctle_offset"])
         self.cache = {}
+
+    def dac_shift(self, code):
+        """Change of the summer output in volts at a ctle_offset register code (sign and magnitude)."""
+        if self.dac_shifts is None:
+            raise ModelError("the responses hold no ctle_offset table, so a DAC code cannot be used")
+        return float(self.dac_shifts[dac_value(code) + DAC_VALUES])
 
     def threshold(self, code):
         """Slicer threshold at a trim code, linear between table points and beyond its ends."""
@@ -314,14 +354,25 @@ def span(axis, slack, seed):
     return float(last - first)
 
 
-def _thresholds(eye, one_low, zero_high, trims):
-    corner = eye.corner
+def slicer_thresholds(responses, trims, ctle_offset):
+    """(even, odd) thresholds in signal terms: the trim threshold less the DAC shift.
+
+    A trim threshold means nothing without the lane's DAC code, so ctle_offset is required with trims.
+    """
+    corner = _corner(responses)
+    if len(trims) != 2:
+        raise ModelError("trims must be (even, odd)")
+    if ctle_offset is None:
+        raise ModelError("the lane's ctle_offset code is needed beside the trims")
+    shift = corner.dac_shift(ctle_offset)
+    return tuple(corner.threshold(code) - shift for code in trims)
+
+
+def _thresholds(eye, one_low, zero_high, trims, ctle_offset):
     if trims is None:
         level = eye.centred_threshold(one_low, zero_high)
         return (level, level)
-    if len(trims) != 2:
-        raise ModelError("trims must be (even, odd)")
-    return tuple(corner.threshold(code) for code in trims)
+    return slicer_thresholds(eye.corner, trims, ctle_offset)
 
 
 def worst_phases(responses, ctle, dfe, eye=None):
@@ -348,8 +399,10 @@ def crosstalk_closure(responses, ctle, dfe, eye=None):
     return 100 * (clean - closed) / clean
 
 
-def worst_eye(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=Q):
+def worst_eye(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=Q, ctle_offset=None):
     """Worst-case eye with the aggressors at delays (their worst phases when None).
+
+    The threshold is the centred one when trims is None, else that of the trims and the DAC code.
 
     Returns a dict: height_v, width_ui (at the threshold), width_ber_ui (both halves clear q*noise_v),
     thresholds_v (even, odd), delays_s, centre_s (best sampling instant after a bit's launch).
@@ -358,7 +411,7 @@ def worst_eye(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=
     if delays is None:
         delays = worst_phases(responses, ctle, dfe, eye)[0]
     one_low, zero_high = eye.levels(delays)
-    thresholds = _thresholds(eye, one_low, zero_high, trims)
+    thresholds = _thresholds(eye, one_low, zero_high, trims, ctle_offset)
     unit = eye.corner.unit
     return {
         "height_v": eye.height(one_low, zero_high, None if trims is None else thresholds),
@@ -405,14 +458,14 @@ def interpolator_inl(responses):
 
 # interpolator codes
 
-def open_codes(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=Q):
+def open_codes(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=Q, ctle_offset=None):
     """Interpolator codes at which both slicers sample inside the worst-case eye at 1e-12."""
     eye = Eye(responses, ctle, dfe)
     corner = eye.corner
     if delays is None:
         delays = worst_phases(corner, ctle, dfe, eye)[0]
     one_low, zero_high = eye.levels(delays)
-    thresholds = _thresholds(eye, one_low, zero_high, trims)
+    thresholds = _thresholds(eye, one_low, zero_high, trims, ctle_offset)
     result = np.ones(CODES, dtype=bool)
     for edges, level in ((corner.clk, thresholds[0]), (corner.clkb, thresholds[1])):
         offsets = eye.offset_of(edges)
@@ -441,7 +494,7 @@ def widest_run(flags):
     return (end - length + 1) % count, length
 
 
-def best_code(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=Q):
+def best_code(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=Q, ctle_offset=None):
     """Interpolator code at the centre of the widest circular run of open codes, as read centring finds it.
 
     32 codes span two UI, so a code counts as open only when the code one UI later (c + 16) is open
@@ -450,7 +503,7 @@ def best_code(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=
     the even slicer decides the bits launched with the rising WCK edges (even bits); read centring
     itself returns c, and both sample the same eye. Raises ModelError when no code is open.
     """
-    flags = np.asarray(open_codes(responses, ctle, dfe, trims, delays, noise_v, q), dtype=bool)
+    flags = np.asarray(open_codes(responses, ctle, dfe, trims, delays, noise_v, q, ctle_offset), dtype=bool)
     half = CODES // 2
     folded = flags[:half] & flags[half:]
     if not folded.any():
@@ -464,17 +517,17 @@ def best_code(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=
 # timing margin
 
 def margin(responses, ctle, dfe, pi_code=None, trims=None, delays=None, noise_v=NOISE_V,
-           jitter_s=JITTER_S, q=Q):
+           jitter_s=JITTER_S, q=Q, ctle_offset=None):
     """Timing margin at 1e-12 and its terms, in UI.
 
     margin_ui = margin_eye_width_ui - margin_rj_ui - margin_dce_ui - margin_inl_ui - margin_step_ui.
-    The eye width is taken at the threshold (trims from the table, or centred when None) where both
+    The eye width is taken at the threshold (trims and DAC code, or centred when None) where both
     halves clear q*noise_v, aggressors at their worst phase. The duty-cycle term is the error at
     pi_code, or the worst over all codes when pi_code is None.
     """
     corner = _corner(responses)
     unit, period = corner.unit, corner.period
-    eye = worst_eye(corner, ctle, dfe, trims, delays, noise_v, q)
+    eye = worst_eye(corner, ctle, dfe, trims, delays, noise_v, q, ctle_offset)
     errors = duty_errors(corner)
     duty = float(errors[pi_code]) if pi_code is not None else float(errors[np.argmax(np.abs(errors))])
     inl = interpolator_inl(corner)
@@ -577,12 +630,15 @@ class Receiver:
         odd = 2 * int(round((odd_time - (even + 1)) / 2)) + even + 1
         return even % 2, self.corner.clk[pi_code] - even * unit, self.corner.clkb[pi_code] - odd * unit
 
-    def decide(self, bits, pi_code, trims=(31, 31), cal=False, aggressors=None):
+    def decide(self, bits, pi_code, trims=(31, 31), cal=False, aggressors=None, ctle_offset=None, dfe=None):
         """Decisions (int8) for the sent bits; aggressors is a sequence of (bits, delay_s), one per aggressor.
 
-        In cal mode the bits only set the count: the summer sits at cal_v with the tap of the other
-        slicer's decision. Before the first bit both slicers have decided on the idle level (all
-        zeros, or cal_v) for a few bits without noise, which sets the first tap.
+        ctle_offset is the lane's DAC code (None for no DAC), which raises both paths' levels by its
+        shift. dfe is the tap code that the lane receives, the receiver's own when None. In cal mode the
+        bits only set the count: the summer sits at cal_v, measured with the tap at code 0, plus the DAC
+        shift, and only a tap code other than 0 feeds back. Before the first bit both slicers have
+        decided on the idle level (all zeros, or the calibration level) for a few bits without noise,
+        which sets the first tap.
         """
         bits = _bits(bits, "bits")
         count = bits.size
@@ -590,16 +646,21 @@ class Receiver:
         parity, even_phase, odd_phase = self.phases(pi_code)
         if len(trims) != 2:
             raise ModelError("trims must be (even, odd)")
+        if dfe is None:
+            dfe = self.dfe
+        _settings(ctle, dfe)
+        shift = 0.0 if ctle_offset is None else corner.dac_shift(ctle_offset)
         path = (np.arange(count) + parity) % 2
         path_limits = np.array([corner.threshold(trims[0]) + self.offsets[0],
                                 corner.threshold(trims[1]) + self.offsets[1]])
         limits = path_limits[path]
 
         if cal:
-            idle = corner.cal[ctle]
+            idle = corner.cal[ctle] + shift
             level = np.full(count, idle)
+            tap = float(corner.tap[ctle][dfe]) if dfe else 0.0
         else:
-            idle = corner.baseline[ctle] + self.mid_shift_v
+            idle = corner.baseline[ctle] + self.mid_shift_v + shift
             columns = _stream(corner, corner.pulse[ctle], (even_phase, odd_phase), bits, count)
             if aggressors is not None:
                 if len(aggressors) > AGGRESSORS:
@@ -609,11 +670,11 @@ class Receiver:
                     columns += _stream(corner, corner.crosstalk[ctle][index],
                                        (even_phase - delay, odd_phase - delay), pattern, count)
             level = idle + columns[np.arange(count), path]
+            tap = float(corner.tap[ctle][dfe])
         slack = level - limits
         if self.noise_v > 0:
             slack = slack + self.noise_v * self.rng.standard_normal(count)
 
-        tap = self.tap
         previous = 0
         for index in range(-WARM_UP_BITS, 0):
             limit = path_limits[(index + parity) % 2]
@@ -630,8 +691,9 @@ class Receiver:
 # the transistor lane's own pattern
 
 def pattern_eye(responses, ctle, dfe, pi_code, trims, victim_bits, aggressor_bits=(), aggressor_delays=(),
-                skip=24):
-    """Eye height (V) and width (UI) for an exact pattern at the slicer clock edge about the trim threshold.
+                skip=24, ctle_offset=None):
+    """Eye height (V) and width (UI) for an exact pattern at the slicer clock edge about the threshold
+    of the trims and the DAC code.
 
     Height is 2*min(lowest one - threshold, threshold - highest zero) at the edge, width the interval
     around the edge where every one is above and every zero below the threshold. Bits before skip are
@@ -647,6 +709,7 @@ def pattern_eye(responses, ctle, dfe, pi_code, trims, victim_bits, aggressor_bit
     if len(aggressor_bits) != len(aggressor_delays):
         raise ModelError("one delay is needed for every aggressor pattern")
     parity, even_phase, odd_phase = receiver.phases(pi_code)
+    thresholds = slicer_thresholds(corner, trims, ctle_offset)
     unit = corner.unit
     offsets = np.arange(-unit, unit + PATTERN_STEP_S / 2, PATTERN_STEP_S)
     centre = int(np.argmin(np.abs(offsets)))
@@ -666,7 +729,7 @@ def pattern_eye(responses, ctle, dfe, pi_code, trims, victim_bits, aggressor_bit
         ones = victim[rows] == 1
         if ones.all() or not ones.any():
             raise ModelError("the pattern gives one slicer only ones or only zeros")
-        threshold = corner.threshold(trims[slicer])
+        threshold = thresholds[slicer]
         upper = level[ones].min(axis=0) - threshold
         lower = threshold - level[~ones].max(axis=0)
         slack = np.minimum(upper, lower)
@@ -675,14 +738,43 @@ def pattern_eye(responses, ctle, dfe, pi_code, trims, victim_bits, aggressor_bit
     return min(heights), min(widths)
 
 
+def pattern_levels(responses, ctle, dfe, pi_code, bits, mid_shift_v=0.0, skip=24):
+    """Per slicer (even, odd), the lowest one and the highest zero at the summer for an exact pattern.
+
+    The levels are taken at each slicer's clock edge with the tap following the sent bits, the signal
+    mid-level moved by mid_shift_v and no DAC shift. Bits before skip are left out.
+    """
+    corner = _corner(responses)
+    receiver = Receiver(corner, ctle, dfe, noise_v=0.0)
+    victim = _bits(bits, "bits")
+    count = victim.size
+    if count < skip + 8:
+        raise ModelError("the pattern is too short for its levels")
+    parity, even_phase, odd_phase = receiver.phases(pi_code)
+    previous = np.concatenate(([0], victim[:-1]))
+    tap = receiver.tap * (1 - 2 * previous)
+    columns = _stream(corner, corner.pulse[ctle], (even_phase, odd_phase), victim, count)
+    levels = []
+    for slicer in range(2):
+        rows = np.arange(skip, count)
+        rows = rows[(rows + parity) % 2 == slicer]
+        level = corner.baseline[ctle] + mid_shift_v + tap[rows] + columns[rows, slicer]
+        ones = victim[rows] == 1
+        if ones.all() or not ones.any():
+            raise ModelError("the pattern gives one slicer only ones or only zeros")
+        levels.append((float(level[ones].min()), float(level[~ones].max())))
+    return tuple(levels)
+
+
 # printing
 
-def report(responses, ctle=None, dfe=None, pi_code=None, trims=None):
+def report(responses, ctle=None, dfe=None, pi_code=None, trims=None, ctle_offset=None):
     """Model figures as "name = number" lines.
 
     Codes left as None are chosen by the model: choose_settings for CTLE and DFE, best_code for the
     interpolator. The margin is taken at pi_code (its duty-cycle error) and at the centred threshold.
-    The eye height and width are taken at the threshold that trims give, or the centred one when None.
+    The eye height and width are taken at the threshold that trims and the DAC code give, or the
+    centred one when trims is None.
     """
     corner = _corner(responses)
     if ctle is None or dfe is None:
@@ -693,7 +785,7 @@ def report(responses, ctle=None, dfe=None, pi_code=None, trims=None):
     delays, _, _ = worst_phases(corner, ctle, dfe, eye)
     closure = crosstalk_closure(corner, ctle, dfe, eye)
     figures = margin(corner, ctle, dfe, pi_code, None, delays)
-    shape = worst_eye(corner, ctle, dfe, trims, delays)
+    shape = worst_eye(corner, ctle, dfe, trims, delays, ctle_offset=ctle_offset)
     lines = [
         f"ctle_code = {ctle}",
         f"dfe_code = {dfe}",
@@ -722,10 +814,11 @@ def main(argv=None):
     parser.add_argument("--ctle", type=int, default=None)
     parser.add_argument("--dfe", type=int, default=None)
     parser.add_argument("--trims", type=int, nargs=2, default=None, metavar=("EVEN", "ODD"))
+    parser.add_argument("--ctle-offset", type=int, default=None, help="DAC code, needed with --trims")
     args = parser.parse_args(argv)
     try:
         responses = load(args.responses)
-        for line in report(responses, args.ctle, args.dfe, args.code, args.trims):
+        for line in report(responses, args.ctle, args.dfe, args.code, args.trims, args.ctle_offset):
             print(line)
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)

@@ -51,9 +51,13 @@ ADDRESS = {
     "word_slip": 0x20,
     "word_delay": 0x28,
     "prbs_errors": 0x30,
+    "ctle_offset": 0x38,
 }
 STEP_OFFSET = 1
-STEP_READ = 2
+STEP_COARSE = 2
+STEP_READ = 3
+STEP_FINE = 4
+STEP_WORD = 5
 PHASE_MEASURE = 2
 PHASE_EVALUATE = 3
 
@@ -73,6 +77,7 @@ class LaneSetup:
     stuck_low: bool = False
     late_error_codes: tuple = ()
     trims: tuple | None = None
+    ctle_offset: int | None = None
 
 
 @dataclass
@@ -91,8 +96,11 @@ class Case:
     measure_latency: bool = False
 
 
-def lane_setups(seed, sigma_v=0.025, offsets_v=None, ideal_lanes=(), block=0):
+def lane_setups(seed, sigma_v=0.025, offsets_v=None, ideal_lanes=(), block=0, common_sigma_v=0.05):
     """Clock phase, start, divider state, skew and slicer offsets of every lane from one fixed seed.
+
+    Each slicer's offset is the lane's common offset (sigma common_sigma_v, drawn apart so the other
+    draws do not depend on it) plus its own (sigma sigma_v).
 
     Lane l of block b takes combination 8*b + l of skew (bit 0), divider state (bits 1 and 2) and the
     half of the lane period in which its clock rises (bit 3). A clock rising in the second half takes
@@ -100,6 +108,7 @@ def lane_setups(seed, sigma_v=0.025, offsets_v=None, ideal_lanes=(), block=0):
     1 together give every word rotation for a given interpolator code.
     """
     rng = np.random.default_rng(seed)
+    common = np.random.default_rng([seed, 1]).normal(0.0, common_sigma_v, LANES)
     lanes = []
     half = LANE_PERIOD_FS // 2
     for lane in range(LANES):
@@ -111,7 +120,7 @@ def lane_setups(seed, sigma_v=0.025, offsets_v=None, ideal_lanes=(), block=0):
             divider=(combination >> 1) & 3,
             skew_bits=combination & 1,
             prbs_phase=int(rng.integers(0, 127)),
-            offsets_v=tuple(float(value) for value in offsets),
+            offsets_v=tuple(float(value + common[lane]) for value in offsets),
         ))
     if offsets_v is not None:
         for lane, pair in enumerate(offsets_v):
@@ -166,20 +175,22 @@ class LaneModel:
         self.key = None
 
     def byte(self, period, settings):
-        """Eight decisions (data[0] first in time) for lane clock period `period` under the settings."""
-        pi_code, trim_even, trim_odd, cal = settings
+        """Eight decisions (data[0] first in time) for lane clock period `period` under the settings
+        (interpolator code, trims, cal_en, DAC code and the tap code that the lane receives)."""
+        pi_code, trim_even, trim_odd, cal, dac, tap = settings
         if pi_code != self.code:
             self.code = pi_code
             self.code_since = period
         if self.setup.stuck_low:
             return 0
         first = 8 * (period + BASE_PERIODS) + 2 * self.setup.divider + self.even_index[pi_code]
-        key = (pi_code, trim_even, trim_odd, cal, len(self.modes))
+        key = (pi_code, trim_even, trim_odd, cal, dac, tap, len(self.modes))
         if key != self.key or first < self.first or first + 8 > self.first + self.decisions.size:
             # an even start keeps the model's slicer paths on the same bits as the demultiplexer's
             start = first - WARM_UP_BITS - first % 2
             bits = self.pad_bits(start, first + CHUNK_BITS)
-            decided = self.receiver.decide(bits, pi_code, trims=(trim_even, trim_odd), cal=bool(cal))
+            decided = self.receiver.decide(bits, pi_code, trims=(trim_even, trim_odd), cal=bool(cal),
+                                           ctle_offset=dac, dfe=tap)
             self.key = key
             self.first = first
             self.decisions = decided[first - start:]
@@ -198,11 +209,14 @@ class ByteBench:
         self.dut = dut
         self.case = case
         self.lanes = [LaneModel(responses, case, lane, setup) for lane, setup in enumerate(case.lanes)]
-        self.settings = [(0, 32, 32, 0)] * LANES
+        self.settings = [(0, 32, 32, 0, 0, case.dfe)] * LANES
         self.pattern = 0
         self.cycle = 0
-        self.trace = {"cycle": [], "pi": [], "trim_even": [], "trim_odd": [], "cal_en": [], "errors": [], "step": []}
+        self.trace = {"cycle": [], "pi": [], "trim_even": [], "trim_odd": [], "ctle_offset": [], "cal_en": [],
+                      "errors": [], "step": []}
         self.cal_cycles = []
+        self.cal_taps = set()
+        self.data_taps = set()
         self.offset_cycles = []
         self.busy_cycles = []
         self.words = []
@@ -277,8 +291,10 @@ class ByteBench:
             even = int(dut.trim_even.value)
             odd = int(dut.trim_odd.value)
             cal = int(dut.cal_en.value)
-            self.settings = [((pi >> (5 * index)) & 31, (even >> (6 * index)) & 63, (odd >> (6 * index)) & 63, cal)
-                             for index in range(LANES)]
+            dac = int(dut.ctle_offset.value)
+            tap = int(dut.dfe_code.value)
+            self.settings = [((pi >> (5 * index)) & 31, (even >> (6 * index)) & 63, (odd >> (6 * index)) & 63, cal,
+                              (dac >> (6 * index)) & 63, tap) for index in range(LANES)]
             pattern = int(dut.pattern_select.value)
             if pattern != self.pattern:
                 self.pattern = pattern
@@ -301,11 +317,15 @@ class ByteBench:
                 self.trace["pi"].append(self.settings[lane][0])
                 self.trace["trim_even"].append(self.settings[lane][1])
                 self.trace["trim_odd"].append(self.settings[lane][2])
+                self.trace["ctle_offset"].append(model.dac_value(self.settings[lane][4]))
                 self.trace["cal_en"].append(cal)
                 self.trace["errors"].append((errors >> (6 * lane)) & 63 if (errors_valid >> lane) & 1 else 0)
                 self.trace["step"].append(step)
             if cal:
                 self.cal_cycles.append(self.cycle)
+                self.cal_taps.add(tap)
+            elif busy:
+                self.data_taps.add(tap)
             if step == STEP_OFFSET:
                 self.offset_cycles.append(self.cycle)
             if self.late_watch and step == STEP_READ:
@@ -336,12 +356,14 @@ class ByteBench:
         pi = int(self.dut.pi_register.value)
         even = int(self.dut.trim_even_register.value)
         odd = int(self.dut.trim_odd_register.value)
+        dac = int(self.dut.ctle_offset_register.value)
         return {
             "failed_lanes": int(self.dut.failed_lanes.value),
             "failed_slicers": int(self.dut.failed_slicers.value),
             "pi": [(pi >> (5 * lane)) & 31 for lane in range(LANES)],
             "trim_even": [(even >> (6 * lane)) & 63 for lane in range(LANES)],
             "trim_odd": [(odd >> (6 * lane)) & 63 for lane in range(LANES)],
+            "ctle_offset": [(dac >> (6 * lane)) & 63 for lane in range(LANES)],
         }
 
     # register bus
@@ -452,6 +474,8 @@ async def train(dut, case, responses):
         if setup.trims is not None:
             await bench.write("trim", setup.trims[0], 2 * lane)
             await bench.write("trim", setup.trims[1], 2 * lane + 1)
+        if setup.ctle_offset is not None:
+            await bench.write("ctle_offset", setup.ctle_offset, lane)
     await bench.write("train_ctrl", 1 | (case.skip << 1))
 
     limit = 4 * (case.timeout + 64) + 4096
@@ -477,6 +501,7 @@ async def train(dut, case, responses):
             "pi": await bench.read("pi_code", lane),
             "trim_even": await bench.read("trim", 2 * lane),
             "trim_odd": await bench.read("trim", 2 * lane + 1),
+            "ctle_offset": await bench.read("ctle_offset", lane),
             "word_slip": await bench.read("word_slip", lane),
             "word_delay": await bench.read("word_delay", lane),
             "ctle": case.ctle,
@@ -515,6 +540,8 @@ async def train(dut, case, responses):
     record["trace"] = bench.trace
     record["cal_cycles"] = [bench.cal_cycles[0], bench.cal_cycles[-1], len(bench.cal_cycles)] if bench.cal_cycles else []
     record["offset_cycles"] = [bench.offset_cycles[0], bench.offset_cycles[-1], len(bench.offset_cycles)] if bench.offset_cycles else []
+    record["cal_taps"] = sorted(bench.cal_taps)
+    record["data_taps"] = sorted(bench.data_taps)
     record["late_arrivals"] = bench.late_arrivals
     record["snapshots"] = bench.snapshots
     record["setups"] = [asdict(setup) for setup in case.lanes]
@@ -550,7 +577,8 @@ def build(folder):
     sources = sorted(str(path) for path in RTL.glob("*.sv"))
     if not sources:
         raise TrainingError(f"no RTL under {RTL}")
-    result = subprocess.run(["iverilog", "-g2012", "-f", str(commands), "-s", TOP, "-o", str(target), *sources],
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(RTL), "-f", str(commands), "-s", TOP, "-o", str(target),
+                             *sources],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise TrainingError(f"iverilog failed:\n{result.stderr}")
@@ -623,7 +651,8 @@ def run(responses_path, folder, offsets_v=None, seed=1, victim_ideal=True):
 
     offsets_v lists (even, odd) slicer offsets in volts for the first lanes; the others are drawn
     from the seed. Lane 0 is the victim of the transistor lane and has no slicer offsets when
-    victim_ideal is set. The CTLE and DFE codes are the model's choice. Raises TrainingError when the
+    victim_ideal is set. The CTLE and DFE codes are the model's choice. Each lane's codes include its
+    ctle_offset register (sign and magnitude) beside the trims. Raises TrainingError when the
     simulation fails, when lane 0 is flagged or counts PRBS7 errors, or when a step times out.
     """
     responses = model.load(responses_path)

@@ -44,7 +44,8 @@ def crosstalk_wave(amplitude, peak_s, samples, unit=UNIT, grid=GRID):
 def synthetic_responses(cursors=None, settings=None, peak_s=300e-12, length_ui=24, rolloff=1.0,
                         mid_v=0.0, tap_step_v=2.5e-3, crosstalk_v=(0.008, 0.005), crosstalk_peak_s=None,
                         centre_code=8, clock_delay_s=0.0, duty_error=0.0, inl_s=0.0, cal_v=0.0,
-                        trim_step_v=3.8e-3, trim_centre=31.5, trim_codes=None, corner="tt"):
+                        trim_step_v=3.8e-3, trim_centre=31.5, trim_codes=None, dac_step_v=9.5e-3,
+                        dac_bow_v=0.0, corner="tt"):
     """Responses in the format that sharpread.characterise writes, with known answers.
 
     Every CTLE setting gets cursors (offset in UI -> volts) on a raised-cosine pulse peaking at
@@ -54,7 +55,9 @@ def synthetic_responses(cursors=None, settings=None, peak_s=300e-12, length_ui=2
     sine of one period over the 32 codes (so codes c and c + 16 differ). crosstalk_peak_s is one time
     for both aggressors or one each. duty_error is
     (t_clkb - t_clk)/period - 0.5. The trim table is linear, threshold 0 V at trim_centre, and a
-    higher code lowers the threshold.
+    higher code lowers the threshold. The DAC table rises by dac_step_v a value, plus a bow of
+    dac_bow_v * (value/31)**2 * sign(value) (0 at value 0 and dac_bow_v at both ends, same sign as
+    the value), so with dac_bow_v set volts and values are not proportional.
     """
     if settings is None:
         settings = [dict(cursors) for _ in range(4)] if cursors is not None else [dict(item) for item in SETTINGS]
@@ -90,6 +93,9 @@ def synthetic_responses(cursors=None, settings=None, peak_s=300e-12, length_ui=2
         trim_codes = list(range(0, 64, 8)) + [63]
     thresholds = [-(code - trim_centre) * trim_step_v for code in trim_codes]
 
+    values = np.arange(-31, 32)
+    shifts = values * dac_step_v + dac_bow_v * (values / 31) ** 2 * np.sign(values)
+
     return {
         "generator": "synthetic responses with known answers, tests/model_synthetic.py",
         "corner": {"name": corner, "process": corner, "vdd": 0.7, "temp": 25, "res_scale": 1.0,
@@ -105,6 +111,7 @@ def synthetic_responses(cursors=None, settings=None, peak_s=300e-12, length_ui=2
             "dcc_ctrl_v": [0.35] * CODES,
         },
         "trim": {"code": list(trim_codes), "threshold_v": thresholds},
+        "ctle_offset": {"value": values.tolist(), "shift_v": shifts.tolist()},
     }
 
 

@@ -39,15 +39,17 @@ def test_two_cursor_pulse_has_hand_computed_halves():
     upper = baseline + main - threshold
     lower = threshold - baseline - post
     assert upper == pytest.approx(0.0431) and lower == pytest.approx(0.0269)
-    height, _ = model.pattern_eye(responses, 2, 0, 8, (31, 31), prbs.prbs(7, 300))
+    height, _ = model.pattern_eye(responses, 2, 0, 8, (31, 31), prbs.prbs(7, 300), ctle_offset=0)
     assert height == pytest.approx(2 * lower, abs=2e-4)
 
-    assert model.worst_eye(responses, 2, 0, (31, 31), (0.0, 0.0))["height_v"] == pytest.approx(2 * lower, abs=2e-4)
+    assert model.worst_eye(responses, 2, 0, (31, 31), (0.0, 0.0), ctle_offset=0)["height_v"] == \
+        pytest.approx(2 * lower, abs=2e-4)
 
     # the same signal 10 mV below 0 V: now the upper half limits
     low = quiet(cursors={0: main, 1: post}, mid_v=-0.01)
     upper = -0.01 - (main + post) / 2 + main - threshold
-    assert model.worst_eye(low, 2, 0, (31, 31), (0.0, 0.0))["height_v"] == pytest.approx(2 * upper, abs=2e-4)
+    assert model.worst_eye(low, 2, 0, (31, 31), (0.0, 0.0), ctle_offset=0)["height_v"] == \
+        pytest.approx(2 * upper, abs=2e-4)
     assert 2 * upper == pytest.approx(0.0462)
 
     # centred threshold: the opening main - post
@@ -349,17 +351,122 @@ def test_receiver_rejects_bad_inputs():
         model.Receiver(quiet(), ctle=4, dfe=8)
 
 
+# ctle offset DAC
+
+@pytest.mark.parametrize("code, value", [(0, 0), (32, 0), (1, 1), (31, 31), (33, -1), (63, -31)])
+def test_dac_code_is_sign_and_magnitude(code, value):
+    assert model.dac_value(code) == value
+    assert model.dac_value(model.dac_code(value)) == value
+
+
+def test_dac_rejects_codes_out_of_range():
+    for code in (-1, 64, 1.5, True):
+        with pytest.raises(model.ModelError):
+            model.dac_value(code)
+    with pytest.raises(model.ModelError):
+        model.dac_code(32)
+
+
+def test_dac_shift_lowers_the_threshold_in_signal_terms():
+    # 9.5 mV a value plus a 4 mV bow at both ends
+    corner = model.Corner(quiet(dac_bow_v=0.004))
+    assert corner.dac_shift(5) == pytest.approx(5 * 9.5e-3 + 0.004 * (5 / 31) ** 2)
+    assert corner.dac_shift(37) == pytest.approx(-5 * 9.5e-3 - 0.004 * (5 / 31) ** 2)
+    assert corner.dac_shift(31) == pytest.approx(0.2985)
+    assert corner.dac_shift(32) == 0.0
+    even, odd = model.slicer_thresholds(corner, (31, 40), 5)
+    assert even == pytest.approx(corner.threshold(31) - corner.dac_shift(5))
+    assert odd == pytest.approx(corner.threshold(40) - corner.dac_shift(5))
+
+
+def test_dac_moves_both_paths_by_its_shift():
+    bits = prbs.prbs(7, 254)
+    # the mid-level 130 mV up is all ones, and 14 values down (133 mV) bring the bits back
+    assert np.array_equal(receiver_with_shift(0.13).decide(bits, 8, trims=(31, 32), ctle_offset=32 | 14), bits)
+    assert np.array_equal(receiver_with_shift(-0.13).decide(bits, 8, trims=(31, 32), ctle_offset=14), bits)
+    assert not receiver_with_shift(0.0).decide(bits, 8, trims=(31, 32), ctle_offset=32 | 14).any()
+    assert receiver_with_shift(0.0).decide(bits, 8, trims=(31, 32), ctle_offset=14).all()
+
+
+def test_calibration_level_follows_the_dac_with_the_tap_off():
+    # cal_v 30 mV against the 1.9 mV threshold of trim 31: value -2 leaves 11 mV, value -3 leaves -1.5 mV
+    receiver = model.Receiver(quiet(cal_v=0.030), ctle=2, dfe=8, noise_v=0.0)
+    zeros = np.zeros(64, dtype=np.int8)
+    assert receiver.decide(zeros, 8, trims=(31, 31), cal=True, ctle_offset=32 | 2, dfe=0).all()
+    assert not receiver.decide(zeros, 8, trims=(31, 31), cal=True, ctle_offset=32 | 3, dfe=0).any()
+    # with the 20 mV tap live the slicers hold each other instead
+    held = receiver.decide(zeros, 8, trims=(31, 31), cal=True, ctle_offset=32 | 3)
+    assert len(set(held[0::2])) == 1 and len(set(held[1::2])) == 1 and held[0] != held[1]
+
+
+def test_trims_without_a_dac_code_fail():
+    responses = quiet()
+    with pytest.raises(model.ModelError):
+        model.worst_eye(responses, 2, 0, (31, 31), (0.0, 0.0))
+    with pytest.raises(model.ModelError):
+        model.pattern_eye(responses, 2, 0, 8, (31, 31), prbs.prbs(7, 300))
+    with pytest.raises(model.ModelError):
+        model.report(responses, 2, 0, 8, (31, 31))
+
+
+@pytest.mark.parametrize("damage", ["short", "not zero", "falling", "nan", "values"])
+def test_garbled_dac_table_fails(tmp_path, damage):
+    responses = quiet()
+    table = responses["ctle_offset"]
+    if damage == "short":
+        table["shift_v"] = table["shift_v"][:62]
+    elif damage == "not zero":
+        table["shift_v"][31] = 1e-4
+    elif damage == "falling":
+        table["shift_v"] = table["shift_v"][::-1]
+    elif damage == "nan":
+        table["shift_v"][40] = float("nan")
+    else:
+        table["value"] = list(range(63))
+    path = tmp_path / "responses.json"
+    path.write_text(json.dumps(responses))
+    with pytest.raises(model.ModelError):
+        model.load(path)
+
+
+def test_missing_dac_table_fails_when_the_dac_is_used():
+    responses = quiet()
+    del responses["ctle_offset"]
+    corner = model.Corner(responses)
+    with pytest.raises(model.ModelError):
+        corner.dac_shift(0)
+    with pytest.raises(model.ModelError):
+        model.Receiver(corner, ctle=2, dfe=8).decide(prbs.prbs(7, 64), 8, ctle_offset=0)
+    with pytest.raises(model.ModelError):
+        model.worst_eye(corner, 2, 0, (31, 31), (0.0, 0.0), ctle_offset=0)
+    assert model.worst_eye(corner, 2, 0, delays=(0.0, 0.0))["height_v"] > 0
+
+
+def test_pattern_levels_of_a_two_cursor_pulse():
+    main, post = 0.10, 0.03
+    responses = quiet(cursors={0: main, 1: post}, mid_v=0.01)
+    baseline = 0.01 - (main + post) / 2
+    bits = np.tile(prbs.prbs(7, 127), 3)
+    for one_low, zero_high in model.pattern_levels(responses, 2, 0, 8, bits):
+        assert one_low == pytest.approx(baseline + main, abs=1e-4)
+        assert zero_high == pytest.approx(baseline + post, abs=1e-4)
+    for one_low, zero_high in model.pattern_levels(responses, 2, 0, 8, bits, mid_shift_v=-0.02):
+        assert one_low == pytest.approx(baseline - 0.02 + main, abs=1e-4)
+        assert zero_high == pytest.approx(baseline - 0.02 + post, abs=1e-4)
+
+
 # the transistor lane's pattern
 
 def test_pattern_eye_shrinks_with_an_aggressor():
     responses = synthetic_responses()
     victim = np.tile(prbs.prbs(7, 127), 3)[:318]
     first, second = prbs.prbs(9, 318, seed=0x1A5), prbs.prbs(11, 318, seed=0x2C3)
-    height, width = model.pattern_eye(responses, 2, 8, 8, (31, 32), victim)
-    closed, narrower = model.pattern_eye(responses, 2, 8, 8, (31, 32), victim, (first, second), (38e-12, 38e-12))
+    height, width = model.pattern_eye(responses, 2, 8, 8, (31, 32), victim, ctle_offset=0)
+    closed, narrower = model.pattern_eye(responses, 2, 8, 8, (31, 32), victim, (first, second), (38e-12, 38e-12),
+                                         ctle_offset=0)
     assert 0 < closed < height and 0 < narrower < width < 1
     # a slicer clock half a UI away samples between bits
-    shut, none = model.pattern_eye(responses, 2, 8, 16, (31, 32), victim)
+    shut, none = model.pattern_eye(responses, 2, 8, 16, (31, 32), victim, ctle_offset=0)
     assert shut < 0 and none == 0
 
 

@@ -1,5 +1,4 @@
 import argparse
-import dataclasses
 import json
 import os
 import re
@@ -18,20 +17,26 @@ from sharpread import model, prbs, training  # noqa: E402
 
 RESPONSES = ROOT / "tests" / "cases" / "responses_tt.json"
 RESET_BENCH = ROOT / "tests" / "logic" / "reset_tb.sv"
+TABLE = training.RTL / "ctle_offset_table.svh"
 MAIN_SEED = 11
 SHIFT_SEED = 12
 FAULT_SEED = 13
 BEYOND_SEED = 14
+TAP_SEED = 15
+OFFCENTRE_SEED = 16
+TAP_CODE = 6
 MID_SHIFT_V = 0.024
+OFFCENTRE_EYE_V = 0.044
+OFFCENTRE_V = 0.030
 BEYOND_RANGE_V = 0.08
 BEYOND_OFFSET_V = 0.15
 SMALL_EYE_V = 0.09
 TIMEOUT_CYCLES = 200
 RESIDUAL_LIMIT_V = 0.010
-CENTRING_TOLERANCE = 1
-REACH_MARGIN = 2
+NOISE_ALLOWANCE_V = 0.003
+REACH_MARGIN_V = 0.012
 MINIMUM_LANES = 5
-REFERENCE_BITS = 2048
+PATTERN_PERIODS = 3
 WORKERS = 2
 
 
@@ -48,12 +53,19 @@ def source_responses(folder, given=None):
     return path, "synthetic responses (the transistor tt file is absent)"
 
 
-def small_eye(path, folder):
-    """The same responses with the swing scaled about its mid-level so the eye fits inside the trim range."""
+def table_entries(path=TABLE):
+    """The DAC table as the RTL holds it, in lsb, by index (value + 31)."""
+    text = Path(path).read_text()
+    entries = {int(index): int(sign + count) for index, sign, count in
+               re.findall(r"6'd(\d+): ctle_offset_shift = (-?)16'sd(\d+);", text)}
+    if sorted(entries) != list(range(2 * model.DAC_VALUES + 1)):
+        raise training.TrainingError(f"{path} does not hold 63 table entries")
+    return [entries[index] for index in sorted(entries)]
+
+
+def scaled(path, folder, name, scale):
+    """The same responses with the swing scaled about its mid-level."""
     data = json.loads(Path(path).read_text())
-    ctle, dfe = model.choose_settings(data)
-    height = model.worst_eye(data, ctle, dfe)["height_v"]
-    scale = min(1.0, SMALL_EYE_V / height)
     for setting in data["settings"]:
         middle = (setting["baseline_v"] + setting["top_v"]) / 2
         half = (setting["top_v"] - setting["baseline_v"]) / 2 * scale
@@ -62,31 +74,79 @@ def small_eye(path, folder):
         setting["pulse_v"] = [value * scale for value in setting["pulse_v"]]
         setting["crosstalk_v"] = [[value * scale for value in wave] for wave in setting["crosstalk_v"]]
         setting["tap_v"] = [value * scale for value in setting["tap_v"]]
-    target = folder / "small_eye_responses.json"
+    target = folder / f"{name}_responses.json"
     target.write_text(json.dumps(data))
-    return target, scale
+    return target
 
 
-def build_cases(path, small_path):
+def small_eye(path, folder):
+    """Responses whose worst-case eye fits inside the trim range."""
+    data = model.load(path)
+    ctle, dfe = model.choose_settings(data)
+    scale = min(1.0, SMALL_EYE_V / model.worst_eye(data, ctle, dfe)["height_v"])
+    return scaled(path, folder, "small_eye", scale), scale
+
+
+def prbs_pattern():
+    return np.tile(prbs.prbs(7, 127), PATTERN_PERIODS)
+
+
+def pattern_eye_at(responses, ctle, dfe, pi_code, mid_shift_v=0.0):
+    """(height, centre) of the PRBS7 eye at the summer at one code, the worse slicer's height."""
+    levels = model.pattern_levels(responses, ctle, dfe, pi_code, prbs_pattern(), mid_shift_v)
+    height = min(one - zero for one, zero in levels)
+    centre = sum(one + zero for one, zero in levels) / 4
+    return height, centre
+
+
+def offcentre_eye(path, folder):
+    """Responses with a PRBS7 eye of OFFCENTRE_EYE_V at its best code, and the mid-level shift that puts
+    its centre OFFCENTRE_V below the calibration level."""
+    data = model.load(path)
+    ctle, dfe = model.choose_settings(data)
+    height = max(pattern_eye_at(data, ctle, dfe, code)[0] for code in range(model.CODES))
+    target = scaled(path, folder, "offcentre", OFFCENTRE_EYE_V / height)
+    small = model.load(target)
+    ctle, dfe = model.choose_settings(small)
+    best = max(range(model.CODES), key=lambda code: pattern_eye_at(small, ctle, dfe, code)[0])
+    centre = pattern_eye_at(small, ctle, dfe, best)[1]
+    return target, -OFFCENTRE_V - (centre - model.Corner(small).cal[ctle])
+
+
+def build_cases(path, small_path, offcentre_path, offcentre_shift_v):
     responses = model.load(path)
+    corner = corner_of(responses)
     ctle, dfe = model.choose_settings(responses)
-    small = model.load(small_path)
-    small_ctle, small_dfe = model.choose_settings(small)
     best = model.best_code(responses, ctle, dfe)
 
     main = training.Case(name="main", responses=str(path), ctle=ctle, dfe=dfe,
                          lanes=training.lane_setups(MAIN_SEED, block=0), seed=MAIN_SEED)
 
+    # a live tap would make the slicers hold each other during calibration
+    tap = training.Case(name="tap", responses=str(path), ctle=ctle, dfe=TAP_CODE,
+                        lanes=training.lane_setups(TAP_SEED, block=0), seed=TAP_SEED)
+
+    small = model.load(small_path)
+    small_ctle, small_dfe = model.choose_settings(small)
     shifted = training.Case(name="shifted", responses=str(small_path), ctle=small_ctle, dfe=small_dfe,
                             lanes=training.lane_setups(SHIFT_SEED, block=1), seed=SHIFT_SEED,
                             mid_shift_v=MID_SHIFT_V)
 
-    # late errors on lane 1 split both runs of open codes, lane 6 is stuck low, and the even slicer of
-    # lane 7 has an offset 80 mV beyond the trim range
+    centre_ctle, centre_dfe = model.choose_settings(model.load(offcentre_path))
+    offcentre = training.Case(name="offcentre", responses=str(offcentre_path), ctle=centre_ctle, dfe=centre_dfe,
+                              lanes=training.lane_setups(OFFCENTRE_SEED, block=1), seed=OFFCENTRE_SEED,
+                              mid_shift_v=offcentre_shift_v)
+
+    # late errors on lane 1 split both runs of open codes, lane 5 has a common offset beyond the DAC,
+    # lane 6 is stuck low, and the slicers of lane 7 lie so far apart that no trim reaches either
     faults = training.lane_setups(FAULT_SEED, block=0)
     faults[1].late_error_codes = tuple(sorted({(best + step) % 32 for step in (-1, 0, 1, 15, 16, 17)}))
+    middle = corner.threshold(32)
+    beyond_dac = float(corner.dac_shifts[-1]) + BEYOND_RANGE_V - middle + corner.cal[ctle]
+    faults[5].offsets_v = (beyond_dac, beyond_dac)
     faults[6].stuck_low = True
-    faults[7].offsets_v = (model.Corner(responses).threshold(0) + BEYOND_RANGE_V, faults[7].offsets_v[1])
+    apart = max(corner.threshold(0) - middle, middle - corner.threshold(63)) + BEYOND_RANGE_V
+    faults[7].offsets_v = (apart, -apart)
     faulty = training.Case(name="faults", responses=str(path), ctle=ctle, dfe=dfe, lanes=faults, seed=FAULT_SEED)
 
     # thresholds beyond the signal, trims at the range ends and offsets that calibration, skipped here,
@@ -102,10 +162,14 @@ def build_cases(path, small_path):
     expired = training.Case(name="timeout", responses=str(path), ctle=ctle, dfe=dfe,
                             lanes=training.lane_setups(MAIN_SEED, block=0), seed=MAIN_SEED,
                             timeout=TIMEOUT_CYCLES)
-    return [main, shifted, faulty, beyond, expired]
+    return [main, tap, shifted, offcentre, faulty, beyond, expired]
 
 
 # checks
+
+def corner_of(responses):
+    return responses if isinstance(responses, model.Corner) else model.Corner(responses)
+
 
 class Checks:
     def __init__(self):
@@ -119,65 +183,90 @@ class Checks:
         return bool(condition)
 
 
-def calibration_reach(responses, case, lane):
-    """Per slicer, whether calibration can find its null with the tap held both ways.
+def _reach(low, high, lowest, highest):
+    """Whether the interval low..high lies inside lowest..highest by REACH_MARGIN_V, beyond it, or neither."""
+    if low < lowest - REACH_MARGIN_V or high > highest + REACH_MARGIN_V:
+        return "unreachable"
+    if low > lowest + REACH_MARGIN_V and high < highest - REACH_MARGIN_V:
+        return "reachable"
+    return "borderline"
 
-    Each null must lie inside the trim range by REACH_MARGIN codes ("reachable") or beyond its
-    ends ("unreachable"). Nulls closer than that to an end are "borderline" and not judged.
+
+def calibration_reach(responses, case, lane):
+    """Whether calibration can null the lane, in volts: {"dac": reach, "slicers": [even, odd]}.
+
+    The DAC must reach both slicers' nulls with the trims at mid code, and each trim the rest at the
+    DAC's midpoint. A reach is "reachable" inside the range by REACH_MARGIN_V, "unreachable" beyond
+    it by as much, and "borderline" (not judged) between. A lane stuck low reaches nothing.
     """
-    corner = model.Corner(responses)
-    tap = corner.tap[case.ctle][case.dfe]
+    corner = corner_of(responses)
+    setup = case.lanes[lane]
+    if setup.stuck_low:
+        return {"dac": "unreachable", "slicers": ["unreachable", "unreachable"]}
     level = corner.cal[case.ctle]
-    step = abs(corner.threshold(1) - corner.threshold(0))
-    highest = corner.threshold(0)
-    lowest = corner.threshold(63)
-    reach = []
-    for offset in case.lanes[lane].offsets_v:
-        nulls = (level + tap - offset, level - tap - offset)
-        if case.lanes[lane].stuck_low or min(nulls) < lowest or max(nulls) > highest:
-            reach.append("unreachable")
-        elif min(nulls) > lowest + REACH_MARGIN * step and max(nulls) < highest - REACH_MARGIN * step:
-            reach.append("reachable")
-        else:
-            reach.append("borderline")
-    return reach
+    lowest, highest = float(corner.dac_shifts[0]), float(corner.dac_shifts[-1])
+    nulls = [corner.threshold(32) + offset - level for offset in setup.offsets_v]
+    middle = float(np.clip(np.mean(np.clip(nulls, lowest, highest)), lowest, highest))
+    slicers = []
+    for offset in setup.offsets_v:
+        needed = level + middle - offset
+        slicers.append(_reach(needed, needed, corner.threshold(63), corner.threshold(0)))
+    return {"dac": _reach(min(nulls), max(nulls), lowest, highest), "slicers": slicers}
 
 
 def good_lanes(responses, case, excluded=()):
-    """Lanes whose slicers calibration can trim, less those excluded."""
-    return [lane for lane in range(training.LANES)
-            if lane not in excluded and calibration_reach(responses, case, lane) == ["reachable"] * 2]
+    """Lanes that calibration can null, less those excluded."""
+    return [lane for lane in range(training.LANES) if lane not in excluded
+            and calibration_reach(responses, case, lane) == {"dac": "reachable", "slicers": ["reachable"] * 2}]
 
 
-def check_slicer_flags(checks, case, record, responses):
-    """Every slicer flagged exactly when calibration cannot reach its null."""
-    flags = record["status"]["failed_slicers"]
+def after_step(record, step):
+    """The registers as the first step after the given one began."""
+    for later in range(step + 1, 6):
+        if str(later) in record["snapshots"]:
+            return record["snapshots"][str(later)]
+    return record["snapshots"].get("0")
+
+
+def check_calibration_flags(checks, case, record, responses):
+    """Every slicer flagged exactly when no trim reaches its null, every lane when the DAC does not."""
+    slicer_flags = record["status"]["failed_slicers"]
+    calibrated = after_step(record, training.STEP_OFFSET)
+    if not checks.expect(calibrated is not None, f"{case.name}: offset calibration never ended"):
+        return
     for lane in range(training.LANES):
-        for path, reach in enumerate(calibration_reach(responses, case, lane)):
-            flagged = (flags >> (2 * lane + path)) & 1
+        reach = calibration_reach(responses, case, lane)
+        flagged = (calibrated["failed_lanes"] >> lane) & 1
+        if reach["dac"] == "reachable":
+            checks.expect(not flagged, f"{case.name}: lane {lane} flagged by calibration, though the DAC reaches both nulls")
+        elif reach["dac"] == "unreachable":
+            if checks.expect(flagged, f"{case.name}: lane {lane} not flagged, though a null lies beyond the DAC"):
+                checks.flagged += 1
+        for path, slicer_reach in enumerate(reach["slicers"]):
+            flagged = (slicer_flags >> (2 * lane + path)) & 1
             slicer = f"{case.name}: lane {lane} {('even', 'odd')[path]} slicer"
-            if reach == "reachable":
-                checks.expect(not flagged, f"{slicer} flagged, though its null is inside the trim range")
-            elif reach == "unreachable":
-                if checks.expect(flagged, f"{slicer} not flagged, though its null is beyond the trim range"):
+            if slicer_reach == "reachable":
+                checks.expect(not flagged, f"{slicer} flagged, though its trim reaches the null")
+            elif slicer_reach == "unreachable":
+                if checks.expect(flagged, f"{slicer} not flagged, though its null lies beyond the trim range"):
                     checks.flagged += 1
 
 
 def flags_after_read(record):
     """Lanes flagged by the end of read centring, from the registers as the next step began."""
-    for step in ("3", "4", "0"):
-        if step in record["snapshots"]:
-            return record["snapshots"][step]["failed_lanes"]
-    return 0
+    snapshot = after_step(record, training.STEP_READ)
+    return snapshot["failed_lanes"] if snapshot else 0
 
 
-def check_trained(checks, case, record, lanes):
-    """Lanes error-free on PRBS7, not flagged, and delivering words of one UI."""
+def check_trained(checks, case, record, lanes, unflagged=None):
+    """Lanes error-free on PRBS7 and delivering words of one UI, and those of unflagged not flagged."""
     status = record["status"]
     name = case.name
+    unflagged = lanes if unflagged is None else unflagged
     checks.expect(len(lanes) >= MINIMUM_LANES, f"{name}: only lanes {list(lanes)} can be judged")
     for lane in lanes:
-        checks.expect(not (status["failed_lanes"] >> lane) & 1, f"{name}: lane {lane} flagged")
+        if lane in unflagged:
+            checks.expect(not (status["failed_lanes"] >> lane) & 1, f"{name}: lane {lane} flagged")
         checks.expect(record["prbs_errors"][lane] == 0,
                       f"{name}: lane {lane} counted {record['prbs_errors'][lane]} PRBS7 errors after training")
     rows = record["word_ui"]
@@ -195,11 +284,15 @@ def check_trained(checks, case, record, lanes):
         checks.rotations.add(record["lanes"][lane]["word_slip"])
 
 
-def check_calibration(checks, case, record, responses, lanes):
-    """cal_en held through the whole offset step, and every slicer trimmed to its null within the limit.
+def dac_step(corner):
+    return float(np.max(np.diff(corner.dac_shifts)))
 
-    The null is the calibration level (the tap cancels between the two holds), and the trims are those
-    committed by calibration, before vertical centring moves them together.
+
+def check_calibration(checks, case, record, responses, lanes):
+    """cal_en over the whole offset step with the tap off, and every slicer nulled in volts.
+
+    The residual of a slicer is its threshold (trim threshold plus its own offset) less the
+    calibration level raised by the DAC shift, from the codes that calibration committed.
     """
     name = case.name
     cal, offset = record["cal_cycles"], record["offset_cycles"]
@@ -207,87 +300,133 @@ def check_calibration(checks, case, record, responses, lanes):
         checks.expect(cal[2] == cal[1] - cal[0] + 1, f"{name}: cal_en dropped during calibration")
         checks.expect(cal[0] <= offset[0] + 1 and cal[1] >= offset[1] + 1 and cal[1] <= offset[1] + 2,
                       f"{name}: cal_en {cal} does not cover the offset step {offset}")
-    corner = model.Corner(responses)
-    calibrated = record["snapshots"].get("2")
-    if not checks.expect(calibrated is not None, f"{name}: read centring never started"):
+    checks.expect(record["cal_taps"] == [0], f"{name}: the lanes received tap codes {record['cal_taps']} under cal_en")
+    checks.expect(record["data_taps"] == [case.dfe],
+                  f"{name}: the lanes received tap codes {record['data_taps']} outside calibration, not {case.dfe}")
+    corner = corner_of(responses)
+    calibrated = after_step(record, training.STEP_OFFSET)
+    if not checks.expect(calibrated is not None, f"{name}: offset calibration never ended"):
         return
     level = corner.cal[case.ctle]
     for lane in lanes:
+        offsets = case.lanes[lane].offsets_v
+        shift = corner.dac_shift(calibrated["ctle_offset"][lane])
+        nulls = [corner.threshold(32) + value - level for value in offsets]
+        checks.expect(abs(shift - np.mean(nulls)) <= dac_step(corner) + NOISE_ALLOWANCE_V,
+                      f"{name}: lane {lane} DAC at {1e3 * shift:.1f} mV, the nulls' midpoint is "
+                      f"{1e3 * np.mean(nulls):.1f} mV")
         for path, key in enumerate(("trim_even", "trim_odd")):
-            residual = corner.threshold(calibrated[key][lane]) + case.lanes[lane].offsets_v[path] - level
+            residual = corner.threshold(calibrated[key][lane]) + offsets[path] - level - shift
             checks.expect(abs(residual) <= RESIDUAL_LIMIT_V,
                           f"{name}: lane {lane} {key} leaves {1e3 * residual:.1f} mV after calibration")
 
 
-def error_free_shifts(responses, case, lane, pi_code, base):
-    """Common trim shifts at which the model decides PRBS7 without error, for one lane."""
+def error_free_window(responses, case, lane, pi_code, trims, mid_shift_v=None):
+    """DAC shifts (low, high) in volts between which both slicers decide PRBS7 without error.
+
+    From the model's levels over every PRBS7 pattern at the code, each slicer's threshold being its
+    trim threshold plus its own offset. low > high when no shift opens both.
+    """
+    corner = corner_of(responses)
     setup = case.lanes[lane]
-    bits = prbs.prbs(7, REFERENCE_BITS)
-    shifts = []
-    for shift in range(-63, 64):
-        trims = (base[0] + shift, base[1] + shift)
-        if min(trims) < 0 or max(trims) > 63:
-            continue
-        receiver = model.Receiver(responses, ctle=case.ctle, dfe=case.dfe, offsets=setup.offsets_v,
-                                  noise_v=case.noise_v, seed=lane, mid_shift_v=case.mid_shift_v)
-        decisions = receiver.decide(bits, pi_code, trims=trims)
-        if np.array_equal(decisions[64:], bits[64:]):
-            shifts.append(shift)
-    return shifts
+    shift = case.mid_shift_v if mid_shift_v is None else mid_shift_v
+    levels = model.pattern_levels(corner, case.ctle, case.dfe, pi_code, prbs_pattern(), shift)
+    thresholds = [corner.threshold(trim) + offset for trim, offset in zip(trims, setup.offsets_v)]
+    low = max(threshold - one for threshold, (one, _) in zip(thresholds, levels))
+    high = min(threshold - zero for threshold, (_, zero) in zip(thresholds, levels))
+    return low, high
+
+
+def vertical_reach(responses, case, record, lane):
+    """Whether the error-free window at the trained code lies inside the DAC's range ("reachable"),
+    past one of its ends ("unreachable", where fine centring must flag the lane) or neither."""
+    corner = corner_of(responses)
+    codes = record["lanes"][lane]
+    low, high = error_free_window(responses, case, lane, codes["pi"], (codes["trim_even"], codes["trim_odd"]))
+    if low >= high:
+        return "shut"
+    return _reach(low, high, float(corner.dac_shifts[0]), float(corner.dac_shifts[-1]))
 
 
 def check_vertical(checks, case, record, responses, lanes):
-    """Vertical centring ends in the middle of the model's error-free range, and the shift moved it."""
+    """The DAC ends in the middle of the model's error-free window, in volts, and lanes whose window runs
+    past the DAC's range are flagged. Returns the lanes that must not be flagged."""
     name = case.name
-    before = record["snapshots"].get(str(3))
-    if not checks.expect(before is not None, f"{name}: vertical centring never started"):
-        return
-    corner = model.Corner(responses)
-    step = abs(corner.threshold(1) - corner.threshold(0))
-    unshifted = dataclasses.replace(case, mid_shift_v=0.0)
+    corner = corner_of(responses)
+    tolerance = dac_step(corner) + NOISE_ALLOWANCE_V
+    unflagged = []
     for lane in lanes:
         codes = record["lanes"][lane]
-        base = (before["trim_even"][lane], before["trim_odd"][lane])
-        shifts = error_free_shifts(responses, case, lane, codes["pi"], base)
-        if not checks.expect(shifts, f"{name}: lane {lane} has no error-free trim shift on the model"):
+        reach = vertical_reach(responses, case, record, lane)
+        flagged = (record["status"]["failed_lanes"] >> lane) & 1
+        if reach == "unreachable":
+            checks.expect(flagged, f"{name}: lane {lane} not flagged, though its error-free window runs past the DAC")
             continue
-        middle = (shifts[0] + shifts[-1]) / 2
-        moved = codes["trim_even"] - base[0]
-        checks.expect(codes["trim_odd"] - base[1] == moved, f"{name}: lane {lane} trims moved apart")
-        checks.expect(abs(moved - middle) <= CENTRING_TOLERANCE,
-                      f"{name}: lane {lane} trims moved {moved}, the error-free middle is {middle:+.1f}")
+        if reach != "reachable":
+            checks.expect(reach != "shut", f"{name}: lane {lane} has no error-free DAC shift at code {codes['pi']}")
+            continue
+        unflagged.append(lane)
+        trims = (codes["trim_even"], codes["trim_odd"])
+        low, high = error_free_window(responses, case, lane, codes["pi"], trims)
+        middle = (low + high) / 2
+        shift = corner.dac_shift(codes["ctle_offset"])
+        checks.expect(abs(shift - middle) <= tolerance,
+                      f"{name}: lane {lane} DAC at {1e3 * shift:.1f} mV, the error-free middle is "
+                      f"{1e3 * middle:.1f} mV ({1e3 * low:.1f} to {1e3 * high:.1f} mV)")
         if case.mid_shift_v:
-            # the shift must move the middle by most of its size in codes, or the check has no teeth
-            reference = error_free_shifts(responses, unshifted, lane, codes["pi"], base)
-            moved_middle = middle - (reference[0] + reference[-1]) / 2 if reference else 0.0
-            checks.expect(abs(moved_middle) >= 0.6 * case.mid_shift_v / step,
-                          f"{name}: lane {lane} error-free middle moved {moved_middle:+.1f} codes for the mid-level shift")
-            checks.expect(abs(moved_middle) > CENTRING_TOLERANCE,
-                          f"{name}: lane {lane} mid-level shift of {moved_middle:+.1f} codes is within the centring tolerance")
+            # the shift must move the middle by most of its size, or the check has no teeth
+            low_0, high_0 = error_free_window(responses, case, lane, codes["pi"], trims, 0.0)
+            moved = middle - (low_0 + high_0) / 2
+            checks.expect(abs(moved) >= 0.6 * abs(case.mid_shift_v) and abs(moved) > tolerance,
+                          f"{name}: lane {lane} error-free middle moved {1e3 * moved:+.1f} mV for the mid-level shift")
+    return unflagged
+
+
+def check_offcentre(checks, case, record, responses, lanes):
+    """At the calibrated codes no interpolator code may be error-free, so only coarse centring can train."""
+    calibrated = after_step(record, training.STEP_OFFSET)
+    if not checks.expect(calibrated is not None, f"{case.name}: offset calibration never ended"):
+        return
+    corner = corner_of(responses)
+    for lane in lanes:
+        trims = (calibrated["trim_even"][lane], calibrated["trim_odd"][lane])
+        shift = corner.dac_shift(calibrated["ctle_offset"][lane])
+        open_codes = [code for code in range(model.CODES)
+                      if error_free_window(responses, case, lane, code, trims)[0] < shift
+                      < error_free_window(responses, case, lane, code, trims)[1]]
+        checks.expect(not open_codes, f"{case.name}: lane {lane} is error-free at the calibrated threshold at codes "
+                                      f"{open_codes}, so the case does not need coarse centring")
 
 
 def evaluate(case, record, responses, checks):
     status = record["status"]
     name = case.name
-    if name == "main":
+    if name in ("main", "shifted", "offcentre"):
         checks.expect(not status["timed_out"], f"{name}: a step timed out")
         lanes = good_lanes(responses, case)
-        check_slicer_flags(checks, case, record, responses)
-        check_trained(checks, case, record, lanes)
-        check_calibration(checks, case, record, responses, lanes)
-        check_vertical(checks, case, record, responses, lanes)
-        checks.expect(not any(record["loopback_errors"]),
-                      f"{name}: the checkers counted {record['loopback_errors']} errors on the PRBS7 generator")
-    elif name == "shifted":
+        check_calibration_flags(checks, case, record, responses)
+        if name == "main":
+            check_calibration(checks, case, record, responses, lanes)
+        if name == "offcentre":
+            check_offcentre(checks, case, record, responses, lanes)
+        unflagged = check_vertical(checks, case, record, responses, lanes)
+        check_trained(checks, case, record, lanes, unflagged)
+        if name == "main":
+            checks.expect(not any(record["loopback_errors"]),
+                          f"{name}: the checkers counted {record['loopback_errors']} errors on the PRBS7 generator")
+    elif name == "tap":
         checks.expect(not status["timed_out"], f"{name}: a step timed out")
-        lanes = good_lanes(responses, case)
-        check_slicer_flags(checks, case, record, responses)
-        check_trained(checks, case, record, lanes)
-        check_vertical(checks, case, record, responses, lanes)
+        check_calibration_flags(checks, case, record, responses)
+        check_calibration(checks, case, record, responses, good_lanes(responses, case))
     elif name == "faults":
         checks.expect(not status["timed_out"], f"{name}: a step timed out")
-        check_slicer_flags(checks, case, record, responses)
-        check_trained(checks, case, record, good_lanes(responses, case, excluded=(6, 7)))
+        check_calibration_flags(checks, case, record, responses)
+        lanes = good_lanes(responses, case, excluded=(5, 6, 7))
+        check_trained(checks, case, record, lanes, check_vertical(checks, case, record, responses, lanes))
+        checks.expect(calibration_reach(responses, case, 5) == {"dac": "unreachable", "slicers": ["reachable"] * 2},
+                      f"{name}: lane 5 is not the DAC-only fault it is meant to be")
+        checks.expect(calibration_reach(responses, case, 7)["slicers"] == ["unreachable"] * 2,
+                      f"{name}: lane 7 is not the trim-only fault it is meant to be")
         late = case.lanes[1].late_error_codes
         checks.expect(record["lanes"][1]["pi"] not in late,
                       f"{name}: lane 1 centred on code {record['lanes'][1]['pi']}, which had errors late in its window")
@@ -299,8 +438,7 @@ def evaluate(case, record, responses, checks):
                           f"{name}: late errors of code {code} arrived in phase {phase} at word {count}, not late in the window")
         checks.expect((flags_after_read(record) >> 6) & 1, f"{name}: read centring did not flag the stuck-low lane 6")
         checks.expect((status["failed_lanes"] >> 6) & 1, f"{name}: the stuck-low lane 6 was not flagged ({status})")
-        checks.expect((status["failed_slicers"] >> 14) & 1,
-                      f"{name}: the even slicer of lane 7, beyond the trim range, was not flagged ({status})")
+        checks.expect((status["failed_lanes"] >> 5) & 1, f"{name}: lane 5, beyond the DAC, was not flagged ({status})")
     elif name == "beyond":
         for lane in (0, 1):
             checks.expect((flags_after_read(record) >> lane) & 1,
@@ -319,7 +457,8 @@ def evaluate(case, record, responses, checks):
 def reset_test(folder):
     target = folder / "reset.vvp"
     sources = sorted(str(path) for path in training.RTL.glob("*.sv"))
-    result = subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(target), *sources, str(RESET_BENCH)],
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(training.RTL), "-s", "reset_tb", "-o", str(target), *sources,
+                             str(RESET_BENCH)],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise training.TrainingError(f"iverilog failed on the reset test:\n{result.stderr}")
@@ -343,25 +482,28 @@ def plot(record, case, source, target):
     trace = record["trace"]
     cycles = np.array(trace["cycle"])
     time_us = (cycles - cycles[0]) / training.CLOCK_HZ * 1e6
-    figure, axes = plt.subplots(3, 1, figsize=(9, 7), sharex=True)
+    figure, axes = plt.subplots(4, 1, figsize=(9, 9), sharex=True)
     axes[0].step(time_us, trace["pi"], where="post", color="tab:blue")
     axes[0].set_ylabel("pi_code")
     axes[1].step(time_us, trace["trim_even"], where="post", label="trim_even")
     axes[1].step(time_us, trace["trim_odd"], where="post", label="trim_odd")
     axes[1].set_ylabel("trim code")
     axes[1].legend(loc="upper right")
+    axes[2].step(time_us, trace["ctle_offset"], where="post", color="tab:green")
+    axes[2].set_ylabel("ctle_offset value")
     # the checker reads calibration decisions and the alignment pattern too, so only its PRBS7 steps are drawn
     steps = np.array(trace["step"])
-    errors = np.where((steps == 2) | (steps == 3), np.array(trace["errors"], dtype=float), np.nan)
-    axes[2].plot(time_us, errors, color="tab:red", linewidth=0.8, label="PRBS7 checker errors per word")
-    axes[2].step(time_us, np.array(trace["cal_en"]) * max(1, np.nanmax(errors)), where="post",
+    prbs_steps = (training.STEP_COARSE, training.STEP_READ, training.STEP_FINE)
+    errors = np.where(np.isin(steps, prbs_steps), np.array(trace["errors"], dtype=float), np.nan)
+    axes[3].plot(time_us, errors, color="tab:red", linewidth=0.8, label="PRBS7 checker errors per word")
+    axes[3].step(time_us, np.array(trace["cal_en"]) * max(1, np.nanmax(errors)), where="post",
                  color="tab:gray", label="cal_en")
-    axes[2].set_ylabel("errors")
-    axes[2].set_xlabel("time from start (us)")
-    axes[2].legend(loc="upper center")
+    axes[3].set_ylabel("errors")
+    axes[3].set_xlabel("time from start (us)")
+    axes[3].legend(loc="upper center")
 
     # step boundaries
-    names = {1: "offset", 2: "read", 3: "vertical", 4: "word"}
+    names = {1: "offset", 2: "coarse", 3: "read", 4: "fine", 5: "word"}
     changes = np.flatnonzero(np.diff(steps)) + 1
     edges = np.concatenate([[0], changes, [steps.size]])
     for begin, end in zip(edges[:-1], edges[1:]):
@@ -394,8 +536,13 @@ def main(argv=None):
     try:
         unknown, samples = reset_test(folder)
         path, source = source_responses(folder, args.responses)
+        if model.Corner(model.load(path)).dac_shifts is None:
+            raise model.ModelError(f"{path} holds no ctle_offset table")
         small_path, scale = small_eye(path, folder)
-        cases = build_cases(path, small_path)
+        offcentre_path, offcentre_shift = offcentre_eye(path, folder)
+        cases = build_cases(path, small_path, offcentre_path, offcentre_shift)
+        from sharpread import dac_table
+        table_matches = table_entries() == dac_table.entries(model.load(path))
         if args.only:
             cases = [case for case in cases if case.name == args.only]
         simulation = training.build(folder / "sim")
@@ -407,6 +554,7 @@ def main(argv=None):
 
     checks = Checks()
     checks.expect(unknown == 0, f"reset: {unknown} output samples unknown")
+    checks.expect(table_matches, f"{TABLE.name} was not generated from {path.name}: run python -m sharpread.dac_table")
     for case, record in zip(cases, records):
         responses = model.load(case.responses)
         evaluate(case, record, responses, checks)
@@ -419,6 +567,7 @@ def main(argv=None):
     main_record = records[0]
     print(f"responses: {source}")
     print(f"small_eye_scale = {scale:.3f}")
+    print(f"offcentre_mid_shift_mv = {1e3 * offcentre_shift:.1f}")
     print(f"cases = {len(cases)}")
     print(f"reset_samples = {samples}")
     print(f"rotations_reached = {len(checks.rotations)}")

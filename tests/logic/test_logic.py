@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import run as bench  # noqa: E402
 from model_synthetic import synthetic_responses, write_responses  # noqa: E402
-from sharpread import model, training  # noqa: E402
+from sharpread import dac_table, model, training  # noqa: E402
 
 
 def test_reset_leaves_no_output_unknown(tmp_path):
@@ -25,8 +25,17 @@ def test_even_slicer_lands_on_data0(code):
     responses = model.Corner(synthetic_responses())
     case = training.Case(name="unit", responses="", ctle=2, dfe=8, lanes=training.lane_setups(3))
     lane = training.LaneModel(responses, case, 0, case.lanes[0])
-    assert {lane.byte(period, (code, 63, 0, 1)) for period in range(8)} == {0x55}
-    assert {lane.byte(period, (code, 0, 63, 1)) for period in range(8)} == {0xAA}
+    assert {lane.byte(period, (code, 63, 0, 1, 0, 0)) for period in range(8)} == {0x55}
+    assert {lane.byte(period, (code, 0, 63, 1, 0, 0)) for period in range(8)} == {0xAA}
+
+
+def test_dac_code_moves_the_calibration_vote():
+    # cal_v 0 against trim 31 (1.9 mV): value +1 (9.5 mV) reads ones, value -1 zeros, on both slicers
+    responses = model.Corner(synthetic_responses())
+    case = training.Case(name="unit", responses="", ctle=2, dfe=8, lanes=training.lane_setups(3, ideal_lanes=range(8)))
+    lane = training.LaneModel(responses, case, 0, case.lanes[0])
+    assert {lane.byte(period, (8, 31, 31, 1, 1, 0)) for period in range(8)} == {0xFF}
+    assert {lane.byte(period, (8, 31, 31, 1, 33, 0)) for period in range(8)} == {0x00}
 
 
 def test_word_position_in_prbs7():
@@ -63,17 +72,51 @@ def test_read_centring_finds_the_open_run_and_flags_a_dead_lane(tmp_path):
     assert record["prbs_errors"][3] > 0
 
 
-@pytest.mark.parametrize("shift_v, sign", [(0.024, -1), (-0.024, 1)])
-def test_error_free_middle_follows_the_mid_level(shift_v, sign):
-    # a mid-level 24 mV up needs the threshold 24 mV up, which is about 6 codes lower at 3.8 mV a code
+@pytest.mark.parametrize("shift_v", [0.024, -0.024, 0.0])
+def test_error_free_middle_follows_the_mid_level(shift_v):
+    # the synthetic levels lie symmetric about 0 V, so the trims' +-1.9 mV cancel and a mid-level
+    # moved up needs the same shift down
     responses = synthetic_responses()
-    ctle, dfe = model.choose_settings(responses)
-    best = model.best_code(responses, ctle, dfe)
     lanes = training.lane_setups(2, ideal_lanes=range(8))
-    case = training.Case(name="unit", responses="", ctle=ctle, dfe=dfe, lanes=lanes, mid_shift_v=shift_v)
-    shifts = bench.error_free_shifts(model.Corner(responses), case, 0, best, (31, 31))
-    middle = (shifts[0] + shifts[-1]) / 2
-    assert 4.5 <= sign * middle <= 8.0
+    case = training.Case(name="unit", responses="", ctle=2, dfe=8, lanes=lanes, mid_shift_v=shift_v)
+    low, high = bench.error_free_window(model.Corner(responses), case, 0, 8, (31, 32))
+    assert (low + high) / 2 == pytest.approx(-shift_v, abs=1e-4)
+    assert high - low == pytest.approx(0.094, abs=0.002)
+
+
+def vertical_record(values):
+    lanes = [{"pi": 8, "trim_even": 31, "trim_odd": 32, "ctle_offset": model.dac_code(value)} for value in values]
+    return {"status": {"failed_lanes": 0, "failed_slicers": 0}, "lanes": lanes}
+
+
+def test_vertical_check_judges_the_dac_in_volts():
+    # 24 mV up wants -24 mV, which value -3 (-28.5 mV) meets within a step and -6 or 0 do not
+    responses = model.Corner(synthetic_responses())
+    lanes = training.lane_setups(2, ideal_lanes=range(8))
+    case = training.Case(name="unit", responses="", ctle=2, dfe=8, lanes=lanes, mid_shift_v=0.024)
+    checks = bench.Checks()
+    assert bench.check_vertical(checks, case, vertical_record([-3] * 8), responses, range(8)) == list(range(8))
+    assert checks.failures == []
+    for wrong in (-6, 0, 3):
+        checks = bench.Checks()
+        bench.check_vertical(checks, case, vertical_record([-3] * 7 + [wrong]), responses, range(8))
+        assert len(checks.failures) == 1 and "lane 7 DAC" in checks.failures[0]
+
+
+def test_vertical_check_wants_a_flag_past_the_dac():
+    # a common offset of 270 mV puts the upper edge of the 94 mV window past the DAC's 294.5 mV
+    responses = model.Corner(synthetic_responses())
+    lanes = training.lane_setups(2, ideal_lanes=range(8))
+    lanes[2].offsets_v = (0.27, 0.27)
+    case = training.Case(name="unit", responses="", ctle=2, dfe=8, lanes=lanes)
+    record = vertical_record([0, 0, 28, 0, 0, 0, 0, 0])
+    checks = bench.Checks()
+    assert 2 not in bench.check_vertical(checks, case, record, responses, range(8))
+    assert any("lane 2 not flagged" in message for message in checks.failures)
+    record["status"]["failed_lanes"] = 1 << 2
+    checks = bench.Checks()
+    bench.check_vertical(checks, case, record, responses, range(8))
+    assert checks.failures == []
 
 
 def test_checks_catch_lanes_on_different_words():
@@ -92,15 +135,65 @@ def test_checks_catch_lanes_on_different_words():
     assert any("different UIs" in message for message in checks.failures)
 
 
-@pytest.mark.parametrize("offset_v", [0.2, -0.2])
-def test_calibration_reach_judges_each_slicer(offset_v):
+@pytest.mark.parametrize("offset_v", [0.25, -0.25])
+def test_calibration_reach_judges_the_dac_and_each_slicer(offset_v):
+    # DAC +-294.5 mV and trims +-118 mV: slicers 500 mV apart leave each 250 mV at the midpoint, while
+    # a common 350 mV leaves the DAC at its end and the trims 55 mV
     responses = synthetic_responses()
     lanes = training.lane_setups(2, ideal_lanes=range(8))
-    lanes[4].offsets_v = (offset_v, 0.0)
-    lanes[5].offsets_v = (0.0, offset_v)
+    lanes[3].offsets_v = (offset_v, -offset_v)
+    lanes[4].offsets_v = (0.2, 0.0)
+    lanes[5].offsets_v = (1.4 * offset_v, 1.4 * offset_v)
     lanes[6].stuck_low = True
+    lanes[7].offsets_v = (0.0, 0.2945 - 0.0019)
     case = training.Case(name="unit", responses="", ctle=2, dfe=8, lanes=lanes)
-    assert bench.calibration_reach(responses, case, 0) == ["reachable", "reachable"]
-    assert bench.calibration_reach(responses, case, 4) == ["unreachable", "reachable"]
-    assert bench.calibration_reach(responses, case, 5) == ["reachable", "unreachable"]
-    assert bench.calibration_reach(responses, case, 6) == ["unreachable", "unreachable"]
+    reachable, unreachable = ["reachable"] * 2, ["unreachable"] * 2
+    assert bench.calibration_reach(responses, case, 0) == {"dac": "reachable", "slicers": reachable}
+    assert bench.calibration_reach(responses, case, 3) == {"dac": "reachable", "slicers": unreachable}
+    assert bench.calibration_reach(responses, case, 4) == {"dac": "reachable", "slicers": reachable}
+    assert bench.calibration_reach(responses, case, 5) == {"dac": "unreachable", "slicers": reachable}
+    assert bench.calibration_reach(responses, case, 6) == {"dac": "unreachable", "slicers": unreachable}
+    assert bench.calibration_reach(responses, case, 7)["dac"] == "borderline"
+
+
+def test_calibration_check_judges_the_residual_in_volts():
+    # offsets of 20 and 40 mV: the DAC at +3 (28.5 mV) and trims 29 and 34 (+9.5 and -9.5 mV) null both
+    responses = model.Corner(synthetic_responses())
+    lanes = training.lane_setups(2, ideal_lanes=range(8))
+    for setup in lanes:
+        setup.offsets_v = (0.020, 0.040)
+    case = training.Case(name="unit", responses="", ctle=2, dfe=0, lanes=lanes)
+    snapshot = {"trim_even": [29] * 8, "trim_odd": [34] * 8, "ctle_offset": [3] * 8, "failed_lanes": 0}
+    record = {"cal_cycles": [10, 20, 11], "offset_cycles": [10, 19, 10], "cal_taps": [0], "data_taps": [0],
+              "snapshots": {"2": snapshot}}
+    checks = bench.Checks()
+    bench.check_calibration(checks, case, record, responses, range(8))
+    assert checks.failures == []
+    for key, value in (("ctle_offset", 6), ("ctle_offset", 0), ("trim_even", 23), ("trim_odd", 40)):
+        changed = {**snapshot, key: [value] + snapshot[key][1:]}
+        checks = bench.Checks()
+        bench.check_calibration(checks, case, {**record, "snapshots": {"2": changed}}, responses, range(8))
+        assert checks.failures and all("lane 0" in message for message in checks.failures)
+    checks = bench.Checks()
+    bench.check_calibration(checks, case, {**record, "cal_taps": [0, 8]}, responses, range(8))
+    assert any("tap codes [0, 8]" in message for message in checks.failures)
+
+
+def test_dac_table_round_trip(tmp_path):
+    responses = synthetic_responses(dac_bow_v=0.004)
+    counts = dac_table.entries(responses)
+    assert counts[31] == 0 and counts[32] == 95 and counts[0] == -(31 * 95 + 40)
+    target = tmp_path / "table.svh"
+    target.write_text(dac_table.render(counts, "synthetic", "tt"))
+    assert "generated by python -m sharpread.dac_table" in target.read_text()
+    assert bench.table_entries(target) == counts
+    target.write_text(target.read_text().replace("6'd40:", "6'd70:"))
+    with pytest.raises(training.TrainingError):
+        bench.table_entries(target)
+
+
+def test_dac_table_needs_the_field():
+    responses = synthetic_responses()
+    del responses["ctle_offset"]
+    with pytest.raises(model.ModelError):
+        dac_table.entries(responses)
