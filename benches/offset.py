@@ -15,8 +15,9 @@ FIRST_EDGE = 40e-12
 READ = 0.45
 SLICERS = ("even", "odd")
 TOP = 63
-# about a quarter of the full tap: above the codes the lane chooses, so the midpoint has a real tap
-# to cancel, and far enough below code 15 that the searches keep clear of the ends of the trim
+MIDDLE = 32
+# the tap is off in calibration, whose null sits within a millivolt of the data-mode midpoint,
+# and about a quarter of the full tap in the measurement, so the midpoint has a real tap to cancel
 DFE_CODE = 4
 # the fast corner's sharper edges stall a 5 ps step in most runs
 STEPS = {"ff": "3.3p"}
@@ -28,25 +29,37 @@ LEADS = np.linspace(10e-12, 30e-12, 5)
 # have taken their share of kickback (up to 3 mV), and the even slicer's comes before the other
 # slicer has set the tap
 SETTLE = 1
+# edges of each slicer between a trim or DAC change and its next counted decision; the trim gates
+# settle in about 175 ps, and with 4 edges a slicer was still deciding on the old code
+WAIT = 8
+# the DAC table reads the slicer inputs alone, on the last of 8 edges after each change; at ss
+# the third edge after 16 to 15 was still 12 mV off, after a glitch of 45 mV when the four low
+# bits switched on before the top bit switched off
+TABLE_HOLD = 8
 
 # calibration votes
 # a noiseless run gives every vote the same way, so the last trial of each search is voted three
-# times with the input moved by half a trim step either way, standing in for the input noise
-# that spreads the votes on silicon; its vote fraction then tells on which side of the half code
-# the null lies, and the earlier trials need one vote each
-# nominal step at the slicer input: the present rail-to-rail trim runs from about 1.2 mV per code
-# at mid range to 7 mV at the ends (tt), so the dither and the ramp centres are rough there
-TRIM_STEP = 3.6e-3
+# times with the input moved by half a step either way, standing in for the input noise that
+# spreads the votes on silicon; its vote fraction then tells on which side of the half code the
+# null lies, and the earlier trials need one vote each
+# nominal trim step near mid range, where the DAC leaves the trims
+TRIM_STEP = 2.4e-3
 DITHER = (-0.5, 0.0, 0.5)
 
-# residual ramps, centred on the flip level that the searched codes predict
-RAMP = 9
-RAMP_SPACING = 1.25e-3
-WIDE_SPACINGS = (3.5e-3, 8e-3)
-# the other slicer's trim settles with about 175 ps in the rail-to-rail dac, so its new decision
-# can take three of its edges to appear
-SWITCH_SETTLE = 4
-TRIM_SETTLE = 2
+# residual ramps: a coarse ramp about the nominal tap, then a fine one about the coarse flip,
+# as (points, spacing)
+COARSE = (9, 3e-3)
+FINE = (15, 0.25e-3)
+# every ramp follows a decision 0 well below it, because a slicer decides about a millivolt lower
+# after a 1 than after a 0 (tt seed 4), and the quiescent decision before a ramp goes either way
+LEAD = 10e-3
+# a coarse ramp that misses is moved by its own span towards the flip, at most this many times;
+# tt seed 9 left -7.8 mV in data mode where its tap-off null was -2.5 mV, which put the flip just
+# outside the first coarse ramp
+MOVES = 3
+# the flip one trim code nearer mid range is placed for a step of 0.4 to 9.4 mV
+STEP_RAMP = (13, 0.75e-3)
+STEP_CENTRE = 4.9e-3
 
 BENCH = """offset
 .include {header}
@@ -77,8 +90,8 @@ xclk2 clk1 clk vdd 0 offset_driver
 xclkb1 clkb0 clkb1 vdd 0 offset_driver
 xclkb2 clkb1 clkb vdd 0 offset_driver
 
-{trims}
-xctle pad vref ctle_p ctle_n vdd vdd cal_en nbias vdd 0 ctle
+{codes}
+xctle pad vref ctle_p ctle_n vdd vdd co5 co4 co3 co2 co1 co0 cal_en nbias vdd 0 ctle
 xsum_even ctle_p ctle_n q_odd qb_odd even_p even_n {dfe} cal_en nbias vdd 0 dfe_summer_even
 xsum_odd ctle_p ctle_n q_even qb_even odd_p odd_n {dfe} cal_en nbias vdd 0 dfe_summer_odd
 xslice_even even_p even_n clk q_even qb_even te5 te4 te3 te2 te1 te0 vdd 0 slicer_even
@@ -98,27 +111,27 @@ itest_odd odd_n odd_p {test_odd}
 .tran {step} {stop}
 .control
 run
-wrdata {table} v(clk) v(clkb) v(q_even) v(q_odd) v(even_p,even_n) v(odd_p,odd_n)
+wrdata {table} v(clk) v(clkb) v(q_even) v(q_odd) v(even_p,even_n) v(odd_p,odd_n) v(ctle_p,ctle_n)
 .endc
 .end
 """
-COLUMNS = ["clk", "clkb", "q_even", "q_odd", "in_even", "in_odd"]
-PREFIXES = {"even": "te", "odd": "to"}
+COLUMNS = ["clk", "clkb", "q_even", "q_odd", "in_even", "in_odd", "ctle"]
+PREFIXES = {"even": "te", "odd": "to", "dac": "co"}
 
 
 def code_nodes(code, bits=4):
     return " ".join("vdd" if code >> bit & 1 else "0" for bit in reversed(range(bits)))
 
 
-def trim_sources(slicer, changes):
-    """Sources on one slicer's trim pins; changes is [(time, code), ...] with the first at time 0.
+def code_sources(prefix, changes, bits=6):
+    """Sources on a 6-bit code's pins; changes is [(time, code), ...] with the first at time 0.
 
     Every change is a 10 ps edge centred on its time.
     """
     lines = []
-    for bit in range(6):
+    for bit in range(bits):
         levels = [(moment, "{vdd}" if code >> bit & 1 else "0") for moment, code in changes]
-        name = f"{PREFIXES[slicer]}{bit}"
+        name = f"{prefix}{bit}"
         if all(level == levels[0][1] for _, level in levels):
             lines.append(f"v{name} {name} 0 {levels[0][1]}")
             continue
@@ -162,22 +175,63 @@ def first_edge(slicer):
     return FIRST_EDGE + (PERIOD / 2 if slicer == "odd" else 0.0)
 
 
-def simulate(folder, name, header, netlist, values, slicer, levels, trims, calibrating):
-    """One run; the decisions of slicer, its input before each edge and the other slicer's decisions.
+def schedule(phases, waits=None, settle=SETTLE):
+    """Stimulus of a run made of phases, and the decisions that each phase counts.
 
-    levels are the test inputs (volts at the slicer input) for its successive decisions, and
-    trims maps each slicer to its code changes as trim_sources takes them.
+    Each phase is a dict with the DAC value "dac", the trim codes "trims" ({slicer: code}) and
+    the counted test levels "levels" ({slicer: [volts]}, the same count for both slicers, a
+    missing slicer at 0). The first phase starts from the operating point and skips settle
+    decisions, every later one skips waits (WAIT unless given) after its codes change, a
+    quarter period after the odd slicer's last decision of the phase before. Returns the levels
+    of each slicer, the code changes as code_sources takes them ({"even", "odd", "dac"}) and a
+    slice of the decision indices counted in each phase.
+    """
+    if not phases:
+        raise spice.SimulationError("a run needs at least one phase")
+    levels = {side: [] for side in SLICERS}
+    changes = {side: [] for side in SLICERS + ("dac",)}
+    spans = []
+    for number, phase in enumerate(phases):
+        counts = {len(values) for values in phase["levels"].values()}
+        if len(counts) != 1 or 0 in counts or set(phase["levels"]) - set(SLICERS):
+            raise spice.SimulationError(f"phase {number} counts no decision or unequal numbers of them")
+        count = counts.pop()
+        skip = settle if number == 0 else (WAIT if waits is None else waits)
+        moment = 0.0 if number == 0 else FIRST_EDGE + (len(levels["even"]) - 0.25) * PERIOD
+        codes = dict(phase["trims"], dac=mismatch.dac_code(phase["dac"]))
+        for key, code in codes.items():
+            if not 0 <= code <= TOP:
+                raise spice.SimulationError(f"code {code} of {key} is out of range")
+            if not changes[key] or changes[key][-1][1] != code:
+                changes[key].append((moment, code))
+        start = len(levels["even"]) + skip
+        for side in SLICERS:
+            levels[side] += [0.0] * skip + list(phase["levels"].get(side, [0.0] * count))
+        spans.append(slice(start, start + count))
+    missing = [key for key, found in changes.items() if not found or found[0][0] != 0.0]
+    if missing:
+        raise spice.SimulationError(f"the first phase sets no code for {', '.join(missing)}")
+    return levels, changes, spans
+
+
+def simulate(folder, name, header, netlist, values, levels, changes, calibrating):
+    """One run; the decisions of each slicer and its input averaged before each of its edges.
+
+    levels are the test inputs of each slicer (volts at its input) for its successive decisions,
+    and changes the codes as schedule gives them. Calibration runs have the tap at code 0. The
+    CTLE's differential output is returned under "ctle", averaged before the even slicer's
+    edges, beside the even slicer's decisions.
     """
     table = f"{name}.txt"
-    cycles = len(levels)
+    cycles = len(levels["even"])
     stop = FIRST_EDGE + (cycles + READ) * PERIOD
     step = STEPS.get(values["process"], STEP)
     scale = 1 / (1200 * values["res_scale"])
-    tests = {side: "0" for side in SLICERS}
-    tests[slicer] = f"pwl({staircase([level * scale for level in levels], first_edge(slicer))})"
+    tests = {side: f"pwl({staircase([level * scale for level in levels[side]], first_edge(side))})"
+             if any(levels[side]) else "0" for side in SLICERS}
     nodeset = []
     for side in SLICERS:
-        high = trims[side][0][1] == TOP and side != slicer
+        high = changes[side][0][1] == TOP
         nodeset += [f"v(q_{side})={'{vdd}' if high else 0}", f"v(qb_{side})={0 if high else '{vdd}'}"]
     # the far end sinks (vdd - vref) / 40 ohm through its own 40 ohm in data mode
     far = "{vdd}" if calibrating else "{vdd - 0.171*vdd*(40*res_scale + 40)/(40*res_scale)}"
@@ -185,8 +239,8 @@ def simulate(folder, name, header, netlist, values, slicer, levels, trims, calib
         header=header, netlist=netlist, step=step, stop=f"{stop:.5e}", table=table,
         period=f"{PERIOD:.5e}", half=f"{PERIOD / 2 - 15e-12:.5e}",
         clk_delay=f"{FIRST_EDGE - 20e-12:.5e}", clkb_delay=f"{FIRST_EDGE - 20e-12 + PERIOD / 2:.5e}",
-        far=far, cal="{vdd}" if calibrating else "0", dfe=code_nodes(DFE_CODE),
-        trims="\n".join(trim_sources(side, trims[side]) for side in SLICERS),
+        far=far, cal="{vdd}" if calibrating else "0", dfe=code_nodes(0 if calibrating else DFE_CODE),
+        codes="\n".join(code_sources(PREFIXES[key], changes[key]) for key in SLICERS + ("dac",)),
         nodeset=" ".join(nodeset), test_even=tests["even"], test_odd=tests["odd"],
     )
     try:
@@ -201,141 +255,295 @@ def simulate(folder, name, header, netlist, values, slicer, levels, trims, calib
     data = spice.read_table(Path(folder) / table, COLUMNS, final_time=stop)
     found = {}
     for side, clock in zip(SLICERS, ("clk", "clkb")):
-        found[side] = mismatch.sample_decisions(data["time"], data[clock], data[f"q_{side}"], values["vdd"],
-                                                READ * PERIOD, cycles)
-    decisions, times = found[slicer]
-    inputs = np.mean([np.interp(times - lead, data["time"], data[f"in_{slicer}"]) for lead in LEADS], axis=0)
-    other = SLICERS[1 - SLICERS.index(slicer)]
-    return decisions, inputs, found[other][0]
+        decisions, times = mismatch.sample_decisions(data["time"], data[clock], data[f"q_{side}"], values["vdd"],
+                                                     READ * PERIOD, cycles)
+        inputs = np.mean([np.interp(times - lead, data["time"], data[f"in_{side}"]) for lead in LEADS], axis=0)
+        found[side] = (decisions, inputs)
+        if side == "even":
+            found["ctle"] = (decisions, np.mean([np.interp(times - lead, data["time"], data["ctle"])
+                                                 for lead in LEADS], axis=0))
+    return found
+
+
+def run_phases(folder, name, header, netlist, values, phases, calibrating, waits=None, settle=SETTLE):
+    """simulate on a schedule, with the counted decisions and inputs of each phase per slicer."""
+    levels, changes, spans = schedule(phases, waits, settle)
+    found = simulate(folder, name, header, netlist, values, levels, changes, calibrating)
+    return [{key: (found[key][0][span], found[key][1][span]) for key in found} for span in spans], \
+        {side: found[side][1] for side in SLICERS}, spans
 
 
 def check_held(decisions, state, what):
     """The other slicer must decide state throughout, or the tap was never held."""
     if not np.all(np.asarray(decisions) == state):
-        raise mismatch.CalibrationError(f"the other slicer did not hold {state} {what}: {list(decisions)}")
+        raise spice.SimulationError(f"the other slicer did not hold {state} {what}: {list(decisions)}")
 
 
-def ramp(centre, spacing):
-    return list(centre + (np.arange(RAMP) - (RAMP - 1) / 2) * spacing)
+def ramp(centre, shape):
+    points, spacing = shape
+    return list(centre + (np.arange(points) - (points - 1) / 2) * spacing)
 
 
-def measure(folder, header, netlist, values, slicer, code, searched, spacing):
-    """Flip levels of slicer at its code with the tap held each way, and at code + 1.
+def dither(step, last):
+    return [shift * step for shift in DITHER] if last else [0.0]
 
-    The other slicer's trim starts at 0 and goes to the top code after the first ramp. The
-    slicer's own trim goes to code + 1 after the second. Each flip level is taken against the
-    quiescent input of its state.
+
+def local_step(table, value):
+    """DAC step about value in volts, from its neighbours in the table."""
+    values, shifts = table
+    index = values.index(value)
+    low, high = max(index - 1, 0), min(index + 1, len(values) - 1)
+    return max((shifts[high] - shifts[low]) / (high - low), 0.0)
+
+
+# characterisation at the corner without mismatch
+
+def dac_table(folder, header, netlist, values):
+    """Shift of every signed DAC value from value 0, referred to the slicer inputs as the logic's
+    table is: the CTLE output's shift times the summers' gain about value 0 (mean of both
+    summers, from values -1 and +1).
+
+    Calibration mode with the tap at code 0 and both trims at mid code, each value held for
+    TABLE_HOLD edges and read at the last. The nominal summers themselves saturate towards the
+    DAC's ends, while in use the DAC leaves them near balance.
+    """
+    settings = mismatch.dac_values()
+    phases = [{"dac": value, "trims": {side: MIDDLE for side in SLICERS}, "levels": {side: [0.0] for side in SLICERS}}
+              for value in settings]
+    counted, _, _ = run_phases(folder, "dac_table", header, netlist, values, phases, calibrating=True,
+                               waits=TABLE_HOLD - 1)
+    summers = np.array([np.mean([phase[side][1][0] for side in SLICERS]) for phase in counted])
+    ctle = np.array([phase["ctle"][1][0] for phase in counted])
+    middle = settings.index(0)
+    spread = ctle[middle + 1] - ctle[middle - 1]
+    gain = (summers[middle + 1] - summers[middle - 1]) / spread if spread > 0 else float("nan")
+    if not gain > 0:
+        raise spice.SimulationError(f"the DAC moves the CTLE output by {spread * 1e3:.3f} mV and the summers "
+                                    f"with gain {gain:.3f} about value 0")
+    shifts = (ctle - ctle[middle]) * gain
+    print("# DAC table mV, -31 to 31: " + " ".join(f"{shift * 1e3:.2f}" for shift in shifts))
+    print(f"# summer gain about value 0 {gain:.3f}, nominal summers moved {(summers[0] - summers[middle]) * 1e3:.1f} "
+          f"and {(summers[-1] - summers[middle]) * 1e3:.1f} mV at the ends")
+    return mismatch.dac_table(settings, shifts)
+
+
+def nominal_tap(folder, header, netlist, values):
+    """Half the change of each slicer's input when the other slicer's decision goes from 0 to 1.
+
+    Data mode at DFE_CODE, both trims at 0 and then at the top code, which force the decisions.
+    """
+    phases = [{"dac": 0, "trims": {side: code for side in SLICERS}, "levels": {side: [0.0] * 2 for side in SLICERS}}
+              for code in (0, TOP)]
+    counted, _, _ = run_phases(folder, "tap", header, netlist, values, phases, calibrating=False)
+    taps = {}
+    for side in SLICERS:
+        for phase, state in zip(counted, (0, 1)):
+            check_held(phase[side][0], state, f"in the tap run ({side})")
+        taps[side] = 0.5 * (np.mean(counted[0][side][1]) - np.mean(counted[1][side][1]))
+        if not 2e-3 < taps[side] < 80e-3:
+            raise spice.SimulationError(f"the {side} tap at DFE code {DFE_CODE} is {taps[side] * 1e3:.2f} mV")
+    return taps
+
+
+# one seed
+
+def searches(folder, header, netlist, values, table):
+    """calibrate on the circuit, with the number of runs it took."""
+    runs = []
+
+    def decide_dac(settings, last):
+        # the slicers share the DAC, so unequal trials take a run each, from the operating point
+        trims = {side: MIDDLE for side in SLICERS}
+        if settings[0] == settings[1]:
+            groups = [(settings[0], SLICERS)]
+        else:
+            groups = [(setting, (side,)) for setting, side in zip(settings, SLICERS) if setting is not None]
+        fractions = {side: None for side in SLICERS}
+        for setting, sides in groups:
+            levels = dither(local_step(table, setting), last)
+            phases = [{"dac": setting, "trims": trims, "levels": {side: levels for side in sides}}]
+            counted, _, _ = run_phases(folder, f"dac{len(runs)}", header, netlist, values, phases, calibrating=True)
+            runs.append(setting)
+            fractions.update({side: mismatch.vote_fraction(counted[0][side][0]) for side in sides})
+        return [fractions[side] for side in SLICERS]
+
+    def decide_trims(setting, codes, last):
+        phases = [{"dac": setting, "trims": dict(zip(SLICERS, codes)),
+                   "levels": {side: dither(TRIM_STEP, last) for side in SLICERS}}]
+        counted, _, _ = run_phases(folder, f"trim{len(runs)}", header, netlist, values, phases, calibrating=True)
+        runs.append(codes)
+        return [mismatch.vote_fraction(counted[0][side][0]) for side in SLICERS]
+
+    return mismatch.calibrate(decide_dac, decide_trims, table), len(runs)
+
+
+def flip(folder, name, header, netlist, values, slicer, setting, codes, centre, shape):
+    """Flip level of slicer on one rising ramp, with the trims at codes ({slicer: code}) from the start.
+
+    Each code holds from the operating point, so no change needs a wait, and the other slicer's
+    trim at 0 or the top code holds its decision and so the tap. The flip is taken against the
+    quiescent input read on the decision before the ramp's lead-in. Returns it in volts at the
+    input and in test levels, which place the next ramp.
     """
     other = SLICERS[1 - SLICERS.index(slicer)]
-    low, high = searched
-    centres = [(low - code) * TRIM_STEP, (high - code) * TRIM_STEP, (high - code - 1) * TRIM_STEP]
-    first = [0.0] * (SETTLE + 1)
-    second = [0.0] * (SWITCH_SETTLE + 1)
-    third = [0.0] * TRIM_SETTLE
-    levels = (first + ramp(centres[0], spacing) + second + ramp(centres[1], spacing) + third
-              + ramp(centres[2], spacing))
+    levels = ramp(centre, shape)
+    phases = [{"dac": setting, "trims": codes, "levels": {slicer: [levels[0] - LEAD] + levels}}]
+    # one decision more at the start, so the quiescent input is read with the tap set
+    counted, inputs, spans = run_phases(folder, name, header, netlist, values, phases, calibrating=False,
+                                        settle=SETTLE + 1)
+    # the other slicer's decision before each counted one sets its tap
+    check_held(counted[0][other][0], int(codes[other] == TOP), f"in {name}")
+    decisions, seen = counted[0][slicer][0][1:], counted[0][slicer][1][1:]
+    if counted[0][slicer][0][0] != 0:
+        raise mismatch.RampError(f"{name} decided 1 {LEAD * 1e3:.0f} mV below its ramp", False)
+    # the levels go first, so a miss reports the ramp as it was placed
+    placed = mismatch.flip_level(levels, decisions)
+    volts = mismatch.flip_level(seen, decisions) - inputs[slicer][spans[0].start - 1]
+    # the test current reaches the input with a little less than unit gain
+    return volts, placed
 
-    # each change comes a quarter period after the slicer's last decision before it
-    start = first_edge(slicer)
-    switch = start + (len(first) + RAMP - 0.75) * PERIOD
-    bump = start + (len(first) + len(second) + 2 * RAMP - 0.75) * PERIOD
-    trims = {other: [(0.0, 0), (switch, TOP)], slicer: [(0.0, code), (bump, code + 1)]}
-    decisions, inputs, held = simulate(folder, f"{slicer}_residual", header, netlist, values, slicer, levels, trims,
-                                       calibrating=False)
-    # the other slicer's decision nearest the switch may go either way
-    last = len(first) + RAMP - 1
-    check_held(held[SETTLE:last], 0, f"before the switch ({slicer} residual)")
-    check_held(held[last + SWITCH_SETTLE:], 1, f"after the switch ({slicer} residual)")
 
-    spans = []
-    index = 0
-    for head in (first, second, third):
-        index += len(head)
-        spans.append(slice(index, index + RAMP))
-        index += RAMP
-    quiet = [inputs[len(first) - 1], inputs[spans[0].stop + len(second) - 1]]
+def locate(folder, name, header, netlist, values, slicer, setting, codes, centre, shape):
+    """flip on a ramp moved by its span towards the flip after each miss, MOVES times at most."""
+    span = shape[0] * shape[1]
+    for move in range(MOVES + 1):
+        try:
+            return flip(folder, f"{name}{move or ''}", header, netlist, values, slicer, setting, codes, centre, shape)
+        except mismatch.RampError as error:
+            if move == MOVES:
+                raise
+            centre += span if error.higher else -span
+
+
+def neighbour(code):
+    """The next code towards mid range, where the trim is finest."""
+    return code + 1 if code < MIDDLE else code - 1
+
+
+def measure(folder, header, netlist, values, slicer, found, tap):
+    """Residual of slicer in data mode and its local trim step, with the flips behind them.
+
+    Each flip with the tap held is located on a coarse ramp about the nominal tap and then found
+    on a fine one about the coarse flip, which must hold it. The step is the move of the flip with the tap held at 1
+    when the slicer's own trim moves one code towards mid range.
+    """
+    other = SLICERS[1 - SLICERS.index(slicer)]
+    code = found["trims"][SLICERS.index(slicer)]
     flips = []
-    for span, quiescent in zip(spans, [quiet[0], quiet[1], quiet[1]]):
-        flips.append(mismatch.flip_level(inputs[span], decisions[span]) - quiescent)
-    return flips
+    for held, centre in ((0, -tap), (TOP, tap)):
+        codes = {slicer: code, other: held}
+        name = f"{slicer}_{'low' if held == 0 else 'high'}"
+        _, placed = locate(folder, f"{name}_coarse", header, netlist, values, slicer, found["dac"], codes, centre,
+                           COARSE)
+        flips.append(flip(folder, f"{name}_fine", header, netlist, values, slicer, found["dac"], codes, placed,
+                          FINE))
+    moved = neighbour(code)
+    moved_flip, _ = locate(folder, f"{slicer}_step", header, netlist, values, slicer, found["dac"],
+                           {slicer: moved, other: TOP}, flips[1][1] - STEP_CENTRE * (moved - code), STEP_RAMP)
+    return {"residual": mismatch.residual(flips[0][0], flips[1][0]),
+            "step": (flips[1][0] - moved_flip) / (moved - code), "flips": [flips[0][0], flips[1][0], moved_flip]}
 
 
-def trim_seed(seed, base, header, root, values):
+def trim_seed(seed, base, header, root, values, characterised):
     folder = Path(root) / f"seed{seed:02d}"
     copies = {"dfe_summer": ["dfe_summer_even", "dfe_summer_odd"], "slicer": ["slicer_even", "slicer_odd"]}
     netlist, _ = mismatch.add_delvtrand(mismatch.split_instances(base, copies), seed)
-    runs = []
-
-    def decide(codes, index, last):
-        slicer = SLICERS[index]
-        levels = [0.0] * SETTLE + ([shift * TRIM_STEP for shift in DITHER] if last else [0.0])
-        trims = {side: [(0.0, code)] for side, code in zip(SLICERS, codes)}
-        decisions, _, held = simulate(folder, f"search{len(runs)}", header, netlist, values, slicer, levels, trims,
-                                      calibrating=True)
-        other = codes[1 - index]
-        check_held(held[SETTLE:], int(other == TOP), f"at trims {codes}")
-        runs.append(codes)
-        return mismatch.vote_fraction(decisions[SETTLE:])
-
-    codes, searched = mismatch.calibrate(decide)
-
-    found = []
-    for slicer, code, pair in zip(SLICERS, codes, searched):
-        # the searched codes place each ramp within a few millivolts; a flip outside the ramp is
-        # measured again on wider ramps, and a miss on the widest stands
-        for spacing in (RAMP_SPACING,) + WIDE_SPACINGS:
-            try:
-                flips = measure(folder, header, netlist, values, slicer, code, pair, spacing)
-                break
-            except spice.SimulationError as error:
-                if "inside the ramp" not in str(error) or spacing == WIDE_SPACINGS[-1]:
-                    raise
-        found.append((slicer, code, pair, mismatch.residual(flips[0], flips[1]), flips[1] - flips[2]))
-    return seed, found, len(runs)
+    found, runs = searches(folder, header, netlist, values, characterised["table"])
+    slicers = {slicer: measure(folder, header, netlist, values, slicer, found, characterised["taps"][slicer])
+               for slicer in SLICERS}
+    return {"seed": seed, **found, "slicers": slicers, "runs": runs}
 
 
-def run_seed(seed, base, header, root, values):
-    """trim_seed, with a failure returned as its message so that every seed is reported."""
+def run_seed(seed, base, header, root, values, characterised):
+    """trim_seed, with a seed that cannot be calibrated returned as its message.
+
+    Every other failure stands, so a fault of the bench is never taken for a seed.
+    """
     try:
-        return trim_seed(seed, base, header, root, values)
+        return trim_seed(seed, base, header, root, values, characterised)
     except mismatch.CalibrationError as error:
-        return seed, str(error), 0
+        return {"seed": seed, "failed": str(error)}
+    except spice.SimulationError as error:
+        error.args = (f"seed {seed}: {error.args[0] if error.args else error}",) + error.args[1:]
+        raise
+
+
+def characterise(base, header, root, values):
+    folder = Path(root) / "nominal"
+    copies = {"dfe_summer": ["dfe_summer_even", "dfe_summer_odd"], "slicer": ["slicer_even", "slicer_odd"]}
+    netlist = mismatch.split_instances(base, copies)
+    return {"table": dac_table(folder, header, netlist, values), "taps": nominal_tap(folder, header, netlist, values)}
+
+
+def report(results, table, figures=True):
+    """Prints each seed and, unless told not to, the figures; returns the exit code."""
+    values, shifts = table
+    step = (shifts[-1] - shifts[0]) / (len(values) - 1)
+    print(f"# DAC {shifts[0] * 1e3:.1f} to {shifts[-1] * 1e3:.1f} mV at the slicer input, "
+          f"{step * 1e3:.2f} mV a step on average, {local_step(table, 0) * 1e3:.2f} mV about 0")
+    print("# seed, DAC value (code) and nulls even/odd, then for each slicer: trim code, residual mV, local step mV")
+    table_rows = []
+    failed = 0
+    for result in results:
+        seed = result["seed"]
+        if "failed" in result:
+            print(f"seed {seed:2d} failed: {result['failed']}")
+            failed += 1
+            continue
+        parts = [f"seed {seed:2d} dac {result['dac']:+3d} ({mismatch.dac_code(result['dac']):2d}) "
+                 f"nulls {result['nulls'][0]:+3d} {result['nulls'][1]:+3d}"]
+        for slicer, code in zip(SLICERS, result["trims"]):
+            found = result["slicers"][slicer]
+            parts.append(f"{slicer} {code:2d} {found['residual'] * 1e3:6.2f} {found['step'] * 1e3:5.2f}")
+            table_rows.append((seed, slicer, found["residual"]))
+        print(" | ".join(parts))
+    print(f"# {sum(result.get('runs', 0) for result in results)} search runs over the calibrated seeds")
+    if not figures:
+        return 1
+    print(f"dac_step_mv = {step * 1e3:.3f}")
+    print(f"seeds = {len(results) - failed}")
+    print(f"failed_seeds = {failed}")
+    if not table_rows:
+        print("# no seed calibrated, so no residual is given")
+        return 1
+    # a seed that cannot be calibrated is left out of the residual and counted in failed_seeds,
+    # which the seeds row sees as a shortfall
+    largest, index = mismatch.worst([value for _, _, value in table_rows])
+    seed, slicer, _ = table_rows[index]
+    print(f"# worst seed {seed} {slicer}")
+    print(f"residual_mv = {largest * 1e3:.3f}")
+    print(f"dac_max = {max(abs(result['dac']) for result in results if 'dac' in result)}")
+    return 0
 
 
 def main(argv=None):
     values, root = spice.development_bench("dfe/offset", argv)
     header = str(spice.prepare(root, values))
     base = spice.cells(["circuits/ctle.sp", "circuits/dfe_summer.sp", "circuits/slicer.sp"])
+    try:
+        characterised = characterise(base, header, root, values)
+    except spice.SimulationError as error:
+        print(f"# the offset bench failed at the corner without mismatch: {error}")
+        return 1
+    print("# nominal tap " + ", ".join(f"{side} {tap * 1e3:.2f} mV" for side, tap in characterised["taps"].items()))
+
     # signoff runs its benches side by side, so there the seeds run one after another
     workers = 1 if os.environ.get("SIGNOFF_DIR") else int(os.environ.get("OFFSET_WORKERS", "2"))
     with ProcessPoolExecutor(workers) as pool:
-        results = list(pool.map(run_seed, SEEDS, [base] * len(SEEDS), [header] * len(SEEDS),
-                                [root] * len(SEEDS), [values] * len(SEEDS)))
-
-    table = []
-    failed = 0
-    print("# seed slicer code (searched low, high) residual mV, local step mV")
-    for seed, found, _ in results:
-        if isinstance(found, str):
-            print(f"seed {seed:2d} failed: {found}")
-            failed += 1
-            continue
-        for slicer, code, (low, high), value, step in found:
-            print(f"seed {seed:2d} {slicer:4s} code {code:2d} ({low:2d}, {high:2d}) residual {value * 1e3:6.2f} "
-                  f"step {step * 1e3:5.2f}")
-            table.append((seed, slicer, value))
-    if not table:
-        print("# no seed calibrated, so no residual is given")
+        jobs = [pool.submit(run_seed, seed, base, header, root, values, characterised) for seed in SEEDS]
+        results, errors = [], []
+        for job in jobs:
+            try:
+                results.append(job.result())
+            except spice.SimulationError as error:
+                errors.append(str(error))
+    if errors:
+        # the seeds that ran are listed for the record, with no figure
+        report(results, characterised["table"], figures=False)
+        for error in errors:
+            print(f"# the offset bench failed: {error}")
         return 1
-    # a seed that cannot be calibrated is left out of the residual and out of the seed count, so
-    # the seeds row shows it
-    largest, index = mismatch.worst([value for _, _, value in table])
-    seed, slicer, _ = table[index]
-    print(f"# worst seed {seed} {slicer}, {sum(runs for _, _, runs in results)} calibration runs")
-    print(f"residual_mv = {largest * 1e3:.3f}")
-    print(f"seeds = {len(results) - failed}")
-    print(f"failed_seeds = {failed}")
-    return 0
+    return report(results, characterised["table"])
 
 
 if __name__ == "__main__":

@@ -6,7 +6,21 @@ from sharpread.spice import SimulationError
 
 
 class CalibrationError(SimulationError):
-    """A slicer that the trim cannot bring to its null, as opposed to a run that failed."""
+    """A slicer that the DAC or its trim cannot bring to its null, as opposed to a run that failed."""
+
+
+class RampError(SimulationError):
+    """A ramp that holds no flip, which is a fault of the measurement and never of the seed.
+
+    higher tells whether the flip lies above the ramp (every decision 0) or below it.
+    """
+
+    def __init__(self, message, higher):
+        super().__init__(message)
+        self.higher = higher
+
+    def __reduce__(self):
+        return type(self), (self.args[0], self.higher)
 
 
 MODELS = {"nmos_lvt", "nmos_rvt", "nmos_slvt", "pmos_lvt", "pmos_rvt", "pmos_slvt"}
@@ -86,63 +100,127 @@ def vote_fraction(decisions):
     return np.count_nonzero(decisions) / decisions.size
 
 
-def sar_search(decide, bits=6):
-    """Trim code of one slicer by successive approximation, ended on the nearest code.
+def sar_searches(decide, count, bits=6, top=None, names=None):
+    """Codes of count independent searches by successive approximation, run in step.
 
-    decide(code, last) returns the fraction of the slicer's votes that are 1 at code, where last
-    marks the final trial, and a higher code pushes the slicer towards 1. Each bit is kept while
-    the majority is 0. With c the last code kept, both c and c + 1 have been tried, and the search
-    ends on the one whose vote fraction is nearer one half, or on a tie on the one tried first.
-    A result at either end of the range means the slicer never changed state, so the null is
-    out of reach.
+    decide(trials, last) returns one vote fraction (the share of votes that are 1) for each
+    trial code, where last marks the final trial, and a higher code pushes towards 1. A search
+    with no trial in a step is offered None, and its fraction is ignored. Each bit is
+    kept while the majority is 0. With c the last code kept, both c and c + 1 have been tried,
+    and a search ends on the one whose vote fraction is nearer one half, or on a tie on the one
+    tried first. Codes above top are never tried. A search that ends at 0 or top never saw its
+    slicer change state, so its null is out of reach and the whole call fails.
     """
-    fractions = {}
-    code = 0
+    top = (1 << bits) - 1 if top is None else top
+    names = names or [f"search {index}" for index in range(count)]
+    fractions = [{} for _ in range(count)]
+    codes = [0] * count
     for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        fraction = decide(trial, bit == 0)
-        if not np.isfinite(fraction) or not 0.0 <= fraction <= 1.0:
-            raise SimulationError(f"vote fraction {fraction} at code {trial} is not a fraction")
-        fractions[trial] = float(fraction)
-        if fraction <= 0.5:
-            code = trial
-    top = (1 << bits) - 1
-    if code in (0, top):
-        raise CalibrationError(f"trim search ended at code {code}, the end of the range")
-    tried = list(fractions)
-    first, second = sorted((code, code + 1), key=tried.index)
-    if abs(fractions[second] - 0.5) < abs(fractions[first] - 0.5):
-        return second
-    return first
+        trials = [code | (1 << bit) for code in codes]
+        # a trial past the top code is offered as None and counts as a 1 without a vote; only a
+        # search already at top can reach it, so the range check below fails that search anyway
+        offered = tuple(trial if trial <= top else None for trial in trials)
+        if all(trial is None for trial in offered):
+            continue
+        found = list(decide(offered, bit == 0))
+        if len(found) != count:
+            raise SimulationError(f"{len(found)} vote fractions for {count} searches")
+        for index, (trial, fraction) in enumerate(zip(offered, found)):
+            if trial is None:
+                continue
+            if fraction is None or not np.isfinite(fraction) or not 0.0 <= fraction <= 1.0:
+                raise SimulationError(f"vote fraction {fraction} at code {trial} is not a fraction")
+            fractions[index][trial] = float(fraction)
+            if fraction <= 0.5:
+                codes[index] = trial
+    ends = [f"{name} ended at code {code}" for name, code in zip(names, codes) if code in (0, top)]
+    if ends:
+        raise CalibrationError(f"{', '.join(ends)}, the end of the range")
+    chosen = []
+    for code, tried in zip(codes, fractions):
+        order = list(tried)
+        first, second = sorted((code, code + 1), key=order.index)
+        chosen.append(second if abs(tried[second] - 0.5) < abs(tried[first] - 0.5) else first)
+    return chosen
 
 
-def midpoint(low, high):
-    """Code halfway between two codes, a half code rounded to the even neighbour."""
-    return int(round((low + high) / 2))
+def sar_search(decide, bits=6, top=None):
+    """Code of one search as sar_searches runs it, with decide(code, last) giving one fraction."""
+    return sar_searches(lambda trials, last: [decide(trials[0], last)], 1, bits, top)[0]
 
 
-def calibrate(decide, bits=6):
-    """Both trims by the two-point procedure, with the searched codes.
+def dac_values(bits=6):
+    """Signed values of a sign and magnitude DAC, in rising order (-31 to 31 for 6 bits)."""
+    reach = (1 << (bits - 1)) - 1
+    return list(range(-reach, reach + 1))
 
-    decide(codes, slicer, last) returns the vote fraction of slicer (0 even, 1 odd) with the
-    trims at codes, last marking the final trial of a search. Each slicer is searched with the
-    other slicer's trim at 0, where it always decides 0, and again at the top code, where it
-    always decides 1, so the tap is held one way and then the other. Its trim is the midpoint of
-    the two codes. The even slicer goes first.
+
+def dac_code(value, bits=6):
+    """Register code of a signed value: the top bit is the sign (set for negative), then the magnitude."""
+    reach = (1 << (bits - 1)) - 1
+    if int(value) != value or abs(value) > reach:
+        raise SimulationError(f"DAC value {value} is outside +-{reach}")
+    value = int(value)
+    return (1 << (bits - 1)) | -value if value < 0 else value
+
+
+def dac_table(values, shifts, tolerance=0.5e-3):
+    """Checked table of the DAC shift in volts against its signed value.
+
+    Values must be the whole signed range in order, and the shifts finite and zero at value 0.
+    The shift must rise overall and never fall by more than tolerance from one value to the
+    next. The DAC saturates towards its ends, where a step can be far below the accuracy of a
+    table read a few edges after each change, and such flat steps leave the searches and the
+    midpoint sound, while a fall beyond the reading accuracy (a swapped bit or sign) does not.
     """
-    top = (1 << bits) - 1
-    trims, searched = [], []
-    for slicer in (0, 1):
-        found = []
-        for held in (0, top):
-            def vote(code, last, slicer=slicer, held=held):
-                codes = [held, held]
-                codes[slicer] = code
-                return decide(tuple(codes), slicer, last)
-            found.append(sar_search(vote, bits))
-        searched.append(tuple(found))
-        trims.append(midpoint(*found))
-    return trims, searched
+    values = [int(value) for value in values]
+    shifts = np.asarray(shifts, dtype=float)
+    if values != dac_values() or shifts.shape != (len(values),) or not np.all(np.isfinite(shifts)):
+        raise SimulationError("the DAC table does not cover every signed value once with a finite shift")
+    if shifts[values.index(0)] != 0.0:
+        raise SimulationError("the DAC table does not give zero shift at value 0")
+    falls = np.flatnonzero(np.diff(shifts) < -tolerance)
+    if falls.size or shifts[-1] <= shifts[0]:
+        index = falls[0] if falls.size else 0
+        raise SimulationError(f"the DAC shift does not rise from value {values[index]} to {values[index + 1]} "
+                              f"({shifts[index] * 1e3:.2f} to {shifts[index + 1] * 1e3:.2f} mV)")
+    return values, shifts
+
+
+def dac_midpoint(table, nulls):
+    """Signed DAC value nearest in volts to the midpoint of the nulls of both slicers.
+
+    table is what dac_table returns and nulls are signed values. A tie goes to the lower value.
+    """
+    values, shifts = table
+    for null in nulls:
+        if null not in values:
+            raise SimulationError(f"DAC null {null} is not a value of the table")
+    middle = np.mean([shifts[values.index(null)] for null in nulls])
+    return values[int(np.argmin(np.abs(shifts - middle)))]
+
+
+def calibrate(decide_dac, decide_trims, table, bits=6):
+    """CTLE DAC value and both trims, with the DAC nulls of each slicer.
+
+    decide_dac(values, last) returns the vote fractions of the even and odd slicer with the DAC
+    at values[0] for the even votes and values[1] for the odd votes (None for no vote), both
+    trims at mid code. decide_trims(value, codes, last) returns both fractions with the DAC at value and the trims
+    at codes. The DAC is searched in the order of its signed value, on each slicer's own votes,
+    and set at the midpoint of both nulls in volts from table. Each trim is then searched at that
+    value.
+    """
+    values = table[0]
+
+    def vote(trials, last):
+        return decide_dac(tuple(None if index is None else values[index] for index in trials), last)
+
+    indices = sar_searches(vote, 2, bits, len(values) - 1, ["even DAC search", "odd DAC search"])
+    nulls = tuple(values[index] for index in indices)
+    value = dac_midpoint(table, nulls)
+    trims = sar_searches(lambda trials, last: decide_trims(value, trials, last), 2, bits, None,
+                         ["even trim search", "odd trim search"])
+    return {"dac": value, "nulls": nulls, "trims": tuple(trims)}
 
 
 def flip_level(levels, decisions, tolerance=3e-3):
@@ -157,7 +235,8 @@ def flip_level(levels, decisions, tolerance=3e-3):
         raise SimulationError("ramp levels and decisions do not match")
     zeros, ones = levels[decisions == 0], levels[decisions == 1]
     if zeros.size == 0 or ones.size == 0:
-        raise CalibrationError("the decision does not flip inside the ramp")
+        raise RampError(f"the decision does not flip inside the ramp from {levels.min() * 1e3:.2f} to "
+                        f"{levels.max() * 1e3:.2f} mV", ones.size == 0)
     high, low = zeros.max(), ones.min()
     if high - low > tolerance:
         raise SimulationError(f"a 0 at {high * 1e3:.2f} mV lies above a 1 at {low * 1e3:.2f} mV")

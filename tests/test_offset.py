@@ -1,3 +1,4 @@
+import pickle
 import re
 
 import numpy as np
@@ -76,9 +77,8 @@ def test_split_instances_gives_each_copy_its_own_draw():
         mismatch.split_instances(NETLIST, {"slicer": ["slicer_even"]})
 
 
-# search and calibration on a model slicer
+# searches on model slicers
 
-LSB = 3.7e-3
 HALF = (-0.5, 0.0, 0.5)
 
 
@@ -86,20 +86,6 @@ def fraction(code, null, last):
     """Vote fraction of a slicer that decides 1 above its null (in codes), dithered on the last trial."""
     shifts = HALF if last else (0.0,)
     return float(np.mean([code + shift > null for shift in shifts]))
-
-
-def model(nulls, tap):
-    """decide() of two slicers whose nulls move by tap codes with the other slicer's decision."""
-    calls = []
-
-    def decide(codes, slicer, last):
-        other = codes[1 - slicer]
-        assert other in (0, 63)
-        calls.append((codes, slicer))
-        # the other slicer deciding 0 adds the tap at the input, so the null moves down
-        null = nulls[slicer] + (tap if other == 63 else -tap)
-        return fraction(codes[slicer], null, last)
-    return decide, calls
 
 
 @pytest.mark.parametrize("null, code", [(20.3, 20), (20.7, 21), (44.45, 44), (44.55, 45), (1.6, 2), (61.4, 61)])
@@ -115,9 +101,9 @@ def test_search_ties_go_to_the_code_tried_first():
 
 
 def test_search_at_the_end_of_the_range_fails():
-    with pytest.raises(SimulationError, match="end of the range"):
+    with pytest.raises(mismatch.CalibrationError, match="end of the range"):
         mismatch.sar_search(lambda trial, last: fraction(trial, 63.8, last))
-    with pytest.raises(SimulationError, match="end of the range"):
+    with pytest.raises(mismatch.CalibrationError, match="end of the range"):
         mismatch.sar_search(lambda trial, last: fraction(trial, -0.8, last))
 
 
@@ -138,31 +124,48 @@ def test_failure_on_the_last_trial_is_not_hidden():
         mismatch.sar_search(decide)
 
 
-def test_midpoint_rounds_half_to_even():
-    assert mismatch.midpoint(10, 12) == 11
-    assert mismatch.midpoint(10, 13) == 12
-    assert mismatch.midpoint(11, 14) == 12
-    assert mismatch.midpoint(14, 11) == 12
+@pytest.mark.parametrize("nulls, codes", [((20.3, 44.6), [20, 45]), ((44.6, 20.3), [45, 20])])
+def test_searches_in_step_keep_their_own_votes(nulls, codes):
+    calls = []
+
+    def decide(trials, last):
+        calls.append(trials)
+        return [fraction(trial, null, last) for trial, null in zip(trials, nulls)]
+    assert mismatch.sar_searches(decide, 2) == codes
+    assert len(calls) == 6
+    assert calls[0] == (32, 32)
 
 
-@pytest.mark.parametrize("nulls", [(20.3, 41.8), (41.8, 20.3)])
-def test_two_point_calibration_of_known_offsets(nulls):
-    decide, calls = model(nulls, 6.1)
-    trims, searched = mismatch.calibrate(decide)
-    expect = {20.3: ((14, 26), 20), 41.8: ((36, 48), 42)}
-    assert searched == [expect[nulls[0]][0], expect[nulls[1]][0]]
-    assert trims == [expect[nulls[0]][1], expect[nulls[1]][1]]
-    # even first, its tap held by the odd trim at 0 and then 63, then the odd slicer the same way
-    order = [(slicer, codes[1 - slicer]) for codes, slicer in calls]
-    assert order == [(0, 0)] * 6 + [(0, 63)] * 6 + [(1, 0)] * 6 + [(1, 63)] * 6
+def test_a_search_past_its_top_is_never_tried():
+    asked = []
+
+    def decide(nulls):
+        def votes(trials, last):
+            asked.extend(trials)
+            return [None if trial is None else fraction(trial, null, last) for trial, null in zip(trials, nulls)]
+        return votes
+    # 63 values (0 to 62), null between 61 and 62
+    assert mismatch.sar_searches(decide([61.7]), 1, top=62) == [62]
+    assert max(asked) == 62
+    asked.clear()
+    # a null above the top value, where the other search ends normally
+    with pytest.raises(mismatch.CalibrationError, match="odd search ended at code 62"):
+        mismatch.sar_searches(decide([20.2, 62.4]), 2, top=62, names=["even search", "odd search"])
+    assert 63 not in asked and None in asked
 
 
-def test_unequal_tap_halves_round_to_even():
-    # nulls 17.2 and 28.4 with the tap, a midpoint of 22.5 that must go to 22
-    decide, _ = model((22.8, 40.0), 5.6)
-    trims, searched = mismatch.calibrate(decide)
-    assert searched[0] == (17, 28)
-    assert trims[0] == 22
+def test_one_search_at_its_end_fails_both():
+    def decide(trials, last):
+        return [fraction(trials[0], 20.2, last), fraction(trials[1], 70.0, last)]
+    with pytest.raises(mismatch.CalibrationError, match="odd trim ended at code 63"):
+        mismatch.sar_searches(decide, 2, names=["even trim", "odd trim"])
+
+
+def test_a_wrong_number_of_fractions_fails():
+    with pytest.raises(SimulationError):
+        mismatch.sar_searches(lambda trials, last: [0.0], 2)
+    with pytest.raises(SimulationError):
+        mismatch.sar_searches(lambda trials, last: [0.0, None], 2)
 
 
 def test_vote_fraction():
@@ -172,6 +175,81 @@ def test_vote_fraction():
         mismatch.vote_fraction([])
     with pytest.raises(SimulationError):
         mismatch.vote_fraction([0, 2])
+
+
+# dac codes and table
+
+@pytest.mark.parametrize("value, code", [(0, 0), (5, 5), (31, 31), (-1, 33), (-5, 37), (-31, 63)])
+def test_dac_code_is_sign_and_magnitude(value, code):
+    assert mismatch.dac_code(value) == code
+
+
+@pytest.mark.parametrize("value", [32, -32, 1.5])
+def test_dac_code_out_of_range_fails(value):
+    with pytest.raises(SimulationError):
+        mismatch.dac_code(value)
+
+
+def shifts_of(lsb=9.8e-3, bow=0.0):
+    values = np.arange(-31, 32)
+    return values * lsb + bow * values ** 3 / 31 ** 2
+
+
+def test_dac_table_accepts_a_rising_table():
+    values, shifts = mismatch.dac_table(mismatch.dac_values(), shifts_of())
+    assert values[0] == -31 and values[-1] == 31 and len(values) == 63
+    assert shifts[values.index(10)] == pytest.approx(0.098)
+
+
+def test_dac_table_accepts_flat_ends_within_the_reading_accuracy():
+    shifts = shifts_of()
+    shifts[:3] = shifts[2]
+    shifts[-2] = shifts[-1] + 0.4e-3
+    values, checked = mismatch.dac_table(mismatch.dac_values(), shifts)
+    assert checked[0] == checked[2] and checked[-1] < checked[-2]
+
+
+@pytest.mark.parametrize("change", ["falls", "end", "swapped", "flat", "missing", "nan", "offset", "order"])
+def test_bad_dac_tables_fail(change):
+    values, shifts = mismatch.dac_values(), shifts_of()
+    if change == "falls":
+        shifts[40] = shifts[39] - 0.6e-3
+    elif change == "end":
+        shifts[-1] = shifts[-2] - 0.6e-3
+    elif change == "swapped":
+        # the sign bit read the wrong way on the negative half
+        shifts[:31] = -shifts[:31]
+    elif change == "flat":
+        shifts = np.zeros(63)
+    elif change == "missing":
+        values, shifts = values[1:], shifts[1:]
+    elif change == "nan":
+        shifts[5] = np.nan
+    elif change == "offset":
+        shifts = shifts + 1e-3
+    else:
+        values = values[::-1]
+    with pytest.raises(SimulationError):
+        mismatch.dac_table(values, shifts)
+
+
+def test_dac_midpoint_is_taken_in_volts():
+    # on a bowed table values 0 and 20 sit at 0 and 146.6 mV, whose midpoint 73.3 mV is nearest
+    # value 13 (70.3 mV) where the midpoint in values is 10, and 5 and 15 (21.0 and 88.1 mV) give
+    # 54.6 mV, nearest 11 (55.1 mV)
+    table = mismatch.dac_table(mismatch.dac_values(), shifts_of(4e-3, 8e-3))
+    assert mismatch.dac_midpoint(table, (0, 20)) == 13
+    assert mismatch.dac_midpoint(table, (20, 0)) == 13
+    assert mismatch.dac_midpoint(table, (-20, 0)) == -13
+    assert mismatch.dac_midpoint(table, (15, 5)) == 11
+    with pytest.raises(SimulationError):
+        mismatch.dac_midpoint(table, (0, 32))
+
+
+def test_dac_midpoint_tie_goes_to_the_lower_value():
+    table = mismatch.dac_table(mismatch.dac_values(), shifts_of())
+    assert mismatch.dac_midpoint(table, (-2, -1)) == -2
+    assert mismatch.dac_midpoint(table, (3, 4)) == 3
 
 
 # residual
@@ -204,6 +282,18 @@ def test_ramp_without_a_clean_flip_fails(decisions):
         mismatch.flip_level(np.arange(5.0) * 1e-3, decisions)
 
 
+def test_a_missed_ramp_is_no_calibration_failure():
+    with pytest.raises(mismatch.RampError) as caught:
+        mismatch.flip_level(np.arange(5.0) * 1e-3, [0] * 5)
+    assert not isinstance(caught.value, mismatch.CalibrationError)
+    assert caught.value.higher
+    with pytest.raises(mismatch.RampError) as caught:
+        mismatch.flip_level(np.arange(5.0) * 1e-3, [1] * 5)
+    assert not caught.value.higher
+    copy = pickle.loads(pickle.dumps(caught.value))
+    assert str(copy) == str(caught.value) and copy.higher is False
+
+
 def test_worst_in_both_orders():
     assert mismatch.worst([0.001, -0.006, 0.004]) == (pytest.approx(0.006), 1)
     assert mismatch.worst([0.004, 0.001, -0.006]) == (pytest.approx(0.006), 2)
@@ -213,90 +303,296 @@ def test_worst_in_both_orders():
         mismatch.worst([0.001, np.nan])
 
 
-# bench on a model slicer
+# bench schedule
 
-class ModelRun:
-    """Stands in for bench.simulate: a slicer whose threshold falls by a step per code.
+def test_schedule_waits_after_every_change():
+    phases = [{"dac": -3, "trims": {"even": 32, "odd": 0}, "levels": {"even": [0.001, 0.002]}},
+              {"dac": -3, "trims": {"even": 32, "odd": 63}, "levels": {"even": [0.003], "odd": [0.004]}}]
+    levels, changes, spans = bench.schedule(phases)
+    start = bench.SETTLE + 2 + bench.WAIT
+    assert spans == [slice(bench.SETTLE, bench.SETTLE + 2), slice(start, start + 1)]
+    assert levels["even"] == [0.0] * bench.SETTLE + [0.001, 0.002] + [0.0] * bench.WAIT + [0.003]
+    assert levels["odd"][-1] == 0.004 and len(levels["odd"]) == start + 1
+    moment = bench.FIRST_EDGE + (bench.SETTLE + 2 - 0.25) * bench.PERIOD
+    assert changes == {"even": [(0.0, 32)], "odd": [(0.0, 0), (moment, 63)], "dac": [(0.0, 35)]}
+    # the change falls after the odd slicer's last decision of the first phase and before the
+    # even slicer's next one
+    assert bench.first_edge("odd") + (bench.SETTLE + 1) * bench.PERIOD < moment
+    assert moment < bench.first_edge("even") + (bench.SETTLE + 2) * bench.PERIOD
 
-    The quiescent input carries the tap, up when the other slicer's trim is 0, down when it is
-    at the top code, and every trim change takes effect at once.
+
+@pytest.mark.parametrize("phases", [
+    [],
+    [{"dac": 0, "trims": {"even": 32, "odd": 32}, "levels": {"even": [0.0], "odd": [0.0, 0.0]}}],
+    [{"dac": 0, "trims": {"even": 32, "odd": 32}, "levels": {"even": []}}],
+    [{"dac": 0, "trims": {"even": 64, "odd": 32}, "levels": {"even": [0.0]}}],
+    [{"dac": 40, "trims": {"even": 32, "odd": 32}, "levels": {"even": [0.0]}}],
+    [{"dac": 0, "trims": {"even": 32}, "levels": {"even": [0.0]}}],
+])
+def test_bad_schedules_fail(phases):
+    with pytest.raises(SimulationError):
+        bench.schedule(phases)
+
+
+# bench on model slicers
+
+class ModelCircuit:
+    """Stands in for bench.simulate: two slicers, a shared DAC and the tap between them.
+
+    Each slicer decides 1 when its input rises above its offset less (code - 31.5) steps. The
+    input is the DAC shift, the test level at 95% and, in data mode only, the tap, up while the
+    other slicer's last decision is 0. A code change takes effect 3.5 periods late, so a run
+    that counts decisions too soon after it goes wrong. After a 1 the threshold is lower by
+    memory.
     """
 
-    def __init__(self, threshold, tap, step, neutral=0.052):
-        self.threshold, self.tap, self.step, self.neutral = threshold, tap, step, neutral
+    def __init__(self, offsets, step=2.2e-3, tap=0.021, lsb=9.8e-3, bow=0.0, lag=3.5, gain=0.95, memory=0.0,
+                 limit=None):
+        self.offsets, self.step, self.tap, self.lag, self.gain = offsets, step, tap, lag, gain
+        self.memory, self.limit = memory, limit
+        self.table = mismatch.dac_table(mismatch.dac_values(), shifts_of(lsb, bow))
+        self.runs = []
 
     def code_at(self, changes, moment):
-        return [code for start, code in changes if start <= moment][-1]
+        return [code for start, code in changes if start == 0.0 or start + self.lag * bench.PERIOD <= moment][-1]
 
-    def __call__(self, folder, name, header, netlist, values, slicer, levels, trims, calibrating):
-        other = "odd" if slicer == "even" else "even"
-        decisions, inputs, held = [], [], []
-        for index, level in enumerate(levels):
-            moment = bench.first_edge(slicer) + index * bench.PERIOD
-            holding = self.code_at(trims[other], moment)
-            assert holding in (0, bench.TOP)
-            held.append(int(holding == bench.TOP))
-            quiescent = self.neutral + (self.tap if holding == 0 else -self.tap)
-            code = self.code_at(trims[slicer], moment)
-            limit = self.neutral + self.threshold - (code - 31.5) * self.step
-            inputs.append(quiescent + level)
-            decisions.append(int(quiescent + level > limit))
-        return np.array(decisions), np.array(inputs), np.array(held)
+    def shift(self, code):
+        value = (code & 31) * (-1 if code & 32 else 1)
+        return self.table[1][self.table[0].index(value)]
 
-
-@pytest.mark.parametrize("threshold", [0.0045, -0.0061])
-def test_measure_finds_the_residual_and_step(monkeypatch, threshold):
-    step = 0.94 * bench.TRIM_STEP
-    run = ModelRun(threshold, 0.019, step)
-    monkeypatch.setattr(bench, "simulate", run)
-    # nulls at 31.5 + (threshold -+ tap) / step, searched to the nearest code
-    low = round(31.5 + (threshold - 0.019) / step)
-    high = round(31.5 + (threshold + 0.019) / step)
-    code = mismatch.midpoint(low, high)
-    flips = bench.measure(None, None, None, {}, "odd", code, (low, high), bench.RAMP_SPACING)
-    expected = threshold - (code - 31.5) * step
-    assert mismatch.residual(flips[0], flips[1]) == pytest.approx(expected, abs=7.5e-4)
-    assert flips[1] - flips[2] == pytest.approx(step, abs=1.5e-3)
-    assert flips[1] - flips[0] == pytest.approx(2 * 0.019, abs=1.5e-3)
-
-
-def test_a_tap_that_is_not_held_fails(monkeypatch):
-    run = ModelRun(0.004, 0.019, 4.8e-3)
-
-    def simulate(*args, **kwargs):
-        decisions, inputs, held = run(*args, **kwargs)
-        held[-1] = 1 - held[-1]
-        return decisions, inputs, held
-
-    monkeypatch.setattr(bench, "simulate", simulate)
-    with pytest.raises(SimulationError, match="did not hold"):
-        bench.measure(None, None, None, {}, "even", 31, (27, 35), bench.RAMP_SPACING)
+    def __call__(self, folder, name, header, netlist, values, levels, changes, calibrating):
+        self.runs.append((name, calibrating))
+        cycles = len(levels["even"])
+        assert len(levels["odd"]) == cycles
+        last = {"even": 0, "odd": int(changes["odd"][0][1] == bench.TOP)}
+        found = {side: ([], []) for side in bench.SLICERS + ("ctle",)}
+        for index in range(cycles):
+            for side, other in (("even", "odd"), ("odd", "even")):
+                moment = bench.first_edge(side) + index * bench.PERIOD
+                tap = 0.0 if calibrating else (self.tap if last[other] == 0 else -self.tap)
+                # the CTLE output behind a summer of gain 1.5, which saturates at limit when given
+                dac = self.shift(self.code_at(changes["dac"], moment))
+                if side == "even":
+                    found["ctle"][1].append(dac / 1.5)
+                if self.limit is not None:
+                    dac = self.limit * np.tanh(dac / self.limit)
+                value = dac + self.gain * levels[side][index] + tap
+                code = self.code_at(changes[side], moment)
+                threshold = self.offsets[side] - (code - 31.5) * self.step - self.memory * last[side]
+                decision = int(value > threshold)
+                found[side][0].append(decision)
+                found[side][1].append(value)
+                last[side] = decision
+        found["ctle"] = (found["even"][0], found["ctle"][1])
+        return {key: (np.array(value[0]), np.array(value[1])) for key, value in found.items()}
 
 
-def test_seed_calibrates_and_measures_both_slicers(monkeypatch):
-    netlist = """.subckt dfe_summer a b vdd vss
+def expected_codes(circuit):
+    """DAC value and trims that the procedure must reach on a model circuit, worked out apart."""
+    values, shifts = circuit.table
+    nulls = []
+    for side in bench.SLICERS:
+        # the DAC shift that balances the offset at mid code 32, to the nearest value
+        needed = circuit.offsets[side] - 0.5 * circuit.step
+        nulls.append(values[int(np.argmin(np.abs(shifts - needed)))])
+    middle = 0.5 * (shifts[values.index(nulls[0])] + shifts[values.index(nulls[1])])
+    value = values[int(np.argmin(np.abs(shifts - middle)))]
+    left = {side: circuit.offsets[side] - shifts[values.index(value)] for side in bench.SLICERS}
+    trims = [int(round(31.5 + left[side] / circuit.step)) for side in bench.SLICERS]
+    return tuple(nulls), value, trims, left
+
+
+def seed_netlist():
+    return """.subckt dfe_summer a b vdd vss
 N1 a b vss vss nmos_slvt nfin=2
 .ends dfe_summer
 .subckt slicer a b vdd vss
 N1 a b vss vss nmos_slvt nfin=2
 .ends slicer
 """
-    step = 1.06 * bench.TRIM_STEP
-    runs = {"even": ModelRun(0.021, 0.019, step), "odd": ModelRun(-0.033, 0.019, step)}
 
-    def simulate(folder, name, header, text, values, slicer, levels, trims, calibrating):
-        # the calibration votes are dithered by the test input, which the model sees as input
-        return runs[slicer](folder, name, header, text, values, slicer, levels, trims, calibrating)
+
+@pytest.mark.parametrize("offsets", [{"even": 0.0731, "odd": 0.0262}, {"even": 0.0262, "odd": 0.0731},
+                                     {"even": -0.1437, "odd": -0.0911}])
+def test_seed_is_calibrated_and_measured(monkeypatch, offsets):
+    circuit = ModelCircuit(offsets)
+    monkeypatch.setattr(bench, "simulate", circuit)
+    characterised = {"table": circuit.table, "taps": {"even": 0.0195, "odd": 0.0226}}
+    result = bench.trim_seed(3, seed_netlist(), None, "unused", {}, characterised)
+    nulls, value, trims, left = expected_codes(circuit)
+    assert result["nulls"] == nulls
+    assert result["dac"] == value
+    assert list(result["trims"]) == trims
+    for side, code in zip(bench.SLICERS, trims):
+        found = result["slicers"][side]
+        # threshold against the tap-neutral input at the chosen code, to a quarter fine step
+        assert found["residual"] == pytest.approx(left[side] - (code - 31.5) * circuit.step, abs=1.3e-4)
+        assert abs(found["residual"]) <= 0.5 * circuit.step + 1.3e-4
+        assert found["step"] == pytest.approx(circuit.step, abs=2.6e-4)
+        assert found["flips"][1] - found["flips"][0] == pytest.approx(2 * circuit.tap, abs=2.6e-4)
+    # calibration runs with the tap off and the measurement in data mode
+    modes = dict(circuit.runs)
+    assert all(modes[name] for name in modes if name.startswith(("dac", "trim")))
+    assert not any(modes[name] for name in modes if name.startswith(("even", "odd")))
+    assert result["runs"] + 10 == len(circuit.runs)
+
+
+def test_ramps_are_read_after_a_decision_0(monkeypatch):
+    # the quiescent decision before the low ramp is 1, which would move the fine flip by 1.6 mV
+    circuit = ModelCircuit({"even": 0.0412, "odd": -0.0335}, memory=1.6e-3)
+    monkeypatch.setattr(bench, "simulate", circuit)
+    characterised = {"table": circuit.table, "taps": {"even": 0.021, "odd": 0.021}}
+    result = bench.trim_seed(6, seed_netlist(), None, "unused", {}, characterised)
+    left = expected_codes(circuit)[3]
+    for side, code in zip(bench.SLICERS, result["trims"]):
+        found = result["slicers"][side]
+        assert found["residual"] == pytest.approx(left[side] - (code - 31.5) * circuit.step, abs=1.3e-4)
+        assert found["flips"][1] - found["flips"][0] == pytest.approx(2 * circuit.tap, abs=2.6e-4)
+
+
+def test_dac_search_follows_the_signed_value(monkeypatch):
+    # both nulls below zero: a search on the raw code would meet the sign bit first and end at
+    # a positive value
+    circuit = ModelCircuit({"even": -0.0842, "odd": -0.0512})
+    monkeypatch.setattr(bench, "simulate", circuit)
+    found, runs = bench.searches("unused", None, None, {}, circuit.table)
+    assert found["nulls"] == (-9, -5)
+    assert found["dac"] == -7
+    assert runs == len(circuit.runs)
+
+
+@pytest.mark.parametrize("offsets, nulls, value", [({"even": 0.0012, "odd": 0.1451}, (0, 20), 13),
+                                                   ({"even": 0.1451, "odd": 0.0012}, (20, 0), 13)])
+def test_a_bowed_dac_is_set_in_volts(monkeypatch, offsets, nulls, value):
+    circuit = ModelCircuit(offsets, step=3e-3, lsb=4e-3, bow=8e-3)
+    monkeypatch.setattr(bench, "simulate", circuit)
+    found, _ = bench.searches("unused", None, None, {}, circuit.table)
+    assert expected_codes(circuit)[:3] == (nulls, value, list(found["trims"]))
+    assert found["nulls"] == nulls
+    assert found["dac"] == value
+
+
+def test_a_short_wait_would_be_caught(monkeypatch):
+    # with the codes taking effect 9 periods late the odd slicer still holds its old decision
+    circuit = ModelCircuit({"even": 0.01, "odd": 0.02}, lag=9.5)
+    monkeypatch.setattr(bench, "simulate", circuit)
+    with pytest.raises(SimulationError, match="did not hold"):
+        bench.nominal_tap("unused", None, None, {})
+
+
+def test_characterisation_on_a_model(monkeypatch):
+    # the table reads each value on its last edge, so the model's DAC settles within it
+    circuit = ModelCircuit({"even": 0.0, "odd": 0.0}, lsb=9.1e-3, tap=0.0187, lag=1.5)
+    monkeypatch.setattr(bench, "simulate", circuit)
+    values, shifts = bench.dac_table("unused", None, None, {})
+    assert shifts == pytest.approx(circuit.table[1], abs=1e-9)
+    taps = bench.nominal_tap("unused", None, None, {})
+    assert taps["even"] == pytest.approx(0.0187, abs=1e-9)
+    assert taps["odd"] == pytest.approx(0.0187, abs=1e-9)
+
+
+def test_characterised_table_is_referred_past_a_saturating_summer(monkeypatch):
+    # a summer that saturates at 120 mV must not bend the table, which follows the CTLE output
+    # through the small-signal gain; a DAC whose CTLE output falls fails
+    circuit = ModelCircuit({"even": 0.0, "odd": 0.0}, lsb=9.1e-3, lag=1.5, limit=0.12)
+    monkeypatch.setattr(bench, "simulate", circuit)
+    values, shifts = bench.dac_table("unused", None, None, {})
+    gain = np.tanh(9.1e-3 / 0.12) * 0.12 / 9.1e-3
+    assert shifts[-1] == pytest.approx(circuit.table[1][-1] * gain, rel=1e-6)
+    assert shifts[-1] > 0.2 > circuit.limit
+    circuit.table = (circuit.table[0], -np.asarray(circuit.table[1]))
+    with pytest.raises(SimulationError, match="CTLE output"):
+        bench.dac_table("unused", None, None, {})
+
+
+def test_a_tap_that_is_not_held_fails_the_run(monkeypatch):
+    circuit = ModelCircuit({"even": 0.03, "odd": -0.02})
+
+    def simulate(*args):
+        found = circuit(*args)
+        if not args[7]:
+            found["odd"][0][-1] = 1 - found["odd"][0][-1]
+        return found
 
     monkeypatch.setattr(bench, "simulate", simulate)
-    seed, found, count = bench.trim_seed(3, netlist, None, "unused", {})
-    assert seed == 3 and count == 24
-    for (slicer, code, (low, high), value, local), threshold in zip(found, (0.021, -0.033)):
-        null = 31.5 + threshold / step
-        assert abs(code - null) <= 1.0
-        assert (high - low) == pytest.approx(2 * 0.019 / step, abs=1)
-        assert value == pytest.approx(threshold - (code - 31.5) * step, abs=7.5e-4)
-        assert local == pytest.approx(step, abs=1.5e-3)
+    characterised = {"table": circuit.table, "taps": {"even": 0.021, "odd": 0.021}}
+    with pytest.raises(SimulationError, match="did not hold") as caught:
+        bench.run_seed(4, seed_netlist(), None, "unused", {}, characterised)
+    assert not isinstance(caught.value, mismatch.CalibrationError)
+
+
+def test_a_coarse_ramp_that_misses_is_moved_to_the_flip(monkeypatch):
+    # the seed's tap is 24 mV from the nominal one that places the first coarse ramps
+    # a coarser trim holds the other slicer against the larger tap
+    circuit = ModelCircuit({"even": 0.0312, "odd": -0.0207}, step=4e-3, tap=0.045)
+    monkeypatch.setattr(bench, "simulate", circuit)
+    characterised = {"table": circuit.table, "taps": {"even": 0.021, "odd": 0.021}}
+    result = bench.run_seed(4, seed_netlist(), None, "unused", {}, characterised)
+    _, value, _, left = expected_codes(circuit)
+    assert result["dac"] == value
+    for side, code in zip(bench.SLICERS, result["trims"]):
+        found = result["slicers"][side]
+        assert found["residual"] == pytest.approx(left[side] - (code - 31.5) * circuit.step, abs=1.3e-4)
+        assert found["flips"][1] - found["flips"][0] == pytest.approx(0.09, abs=2.6e-4)
+    names = [name for name, _ in circuit.runs]
+    assert "even_low_coarse1" in names and "even_low_coarse2" not in names
+
+
+def test_a_missed_ramp_fails_the_run(monkeypatch):
+    # the flip lies further than the moves of the coarse ramp reach
+    circuit = ModelCircuit({"even": 0.03, "odd": -0.02}, tap=0.15)
+    monkeypatch.setattr(bench, "simulate", circuit)
+    characterised = {"table": circuit.table, "taps": {"even": 0.021, "odd": 0.021}}
+    with pytest.raises(mismatch.RampError, match="seed 4: .*(does not flip|below its ramp)"):
+        bench.run_seed(4, seed_netlist(), None, "unused", {}, characterised)
+
+
+@pytest.mark.parametrize("offsets, where", [({"even": 0.40, "odd": 0.02}, "even DAC search"),
+                                            ({"even": 0.02, "odd": -0.40}, "odd DAC search"),
+                                            ({"even": 0.20, "odd": -0.20}, "trim search")])
+def test_a_seed_out_of_reach_is_counted_failed(monkeypatch, offsets, where):
+    circuit = ModelCircuit(offsets, step=1.5e-3)
+    monkeypatch.setattr(bench, "simulate", circuit)
+    characterised = {"table": circuit.table, "taps": {"even": 0.021, "odd": 0.021}}
+    result = bench.run_seed(5, seed_netlist(), None, "unused", {}, characterised)
+    assert result["seed"] == 5 and where in result["failed"]
+
+
+def calibrated(seed, even, odd, dac=2):
+    return {"seed": seed, "dac": dac, "nulls": (1, 3), "trims": (30, 35), "runs": 20,
+            "slicers": {"even": {"residual": even, "step": 2e-3}, "odd": {"residual": odd, "step": 2.1e-3}}}
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_report_gives_the_worst_in_both_orders(capsys):
+    table = mismatch.dac_table(mismatch.dac_values(), shifts_of())
+    assert bench.report([calibrated(1, 0.002, -0.0071), calibrated(2, 0.0065, 0.001, dac=-9)], table) == 0
+    first = capsys.readouterr().out
+    assert bench.report([calibrated(2, 0.0065, 0.001, dac=-9), calibrated(1, 0.002, -0.0071)], table) == 0
+    second = capsys.readouterr().out
+    for text in (first, second):
+        found = figures(text)
+        assert found["residual_mv"] == "7.100"
+        assert found["seeds"] == "2" and found["failed_seeds"] == "0"
+        assert found["dac_max"] == "9"
+        assert found["dac_step_mv"] == "9.800"
+        assert "# worst seed 1 odd" in text
+
+
+def test_report_counts_a_failed_seed(capsys):
+    table = mismatch.dac_table(mismatch.dac_values(), shifts_of())
+    results = [calibrated(1, 0.002, -0.003), {"seed": 2, "failed": "odd trim search ended at code 63, the end"}]
+    assert bench.report(results, table) == 0
+    text = capsys.readouterr().out
+    found = figures(text)
+    assert found["seeds"] == "1" and found["failed_seeds"] == "1"
+    assert "seed  2 failed: odd trim search" in text
+    assert bench.report([results[1]], table) == 1
+    text = capsys.readouterr().out
+    assert "residual_mv" not in text and figures(text)["failed_seeds"] == "1"
 
 
 # waveform sampling
@@ -314,10 +610,15 @@ def test_decisions_read_after_rising_edges():
 
 def test_trim_and_ramp_stimulus():
     assert bench.code_nodes(4) == "0 vdd 0 0"
-    lines = bench.trim_sources("odd", [(0.0, 5), (1e-9, 6)]).splitlines()
+    lines = bench.code_sources("to", [(0.0, 5), (1e-9, 6)]).splitlines()
     assert "vto5 to5 0 0" in lines and "vto2 to2 0 {vdd}" in lines
     assert "vto0 to0 0 pwl(0 {vdd} 9.95000e-10 {vdd} 1.00500e-09 0)" in lines
     assert "vto1 to1 0 pwl(0 0 9.95000e-10 0 1.00500e-09 {vdd})" in lines
+    # dac value -3 is code 35, sign bit set
+    lines = bench.code_sources("co", [(0.0, mismatch.dac_code(-3))]).splitlines()
+    assert lines == ["vco0 co0 0 {vdd}", "vco1 co1 0 {vdd}", "vco2 co2 0 0", "vco3 co3 0 0", "vco4 co4 0 0",
+                     "vco5 co5 0 {vdd}"]
+
 
 @pytest.mark.parametrize("start", [40e-12, 123e-12])
 @pytest.mark.parametrize("levels", [[0.0, 1.0, 2.0], [0.0, 0.0, -20.5, -19.5, -18.5, 0.0, 0.0, 13.0, 14.0, 15.0],
@@ -345,19 +646,25 @@ def test_missing_or_garbled_simulation_output_fails(tmp_path):
 
 
 def test_a_failed_seed_is_reported_not_hidden(monkeypatch):
-    def fail(seed, base, header, root, values):
-        raise mismatch.CalibrationError("trim search ended at code 0, the end of the range")
+    def fail(*args):
+        raise mismatch.CalibrationError("even trim search ended at code 0, the end of the range")
     monkeypatch.setattr(bench, "trim_seed", fail)
-    assert bench.run_seed(7, "", None, "unused", {}) == (7, "trim search ended at code 0, the end of the range", 0)
+    assert bench.run_seed(7, "", None, "unused", {}, {}) == {
+        "seed": 7, "failed": "even trim search ended at code 0, the end of the range"}
 
-    def crashed(seed, base, header, root, values):
+    def crashed(*args):
         raise SimulationError("run.sp: Timestep too small")
     monkeypatch.setattr(bench, "trim_seed", crashed)
     with pytest.raises(SimulationError):
-        bench.run_seed(7, "", None, "unused", {})
+        bench.run_seed(7, "", None, "unused", {}, {})
 
-    def broken(seed, base, header, root, values):
+    def broken(*args):
         raise KeyError("process")
     monkeypatch.setattr(bench, "trim_seed", broken)
     with pytest.raises(KeyError):
-        bench.run_seed(7, "", None, "unused", {})
+        bench.run_seed(7, "", None, "unused", {}, {})
+
+
+@pytest.mark.parametrize("code, moved", [(0, 1), (10, 11), (31, 32), (32, 31), (40, 39), (63, 62)])
+def test_the_step_is_taken_towards_mid_range(code, moved):
+    assert bench.neighbour(code) == moved
