@@ -363,13 +363,24 @@ def offset_deck(values, folder):
     deck = Deck(folder, values, "sharpread summer outputs against the CTLE offset dac")
     deck.common()
     deck.slicer_clocks(CAL_CYCLES * PERIOD)
-    deck.lines += ["vctl_v ctl_v 0 0", "vctl_a1 ctl_a1 0 0", "vctl_a2 ctl_a2 0 0", "vr_cal cal_en 0 {vdd}",
-                   "vr_tap_high tap_high 0 {vdd}", "vr_tap_low tap_low 0 0"]
+    deck.lines += ["vr_cal cal_en 0 {vdd}", "vr_tap_high tap_high 0 {vdd}", "vr_tap_low tap_low 0 0"]
     trim = deck.levels("trim", SUMMER_TRIM, 6)
     dfe = deck.levels("dfe", 0, 4)
     offset = deck.levels("off", 0, OFFSET_BITS)
-    front_end(deck, SETTINGS - 1, dfe, trim, offset)
+    # cal_en opens the pad from the CTLE, so the pad idles on its termination without the route
     prefix = f"s{SETTINGS - 1}"
+    ctle = deck.levels(f"{prefix}_ctle", SETTINGS - 1, 2)
+    deck.lines += [
+        f"xterm_{prefix} {prefix}_pad vtt rx_term",
+        f"xctle_{prefix} {prefix}_pad vref {prefix}_cp {prefix}_cn {ctle} {offset} cal_en nbias vdd 0 ctle",
+        f"xone_{prefix} {prefix}_cp {prefix}_cn tap_high tap_low {prefix}_one_p {prefix}_one_n {dfe} "
+        "cal_en nbias vdd 0 dfe_summer",
+        f"xzero_{prefix} {prefix}_cp {prefix}_cn tap_low tap_high {prefix}_zero_p {prefix}_zero_n {dfe} "
+        "cal_en nbias vdd 0 dfe_summer",
+        f"xslice_{prefix}_one {prefix}_one_p {prefix}_one_n clk_drive {prefix}_q1 {prefix}_qb1 {trim} vdd 0 slicer",
+        f"xslice_{prefix}_zero {prefix}_zero_p {prefix}_zero_n clkb_drive {prefix}_q0 {prefix}_qb0 {trim} "
+        "vdd 0 slicer",
+    ]
     control = [".options klu", ".control"]
     previous = None
     for value in OFFSET_VALUES:
