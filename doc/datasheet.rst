@@ -65,9 +65,12 @@ Lane
    * - ``pi4`` to ``pi0``, ``ctle1``, ``ctle0``, ``dfe3`` to ``dfe0``
      - in
      - interpolator code, CTLE setting and DFE tap, from the registers
-   * - ``te5`` to ``te0``, ``to5`` to ``to0``, ``cal_en``
+   * - ``te5`` to ``te0``, ``to5`` to ``to0``
      - in
-     - slicer offset trims of the even and odd paths, and the calibration switch
+     - slicer offset trims of the even and odd paths
+   * - ``co5`` to ``co0``, ``cal_en``
+     - in
+     - CTLE offset DAC (``co5`` the sign, ``co4`` to ``co0`` the magnitude) and the calibration switch
    * - ``data0`` to ``data7``, ``clk_div``
      - out
      - eight bits in time order and their 1.5 GHz clock; data change just after ``clk_div`` falls
@@ -78,17 +81,32 @@ Lane
      - supply
      - core supply and ground
 
-The pad is terminated in 40 ohm to ``vtt``. The CTLE is a pseudo-differential ``nmos_rvt`` pair
-with 1.8 kohm of degeneration and a 2-bit degeneration capacitor, referenced to Vref. A series PMOS
-opens between pad and CTLE gate while ``cal_en`` is asserted, and a shunt PMOS ties the gate to
-Vref, so the pad is never tied to Vref. Two summers add the CTLE output to a 4-bit tap current that
-the other path's slicer steers directly, in data mode and in calibration alike. Offset calibration
-holds the tap one way and then the other by setting the other slicer's trim to code 0 (it then
-always decides 0) and to code 63 (always 1), finds the slicer's null in each state and sets its trim
-to the midpoint, so the trim is found in the state the receiver runs in. Each StrongARM slicer
+The pad is terminated in 40 ohm to ``vtt``. The CTLE is a pseudo-differential ``nmos_lvt`` pair
+with 1.8 kohm of degeneration and a 2-bit degeneration capacitor, referenced to Vref, with tails
+that stay saturated down to a pad level of Vref - 180 mV at ss. A series PMOS opens between pad and
+CTLE gate while ``cal_en`` is asserted, and a shunt PMOS ties the gate to Vref, so the pad is never
+tied to Vref. A 6-bit offset DAC (sign and 5-bit magnitude) mirrored from ``nbias`` sources current
+into one source node of the input pair and sinks the same current from the other, so it moves the
+CTLE output apart without moving its common mode. It takes out the offset that the CTLE and the
+summers make in common to both paths. Two summers add the CTLE output to a 4-bit tap current that
+the other path's slicer steers directly. Each StrongARM slicer
 has a 6-bit trim by an unbalanced auxiliary pair and a NOR SR latch that holds its decision for a
 full clock period. Each path is divided 1:4 by C2MOS latches clocked at 3 GHz and 1.5 GHz from
 dividers of the slicer clock, with no reset, so word alignment in the logic sets the rotation.
+
+Offset calibration runs with ``cal_en`` asserted and the tap at code 0, where the two slicers cannot
+hold each other and the null lies within 1 mV of the data-mode threshold. The offset DAC is searched
+on each slicer's own votes with both trims at code 32, and set at the midpoint of the two nulls in
+volts from a code table. Each slicer's trim is then searched once. The offset DAC's table is
+characterised at each corner as the CTLE output's shift times the summers' small-signal gain,
+because in use the DAC cancels an offset and leaves the summers near balance.
+
+Vref is 0.829 VDD from a divider, while the specification places it at VDD - 120 mV, so it sits
+6.3 mV high at ss and 5.7 mV low at ff. The 15% resistor spread also moves the signal's mid-level
+about 24 mV from Vref at the pad. Offset calibration cannot see either, because the pad is
+disconnected. Vertical centring moves the offset DAC to the middle of the error-free range in
+volts and takes out both, together with the shift of the eye centre that the compression of the
+ones causes.
 
 Clock path
 ----------
@@ -169,10 +187,14 @@ seven zeros as an error, because PRBS7 never holds one and a dead lane would oth
      - out
      - 40, 48, 48
      - each lane's interpolator code at ``[5l +: 5]`` and trims at ``[6l +: 6]``
+   * - ``ctle_offset``
+     - out
+     - 48
+     - each lane's CTLE offset DAC code at ``[6l +: 6]``
    * - ``cal_en``, ``ctle_code``, ``dfe_code``
      - out
      - 1, 2, 4
-     - shared by the byte
+     - shared by the byte; ``dfe_code`` is 0 while ``cal_en`` is asserted
    * - ``pattern_select``
      - out
      - 1
@@ -239,7 +261,7 @@ seven zeros as an error, because PRBS7 never holds one and a dead lane would oth
      - ``trim[l][path]``
      - 6
      - rw
-     - 32 after reset, written by calibration and vertical centring
+     - 32 after reset, written by calibration
    * - 0x20 + l
      - ``word_slip[l]``
      - 4
@@ -255,44 +277,82 @@ seven zeros as an error, because PRBS7 never holds one and a dead lane would oth
      - 16
      - ro, clear on read
      - saturating count of checker errors
+   * - 0x38 + l
+     - ``ctle_offset[l]``
+     - 6
+     - rw
+     - CTLE offset DAC, bit 5 the sign, 0 after reset, written by calibration and both vertical centring steps
 
 Host writes to the lane code registers are ignored while training runs. The CTLE setting and the
-DFE tap are written before training starts. Training then runs four steps, each under the
+DFE tap are written before training starts. Training then runs five steps, each under the
 ``timeout`` count, and every trial applies its codes, waits 16 cycles and counts over a fixed
-window that includes its last cycle.
+window that includes its last cycle. Every search is binary. The vertical searches count the ones
+among the first 254 bits of PRBS7 (two whole periods, 128 ones when clean), so a threshold above
+the signal gives fewer ones and one below it more, and the search can start anywhere.
 
-.. list-table:: Training at tt (RTL on the model, ``logic`` bench)
+.. list-table:: Training at tt (RTL on the model, ``logic`` bench, main case)
    :header-rows: 1
 
    * - Step
      - Work
      - Cycles
    * - offset calibration
-     - ``cal_en`` asserted throughout. Four searches a lane (each slicer, with the other slicer's trim at 0 and then 63), each six successive-approximation steps and a last comparison of codes c and c + 1 over 64 decisions, ending on the code whose vote is nearer one half. The trim is set to the midpoint.
-     - 833
+     - ``cal_en`` asserted and the tap at code 0 throughout. The offset DAC is searched on the even slicer's votes and then on the odd slicer's, with both trims at 32, each over 64 decisions a trial, and set at the midpoint of the two nulls in volts from the code table. Both trims are then searched, each ending on the code whose vote is nearer one half.
+     - 752
+   * - coarse vertical centring
+     - at four interpolator codes a quarter UI apart, the lower and upper edges of the error-free DAC range by bisection, the widest range kept and the DAC set at its middle in volts
+     - 2141
    * - read centring
      - all 32 interpolator codes, 256 bits each. A code counts as open when it and the code one unit interval later are both error-free, and the widest circular run of the 16 folded codes is centred.
      - 1121
-   * - vertical centring
-     - both trims of each lane moved together by bisection up and down to the edges of the error-free range, then set to its middle
-     - 443
+   * - fine vertical centring
+     - the same edge searches at the chosen code, the DAC set at the middle of the range in volts. A search that ends at a range end flags the lane.
+     - 536
    * - word alignment
      - the read-training pattern (eight distinct 16-bit words, any wrong window at least 3 bits from every word) finds each lane's rotation among 16 and its word delay
      - 425
    * - total
-     - 3.76 us at 750 MHz
-     - 2822
+     - 6.63 us at 750 MHz
+     - 4975
+
+The code table (``rtl/ctle_offset_table.svh``) holds the DAC's shift at each signed value in steps
+of 0.1 mV. It is generated from the tt responses by ``python3 -m sharpread.dac_table``, so at ss
+and ff the logic centres on the tt table while the DAC follows its own corner. A lane whose common
+offset and eye together reach past the DAC's range is flagged by fine vertical centring even when
+it carries data, because the middle of its error-free range is then unknown.
 
 A step that finds nothing flags the lane or slicer in ``failed_lanes`` or ``failed_slicers``, and a
 step that runs out of cycles sets ``timed out`` and the step's bit. The logic bench
 (``python3 tests/logic/run.py``, cocotb on Icarus) closes these loops around the model with the tt
-responses, with every slicer's offset and every lane's divider and FIFO pointer state drawn from
-fixed seeds. It checks that all eight lanes train error-free and deliver words of the same unit
-interval, that all 16 rotations are met, that a 24 mV mid-level shift is centred, that ``cal_en``
-stays asserted through calibration, that errors placed late in read centring's windows are seen,
-and that a stuck-low lane, thresholds beyond the signal and a slicer offset 80 mV beyond the trim
-range are flagged. Its last run printed 0 failures, 4 flagged calibrations and 0 unknown outputs
-after reset (RTL).
+responses, with every slicer's offset, every lane's common offset and every lane's divider and
+FIFO pointer state drawn from fixed seeds. It judges calibration and vertical centring in volts:
+after calibration each slicer's residual, the lane's own offsets plus the trim threshold plus the
+DAC shift, must be within 10 mV of its null, and after vertical centring the threshold must sit
+within one DAC step and 3 mV of the middle of the error-free range that the model gives over all
+PRBS7 patterns at the chosen code. Its cases are:
+
+.. list-table:: Logic bench cases
+   :header-rows: 1
+
+   * - Case
+     - What it holds
+   * - main
+     - eight lanes train error-free, deliver words of one unit interval and meet calibration and centring in volts; the tap is 0 only under ``cal_en``
+   * - tap
+     - the DFE register at code 6: the tap is 0 under ``cal_en`` and 6 outside it, and every slicer's residual stays within 10 mV in volts
+   * - shifted
+     - a 24 mV mid-level shift on a small eye is centred
+   * - offcentre
+     - a 44 mV eye 30 mV below the calibrated null, where no code is error-free at the calibrated threshold, trains on every lane
+   * - faults
+     - late errors in read centring's windows are seen, and a common offset beyond the DAC, a stuck-low lane and slicers beyond the trim's reach are flagged
+   * - beyond
+     - thresholds beyond the signal, calibration and vertical centring skipped, are flagged
+   * - timeout
+     - a 200-cycle time-out is flagged
+
+Its last run on the tt responses of this tree printed 0 failures, 7 flagged calibrations, 16 word
+rotations reached and 0 unknown outputs after reset (RTL).
 
 Model
 -----
@@ -328,25 +388,55 @@ ones that a row of the specification holds.
      - ss
      - ff
      - Bench
-   * - CTLE boost at 6 GHz over DC, setting 3 (dB)
-     - 9.32
-     - 8.56
-     - 8.95
+   * - CTLE boost at 6 GHz over DC, setting 3, pad at Vref (dB)
+     - 9.62
+     - 8.90
+     - 9.21
      - ``ctle``, loaded by both summers
+   * - CTLE boost, setting 3, pad at Vref - 180 mV and Vref + 140 mV (dB)
+     - 8.09, 7.10
+     - 6.78, 6.84
+     - 8.22, 6.40
+     - ``ctle``
    * - CTLE boost, settings 0, 1, 2 at ss (dB)
      -
-     - 0.4, 5.7, 7.8
+     - 1.1, 6.3, 8.2
      -
      - ``ctle``
-   * - CTLE DC gain (V/V)
-     - 0.89
-     - 0.84
-     - 0.91
+   * - CTLE DC gain at Vref, Vref - 180 mV and Vref + 140 mV (V/V)
+     - 0.87, 0.90, 0.45
+     - 0.81, 0.85, 0.43
+     - 0.89, 0.91, 0.40
+     - ``ctle``; the pad-side device is in triode at Vref + 140 mV
+   * - CTLE tail drain-source voltage over saturation, pad at Vref - 180 mV (mV)
+     - 40.7
+     - 18.2
+     - 68.7
      - ``ctle``
    * - CTLE output common mode (V)
-     - 0.515
-     - 0.497
-     - 0.530
+     - 0.511
+     - 0.495
+     - 0.528
+     - ``ctle``
+   * - CTLE supply current (uA)
+     - 483
+     - 390
+     - 627
+     - ``ctle``
+   * - Offset DAC reach at the slicer input, each way (mV)
+     - 449
+     - 307
+     - 587
+     - ``ctle``, CTLE output shift times the summers' small-signal gain
+   * - Offset DAC step about value 0, smallest step (mV)
+     - 15.9, 11.5
+     - 10.7, 8.5
+     - 21.3, 13.9
+     - ``ctle``, monotonic at every corner
+   * - Summer input common mode, largest move over the DAC's values (mV)
+     - 5.3
+     - 1.4
+     - 3.8
      - ``ctle``
    * - Vref shift with ``cal_en`` asserted (mV)
      - -0.005

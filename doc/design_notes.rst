@@ -32,12 +32,44 @@ CTLE
 Triode at the top of the input range
   With ``slvt`` input devices and current-source tails, the pad-side source followed the gate
   while the drain fell, so the device entered triode and lost 70 to 80% of its gain near Vref +
-  140 mV. ``rvt`` devices sit lower and bring the loss to 17 to 22%. The range is still not
-  linear to the plan's figure (see the datasheet).
+  140 mV. ``rvt`` devices sit lower and brought the loss to 17 to 22%, but left the tails out of
+  saturation at the low end (next note).
 
 Tails out of saturation
-  Tails mirrored from ``nbias`` at 20 uA per fin need 0.22 V and had 0.20 V at ss. The CTLE now
-  biases its tails locally at 5 uA per fin, which needs 0.13 V.
+  Tails mirrored from ``nbias`` at 20 uA per fin need 0.22 V and had 0.20 V at ss. Local bias at 5
+  uA per fin needed 0.13 V, but with ``rvt`` inputs the pad-side tail still had only 75 to 106 mV
+  at the pad's low levels at ss (0.425 V, and 0.389 V with the termination 15% high). Its current
+  fell 16 to 24% and the boost at setting 3 fell to 6.22 and 5.11 dB against 8.56 dB at Vref.
+  The input pair is now ``lvt``, whose lower threshold lifts the sources, and the tails run at
+  2.5 uA per fin (76 fins). At Vref - 180 mV at ss the tail has 129 mV against 111 mV of
+  saturation voltage and the boost is 6.8 dB (ctle bench).
+
+No room for both ends of the input range
+  With ``lvt`` inputs the pad-side device is in triode at Vref + 140 mV and its gain falls 47 to
+  56%, while the boost stays at 6.4 dB or more. Saturated tails at Vref - 180 mV and a saturated
+  input device at Vref + 140 mV together need an output common mode of about 0.63 V at ss, where
+  VDD is 0.665 V. This is not fixed. The pad's own high level is VDD, Vref + 114 mV at ss, and the
+  compression of the ones is left to the model.
+
+Offset DAC at the outputs
+  A PMOS source into one CTLE output and a sink from the other cannot reach 285 mV at the slicer
+  input at ss, because the output common mode plus half the reach must stay below VDD less the
+  source's headroom. The DAC injects at the input pair's source nodes instead, about 0.3 V above
+  ground, where the PMOS cells have room.
+
+Offset DAC too weak, then too strong
+  The first source and sink DAC reached 223 mV at ss. Its ``lvt`` PMOS cells at 4 uA per fin had
+  0.22 V of saturation voltage and its ``lvt`` switches dropped 76 mV. The cells now run near
+  1 uA per fin behind ``slvt`` switches. The DAC was then sized until the nominal summer outputs
+  moved 300 mV at ss, but the nominal summers saturate near 310 to 325 mV at ss, so that took 350
+  uA at full scale against 190 uA per tail. The step near value 0, which is the step that matters
+  because in use the DAC cancels an offset and leaves the summers near balance, was 18 to 36 mV
+  at the slicer input, the vref-side device was driven towards cut-off at the DAC's ends and the
+  summer input common mode moved up to 10.7 mV. The reach is now taken as the CTLE output's shift
+  times the summers' small-signal gain, and the DAC's bias diode was widened from 33 to 60 fins.
+  The step near 0 is 10.7, 15.9 and 21.3 mV at ss, tt and ff, the reach +-307, +-449 and +-587 mV,
+  and the common mode moves at most 5.3 mV (ctle bench at each corner). The spread between ss and
+  ff follows ``nbias`` and the summers' gain, which both rise at ff.
 
 Boost capacitors switched to ground
   Capacitors switched to ground did not reject high-frequency common mode, so the output common

@@ -93,6 +93,63 @@ First review
      - serious
      - The CTLE stays linear from Vref - 180 mV to Vref + 140 mV at ss, loaded by both summers.
      - CTLE bench prints the gain compression at both ends. Row ``model_agreement`` is pending.
+   * - DR12
+     - A CTLE offset DAC searched on the pooled votes of both slicers ties between the two nulls
+       and stops on one slicer's null, leaving the other the whole difference.
+     - serious
+     - The DAC is searched on each slicer's own votes and set at the midpoint of the two nulls in
+       volts, then each slicer's trim is searched.
+     - Offset bench, rows ``slicer_offset`` and ``slicer_offset_seeds`` at every corner. Logic
+       bench, residual of every slicer in volts after calibration.
+   * - DR13
+     - Read centring at the calibrated threshold finds no error-free code when the eye centre
+       sits 30 mV from it at a 44 mV eye.
+     - serious
+     - Coarse vertical centring (the DAC swept at four interpolator codes a quarter UI apart)
+       before read centring, fine vertical centring after it.
+     - Logic-bench case ``offcentre``: a 44 mV eye 30 mV below the null, with no error-free code
+       at the calibrated threshold, trains on every lane.
+   * - DR14
+     - The DAC's reach was quoted at the CTLE output against offsets quoted at the slicer input,
+       and covered the common offset only to 1.3 sigma in one direction.
+     - serious
+     - Reach at least +-285 mV referred to the slicer input, sign and 5-bit magnitude.
+     - CTLE bench rows on the DAC's reach at every corner. The offset bench prints each seed's
+       DAC code. Logic-bench ``faults`` case: a lane whose DAC search ends at a range end is
+       flagged.
+   * - DR15
+     - A lock window of a few ps around a loop with a 5 ps dead zone never rises at ff, or
+       toggles with jitter and restarts training.
+     - serious
+     - Window detector with hysteresis, at most three restarts, a loss after training only sets
+       status.
+     - Not built yet. Pending with the clock-path repairs.
+   * - DR16
+     - A check of the pulse sum against the measured swing rejects every compressed corner or can
+       never fail.
+     - serious
+     - The model's levels for the lane's own PRBS7 run are held to the transistor levels within 2%
+       of the swing.
+     - Not built yet. Pending with the model repairs.
+   * - DR17
+     - An offset current drawn from one CTLE load alone lowers the summers' input common mode by
+       half its reach and cuts their gain by a fifth or more.
+     - moderate
+     - The DAC sources into one side and sinks the same current from the other, so the common
+       mode does not move with the code.
+     - CTLE bench rows on the summers' input common mode and gain at both DAC ends.
+   * - DR18
+     - With reset only on control state, the FIFO read register, word delay and PRBS status start
+       unknown and the reset test fails.
+     - moderate
+     - Data registers without reset, data outputs gated by one reset-valid register.
+     - Not built yet. Pending with the logic size repairs. Today every register is reset and the
+       reset test, row ``logic_reset``, passes.
+   * - DR19
+     - The CTLE input range was given twice with different figures.
+     - low
+     - One range, Vref - 180 mV to Vref + 140 mV at ss.
+     - CTLE bench rows on boost and gain at both pad levels at every corner.
 
 Second review
 -------------
@@ -263,3 +320,70 @@ Corners and the DFE tap
      - None yet.
      - ``python3 -m sharpread.lane --corner ss --wire-cap 3e-16`` and ``benches/dll_range.py``
        at ss with ``wire_cap`` doubled (design notes, section Wire loads).
+
+Review of the training lane
+---------------------------
+
+The training lane was reviewed after it landed, with a clean-clone sign-off run, a lane on another
+PRBS and other aggressor phases, DC and transient runs of the CTLE, summers and slicers with single
+devices offset, and the offset bench's own calibration of single seeds on fine ramps. Each finding
+below was shown by a run and fixed at its cause, or is listed as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The offset at the slicer input was 63.9, 47.3 and 77.4 mV sigma at tt, ss and ff against a
+       trim of about +-120 mV, so 4 or 5 of 20 seeds could not be calibrated. Most of it comes
+       from the CTLE tails and is common to both paths.
+     - fatal for ``slicer_offset_seeds``
+     - A CTLE offset DAC, sign and 5-bit magnitude, at the input pair's source nodes. Calibration
+       runs with the tap at code 0, searches the DAC on each slicer's own votes, sets it at the
+       midpoint of the two nulls in volts and then searches each trim once.
+     - OFFSET_BENCH_RESULT
+   * - T2
+     - The offset bench dropped a seed whose residual ramp, centred at a nominal 3.6 mV a code,
+       missed the flip (ff seed 3, -12.7 mV on fine ramps), and a wait of 4 edges after a trim
+       change rejected seeds that calibrate.
+     - serious
+     - OFFSET_BENCH_FIX
+     - ``tests/test_offset.py`` and the offset bench at every corner.
+   * - T3
+     - At ss the data eye's centre sat about 30 mV below the threshold that calibration set, and
+       vertical centring on the trims stopped at codes 0 and 63 (7 of 8 lanes at tt) and took the
+       midpoint in codes on a trim whose step runs from 1.5 to 8 mV.
+     - serious
+     - Coarse vertical centring before read centring and fine vertical centring after it, both on
+       the CTLE offset DAC, with the middle of the error-free range taken in volts from a code
+       table generated from the tt responses.
+     - Logic-bench cases ``main``, ``shifted`` and ``offcentre``, judged in volts, and ``tap`` with
+       the DFE register at code 6. The lane bench prints each path's eye centre against the
+       trained threshold beside the eye height. At ss it printed -10.8 and -9.5 mV, with an
+       opening of 232 mV and a height of 213 mV about the threshold (0 errors in 264 bits,
+       schematic, ``python3 -m sharpread.lane --corner ss``). The remaining offset comes from the
+       model's levels for the ones, which the model repairs address.
+   * - T4
+     - At ss the CTLE tail had 106 and 84 mV across it at the pad's low levels against 132 mV of
+       saturation voltage, and the boost at setting 3 fell to 6.22 and 5.11 dB.
+     - serious
+     - ``lvt`` input pair and tails at 2.5 uA per fin. Tails saturated at Vref - 180 mV at every
+       corner. The pad-side device is in triode at Vref + 140 mV (gain down 47 to 56%), which
+       does not fit within VDD at ss together with the low end, and is left open.
+     - Rows ``ctle_boost_low_level``, ``ctle_boost_high_level`` and
+       ``ctle_tail_saturated_low_level`` at every corner.
+   * - T5
+     - The first offset DAC was sized on the nominal summer outputs, which saturate, so its step
+       near value 0 was 18 to 36 mV at the slicer input and its ends drove an input device
+       towards cut-off.
+     - serious
+     - Reach taken as the CTLE output's shift times the summers' small-signal gain, and the DAC
+       scaled down to about 10 mV a step at ss.
+     - Rows ``ctle_offset_reach_positive``, ``ctle_offset_reach_negative``,
+       ``ctle_offset_monotonic`` and ``ctle_offset_common_mode``. The step near value 0 is
+       printed by the ctle bench (10.7, 15.9 and 21.3 mV at ss, tt and ff).
