@@ -100,6 +100,13 @@ def row_table(locked, project, design):
             + [dict(row, kind="design") for row in design if row["figure"] not in held])
 
 
+def scaled_counts(rows, seeds=OFFSET_SEEDS):
+    """Rows with the offset bench's seed count held to the seeds a crossed case runs, all of which
+    must calibrate."""
+    return [dict(row, min=seeds, name=f"{row['name']} ({seeds} seeds here)")
+            if row["figure"] == "offset.seeds" else row for row in rows]
+
+
 def rows_for(bench, rows, pending):
     """The rows of one bench, whatever their corner list, marked when the pending list holds them."""
     chosen = []
@@ -307,8 +314,9 @@ def main(argv=None):
 
     locked = [row for row in tomllib.loads(spice.LIMITS.read_text())["spec"] if not row.get("stretch")]
     project = [row for part in parts() for row in part.get("spec", []) if not row.get("stretch")]
-    rows = row_table(locked, project, DESIGN_ROWS)
     pending = pending_rows(PENDING.read_text())
+    pending |= {f"{name} ({OFFSET_SEEDS} seeds here)" for name in pending}
+    rows = scaled_counts(row_table(locked, project, DESIGN_ROWS))
     commands = bench_commands()
     wanted = set(args.only.split(",")) if args.only else set(BENCHES)
     queue = [Case(bench, corner, *commands[bench]) for bench, corner in cases() if bench in wanted]

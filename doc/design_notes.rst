@@ -192,9 +192,39 @@ Trim range in data mode
      24.8 mV with the simulator's largest step.
 
   All three were withdrawn and the rail-to-rail DAC stays, with its uneven step (about 1.5 mV a
-  code at mid range and 8 mV at the ends at tt, characterisation run). A trim that reaches
-  +-160 mV needs a current trim at the summer loads or less CTLE offset. ``slicer_offset`` stays
-  pending.
+  code at mid range and 8 mV at the ends at tt, characterisation run). The CTLE offset DAC now
+  takes out the offset common to both paths, so the trims are left near mid range, where the step
+  is finest.
+
+Pooled votes and code midpoints
+  A DAC searched on the pooled votes of both slicers stops on one slicer's null, because between
+  the two nulls each slicer answers the opposite way and the pooled count ties. A midpoint of two
+  nulls taken in codes on the uneven trim left 10.46 mV at ff with resistors and capacitors high.
+  The DAC is now searched on each slicer's votes with the tap at code 0 and set at the midpoint in
+  volts, and each trim is searched once, so no trim midpoint is taken.
+
+Slicer memory on a ramp
+  A StrongARM decides about 1 mV lower after a 1 than after a 0. The fine residual ramp of tt seed
+  4 followed a quiescent decision of 1 and missed its flip. Every ramp now follows a decision 0
+  placed 10 mV below it.
+
+Glitch on a DAC carry
+  At ss the offset bench read the DAC table 3.1 mV lower at value -15 than at -16, because on
+  that carry the four low bits switch on before the top bit switches off, the output glitched by
+  about 45 mV and was still 12 mV off on the third edge. The table is read on the eighth edge
+  after each change, and is then monotonic.
+
+Residual follows the trim's distance from mid range
+  Calibration runs without tap current, so the summer outputs sit about 10 mV higher in common
+  mode than in data mode, and the trim pair, which shares the latch tail with the input pair,
+  appears to weigh more there. The residual grows by about 0.3 mV a code away from mid range and
+  reached 9.34 mV at ff with a trim at code 11 (offset bench). This is not fixed and was not
+  isolated by a run of its own. A pair of sinks of half the tap current each on the summer loads
+  while ``cal_en`` is asserted would hold the data-mode common mode in calibration.
+
+Trim step at mid code
+  At tt seed 20 the odd slicer's flip moved by -0.03 mV from trim code 33 to 32, so bit 0 does
+  almost nothing at mid code there. Not fixed.
 
 First decision after the operating point
   The SR latches leave source stepping in arbitrary states, and the first decision of a run was
@@ -341,6 +371,19 @@ First tap in calibration
   The model's first calibration decision saw the tap of an assumed 0 from the other slicer, so
   with the other slicer held at 1 one vote in 32 was wrong. Both slicers now decide on the idle
   level for eight bits before a stream, which sets the first tap.
+
+Vertical centring left the DAC on its last trial
+  A lane whose vertical search found no error-free range kept the DAC at the last code that the
+  search tried, and a logic-bench case that discarded the coarse result still passed because of
+  it. The DAC value from before each vertical step is saved and restored on a flag or an empty
+  range.
+
+Vertical search from a threshold with errors
+  In the case with the eye 30 mV off the calibrated null, every interpolator code has errors at
+  the calibrated threshold, so a search for the first errors outwards from it has nowhere to
+  start. Each vertical trial counts the ones among the first 254 bits instead (two PRBS7 periods,
+  128 ones when clean): fewer ones put the threshold above the signal and more below it, so both
+  edge searches are monotonic from any start.
 
 Measurements
 ------------
@@ -593,6 +636,43 @@ cause yet. It belongs with the trim range and step problem of the slicer offset,
 mended. The CTLE's gain compression reaches 32% at ff, 100 C, 0.665 V, which no row
 holds. An earlier pass ran the two cold cases at 0.70 V, where the offset bench also failed at
 ss, 0 C (10.93 mV), and the table above replaces it.
+
+After the CTLE offset DAC and the new calibration, the offset and ctle cases were run again
+(``python3 benches/crossed.py --only offset`` and ``--only ctle``, schematic), while the other
+benches were not. The whole ``make crossed`` has not been repeated, so ``doc/crossed_corners.csv``
+still holds the pass on 2e0ecf0 and the crossed corners stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bench and figure
+     - ss, 0 C
+     - ff, 100 C, 0.665 V
+     - ss, R and C -15%
+     - ff, R and C +15%
+   * - ``offset``: residual (mV), seeds calibrated of 5, largest DAC value
+     - 4.05, 5, 4
+     - 5.09, 5, 3
+     - 2.33, 5, 4
+     - 7.55, 5, 3
+   * - ``ctle``: boost at Vref, at Vref - 180 mV, at Vref + 140 mV (dB)
+     - 9.90, 7.40, 8.32
+     - 8.14, 6.54, **5.75**
+     - 7.45, **5.34**, 6.22
+     - 11.15, 10.00, 7.00
+   * - ``ctle``: offset DAC reach at the slicer input (mV)
+     - 359
+     - 377
+     - **199**
+     - 820
+
+The offset case at ff with resistors and capacitors high now calibrates every seed. Three CTLE
+figures miss rows of the project's own and are listed as pending. At ss with resistors and
+capacitors low the summers' gain falls with their load resistors while the DAC follows ``nbias``,
+so its reach at the slicer input falls to 199 mV, and the pad-side tail is 1.3 mV above
+saturation at the low level. At ff, 100 C, 0.665 V the pad-side input device is in triode at the
+high level. A DAC whose current follows the summers' gain would mend the first.
 
 Logic flow
 ----------

@@ -162,3 +162,15 @@ def test_outcome_names_the_offset_seeds(tmp_path):
     printed = "residual_mv = 6.1\nseeds = 4\nfailed_seeds = 1\n"
     row = crossed.outcome(finished_case(tmp_path, printed), LOCKED, set())
     assert "seeds 1 to 5 run, 1 not calibrated" in row["note"]
+
+
+def test_seed_count_is_held_to_the_seeds_run():
+    rows = [{"name": "slicer_offset_seeds", "figure": "offset.seeds", "min": 20},
+            {"name": "slicer_offset", "figure": "offset.residual_mv", "max": 10}]
+    scaled = crossed.rows_for("offset", crossed.scaled_counts(crossed.row_table(rows, [], [])), set())
+    verdicts, passed = crossed.judge({"seeds": 5, "residual_mv": 7.5}, scaled)
+    assert passed and "5 seeds here" in verdicts[0]
+    verdicts, passed = crossed.judge({"seeds": 4, "residual_mv": 7.5}, scaled)
+    assert not passed
+    verdicts, passed = crossed.judge({"seeds": 5, "residual_mv": 10.5}, scaled)
+    assert not passed

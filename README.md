@@ -12,13 +12,15 @@ clock pins, so the rising edges of `clk` and `clkb` fire the even and odd slicer
 period apart and no bimodal jitter arises. The approach follows the DLL of "Development of
 Single-Chip Multi-GB/s DRAMs" (Crisp et al., ISSCC, DLL section) and the duty-cycle corrector of the
 2.5-V, 72-Mbit, 2.0-GByte/s packet-based DRAM paper (section IV). The data path is plain: a 40 ohm
-termination to its own supply `vtt`, a CTLE against Vref = 0.829 VDD, a half-rate one-tap DFE with
-direct feedback into two StrongARM slicers with 6-bit offset trim, and a latch-based 1:4
-demultiplexer on each path.
+termination to its own supply `vtt`, a CTLE against Vref = 0.829 VDD with a 6-bit offset DAC that
+takes out the offset common to both paths, a half-rate one-tap DFE with direct feedback into two
+StrongARM slicers with 6-bit offset trim, and a latch-based 1:4 demultiplexer on each path.
 
 The byte's logic (`rtl/`, SystemVerilog) assembles 16-bit words at 750 MHz and trains every lane:
-slicer offset calibration with the DFE tap held each way, read centring of the interpolator code,
-vertical centring of the trims and word alignment, each under its own time-out. A peak-distortion
+offset calibration with the DFE tap off (the CTLE offset DAC on each slicer's own votes, set at the
+midpoint of the two nulls in volts, then each slicer's trim), coarse vertical centring of the DAC,
+read centring of the interpolator code, fine vertical centring of the DAC in volts and word
+alignment, each under its own time-out. A peak-distortion
 model in Python, built at each corner from transistor pulse, crosstalk, tap, trim and clock-edge
 responses, predicts the timing margin and closes the logic's loops in its testbench.
 
