@@ -267,26 +267,30 @@ def offset_code(value):
     return (1 << OFFSET_BITS - 1 if value < 0 else 0) | abs(value)
 
 
-def front_end(deck, setting, dfe, trim, offset="0 0 0 0 0 0"):
+def front_end(deck, setting, dfe, trim, offset="0 0 0 0 0 0", route=True):
     """Route, pad, termination, CTLE and both summers with their slicers for one CTLE setting.
 
     The far-end drivers follow ctl_v, ctl_a1 and ctl_a2. One summer has its tap held as if the
     other slicer had decided 1 and the other as if it had decided 0. offset names the CTLE offset
-    dac's six pins, msb first, at value 0 unless given.
+    dac's six pins, msb first, at value 0 unless given. Without route the pad idles on its
+    termination alone.
     """
     prefix = f"s{setting}"
     ctle = deck.levels(f"{prefix}_ctle", setting, 2) + " " + offset
-    for line in ("v", "a1", "a2"):
-        deck.lines.append(f"xdrv_{prefix}_{line} ctl_{line} {prefix}_far_{line} 0 far_driver")
+    if route:
+        for line in ("v", "a1", "a2"):
+            deck.lines.append(f"xdrv_{prefix}_{line} ctl_{line} {prefix}_far_{line} 0 far_driver")
+        deck.lines += [
+            f"xroute_{prefix} {prefix}_far_a1 {prefix}_far_v {prefix}_far_a2 {prefix}_pad_a1 {prefix}_pad "
+            f"{prefix}_pad_a2 0 channel_dq",
+            f"xesd_{prefix}_v {prefix}_pad 0 pad_esd",
+            f"xesd_{prefix}_a1 {prefix}_pad_a1 0 pad_esd",
+            f"xesd_{prefix}_a2 {prefix}_pad_a2 0 pad_esd",
+            f"xterm_{prefix}_a1 {prefix}_pad_a1 vtt rx_term",
+            f"xterm_{prefix}_a2 {prefix}_pad_a2 vtt rx_term",
+        ]
     deck.lines += [
-        f"xroute_{prefix} {prefix}_far_a1 {prefix}_far_v {prefix}_far_a2 {prefix}_pad_a1 {prefix}_pad "
-        f"{prefix}_pad_a2 0 channel_dq",
-        f"xesd_{prefix}_v {prefix}_pad 0 pad_esd",
-        f"xesd_{prefix}_a1 {prefix}_pad_a1 0 pad_esd",
-        f"xesd_{prefix}_a2 {prefix}_pad_a2 0 pad_esd",
         f"xterm_{prefix}_v {prefix}_pad vtt rx_term",
-        f"xterm_{prefix}_a1 {prefix}_pad_a1 vtt rx_term",
-        f"xterm_{prefix}_a2 {prefix}_pad_a2 vtt rx_term",
         f"xctle_{prefix} {prefix}_pad vref {prefix}_cp {prefix}_cn {ctle} cal_en nbias vdd 0 ctle",
         f"xone_{prefix} {prefix}_cp {prefix}_cn tap_high tap_low {prefix}_one_p {prefix}_one_n {dfe} "
         "cal_en nbias vdd 0 dfe_summer",
@@ -367,20 +371,9 @@ def offset_deck(values, folder):
     trim = deck.levels("trim", SUMMER_TRIM, 6)
     dfe = deck.levels("dfe", 0, 4)
     offset = deck.levels("off", 0, OFFSET_BITS)
-    # cal_en opens the pad from the CTLE, so the pad idles on its termination without the route
+    # cal_en opens the pad from the CTLE, so the route is left out
+    front_end(deck, SETTINGS - 1, dfe, trim, offset, route=False)
     prefix = f"s{SETTINGS - 1}"
-    ctle = deck.levels(f"{prefix}_ctle", SETTINGS - 1, 2)
-    deck.lines += [
-        f"xterm_{prefix} {prefix}_pad vtt rx_term",
-        f"xctle_{prefix} {prefix}_pad vref {prefix}_cp {prefix}_cn {ctle} {offset} cal_en nbias vdd 0 ctle",
-        f"xone_{prefix} {prefix}_cp {prefix}_cn tap_high tap_low {prefix}_one_p {prefix}_one_n {dfe} "
-        "cal_en nbias vdd 0 dfe_summer",
-        f"xzero_{prefix} {prefix}_cp {prefix}_cn tap_low tap_high {prefix}_zero_p {prefix}_zero_n {dfe} "
-        "cal_en nbias vdd 0 dfe_summer",
-        f"xslice_{prefix}_one {prefix}_one_p {prefix}_one_n clk_drive {prefix}_q1 {prefix}_qb1 {trim} vdd 0 slicer",
-        f"xslice_{prefix}_zero {prefix}_zero_p {prefix}_zero_n clkb_drive {prefix}_q0 {prefix}_qb0 {trim} "
-        "vdd 0 slicer",
-    ]
     control = [".options klu", ".control"]
     previous = None
     for value in OFFSET_VALUES:
