@@ -182,11 +182,31 @@ class Corner:
         if np.any(np.diff(self.trim_thresholds) > 0) or self.trim_thresholds[-1] >= self.trim_thresholds[0]:
             raise ModelError("trim.threshold_v must fall as the code rises")
 
+        # compression of the victim's sum, fitted so the all-ones level is the measured top
+        self.compression = []
+        for index, pulse in enumerate(self.pulse):
+            peak = float(np.argmax(pulse)) * self.grid
+            linear = float(self.sample(pulse, peak + self.cursor_range(pulse, np.array([peak])) * self.unit).sum())
+            swing = self.top[index] - self.baseline[index]
+            if linear <= 0 or swing <= 0:
+                raise ModelError(f"settings[{index}]: the all-ones level does not rise above the baseline")
+            factor = (linear - swing) / linear ** 2
+            if abs(factor) * linear >= 0.5:
+                raise ModelError(f"settings[{index}]: top_v is {swing * 1e3:.1f} mV over the baseline against "
+                                 f"{linear * 1e3:.1f} mV for the summed pulse, too far apart for the compression term")
+            self.compression.append(factor)
+
         # a missing DAC table fails only where a DAC code is given, so older files still serve
         self.dac_shifts = None
         if "ctle_offset" in data:
             self.dac_shifts = _dac_table(data["ctle_offset"])
         self.cache = {}
+
+    def compressed(self, ctle, victim):
+        """The victim's summed pulse contributions (volts over the baseline) after the front end's
+        compression: v - k*max(v, 0)**2, with k fitted to the measured all-ones level."""
+        victim = np.asarray(victim, dtype=float)
+        return victim - self.compression[ctle] * np.maximum(victim, 0.0) ** 2
 
     def dac_shift(self, code):
         """Change of the summer output in volts at a ctle_offset register code (sign and magnitude)."""
@@ -273,13 +293,18 @@ class Eye:
         self.peak, self.offsets, shifts, cursors, self.delays, self.upper_loss, self.lower_gain = corner.cursors(ctle)
         tap = float(corner.tap[ctle][dfe])
 
+        # the tap acts on h1 only, so the worst one and zero are taken over the bit before, with
+        # every other cursor at its worst, because the compression is monotonic
         main = cursors[:, shifts == 0][:, 0]
+        first = cursors[:, shifts == 1][:, 0]
         others = cursors.copy()
-        others[:, shifts == 1] -= 2 * tap
-        others[:, shifts == 0] = 0.0
-        level = corner.baseline[ctle] + tap
-        self.one_low = level + main + np.minimum(others, 0).sum(axis=1)
-        self.zero_high = level + np.maximum(others, 0).sum(axis=1)
+        others[:, (shifts == 0) | (shifts == 1)] = 0.0
+        low = main + np.minimum(others, 0).sum(axis=1)
+        high = np.maximum(others, 0).sum(axis=1)
+        squeeze = lambda victim: corner.compressed(ctle, victim)
+        level = corner.baseline[ctle]
+        self.one_low = level + np.minimum(squeeze(low) + tap, squeeze(low + first) - tap)
+        self.zero_high = level + np.maximum(squeeze(high) + tap, squeeze(high + first) - tap)
 
         # the eye centre maps every sampling instant onto the bit it decides
         window = np.abs(self.offsets) <= corner.unit / 2
@@ -661,7 +686,8 @@ class Receiver:
             tap = float(corner.tap[ctle][dfe]) if dfe else 0.0
         else:
             idle = corner.baseline[ctle] + self.mid_shift_v + shift
-            columns = _stream(corner, corner.pulse[ctle], (even_phase, odd_phase), bits, count)
+            columns = corner.compressed(ctle, _stream(corner, corner.pulse[ctle], (even_phase, odd_phase), bits,
+                                                      count))
             if aggressors is not None:
                 if len(aggressors) > AGGRESSORS:
                     raise ModelError(f"at most {AGGRESSORS} aggressors")
@@ -720,7 +746,7 @@ def pattern_eye(responses, ctle, dfe, pi_code, trims, victim_bits, aggressor_bit
     for slicer, phase in enumerate((even_phase, odd_phase)):
         rows = np.arange(skip, count)
         rows = rows[(rows + parity) % 2 == slicer]
-        level = _stream(corner, corner.pulse[ctle], phase + offsets, victim, count, hold=True)
+        level = corner.compressed(ctle, _stream(corner, corner.pulse[ctle], phase + offsets, victim, count, hold=True))
         for index, (pattern, delay) in enumerate(zip(aggressor_bits, aggressor_delays)):
             pattern = _bits(pattern, f"aggressor {index + 1} bits")
             level += _stream(corner, corner.crosstalk[ctle][index], phase - delay + offsets, pattern, count, hold=True)
@@ -753,7 +779,7 @@ def pattern_levels(responses, ctle, dfe, pi_code, bits, mid_shift_v=0.0, skip=24
     parity, even_phase, odd_phase = receiver.phases(pi_code)
     previous = np.concatenate(([0], victim[:-1]))
     tap = receiver.tap * (1 - 2 * previous)
-    columns = _stream(corner, corner.pulse[ctle], (even_phase, odd_phase), victim, count)
+    columns = corner.compressed(ctle, _stream(corner, corner.pulse[ctle], (even_phase, odd_phase), victim, count))
     levels = []
     for slicer in range(2):
         rows = np.arange(skip, count)

@@ -481,3 +481,49 @@ def test_report_prints_signoff_names(capsys, tmp_path):
         float(figures[name])
     assert figures["pi_code"] == "8"
     assert model.main([str(tmp_path / "absent.json")]) == 1
+
+
+# compression of the ones
+
+def compressed(fraction, cursors=None):
+    """Synthetic responses whose measured all-ones level lies fraction of the swing below the summed pulse."""
+    data = synthetic_responses(cursors=cursors or {0: 0.2, 1: 0.04, -1: 0.01, 2: 0.01})
+    for entry in data["settings"]:
+        swing = entry["top_v"] - entry["baseline_v"]
+        entry["top_v"] -= fraction * swing
+    return data
+
+
+def test_linear_top_leaves_the_model_linear():
+    # the pulse's sampled peak sits 1 ps from the synthetic one, which leaves under 0.1 mV at the top
+    corner = model.Corner(synthetic_responses(cursors={0: 0.2, 1: 0.04, -1: 0.01, 2: 0.01}))
+    assert max(abs(factor) for factor in corner.compression) * 0.26 ** 2 < 1e-4
+
+
+def test_compressed_top_lowers_the_ones_to_the_measured_level():
+    # a run of ones sums to 0.26 V linear; with 10% compression the all-ones level is 0.234 V
+    corner = model.Corner(compressed(0.10))
+    linear = 0.26
+    assert corner.compression[3] == pytest.approx(0.026 / linear ** 2, rel=1e-2)
+    assert float(corner.compressed(3, linear)) == pytest.approx(0.234, abs=1e-4)
+    assert float(corner.compressed(3, -0.05)) == pytest.approx(-0.05, abs=1e-12)
+    bits = np.asarray(prbs.prbs(7, 160))
+    plain = model.pattern_levels(synthetic_responses(cursors={0: 0.2, 1: 0.04, -1: 0.01, 2: 0.01}), 3, 0, 8, bits)
+    squeezed = model.pattern_levels(corner, 3, 0, 8, bits)
+    for (one_plain, zero_plain), (one_squeezed, zero_squeezed) in zip(plain, squeezed):
+        assert one_squeezed < one_plain - 0.005
+        assert zero_squeezed == pytest.approx(zero_plain, abs=2e-3)
+
+
+def test_worst_case_eye_shrinks_from_the_top_with_compression():
+    plain = model.Eye(synthetic_responses(cursors={0: 0.2, 1: 0.04, -1: 0.01, 2: 0.01}), 3, 0)
+    squeezed = model.Eye(compressed(0.10), 3, 0)
+    middle = int(np.argmin(np.abs(plain.offsets)))
+    assert squeezed.one_low[middle] < plain.one_low[middle] - 0.005
+    assert squeezed.zero_high[middle] == pytest.approx(plain.zero_high[middle], abs=2e-3)
+
+
+@pytest.mark.parametrize("fraction", [0.6, -0.8])
+def test_top_far_from_the_summed_pulse_fails(fraction):
+    with pytest.raises(model.ModelError, match="compression"):
+        model.Corner(compressed(fraction))
