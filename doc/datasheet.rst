@@ -631,9 +631,10 @@ asserted, then starts with the DLL and DCC control voltages that the characteris
 at that corner, and the lock flag must rise during the run. 284 PRBS7 bits are sent and the bits
 from the demultiplexer after the first 24 are compared with those sent, over one PRBS period of
 alignment, and a run that compares fewer than 254 bits fails. The eye is measured at the slicer
-clock edges about the threshold that the trained trim sets (from the characterised trim table), and
+clock edges about the threshold that the trained trim sets (from the characterised trim table),
+beside the eye's own centre (the mean of the lowest one and the highest zero at those edges), and
 the model's eye is computed for the same victim and aggressor patterns and codes. Each figure below
-is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit bb3b6f1 on a
+is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit 229c428 on a
 clean clone. A run this short proves no error rate.
 
 .. list-table::
@@ -651,66 +652,85 @@ clean clone. A run this short proves no error rate.
      - 0 / 264
      - 0 / 272
      - 0 / 264
-   * - Summer eye height at the slicer clock edge about the trim threshold, worse path (mV, schematic)
-     - 270
-     - 182
-     - 205
-     - 128
-     - 269
-   * - Summer eye width at the trim threshold, worse path (UI, schematic)
-     - 0.87
-     - 0.74
-     - 0.70
+   * - Summer eye height at the slicer clock edge about the trained threshold, worse path (mV, schematic)
+     - 258
+     - 194
+     - 236
+     - 132
+     - 260
+   * - Summer eye opening about its own centre, worse path (mV, schematic)
+     - 274
+     - 232
+     - 250
+     - 136
+     - 273
+   * - Eye centre less trained threshold, even and odd path (mV, schematic)
+     - -7.7, -7.6
+     - -20.0, -18.7
+     - 7.1, 2.6
+     - -2.1, -1.6
+     - -7.6, -6.4
+   * - Summer eye width at the trained threshold, worse path (UI, schematic)
+     - 0.90
+     - 0.81
+     - 0.85
      - 0.89
-     - 0.84
+     - 0.86
    * - Model eye height on the same pattern and codes (mV, model)
-     - 287
-     - 217
-     - 207
-     - 128
-     - 287
+     - 283
+     - 236
+     - 238
+     - 138
+     - 283
    * - Model against schematic eye height (%)
-     - 6.2
-     - 19.2
-     - 1.0
-     - 0.5
-     - 6.5
+     - 9.7
+     - **21.4**
+     - 0.7
+     - 4.2
+     - 8.5
    * - Energy, clock path charged whole (pJ/bit, schematic)
-     - 0.20
-     - 0.16
-     - 0.27
-     - 0.19
      - 0.21
-   * - Energy, shared clock path over eight lanes (pJ/bit, schematic)
-     - 0.12
-     - 0.09
      - 0.16
-     - 0.11
+     - 0.28
+     - 0.19
+     - 0.22
+   * - Energy, shared clock path over eight lanes (pJ/bit, schematic)
+     - 0.13
+     - 0.10
+     - 0.17
+     - 0.12
      - 0.13
    * - DLL fourth-tap error during the run (ps, schematic)
-     - 0.39
-     - 0.60
-     - 1.44
-     - 0.62
+     - 0.36
+     - 0.59
+     - 1.36
+     - 0.67
      - 2.50
-   * - CTLE, DFE, interpolator, even and odd trim codes (RTL on the model)
-     - 3, 0, 3, 31, 31
-     - 3, 2, 8, 33, 33
-     - 3, 0, 11, 28, 28
-     - 3, 1, 7, 30, 30
-     - 3, 0, 15, 31, 31
-   * - Aggressor delays (ps, model)
-     - 58, 58
-     - 64, 64
-     - 49, 49
-     - 66, 66
-     - 58, 58
+   * - CTLE, DFE, interpolator, even and odd trim codes, CTLE offset code (RTL on the model)
+     - 3, 0, 3, 31, 32, 0
+     - 3, 1, 8, 31, 31, 1
+     - 3, 0, 10, 31, 31, 33
+     - 3, 1, 7, 32, 31, 33
+     - 3, 0, 15, 32, 32, 0
 
-The energy excludes the termination supply ``vtt`` and includes the clock receiver, DLL, Vref and
-bias charged whole to the lane. It is far below the plan's 11.7 mW estimate, mainly because the
-CTLE, the demultiplexer and the interpolator with the DCC draw much less than budgeted. The summer
-eye at tt from the first lane is shown in ``eye_tt.png`` (made by ``make plots``, not remade for
-this tree).
+In this run the model missed the transistor eye at ss by 21.4%, over the specification's 20%.
+Vertical centring runs on the model, which then added the pulse up linearly and so placed the ones
+too high. Its error-free range sat low, and the threshold it set lay above the transistor eye's
+centre (20 mV at ss, where the ``lvt`` input pair compresses the ones more than the earlier
+``rvt`` pair did). After the run the model gained a compression term: the victim's summed pulse
+passes through v - k max(v, 0)^2, with k fitted at each CTLE setting so that the all-ones level is
+the measured ``top_v`` (commit 1c90b78). Evaluated again on the responses, codes and patterns of
+the five runs above, the model's eye height differs from the transistor eye by 4.0, 3.8, 0.4, 5.2
+and 3.6% (model, no lane rerun). A hand run of ``python3 -m sharpread.lane --corner ss`` on that commit gave 0 errors in 264
+bits, 213 mV about the trained threshold (opening 232 mV, centre -10.8 and -9.5 mV from the
+threshold) and a model error of 2.2% (schematic and model).
+
+The aggressor delays that the model chose were 53, 65, 48, 59 and 54 ps for the first aggressor in
+the five runs. The energy excludes the termination supply ``vtt`` and includes the clock receiver,
+DLL, Vref and bias charged whole to the lane. It is far below the plan's 11.7 mW estimate, mainly
+because the CTLE, the demultiplexer and the interpolator with the DCC draw much less than budgeted.
+The summer eye at tt from the first lane is shown in ``eye_tt.png`` (made by ``make plots``, not
+remade for this tree).
 
 .. image:: eye_tt.png
 
@@ -829,6 +849,12 @@ first. The flow rows therefore stay open.
 
 Open items
 ----------
+
+The offset bench (20 fixed seeds, every device its own 12 mV sigma draw, CTLE and both summers and
+slicers) calibrated every seed at every corner in the sign-off run of 229c428: worst residuals of
+8.53 mV at tt (seed 18, even), 5.91 mV at ss (seed 13, even) and 9.34 mV at ff (seed 16, odd), with
+the CTLE offset DAC at values up to 11, 12 and 9 (schematic). The residual grows with the trim's
+distance from mid code, which the design notes describe and which is not mended.
 
 The slicer offset after calibration holds in data mode over the seeds that can be calibrated, but
 4 or 5 of the 20 seeds need about +-160 mV of trim at each corner, more than the slicer's

@@ -372,6 +372,16 @@ First tap in calibration
   with the other slicer held at 1 one vote in 32 was wrong. Both slicers now decide on the idle
   level for eight bits before a stream, which sets the first tap.
 
+Ones compressed, model linear
+  With the ``lvt`` CTLE the pulse summed over a run of ones at tt is 337 mV against a measured
+  all-ones swing of 288 mV. The model added the pulse up linearly, so vertical centring on the
+  model set the threshold 20 mV above the transistor eye's centre at ss, and the model missed the
+  transistor eye by 21.4% there (sign-off run of 229c428). The model now passes the victim's
+  summed pulse through v - k max(v, 0)^2 with k fitted to the measured all-ones level at each
+  CTLE setting. The tap acts on the first post-cursor only, so the worst-case levels are taken
+  over the bit before with every other cursor at its worst. On the five lane runs' responses and
+  codes the model's eye then lies within 0.4 to 5.2% of the transistor eye.
+
 Vertical centring left the DAC on its last trial
   A lane whose vertical search found no error-free range kept the DAC at the last code that the
   search tried, and a logic-bench case that discarded the coarse result still passed because of

@@ -346,13 +346,21 @@ below was shown by a run and fixed at its cause, or is listed as open.
      - A CTLE offset DAC, sign and 5-bit magnitude, at the input pair's source nodes. Calibration
        runs with the tap at code 0, searches the DAC on each slicer's own votes, sets it at the
        midpoint of the two nulls in volts and then searches each trim once.
-     - OFFSET_BENCH_RESULT
+     - Offset bench, rows ``slicer_offset`` and ``slicer_offset_seeds``. In the sign-off run of
+       229c428 every one of 20 seeds calibrated at each corner, with worst residuals of 8.53,
+       5.91 and 9.34 mV at tt, ss and ff and DAC values up to 11, 12 and 9 (schematic). The
+       crossed case at ff with resistors and capacitors high calibrated 5 of 5 seeds with 7.55 mV.
    * - T2
      - The offset bench dropped a seed whose residual ramp, centred at a nominal 3.6 mV a code,
        missed the flip (ff seed 3, -12.7 mV on fine ramps), and a wait of 4 edges after a trim
        change rejected seeds that calibrate.
      - serious
-     - OFFSET_BENCH_FIX
+     - Each residual flip is located on a coarse ramp about the nominal tap, moved by its span
+       after a miss at most three times, and then found on a 0.25 mV ramp. A missed fine ramp
+       fails the bench run with the seed named, and only a search that ends at a range end counts
+       a seed as failed. Every code change is followed by 8 edges before a counted decision, and
+       every ramp follows a decision 0 placed 10 mV below it, because a slicer decides about 1 mV
+       lower after a 1 (tt seed 4).
      - ``tests/test_offset.py`` and the offset bench at every corner.
    * - T3
      - At ss the data eye's centre sat about 30 mV below the threshold that calibration set, and
@@ -387,3 +395,15 @@ below was shown by a run and fixed at its cause, or is listed as open.
      - Rows ``ctle_offset_reach_positive``, ``ctle_offset_reach_negative``,
        ``ctle_offset_monotonic`` and ``ctle_offset_common_mode``. The step near value 0 is
        printed by the ctle bench (10.7, 15.9 and 21.3 mV at ss, tt and ff).
+   * - T6
+     - The model added the pulse up linearly, so it placed the ones too high, and vertical
+       centring on it left the transistor eye's centre 20 mV below the threshold at ss. With the
+       ``lvt`` CTLE compressing the ones more, the model missed the transistor eye at ss by 21.4%
+       (sign-off run of 229c428).
+     - serious, fails ``model_agreement`` at ss
+     - The victim's summed pulse passes through v - k max(v, 0)^2, with k fitted at each CTLE
+       setting to the measured all-ones level, in the worst-case eye, the receiver, the pattern
+       eye and the pattern levels.
+     - Compressed synthetic cases in ``tests/test_model.py``. On the five lane runs' own responses
+       and codes the model then differs from the transistor eye by 0.4 to 5.2%. Row
+       ``model_agreement`` at every lane run; no whole sign-off run has been made since.

@@ -40,12 +40,11 @@ responses, predicts the timing margin and closes the logic's loops in its testbe
 
 Each figure below names its source. A schematic figure is from ngspice 45 with the ASAP7 BSIM-CMG
 models, a model figure is from the peak-distortion model built from transistor runs at the same
-corner, and none comes from an extracted layout (no block is drawn). All are from the
-`signoff run` of commit bb3b6f1 on a clean clone, which `.ci/run` finished in 56 minutes (3360 s) on
-8 cores with SIGNOFF OPEN. The lane and model figures are printed by `python3 -m sharpread.lane`
-(the `lane` bench) and `python3 -m sharpread.lane --until model` (the `model` bench): each
-characterises the blocks on transistors at its corner, builds the model, trains the byte's RTL in
-Icarus on it, and the lane bench then runs the whole lane on transistors with the codes that the
+corner, and none comes from an extracted layout (no block is drawn). The lane and offset figures
+are from the `signoff run` of commit 229c428 on a clean clone, which `.ci/run` finished in
+4688 s (78 minutes) on 8 cores, using 447 CPU minutes (user plus system), ending in SIGNOFF FAIL, because `model_agreement` missed at ss. The lane bench (`python3 -m
+sharpread.lane`) characterises the blocks on transistors at its corner, builds the model, trains
+the byte's RTL in Icarus on it, and then runs the whole lane on transistors with the codes that the
 logic chose, from the far-end drivers through the coupled route with both aggressors switching at
 the model's worst phases. Every PRBS result is one run of 284 PRBS7 bits sent, of which the bits
 after the first 24 are compared; transient noise is absent in ngspice, so no error rate is claimed
@@ -55,28 +54,35 @@ jitter and 1 mV rms input-referred noise.
 | figure | source | specification | tt | ss | ff | ss, resistors -15% | tt, wire loads x2 |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors / bits compared | schematic | 0 errors, 254 bits or more | 0 / 272 | 0 / 264 | 0 / 264 | 0 / 272 | 0 / 264 |
-| summer eye height at the slicer edge about the trim threshold, worse path (mV) | schematic | 44 or more at ss | 270 | 182 | 205 | 128 | 269 |
-| summer eye width at the trim threshold, worse path (UI) | schematic | 0.40 or more at ss | 0.87 | 0.74 | 0.70 | 0.89 | 0.84 |
-| model eye height on the lane's pattern against the schematic (%) | model and schematic | 20 or less | 6.2 | 19.2 | 1.0 | 0.5 | 6.5 |
-| energy, clock path included, termination excluded (pJ/bit) | schematic | 1.5 or less at tt | 0.20 | 0.16 | 0.27 | 0.19 | 0.21 |
-| timing margin at 1e-12 (UI) | model | 0.10 or more | 0.586 | 0.543 | 0.476 | | |
-| crosstalk closure of the eye height (%) | model | 15 or less (stretch) | 12.7 | 9.6 | 15.5 | | |
-| byte training time (us) | RTL on the model | 20 or less (stretch) | 3.76 | 3.76 | 3.76 | | |
+| summer eye height at the slicer edge about the trained threshold, worse path (mV) | schematic | 44 or more at ss | 258 | 194 | 236 | 132 | 260 |
+| eye centre less trained threshold, even path (mV) | schematic | | -7.7 | -20.0 | 7.1 | -2.1 | -7.6 |
+| summer eye width at the trained threshold, worse path (UI) | schematic | 0.40 or more at ss | 0.90 | 0.81 | 0.85 | 0.89 | 0.86 |
+| model eye height on the lane's pattern against the schematic (%) | model and schematic | 20 or less | 9.7 | **21.4** | 0.7 | 4.2 | 8.5 |
+| the same, model with compression, on the same run's responses and codes (%) | model and schematic | 20 or less | 4.0 | 3.8 | 0.4 | 5.2 | 3.6 |
+| energy, clock path included, termination excluded (pJ/bit) | schematic | 1.5 or less at tt | 0.21 | 0.16 | 0.28 | 0.19 | 0.22 |
+| slicer residual offset after trim, 20 seeds (mV), seeds calibrated | schematic | 10 or less, 20 of 20 | 8.53, 20 | 5.91, 20 | 9.34, 20 | | |
+| the same at ss on commit 1c90b78, hand run of `python3 -m sharpread.lane --corner ss` (%) | model and schematic | 20 or less | | 2.2 | | | |
 
-The crosstalk closure at ff misses its stretch bar, and the model agreement at ss (19.2%) sits
-close to its bar of 20%. The block figures (CTLE boost 8.56 dB at ss,
-interpolator 32 codes with 1.74 degrees INL at ss, duty-cycle error after correction at most 0.98%
-at 45% and 55% input, channel loss 9.25 dB, DFE loop 51.8 ps at ss with the tap of the right sign
-at every corner, demultiplexer setup and hold to `clk_div` of at least 288 and 355 ps, DLL pump up
-and down currents within 3.2% of each other at the lock point) and the margin split into its terms at each corner are in the datasheet. The
-logic bench (RTL on the tt model) prints 0 failures, 4 flagged calibrations and 0 unknown outputs
-after reset. The planted logic fault (the seven-zero rule dropped) and the two circuit faults (the
-DFE tap polarity swapped, and the interpolator's quadrant bits swapped, which `pi_inl_slow`
-catches) are all caught. Still open, and listed in `signoff/pending`: 4 or 5 of the 20
-offset seeds at each corner need more trim range than the slicer has, the duty-cycle corrector
-under mismatch, the logic's OpenROAD flow (it reaches global route, but detailed route does not
-finish), the flow fault, the slicer offset at ff with resistors and capacitors
-high, and the DLL at ss with doubled wire loads, which does not lock.
+The model missed the transistor eye at ss in that run, because it added the pulse up linearly and
+centred the threshold 20 mV above the transistor eye's centre. The model now compresses the ones
+to the measured all-ones level (commit 1c90b78), which brings the five runs' agreement to the row
+above when the model is evaluated again on their responses and codes. A hand run of the ss lane on that commit gave 0 errors in 264 bits, 213 mV about the trained
+threshold with the eye centre 10.8 mV below it, and a model error of 2.2%. No whole sign-off run
+has been made on that commit, and the CPU time of `.ci/run` (447 minutes) is far over its budget of
+200.
+
+The block figures (CTLE boost 8.90 dB at ss at Vref and 6.78 and 6.84 dB at the pad's low and
+high levels, CTLE offset DAC reach +-307 mV at the slicer input at ss, interpolator 32 codes with
+1.74 degrees INL at ss, duty-cycle error at most 0.98% at one interpolator code on bench phases,
+channel loss 9.25 dB, DFE loop 51.8 ps at ss) and the margin split into its terms are in the
+datasheet. The logic bench (RTL on the tt model) prints 0 failures, 7 flagged calibrations and 0
+unknown outputs after reset, and trains the byte in 6.63 us. Still open, and listed in
+`signoff/pending`: the duty-cycle corrector under mismatch, the logic's OpenROAD flow and its
+fault, the clock-path mismatch sweep, the DLL at ss with doubled wire loads, and two crossed CTLE
+cases (the DAC's reach at ss with resistors and capacitors low, and the boost at the pad's high
+level at ff, 100 C, 0.665 V). The duty-cycle row's text now asks for the worst of all 32
+interpolator codes on the DLL's phases, while the dcc bench still measures one code on bench
+phases, so its figure does not yet answer that row.
 
 ## Sign-off
 
