@@ -103,7 +103,7 @@ def row_table(locked, project, design):
 def scaled_counts(rows, seeds=OFFSET_SEEDS):
     """Rows with the offset bench's seed count held to the seeds a crossed case runs, all of which
     must calibrate."""
-    return [dict(row, min=seeds, name=f"{row['name']} ({seeds} seeds here)")
+    return [dict(row, min=seeds, kind=f"{row['kind']}, {seeds} seeds here")
             if row["figure"] == "offset.seeds" else row for row in rows]
 
 
@@ -315,7 +315,6 @@ def main(argv=None):
     locked = [row for row in tomllib.loads(spice.LIMITS.read_text())["spec"] if not row.get("stretch")]
     project = [row for part in parts() for row in part.get("spec", []) if not row.get("stretch")]
     pending = pending_rows(PENDING.read_text())
-    pending |= {f"{name} ({OFFSET_SEEDS} seeds here)" for name in pending}
     rows = scaled_counts(row_table(locked, project, DESIGN_ROWS))
     commands = bench_commands()
     wanted = set(args.only.split(",")) if args.only else set(BENCHES)
