@@ -85,7 +85,7 @@ class Deck(lane.Deck):
         for _, actions in pauses:
             lines += [*actions, "resume"]
         lines += ["rusage time", f"wrdata {name}.txt " + " ".join(self.saves), ".endc", ".end"]
-        log = spice.run("\n".join(lines) + "\n", self.folder, name, minutes=75)
+        log = spice.run("\n".join(lines) + "\n", self.folder, name, minutes=75, store=True)
         table = spice.read_table(self.folder / f"{name}.txt", self.saves, final_time=stop)
         table["log"] = log
         return table
@@ -125,7 +125,10 @@ class Deck(lane.Deck):
 
 
 def analysis_seconds(log):
-    """CPU seconds that ngspice reports for its analyses, or nan when the log does not say."""
+    """CPU seconds that ngspice reports for its analyses, 0 for a run copied from the run store, or
+    nan when the log does not say."""
+    if log.endswith(spice.STORED):
+        return 0.0
     found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
     return float(found[-1]) if found else float("nan")
 
@@ -770,7 +773,7 @@ def run_calibration(values, folder, cpu):
 
 def run_offset(values, folder, cpu):
     deck, control = offset_deck(values, Path(folder) / "offset")
-    log = spice.run("\n".join(deck.lines + control) + "\n", deck.folder, "offset")
+    log = spice.run("\n".join(deck.lines + control) + "\n", deck.folder, "offset", store=True)
     cpu["offset"] = analysis_seconds(log)
     return offset_shifts(log)
 
@@ -872,7 +875,7 @@ def main(argv=None):
           f"{checks['end_lock_error_s'] * 1e12:.2f} ps at its end; duty drift {checks['duty_drift'] * 100:.3f} %")
     print("# trim hysteresis (rising less falling flip) " +
           ", ".join(f"{value * 1e3:.1f}" for value in checks["trim_hysteresis_v"]) + " mV")
-    print("# CPU s: " + ", ".join(f"{name} {value:.0f}" for name, value in checks["cpu_s"].items()))
+    print("# CPU s (0 for a run copied from the run store): " + ", ".join(f"{name} {value:.0f}" for name, value in checks["cpu_s"].items()))
     return 0
 
 

@@ -391,6 +391,9 @@ def model_bench(values, folder):
     lines = model.report(corner, ctle, dfe, codes["pi"], (codes["trim_even"], codes["trim_odd"]),
                          ctle_offset=codes["ctle_offset"])
     lines.append(f"training_us = {trained['training_us']:.3f}")
+    cpu = json.loads((blocks / "checks.json").read_text())["cpu_s"]
+    copied = [name for name, seconds in cpu.items() if seconds == 0.0]
+    lines.append(f"# characterisation runs copied from the run store: {', '.join(copied) or 'none'}")
     return responses, corner, codes, delays, lines
 
 
@@ -439,6 +442,7 @@ def main(argv=None):
         print("\n".join(lines))
         return 0
 
+    print("\n".join(line for line in lines if line.startswith("#")))
     figures = lane_bench(values, folder, responses, corner, codes, delays, args.plot)
     record = {"corner": values["name"], "codes": codes, "aggressor_delays_ps": [delay * 1e12 for delay in delays],
               "figures": figures}

@@ -172,6 +172,7 @@ def stand_ins(monkeypatch, lane_codes):
         folder.mkdir(parents=True, exist_ok=True)
         responses = synthetic_responses()
         (folder / "responses.json").write_text(json.dumps(responses))
+        (folder / "checks.json").write_text(json.dumps({"cpu_s": {"summer": 12.0, "clock": 0.0}}))
         return responses
 
     def trained(path, folder, **options):
@@ -186,7 +187,8 @@ def test_model_bench_prints_the_margin_at_the_trained_codes(monkeypatch, tmp_pat
     stand_ins(monkeypatch, {"pi": 8, "trim_even": 31, "trim_odd": 32, "word_slip": 0, "ctle": ctle, "dfe": dfe,
                             "ctle_offset": 34})
     _, _, codes, delays, lines = lane.model_bench({"name": "tt"}, tmp_path)
-    printed = dict(line.split(" = ") for line in lines)
+    printed = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert lines[-1] == "# characterisation runs copied from the run store: clock"
     assert codes == {"ctle": ctle, "dfe": dfe, "pi": 8, "trim_even": 31, "trim_odd": 32, "ctle_offset": 34}
     assert int(printed["pi_code"]) == 8
     assert float(printed["training_us"]) == pytest.approx(6.0)

@@ -1,0 +1,84 @@
+import pytest
+
+from sharpread import spice
+
+DIVIDER = """divider
+.include {part}
+v1 a 0 1
+x1 a b divider_half
+.tran 1n 10n
+.control
+run
+wrdata {name}.txt v(b)
+.endc
+.end
+"""
+HALF = ".subckt divider_half a b\nr1 a b {top}\nr2 b 0 1k\n.ends\n"
+
+
+def write_part(folder, top):
+    folder.mkdir(parents=True, exist_ok=True)
+    part = folder / "part.sp"
+    part.write_text(HALF.format(top=top))
+    return part
+
+
+def level(folder, name):
+    return float((folder / f"{name}.txt").read_text().split()[-1])
+
+
+@pytest.fixture
+def shelf(tmp_path, monkeypatch):
+    monkeypatch.setenv("SHARPREAD_STORE", str(tmp_path / "store"))
+    return tmp_path / "store"
+
+
+def test_key_follows_included_content_not_its_path(tmp_path, shelf):
+    first = write_part(tmp_path / "a", "1k")
+    second = write_part(tmp_path / "b", "1k")
+    third = write_part(tmp_path / "c", "3k")
+    keys = [spice.run_key(DIVIDER.format(part=part, name="run"), part.parent, "run") for part in (first, second, third)]
+    assert keys[0] == keys[1]
+    assert keys[2] != keys[0]
+    assert spice.run_key(DIVIDER.format(part=first, name="run"), first.parent, "other") != keys[0]
+
+
+def test_second_run_is_copied_from_the_store(tmp_path, shelf):
+    first = write_part(tmp_path / "a", "1k")
+    log = spice.run(DIVIDER.format(part=first, name="run"), first.parent, "run", store=True)
+    assert not log.endswith(spice.STORED)
+    assert level(first.parent, "run") == pytest.approx(0.5, abs=1e-6)
+
+    second = write_part(tmp_path / "b", "1k")
+    log = spice.run(DIVIDER.format(part=second, name="run"), second.parent, "run", store=True)
+    assert log.endswith(spice.STORED)
+    assert level(second.parent, "run") == pytest.approx(0.5, abs=1e-6)
+
+
+def test_changed_part_is_simulated_again(tmp_path, shelf):
+    first = write_part(tmp_path / "a", "1k")
+    spice.run(DIVIDER.format(part=first, name="run"), first.parent, "run", store=True)
+    second = write_part(tmp_path / "b", "3k")
+    log = spice.run(DIVIDER.format(part=second, name="run"), second.parent, "run", store=True)
+    assert not log.endswith(spice.STORED)
+    assert level(second.parent, "run") == pytest.approx(0.25, abs=1e-6)
+
+
+def test_failed_run_is_not_stored(tmp_path, shelf):
+    first = write_part(tmp_path / "a", "1k")
+    broken = DIVIDER.format(part=first, name="run").replace("divider_half", "no_such_cell", 1)
+    for _ in range(2):
+        with pytest.raises(spice.SimulationError):
+            spice.run(broken, first.parent, "run", store=True)
+    assert not [entry for entry in shelf.iterdir() if entry.is_dir()]
+
+
+def test_missing_or_circular_include_fails(tmp_path, shelf):
+    folder = tmp_path / "a"
+    folder.mkdir()
+    with pytest.raises(spice.SimulationError):
+        spice.run_key(DIVIDER.format(part=folder / "absent.sp", name="run"), folder, "run")
+    loop = folder / "loop.sp"
+    loop.write_text(f".include {loop}\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run_key(DIVIDER.format(part=loop, name="run"), folder, "run")
