@@ -85,6 +85,7 @@ class Deck(lane.Deck):
         for _, actions in pauses:
             lines += [*actions, "resume"]
         lines += ["rusage time", f"wrdata {name}.txt " + " ".join(self.saves), ".endc", ".end"]
+        self.write_cells(lines)
         log = spice.run("\n".join(lines) + "\n", self.folder, name, minutes=75, store=True)
         table = spice.read_table(self.folder / f"{name}.txt", self.saves, final_time=stop)
         table["log"] = log
@@ -773,6 +774,7 @@ def run_calibration(values, folder, cpu):
 
 def run_offset(values, folder, cpu):
     deck, control = offset_deck(values, Path(folder) / "offset")
+    deck.write_cells(deck.lines + control)
     log = spice.run("\n".join(deck.lines + control) + "\n", deck.folder, "offset", store=True)
     cpu["offset"] = analysis_seconds(log)
     return offset_shifts(log)

@@ -119,9 +119,8 @@ class Deck:
 
     def common(self):
         header = spice.prepare(self.folder, self.values, self.values.get("overrides"))
-        netlist = self.folder / "cells.spice"
-        netlist.write_text(spice.cells(LEAVES))
-        self.lines += [f".include {header}", f".include {netlist}"]
+        self.netlist = spice.cells(LEAVES)
+        self.lines += [f".include {header}", f".include {self.folder / 'cells.spice'}"]
         self.lines += [f".include {spice.ROOT / path}" for path in LEVELS + [CHANNEL]]
         self.lines += [
             "vdd vdd 0 {vdd}",
@@ -201,6 +200,7 @@ class Deck:
         lines += ics_lines(self.ics)
         lines += [OPTIONS, ".control", f"tran {STEP:.3g} {until:.6g} uic", "set filetype=binary",
                   "write rest.raw", ".endc", ".end"]
+        self.write_cells(lines)
         spice.run("\n".join(lines) + "\n", self.folder, "rest", final_time=until)
         raw = self.folder / "rest.raw"
         nodes = {node: value for node, value in last_point(raw).items() if node.startswith(RECEIVER)}
@@ -219,6 +219,11 @@ class Deck:
         for index in range(8):
             self.lines.append(f"cdata{index} data{index} 0 1f")
         self.lines.append("cclk_div clk_div 0 1f")
+
+    def write_cells(self, lines):
+        """The leaf cells that lines and the levels instantiate, in cells.spice."""
+        levels = [Path(spice.ROOT, path).read_text() for path in LEVELS + [CHANNEL]]
+        (self.folder / "cells.spice").write_text(spice.used_cells(self.netlist, "\n".join(lines), levels))
 
     def save(self, *nodes):
         self.saves += nodes
@@ -246,6 +251,7 @@ class Deck:
         lines += [".save " + " ".join(self.saves), OPTIONS, ".control"]
         lines.append(f"tran {step:.3g} {stop:.6g}" + (" uic" if cold else ""))
         lines += [f"wrdata {name}.txt " + " ".join(self.saves), ".endc", ".end"]
+        self.write_cells(lines)
         # the limit only catches a hang
         log = spice.run("\n".join(lines) + "\n", self.folder, name, minutes=75)
         table = spice.read_table(self.folder / f"{name}.txt", self.saves, final_time=stop)

@@ -93,6 +93,65 @@ def cells(paths):
     return "\n".join(Path(ROOT, path).read_text() for path in paths)
 
 
+def _joined(text):
+    """Netlist lines with continuation lines joined to the line they continue."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def _instanced(line):
+    """Subcircuit that an instance line names, or None for any other line."""
+    if not line[:1].lower() == "x":
+        return None
+    words = [word for word in line.split() if "=" not in word]
+    return words[-1].lower() if len(words) > 2 else None
+
+
+def _blocks(text):
+    """Subcircuit blocks of a netlist by lower-case name, and the lines outside them."""
+    blocks, top, current = {}, [], None
+    for line in _joined(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1].lower()
+            blocks[current] = [line]
+        elif current is not None:
+            blocks[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+        else:
+            top.append(line)
+    if current is not None:
+        raise SimulationError(f"subcircuit {current} has no .ends")
+    return blocks, top
+
+
+def used_cells(netlist, deck, definitions=()):
+    """The subcircuits of netlist that deck instantiates, directly or through other subcircuits
+    (its own or those in definitions), with every line of netlist outside a subcircuit kept.
+    Unused cells are left out so that a change to one of them does not change a deck that never
+    instantiates it."""
+    blocks, top = _blocks(netlist)
+    known = dict(blocks)
+    for text in (deck, *definitions):
+        known.update(_blocks(text)[0])
+    _, roots = _blocks(deck)
+    pending = [name for line in roots + top if (name := _instanced(line))]
+    reached = set()
+    while pending:
+        name = pending.pop()
+        if name in reached or name not in known:
+            continue
+        reached.add(name)
+        pending += [child for line in known[name][1:] if (child := _instanced(line))]
+    return "\n".join(top + [line for name, block in blocks.items() if name in reached for line in block]) + "\n"
+
+
 def _init_dir():
     given = os.environ.get("SPICE_USERINIT_DIR")
     if given:
