@@ -69,14 +69,58 @@ def decided_bits(time, wave, edges, bits, launch, unit, threshold, span=16):
     return bits[index], latency
 
 
+def eye_width(axis, slack, at):
+    """Eye width about a sampling instant, in the units of axis.
+
+    slack is the clearance of the worse half (lowest one above the threshold, highest zero below it)
+    at each point of axis, and at is the index of the sampling instant. The width is the distance
+    from the nearest closing crossing before the instant to the nearest one after it, each placed by
+    linear interpolation, and 0 when the eye is shut at the instant. Where the instant sits inside
+    the eye does not change the width, because the timing margin charges the sampling point's
+    distance from the eye centre in its own clock terms. A slack of -inf marks the edge of a search
+    window, and the width then ends at the last point inside it. slack may carry leading dimensions,
+    one width each. Raises EyeError when an eye stays open to an end of axis.
+    """
+    axis = np.asarray(axis, dtype=float)
+    slack = np.asarray(slack, dtype=float)
+    if axis.ndim != 1 or axis.size < 3 or slack.shape[-1:] != axis.shape:
+        raise EyeError("slack must hold one value per point of an axis of three or more points")
+    if not (np.all(np.isfinite(axis)) and np.all(np.diff(axis) > 0)) or np.isnan(slack).any():
+        raise EyeError("axis must be finite and rising, and slack must hold numbers")
+    if isinstance(at, bool) or int(at) != at or not 0 <= at < axis.size:
+        raise EyeError(f"sampling index {at!r} is not a point of the axis")
+    at = int(at)
+
+    # nearest shut points either side
+    inside = slack[..., at] > 0
+    shut = ~(slack > 0)
+    later, earlier = shut[..., at + 1:], shut[..., :at][..., ::-1]
+    closes = later.any(axis=-1) & earlier.any(axis=-1)
+    if np.any(inside & ~closes):
+        raise EyeError("the eye does not close on both sides of the sampling instant within the axis")
+    if not inside.any():
+        return np.zeros(inside.shape) if inside.ndim else 0.0
+    right = at + 1 + np.argmax(later, axis=-1)
+    left = at - 1 - np.argmax(earlier, axis=-1)
+
+    def crossing(within, beyond):
+        near = np.take_along_axis(slack, np.expand_dims(within, -1), -1)[..., 0]
+        far = np.take_along_axis(slack, np.expand_dims(beyond, -1), -1)[..., 0]
+        # a far point at -inf leaves the fraction at 0, so the width ends on the near point
+        with np.errstate(divide="ignore", invalid="ignore"):
+            fraction = np.where(inside, near / (near - far), 0.0)
+        return axis[within] + fraction * (axis[beyond] - axis[within])
+
+    width = np.where(inside, crossing(right - 1, right) - crossing(left + 1, left), 0.0)
+    return float(width) if width.ndim == 0 else width
+
+
 def sampled_eye(time, wave, edges, bits, launch, unit, threshold, span=16, step=0.25e-12):
     """Eye height and width of one slicer at its own clock edges, about its threshold.
 
     The bits the edges decide come from decided_bits. The height is twice the smaller of (lowest
     one less threshold) and (threshold less highest zero) at the edges, negative when the eye is
-    shut. The width is twice the shorter time from the edges to the nearest offset, earlier or
-    later, at which a one falls to the threshold or a zero rises to it, so a late or early clock
-    narrows it by twice its error. It is 0 when the eye is shut at the edges. Returns (height in
+    shut. The width is eye_width about the edges over 1.5 units either side. Returns (height in
     volts, width in units, latency in bits).
     """
     classes, latency = decided_bits(time, wave, edges, bits, launch, unit, threshold, span)
@@ -86,18 +130,7 @@ def sampled_eye(time, wave, edges, bits, launch, unit, threshold, span=16, step=
     offsets = step * np.arange(-count, count + 1)
     margin = margins(time, wave, edges, classes, offsets, threshold)
     height = 2 * margin[count]
-    if margin[count] <= 0:
-        return height, 0.0, latency
-    shut = np.nonzero(margin <= 0)[0]
-    later = shut[shut > count]
-    earlier = shut[shut < count]
-    if later.size == 0 or earlier.size == 0:
-        raise EyeError("the eye does not close within 1.5 units of the edges")
-    right = later[0]
-    left = earlier[-1]
-    after = offsets[right - 1] + step * margin[right - 1] / (margin[right - 1] - margin[right])
-    before = offsets[left + 1] - step * margin[left + 1] / (margin[left + 1] - margin[left])
-    return height, 2 * min(after, -before) / unit, latency
+    return height, eye_width(offsets, margin, count) / unit, latency
 
 
 def eye_centre(time, wave, edges, bits, launch, unit, threshold, span=16):

@@ -163,15 +163,87 @@ def test_eye_sampled_late_or_early(skew):
     assert latency == 0
     # 3.7 ps from the bit boundary on a 20 ps edge of 0.2 V
     assert height == pytest.approx(2 * 0.1 * (UNIT / 2 - 38e-12) / 10e-12, abs=2e-3)
-    assert width == pytest.approx(2 * (UNIT / 2 - 38e-12) / UNIT, abs=0.01)
+    # the edge still lies inside the eye, so the width is the whole opening
+    assert width == pytest.approx(1.0, abs=0.01)
+
+
+
+def triangle_slack(start, stop, axis):
+    """Slack of an eye open from start to stop, peaking midway, on axis."""
+    middle, half = (start + stop) / 2, (stop - start) / 2
+    return 1.0 - np.abs(axis - middle) / half
+
+
+def test_eye_width_is_the_whole_span_about_the_instant():
+    axis = np.arange(-60.0, 60.25, 0.25)
+    at = int(np.argmin(np.abs(axis)))
+    assert eye.eye_width(axis, triangle_slack(-20.0, 20.0, axis), at) == pytest.approx(40.0)
+    # the same eye offset from the instant keeps its width while the instant lies inside it
+    assert eye.eye_width(axis, triangle_slack(-35.0, 5.0, axis), at) == pytest.approx(40.0)
+    assert eye.eye_width(axis, triangle_slack(-5.0, 35.0, axis), at) == pytest.approx(40.0)
+    # and has none once the instant lies outside
+    assert eye.eye_width(axis, triangle_slack(2.0, 42.0, axis), at) == 0.0
+    assert eye.eye_width(axis, triangle_slack(-42.0, -2.0, axis), at) == 0.0
+
+
+def test_eye_width_with_unequal_sides_in_both_orders():
+    axis = np.arange(-60.0, 60.25, 0.25)
+    at = int(np.argmin(np.abs(axis)))
+    slack = np.where(axis < 0, 1 + axis / 10.0, 1 - axis / 30.0)
+    assert eye.eye_width(axis, slack, at) == pytest.approx(40.0)
+    assert eye.eye_width(axis, slack[::-1], at) == pytest.approx(40.0)
+    # a crossing between points is placed by interpolation, not at the nearest point
+    assert eye.eye_width(axis, slack + 0.01, at) == pytest.approx(40.0 * 1.01, rel=1e-9)
+
+
+def test_eye_width_stops_at_the_window_and_takes_the_nearest_run():
+    axis = np.arange(-60.0, 60.25, 0.25)
+    at = int(np.argmin(np.abs(axis)))
+    slack = triangle_slack(-30.0, 30.0, axis)
+    slack[axis > 10.0] = -np.inf
+    assert eye.eye_width(axis, slack, at) == pytest.approx(40.0)
+    # a wider opening elsewhere does not count
+    slack = np.maximum(triangle_slack(-5.0, 5.0, axis), 3 * triangle_slack(10.0, 50.0, axis))
+    assert eye.eye_width(axis, slack, at) == pytest.approx(10.0)
+
+
+def test_eye_width_of_many_eyes_at_once():
+    axis = np.arange(-60.0, 60.25, 0.25)
+    at = int(np.argmin(np.abs(axis)))
+    spans = [(-20.0, 20.0), (-35.0, 5.0), (2.0, 42.0), (-10.0, 30.0)]
+    rows = np.array([triangle_slack(start, stop, axis) for start, stop in spans])
+    widths = eye.eye_width(axis, rows, at)
+    assert widths.shape == (4,)
+    assert widths == pytest.approx([eye.eye_width(axis, row, at) for row in rows])
+    assert widths == pytest.approx([40.0, 40.0, 0.0, 40.0])
+
+
+@pytest.mark.parametrize("damage", ["open to the end", "nan", "short slack", "index", "falling axis"])
+def test_eye_width_rejects_bad_input(damage):
+    axis = np.arange(-60.0, 60.25, 0.25)
+    slack = triangle_slack(-20.0, 20.0, axis)
+    at = int(np.argmin(np.abs(axis)))
+    if damage == "open to the end":
+        slack = np.ones_like(axis)
+    elif damage == "nan":
+        slack[10] = np.nan
+    elif damage == "short slack":
+        slack = slack[:-1]
+    elif damage == "index":
+        at = axis.size
+    else:
+        axis = axis[::-1]
+    with pytest.raises(eye.EyeError):
+        eye.eye_width(axis, slack, at)
 
 
 def test_eye_with_post_cursor():
     time, wave, edges, bits, launch = synthetic(amplitude=0.05, post=0.02)
     height, width, _ = eye.sampled_eye(time, wave, edges, bits, launch, UNIT, 0.3)
     assert height == pytest.approx(2 * (0.05 - 0.02), abs=1e-3)
-    # crossings spread over 0.4 of the 10 ps half-edge, so 4 ps comes off each side
-    assert width == pytest.approx(1 - 8e-12 / UNIT, abs=0.01)
+    # the latest leading crossing comes 0.2 of the 20 ps edge late and no trailing crossing comes
+    # early, so 4 ps comes off the leading side only
+    assert width == pytest.approx(1 - 4e-12 / UNIT, abs=0.002)
 
 
 def test_eye_takes_the_bit_at_the_edge_not_a_taller_neighbour():
