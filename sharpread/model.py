@@ -24,6 +24,8 @@ from pathlib import Path
 import numpy as np
 from scipy.special import erfc
 
+from sharpread.eye import EyeError, eye_width
+
 Q = 7.03
 JITTER_S = 0.7e-12
 NOISE_V = 1e-3
@@ -347,36 +349,54 @@ class Eye:
         return min(float(np.max((2 * np.minimum(one_low - level, level - zero_high))[window]))
                    for level in thresholds)
 
+    def paired_levels(self):
+        """(one_low, zero_high) over the offsets for every pair of aggressor delays, one row a pair,
+        and the (first, second) delays of each row."""
+        count = self.delays.size
+        one_low = self.one_low - self.upper_loss[0][:, None, :] - self.upper_loss[1][None, :, :]
+        zero_high = self.zero_high + self.lower_gain[0][:, None, :] + self.lower_gain[1][None, :, :]
+        first, second = np.meshgrid(self.delays, self.delays, indexing="ij")
+        return (one_low.reshape(count * count, -1), zero_high.reshape(count * count, -1),
+                np.stack([first.ravel(), second.ravel()], axis=1))
+
+    def level_at(self, values, offset):
+        """Levels over the offsets (last axis) linearly interpolated at one offset."""
+        index = int(np.clip(np.searchsorted(self.offsets, offset) - 1, 0, self.offsets.size - 2))
+        fraction = (offset - self.offsets[index]) / (self.offsets[index + 1] - self.offsets[index])
+        return values[..., index] * (1 - fraction) + values[..., index + 1] * fraction
+
+    def height_at(self, one_low, zero_high, offset, threshold=None):
+        """Height at a sampling offset from the peak: 2*min(upper, lower) about threshold, or the
+        opening when threshold is None. One height per row of levels."""
+        low, high = self.level_at(one_low, offset), self.level_at(zero_high, offset)
+        if threshold is None:
+            return low - high
+        return 2 * np.minimum(low - threshold, threshold - high)
+
     def centred_threshold(self, one_low, zero_high):
         index = int(np.argmax(np.where(self.window(), one_low - zero_high, -np.inf)))
         return float(one_low[index] + zero_high[index]) / 2
 
-    def width(self, one_low, zero_high, threshold, clearance=0.0):
-        """Width in seconds of the open interval at threshold where both halves clear clearance."""
+    def width(self, one_low, zero_high, threshold, clearance=0.0, at=None):
+        """Width in seconds at threshold where both halves clear clearance, by eye_width about the
+        sampling offset at (one width per row of levels), or about the widest opening when at is None."""
         slack = np.minimum(one_low - threshold, threshold - zero_high) - clearance
         slack = np.where(self.window(), slack, -np.inf)
-        seed = int(np.argmax(slack))
-        if slack[seed] <= 0:
-            return 0.0
-        return span(self.offsets, slack, seed)
+        seed = int(np.argmax(slack)) if at is None else int(np.argmin(np.abs(self.offsets - at)))
+        return _width(self.offsets, slack, seed)
+
+    def instants(self, pi_code):
+        """Sampling offsets from the peak of the even slicer (clk) and the odd slicer (clkb) at a code."""
+        if pi_code not in range(CODES):
+            raise ModelError(f"interpolator code {pi_code} is outside 0..{CODES - 1}")
+        return tuple(float(self.offset_of(edges[pi_code])) for edges in (self.corner.clk, self.corner.clkb))
 
 
-def span(axis, slack, seed):
-    """Length of the run of positive slack around seed, edges placed by linear interpolation."""
-    left = seed
-    while left > 0 and slack[left - 1] > 0:
-        left -= 1
-    right = seed
-    while right < slack.size - 1 and slack[right + 1] > 0:
-        right += 1
-    step = axis[1] - axis[0]
-    first = axis[left]
-    if left > 0 and np.isfinite(slack[left - 1]):
-        first -= step * slack[left] / (slack[left] - slack[left - 1])
-    last = axis[right]
-    if right < slack.size - 1 and np.isfinite(slack[right + 1]):
-        last += step * slack[right] / (slack[right] - slack[right + 1])
-    return float(last - first)
+def _width(axis, slack, seed):
+    try:
+        return eye_width(axis, slack, seed)
+    except EyeError as error:
+        raise ModelError(str(error)) from error
 
 
 def slicer_thresholds(responses, trims, ctle_offset):
@@ -385,8 +405,11 @@ def slicer_thresholds(responses, trims, ctle_offset):
     A trim threshold means nothing without the lane's DAC code, so ctle_offset is required with trims.
     """
     corner = _corner(responses)
-    if len(trims) != 2:
-        raise ModelError("trims must be (even, odd)")
+    if isinstance(trims, (str, bytes)) or not hasattr(trims, "__len__") or len(trims) != 2:
+        raise ModelError(f"trims must be (even, odd), not {trims!r}")
+    for code in trims:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 63:
+            raise ModelError(f"trim code {code!r} is not a 6-bit code")
     if ctle_offset is None:
         raise ModelError("the lane's ctle_offset code is needed beside the trims")
     shift = corner.dac_shift(ctle_offset)
@@ -416,35 +439,88 @@ def worst_phases(responses, ctle, dfe, eye=None):
     return delays, float(opening.max()), float(heights[first, second])
 
 
-def crosstalk_closure(responses, ctle, dfe, eye=None):
-    """Eye height lost to both aggressors at their worst phase, in percent of the height without them."""
-    _, clean, closed = worst_phases(responses, ctle, dfe, eye)
+def crosstalk_closure(responses, ctle, dfe, eye=None, pi_code=None, delays=None):
+    """Eye height lost to both aggressors at their worst phase, in percent of the height without them.
+
+    With pi_code the height is the worse slicer's opening at the code's clk and clkb instants, with
+    the aggressors at delays, or at the pair that closes it most there when delays is None. Without
+    pi_code the height is the opening at the best phase and the aggressors are at worst_phases.
+    """
+    eye = eye or Eye(responses, ctle, dfe)
+    if pi_code is None:
+        _, clean, closed = worst_phases(responses, ctle, dfe, eye)
+    else:
+        instants = eye.instants(pi_code)
+        clean = min(float(eye.height_at(eye.one_low, eye.zero_high, at)) for at in instants)
+        one_low, zero_high = eye.levels(delays) if delays is not None else eye.paired_levels()[:2]
+        closed = min(float(np.min(eye.height_at(one_low, zero_high, at))) for at in instants)
     if clean <= 0:
         raise ModelError(f"the eye is shut without aggressors at CTLE {ctle}, DFE {dfe}")
     return 100 * (clean - closed) / clean
 
 
-def worst_eye(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=Q, ctle_offset=None):
-    """Worst-case eye with the aggressors at delays (their worst phases when None).
+def worst_eye(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=Q, ctle_offset=None,
+              pi_code=None):
+    """Worst-case eye with the aggressors at delays.
 
-    The threshold is the centred one when trims is None, else that of the trims and the DAC code.
+    Without pi_code the eye is taken at the best phase, the aggressors at worst_phases when delays is
+    None, and the threshold is the centred one when trims is None, else that of the trims and the DAC
+    code. With pi_code each slicer is taken at its own instant (clk for the even slicer, clkb for the
+    odd one) and the threshold of its trim, which is then required. Each figure then takes the
+    aggressors at the pair of delays that is worst for it at those instants when delays is None,
+    because the pair found at the best phase is not the worst one elsewhere.
 
     Returns a dict: height_v, width_ui (at the threshold), width_ber_ui (both halves clear q*noise_v),
-    thresholds_v (even, odd), delays_s, centre_s (best sampling instant after a bit's launch).
+    each the worse slicer's, widths_ui and widths_ber_ui per slicer (even, odd), thresholds_v (even,
+    odd), delays_s, centre_s (best sampling instant after a bit's launch), and with pi_code
+    instants_s (each slicer's sampling offset from the eye centre), height_delays_s (the pair that
+    sets height_v) and width_delays_s (the pair that sets each slicer's widths_ber_ui).
     """
     eye = Eye(responses, ctle, dfe)
-    if delays is None:
-        delays = worst_phases(responses, ctle, dfe, eye)[0]
-    one_low, zero_high = eye.levels(delays)
-    thresholds = _thresholds(eye, one_low, zero_high, trims, ctle_offset)
     unit = eye.corner.unit
+    if pi_code is None:
+        if delays is None:
+            delays = worst_phases(responses, ctle, dfe, eye)[0]
+        one_low, zero_high = eye.levels(delays)
+        thresholds = _thresholds(eye, one_low, zero_high, trims, ctle_offset)
+        widths = tuple(eye.width(one_low, zero_high, level) / unit for level in thresholds)
+        clear = tuple(eye.width(one_low, zero_high, level, q * noise_v) / unit for level in thresholds)
+        return {
+            "height_v": eye.height(one_low, zero_high, None if trims is None else thresholds),
+            "width_ui": min(widths), "width_ber_ui": min(clear), "widths_ui": widths, "widths_ber_ui": clear,
+            "thresholds_v": thresholds, "delays_s": tuple(delays), "centre_s": eye.peak + eye.centre,
+        }
+
+    if trims is None:
+        raise ModelError("an eye at an interpolator code is taken at the trained thresholds, so trims are needed")
+    thresholds = slicer_thresholds(eye.corner, trims, ctle_offset)
+    instants = eye.instants(pi_code)
+    if delays is None:
+        one_low, zero_high, pairs = eye.paired_levels()
+    else:
+        if len(delays) != AGGRESSORS:
+            raise ModelError(f"{AGGRESSORS} aggressor delays are needed")
+        one_low, zero_high = (level[None, :] for level in eye.levels(delays))
+        pairs = np.array([tuple(delays)], dtype=float)
+
+    # worst pair per slicer and figure
+    heights = [eye.height_at(one_low, zero_high, at, level) for at, level in zip(instants, thresholds)]
+    widths = [eye.width(one_low, zero_high, level, at=at) / unit for at, level in zip(instants, thresholds)]
+    clear = [eye.width(one_low, zero_high, level, q * noise_v, at) / unit
+             for at, level in zip(instants, thresholds)]
+    lower = int(np.argmin([np.min(row) for row in heights]))
     return {
-        "height_v": eye.height(one_low, zero_high, None if trims is None else thresholds),
-        "width_ui": min(eye.width(one_low, zero_high, level) for level in thresholds) / unit,
-        "width_ber_ui": min(eye.width(one_low, zero_high, level, q * noise_v) for level in thresholds) / unit,
+        "height_v": float(np.min(heights[lower])),
+        "width_ui": min(float(np.min(row)) for row in widths),
+        "width_ber_ui": min(float(np.min(row)) for row in clear),
+        "widths_ui": tuple(float(np.min(row)) for row in widths),
+        "widths_ber_ui": tuple(float(np.min(row)) for row in clear),
         "thresholds_v": thresholds,
-        "delays_s": tuple(delays),
+        "delays_s": None if delays is None else tuple(delays),
         "centre_s": eye.peak + eye.centre,
+        "instants_s": tuple(at - eye.centre for at in instants),
+        "height_delays_s": tuple(pairs[int(np.argmin(heights[lower]))]),
+        "width_delays_s": tuple(tuple(pairs[int(np.argmin(row))]) for row in clear),
     }
 
 
@@ -479,6 +555,28 @@ def interpolator_inl(responses):
     error = np.mod(error - error[0] + period / 2, period) - period / 2
     error -= error.mean()
     return float(np.max(np.abs(error)))
+
+
+def interpolator_steps(responses):
+    """Steps in seconds between adjacent codes, code 31 to code 0 included, of clk and of clkb.
+
+    Each step is taken modulo the period into -period/2..period/2, and the 32 steps of each clock
+    must add up to exactly one period, or the table does not sweep the period once.
+    """
+    corner = _corner(responses)
+    period = corner.period
+    steps = []
+    for name, edges in (("clk_s", corner.clk), ("clkb_s", corner.clkb)):
+        step = np.mod(np.roll(edges, -1) - edges + period / 2, period) - period / 2
+        if abs(step.sum() - period) > 1e-3 * period:
+            raise ModelError(f"clock.{name} turns {step.sum() / period:.2f} periods over the {CODES} codes, not one")
+        steps.append(step)
+    return tuple(steps)
+
+
+def largest_steps(responses):
+    """Largest step in seconds between adjacent codes of clk and of clkb, either way."""
+    return tuple(float(np.max(np.abs(step))) for step in interpolator_steps(responses))
 
 
 # interpolator codes
@@ -543,37 +641,50 @@ def best_code(responses, ctle, dfe, trims=None, delays=None, noise_v=NOISE_V, q=
 
 def margin(responses, ctle, dfe, pi_code=None, trims=None, delays=None, noise_v=NOISE_V,
            jitter_s=JITTER_S, q=Q, ctle_offset=None):
-    """Timing margin at 1e-12 and its terms, in UI.
+    """Timing margin at 1e-12 and its terms, in UI, at the trained thresholds.
 
-    margin_ui = margin_eye_width_ui - margin_rj_ui - margin_dce_ui - margin_inl_ui - margin_step_ui.
-    The eye width is taken at the threshold (trims and DAC code, or centred when None) where both
-    halves clear q*noise_v, aggressors at their worst phase. The duty-cycle term is the error at
-    pi_code, or the worst over all codes when pi_code is None.
+    Per slicer, margin = eye width at 1e-12 - rj - dce - inl - step, and margin_ui with its terms is
+    the worse slicer's. The eye width is that of worst_eye at the slicer's threshold from trims and
+    the DAC code, where both halves clear q*noise_v, about the slicer's instant at pi_code (about the
+    widest opening when pi_code is None). With pi_code and delays None the aggressors take the pair
+    of delays that narrows it most. The duty-cycle term is the error at pi_code, or the worst over
+    all codes when pi_code is None. The step term is twice the largest measured step of the slicer's
+    own clock.
     """
+    if trims is None or ctle_offset is None:
+        raise ModelError("the margin is taken at the trained thresholds, so trims and ctle_offset are needed")
     corner = _corner(responses)
     unit, period = corner.unit, corner.period
-    eye = worst_eye(corner, ctle, dfe, trims, delays, noise_v, q, ctle_offset)
+    eye = worst_eye(corner, ctle, dfe, trims, delays, noise_v, q, ctle_offset, pi_code)
     errors = duty_errors(corner)
     duty = float(errors[pi_code]) if pi_code is not None else float(errors[np.argmax(np.abs(errors))])
     inl = interpolator_inl(corner)
-    terms = {
-        "margin_eye_width_ui": eye["width_ber_ui"],
+    steps = largest_steps(corner)
+    common = {
         "margin_rj_ui": 2 * q * jitter_s / unit,
         "margin_dce_ui": abs(duty) * period / unit,
         "margin_inl_ui": 2 * inl / unit,
-        # read centring places both edges of the open run to a step and then rounds its centre, so
-        # the chosen code can sit a full step off the eye centre on either side
-        "margin_step_ui": 2 * (period / CODES) / unit,
     }
-    result = {"margin_ui": terms["margin_eye_width_ui"] - sum(value for name, value in terms.items()
-                                                              if name != "margin_eye_width_ui")}
-    result.update(terms)
+
+    # read centring places both edges of the open run to a step and then rounds its centre, so the
+    # chosen code can sit a full step off the eye centre on either side. The steps are uneven, so
+    # each slicer is charged the largest step of its own clock.
+    slicers = []
+    for width, step in zip(eye["widths_ber_ui"], steps):
+        terms = {"margin_eye_width_ui": width, **common, "margin_step_ui": 2 * step / unit}
+        slicers.append((width - sum(value for name, value in terms.items() if name != "margin_eye_width_ui"), terms))
+    worse = min(range(2), key=lambda index: slicers[index][0])
+    result = {"margin_ui": slicers[worse][0]}
+    result.update(slicers[worse][1])
     result.update({
+        "margin_even_ui": slicers[0][0], "margin_odd_ui": slicers[1][0], "steps_s": steps,
         "eye_height_v": eye["height_v"], "eye_width_ui": eye["width_ui"], "thresholds_v": eye["thresholds_v"],
         "delays_s": eye["delays_s"], "duty_error": duty, "inl_s": inl,
     })
     if pi_code is not None:
         result["sampling_offset_ui"] = sampling_offset(corner, ctle, dfe, pi_code) / unit
+        result["margin_delays_s"] = eye["width_delays_s"][worse]
+        result["height_delays_s"] = eye["height_delays_s"]
     return result
 
 
@@ -721,10 +832,10 @@ def pattern_eye(responses, ctle, dfe, pi_code, trims, victim_bits, aggressor_bit
     """Eye height (V) and width (UI) for an exact pattern at the slicer clock edge about the threshold
     of the trims and the DAC code.
 
-    Height is 2*min(lowest one - threshold, threshold - highest zero) at the edge, width the interval
-    around the edge where every one is above and every zero below the threshold. Bits before skip are
-    left out, the patterns hold their last bit afterwards as the far-end sources do, and the tap
-    follows the sent bits. The worse of the two slicers is returned.
+    Height is 2*min(lowest one - threshold, threshold - highest zero) at the edge, and the width is
+    eye_width about the edge, where every one is above and every zero below the threshold. Bits
+    before skip are left out, the patterns hold their last bit afterwards as the far-end sources do,
+    and the tap follows the sent bits. The worse of the two slicers is returned.
     """
     corner = _corner(responses)
     receiver = Receiver(corner, ctle, dfe, noise_v=0.0)
@@ -737,8 +848,9 @@ def pattern_eye(responses, ctle, dfe, pi_code, trims, victim_bits, aggressor_bit
     parity, even_phase, odd_phase = receiver.phases(pi_code)
     thresholds = slicer_thresholds(corner, trims, ctle_offset)
     unit = corner.unit
-    offsets = np.arange(-unit, unit + PATTERN_STEP_S / 2, PATTERN_STEP_S)
-    centre = int(np.argmin(np.abs(offsets)))
+    reach = int(math.ceil(unit / PATTERN_STEP_S))
+    offsets = PATTERN_STEP_S * np.arange(-reach, reach + 1)
+    centre = reach
     previous = np.concatenate(([0], victim[:-1]))
     tap = receiver.tap * (1 - 2 * previous)
 
@@ -760,7 +872,7 @@ def pattern_eye(responses, ctle, dfe, pi_code, trims, victim_bits, aggressor_bit
         lower = threshold - level[~ones].max(axis=0)
         slack = np.minimum(upper, lower)
         heights.append(2 * float(slack[centre]))
-        widths.append(span(offsets, slack, centre) / unit if slack[centre] > 0 else 0.0)
+        widths.append(_width(offsets, slack, centre) / unit)
     return min(heights), min(widths)
 
 
@@ -795,40 +907,53 @@ def pattern_levels(responses, ctle, dfe, pi_code, bits, mid_shift_v=0.0, skip=24
 # printing
 
 def report(responses, ctle=None, dfe=None, pi_code=None, trims=None, ctle_offset=None):
-    """Model figures as "name = number" lines.
+    """Model figures as "name = number" lines at the trained trims and DAC code.
 
-    Codes left as None are chosen by the model: choose_settings for CTLE and DFE, best_code for the
-    interpolator. The margin is taken at pi_code (its duty-cycle error) and at the centred threshold.
-    The eye height and width are taken at the threshold that trims and the DAC code give, or the
-    centred one when trims is None.
+    Codes left as None are chosen by the model: choose_settings for CTLE and DFE, best_code at the
+    trims for the interpolator. The margin, eye height, eye width and crosstalk closure are taken at
+    pi_code's clk and clkb instants and at each slicer's threshold, each with the aggressors at the
+    pair of delays that is worst for it there. The thresholds are printed in signal terms (trim
+    threshold less the DAC shift). aggressor_delay_1_ps and aggressor_delay_2_ps are worst_phases,
+    at which the lane launches its aggressors.
     """
+    if trims is None or ctle_offset is None:
+        raise ModelError("the report is taken at the trained thresholds, so trims and ctle_offset are needed")
     corner = _corner(responses)
+    thresholds = slicer_thresholds(corner, trims, ctle_offset)
     if ctle is None or dfe is None:
         ctle, dfe = choose_settings(corner)
-    if pi_code is None:
-        pi_code = best_code(corner, ctle, dfe)
     eye = Eye(corner, ctle, dfe)
     delays, _, _ = worst_phases(corner, ctle, dfe, eye)
-    closure = crosstalk_closure(corner, ctle, dfe, eye)
-    figures = margin(corner, ctle, dfe, pi_code, None, delays)
-    shape = worst_eye(corner, ctle, dfe, trims, delays, ctle_offset=ctle_offset)
+    if pi_code is None:
+        pi_code = best_code(corner, ctle, dfe, trims, delays, ctle_offset=ctle_offset)
+    closure = crosstalk_closure(corner, ctle, dfe, eye, pi_code)
+    figures = margin(corner, ctle, dfe, pi_code, trims, ctle_offset=ctle_offset)
     lines = [
         f"ctle_code = {ctle}",
         f"dfe_code = {dfe}",
         f"pi_code = {pi_code}",
+        f"threshold_even_mv = {thresholds[0] * 1e3:.2f}",
+        f"threshold_odd_mv = {thresholds[1] * 1e3:.2f}",
         f"margin_ui = {figures['margin_ui']:.4f}",
     ]
     lines += [f"{name} = {figures[name]:.4f}" for name in
-              ("margin_eye_width_ui", "margin_rj_ui", "margin_dce_ui", "margin_inl_ui", "margin_step_ui")]
+              ("margin_eye_width_ui", "margin_rj_ui", "margin_dce_ui", "margin_inl_ui", "margin_step_ui",
+               "margin_even_ui", "margin_odd_ui")]
     lines += [
+        f"step_even_ps = {figures['steps_s'][0] * 1e12:.2f}",
+        f"step_odd_ps = {figures['steps_s'][1] * 1e12:.2f}",
         f"crosstalk_closure_pct = {closure:.2f}",
-        f"eye_height_mv = {shape['height_v'] * 1e3:.2f}",
-        f"eye_width_ui = {shape['width_ui']:.4f}",
+        f"eye_height_mv = {figures['eye_height_v'] * 1e3:.2f}",
+        f"eye_width_ui = {figures['eye_width_ui']:.4f}",
         f"sampling_offset_ui = {figures['sampling_offset_ui']:.4f}",
         f"duty_error_pct = {figures['duty_error'] * 100:.3f}",
         f"inl_deg = {figures['inl_s'] / corner.period * 360:.2f}",
         f"aggressor_delay_1_ps = {delays[0] * 1e12:.1f}",
         f"aggressor_delay_2_ps = {delays[1] * 1e12:.1f}",
+        f"margin_delay_1_ps = {figures['margin_delays_s'][0] * 1e12:.1f}",
+        f"margin_delay_2_ps = {figures['margin_delays_s'][1] * 1e12:.1f}",
+        f"height_delay_1_ps = {figures['height_delays_s'][0] * 1e12:.1f}",
+        f"height_delay_2_ps = {figures['height_delays_s'][1] * 1e12:.1f}",
     ]
     return lines
 
@@ -839,8 +964,8 @@ def main(argv=None):
     parser.add_argument("--code", type=int, default=None, help="interpolator code (default: best_code)")
     parser.add_argument("--ctle", type=int, default=None)
     parser.add_argument("--dfe", type=int, default=None)
-    parser.add_argument("--trims", type=int, nargs=2, default=None, metavar=("EVEN", "ODD"))
-    parser.add_argument("--ctle-offset", type=int, default=None, help="DAC code, needed with --trims")
+    parser.add_argument("--trims", type=int, nargs=2, required=True, metavar=("EVEN", "ODD"))
+    parser.add_argument("--ctle-offset", type=int, required=True, help="the lane's DAC code")
     args = parser.parse_args(argv)
     try:
         responses = load(args.responses)

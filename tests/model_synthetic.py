@@ -34,6 +34,13 @@ def pulse_wave(cursors, peak_s, samples, unit=UNIT, grid=GRID, rolloff=1.0):
     return wave
 
 
+def tail_wave(amplitude, decay_ui, peak_s, samples, unit=UNIT, grid=GRID):
+    """A slow undershoot after the peak: -amplitude*(1 - exp(-x))*exp(-x/decay_ui), x in UI after peak_s."""
+    time = np.arange(samples) * grid
+    x = np.maximum((time - peak_s) / unit, 0.0)
+    return -amplitude * (1 - np.exp(-x)) * np.exp(-x / decay_ui)
+
+
 def crosstalk_wave(amplitude, peak_s, samples, unit=UNIT, grid=GRID):
     """A doublet: a lobe of +amplitude half a UI before peak_s and -amplitude half a UI after."""
     time = np.arange(samples) * grid
@@ -45,7 +52,7 @@ def synthetic_responses(cursors=None, settings=None, peak_s=300e-12, length_ui=2
                         mid_v=0.0, tap_step_v=2.5e-3, crosstalk_v=(0.008, 0.005), crosstalk_peak_s=None,
                         centre_code=8, clock_delay_s=0.0, duty_error=0.0, inl_s=0.0, cal_v=0.0,
                         trim_step_v=3.8e-3, trim_centre=31.5, trim_codes=None, dac_step_v=9.5e-3,
-                        dac_bow_v=0.0, corner="tt"):
+                        dac_bow_v=0.0, tail_v=0.0, tail_ui=9.8, corner="tt"):
     """Responses in the format that sharpread.characterise writes, with known answers.
 
     Every CTLE setting gets cursors (offset in UI -> volts) on a raised-cosine pulse peaking at
@@ -57,7 +64,9 @@ def synthetic_responses(cursors=None, settings=None, peak_s=300e-12, length_ui=2
     (t_clkb - t_clk)/period - 0.5. The trim table is linear, threshold 0 V at trim_centre, and a
     higher code lowers the threshold. The DAC table rises by dac_step_v a value, plus a bow of
     dac_bow_v * (value/31)**2 * sign(value) (0 at value 0 and dac_bow_v at both ends, same sign as
-    the value), so with dac_bow_v set volts and values are not proportional.
+    the value), so with dac_bow_v set volts and values are not proportional. tail_v adds tail_wave to
+    every pulse, and the all-ones level then counts the tail's cursors inside the record, so the model
+    fits no compression to it.
     """
     if settings is None:
         settings = [dict(cursors) for _ in range(4)] if cursors is not None else [dict(item) for item in SETTINGS]
@@ -72,6 +81,11 @@ def synthetic_responses(cursors=None, settings=None, peak_s=300e-12, length_ui=2
     for code, setting in enumerate(settings):
         pulse = pulse_wave(setting, peak_s, samples, rolloff=rolloff)
         total = float(sum(setting.values()))
+        if tail_v:
+            tail = tail_wave(tail_v, tail_ui, peak_s, samples)
+            pulse += tail
+            after = np.arange(1, int((samples * GRID - peak_s) / UNIT) + 1)
+            total += float(np.interp(peak_s + after * UNIT, np.arange(samples) * GRID, tail).sum())
         baseline = mid_v - total / 2
         entries.append({
             "ctle": code,

@@ -5,16 +5,46 @@ import numpy as np
 import pytest
 
 from sharpread import model, prbs
-from model_synthetic import PERIOD, UNIT, synthetic_responses, write_responses
+from model_synthetic import GRID, PERIOD, UNIT, synthetic_responses, tail_wave, write_responses
 
 STEP = PERIOD / 32
 PEAK = 300e-12
+# trims 31 and 32 sit 1.9 mV either side of the synthetic mid-level, with the DAC at value 0
+TRAINED = {"trims": (31, 32), "ctle_offset": 0}
 
 
 def quiet(**options):
     """Synthetic responses without crosstalk."""
     options.setdefault("crosstalk_v", (0.0, 0.0))
     return synthetic_responses(**options)
+
+
+def triangle(amplitude=0.2, aggressor_v=0.0, **options):
+    """Responses whose pulse is a triangle of amplitude at PEAK on a base of 2 UI.
+
+    At x UI from the peak the worst one sits amplitude*(1 - |x|) and the worst zero amplitude*|x|
+    over a baseline of -amplitude/2, so the eye at threshold t with clearance c is open for
+    |x| < 1/2 - (|t| + c)/amplitude. The first aggressor is a negative triangle of aggressor_v, whose
+    cursors sum to -aggressor_v at every phase. Trim code 32 sits at 0 V, and each code moves the
+    threshold 5 mV.
+    """
+    options.setdefault("trim_centre", 32)
+    options.setdefault("trim_step_v", 5e-3)
+    responses = synthetic_responses(crosstalk_v=(0.0, 0.0), **options)
+    # a grid of UNIT/160 puts the corners of the triangle on samples, so no cursor leaks past them
+    responses["grid_s"] = UNIT / 160
+    time = np.arange(24 * 160) * responses["grid_s"]
+    shape = np.maximum(0.0, 1 - np.abs(time - PEAK) / UNIT)
+    for entry in responses["settings"]:
+        entry["pulse_v"] = (amplitude * shape).tolist()
+        entry["baseline_v"] = -amplitude / 2
+        entry["top_v"] = amplitude / 2
+        entry["crosstalk_v"] = [(-aggressor_v * shape).tolist(), np.zeros(time.size).tolist()]
+    return responses
+
+
+def open_ui(threshold, clearance=model.Q * model.NOISE_V, amplitude=0.2):
+    return 1 - 2 * (abs(threshold) + clearance) / amplitude
 
 
 def peak_levels(responses, ctle, dfe):
@@ -61,7 +91,7 @@ def test_two_cursor_pulse_has_hand_computed_halves():
 def test_gaussian_tail_at_q():
     assert model.error_rate(model.Q) == pytest.approx(1e-12, rel=0.05)
     assert model.error_rate(model.Q / 2) > 1e-4
-    terms = model.margin(quiet(), 2, 8, 8)
+    terms = model.margin(quiet(), 2, 8, 8, **TRAINED)
     assert terms["margin_rj_ui"] == pytest.approx(2 * 7.03 * 0.7e-12 / UNIT)
 
 
@@ -140,13 +170,14 @@ def test_clock_delayed_by_one_unit_interval():
 def test_sampling_offset_of_a_code_off_centre():
     responses = quiet()
     assert model.sampling_offset(responses, 2, 8, 8) < 0.5e-12
-    assert model.margin(responses, 2, 8, 10)["sampling_offset_ui"] == pytest.approx(2 * STEP / UNIT, abs=0.01)
+    offset = model.margin(responses, 2, 8, 10, **TRAINED)["sampling_offset_ui"]
+    assert offset == pytest.approx(2 * STEP / UNIT, abs=0.01)
 
 
 def test_duty_error_counts_as_its_size():
-    early = model.margin(quiet(duty_error=-0.02), 2, 8, 8)
-    late = model.margin(quiet(duty_error=0.02), 2, 8, 8)
-    plain = model.margin(quiet(), 2, 8, 8)
+    early = model.margin(quiet(duty_error=-0.02), 2, 8, 8, **TRAINED)
+    late = model.margin(quiet(duty_error=0.02), 2, 8, 8, **TRAINED)
+    plain = model.margin(quiet(), 2, 8, 8, **TRAINED)
     assert early["margin_dce_ui"] == pytest.approx(0.04, abs=1e-6)
     assert late["margin_dce_ui"] == pytest.approx(0.04, abs=1e-6)
     assert early["margin_ui"] == pytest.approx(late["margin_ui"], abs=1e-6)
@@ -158,12 +189,162 @@ def test_interpolator_inl_and_step():
     # edges that wrap past the period must not count as a full-period error
     responses = quiet(inl_s=3e-12, clock_delay_s=0.9 * PERIOD)
     assert model.interpolator_inl(responses) == pytest.approx(3e-12, rel=1e-6)
-    terms = model.margin(responses, 2, 8, 8)
+    terms = model.margin(responses, 2, 8, 8, **TRAINED)
     assert terms["margin_inl_ui"] == pytest.approx(6e-12 / UNIT, rel=1e-6)
-    assert terms["margin_step_ui"] == pytest.approx(2 * STEP / UNIT)
+    # the sine's steepest step, from code 31 to code 0, adds 3 ps * sin(pi/16) to the ideal step
+    assert terms["margin_step_ui"] == pytest.approx(2 * (STEP + 3e-12 * math.sin(math.pi / 16)) / UNIT, rel=1e-6)
     total = terms["margin_eye_width_ui"] - sum(terms[name] for name in
                                                ("margin_rj_ui", "margin_dce_ui", "margin_inl_ui", "margin_step_ui"))
     assert terms["margin_ui"] == pytest.approx(total)
+
+
+def test_margin_follows_the_trained_threshold():
+    responses = triangle()
+    centred = model.margin(responses, 2, 0, 8, (32, 32), ctle_offset=0)
+    assert centred["margin_eye_width_ui"] == pytest.approx(open_ui(0.0), abs=1e-3)
+    # 10 mV off the middle narrows the eye at 1e-12 by 2*10/200 UI, either way and on either slicer
+    for trims, slicer in (((30, 32), "even"), ((34, 32), "even"), ((32, 30), "odd"), ((32, 34), "odd")):
+        off = model.margin(responses, 2, 0, 8, trims, ctle_offset=0)
+        assert off["margin_eye_width_ui"] == pytest.approx(open_ui(0.01), abs=1e-3)
+        assert centred["margin_ui"] - off["margin_ui"] == pytest.approx(0.1, abs=1e-3)
+        other = "odd" if slicer == "even" else "even"
+        assert off[f"margin_{slicer}_ui"] == pytest.approx(off["margin_ui"])
+        assert off[f"margin_{other}_ui"] == pytest.approx(centred["margin_ui"], abs=1e-6)
+    # the DAC raises the signal by 9.5 mV at value 1, so the threshold sits 9.5 mV low in signal terms
+    shifted = model.margin(responses, 2, 0, 8, (32, 32), ctle_offset=1)
+    assert shifted["thresholds_v"] == pytest.approx((-0.0095, -0.0095))
+    assert centred["margin_ui"] - shifted["margin_ui"] == pytest.approx(0.095, abs=1e-3)
+
+
+def test_margin_and_eye_are_taken_at_the_chosen_code():
+    responses = triangle()
+    # code 8 samples on the peak, code 12 a quarter UI and code 15 7/16 UI after it, code 16 half a UI
+    for code, offset in ((8, 0.0), (12, 0.25), (15, 0.4375)):
+        figures = model.margin(responses, 2, 0, code, (32, 32), ctle_offset=0)
+        assert figures["eye_height_v"] == pytest.approx(0.2 * (1 - 2 * offset), abs=2e-4)
+        # the instant lies inside the eye, so the width is the whole span
+        assert figures["margin_eye_width_ui"] == pytest.approx(open_ui(0.0), abs=1e-3)
+        off = model.margin(responses, 2, 0, code, (30, 32), ctle_offset=0)
+        assert off["eye_height_v"] == pytest.approx(0.2 * (1 - 2 * offset) - 0.02, abs=2e-4)
+        assert off["eye_width_ui"] == pytest.approx(open_ui(0.01, 0.0), abs=1e-3)
+    shut = model.margin(responses, 2, 0, 16, (32, 32), ctle_offset=0)
+    assert shut["margin_eye_width_ui"] == 0.0 and shut["margin_ui"] < 0
+    printed = dict(line.split(" = ") for line in model.report(responses, 2, 0, 12, (30, 32), 0))
+    assert float(printed["eye_height_mv"]) == pytest.approx(2 * (50 - 10), abs=0.2)
+    assert float(printed["threshold_even_mv"]) == pytest.approx(10.0)
+    assert float(printed["threshold_odd_mv"]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_crosstalk_closure_at_the_chosen_code():
+    # the aggressor takes 10 mV off the opening at every phase, which is 200 mV at the peak and
+    # 100 mV a quarter UI after it
+    responses = triangle(aggressor_v=0.01)
+    assert model.crosstalk_closure(responses, 2, 0) == pytest.approx(5.0, abs=0.05)
+    assert model.crosstalk_closure(responses, 2, 0, pi_code=8) == pytest.approx(5.0, abs=0.05)
+    assert model.crosstalk_closure(responses, 2, 0, pi_code=12) == pytest.approx(10.0, abs=0.1)
+    printed = dict(line.split(" = ") for line in model.report(responses, 2, 0, 12, (32, 32), 0))
+    assert float(printed["crosstalk_closure_pct"]) == pytest.approx(10.0, abs=0.1)
+
+
+def test_figures_at_a_code_take_the_worst_aggressor_pair():
+    forward = synthetic_responses(crosstalk_v=(0.008, 0.003), crosstalk_peak_s=(PEAK, PEAK + 20e-12))
+    backward = synthetic_responses(crosstalk_v=(0.003, 0.008), crosstalk_peak_s=(PEAK + 20e-12, PEAK))
+    found = [model.margin(responses, 2, 8, 10, **TRAINED) for responses in (forward, backward)]
+    assert found[0]["margin_ui"] == pytest.approx(found[1]["margin_ui"], abs=1e-9)
+    assert found[0]["eye_height_v"] == pytest.approx(found[1]["eye_height_v"], abs=1e-9)
+    assert found[0]["margin_delays_s"] == found[1]["margin_delays_s"][::-1]
+    assert found[0]["height_delays_s"] == found[1]["height_delays_s"][::-1]
+    assert found[0]["margin_delays_s"][0] != found[0]["margin_delays_s"][1]
+
+    # no pair, the best-phase one included, leaves less, and the pair found gives the figure itself
+    searched = found[0]
+    pairs = [model.worst_phases(forward, 2, 8)[0], searched["margin_delays_s"], searched["height_delays_s"]]
+    pairs += [(first * 1e-12, second * 1e-12) for first in range(0, 83, 7) for second in range(3, 83, 11)]
+    corner = model.Corner(forward)
+    fixed = [model.margin(corner, 2, 8, 10, delays=pair, **TRAINED) for pair in pairs]
+    assert min(item["margin_ui"] for item in fixed) == pytest.approx(searched["margin_ui"], abs=1e-12)
+    assert min(item["eye_height_v"] for item in fixed) == pytest.approx(searched["eye_height_v"], abs=1e-12)
+    assert fixed[1]["margin_ui"] == pytest.approx(searched["margin_ui"], abs=1e-12)
+    assert fixed[2]["eye_height_v"] == pytest.approx(searched["eye_height_v"], abs=1e-12)
+    assert fixed[0]["eye_height_v"] > searched["eye_height_v"] + 1e-4
+
+    # closure at the chosen code, searched there, is at least that at the best phase's pair
+    closure = model.crosstalk_closure(forward, 2, 8, pi_code=10)
+    assert closure > model.crosstalk_closure(forward, 2, 8, pi_code=10, delays=pairs[0]) - 1e-9
+    assert closure == pytest.approx(model.crosstalk_closure(backward, 2, 8, pi_code=10), abs=1e-9)
+
+
+def moved_edges(clk=(), clkb=()):
+    """quiet() with (code, seconds) moves of single clk and clkb edges."""
+    responses = quiet()
+    for name, moves in (("clk_s", clk), ("clkb_s", clkb)):
+        for code, move in moves:
+            responses["clock"][name][code] = (responses["clock"][name][code] + move) % PERIOD
+    return responses
+
+
+@pytest.mark.parametrize("clk, clkb, largest", [
+    ([(20, 1.5e-12)], [(5, 2.5e-12)], (1.5e-12, 2.5e-12)),
+    ([(20, 2.5e-12)], [(5, 1.5e-12)], (2.5e-12, 1.5e-12)),
+    ([(0, 2e-12)], [], (2e-12, 0.0)),
+    ([], [(31, -2e-12)], (0.0, 2e-12)),
+])
+def test_step_term_is_the_largest_measured_step(clk, clkb, largest):
+    responses = moved_edges(clk, clkb)
+    steps = tuple(STEP + extra for extra in largest)
+    assert model.largest_steps(responses) == pytest.approx(steps, abs=1e-16)
+    figures = model.margin(responses, 2, 8, 8, (32, 32), ctle_offset=0)
+    assert figures["steps_s"] == pytest.approx(steps, abs=1e-16)
+    # both slicers see the same eye at the same threshold, so the larger step decides
+    worse = int(np.argmax(steps))
+    assert figures["margin_step_ui"] == pytest.approx(2 * steps[worse] / UNIT)
+    assert figures["margin_even_ui"] - figures["margin_odd_ui"] == pytest.approx(2 * (steps[1] - steps[0]) / UNIT)
+    assert figures["margin_ui"] == pytest.approx(min(figures["margin_even_ui"], figures["margin_odd_ui"]))
+    printed = dict(line.split(" = ") for line in model.report(responses, 2, 8, 8, (32, 32), 0))
+    assert float(printed["step_even_ps"]) == pytest.approx(steps[0] * 1e12, abs=0.01)
+    assert float(printed["step_odd_ps"]) == pytest.approx(steps[1] * 1e12, abs=0.01)
+    assert float(printed["margin_step_ui"]) == pytest.approx(2 * steps[worse] / UNIT, abs=1e-4)
+
+
+@pytest.mark.parametrize("trims", [None, (31,), (31, 32, 33), (31, 64), (-1, 31), (31.5, 32), ("31", 32),
+                                   (True, 31), "ab"])
+def test_missing_or_garbled_trims_fail(trims):
+    responses = quiet()
+    with pytest.raises(model.ModelError):
+        model.margin(responses, 2, 8, 8, trims, ctle_offset=0)
+    with pytest.raises(model.ModelError):
+        model.report(responses, 2, 8, 8, trims, 0)
+
+
+@pytest.mark.parametrize("ctle_offset", [None, 64, -1, 2.5])
+def test_missing_or_garbled_dac_code_fails(ctle_offset):
+    with pytest.raises(model.ModelError):
+        model.margin(quiet(), 2, 8, 8, (31, 32), ctle_offset=ctle_offset)
+    with pytest.raises(model.ModelError):
+        model.report(quiet(), 2, 8, 8, (31, 32), ctle_offset)
+
+
+@pytest.mark.parametrize("damage", ["missing clk", "missing clkb", "flat clk", "clk turns twice", "nan clkb",
+                                    "short clkb", "clkb outside the period"])
+def test_missing_or_garbled_clock_fails(damage):
+    responses = quiet()
+    clock = responses["clock"]
+    if damage == "missing clk":
+        del clock["clk_s"]
+    elif damage == "missing clkb":
+        del clock["clkb_s"]
+    elif damage == "flat clk":
+        clock["clk_s"] = [clock["clk_s"][0]] * 32
+    elif damage == "clk turns twice":
+        clock["clk_s"] = list(np.mod(np.arange(32) * 2 * STEP, PERIOD))
+    elif damage == "nan clkb":
+        clock["clkb_s"][3] = float("nan")
+    elif damage == "short clkb":
+        clock["clkb_s"] = clock["clkb_s"][:31]
+    else:
+        clock["clkb_s"][3] = 1.2 * PERIOD
+    with pytest.raises(model.ModelError):
+        model.report(responses, 2, 8, 8, (31, 32), 0)
 
 
 def test_widest_run_in_both_orders():
@@ -254,6 +435,35 @@ def test_garbled_responses_fail(tmp_path, damage):
         model.load(path)
     with pytest.raises(model.ModelError):
         model.Receiver(responses)
+
+
+def test_pulse_records_of_24_and_40_unit_intervals_load(tmp_path):
+    eyes = []
+    for length in (24, 40):
+        path = tmp_path / f"responses_{length}.json"
+        write_responses(path, length_ui=length)
+        eyes.append(model.worst_eye(model.load(path), 2, 8, delays=(0.0, 0.0)))
+    assert eyes[1]["height_v"] == pytest.approx(eyes[0]["height_v"], abs=1e-5)
+
+
+def test_a_longer_record_counts_the_tail_that_a_short_one_cuts():
+    levels = []
+    for length in (24, 40):
+        responses = quiet(tail_v=3e-3, length_ui=length)
+        eye = model.Eye(responses, 2, 0)
+        middle = int(np.argmin(np.abs(eye.offsets)))
+        baseline = responses["settings"][2]["baseline_v"]
+        levels.append((eye.one_low[middle] - baseline, eye.zero_high[middle] - baseline))
+
+    # the tail's cursors between the ends of the two records lower the worst one
+    samples = round(40 * UNIT / GRID)
+    axis = np.arange(samples) * GRID
+    times = PEAK + np.arange(1, 60) * UNIT
+    cut = times[(times > (round(24 * UNIT / GRID) - 1) * GRID) & (times <= axis[-1])]
+    missing = float(np.interp(cut, axis, tail_wave(3e-3, 9.8, PEAK, samples)).sum())
+    assert missing == pytest.approx(-2.9e-3, abs=0.2e-3)
+    assert levels[1][0] - levels[0][0] == pytest.approx(missing, abs=2e-5)
+    assert levels[1][1] - levels[0][1] == pytest.approx(0.0, abs=2e-5)
 
 
 def test_missing_and_bad_json_fail(tmp_path):
@@ -470,17 +680,37 @@ def test_pattern_eye_shrinks_with_an_aggressor():
     assert shut < 0 and none == 0
 
 
+def test_pattern_eye_width_is_the_span_about_the_edge():
+    # two codes (0.125 UI) off the peak the height falls to 150 mV, and the edge still lies inside
+    # the eye, so the width stays the whole unit interval
+    responses = triangle()
+    victim = np.tile(prbs.prbs(7, 127), 3)[:318]
+    height, width = model.pattern_eye(responses, 2, 0, 8, (32, 32), victim, ctle_offset=0)
+    late_height, late_width = model.pattern_eye(responses, 2, 0, 10, (32, 32), victim, ctle_offset=0)
+    assert height == pytest.approx(0.2, abs=2e-4) and late_height == pytest.approx(0.15, abs=2e-4)
+    assert width == pytest.approx(1.0, abs=2e-3) and late_width == pytest.approx(1.0, abs=2e-3)
+    # 10 mV off the middle takes 2*10/200 UI off, whichever slicer it is on
+    for trims in ((30, 32), (32, 30)):
+        _, narrow = model.pattern_eye(responses, 2, 0, 10, trims, victim, ctle_offset=0)
+        assert narrow == pytest.approx(0.9, abs=2e-3)
+
+
 def test_report_prints_signoff_names(capsys, tmp_path):
     path = tmp_path / "responses.json"
     write_responses(path)
-    assert model.main([str(path), "--code", "8"]) == 0
+    assert model.main([str(path), "--code", "8", "--trims", "31", "32", "--ctle-offset", "0"]) == 0
     printed = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in printed.strip().splitlines())
     for name in ("margin_ui", "margin_eye_width_ui", "margin_rj_ui", "margin_dce_ui", "margin_inl_ui",
-                 "margin_step_ui", "crosstalk_closure_pct", "eye_height_mv"):
+                 "margin_step_ui", "margin_even_ui", "margin_odd_ui", "step_even_ps", "step_odd_ps",
+                 "crosstalk_closure_pct", "eye_height_mv", "eye_width_ui"):
         float(figures[name])
     assert figures["pi_code"] == "8"
-    assert model.main([str(tmp_path / "absent.json")]) == 1
+    assert float(figures["threshold_even_mv"]) == pytest.approx(1.9)
+    assert float(figures["threshold_odd_mv"]) == pytest.approx(-1.9)
+    assert model.main([str(tmp_path / "absent.json"), "--trims", "31", "32", "--ctle-offset", "0"]) == 1
+    with pytest.raises(SystemExit):
+        model.main([str(path), "--code", "8"])
 
 
 # compression of the ones
