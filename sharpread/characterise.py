@@ -24,8 +24,11 @@ PI_CODES = 32
 TRIM_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
 # summer run
-PULSE_UNITS = 24
-ONES_UNITS = 22
+# the CTLE's undershoot loses only about a tenth each UI. At tt it is still 0.74 mV at 24 UI and
+# 0.22 mV at 40 UI (setting 0), so each response is recorded over 40 UI. The ones run is two UI
+# shorter, so the period over which the all-ones level is averaged ends inside the pulse record.
+PULSE_UNITS = 40
+ONES_UNITS = PULSE_UNITS - 2
 TAP_SEGMENT = 2 * PERIOD
 # levels are averaged over the clock period that ends this long before a pause
 GUARD = 2e-12

@@ -218,8 +218,8 @@ def test_summer_fields_fail_when_the_summer_does_not_follow():
         characterise.summer_fields(table, plan)
 
 
-def good_responses():
-    length = round(24 * UNIT / characterise.GRID)
+def good_responses(length_ui=24):
+    length = round(length_ui * UNIT / characterise.GRID)
     setting = lambda code: {"ctle": code, "baseline_v": -0.09, "top_v": 0.08, "cal_v": 0.001,
                             "pulse_v": np.linspace(0, 0.1, length), "crosstalk_v": [np.zeros(length)] * 2,
                             "tap_v": 0.005 * np.arange(16)}
@@ -282,6 +282,41 @@ def test_short_pulse_fails_even_when_every_list_agrees():
         entry["crosstalk_v"] = [wave[:1000] for wave in entry["crosstalk_v"]]
     with pytest.raises(CharacteriseError, match="20 unit"):
         characterise.validate(data)
+
+
+@pytest.mark.parametrize("length_ui", [24, 40])
+def test_records_of_24_and_40_unit_intervals_pass(length_ui):
+    data = characterise.validate(json.loads(json.dumps(good_responses(length_ui))))
+    assert len(data["settings"][2]["crosstalk_v"][1]) == round(length_ui * UNIT / characterise.GRID)
+
+
+def test_crosstalk_record_shorter_than_the_pulse_fails():
+    data = json.loads(json.dumps(good_responses(40)))
+    data["settings"][1]["crosstalk_v"][0] = data["settings"][1]["crosstalk_v"][0][:2000]
+    with pytest.raises(CharacteriseError, match="crosstalk"):
+        characterise.validate(data)
+
+
+def test_slow_tail_stays_in_the_pulse_record():
+    # an undershoot of 3 mV decaying over 9.8 UI, as the CTLE leaves at tt
+    plan, table, _ = synthetic_summer()
+    time = table["time"]
+    start = LAUNCH + plan["victim"] * UNIT + 200e-12
+    after = np.maximum(time - start, 0.0) / UNIT
+    tail = -3e-3 * (1 - np.exp(-after)) * np.exp(-after / 9.8)
+    for setting in range(4):
+        for name in ("one", "zero"):
+            table[f"v(s{setting}_{name}_p)"] = table[f"v(s{setting}_{name}_p)"] + tail / 2
+            table[f"v(s{setting}_{name}_n)"] = table[f"v(s{setting}_{name}_n)"] - tail / 2
+    settings, _ = characterise.summer_fields(table, plan)
+    offsets = np.arange(len(settings[0]["pulse_v"])) * characterise.GRID
+    expected = bump(offsets, 200e-12, 0.1) + np.interp(offsets + LAUNCH + plan["victim"] * UNIT, time, tail)
+    assert np.max(np.abs(settings[0]["pulse_v"] - expected)) < 1e-5
+    # 30 UI after the launch the tail is still 0.18 mV, and what is left of it when the first
+    # aggressor's record starts stays under 0.1 mV
+    assert offsets[-1] > 30 * UNIT
+    assert settings[0]["pulse_v"][round(30 * UNIT / characterise.GRID)] == pytest.approx(-0.18e-3, abs=0.01e-3)
+    assert np.max(np.abs(settings[0]["crosstalk_v"][0] - bump(offsets, 210e-12, 0.01))) < 1e-4
 
 
 def test_decks_carry_every_pause_and_probe(tmp_path):
