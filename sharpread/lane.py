@@ -34,10 +34,15 @@ PHASE_LOAD = 7 * 0.63e-15 + 5e-15
 LAUNCH = 400e-12
 VREF_RATIO = 0.829
 
-# the DCC integrates the standing clock until the first WCK edges arrive and then needs about
-# 4.5 ns to settle, so the lane's clock starts early and the PRBS follows 15 periods later
+# the DCC integrates the standing clock until the first WCK edges arrive, swings up to 210 mV
+# about its settled control voltage and is within 1 mV of it after about 8 ns at ss, so the
+# lane's clock starts early and the PRBS follows 40 periods later; the compared window opens
+# SKIP_BITS after that, and a DCC control voltage still more than DCC_WINDOW away from its level
+# at the end of the run fails the run
 CLOCK_START = 50e-12
-SETTLE_CYCLES = 15
+SETTLE_CYCLES = 40
+DCC_WINDOW = 5e-3
+DCC_FINAL = 2e-9
 # two PRBS7 periods and 30 bits: the demultiplexer delivers about 268 of them after the first
 # SKIP_BITS, with 14 more to spare over MIN_BITS for a longer latency
 LANE_BITS = 2 * 127 + 30
@@ -320,6 +325,17 @@ def run_lane(values, folder, codes, delays, settled, plot=None):
     return table, launch, stop
 
 
+def control_error(time, wave, start, stop, final=DCC_FINAL):
+    """Largest departure of a control voltage after start from its mean over the last final
+    seconds before stop."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if not start < stop - final or time[0] > start or time[-1] < stop * (1 - 1e-6):
+        raise LaneError("the control voltage does not cover its window")
+    settled = np.mean(wave[(time >= stop - final) & (time <= stop)])
+    return float(np.max(np.abs(wave[time >= start] - settled)))
+
+
 def recover(table, vdd, settle_from):
     """Bits of the demultiplexer, sampled at the rising edges of clk_div, in time order."""
     edges = eye.crossings(table["time"], table["v(clk_div)"], vdd / 2, rising=True)
@@ -339,6 +355,10 @@ def measure(table, vdd, victim, launch, stop, thresholds):
     reference = eye.crossings(time, table["v(xclock.ref)"], vdd / 2)
     feedback = eye.crossings(time, table["v(xclock.fb)"], vdd / 2)
     tap_error = clock.tap_error(reference, feedback, PERIOD, settle_from)
+    dcc_error = control_error(time, table["v(dcc_ctrl)"], settle_from, stop)
+    if dcc_error > DCC_WINDOW:
+        raise LaneError(f"the DCC control voltage is {dcc_error * 1e3:.1f} mV off its final level inside the compared "
+                        "window, so the window opens before the clock path has settled")
     received = recover(table, vdd, settle_from)
     _, errors, compared = prbs.align(received, victim, period=127, minimum=MIN_BITS)
     heights, widths, openings, centres = [], [], [], {}
@@ -366,6 +386,7 @@ def measure(table, vdd, victim, launch, stop, thresholds):
         "energy_pj_per_bit": (own + shared) * 1e12,
         "energy_byte_pj_per_bit": (own + shared / 8) * 1e12,
         "dll_tap_error_ps": tap_error * 1e12,
+        "dcc_ctrl_window_mv": dcc_error * 1e3,
     }
 
 

@@ -165,6 +165,25 @@ def test_measure_fails_when_the_dll_lock_flag_is_low():
         lane.measure(table, VDD, np.zeros(8), 0.0, 1e-9, (0.0, 0.0))
 
 
+def test_control_error_of_a_decaying_swing_in_both_directions():
+    time = np.linspace(0.0, 30e-9, 3001)
+    for sign in (1.0, -1.0):
+        wave = 0.25 + sign * 0.2 * np.exp(-time / 2e-9)
+        # at 10 ns the swing has fallen to 0.2 * exp(-5) = 1.35 mV
+        assert lane.control_error(time, wave, 10e-9, 30e-9) == pytest.approx(0.2 * np.exp(-5), rel=0.02)
+        assert lane.control_error(time, wave, 5e-9, 30e-9) == pytest.approx(0.2 * np.exp(-2.5), rel=0.02)
+    assert lane.control_error(time, np.full_like(time, 0.3), 1e-9, 30e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_control_error_fails_outside_the_run():
+    time = np.linspace(0.0, 10e-9, 101)
+    wave = np.full_like(time, 0.3)
+    with pytest.raises(lane.LaneError):
+        lane.control_error(time, wave, 1e-9, 12e-9)
+    with pytest.raises(lane.LaneError):
+        lane.control_error(time, wave, 9e-9, 10e-9)
+
+
 # model bench wiring, with the characterisation and the training replaced by stand-ins
 
 def stand_ins(monkeypatch, lane_codes):
