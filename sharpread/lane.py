@@ -372,6 +372,8 @@ def measure(table, vdd, victim, launch, stop, thresholds):
         widths.append(width)
         openings.append(opening)
         centres[f"eye_centre_{path}_mv"] = (centre - threshold) * 1e3
+        centres[f"eye_upper_{path}_mv"] = (centre + opening / 2 - threshold) * 1e3
+        centres[f"eye_lower_{path}_mv"] = (threshold - centre + opening / 2) * 1e3
     own = eye.energy_per_bit(time, -table["i(vdd)"], vdd, settle_from, stop - UNIT, RATE)
     shared = eye.energy_per_bit(time, -table["i(vshared)"], vdd, settle_from, stop - UNIT, RATE)
     return {
@@ -436,8 +438,12 @@ def lane_bench(values, folder, responses, corner, codes, delays, plot=None):
     figures = measure(table, values["vdd"], victim, launch, stop, thresholds)
 
     # the model on the lane's own patterns
-    height, width = model.pattern_eye(corner, codes["ctle"], codes["dfe"], codes["pi"], trims, victim,
-                                      (first, second), delays, skip=SKIP_BITS, ctle_offset=codes["ctle_offset"])
+    height, width, halves = model.pattern_eye(corner, codes["ctle"], codes["dfe"], codes["pi"], trims, victim,
+                                              (first, second), delays, skip=SKIP_BITS,
+                                              ctle_offset=codes["ctle_offset"], halves=True)
+    for path, (upper, lower) in halves.items():
+        figures[f"model_eye_upper_{path}_mv"] = upper * 1e3
+        figures[f"model_eye_lower_{path}_mv"] = lower * 1e3
     figures["model_eye_height_mv"] = height * 1e3
     figures["model_eye_width_ui"] = width
     figures["model_eye_error_pct"] = model_eye_error(height, figures["eye_height_mv"] / 1e3)

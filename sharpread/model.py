@@ -828,14 +828,16 @@ class Receiver:
 # the transistor lane's own pattern
 
 def pattern_eye(responses, ctle, dfe, pi_code, trims, victim_bits, aggressor_bits=(), aggressor_delays=(),
-                skip=24, ctle_offset=None):
+                skip=24, ctle_offset=None, halves=False):
     """Eye height (V) and width (UI) for an exact pattern at the slicer clock edge about the threshold
     of the trims and the DAC code.
 
     Height is 2*min(lowest one - threshold, threshold - highest zero) at the edge, and the width is
     eye_width about the edge, where every one is above and every zero below the threshold. Bits
     before skip are left out, the patterns hold their last bit afterwards as the far-end sources do,
-    and the tap follows the sent bits. The worse of the two slicers is returned.
+    and the tap follows the sent bits. The worse of the two slicers is returned. With halves, a
+    third item gives each slicer's upper half (lowest one less threshold) and lower half
+    (threshold less highest zero) at the edge, as {"even": (upper, lower), "odd": (upper, lower)}.
     """
     corner = _corner(responses)
     receiver = Receiver(corner, ctle, dfe, noise_v=0.0)
@@ -854,7 +856,7 @@ def pattern_eye(responses, ctle, dfe, pi_code, trims, victim_bits, aggressor_bit
     previous = np.concatenate(([0], victim[:-1]))
     tap = receiver.tap * (1 - 2 * previous)
 
-    heights, widths = [], []
+    heights, widths, parts = [], [], {}
     for slicer, phase in enumerate((even_phase, odd_phase)):
         rows = np.arange(skip, count)
         rows = rows[(rows + parity) % 2 == slicer]
@@ -873,6 +875,9 @@ def pattern_eye(responses, ctle, dfe, pi_code, trims, victim_bits, aggressor_bit
         slack = np.minimum(upper, lower)
         heights.append(2 * float(slack[centre]))
         widths.append(_width(offsets, slack, centre) / unit)
+        parts[("even", "odd")[slicer]] = (float(upper[centre]), float(lower[centre]))
+    if halves:
+        return min(heights), min(widths), parts
     return min(heights), min(widths)
 
 

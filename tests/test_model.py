@@ -757,3 +757,15 @@ def test_worst_case_eye_shrinks_from_the_top_with_compression():
 def test_top_far_from_the_summed_pulse_fails(fraction):
     with pytest.raises(model.ModelError, match="compression"):
         model.Corner(compressed(fraction))
+
+
+def test_pattern_eye_halves_follow_each_slicer_threshold():
+    # trim 30 puts the even slicer's threshold 10 mV up, which takes 10 mV off its upper half and
+    # gives it to the lower half; the odd slicer keeps 100 mV each side
+    responses = triangle()
+    victim = np.tile(prbs.prbs(7, 127), 3)[:318]
+    for trims, moved, still in (((30, 32), "even", "odd"), ((32, 30), "odd", "even")):
+        height, _, halves = model.pattern_eye(responses, 2, 0, 8, trims, victim, ctle_offset=0, halves=True)
+        assert halves[moved] == pytest.approx((0.09, 0.11), abs=2e-4)
+        assert halves[still] == pytest.approx((0.1, 0.1), abs=2e-4)
+        assert height == pytest.approx(0.18, abs=4e-4)
