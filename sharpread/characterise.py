@@ -9,12 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from sharpread import clock, clockmeas, lane, spice, stimulus
+from sharpread import clock, clockmeas, spice, stimulus
+from sharpread.deck import EDGE, LAUNCH, PERIOD, UNIT, Deck as LaneDeck
 
-UNIT = lane.UNIT
-PERIOD = lane.PERIOD
-EDGE = lane.EDGE
-LAUNCH = lane.LAUNCH
 GRID = 1e-12
 GENERATOR = "written by sharpread.characterise (make responses); do not edit"
 
@@ -71,7 +68,7 @@ class CharacteriseError(RuntimeError):
     pass
 
 
-class Deck(lane.Deck):
+class Deck(LaneDeck):
     """A lane deck whose transient pauses at several times to change dc levels."""
 
     options = ".options klu"

@@ -6,7 +6,7 @@ import pytest
 
 from model_synthetic import synthetic_responses
 
-from sharpread import characterise, lane, model, spice, training
+from sharpread import characterise, deck, lane, model, spice, training
 
 VDD = 0.7
 CODES = {"pi": 19, "ctle": 2, "dfe": 9, "trim_even": 63, "trim_odd": 0, "ctle_offset": 32 + 5}
@@ -16,7 +16,7 @@ TRIM = {"code": [0, 16, 32, 48, 63], "threshold_v": [0.12, 0.06, 0.0, -0.06, -0.
 # register levels
 
 def test_register_levels_follow_the_codes_msb_first():
-    levels = lane.register_levels(CODES, VDD)
+    levels = deck.register_levels(CODES, VDD)
     assert [levels[f"pi{bit}"] for bit in range(4, -1, -1)] == [VDD, 0, 0, VDD, VDD]
     assert [levels["ctle1"], levels["ctle0"]] == [VDD, 0]
     assert [levels[f"dfe{bit}"] for bit in range(3, -1, -1)] == [VDD, 0, 0, VDD]
@@ -30,30 +30,30 @@ def test_register_levels_in_the_port_order_of_the_lane():
     header = re.search(r"(?ms)^\.subckt rx_lane (.*?)\n(?!\+)", text).group(1).replace("\n+", " ")
     ports = header.split()
     registers = ports[ports.index("pi4"):ports.index("cal_en")]
-    assert list(lane.register_levels(CODES, VDD)) == registers
+    assert list(deck.register_levels(CODES, VDD)) == registers
 
 
 def test_deck_drives_the_lane_with_the_codes(tmp_path):
-    deck = lane.Deck(tmp_path, {"vdd": VDD}, "title")
-    deck.lane(CODES)
-    assert "vr_pi4 pi4 0 0.7" in deck.lines
-    assert "vr_pi3 pi3 0 0" in deck.lines
-    assert "vr_to0 to0 0 0" in deck.lines
-    instance = next(line for line in deck.lines if line.startswith("xlane "))
+    lane_deck = deck.Deck(tmp_path, {"vdd": VDD}, "title")
+    lane_deck.lane(CODES)
+    assert "vr_pi4 pi4 0 0.7" in lane_deck.lines
+    assert "vr_pi3 pi3 0 0" in lane_deck.lines
+    assert "vr_to0 to0 0 0" in lane_deck.lines
+    instance = next(line for line in lane_deck.lines if line.startswith("xlane "))
     assert instance.split()[9:14] == ["pi4", "pi3", "pi2", "pi1", "pi0"]
 
 
 @pytest.mark.parametrize("change", [{"pi": 32}, {"trim_odd": -1}, {"dfe": 2.5}, {"ctle": 4}, {"ctle_offset": 64}])
 def test_register_levels_reject_a_value_out_of_range(change):
     with pytest.raises(lane.LaneError):
-        lane.register_levels({**CODES, **change}, VDD)
+        deck.register_levels({**CODES, **change}, VDD)
 
 
 def test_register_levels_reject_a_missing_code():
     codes = dict(CODES)
     del codes["trim_even"]
     with pytest.raises(lane.LaneError):
-        lane.register_levels(codes, VDD)
+        deck.register_levels(codes, VDD)
 
 
 # threshold from the trim table
@@ -118,18 +118,18 @@ def test_last_point_keeps_the_last_node_voltages(tmp_path):
     names = [("v(vref)", "voltage"), ("v(xlane.xdcc.lz)", "voltage"), ("i(vdd)", "current"),
              ("v(n.xlane.xbuf.xk4.np#di)", "voltage")]
     path = raw_file(tmp_path / "rest.raw", names, [[0.0, 0.1, 0.2, 1e-3, 0.3], [1e-9, 0.58, 0.29, 2e-3, 0.7]])
-    assert lane.last_point(path) == {"vref": 0.58, "xlane.xdcc.lz": 0.29}
+    assert deck.last_point(path) == {"vref": 0.58, "xlane.xdcc.lz": 0.29}
 
 
 def test_last_point_rejects_a_cut_file(tmp_path):
     path = raw_file(tmp_path / "rest.raw", [("v(vref)", "voltage")], [[0.0, 0.1], [1e-9, 0.58]], cut=4)
     with pytest.raises(spice.SimulationError):
-        lane.last_point(path)
+        deck.last_point(path)
 
 
 def test_last_point_rejects_a_missing_file(tmp_path):
     with pytest.raises(OSError):
-        lane.last_point(tmp_path / "rest.raw")
+        deck.last_point(tmp_path / "rest.raw")
 
 
 # bits from the demultiplexer
@@ -223,6 +223,6 @@ def test_model_bench_fails_when_training_used_other_settings(monkeypatch, tmp_pa
 
 
 def test_lane_deck_refuses_a_pause(tmp_path):
-    deck = lane.Deck(tmp_path, {"vdd": VDD}, "title")
+    lane_deck = deck.Deck(tmp_path, {"vdd": VDD}, "title")
     with pytest.raises(lane.LaneError):
-        deck.run("lane", 1e-9, pause=[(0.5e-9, ["alter vr_pi0 dc = 0"])])
+        lane_deck.run("lane", 1e-9, pause=[(0.5e-9, ["alter vr_pi0 dc = 0"])])
