@@ -407,3 +407,62 @@ below was shown by a run and fixed at its cause, or is listed as open.
      - Compressed synthetic cases in ``tests/test_model.py``. On the five lane runs' own responses
        and codes the model then differs from the transistor eye by 0.4 to 5.2%. Row
        ``model_agreement`` at every lane run; no whole sign-off run has been made since.
+   * - T7
+     - The model's margin was taken at the centred threshold while its eye height used the trims,
+       and the eye height and crosstalk closure were taken at the best phase rather than at the
+       trained code (at ss 222.5 mV at the code against 228.7 mV at the best phase).
+     - serious
+     - The margin, eye height, eye width and closure are taken at each slicer's trained threshold
+       (trim table less the DAC shift) and at the code's ``clk`` and ``clkb`` instants, each with
+       the aggressor pair that is worst for it there. The thresholds and the margin of each slicer
+       are printed.
+     - ``tests/test_model.py`` (triangle pulse: 10 mV off the middle costs 0.100 UI on either
+       slicer, heights at codes a quarter UI apart, closure off the peak, aggressor pair in both
+       orders, garbled trims and DAC codes). Row ``timing_margin``.
+   * - T8
+     - The step term used the ideal period/32 (5.21 ps), while the transistor steps reach 6.69 ps
+       at ss on ``clkb`` and 7.34 ps at ff.
+     - serious
+     - Each slicer is charged twice the largest measured step of its own clock, from code 31 to 0
+       included. A clock table that does not sweep one period fails.
+     - Step tests with single moved edges in both orders and across the wrap. Row
+       ``timing_margin``.
+   * - T9
+     - The model gave the whole open span as the eye width and the lane twice the shorter side.
+     - minor
+     - One function, ``eye.eye_width`` (the span between the nearest closing crossings about the
+       sampling instant, 0 when the eye is shut there), serves the lane and the model. The margin
+       already charges the sampling point's distance from the eye centre in its INL, step and
+       duty-cycle terms.
+     - ``tests/test_measure.py`` eye-width tests (eye off the instant, unequal sides in both
+       orders, bad input). Rows ``eye_width_slow``, ``eye_width_slow_low_r`` and
+       ``wire_load_eye_width``.
+   * - T10
+     - The 24 UI pulse record cut the CTLE's undershoot at 0.74 mV, so -2.56 mV of cursors at tt
+       (setting 3) were left out, and the victim's tail leaked into the first aggressor's record.
+     - serious
+     - Responses are recorded over 40 UI (0.22 mV left at tt), at 47% more summer run time.
+     - ``tests/test_characterise.py`` slow-tail test and ``tests/test_model.py`` record tests.
+   * - T11
+     - At ss the lane's compared window opened while the DCC was still recovering from the start
+       of the run, where it integrates the standing clock until the first WCK edges arrive: ``dcc_ctrl`` swung from 0.247 V to 0.179 V and 0.457 V and was still
+       0.33 V when the window opened, so the first ``clkb`` edges came early.
+     - serious
+     - The PRBS follows the first WCK edge by 40 periods instead of 15, and the lane bench prints
+       the largest departure of ``dcc_ctrl`` from its final level inside the window and fails a
+       run in which it exceeds 5 mV.
+     - ``tests/test_lane.py`` control-error tests (a decaying swing in both directions, a window
+       outside the run). Every lane run prints ``dcc_ctrl_window_mv``.
+   * - T12
+     - The agreement at ff and at ss with low resistors was luck, because the lower half limits
+       the eye there and the model's error on the ones never showed.
+     - minor
+     - The lane bench prints each slicer's upper and lower half about its threshold, for the
+       transistors and for the model on the same pattern.
+     - ``tests/test_model.py`` halves test with a threshold moved on either slicer.
+   * - T13
+     - ``sharpread/characterise.py`` and ``sharpread/lane.py`` imported each other, because the
+       deck builder and the timing constants lived in the lane bench.
+     - minor
+     - The deck builder and the constants are in ``sharpread/deck.py``.
+     - No test of its own. The unit tests of both modules run on the split.
