@@ -181,6 +181,16 @@ def tap_amplitude(time, one, zero, start, stop):
     return (window_mean(time, zero, start, stop) - window_mean(time, one, start, stop)) / 2
 
 
+def edge_wander(edges, launch, period=PERIOD):
+    """Spread of the edges about their circular mean phase, in seconds."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise CharacteriseError("no edges to take a phase from")
+    angle = 2 * np.pi * (edges - launch) / period
+    mean = np.angle(np.mean(np.exp(1j * angle)))
+    return float(np.ptp(np.mod(angle - mean + np.pi, 2 * np.pi) - np.pi) * period / (2 * np.pi))
+
+
 def edge_phase(edges, launch, period=PERIOD, spread=None):
     """Circular mean of (edge - launch) modulo period, in [0, period).
 
@@ -536,7 +546,13 @@ def clock_deck(values, folder):
 
 
 def clock_fields(table, plan, vdd):
-    """Edge times per code referred to the WCK launch, with the lock and settling checks."""
+    """Edge times per code referred to the WCK launch, with the lock and settling checks.
+
+    A code whose duty cycle still moves more than SETTLED_DUTY, or whose clk or clkb edge still
+    moves more than SETTLED_PHASE, over its measured cycles is listed
+    in the checks as unsettled, so that a bench can print the count and its other figures; the
+    lane refuses to run on such a sweep.
+    """
     time = table["time"]
     half = vdd / 2
     sweep = plan[0][1]
@@ -554,7 +570,7 @@ def clock_fields(table, plan, vdd):
 
     rising = clock.edges(time, table["v(clk)"], half)
     rising_b = clock.edges(time, table["v(clkb)"], half)
-    clk_s, clkb_s, dcc, duty_drift = [], [], [], []
+    clk_s, clkb_s, dcc, duty_drift, wander = [], [], [], [], []
     for code, (_, end) in enumerate(plan):
         # the last clkb edges of the stretch, each with the clk edge before it
         picked_b = rising_b[rising_b <= end - GUARD][-MEASURED:]
@@ -566,19 +582,20 @@ def clock_fields(table, plan, vdd):
         for edges in (picked, picked_b):
             if np.any(np.abs(np.diff(edges) - PERIOD) > PERIOD / 4) or np.any(np.abs(errors) >= 0.25):
                 raise CharacteriseError(f"code {code}: a clock edge is missing near {edges[0]:.4g} s")
-        clk_s.append(edge_phase(picked, LAUNCH, spread=SETTLED_PHASE))
-        clkb_s.append(edge_phase(picked_b, LAUNCH, spread=SETTLED_PHASE))
+        clk_s.append(edge_phase(picked, LAUNCH))
+        clkb_s.append(edge_phase(picked_b, LAUNCH))
         duty_drift.append(float(np.ptp(errors)))
-        if duty_drift[-1] > SETTLED_DUTY:
-            raise CharacteriseError(f"code {code}: the duty cycle moves {duty_drift[-1] * 100:.2f} % "
-                                    "over the measured cycles, so the DCC has not settled")
+        wander.append(max(edge_wander(picked, LAUNCH), edge_wander(picked_b, LAUNCH)))
         dcc.append(window_mean(time, table["v(dcc_ctrl)"], end - GUARD - PERIOD, end - GUARD))
     return {
         "clk_s": clk_s,
         "clkb_s": clkb_s,
         "dll_ctrl_v": window_mean(time, table["v(dll_ctrl)"], sweep, plan[-1][1]),
         "dcc_ctrl_v": dcc,
-    }, {"lock_error_s": lock_error, "end_lock_error_s": end_error, "duty_drift": max(duty_drift)}
+    }, {"lock_error_s": lock_error, "end_lock_error_s": end_error, "duty_drift": max(duty_drift),
+        "edge_wander_s": max(wander),
+        "unsettled_codes": [code for code, (drift, moved) in enumerate(zip(duty_drift, wander))
+                            if drift > SETTLED_DUTY or moved > SETTLED_PHASE]}
 
 
 # slicer threshold against trim code
@@ -874,7 +891,8 @@ def main(argv=None):
         print(f"# {line}")
     checks = json.loads((folder / "checks.json").read_text())
     print(f"# DLL fourth-tap error {checks['lock_error_s'] * 1e12:.2f} ps before the sweep, "
-          f"{checks['end_lock_error_s'] * 1e12:.2f} ps at its end; duty drift {checks['duty_drift'] * 100:.3f} %")
+          f"{checks['end_lock_error_s'] * 1e12:.2f} ps at its end; duty drift {checks['duty_drift'] * 100:.3f} %, "
+          f"unsettled codes {checks['unsettled_codes'] or 'none'}")
     print("# trim hysteresis (rising less falling flip) " +
           ", ".join(f"{value * 1e3:.1f}" for value in checks["trim_hysteresis_v"]) + " mV")
     print("# CPU s (0 for a run copied from the run store): " + ", ".join(f"{name} {value:.0f}" for name, value in checks["cpu_s"].items()))

@@ -182,14 +182,22 @@ def model_bench(values, folder):
     lines = model.report(corner, ctle, dfe, codes["pi"], (codes["trim_even"], codes["trim_odd"]),
                          ctle_offset=codes["ctle_offset"])
     lines.append(f"training_us = {trained['training_us']:.3f}")
-    cpu = json.loads((blocks / "checks.json").read_text())["cpu_s"]
-    copied = [name for name, seconds in cpu.items() if seconds == 0.0]
+    checks = json.loads((blocks / "checks.json").read_text())
+    unsettled = checks["unsettled_codes"]
+    lines.append(f"clock_unsettled_codes = {len(unsettled)}")
+    if unsettled:
+        lines.append(f"# the DCC had not settled at interpolator codes {unsettled} of the clock sweep")
+    copied = [name for name, seconds in checks["cpu_s"].items() if seconds == 0.0]
     lines.append(f"# characterisation runs copied from the run store: {', '.join(copied) or 'none'}")
     return responses, corner, codes, delays, lines
 
 
 def lane_bench(values, folder, responses, corner, codes, delays, plot=None):
     """The transistor lane at the trained codes, and the model's eye on the same patterns."""
+    unsettled = json.loads((folder / "blocks" / "checks.json").read_text())["unsettled_codes"]
+    if unsettled:
+        raise LaneError(f"the DCC had not settled at interpolator codes {unsettled} of the clock sweep, so the "
+                        "trained codes rest on unsettled phases")
     trims = (codes["trim_even"], codes["trim_odd"])
     thresholds = tuple(trim_threshold(responses["trim"], code) for code in trims)
     settled = {"dll_ctrl_v": responses["clock"]["dll_ctrl_v"], "dcc_ctrl_v": responses["clock"]["dcc_ctrl_v"][codes["pi"]]}

@@ -131,6 +131,29 @@ def test_clock_fails_unlocked_or_off_by_a_tap():
         characterise.clock_fields(table, plan, VDD)
 
 
+def test_clock_lists_a_code_whose_duty_cycle_still_moves():
+    plan, table = synthetic_clock(known_phase)
+    assert characterise.clock_fields(table, plan, VDD)[1]["unsettled_codes"] == []
+    # the last measured clkb edge of code 12 comes 0.3% of a period later than the one before
+    end = plan[12][1]
+    time = table["time"]
+    last = (time > end - characterise.GUARD - 0.6 * PERIOD) & (time < end)
+    table["v(clkb)"][last] = square(time[last], LAUNCH + known_phase(12) + 0.513 * PERIOD)
+    edges, checks = characterise.clock_fields(table, plan, VDD)
+    assert checks["unsettled_codes"] == [12]
+    assert checks["duty_drift"] == pytest.approx(0.003, abs=2e-4)
+    assert checks["edge_wander_s"] == pytest.approx(0.003 * PERIOD, rel=0.1)
+    assert len(edges["clk_s"]) == 32
+
+
+def test_edge_wander_across_the_period_wrap():
+    edges = LAUNCH + np.array([PERIOD - 0.2e-12, 10 * PERIOD + 0.3e-12, 20 * PERIOD])
+    assert characterise.edge_wander(edges, LAUNCH) == pytest.approx(0.5e-12, abs=1e-15)
+    assert characterise.edge_wander(edges[::-1], LAUNCH) == pytest.approx(0.5e-12, abs=1e-15)
+    with pytest.raises(CharacteriseError):
+        characterise.edge_wander([np.nan], LAUNCH)
+
+
 def test_clock_fails_on_a_missing_edge_late_in_the_sweep():
     plan = characterise.clock_plan()
     rises = LAUNCH + known_phase(31) + np.arange(1000) * PERIOD

@@ -186,12 +186,14 @@ def test_control_error_fails_outside_the_run():
 
 # model bench wiring, with the characterisation and the training replaced by stand-ins
 
-def stand_ins(monkeypatch, lane_codes):
+def stand_ins(monkeypatch, lane_codes, unsettled=()):
+    unsettled = list(unsettled)
     def characterised(values, folder):
         folder.mkdir(parents=True, exist_ok=True)
         responses = synthetic_responses()
         (folder / "responses.json").write_text(json.dumps(responses))
-        (folder / "checks.json").write_text(json.dumps({"cpu_s": {"summer": 12.0, "clock": 0.0}}))
+        (folder / "checks.json").write_text(json.dumps({"cpu_s": {"summer": 12.0, "clock": 0.0},
+                                                        "unsettled_codes": unsettled}))
         return responses
 
     def trained(path, folder, **options):
@@ -208,6 +210,7 @@ def test_model_bench_prints_the_margin_at_the_trained_codes(monkeypatch, tmp_pat
     _, _, codes, delays, lines = lane.model_bench({"name": "tt"}, tmp_path)
     printed = dict(line.split(" = ") for line in lines if not line.startswith("#"))
     assert lines[-1] == "# characterisation runs copied from the run store: clock"
+    assert int(printed["clock_unsettled_codes"]) == 0
     assert codes == {"ctle": ctle, "dfe": dfe, "pi": 8, "trim_even": 31, "trim_odd": 32, "ctle_offset": 34}
     assert int(printed["pi_code"]) == 8
     assert float(printed["training_us"]) == pytest.approx(6.0)
@@ -226,3 +229,14 @@ def test_lane_deck_refuses_a_pause(tmp_path):
     lane_deck = deck.Deck(tmp_path, {"vdd": VDD}, "title")
     with pytest.raises(lane.LaneError):
         lane_deck.run("lane", 1e-9, pause=[(0.5e-9, ["alter vr_pi0 dc = 0"])])
+
+
+def test_unsettled_codes_are_counted_by_the_model_and_refused_by_the_lane(monkeypatch, tmp_path):
+    ctle, dfe = model.choose_settings(synthetic_responses())
+    stand_ins(monkeypatch, {"pi": 8, "trim_even": 31, "trim_odd": 32, "word_slip": 0, "ctle": ctle, "dfe": dfe,
+                            "ctle_offset": 34}, unsettled=(12, 20))
+    responses, corner, codes, delays, lines = lane.model_bench({"name": "tt"}, tmp_path)
+    printed = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert int(printed["clock_unsettled_codes"]) == 2
+    with pytest.raises(lane.LaneError, match=r"\[12, 20\]"):
+        lane.lane_bench({"name": "tt", "vdd": VDD}, tmp_path, responses, corner, codes, delays)
