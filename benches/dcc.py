@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sharpread import clockmeas, spice
+from sharpread import clock, clock_deck, spice
 
 CELLS = ["circuits/pi.sp", "circuits/dcc.sp", "circuits/clk_buffer.sp", "circuits/slicer.sp", "circuits/demux.sp"]
 CODE = 12
@@ -13,7 +13,7 @@ MEASURED = 10
 # 2 ps at every corner: with the demultiplexer's clock inverters as the load, both duties run at ff
 # with a 2 ps step, and the duty error there moved by 0.05 point against a 1 ps step
 STEP = "2p"
-PERIOD = clockmeas.PERIOD
+PERIOD = clock.PERIOD
 
 
 def simulate(values, folder, duty):
@@ -25,7 +25,7 @@ def simulate(values, folder, duty):
     guess = {"vctrl": 0.4 * vdd, "xdcc.lz": 0.4 * vdd, "xdcc.fa1": 0.75 * vdd, "xdcc.fa2": 0.75 * vdd,
              "xdcc.fb1": 0.75 * vdd, "xdcc.fb2": 0.75 * vdd, "xpi.mix": 0.45 * vdd, "xpi.rin": 0.48 * vdd}
     deck = "\n".join([
-        clockmeas.lane_clock_deck(header, netlist, vdd, duty, CODE),
+        clock_deck.lane_clock_deck(header, netlist, vdd, duty, CODE),
         ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in guess.items()),
         ".options reltol=1e-4",
         ".control",
@@ -45,15 +45,15 @@ def simulate(values, folder, duty):
 def measure(table, idd, stop, vdd):
     start = stop - MEASURED * PERIOD
     time = table["time"]
-    clk = clockmeas.window(clockmeas.edges(time, table["clk"], vdd / 2), start, MEASURED - 1)
-    clkb = clockmeas.window(clockmeas.edges(time, table["clkb"], vdd / 2), start, MEASURED - 1)
-    errors = clockmeas.duty_error(clk, clkb)
+    clk = clock.window(clock.edges(time, table["clk"], vdd / 2), start, MEASURED - 1)
+    clkb = clock.window(clock.edges(time, table["clkb"], vdd / 2), start, MEASURED - 1)
+    errors = clock.duty_error(clk, clkb)
     settled = time >= start
     vctrl = float(table["vctrl"][settled].mean())
     return {
-        "duty_error_pct": 100 * clockmeas.worst(errors),
+        "duty_error_pct": 100 * clock.worst(errors),
         "vctrl_v": vctrl,
-        "settle_ns": clockmeas.settling(time, table["vctrl"], 0.005, PERIOD) * 1e9,
+        "settle_ns": clock.settling(time, table["vctrl"], 0.005, PERIOD) * 1e9,
         "idd_ua": idd * 1e6,
     }
 
@@ -85,6 +85,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, clockmeas.MeasureError) as error:
+    except spice.SimulationError as error:
         print(f"dcc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

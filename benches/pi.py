@@ -5,10 +5,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sharpread import clockmeas, spice
+from sharpread import clock, clock_deck, spice
 
 CELLS = ["circuits/pi.sp", "circuits/dcc.sp", "circuits/clk_buffer.sp"]
-PERIOD = clockmeas.PERIOD
+PERIOD = clock.PERIOD
 CODES = 32
 SETTLE_CYCLES = 36
 CODE_CYCLES = 10
@@ -34,14 +34,14 @@ def deck(header, netlist, values):
              "xdcc.fb1": 0.75 * vdd, "xdcc.fb2": 0.75 * vdd, "xpi.mix": 0.45 * vdd, "xpi.rin": 0.48 * vdd}
     spans = segments()
     lines = [
-        clockmeas.lane_clock_deck(header, netlist, vdd, 0.5, 0, loads=False),
+        clock_deck.lane_clock_deck(header, netlist, vdd, 0.5, 0, loads=False),
         ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in guess.items()),
         ".options reltol=1e-4",
         ".control",
     ]
     lines += [f"stop when time = {end:.6e}" for _, end in spans[:-1]]
     # uic: the operating point of the chain of self-biased stages does not converge reliably
-    lines.append(f"tran {clockmeas.max_step(values)} {spans[-1][1]:.6e} uic")
+    lines.append(f"tran {clock_deck.max_step(values)} {spans[-1][1]:.6e} uic")
 
     # the code changes as a dc level while the transient is paused
     for code in range(1, CODES):
@@ -54,14 +54,14 @@ def deck(header, netlist, values):
 
 
 def phases(table, vdd):
-    reference = clockmeas.edges(table["time"], table["ph0"], vdd / 2)
-    clk = clockmeas.edges(table["time"], table["clk"], vdd / 2)
+    reference = clock.edges(table["time"], table["ph0"], vdd / 2)
+    clk = clock.edges(table["time"], table["clk"], vdd / 2)
     found = []
     for start, end in segments():
-        picked = clockmeas.window(clk, end - (MEASURED + 0.5) * PERIOD, MEASURED)
+        picked = clock.window(clk, end - (MEASURED + 0.5) * PERIOD, MEASURED)
         if picked[-1] > end:
-            raise clockmeas.MeasureError(f"clk edges missing before {end:.4g} s")
-        found.append(clockmeas.phase_deg(reference, picked))
+            raise clock.ClockError(f"clk edges missing before {end:.4g} s")
+        found.append(clock.phase_deg(reference, picked))
     return found
 
 
@@ -75,7 +75,7 @@ def main():
     measured = phases(table, vdd)
     for code, phase in enumerate(measured):
         print(f"# code {code:2d}: {phase:7.2f} deg")
-    result = clockmeas.linearity(measured)
+    result = clock.linearity(measured)
     settled = table["time"] >= segments()[0][1] - 4 * PERIOD
     print(f"codes = {result['codes']}")
     print(f"inl_deg = {result['inl_deg']:.3f}")
@@ -90,6 +90,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, clockmeas.MeasureError) as error:
+    except spice.SimulationError as error:
         print(f"pi bench failed: {error}", file=sys.stderr)
         sys.exit(1)

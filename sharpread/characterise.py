@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sharpread import clock, clockmeas, spice, stimulus
+from sharpread import clock, spice, stimulus
 from sharpread.deck import EDGE, LAUNCH, PERIOD, UNIT, Deck as LaneDeck
 
 GRID = 1e-12
@@ -212,8 +212,8 @@ def duty_errors(clk_s, clkb_s, period=PERIOD):
 def clock_linearity(clk_s, period=PERIOD):
     """Code count, INL and steps of the clk edge times as an interpolator sweep, in degrees."""
     try:
-        return clockmeas.linearity(np.asarray(clk_s, dtype=float) / period * 360)
-    except clockmeas.MeasureError as error:
+        return clock.linearity(np.asarray(clk_s, dtype=float) / period * 360)
+    except clock.ClockError as error:
         raise CharacteriseError(str(error)) from error
 
 
@@ -884,6 +884,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CharacteriseError, spice.SimulationError, clockmeas.MeasureError) as error:
+    except (CharacteriseError, spice.SimulationError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         sys.exit(1)

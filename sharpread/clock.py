@@ -3,22 +3,51 @@ import numpy as np
 from sharpread.eye import crossings
 from sharpread.spice import SimulationError
 
+PERIOD = 1 / 6e9
+STEP_DEG = 11.25
 
-def edges(time, wave, level, rising=True):
-    """Times at which a waveform crosses level in one direction, linearly interpolated."""
+
+class ClockError(SimulationError):
+    pass
+
+
+def _checked(time, wave):
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
-        raise SimulationError("edges needs two equal one-dimensional arrays of at least two samples")
+        raise ClockError("time and wave must be equal one-dimensional arrays")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise SimulationError("edges got a value that is not finite")
+        raise ClockError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise ClockError("time runs backwards")
+    # ngspice repeats a time point at breakpoints; keep the later sample
+    keep = np.append(np.diff(time) > 0, True)
+    if keep.sum() < 2:
+        raise ClockError("fewer than two distinct time points")
+    return time[keep], wave[keep]
+
+
+def edges(time, wave, level, rising=True):
+    """Times where the wave crosses level in one direction, linearly interpolated."""
+    time, wave = _checked(time, wave)
     return crossings(time, wave, level, rising)
 
+
+def window(times, start, count):
+    """The first count edges at or after start; fewer is an error (a missing edge)."""
+    times = np.asarray(times, dtype=float)
+    picked = times[times >= start][:count]
+    if picked.size < count:
+        raise ClockError(f"expected {count} edges after {start:.4g} s, found {picked.size}")
+    return picked
+
+
+# delay line
 
 def _next_after(times, moment):
     later = times[times > moment]
     if later.size == 0:
-        raise SimulationError(f"no edge after {moment:.4g} s")
+        raise ClockError(f"no edge after {moment:.4g} s")
     return later[0]
 
 
@@ -31,7 +60,7 @@ def tap_error(reference, feedback, period, start):
     feedback = np.asarray(feedback, dtype=float)
     chosen = reference[(reference >= start) & (reference + 1.5 * period <= feedback.max(initial=-np.inf))]
     if chosen.size == 0:
-        raise SimulationError("no reference edge with a following feedback edge in the window")
+        raise ClockError("no reference edge with a following feedback edge in the window")
     worst = 0.0
     for moment in chosen:
         nearest = feedback[np.argmin(np.abs(feedback - moment - period))]
@@ -46,7 +75,7 @@ def phase_spacings(taps, start, stop):
     in the window the next edge of each following tap and the next ph0 edge are taken in turn.
     """
     if len(taps) < 2:
-        raise SimulationError("phase spacing needs at least two taps")
+        raise ClockError("phase spacing needs at least two taps")
     taps = [np.asarray(tap, dtype=float) for tap in taps]
     spacings = []
     for moment in taps[0][(taps[0] >= start) & (taps[0] <= stop)]:
@@ -55,7 +84,7 @@ def phase_spacings(taps, start, stop):
             times.append(_next_after(tap, times[-1]))
         spacings.append(np.diff(times))
     if not spacings:
-        raise SimulationError("no ph0 edge in the window")
+        raise ClockError("no ph0 edge in the window")
     return np.array(spacings)
 
 
@@ -64,20 +93,125 @@ def phase_error(taps, period, start, stop):
     spacings = phase_spacings(taps, start, stop)
     ideal = period / len(taps)
     if np.any(spacings > 2 * period):
-        raise SimulationError("a tap lost its edges in the window")
+        raise ClockError("a tap lost its edges in the window")
     return float(np.max(np.abs(spacings - ideal)))
 
 
 def lock_time(time, flag, level, release):
     """Time from release until the flag last rose past level; it must end high."""
-    time = np.asarray(time, dtype=float)
-    flag = np.asarray(flag, dtype=float)
+    time, flag = _checked(time, flag)
+    if release > time[-1]:
+        raise ClockError("the run ends before the release")
     if flag[-1] <= level:
-        raise SimulationError("the lock flag is low at the end")
+        raise ClockError("the lock flag is low at the end")
     rises = edges(time, flag, level, True)
     rises = rises[rises >= release]
     if rises.size == 0:
         if flag[np.searchsorted(time, release)] > level:
-            raise SimulationError("the lock flag was already high at release")
-        raise SimulationError("the lock flag never rose after release")
+            raise ClockError("the lock flag was already high at release")
+        raise ClockError("the lock flag never rose after release")
     return rises[-1] - release
+
+
+# interpolator
+
+def phase_deg(reference, edge, period=PERIOD):
+    """Mean phase of edge after reference edges, in degrees 0..360, over paired cycles."""
+    reference = np.asarray(reference, dtype=float)
+    edge = np.asarray(edge, dtype=float)
+    if reference.size == 0 or edge.size == 0:
+        raise ClockError("no edges to compare")
+    lags = []
+    for time in edge:
+        before = reference[reference <= time]
+        if before.size:
+            lags.append(time - before[-1])
+    if not lags:
+        raise ClockError("no reference edge precedes the measured edges")
+    lags = np.asarray(lags)
+    turns = np.angle(np.mean(np.exp(2j * np.pi * lags / period))) / (2 * np.pi)
+    spread = np.ptp(np.mod(lags - turns * period + period / 2, period))
+    if spread > 0.1 * period:
+        raise ClockError(f"phase wanders {spread * 1e12:.1f} ps over the window")
+    return float(np.mod(turns * 360, 360))
+
+
+def linearity(phases, step=STEP_DEG):
+    """Code count, INL, DNL and mean step of a full-circle interpolator sweep.
+
+    Steps between neighbouring codes (the last wraps to the first) are taken in (-180, 180].
+    A code counts when its step is positive, and only when the steps add to one turn. INL is
+    measured from a line of the ideal slope whose offset is the mean residual (best-fit offset).
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise ClockError("phases must be a finite list of at least two codes")
+    count = phases.size
+    steps = np.mod(np.diff(np.append(phases, phases[0])) + 180, 360) - 180
+    steps[steps == -180] = 180
+    turns = round(np.sum(steps) / 360)
+    codes = int(np.sum(steps > 0)) if turns == 1 else 0
+    unwrapped = phases[0] + np.concatenate([[0], np.cumsum(steps[:-1])])
+    residual = unwrapped - step * np.arange(count)
+    residual -= np.mean(residual)
+    return {
+        "codes": codes,
+        "inl_deg": float(np.max(np.abs(residual))),
+        "dnl_deg": float(np.max(np.abs(steps - step))),
+        "step_deg": float(np.mean(steps)),
+        "step_min_deg": float(np.min(steps)),
+        "step_max_deg": float(np.max(steps)),
+    }
+
+
+# duty-cycle corrector
+
+def duty_error(clk_rise, clkb_rise, period=PERIOD):
+    """Per cycle (t(clkb rising) - t(clk rising)) / period - 0.5, pairing each clk edge with
+    the next clkb edge. A clkb edge that is missing or comes a full period late is an error."""
+    clk_rise = np.asarray(clk_rise, dtype=float)
+    clkb_rise = np.asarray(clkb_rise, dtype=float)
+    if clk_rise.size == 0 or clkb_rise.size == 0:
+        raise ClockError("no edges to compare")
+    errors = []
+    for time in clk_rise:
+        after = clkb_rise[clkb_rise > time]
+        if after.size == 0:
+            continue
+        errors.append((after[0] - time) / period - 0.5)
+    if not errors:
+        raise ClockError("no clkb edge follows a clk edge")
+    errors = np.asarray(errors)
+    if np.any(np.abs(errors) >= 0.25):
+        raise ClockError("clkb is not between clk edges; an edge is missing or swapped")
+    return errors
+
+
+def worst(values):
+    """Largest magnitude, keeping nothing of the sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ClockError("no finite values")
+    return float(np.max(np.abs(values)))
+
+
+def settling(time, wave, band, period=None):
+    """Time after which the wave stays within band of its final value (mean of the last tenth).
+
+    With a period, the wave is first averaged over one period, so a ripple at that rate is ignored.
+    """
+    time, wave = _checked(time, wave)
+    if period is not None:
+        grid = np.arange(time[0], time[-1], period / 50)
+        if grid.size < 100:
+            raise ClockError("the run is too short to average over a period")
+        wave = np.convolve(np.interp(grid, time, wave), np.ones(50) / 50, mode="valid")
+        time = grid[: wave.size] + 24.5 * period / 50
+    tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
+    final = wave[tail].mean()
+    outside = np.nonzero(np.abs(wave - final) > band)[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == time.size - 1:
+        raise ClockError("the wave has not settled by the end of the run")
+    return float(time[outside[-1] + 1])

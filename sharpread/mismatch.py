@@ -2,6 +2,7 @@ import re
 
 import numpy as np
 
+from sharpread.clock import edges as clock_edges
 from sharpread.spice import SimulationError
 
 
@@ -263,18 +264,9 @@ def worst(values):
     return abs(values[index]), index
 
 
-def edges(time, clock, threshold):
-    """Rising crossings of a clock through threshold, linearly interpolated."""
-    above = clock > threshold
-    rising = np.flatnonzero(~above[:-1] & above[1:])
-    t0, t1 = time[rising], time[rising + 1]
-    v0, v1 = clock[rising], clock[rising + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-
-
 def sample_decisions(time, clock, q, vdd, delay, count):
     """q read delay after each of the first count rising clock edges, as 0 or 1."""
-    times = edges(time, clock, vdd / 2)
+    times = clock_edges(time, clock, vdd / 2)
     if times.size < count or times[count - 1] + delay > time[-1]:
         raise SimulationError(f"found {times.size} clock edges, need {count} with q read after them")
     return (np.interp(times[:count] + delay, time, q) > vdd / 2).astype(int), times[:count]

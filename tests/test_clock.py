@@ -34,11 +34,41 @@ def test_edges_land_on_the_mid_points(time):
     assert falls[0] - rises[0] == pytest.approx(0.45 * PERIOD, abs=0.05e-12)
 
 
-def test_edges_reject_garbled_input():
-    with pytest.raises(SimulationError):
-        clock.edges([0, 1, 2], [0, 1], 0.5)
-    with pytest.raises(SimulationError):
-        clock.edges([0, 1, 2], [0, np.nan, 1], 0.5)
+def test_edges_known_crossing_in_each_direction():
+    time = np.array([0, 1, 2, 3, 4]) * 1e-12
+    wave = np.array([0, 0.2, 0.6, 0.6, 0.1])
+    assert clock.edges(time, wave, 0.35, True) == pytest.approx([1.375e-12], abs=1e-18)
+    assert clock.edges(time, wave, 0.35, False) == pytest.approx([3.5e-12], abs=1e-18)
+
+
+def test_edges_keep_the_later_of_repeated_time_points():
+    # a step at a breakpoint crosses at 0.5 ps with the later sample kept, 1.5 ps with the
+    # earlier one and exactly 1 ps with both
+    time = np.array([0, 1, 1, 2]) * 1e-12
+    assert clock.edges(time, [0, 0, 0.7, 0.7], 0.35, True) == pytest.approx([0.5e-12], abs=1e-18)
+    assert clock.edges(time, [0.7, 0.7, 0, 0], 0.35, False) == pytest.approx([0.5e-12], abs=1e-18)
+    time = np.array([0, 1, 1, 2, 3]) * 1e-12
+    assert clock.edges(time, [0, 0.2, 0.2, 0.5, 0.7], 0.35) == pytest.approx([1.5e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("time, wave", [
+    ([0, 1, 2], [0, 1]),
+    ([0, 1], [0, 1, 0]),
+    ([[0, 1], [2, 3]], [[0, 1], [0, 1]]),
+    ([0], [0]),
+    ([1, 1, 1], [0, 1, 0]),
+    ([0, 2, 1], [0, 1, 0]),
+    ([0, 1, 2], [0, np.nan, 1]),
+    ([0, 1, 2], [0, np.inf, 1]),
+    ([0, 1, 2, np.inf], [0, 1, 0, 1]),
+])
+def test_edges_reject_garbled_input(time, wave):
+    with pytest.raises(clock.ClockError):
+        clock.edges(time, wave, 0.5)
+
+
+def test_clock_errors_are_simulation_errors():
+    assert issubclass(clock.ClockError, SimulationError)
 
 
 def taps(time, spacing, offsets=(0, 0, 0, 0), rising=True, duty=0.45):
@@ -93,6 +123,16 @@ def test_tap_error_measures_the_line_against_one_period(time):
     assert clock.tap_error(reference, half, PERIOD, 5 * PERIOD) > 0.4 * PERIOD
 
 
+@pytest.mark.parametrize("late, early", [(8, 12), (12, 8)])
+def test_tap_error_picks_the_worst_cycle_in_either_order(late, early):
+    reference = 20e-12 + np.arange(20) * PERIOD
+    feedback = reference + PERIOD
+    feedback[late] += 4e-12
+    assert clock.tap_error(reference, feedback, PERIOD, 5 * PERIOD) == pytest.approx(4e-12, abs=1e-15)
+    feedback[early] -= 6e-12
+    assert clock.tap_error(reference, feedback, PERIOD, 5 * PERIOD) == pytest.approx(6e-12, abs=1e-15)
+
+
 def test_tap_error_without_feedback_edges_fails(time):
     reference = clock.edges(time, square(time, 20e-12), 0.35)
     with pytest.raises(SimulationError):
@@ -108,6 +148,17 @@ def test_lock_time_fails_when_the_flag_ends_low(time):
     flag = np.where((time > 1e-9) & (time < 2e-9), 0.7, 0.0)
     with pytest.raises(SimulationError):
         clock.lock_time(time, flag, 0.35, 0.5e-9)
+
+
+def test_lock_time_rejects_a_garbled_flag(time):
+    flag = np.where(time > 2e-9, 0.7, 0.0)
+    with pytest.raises(clock.ClockError):
+        clock.lock_time(time, flag, 0.35, time[-1] + 1e-9)
+    flag[100] = np.nan
+    with pytest.raises(clock.ClockError):
+        clock.lock_time(time, flag, 0.35, 0.5e-9)
+    with pytest.raises(clock.ClockError):
+        clock.lock_time(time[:-1], flag[1:], 0.35, 0.5e-9)
 
 
 def test_missing_or_garbled_table_fails(tmp_path):

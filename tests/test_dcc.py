@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from sharpread import clockmeas
-from sharpread.clockmeas import MeasureError, PERIOD
+from sharpread import clock
+from sharpread.clock import ClockError, PERIOD
 import scripts
 
 
@@ -26,37 +26,38 @@ def clock_pair(offset, cycles=60, step=0.5e-12):
 def test_duty_error_early_and_late_clkb(offset):
     clk = np.arange(10) * PERIOD
     clkb = clk + (0.5 + offset) * PERIOD
-    errors = clockmeas.duty_error(clk, clkb)
+    errors = clock.duty_error(clk, clkb)
     assert np.allclose(errors, offset)
-    assert clockmeas.worst(errors) == pytest.approx(0.03)
+    assert clock.worst(errors) == pytest.approx(0.03)
 
 
 def test_duty_error_catches_a_swapped_edge():
     clk = np.arange(10) * PERIOD
-    with pytest.raises(MeasureError):
-        clockmeas.duty_error(clk, clk + 0.02 * PERIOD)
+    with pytest.raises(ClockError):
+        clock.duty_error(clk, clk + 0.02 * PERIOD)
 
 
 def test_duty_error_catches_a_missing_clkb_edge():
     clk = np.arange(10) * PERIOD
     clkb = np.delete(clk + 0.5 * PERIOD, 4)
-    with pytest.raises(MeasureError):
-        clockmeas.duty_error(clk, clkb)
+    with pytest.raises(ClockError):
+        clock.duty_error(clk, clkb)
 
 
 def test_duty_error_without_edges_fails():
-    with pytest.raises(MeasureError):
-        clockmeas.duty_error([], [1e-9])
+    with pytest.raises(ClockError):
+        clock.duty_error([], [1e-9])
 
 
 @pytest.mark.parametrize("values, expected", [([0.01, -0.025], 0.025), ([-0.01, 0.025], 0.025)])
 def test_worst_drops_the_sign_in_either_order(values, expected):
-    assert clockmeas.worst(values) == pytest.approx(expected)
+    assert clock.worst(values) == pytest.approx(expected)
 
 
-def test_worst_of_nothing_fails():
-    with pytest.raises(MeasureError):
-        clockmeas.worst([])
+@pytest.mark.parametrize("values", [[], [0.01, np.nan]])
+def test_worst_of_nothing_fails(values):
+    with pytest.raises(ClockError):
+        clock.worst(values)
 
 
 @pytest.mark.parametrize("offset", [0.025, -0.025])
@@ -75,23 +76,33 @@ def test_bench_measure_fails_when_clkb_stops():
     time, clk, clkb = clock_pair(0.0)
     clkb[time > 0.8 * time[-1]] = 0.0
     table = {"time": time, "clk": clk, "clkb": clkb, "vctrl": np.full_like(time, 0.3)}
-    with pytest.raises(MeasureError):
+    with pytest.raises(ClockError):
         bench.measure(table, 100e-6, time[-1], 0.7)
 
 
 def test_settling_of_a_known_exponential():
     time = np.linspace(0, 20e-9, 4001)
     wave = 0.3 + 0.1 * np.exp(-time / 2e-9)
-    assert clockmeas.settling(time, wave, 0.005) == pytest.approx(2e-9 * np.log(20), abs=0.02e-9)
+    assert clock.settling(time, wave, 0.005) == pytest.approx(2e-9 * np.log(20), abs=0.02e-9)
 
 
 def test_settling_fails_on_a_ramp():
     time = np.linspace(0, 20e-9, 401)
-    with pytest.raises(MeasureError):
-        clockmeas.settling(time, time * 1e7, 0.005)
+    with pytest.raises(ClockError):
+        clock.settling(time, time * 1e7, 0.005)
+
+
+def test_settling_rejects_a_garbled_wave():
+    time = np.linspace(0, 20e-9, 401)
+    wave = 0.3 + 0.1 * np.exp(-time / 2e-9)
+    with pytest.raises(ClockError):
+        clock.settling(time[::-1], wave, 0.005)
+    wave[100] = np.nan
+    with pytest.raises(ClockError):
+        clock.settling(time, wave, 0.005)
 
 
 def test_settling_ignores_a_ripple_at_the_clock_rate():
     time = np.linspace(0, 20e-9, 40001)
     wave = 0.3 + 0.1 * np.exp(-time / 2e-9) + 0.02 * np.sin(2 * np.pi * time / PERIOD)
-    assert clockmeas.settling(time, wave, 0.005, PERIOD) == pytest.approx(2e-9 * np.log(20), abs=0.05e-9)
+    assert clock.settling(time, wave, 0.005, PERIOD) == pytest.approx(2e-9 * np.log(20), abs=0.05e-9)

@@ -1,69 +1,50 @@
 import numpy as np
 import pytest
 
-from sharpread import clockmeas
-from sharpread.clockmeas import MeasureError, PERIOD, STEP_DEG
-
-
-def square(time, delay, duty, edge=10e-12, vdd=0.7):
-    local = np.mod(time - delay + PERIOD / 4, PERIOD) - PERIOD / 4
-    high = duty * PERIOD
-    rise = np.clip(local / edge + 0.5, 0, 1)
-    fall = np.clip((local - high) / edge + 0.5, 0, 1)
-    return vdd * (rise - fall)
+from sharpread import clock, clock_deck
+from sharpread.clock import ClockError, PERIOD, STEP_DEG
+from sharpread.spice import SimulationError
 
 
 def ideal(offset=30.0):
     return np.mod(offset + STEP_DEG * np.arange(32), 360)
 
 
-def test_edges_known_crossings():
-    time = np.linspace(0, 1e-9, 2001)
-    wave = square(time, 100e-12, 0.5)
-    rising = clockmeas.edges(time, wave, 0.35)
-    falling = clockmeas.edges(time, wave, 0.35, rising=False)
-    assert np.allclose(rising[:3], [100e-12, 100e-12 + PERIOD, 100e-12 + 2 * PERIOD], atol=0.05e-12)
-    assert np.allclose(falling[:2], [100e-12 - PERIOD / 2, 100e-12 + PERIOD / 2], atol=0.05e-12)
-
-
-def test_edges_tolerate_repeated_time_points():
-    time = np.array([0, 1e-12, 1e-12, 2e-12, 3e-12])
-    wave = np.array([0, 0.2, 0.2, 0.5, 0.7])
-    assert clockmeas.edges(time, wave, 0.35) == pytest.approx([1.5e-12])
-
-
-@pytest.mark.parametrize("time, wave", [
-    ([0, 1, 2], [0, np.nan, 1]),
-    ([0, 1, 2], [0, 1]),
-    ([0, 2, 1], [0, 1, 0]),
-    ([0], [0]),
-])
-def test_edges_reject_garbled_waves(time, wave):
-    with pytest.raises(MeasureError):
-        clockmeas.edges(time, wave, 0.5)
+def test_window_takes_the_first_edges_from_its_start():
+    times = [1e-9, 2e-9, 3e-9, 4e-9]
+    assert list(clock.window(times, 1.5e-9, 2)) == [2e-9, 3e-9]
+    assert list(clock.window(times, 2e-9, 2)) == [2e-9, 3e-9]
 
 
 def test_window_reports_a_missing_edge():
-    with pytest.raises(MeasureError):
-        clockmeas.window([1e-9, 2e-9], 0.5e-9, 3)
+    with pytest.raises(ClockError):
+        clock.window([1e-9, 2e-9], 0.5e-9, 3)
 
 
 def test_phase_of_a_known_lag():
     reference = np.arange(10) * PERIOD
     edge = reference + 0.3 * PERIOD
-    assert clockmeas.phase_deg(reference, edge[5:]) == pytest.approx(108.0, abs=1e-6)
-    assert clockmeas.phase_deg(reference, edge[5:] + 0.8 * PERIOD) == pytest.approx(36.0, abs=1e-6)
+    assert clock.phase_deg(reference, edge[5:]) == pytest.approx(108.0, abs=1e-6)
+    assert clock.phase_deg(reference, edge[5:] + 0.8 * PERIOD) == pytest.approx(36.0, abs=1e-6)
+
+
+def test_phase_without_edges_fails():
+    reference = np.arange(10) * PERIOD
+    with pytest.raises(ClockError):
+        clock.phase_deg(reference, [])
+    with pytest.raises(ClockError):
+        clock.phase_deg(reference[5:], reference[:3])
 
 
 def test_phase_that_wanders_fails():
     reference = np.arange(10) * PERIOD
     edge = reference[5:] + np.array([0.1, 0.1, 0.3, 0.1, 0.1]) * PERIOD
-    with pytest.raises(MeasureError):
-        clockmeas.phase_deg(reference, edge)
+    with pytest.raises(ClockError):
+        clock.phase_deg(reference, edge)
 
 
 def test_linearity_of_an_ideal_sweep_across_the_wrap():
-    result = clockmeas.linearity(ideal(350.0))
+    result = clock.linearity(ideal(350.0))
     assert result["codes"] == 32
     assert result["inl_deg"] == pytest.approx(0, abs=1e-9)
     assert result["dnl_deg"] == pytest.approx(0, abs=1e-9)
@@ -72,7 +53,7 @@ def test_linearity_of_an_ideal_sweep_across_the_wrap():
 
 def test_linearity_of_a_known_bow():
     bow = 4.0 * np.sin(2 * np.pi * np.arange(32) / 32)
-    result = clockmeas.linearity(np.mod(ideal() + bow, 360))
+    result = clock.linearity(np.mod(ideal() + bow, 360))
     assert result["codes"] == 32
     assert result["inl_deg"] == pytest.approx(4.0, rel=1e-6)
     assert result["dnl_deg"] == pytest.approx(4.0 * np.sin(np.pi / 16), rel=1e-6)
@@ -85,39 +66,39 @@ def test_linearity_picks_the_worst_code_in_either_order(late, early):
     phases[20] += early
     mean = (late + early) / 32
     expected = max(abs(late - mean), abs(early - mean))
-    assert clockmeas.linearity(phases)["inl_deg"] == pytest.approx(expected, rel=1e-6)
+    assert clock.linearity(phases)["inl_deg"] == pytest.approx(expected, rel=1e-6)
 
 
 def test_a_code_out_of_order_is_not_counted():
     phases = ideal()
     phases[[5, 6]] = phases[[6, 5]]
-    result = clockmeas.linearity(phases)
+    result = clock.linearity(phases)
     assert result["codes"] == 31
     assert result["step_min_deg"] == pytest.approx(-STEP_DEG)
 
 
 def test_a_sweep_that_does_not_close_one_turn_counts_nothing():
     phases = np.mod(30.0 + 5.0 * np.arange(32), 360)
-    assert clockmeas.linearity(phases)["codes"] == 0
+    assert clock.linearity(phases)["codes"] == 0
 
 
 @pytest.mark.parametrize("phases", [[10.0], [10.0, np.nan, 30.0], [[1.0, 2.0], [3.0, 4.0]]])
 def test_linearity_rejects_garbled_lists(phases):
-    with pytest.raises(MeasureError):
-        clockmeas.linearity(phases)
+    with pytest.raises(ClockError):
+        clock.linearity(phases)
 
 
 def test_clock_source_folds_the_delay_and_checks_the_duty():
-    line = clockmeas.clock_source("V1", "a", 0.7, PERIOD + 20e-12, 0.45, 18e-12)
+    line = clock_deck.clock_source("V1", "a", 0.7, PERIOD + 20e-12, 0.45, 18e-12)
     fields = line.split("PULSE(")[1].rstrip(")").split()
     assert float(fields[2]) == pytest.approx(20e-12)
     assert float(fields[5]) + float(fields[3]) == pytest.approx(0.45 * PERIOD)
-    with pytest.raises(MeasureError):
-        clockmeas.clock_source("V1", "a", 0.7, 0, 0.95, 18e-12)
+    with pytest.raises(SimulationError):
+        clock_deck.clock_source("V1", "a", 0.7, 0, 0.95, 18e-12)
 
 
 def test_code_sources_set_the_bits_and_reject_a_bad_code():
-    text = clockmeas.code_sources(18, 0.7)
+    text = clock_deck.code_sources(18, 0.7)
     assert "Vpi4 pi4 0 0.7" in text and "Vpi1 pi1 0 0.7" in text and "Vpi0 pi0 0 0" in text
-    with pytest.raises(MeasureError):
-        clockmeas.code_sources(32, 0.7)
+    with pytest.raises(SimulationError):
+        clock_deck.code_sources(32, 0.7)
