@@ -71,3 +71,9 @@ flow:
 margin-scan: install
 	$(PYTHON) -m sharpread.margin_scan tt=build/lane/tt/blocks/responses.json ss=build/lane/ss/blocks/responses.json \
 		ff=build/lane/ff/blocks/responses.json --out doc/margin_scan.png
+
+.PHONY: clock-cases
+
+# outside sign-off; writes doc/clock_cases.csv
+clock-cases: install
+	$(PYTHON) benches/clock_cases.py tt ss ff

@@ -154,7 +154,8 @@ def _until(table, moment):
     return {name: column[kept] for name, column in table.items()}
 
 
-def run_duty(values, root, netlist, duty):
+def run_duty(values, root, netlist, duty, found):
+    """The run with WCK at one duty; its figures go into found as they are measured."""
     folder = Path(root) / f"duty{round(duty * 100)}"
     header = spice.prepare(folder, values)
     stop = RESET + CYCLES * PERIOD
@@ -163,22 +164,38 @@ def run_duty(values, root, netlist, duty):
     final = stop + HOLD
     spice.run(deck(values, header, netlist, duty, final, pulses), folder, "clock", final_time=final)
     table = spice.read_table(folder / "clock.txt", PROBES, final_time=final)
-    result = measure(_until(table, stop), values, stop)
-    result["unlock_ns"] = float("nan")
-    if result["locked"]:
+    measured = _until(table, stop)
+    found["flag_end_v"] = float(measured["locked"][-1])
+    found["flag_stopped_v"] = float(table["locked"][-1])
+    found["locked"] = float(found["flag_end_v"] > values["vdd"] / 2)
+    found.update(measure(measured, values, stop))
+    found["unlock_ns"] = float("nan")
+    if found["locked"]:
         unlock = unlock_time(table["time"], table["wck_t"] - table["wck_c"], table["locked"], values["vdd"] / 2)
-        result["unlock_ns"] = unlock * 1e9
-    return result
+        found["unlock_ns"] = unlock * 1e9
 
 
-def run_idle(values, root, netlist):
+def run_idle(values, root, netlist, found):
     """The clock path from reset with both far-end drivers held, so no WCK edge arrives."""
     folder = Path(root) / "idle"
     header = spice.prepare(folder, values)
     stop = RESET + CYCLES * PERIOD
     spice.run(deck(values, header, netlist, None, stop), folder, "clock", final_time=stop)
     table = spice.read_table(folder / "clock.txt", PROBES, final_time=stop)
-    return idle_flag(table["time"], table["locked"], values["vdd"] / 2, RESET + EDGE)
+    release = RESET + EDGE
+    found["flag_peak_v"] = float(np.max(table["locked"][table["time"] >= release]))
+    found["idle_locked"] = idle_flag(table["time"], table["locked"], values["vdd"] / 2, release)
+
+
+def attempt(run, *args):
+    """The figures of one run and its error, if any, so that a failed run keeps what it measured
+    and does not hide the other runs."""
+    found = {}
+    try:
+        run(*args, found)
+    except spice.SimulationError as error:
+        return found, str(error)
+    return found, None
 
 
 def main():
@@ -186,15 +203,26 @@ def main():
     netlist = spice.cells(CELLS)
     given = os.environ.get("SIGNOFF_CLOCK_DUTY")
     duties = [float(given)] if given else list(DUTIES)
-    # one init folder for both runs, so parallel runs do not race to write it
+    workers = int(os.environ.get("CLOCK_WORKERS", len(duties) + 1))
+    if workers < 1:
+        raise spice.SimulationError(f"CLOCK_WORKERS={workers} leaves no worker")
+    # one init folder for every run, so parallel runs do not race to write it
     os.environ.setdefault("SPICE_USERINIT_DIR", spice._init_dir())
-    with ThreadPoolExecutor(max_workers=len(duties) + 1) as pool:
-        idle = pool.submit(run_idle, values, root, netlist)
-        results = list(pool.map(lambda duty: run_duty(values, root, netlist, duty), duties))
-        idle_locked = idle.result()
-    for duty, result in zip(duties, results):
-        detail = " ".join(f"{key} {value:.4g}" for key, value in result.items())
-        print(f"# duty {duty:.2f}: {detail}")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        idle = pool.submit(attempt, run_idle, values, root, netlist)
+        runs = [pool.submit(attempt, run_duty, values, root, netlist, duty) for duty in duties]
+        cases = [("idle", *idle.result())] + [(f"duty {duty:.2f}", *run.result()) for duty, run in zip(duties, runs)]
+
+    for name, found, error in cases:
+        if found:
+            print(f"# {name}: " + " ".join(f"{key} {value:.4g}" for key, value in found.items()))
+        if error:
+            print(f"# {name} failed: {error}")
+    failed = [f"{name}: {error}" for name, _, error in cases if error]
+    if failed:
+        raise spice.SimulationError("; ".join(failed))
+    idle_locked = cases[0][1]["idle_locked"]
+    results = [result for _, result, _ in cases[1:]]
     print(f"locked = {int(min(result['locked'] for result in results))}")
     print(f"idle_locked = {idle_locked}")
     if not all(result["locked"] for result in results):
