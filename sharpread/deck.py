@@ -210,7 +210,7 @@ class Deck:
         lines = list(self.lines) + ics_lines(self.ics)
         # only the saved vectors are kept in memory
         lines += [".save " + " ".join(self.saves), OPTIONS, ".control"]
-        lines.append(f"tran {step:.3g} {stop:.6g}" + (" uic" if cold else ""))
+        lines.append(f"tran {step:.3g} {stop:.9g}" + (" uic" if cold else ""))
         lines += [f"wrdata {name}.txt " + " ".join(self.saves), ".endc", ".end"]
         self.write_cells(lines)
         # the limit only catches a hang

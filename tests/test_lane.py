@@ -240,3 +240,19 @@ def test_unsettled_codes_are_counted_by_the_model_and_refused_by_the_lane(monkey
     assert int(printed["clock_unsettled_codes"]) == 2
     with pytest.raises(lane.LaneError, match=r"\[12, 20\]"):
         lane.lane_bench({"name": "tt", "vdd": VDD}, tmp_path, responses, corner, codes, delays)
+
+
+def test_lane_deck_keeps_the_stop_time_whole(monkeypatch, tmp_path):
+    # a stop printed to six digits ends the transient up to 0.05 ps short of the lane's window
+    written = {}
+
+    def run(deck, folder, name, **options):
+        written["deck"] = deck
+        raise spice.SimulationError("stand-in")
+
+    monkeypatch.setattr(spice, "run", run)
+    lane_deck = deck.Deck(tmp_path, {"vdd": VDD}, "title")
+    lane_deck.netlist = ""
+    with pytest.raises(spice.SimulationError):
+        lane_deck.run("lane", 31.0833333e-9)
+    assert "tran 2e-12 3.10833333e-08" in written["deck"]
