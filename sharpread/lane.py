@@ -12,8 +12,8 @@ from sharpread.deck import PERIOD, RATE, REST, UNIT, Deck, LaneError
 # the DCC integrates the standing clock until the first WCK edges arrive, swings up to 210 mV
 # about its settled control voltage and is within 1 mV of it after about 8 ns at ss, so the
 # lane's clock starts early and the PRBS follows 40 periods later; the compared window opens
-# SKIP_BITS after that, and a DCC control voltage still more than DCC_WINDOW away from its level
-# at the end of the run fails the run
+# SKIP_BITS after that, and a DCC control voltage (averaged over a period) still more than
+# DCC_WINDOW away from its level at the end of the run fails the run
 CLOCK_START = 50e-12
 SETTLE_CYCLES = 40
 DCC_WINDOW = 5e-3
@@ -89,15 +89,19 @@ def run_lane(values, folder, codes, delays, settled, plot=None):
     return table, launch, stop
 
 
-def control_error(time, wave, start, stop, final=DCC_FINAL):
+def control_error(time, wave, start, stop, final=DCC_FINAL, period=PERIOD):
     """Largest departure of a control voltage after start from its mean over the last final
-    seconds before stop."""
+    seconds before stop, both averaged over one clock period, because the loop ripples at the
+    clock rate by several mV."""
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
-    if not start < stop - final or time[0] > start or time[-1] < stop * (1 - 1e-6):
+    if not start < stop - final or time[0] > start - period or time[-1] < stop - 1e-12:
         raise LaneError("the control voltage does not cover its window")
-    settled = np.mean(wave[(time >= stop - final) & (time <= stop)])
-    return float(np.max(np.abs(wave[time >= start] - settled)))
+    grid = np.arange(time[0], time[-1], period / 50)
+    average = np.convolve(np.interp(grid, time, wave), np.ones(50) / 50, mode="valid")
+    centres = grid[:average.size] + 24.5 * period / 50
+    settled = np.mean(average[centres >= stop - final])
+    return float(np.max(np.abs(average[centres >= start] - settled)))
 
 
 def recover(table, vdd, settle_from):

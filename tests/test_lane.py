@@ -175,6 +175,14 @@ def test_control_error_of_a_decaying_swing_in_both_directions():
     assert lane.control_error(time, np.full_like(time, 0.3), 1e-9, 30e-9) == pytest.approx(0.0, abs=1e-12)
 
 
+def test_control_error_ignores_ripple_at_the_clock_rate():
+    time = np.linspace(0.0, 30e-9, 30001)
+    ripple = 0.006 * np.sin(2 * np.pi * time / lane.PERIOD)
+    assert lane.control_error(time, 0.25 + ripple, 10e-9, 30e-9) < 0.2e-3
+    drift = 0.25 + ripple + 0.004 * (time < 12e-9)
+    assert lane.control_error(time, drift, 10e-9, 30e-9) == pytest.approx(0.004, abs=0.3e-3)
+
+
 def test_control_error_fails_outside_the_run():
     time = np.linspace(0.0, 10e-9, 101)
     wave = np.full_like(time, 0.3)
