@@ -366,10 +366,15 @@ far-end WCK launch through the channel pair, clock receiver, DLL, interpolator, 
 The model samples in absolute time. It finds the worst data pattern and the worst phase of each
 aggressor by peak distortion, keeps the eye's upper and lower halves apart against the threshold,
 chooses the CTLE setting and DFE tap with the largest worst-case eye, and gives the timing margin at
-1e-12 as the worst-case eye width where both halves clear 7.03 mV (1 mV rms input noise, Q = 7.03)
-less four separate terms: random jitter (2 x 7.03 x 0.7 ps rms), the absolute duty-cycle error at
-the trained code, twice the interpolator INL, and a full interpolator step on each side, because
-read centring finds both edges of the open run only to a step. A margin from the model is an
+1e-12 for each slicer at its trained threshold (the trim table less the CTLE offset DAC's shift)
+about its own sampling instant at the trained interpolator code. The margin is the worst-case eye
+width where both halves clear 7.03 mV (1 mV rms input noise, Q = 7.03) less four separate terms:
+random jitter (2 x 7.03 x 0.7 ps rms), the absolute duty-cycle error at the trained code, twice the
+interpolator INL, and twice the largest measured step between neighbouring codes of that slicer's
+clock, because read centring finds both edges of the open run only to a step. The eye height, eye
+width and crosstalk closure are taken at the same instants, each with the aggressor delays that are
+worst for it there. The eye width, in the model and in the lane alike, is the open span between
+the nearest closing crossings before and after the sampling instant. A margin from the model is an
 estimate under those noise and jitter assumptions, not a measured error rate.
 
 Block results
@@ -477,32 +482,32 @@ ones that a row of the specification holds.
      - 8.14
      - 5.31
      - 6.38
-     - ``python3 benches/clock.py``, 45% and 55% input
+     - ``make clock-cases``, 45% and 55% input
    * - DLL fourth-tap error after lock (ps, schematic)
      - 0.34
      - 0.60
      - 1.41
-     - ``python3 benches/clock.py``
+     - ``make clock-cases``
    * - DLL tap spacing error, rising and falling (ps, schematic)
      - 1.64, 1.26
      - 1.70, 5.43
      - 1.87, 2.17
-     - ``python3 benches/clock.py``
+     - ``make clock-cases``
    * - DLL control voltage ripple after lock (mV, schematic)
      - 0.39
      - 0.10
      - 0.83
-     - ``python3 benches/clock.py``
+     - ``make clock-cases``
    * - DLL lock flag with WCK held at the far end from reset (schematic)
      - low
      - low
      - low
-     - ``python3 benches/clock.py``, ``idle_locked``
+     - ``make clock-cases``, ``idle_locked``
    * - DLL lock flag fall after WCK stops (ns, schematic)
      - 0.38
      - 0.49
      - 0.32
-     - ``python3 benches/clock.py``, ``unlock_ns``
+     - ``make clock-cases``, ``unlock_ns``
    * - DLL charge pump up and down at the lock point (uA, schematic)
      - 38.6, 39.0
      - 28.3, 29.2
@@ -530,7 +535,10 @@ ones that a row of the specification holds.
      - ``dcc``, absolute value
 
 The benches named by file are development benches (``make characterise``) and are not part of
-``signoff run``. The ``dfe`` figures are from one ``signoff sim`` run at each corner on the schematic. The longest delay at ff is a lower bound from a 20 mV grid of control voltages.
+``signoff run``. The DLL figures were remade by ``make clock-cases`` on this tree, which runs the
+clock bench at each corner and writes every case, the lock-flag cases among them, to
+``doc/clock_cases.csv`` (schematic). Every case passed at tt, ss and ff: the flag stayed low with
+WCK held (peak at most 19 uV) and fell 0.38, 0.49 and 0.32 ns after the last WCK edge. The ``dfe`` figures are from one ``signoff sim`` run at each corner on the schematic. The longest delay at ff is a lower bound from a 20 mV grid of control voltages.
 
 Demultiplexer
 -------------
@@ -628,7 +636,10 @@ transistors with the codes that the logic chose: the far-end open-drain drivers,
 with both aggressors switching (PRBS9 and PRBS11, each at its own worst phase), the pads and
 terminations, the clock path and the data path. The lane first stands for 1 ns with ``reset_dll``
 asserted, then starts with the DLL and DCC control voltages that the characterisation settled to
-at that corner, and the lock flag must rise during the run. 284 PRBS7 bits are sent and the bits
+at that corner, and the lock flag must rise during the run. The PRBS follows the first WCK edge
+by 40 periods, so the DCC has recovered from the start of the run, and a run in which the DCC
+control voltage (averaged over a clock period) departs by more than 5 mV from its final level
+inside the compared window fails. 284 PRBS7 bits are sent and the bits
 from the demultiplexer after the first 24 are compared with those sent, over one PRBS period of
 alignment, and a run that compares fewer than 254 bits fails. The eye is measured at the slicer
 clock edges about the threshold that the trained trim sets (from the characterised trim table),
