@@ -466,3 +466,32 @@ below was shown by a run and fixed at its cause, or is listed as open.
      - minor
      - The deck builder and the constants are in ``sharpread/deck.py``.
      - No test of its own. The unit tests of both modules run on the split.
+   * - T14
+     - No planted circuit fault moved a row of the model: the interpolator fault was caught by the
+       block bench's ``pi_inl_slow`` alone.
+     - serious
+     - A second interpolator fault, the four-unit and two-unit mixing branches on each other's
+       weight bits, is planted in sign-off against the model bench's ``pi_inl_real_phases``. On
+       the patched copy at tt the model bench printed an INL of 25.25 degrees and a margin of
+       -0.022 UI (model on schematic responses, ``python3 -m sharpread.lane --until model``).
+     - ``[[fault]]`` ``pi_weights_swapped`` in sign-off.
+   * - T15
+     - With that fault the clock sweep stopped at ss on the first code whose DCC had not settled
+       (code 12, duty cycle moving 0.30 point over the measured cycles), so the bench crashed
+       instead of printing the INL.
+     - minor
+     - The sweep lists codes whose duty cycle or edges still move, the model bench prints their
+       count under the project's row ``clock_sweep_settled`` (0 allowed), and the lane bench
+       refuses such a sweep.
+     - ``tests/test_characterise.py`` (a code whose ``clkb`` moves 0.3% of a period is listed,
+       edge wander across the period wrap in both orders) and ``tests/test_lane.py``.
+   * - T16
+     - ``sharpread/clock.py`` and ``sharpread/clockmeas.py`` each defined ``edges``, and only one
+       of them rejected time running backwards and collapsed ngspice's repeated breakpoint
+       samples. The clock bench ran in no row, so its lock-flag cases never ran.
+     - minor
+     - Every clock measurement is in ``sharpread/clock.py`` with one checked edge search, and the
+       deck helpers are in ``sharpread/clock_deck.py``. ``make clock-cases`` runs the clock bench
+       at tt, ss and ff and records every case in ``doc/clock_cases.csv``.
+     - ``tests/test_clock.py`` (crossings both ways, repeated and backwards time, non-finite
+       values), ``tests/test_clock_cases.py``. Every case passed at the three corners.
