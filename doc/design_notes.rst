@@ -748,3 +748,26 @@ Stall at ff
   later than the 1.5 ps run of that sign-off run, with an INL of 6.68 against 6.63 degrees and a
   worst duty error of 0.14 against 0.10%. Every corner now runs at 2 ps, and a run that stalls is
   repeated at 1.5 ps and then at 1 ps.
+
+DCC recovery before the compared window
+  At ss the DCC control voltage swung from its settled 0.247 V to 0.179 V in the first nanosecond
+  of the lane run, while the slicer clocks stood still before the first WCK edge arrived, then to
+  0.457 V, and it was still 0.33 V when the compared window opened at 4.55 ns. It came within 1 mV
+  of its settled level only after about 8 ns. The PRBS now follows the first WCK edge by 40
+  periods, and the window check first failed every run at 8.0 mV (tt) and 5.1 mV (ss): the loop
+  ripples by 12 and 7 mV peak to peak at the clock rate, which the raw control voltage carried into
+  the check. Averaged over one clock period the departure inside the window is 0.56 mV at tt and
+  1.14 mV at ss (schematic, ``python3 -m sharpread.lane`` at this tree's codes), and the check now
+  uses that average.
+
+Stop time of the lane deck
+  With the PRBS moved 25 periods later, both lane runs failed after their transients had finished,
+  because the deck printed the stop time to six digits (3.10833e-08 s), 0.05 ps short of the
+  window that the bench then asked for. The deck now writes nine digits.
+
+Clock sweep under an interpolator fault
+  With the interpolator's four-unit and two-unit branches on each other's weight bits, the clock
+  sweep at ss stopped at code 12, where the duty cycle still moved 0.30 point over the two
+  measured cycles, so the model bench crashed before it printed the INL that the fault should
+  raise (25.3 degrees at tt and 26.8 degrees at ff from the same sweep). The sweep now lists such
+  codes and the model bench prints their count under its own row.
