@@ -645,7 +645,7 @@ alignment, and a run that compares fewer than 254 bits fails. The eye is measure
 clock edges about the threshold that the trained trim sets (from the characterised trim table),
 beside the eye's own centre (the mean of the lowest one and the highest zero at those edges), and
 the model's eye is computed for the same victim and aggressor patterns and codes. Each figure below
-is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit 229c428 on a
+is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit 27b3f5a on a
 clean clone. A run this short proves no error rate.
 
 .. list-table::
@@ -658,85 +658,77 @@ clean clone. A run this short proves no error rate.
      - ss, resistors -15%
      - tt, wire loads x2
    * - PRBS7 errors / bits compared (schematic)
-     - 0 / 272
-     - 0 / 264
      - 0 / 264
      - 0 / 272
-     - 0 / 264
+     - 0 / 272
+     - 0 / 272
+     - 0 / 272
    * - Summer eye height at the slicer clock edge about the trained threshold, worse path (mV, schematic)
      - 258
-     - 194
-     - 236
-     - 132
+     - 231
+     - 235
+     - 125
      - 260
    * - Summer eye opening about its own centre, worse path (mV, schematic)
      - 274
      - 232
-     - 250
-     - 136
+     - 248
+     - 135
      - 273
    * - Eye centre less trained threshold, even and odd path (mV, schematic)
-     - -7.7, -7.6
-     - -20.0, -18.7
-     - 7.1, 2.6
-     - -2.1, -1.6
+     - -7.6, -7.5
+     - -1.5, -0.1
+     - 6.5, 3.0
+     - 4.3, 5.0
      - -7.6, -6.4
-   * - Summer eye width at the trained threshold, worse path (UI, schematic)
+   * - Summer eye width about the slicer clock edge at the trained threshold, worse path (UI, schematic)
      - 0.90
-     - 0.81
-     - 0.85
-     - 0.89
-     - 0.86
+     - 0.90
+     - 0.88
+     - 0.88
+     - 0.90
    * - Model eye height on the same pattern and codes (mV, model)
-     - 283
-     - 236
-     - 238
-     - 138
-     - 283
+     - 246
+     - 221
+     - 233
+     - 126
+     - 248
    * - Model against schematic eye height (%)
-     - 9.7
-     - **21.4**
-     - 0.7
-     - 4.2
-     - 8.5
+     - 4.7
+     - 4.5
+     - 1.0
+     - 1.5
+     - 4.9
    * - Energy, clock path charged whole (pJ/bit, schematic)
      - 0.21
      - 0.16
      - 0.28
      - 0.19
      - 0.22
-   * - Energy, shared clock path over eight lanes (pJ/bit, schematic)
-     - 0.13
-     - 0.10
-     - 0.17
-     - 0.12
-     - 0.13
    * - DLL fourth-tap error during the run (ps, schematic)
      - 0.36
-     - 0.59
-     - 1.36
+     - 0.60
+     - 1.46
      - 0.67
      - 2.50
+   * - DCC control voltage off its final level in the window, period average (mV, schematic)
+     - 0.56
+     - 1.14
+     - 1.41
+     - 3.04
+     - 0.60
    * - CTLE, DFE, interpolator, even and odd trim codes, CTLE offset code (RTL on the model)
      - 3, 0, 3, 31, 32, 0
-     - 3, 1, 8, 31, 31, 1
-     - 3, 0, 10, 31, 31, 33
-     - 3, 1, 7, 32, 31, 33
+     - 3, 1, 8, 31, 31, 3
+     - 3, 0, 11, 31, 31, 33
+     - 3, 1, 7, 32, 31, 0
      - 3, 0, 15, 32, 32, 0
 
-In this run the model missed the transistor eye at ss by 21.4%, over the specification's 20%.
-Vertical centring runs on the model, which then added the pulse up linearly and so placed the ones
-too high. Its error-free range sat low, and the threshold it set lay above the transistor eye's
-centre (20 mV at ss, where the ``lvt`` input pair compresses the ones more than the earlier
-``rvt`` pair did). After the run the model gained a compression term: the victim's summed pulse
-passes through v - k max(v, 0)^2, with k fitted at each CTLE setting so that the all-ones level is
-the measured ``top_v`` (commit 1c90b78). Evaluated again on the responses, codes and patterns of
-the five runs above, the model's eye height differs from the transistor eye by 4.0, 3.8, 0.4, 5.2
-and 3.6% (model, no lane rerun). A hand run of ``python3 -m sharpread.lane --corner ss`` on that commit gave 0 errors in 264
-bits, 213 mV about the trained threshold (opening 232 mV, centre -10.8 and -9.5 mV from the
-threshold) and a model error of 2.2% (schematic and model).
+The lane bench also prints each slicer's upper and lower half about its threshold beside the
+model's on the same pattern. At ss the transistor halves are 116.3 and 119.2 mV (even) against
+the model's 116.8 and 112.4 mV, and at ff 130.7 and 117.6 mV against 116.5 and 122.1 mV.
 
-The aggressor delays that the model chose were 53, 65, 48, 59 and 54 ps for the first aggressor in
+The aggressor delays that the model chose were 53, 64, 49, 59 and 54 ps for the first aggressor in
 the five runs. The energy excludes the termination supply ``vtt`` and includes the clock receiver,
 DLL, Vref and bias charged whole to the lane. It is far below the plan's 11.7 mW estimate, mainly
 because the CTLE, the demultiplexer and the interpolator with the DCC draw much less than budgeted.
@@ -749,9 +741,9 @@ Timing margin
 -------------
 
 The model bench (``python3 -m sharpread.lane --until model``) prints the margin at the code that
-the logic trained, split into its terms. The figures are from the same run. They
-are model estimates that assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred
-noise at 1e-12 (Q = 7.03).
+the logic trained, split into its terms, for the worse slicer at its trained threshold. The figures
+are from the ``signoff run`` of commit 27b3f5a on a clean clone. They are model estimates that
+assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred noise at 1e-12 (Q = 7.03).
 
 .. list-table::
    :header-rows: 1
@@ -760,10 +752,10 @@ noise at 1e-12 (Q = 7.03).
      - tt
      - ss
      - ff
-   * - worst-case eye width at the threshold at 1e-12
-     - 0.867
-     - 0.845
-     - 0.789
+   * - worst-case eye width about the sampling instant at the trained threshold at 1e-12
+     - 0.812
+     - 0.841
+     - 0.770
    * - random jitter, 2 x 7.03 x 0.7 ps
      - 0.118
      - 0.118
@@ -776,22 +768,26 @@ noise at 1e-12 (Q = 7.03).
      - 0.037
      - 0.041
      - 0.069
-   * - a full interpolator step on each side
-     - 0.125
-     - 0.125
-     - 0.125
+   * - twice the largest measured interpolator step (even and odd clock, ps)
+     - 0.149 (6.19, 6.16)
+     - 0.160 (6.23, 6.69)
+     - 0.176 (7.34, 7.28)
    * - timing margin
-     - 0.586
-     - 0.543
-     - 0.476
-   * - worst-case eye height (mV)
-     - 257
-     - 200
-     - 177
+     - 0.507
+     - 0.503
+     - 0.406
+   * - trained thresholds, even and odd (mV)
+     - 0.72, -0.61
+     - -31.4, -31.4
+     - 21.9, 21.9
+   * - worst-case eye height at the code's instants (mV)
+     - 204
+     - 194
+     - 174
    * - crosstalk closure of the eye height (%)
+     - 14.7
      - 12.7
-     - 9.6
-     - 15.5
+     - 18.1
    * - duty-cycle error at the trained code (%)
      - 0.05
      - -0.92
@@ -801,13 +797,21 @@ noise at 1e-12 (Q = 7.03).
      - 3.66
      - 6.22
    * - training time of the byte (us, RTL on the model)
-     - 3.76
-     - 3.76
-     - 3.76
+     - 6.63
+     - 6.63
+     - 6.63
    * - CTLE, DFE and interpolator codes
      - 3, 0, 3
-     - 3, 2, 8
+     - 3, 1, 8
      - 3, 0, 11
+   * - interpolator codes whose DCC had not settled in the clock sweep
+     - 0
+     - 0
+     - 0
+
+The crosstalk closure at ff, now taken at the trained code's instants with the aggressor delays
+worst there, is 18.1%, over the specification's stretch figure of 15%. That row is a stretch goal
+and gates nothing.
 
 The interpolator INL in this table is measured on the DLL's real phases, from the far-end WCK
 through the whole clock path to the slicer pins. The project's own row ``pi_inl_real_phases``

@@ -771,3 +771,13 @@ Clock sweep under an interpolator fault
   measured cycles, so the model bench crashed before it printed the INL that the fault should
   raise (25.3 degrees at tt and 26.8 degrees at ff from the same sweep). The sweep now lists such
   codes and the model bench prints their count under its own row.
+
+Run store in sign-off
+  The characterisation runs go through a store keyed by each deck's text with every included file
+  replaced by a digest of its content, and each run's ``cells.spice`` holds only the cells that its
+  deck instantiates, so the model and lane benches at one corner would characterise once. Outside
+  sign-off the model bench at tt took 122 CPU seconds beside the lane bench, with the summer,
+  calibration, trim, DAC and clock runs copied. In the sign-off run of 27b3f5a no run was shared
+  between the two benches, because the netlist that sign-off supplies begins with a comment naming
+  the bench (``* The cells of bench lane``), which the kept top-level lines carried into every key.
+  Comment lines are to be left out of the kept netlist and of the key.
