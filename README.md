@@ -41,8 +41,8 @@ responses, predicts the timing margin and closes the logic's loops in its testbe
 Each figure below names its source. A schematic figure is from ngspice 45 with the ASAP7 BSIM-CMG
 models, a model figure is from the peak-distortion model built from transistor runs at the same
 corner, and none comes from an extracted layout (no block is drawn). The figures are from the
-`signoff run` of commit 27b3f5a on a clean clone, which `.ci/run` finished in CI_WALL on 8 cores,
-using CI_CPU CPU minutes (user plus system) and ending in CI_VERDICT. The lane bench (`python3 -m
+`signoff run` of commit 27b3f5a on a clean clone, which `.ci/run` finished in 5242 s (87 minutes) on 8 cores shared with other work,
+using 303 CPU minutes (user plus system) and ending in SIGNOFF OPEN, with every failing item on the pending list and 4 of 4 planted faults caught. The lane bench (`python3 -m
 sharpread.lane`) characterises the blocks on transistors at its corner, builds the model, trains
 the byte's RTL in Icarus on it, and then runs the whole lane on transistors with the codes that the
 logic chose, from the far-end drivers through the coupled route with both aggressors switching at
