@@ -93,10 +93,19 @@ def cells(paths):
     return "\n".join(Path(ROOT, path).read_text() for path in paths)
 
 
+def _comment(line):
+    """True for a whole-line comment or a blank line, which change no simulation."""
+    bare = line.strip()
+    return not bare or bare.startswith("*")
+
+
 def _joined(text):
-    """Netlist lines with continuation lines joined to the line they continue."""
+    """Netlist lines with continuation lines joined to the line they continue, whole-line comments
+    and blank lines left out."""
     lines = []
     for line in text.splitlines():
+        if _comment(line):
+            continue
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
@@ -135,7 +144,8 @@ def used_cells(netlist, deck, definitions=()):
     """The subcircuits of netlist that deck instantiates, directly or through other subcircuits
     (its own or those in definitions), with every line of netlist outside a subcircuit kept.
     Unused cells are left out so that a change to one of them does not change a deck that never
-    instantiates it."""
+    instantiates it. Comment lines are left out too, so that two benches whose netlists differ
+    only in their comments (sign-off heads each with the bench's name) write the same text."""
     blocks, top = _blocks(netlist)
     known = dict(blocks)
     for text in (deck, *definitions):
@@ -229,9 +239,12 @@ def _tool_digest():
 
 def run_key(deck, folder, name):
     """Digest of everything that a deck's outputs depend on: its lines with each included file
-    replaced by the digest of its content, the run's name, the simulator and the model library."""
+    replaced by the digest of its content, the run's name, the simulator and the model library.
+    Whole-line comments and blank lines of the deck change no output and are left out."""
     digest = hashlib.sha256((_tool_digest() + name).encode())
     for line in deck.splitlines():
+        if _comment(line):
+            continue
         found = _INCLUDE.match(line)
         if found:
             line = f".{found.group(1)} {_file_digest(Path(folder) / found.group(2).strip(chr(39) + chr(34)))}"

@@ -123,3 +123,15 @@ def test_used_cells_follow_instances_through_levels():
 def test_used_cells_reject_an_open_subcircuit():
     with pytest.raises(spice.SimulationError):
         spice.used_cells(".subckt inv a y\nNn y a 0 0 nmos_lvt\n", "x1 a y inv")
+
+
+def test_comments_change_neither_kept_cells_nor_key(tmp_path):
+    deck = "title\nxtop in out vdd 0 buffer\nvdd vdd 0 0.7\n"
+    headed = "* The cells of bench lane\n" + NETLIST.replace("X2 m y", "* the second stage\nX2 m y")
+    assert spice.used_cells(headed, deck) == spice.used_cells(NETLIST, deck)
+    assert "leaves" not in spice.used_cells(NETLIST, deck)
+    part = write_part(tmp_path / "a", "1k")
+    plain = DIVIDER.format(part=part, name="run")
+    noted = plain.replace("v1 a 0 1", "* supply\nv1 a 0 1\n\n")
+    assert spice.run_key(noted, part.parent, "run") == spice.run_key(plain, part.parent, "run")
+    assert spice.run_key(plain.replace("v1 a 0 1", "v1 a 0 2"), part.parent, "run") != spice.run_key(plain, part.parent, "run")
