@@ -187,7 +187,7 @@ def dac_table(values, shifts, tolerance=0.5e-3):
     return values, shifts
 
 
-def dac_midpoint(table, nulls):
+def dac_midpoint(table, nulls, tolerance=1e-6):
     """Signed DAC value nearest in volts to the midpoint of the nulls of both slicers.
 
     table is what dac_table returns and nulls are signed values. A tie goes to the lower value.
@@ -197,7 +197,10 @@ def dac_midpoint(table, nulls):
         if null not in values:
             raise SimulationError(f"DAC null {null} is not a value of the table")
     middle = np.mean([shifts[values.index(null)] for null in nulls])
-    return values[int(np.argmin(np.abs(shifts - middle)))]
+    # adjacent nulls put the midpoint exactly between two values, where rounding alone would pick
+    # one, so distances within a microvolt count as equal
+    distances = np.abs(shifts - middle)
+    return values[int(np.flatnonzero(distances <= distances.min() + tolerance)[0])]
 
 
 def calibrate(decide_dac, decide_trims, table, bits=6):

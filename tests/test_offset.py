@@ -250,6 +250,16 @@ def test_dac_midpoint_tie_goes_to_the_lower_value():
     table = mismatch.dac_table(mismatch.dac_values(), shifts_of())
     assert mismatch.dac_midpoint(table, (-2, -1)) == -2
     assert mismatch.dac_midpoint(table, (3, 4)) == 3
+    # on this table rounding alone left (-4, -3) and (-7, -6) nearer the upper value
+    for low in range(-30, 30):
+        assert mismatch.dac_midpoint(table, (low, low + 1)) == low
+        assert mismatch.dac_midpoint(table, (low + 1, low)) == low
+    # nulls three apart tie between the two values inside, unless one is really nearer
+    assert mismatch.dac_midpoint(table, (-4, -1)) == -3
+    values, shifts = table
+    shifts = shifts.copy()
+    shifts[values.index(-2)] -= 4e-6
+    assert mismatch.dac_midpoint((values, shifts), (-4, -1)) == -2
 
 
 # residual
