@@ -32,10 +32,6 @@ SETTLE = 1
 # edges of each slicer between a trim or DAC change and its next counted decision; the trim gates
 # settle in about 175 ps, and with 4 edges a slicer was still deciding on the old code
 WAIT = 8
-# the DAC table reads the slicer inputs alone, on the last of 8 edges after each change; at ss
-# the third edge after 16 to 15 was still 12 mV off, after a glitch of 45 mV when the four low
-# bits switched on before the top bit switched off
-TABLE_HOLD = 8
 
 # calibration votes
 # a noiseless run gives every vote the same way, so the last trial of each search is voted three
@@ -108,14 +104,15 @@ cdemux_odd q_odd 0 1f
 itest_even even_n even_p {test_even}
 itest_odd odd_n odd_p {test_odd}
 
-.tran {step} {stop}
-.control
-run
-wrdata {table} v(clk) v(clkb) v(q_even) v(q_odd) v(even_p,even_n) v(odd_p,odd_n) v(ctle_p,ctle_n)
-.endc
+{analysis}
 .end
 """
-COLUMNS = ["clk", "clkb", "q_even", "q_odd", "in_even", "in_odd", "ctle"]
+TRANSIENT = """.tran {step} {stop}
+.control
+{pause}run
+wrdata {table} v(clk) v(clkb) v(q_even) v(q_odd) v(even_p,even_n) v(odd_p,odd_n)
+.endc"""
+COLUMNS = ["clk", "clkb", "q_even", "q_odd", "in_even", "in_odd"]
 PREFIXES = {"even": "te", "odd": "to", "dac": "co"}
 
 
@@ -175,6 +172,11 @@ def first_edge(slicer):
     return FIRST_EDGE + (PERIOD / 2 if slicer == "odd" else 0.0)
 
 
+def clock_fall(slicer, index):
+    """End of the fall of the slicer's clock after its decision index, past the read of it."""
+    return first_edge(slicer) + (index + 0.5) * PERIOD - 5e-12
+
+
 def schedule(phases, waits=None, settle=SETTLE):
     """Stimulus of a run made of phases, and the decisions that each phase counts.
 
@@ -214,63 +216,102 @@ def schedule(phases, waits=None, settle=SETTLE):
     return levels, changes, spans
 
 
-def simulate(folder, name, header, netlist, values, levels, changes, calibrating):
-    """One run; the decisions of each slicer and its input averaged before each of its edges.
-
-    levels are the test inputs of each slicer (volts at its input) for its successive decisions,
-    and changes the codes as schedule gives them. Calibration runs have the tap at code 0. The
-    CTLE's differential output is returned under "ctle", averaged before the even slicer's
-    edges, beside the even slicer's decisions.
-    """
-    table = f"{name}.txt"
-    cycles = len(levels["even"])
-    stop = FIRST_EDGE + (cycles + READ) * PERIOD
-    step = STEPS.get(values["process"], STEP)
-    scale = 1 / (1200 * values["res_scale"])
-    tests = {side: f"pwl({staircase([level * scale for level in levels[side]], first_edge(side))})"
-             if any(levels[side]) else "0" for side in SLICERS}
+def deck(header, netlist, values, changes, calibrating, tests, analysis):
+    """The bench deck with codes from changes, the test current sources and an analysis."""
     nodeset = []
     for side in SLICERS:
         high = changes[side][0][1] == TOP
         nodeset += [f"v(q_{side})={'{vdd}' if high else 0}", f"v(qb_{side})={0 if high else '{vdd}'}"]
     # the far end sinks (vdd - vref) / 40 ohm through its own 40 ohm in data mode
     far = "{vdd}" if calibrating else "{vdd - 0.171*vdd*(40*res_scale + 40)/(40*res_scale)}"
-    deck = BENCH.format(
-        header=header, netlist=netlist, step=step, stop=f"{stop:.5e}", table=table,
-        period=f"{PERIOD:.5e}", half=f"{PERIOD / 2 - 15e-12:.5e}",
+    return BENCH.format(
+        header=header, netlist=netlist, period=f"{PERIOD:.5e}", half=f"{PERIOD / 2 - 15e-12:.5e}",
         clk_delay=f"{FIRST_EDGE - 20e-12:.5e}", clkb_delay=f"{FIRST_EDGE - 20e-12 + PERIOD / 2:.5e}",
         far=far, cal="{vdd}" if calibrating else "0", dfe=code_nodes(0 if calibrating else DFE_CODE),
         codes="\n".join(code_sources(PREFIXES[key], changes[key]) for key in SLICERS + ("dac",)),
-        nodeset=" ".join(nodeset), test_even=tests["even"], test_odd=tests["odd"],
+        nodeset=" ".join(nodeset), test_even=tests["even"], test_odd=tests["odd"], analysis=analysis,
     )
+
+
+def read_decisions(data, side, vdd, cycles, early=False, last=False):
+    """Decisions of a slicer and its input averaged before each edge, from a run's table.
+
+    Each decision is read READ periods after its edge, or at the end of the table, which must
+    come at least 0.3 periods after the last edge. An early table may end before cycles edges,
+    and keeps only the decisions read before its end or, with last, also the final edge in it.
+    """
+    clock = "clk" if side == "even" else "clkb"
+    time = data["time"]
+    times = mismatch.edges(time, data[clock], vdd / 2)[:cycles]
+    if early:
+        times = times[(times < time[-1]) if last else (times + READ * PERIOD <= time[-1])]
+    elif times.size < cycles or times[-1] + 0.3 * PERIOD > time[-1]:
+        raise spice.SimulationError(f"found {times.size} clock edges of {side}, need {cycles} with q read after them")
+    decisions = (np.interp(np.minimum(times + READ * PERIOD, time[-1]), time, data[f"q_{side}"]) > vdd / 2)
+    inputs = np.mean([np.interp(times - lead, time, data[f"in_{side}"]) for lead in LEADS], axis=0)
+    return decisions.astype(int), inputs
+
+
+def simulate(folder, name, header, netlist, values, levels, changes, calibrating, sides=SLICERS, until=None):
+    """One run; the decisions of each slicer in sides and its input averaged before each of its edges.
+
+    levels are the test inputs of each slicer (volts at its input) for its successive decisions,
+    and changes the codes as schedule gives them. Calibration runs have the tap at code 0. The
+    run stops once the last decision of sides is read, or with until (slicer, index) as soon as
+    that slicer decides 1 from decision index on. The decisions of that slicer then end with the
+    1, and those of the other with its last one read before it.
+    """
+    table = f"{name}.txt"
+    cycles = len(levels["even"])
+    if not sides or set(sides) - set(SLICERS) or len(levels["odd"]) != cycles:
+        raise spice.SimulationError(f"run {name} reads {sides} over unequal levels")
+    # the transient keeps its length, which sets its first steps, and is stopped early instead
+    stop = FIRST_EDGE + (cycles + READ) * PERIOD
+    step = STEPS.get(values["process"], STEP)
+    scale = 1 / (1200 * values["res_scale"])
+    tests = {side: f"pwl({staircase([level * scale for level in levels[side]], first_edge(side))})"
+             if any(levels[side]) else "0" for side in SLICERS}
+    # every stop time is the end of a clock fall, where a time point falls anyway, because a stop
+    # time anywhere else adds a point, which turned a marginal decision at tt seed 2
+    end = max(clock_fall(side, cycles - 1) for side in sides)
+    pause = f"stop when time > {end:.8e}\n"
+    if until:
+        # once the previous decision is read as 0, the next rise of q is the first 1
+        slicer, index = until
+        moment = clock_fall(slicer, index - 1)
+        pause += f"stop when time > {moment:.8e} when v(q_{slicer}) > {0.9 * values['vdd']:.4f}\n"
+    text = deck(header, netlist, values, changes, calibrating, tests,
+                TRANSIENT.format(step=step, stop=f"{stop:.5e}", table=table, pause=pause))
     try:
-        spice.run(deck, folder, name)
+        spice.run(text, folder, name)
     except spice.SimulationError:
         # a step now and then stalls on a device discontinuity; such a run is repeated once at
         # 2.5 ps, and any other failure stands
         log = Path(folder) / f"{name}.log"
         if not log.exists() or "timestep too small" not in log.read_text().lower():
             raise
-        spice.run(deck.replace(f".tran {step} ", f".tran {RETRY_STEP} "), folder, name)
-    data = spice.read_table(Path(folder) / table, COLUMNS, final_time=stop)
-    found = {}
-    for side, clock in zip(SLICERS, ("clk", "clkb")):
-        decisions, times = mismatch.sample_decisions(data["time"], data[clock], data[f"q_{side}"], values["vdd"],
-                                                     READ * PERIOD, cycles)
-        inputs = np.mean([np.interp(times - lead, data["time"], data[f"in_{side}"]) for lead in LEADS], axis=0)
-        found[side] = (decisions, inputs)
-        if side == "even":
-            found["ctle"] = (decisions, np.mean([np.interp(times - lead, data["time"], data["ctle"])
-                                                 for lead in LEADS], axis=0))
-    return found
+        spice.run(text.replace(f".tran {step} ", f".tran {RETRY_STEP} "), folder, name)
+    data = spice.read_table(Path(folder) / table, COLUMNS, final_time=None if until else end)
+    early = data["time"][-1] < end * (1 - 1e-6)
+    if early and data[f"q_{until[0]}"][-1] < 0.85 * values["vdd"]:
+        raise spice.SimulationError(f"{table} ends at {data['time'][-1]:.4g} s, before {end:.4g} s, with no 1")
+    return {side: read_decisions(data, side, values["vdd"], cycles, early, early and side == until[0])
+            for side in sides}
 
 
-def run_phases(folder, name, header, netlist, values, phases, calibrating, waits=None, settle=SETTLE):
-    """simulate on a schedule, with the counted decisions and inputs of each phase per slicer."""
+def run_phases(folder, name, header, netlist, values, phases, calibrating, waits=None, settle=SETTLE,
+               sides=SLICERS, until=None):
+    """simulate on a schedule, with the counted decisions and inputs of each phase per slicer read.
+
+    until (slicer, position) stops the run as simulate does from that counted decision of the
+    first phase on, so the phases may come back short.
+    """
     levels, changes, spans = schedule(phases, waits, settle)
-    found = simulate(folder, name, header, netlist, values, levels, changes, calibrating)
-    return [{key: (found[key][0][span], found[key][1][span]) for key in found} for span in spans], \
-        {side: found[side][1] for side in SLICERS}, spans
+    if until:
+        until = (until[0], spans[0].start + until[1])
+    found = simulate(folder, name, header, netlist, values, levels, changes, calibrating, sides, until)
+    return [{side: (found[side][0][span], found[side][1][span]) for side in sides} for span in spans], \
+        {side: found[side][1] for side in sides}, spans
 
 
 def check_held(decisions, state, what):
@@ -298,22 +339,49 @@ def local_step(table, value):
 
 # characterisation at the corner without mismatch
 
-def dac_table(folder, header, netlist, values):
+def dac_sweep(folder, header, netlist, values):
+    """Operating points at every signed DAC value: the CTLE output and both summer outputs.
+
+    Calibration mode with the tap at code 0 and both trims at mid code. The slicers rest in
+    precharge with the clocks low, as they do where the transient bench reads its inputs.
+    """
+    settings = mismatch.dac_values()
+    table = Path(folder) / "dac_sweep.txt"
+    table.unlink(missing_ok=True)
+    steps = ["set appendwrite"]
+    for value in settings:
+        code = mismatch.dac_code(value)
+        steps += [f"alter v{PREFIXES['dac']}{bit} dc = {values['vdd'] if code >> bit & 1 else 0}" for bit in range(6)]
+        steps += ["op", f"wrdata {table.name} v(ctle_p)-v(ctle_n) v(even_p)-v(even_n) v(odd_p)-v(odd_n)"]
+    changes = {side: [(0.0, MIDDLE)] for side in SLICERS}
+    changes["dac"] = [(0.0, 0)]
+    text = deck(header, netlist, values, changes, True, {side: "0" for side in SLICERS},
+                ".control\n" + "\n".join(steps) + "\n.endc")
+    spice.run(text, folder, "dac_sweep")
+    if not table.exists():
+        raise spice.SimulationError(f"{table} is missing")
+    try:
+        data = np.loadtxt(table, ndmin=2)
+    except ValueError as error:
+        raise spice.SimulationError(f"{table} is garbled: {error}") from error
+    # wrdata writes each vector after a scale column
+    if data.shape != (len(settings), 6) or not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{table} has shape {data.shape}, expected {len(settings)} rows of 6")
+    return data[:, 1], data[:, 3], data[:, 5]
+
+
+def dac_shifts(ctle, even, odd):
     """Shift of every signed DAC value from value 0, referred to the slicer inputs as the logic's
     table is: the CTLE output's shift times the summers' gain about value 0 (mean of both
     summers, from values -1 and +1).
 
-    Calibration mode with the tap at code 0 and both trims at mid code, each value held for
-    TABLE_HOLD edges and read at the last. The nominal summers themselves saturate towards the
-    DAC's ends, while in use the DAC leaves them near balance.
+    The nominal summers themselves saturate towards the DAC's ends, while in use the DAC leaves
+    them near balance.
     """
     settings = mismatch.dac_values()
-    phases = [{"dac": value, "trims": {side: MIDDLE for side in SLICERS}, "levels": {side: [0.0] for side in SLICERS}}
-              for value in settings]
-    counted, _, _ = run_phases(folder, "dac_table", header, netlist, values, phases, calibrating=True,
-                               waits=TABLE_HOLD - 1)
-    summers = np.array([np.mean([phase[side][1][0] for side in SLICERS]) for phase in counted])
-    ctle = np.array([phase["ctle"][1][0] for phase in counted])
+    ctle, summers = np.asarray(ctle, dtype=float), 0.5 * (np.asarray(even, dtype=float) + np.asarray(odd, dtype=float))
+    if ctle.shape != (len(settings),) or summers.shape != ctle.shape:
+        raise spice.SimulationError(f"{ctle.size} DAC readings for {len(settings)} values")
     middle = settings.index(0)
     spread = ctle[middle + 1] - ctle[middle - 1]
     gain = (summers[middle + 1] - summers[middle - 1]) / spread if spread > 0 else float("nan")
@@ -362,7 +430,8 @@ def searches(folder, header, netlist, values, table):
         for setting, sides in groups:
             levels = dither(local_step(table, setting), last)
             phases = [{"dac": setting, "trims": trims, "levels": {side: levels for side in sides}}]
-            counted, _, _ = run_phases(folder, f"dac{len(runs)}", header, netlist, values, phases, calibrating=True)
+            counted, _, _ = run_phases(folder, f"dac{len(runs)}", header, netlist, values, phases, calibrating=True,
+                                       sides=sides)
             runs.append(setting)
             fractions.update({side: mismatch.vote_fraction(counted[0][side][0]) for side in sides})
         return [fractions[side] for side in SLICERS]
@@ -382,22 +451,25 @@ def flip(folder, name, header, netlist, values, slicer, setting, codes, centre, 
 
     Each code holds from the operating point, so no change needs a wait, and the other slicer's
     trim at 0 or the top code holds its decision and so the tap. The flip is taken against the
-    quiescent input read on the decision before the ramp's lead-in. Returns it in volts at the
-    input and in test levels, which place the next ramp.
+    quiescent input read on the decision before the ramp's lead-in. The run ends at the ramp's
+    first 1, since every later decision is a 1 as well. Returns the flip in volts at the input
+    and in test levels, which place the next ramp.
     """
     other = SLICERS[1 - SLICERS.index(slicer)]
     levels = ramp(centre, shape)
     phases = [{"dac": setting, "trims": codes, "levels": {slicer: [levels[0] - LEAD] + levels}}]
     # one decision more at the start, so the quiescent input is read with the tap set
     counted, inputs, spans = run_phases(folder, name, header, netlist, values, phases, calibrating=False,
-                                        settle=SETTLE + 1)
+                                        settle=SETTLE + 1, until=(slicer, 1))
     # the other slicer's decision before each counted one sets its tap
     check_held(counted[0][other][0], int(codes[other] == TOP), f"in {name}")
     decisions, seen = counted[0][slicer][0][1:], counted[0][slicer][1][1:]
     if counted[0][slicer][0][0] != 0:
         raise mismatch.RampError(f"{name} decided 1 {LEAD * 1e3:.0f} mV below its ramp", False)
-    # the levels go first, so a miss reports the ramp as it was placed
-    placed = mismatch.flip_level(levels, decisions)
+    # the levels go first, so a miss reports the ramp as it was placed, with the 1s the rest of
+    # the ramp would have given
+    rest = np.ones(len(levels) - len(decisions), dtype=int)
+    placed = mismatch.flip_level(levels, np.concatenate([decisions, rest]))
     volts = mismatch.flip_level(seen, decisions) - inputs[slicer][spans[0].start - 1]
     # the test current reaches the input with a little less than unit gain
     return volts, placed
@@ -472,7 +544,8 @@ def characterise(base, header, root, values):
     folder = Path(root) / "nominal"
     copies = {"dfe_summer": ["dfe_summer_even", "dfe_summer_odd"], "slicer": ["slicer_even", "slicer_odd"]}
     netlist = mismatch.split_instances(base, copies)
-    return {"table": dac_table(folder, header, netlist, values), "taps": nominal_tap(folder, header, netlist, values)}
+    table = dac_shifts(*dac_sweep(folder, header, netlist, values))
+    return {"table": table, "taps": nominal_tap(folder, header, netlist, values)}
 
 
 def report(results, table, figures=True):

@@ -356,10 +356,9 @@ class ModelCircuit:
     memory.
     """
 
-    def __init__(self, offsets, step=2.2e-3, tap=0.021, lsb=9.8e-3, bow=0.0, lag=3.5, gain=0.95, memory=0.0,
-                 limit=None):
+    def __init__(self, offsets, step=2.2e-3, tap=0.021, lsb=9.8e-3, bow=0.0, lag=3.5, gain=0.95, memory=0.0):
         self.offsets, self.step, self.tap, self.lag, self.gain = offsets, step, tap, lag, gain
-        self.memory, self.limit = memory, limit
+        self.memory = memory
         self.table = mismatch.dac_table(mismatch.dac_values(), shifts_of(lsb, bow))
         self.runs = []
 
@@ -370,22 +369,18 @@ class ModelCircuit:
         value = (code & 31) * (-1 if code & 32 else 1)
         return self.table[1][self.table[0].index(value)]
 
-    def __call__(self, folder, name, header, netlist, values, levels, changes, calibrating):
+    def __call__(self, folder, name, header, netlist, values, levels, changes, calibrating, sides=bench.SLICERS,
+                 until=None):
         self.runs.append((name, calibrating))
         cycles = len(levels["even"])
         assert len(levels["odd"]) == cycles
         last = {"even": 0, "odd": int(changes["odd"][0][1] == bench.TOP)}
-        found = {side: ([], []) for side in bench.SLICERS + ("ctle",)}
+        found = {side: ([], []) for side in bench.SLICERS}
         for index in range(cycles):
             for side, other in (("even", "odd"), ("odd", "even")):
                 moment = bench.first_edge(side) + index * bench.PERIOD
                 tap = 0.0 if calibrating else (self.tap if last[other] == 0 else -self.tap)
-                # the CTLE output behind a summer of gain 1.5, which saturates at limit when given
                 dac = self.shift(self.code_at(changes["dac"], moment))
-                if side == "even":
-                    found["ctle"][1].append(dac / 1.5)
-                if self.limit is not None:
-                    dac = self.limit * np.tanh(dac / self.limit)
                 value = dac + self.gain * levels[side][index] + tap
                 code = self.code_at(changes[side], moment)
                 threshold = self.offsets[side] - (code - 31.5) * self.step - self.memory * last[side]
@@ -393,8 +388,16 @@ class ModelCircuit:
                 found[side][0].append(decision)
                 found[side][1].append(value)
                 last[side] = decision
-        found["ctle"] = (found["even"][0], found["ctle"][1])
-        return {key: (np.array(value[0]), np.array(value[1])) for key, value in found.items()}
+        found = {key: (np.array(value[0]), np.array(value[1])) for key, value in found.items()}
+        if until:
+            # the run ends on the first 1 from index on, after the other slicer's decisions read by then
+            slicer, index = until
+            ones = np.flatnonzero(found[slicer][0][index:])
+            if ones.size:
+                end = index + ones[0]
+                counts = {slicer: end + 1, "odd" if slicer == "even" else "even": end + (slicer == "odd")}
+                found = {key: (found[key][0][:counts[key]], found[key][1][:counts[key]]) for key in bench.SLICERS}
+        return {side: found[side] for side in sides}
 
 
 def expected_codes(circuit):
@@ -460,6 +463,40 @@ def test_ramps_are_read_after_a_decision_0(monkeypatch):
         assert found["flips"][1] - found["flips"][0] == pytest.approx(2 * circuit.tap, abs=2.6e-4)
 
 
+def test_ramps_that_end_at_their_first_1_measure_the_same(monkeypatch):
+    results = []
+    for honour in (True, False):
+        circuit = ModelCircuit({"even": 0.0412, "odd": -0.0335}, memory=1.6e-3)
+
+        def simulate(*args):
+            # until is the last argument run_phases passes
+            return circuit(*args) if honour else circuit(*args[:9])
+
+        monkeypatch.setattr(bench, "simulate", simulate)
+        characterised = {"table": circuit.table, "taps": {"even": 0.021, "odd": 0.021}}
+        results.append(bench.trim_seed(6, seed_netlist(), None, "unused", {}, characterised)["slicers"])
+    for side in bench.SLICERS:
+        assert results[0][side] == results[1][side]
+
+
+@pytest.mark.parametrize("above, higher", [(1e-3, False), (-30e-3, True)])
+def test_a_ramp_that_starts_past_its_flip_is_a_miss(monkeypatch, above, higher):
+    # the flip lies between the lead and the first point, or above the whole ramp
+    circuit = ModelCircuit({"even": 0.0155, "odd": 0.0})
+    monkeypatch.setattr(bench, "simulate", circuit)
+    threshold = (0.0155 - (30 - 31.5) * circuit.step - circuit.tap) / circuit.gain
+    centre = threshold + 0.5 * (bench.FINE[0] - 1) * bench.FINE[1] + above
+    codes = {"even": 30, "odd": 0}
+    with pytest.raises(mismatch.RampError) as caught:
+        bench.flip("unused", "fine", None, None, {}, "even", 0, codes, centre, bench.FINE)
+    assert caught.value.higher is higher
+    # a ramp just below it finds it
+    volts, placed = bench.flip("unused", "fine", None, None, {}, "even", 0, codes, centre - 2e-3 - above,
+                               bench.FINE)
+    assert placed == pytest.approx(threshold, abs=0.13e-3)
+    assert volts == pytest.approx(circuit.gain * threshold, abs=0.13e-3)
+
+
 def test_dac_search_follows_the_signed_value(monkeypatch):
     # both nulls below zero: a search on the raw code would meet the sign bit first and end at
     # a positive value
@@ -490,36 +527,83 @@ def test_a_short_wait_would_be_caught(monkeypatch):
         bench.nominal_tap("unused", None, None, {})
 
 
-def test_characterisation_on_a_model(monkeypatch):
-    # the table reads each value on its last edge, so the model's DAC settles within it
+def test_nominal_tap_on_a_model(monkeypatch):
     circuit = ModelCircuit({"even": 0.0, "odd": 0.0}, lsb=9.1e-3, tap=0.0187, lag=1.5)
     monkeypatch.setattr(bench, "simulate", circuit)
-    values, shifts = bench.dac_table("unused", None, None, {})
-    assert shifts == pytest.approx(circuit.table[1], abs=1e-9)
     taps = bench.nominal_tap("unused", None, None, {})
     assert taps["even"] == pytest.approx(0.0187, abs=1e-9)
     assert taps["odd"] == pytest.approx(0.0187, abs=1e-9)
 
 
-def test_characterised_table_is_referred_past_a_saturating_summer(monkeypatch):
-    # a summer that saturates at 120 mV must not bend the table, which follows the CTLE output
-    # through the small-signal gain; a DAC whose CTLE output falls fails
-    circuit = ModelCircuit({"even": 0.0, "odd": 0.0}, lsb=9.1e-3, lag=1.5, limit=0.12)
-    monkeypatch.setattr(bench, "simulate", circuit)
-    values, shifts = bench.dac_table("unused", None, None, {})
-    gain = np.tanh(9.1e-3 / 0.12) * 0.12 / 9.1e-3
-    assert shifts[-1] == pytest.approx(circuit.table[1][-1] * gain, rel=1e-6)
-    assert shifts[-1] > 0.2 > circuit.limit
-    circuit.table = (circuit.table[0], -np.asarray(circuit.table[1]))
+def test_dac_shifts_follow_the_ctle_through_the_summer_gain():
+    # CTLE output 6.1 mV a value, summers of gain 1.5 that saturate at 120 mV; the table must
+    # follow the CTLE output through the small-signal gain, not bend with the summers
+    values = np.array(mismatch.dac_values())
+    ctle = 6.1e-3 * values + 0.8e-3
+    even = 0.12 * np.tanh(1.5 * ctle / 0.12) + 2e-3
+    odd = 0.12 * np.tanh(1.5 * ctle / 0.12) - 2e-3
+    table, shifts = bench.dac_shifts(ctle, even, odd)
+    gain = 0.12 * (np.tanh(1.5 * 6.9e-3 / 0.12) - np.tanh(1.5 * -5.3e-3 / 0.12)) / 12.2e-3
+    assert shifts[values.tolist().index(0)] == 0.0
+    assert shifts[-1] == pytest.approx(31 * 6.1e-3 * gain, rel=1e-9)
+    assert shifts[0] == pytest.approx(-31 * 6.1e-3 * gain, rel=1e-9)
+    assert shifts[-1] > 0.2 > 0.12
+    # the summers swapped or the DAC's sign reversed both fail
+    with pytest.raises(SimulationError, match="gain"):
+        bench.dac_shifts(ctle, -even, -odd)
     with pytest.raises(SimulationError, match="CTLE output"):
-        bench.dac_table("unused", None, None, {})
+        bench.dac_shifts(-ctle, even, odd)
+
+
+@pytest.mark.parametrize("change", ["short", "nan"])
+def test_bad_dac_readings_fail(change):
+    values = np.array(mismatch.dac_values())
+    ctle = 6.1e-3 * values
+    if change == "short":
+        ctle = ctle[1:]
+    else:
+        ctle[3] = np.nan
+    with pytest.raises(SimulationError):
+        bench.dac_shifts(ctle, 1.5 * ctle, 1.5 * ctle)
+
+
+def test_dac_sweep_reads_one_operating_point_a_value(monkeypatch, tmp_path):
+    written = {}
+
+    def run(deck, folder, name):
+        written["deck"] = deck
+        rows = [[1.0, 6.1e-3 * value, 0.4, 9e-3 * value, 0.4, 9.2e-3 * value] for value in mismatch.dac_values()]
+        np.savetxt(tmp_path / "dac_sweep.txt", rows)
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    ctle, even, odd = bench.dac_sweep(tmp_path, "header.spice", "", {"vdd": 0.7})
+    assert ctle[0] == pytest.approx(-31 * 6.1e-3) and even[-1] == pytest.approx(31 * 9e-3)
+    assert odd[-1] == pytest.approx(31 * 9.2e-3)
+    deck = written["deck"]
+    assert deck.count("\nop\n") == 63 and ".tran" not in deck
+    # value -1 is code 33, with the sign bit and bit 0 set
+    index = deck.index("alter vco0 dc = 0.7\nalter vco1 dc = 0\nalter vco2 dc = 0\nalter vco3 dc = 0\n"
+                       "alter vco4 dc = 0\nalter vco5 dc = 0.7\nop")
+    assert deck.index("alter vco0 dc = 0\nalter vco1 dc = 0\nalter vco2 dc = 0\nalter vco3 dc = 0\n"
+                      "alter vco4 dc = 0\nalter vco5 dc = 0\nop") > index
+
+
+@pytest.mark.parametrize("text", [None, "1 2 3\nnot numbers\n", "1 2 3 4 5 6\n"])
+def test_a_missing_or_garbled_dac_sweep_fails(monkeypatch, tmp_path, text):
+    def run(deck, folder, name):
+        if text is not None:
+            (tmp_path / "dac_sweep.txt").write_text(text)
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    with pytest.raises(SimulationError):
+        bench.dac_sweep(tmp_path, "header.spice", "", {"vdd": 0.7})
 
 
 def test_a_tap_that_is_not_held_fails_the_run(monkeypatch):
     circuit = ModelCircuit({"even": 0.03, "odd": -0.02})
 
-    def simulate(*args):
-        found = circuit(*args)
+    def simulate(*args, **options):
+        found = circuit(*args, **options)
         if not args[7]:
             found["odd"][0][-1] = 1 - found["odd"][0][-1]
         return found
@@ -640,6 +724,89 @@ def test_staircase_holds_each_level_at_its_decision(levels, start):
     assert np.interp(edges, points[:, 0], points[:, 1]) == pytest.approx(levels, abs=1e-4)
     # straight runs need no corner of their own
     assert len(points) <= 2 * len(levels)
+
+
+def fake_run(tmp_path, flip, end, vdd=0.7):
+    """Stands in for spice.run: a table of clocks, the even slicer deciding 1 from decision flip
+    on and the odd one 0, ending at end, with the even input at the decision index in mV."""
+    written = {}
+
+    def run(deck, folder, name):
+        written["deck"] = deck
+        time = np.arange(0.0, end, 1e-12)
+        phase = {side: (time - bench.first_edge(side)) / bench.PERIOD for side in bench.SLICERS}
+        clocks = {side: np.where((phase[side] % 1.0 < 0.5) & (phase[side] > -1e-9), vdd, 0.0) for side in phase}
+        index = np.floor(phase["even"] + 0.5)
+        q_even = np.where(phase["even"] - np.floor(phase["even"]) > 0.2, index, index - 1) >= flip
+        columns = [clocks["even"], clocks["odd"], q_even * vdd, 0 * time, 1e-3 * index, 0 * time]
+        rows = np.column_stack([value for column in columns for value in (time, column)])
+        np.savetxt(tmp_path / f"{name}.txt", rows)
+        return ""
+
+    return run, written
+
+
+def test_a_ramp_run_ends_at_its_first_1(monkeypatch, tmp_path):
+    # the even slicer decides 1 from decision 5 on, and the table ends 50 ps after that edge
+    end = bench.first_edge("even") + 5 * bench.PERIOD + 50e-12
+    run, written = fake_run(tmp_path, 5, end)
+    monkeypatch.setattr(bench.spice, "run", run)
+    levels = {"even": [0.0] * 9, "odd": [0.0] * 9}
+    changes = {"even": [(0.0, 30)], "odd": [(0.0, 0)], "dac": [(0.0, 0)]}
+    found = bench.simulate(tmp_path, "ramp", "header.spice", "", {"vdd": 0.7, "process": "tt", "res_scale": 1.0},
+                           levels, changes, False, until=("even", 3))
+    # the stop time is the corner of the even clock after decision 2 is read, before decision 3
+    moment = bench.first_edge("even") + 2.5 * bench.PERIOD - 5e-12
+    assert 2 + bench.READ < (moment - bench.first_edge("even")) / bench.PERIOD < 3
+    assert f"stop when time > {moment:.8e} when v(q_even) > 0.6300" in written["deck"]
+    assert f"vclk clk0 0 pulse(0 {{vdd}} {bench.FIRST_EDGE - 20e-12:.5e} 15p 15p {bench.PERIOD / 2 - 15e-12:.5e}" \
+        in written["deck"]
+    assert list(found["even"][0]) == [0, 0, 0, 0, 0, 1]
+    # inputs are read before each edge, where the fake input is the decision index in mV
+    assert found["even"][1] == pytest.approx(1e-3 * np.arange(6), abs=1e-9)
+    # the odd decision after the even 1 is not read yet
+    assert list(found["odd"][0]) == [0] * 5
+
+
+def test_a_run_that_ends_early_without_a_1_fails(monkeypatch, tmp_path):
+    end = bench.first_edge("even") + 5 * bench.PERIOD + 50e-12
+    run, _ = fake_run(tmp_path, 20, end)
+    monkeypatch.setattr(bench.spice, "run", run)
+    levels = {"even": [0.0] * 9, "odd": [0.0] * 9}
+    changes = {"even": [(0.0, 30)], "odd": [(0.0, 0)], "dac": [(0.0, 0)]}
+    values = {"vdd": 0.7, "process": "tt", "res_scale": 1.0}
+    with pytest.raises(SimulationError, match="ends at"):
+        bench.simulate(tmp_path, "ramp", "header.spice", "", values, levels, changes, False, until=("even", 3))
+    # and a run without until must reach its end
+    with pytest.raises(SimulationError):
+        bench.simulate(tmp_path, "ramp", "header.spice", "", values, levels, changes, False)
+
+
+def test_runs_stop_at_a_clock_corner_after_the_last_read(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        fake_run(tmp_path, 20, bench.first_edge("odd") + 2 * bench.PERIOD)[0](deck, folder, name)
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    levels = {"even": [0.0] * 2, "odd": [0.0] * 2}
+    changes = {"even": [(0.0, 30)], "odd": [(0.0, 30)], "dac": [(0.0, 0)]}
+    values = {"vdd": 0.7, "process": "tt", "res_scale": 1.0}
+    found = bench.simulate(tmp_path, "vote", "header.spice", "", values, levels, changes, True, sides=("even",))
+    assert set(found) == {"even"} and len(found["even"][0]) == 2
+    bench.simulate(tmp_path, "vote", "header.spice", "", values, levels, changes, True)
+    ends = [float(deck.split("stop when time > ")[1].split()[0]) for deck in decks]
+    # the end of the clock fall after decision 1, which the pulse source places itself
+    fall = {side: bench.first_edge(side) - 20e-12 + bench.PERIOD + 15e-12 + (bench.PERIOD / 2 - 15e-12) + 15e-12
+            for side in bench.SLICERS}
+    assert ends == pytest.approx([fall["even"], fall["odd"]], rel=1e-9)
+    # both past the read of decision 1 and before decision 2
+    assert bench.first_edge("even") + (1 + bench.READ) * bench.PERIOD < ends[0] < bench.first_edge("even") + 2 * bench.PERIOD
+    # the transient keeps the length it had without the stop
+    assert all(f".tran 5p {bench.FIRST_EDGE + 2.45 * bench.PERIOD:.5e}" in deck for deck in decks)
+    with pytest.raises(SimulationError):
+        bench.simulate(tmp_path, "vote", "header.spice", "", values, levels, changes, True, sides=("left",))
 
 
 def test_missing_or_garbled_simulation_output_fails(tmp_path):
