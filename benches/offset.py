@@ -259,7 +259,8 @@ def simulate(folder, name, header, netlist, values, levels, changes, calibrating
     and changes the codes as schedule gives them. Calibration runs have the tap at code 0. The
     run stops once the last decision of sides is read, or with until (slicer, index) as soon as
     that slicer decides 1 from decision index on. The decisions of that slicer then end with the
-    1, and those of the other with its last one read before it.
+    1, and those of the other with its last one read before it. A run that stops on a decision
+    read as 0 is repeated to its end.
     """
     table = f"{name}.txt"
     cycles = len(levels["even"])
@@ -274,29 +275,33 @@ def simulate(folder, name, header, netlist, values, levels, changes, calibrating
     # every stop time is the end of a clock fall, where a time point falls anyway, because a stop
     # time anywhere else adds a point, which turned a marginal decision at tt seed 2
     end = max(clock_fall(side, cycles - 1) for side in sides)
-    pause = f"stop when time > {end:.8e}\n"
+    pauses = [f"stop when time > {end:.8e}\n"]
     if until:
         # once the previous decision is read as 0, the next rise of q is the first 1
         slicer, index = until
         moment = clock_fall(slicer, index - 1)
-        pause += f"stop when time > {moment:.8e} when v(q_{slicer}) > {0.9 * values['vdd']:.4f}\n"
-    text = deck(header, netlist, values, changes, calibrating, tests,
-                TRANSIENT.format(step=step, stop=f"{stop:.5e}", table=table, pause=pause))
-    try:
-        spice.run(text, folder, name)
-    except spice.SimulationError:
-        # a step now and then stalls on a device discontinuity; such a run is repeated once at
-        # 2.5 ps, and any other failure stands
-        log = Path(folder) / f"{name}.log"
-        if not log.exists() or "timestep too small" not in log.read_text().lower():
-            raise
-        spice.run(text.replace(f".tran {step} ", f".tran {RETRY_STEP} "), folder, name)
-    data = spice.read_table(Path(folder) / table, COLUMNS, final_time=None if until else end)
-    early = data["time"][-1] < end * (1 - 1e-6)
-    if early and data[f"q_{until[0]}"][-1] < 0.85 * values["vdd"]:
-        raise spice.SimulationError(f"{table} ends at {data['time'][-1]:.4g} s, before {end:.4g} s, with no 1")
-    return {side: read_decisions(data, side, values["vdd"], cycles, early, early and side == until[0])
-            for side in sides}
+        pauses.append(pauses[0] + f"stop when time > {moment:.8e} when v(q_{slicer}) > {0.9 * values['vdd']:.4f}\n")
+    for pause in pauses[::-1]:
+        text = deck(header, netlist, values, changes, calibrating, tests,
+                    TRANSIENT.format(step=step, stop=f"{stop:.5e}", table=table, pause=pause))
+        try:
+            spice.run(text, folder, name)
+        except spice.SimulationError:
+            # a step now and then stalls on a device discontinuity; such a run is repeated once at
+            # 2.5 ps, and any other failure stands
+            log = Path(folder) / f"{name}.log"
+            if not log.exists() or "timestep too small" not in log.read_text().lower():
+                raise
+            spice.run(text.replace(f".tran {step} ", f".tran {RETRY_STEP} "), folder, name)
+        early = pause != pauses[0]
+        data = spice.read_table(Path(folder) / table, COLUMNS, final_time=None if early else end)
+        early = early and data["time"][-1] < end * (1 - 1e-6)
+        found = {side: read_decisions(data, side, values["vdd"], cycles, early, early and side == until[0])
+                 for side in sides}
+        # at ss a decision near the flip can resolve after its read, so q passes the stop level
+        # on a decision read as 0; such a run is repeated to its end
+        if not early or found[until[0]][0][-1] == 1:
+            return found
 
 
 def run_phases(folder, name, header, netlist, values, phases, calibrating, waits=None, settle=SETTLE,

@@ -768,6 +768,30 @@ def test_a_ramp_run_ends_at_its_first_1(monkeypatch, tmp_path):
     assert list(found["odd"][0]) == [0] * 5
 
 
+def test_a_run_stopped_by_a_late_decision_is_repeated(monkeypatch, tmp_path):
+    # the first run stops 95 ps after decision 5, whose q rose only after its read, as at ss
+    decks = []
+    late = bench.first_edge("even") + 5 * bench.PERIOD + 95e-12
+    full = bench.first_edge("odd") + 8.5 * bench.PERIOD
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        fake_run(tmp_path, 6, late if len(decks) == 1 else full)[0](deck, folder, name)
+        if len(decks) == 1:
+            path = tmp_path / f"{name}.txt"
+            rows = np.loadtxt(path)
+            rows[-5:, 5] = 0.7
+            np.savetxt(path, rows)
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    levels = {"even": [0.0] * 9, "odd": [0.0] * 9}
+    changes = {"even": [(0.0, 30)], "odd": [(0.0, 0)], "dac": [(0.0, 0)]}
+    found = bench.simulate(tmp_path, "ramp", "header.spice", "", {"vdd": 0.7, "process": "tt", "res_scale": 1.0},
+                           levels, changes, False, until=("even", 3))
+    assert len(decks) == 2 and "when v(q_even)" in decks[0] and "when v(q_even)" not in decks[1]
+    assert list(found["even"][0]) == [0] * 6 + [1] * 3
+
+
 def test_a_run_that_ends_early_without_a_1_fails(monkeypatch, tmp_path):
     end = bench.first_edge("even") + 5 * bench.PERIOD + 50e-12
     run, _ = fake_run(tmp_path, 20, end)
