@@ -298,8 +298,8 @@ def simulate(folder, name, header, netlist, values, levels, changes, calibrating
         early = early and data["time"][-1] < end * (1 - 1e-6)
         found = {side: read_decisions(data, side, values["vdd"], cycles, early, early and side == until[0])
                  for side in sides}
-        # at ss a decision near the flip can resolve after its read, so q passes the stop level
-        # on a decision read as 0; such a run is repeated to its end
+        # a run that stopped on a decision read as 0 is repeated to its end, because at ss a
+        # decision near the flip can resolve after its read and still pass the stop level
         if not early or found[until[0]][0][-1] == 1:
             return found
 
