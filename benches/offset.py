@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sharpread import mismatch, spice
+from sharpread import clock, mismatch, spice
 
 SEEDS = range(1, int(os.environ.get("OFFSET_SEEDS", "20")) + 1)
 PERIOD = 166.67e-12
@@ -240,9 +240,9 @@ def read_decisions(data, side, vdd, cycles, early=False, last=False):
     come at least 0.3 periods after the last edge. An early table may end before cycles edges,
     and keeps only the decisions read before its end or, with last, also the final edge in it.
     """
-    clock = "clk" if side == "even" else "clkb"
+    pin = "clk" if side == "even" else "clkb"
     time = data["time"]
-    times = mismatch.edges(time, data[clock], vdd / 2)[:cycles]
+    times = clock.edges(time, data[pin], vdd / 2)[:cycles]
     if early:
         times = times[(times < time[-1]) if last else (times + READ * PERIOD <= time[-1])]
     elif times.size < cycles or times[-1] + 0.3 * PERIOD > time[-1]:
