@@ -9,21 +9,22 @@ module lane_deserializer (
     logic       second;
     logic [7:0] early;
 
-    // data[0] is the earliest bit and word[0] the earliest of the pair
     always_ff @(posedge clk_div or negedge reset_n) begin
         if (!reset_n) begin
             second <= 1'b0;
-            early <= '0;
-            word <= '0;
             word_strobe <= 1'b0;
         end else begin
             second <= !second;
             word_strobe <= second;
-            if (second)
-                word <= {data, early};
-            else
-                early <= data;
         end
+    end
+
+    // data[0] is the earliest bit and word[0] the earliest of the pair
+    always_ff @(posedge clk_div) begin
+        if (second)
+            word <= {data, early};
+        else
+            early <= data;
     end
 
 endmodule

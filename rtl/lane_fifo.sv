@@ -10,7 +10,10 @@ module lane_fifo (
     output logic        read_valid
 );
 
-    localparam logic [2:0] START_FILL = 3'd2;
+    // reading starts at the first entry seen, and the two synchroniser stages put two more words
+    // between the pointers, so the reader sees three entries full. An entry is then rewritten a
+    // whole word period less any drift of clk_div after it is read.
+    localparam logic [2:0] START_FILL = 3'd1;
 
     logic [15:0] entries [0:3];
     logic [2:0]  write_pointer;
@@ -21,15 +24,17 @@ module lane_fifo (
     logic [2:0]  fill;
     logic        started;
 
-    // write side on the lane clock
+    // entries
+    always_ff @(posedge clk_div)
+        if (write_strobe)
+            entries[write_pointer[1:0]] <= write_word;
+
+    // write pointer on the lane clock
     always_ff @(posedge clk_div or negedge write_reset_n) begin
         if (!write_reset_n) begin
-            for (int index = 0; index < 4; index++)
-                entries[index] <= '0;
             write_pointer <= '0;
             write_gray <= '0;
         end else if (write_strobe) begin
-            entries[write_pointer[1:0]] <= write_word;
             write_pointer <= write_pointer + 3'd1;
             write_gray <= (write_pointer + 3'd1) ^ ((write_pointer + 3'd1) >> 1);
         end
@@ -48,25 +53,22 @@ module lane_fifo (
                            write_gray_synced[2] ^ write_gray_synced[1] ^ write_gray_synced[0]};
     assign fill = write_synced - read_pointer;
 
-    // reading starts once two entries are seen, so the pointers stay two words apart and the
-    // lane's latency is fixed from then on whatever the phase of its clock
     always_ff @(posedge clk or negedge read_reset_n) begin
         if (!read_reset_n) begin
             read_pointer <= '0;
             started <= 1'b0;
-            read_word <= '0;
             read_valid <= 1'b0;
         end else begin
             if (fill >= START_FILL)
                 started <= 1'b1;
-            if ((started || fill >= START_FILL) && fill != 3'd0) begin
-                read_word <= entries[read_pointer[1:0]];
+            read_valid <= (started || fill >= START_FILL) && fill != 3'd0;
+            if ((started || fill >= START_FILL) && fill != 3'd0)
                 read_pointer <= read_pointer + 3'd1;
-                read_valid <= 1'b1;
-            end else begin
-                read_valid <= 1'b0;
-            end
         end
     end
+
+    always_ff @(posedge clk)
+        if ((started || fill >= START_FILL) && fill != 3'd0)
+            read_word <= entries[read_pointer[1:0]];
 
 endmodule

@@ -1,8 +1,11 @@
-module prbs7_checker (
+module prbs7_checker #(
+    parameter bit COUNT = 1'b0
+) (
     input  logic        clk,
     input  logic        reset_n,
     input  logic [15:0] word,
     input  logic        valid,
+    output logic        error,
     output logic [5:0]  errors,
     output logic        errors_valid
 );
@@ -38,17 +41,25 @@ module prbs7_checker (
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            history <= '0;
-            errors <= '0;
+        if (!reset_n)
             errors_valid <= 1'b0;
-        end else begin
+        else
             errors_valid <= valid;
-            if (valid) begin
-                history <= word[15:9];
-                errors <= {1'b0, count_ones(mismatches)} + {1'b0, count_ones(zero_runs)};
-            end
+    end
+
+    always_ff @(posedge clk) begin
+        if (valid) begin
+            history <= word[15:9];
+            error <= |{mismatches, zero_runs};
         end
+    end
+
+    if (COUNT) begin : counted
+        always_ff @(posedge clk)
+            if (valid)
+                errors <= {1'b0, count_ones(mismatches)} + {1'b0, count_ones(zero_runs)};
+    end else begin : uncounted
+        assign errors = '0;
     end
 
 endmodule

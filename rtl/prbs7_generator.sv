@@ -16,17 +16,16 @@ module prbs7_generator (
             stream[bit_index] = stream[bit_index-6] ^ stream[bit_index-7];
     end
 
+    assign word = stream[22:7];
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             history <= 7'h7f;
-            word <= '0;
             valid <= 1'b0;
         end else begin
             valid <= enable;
-            if (enable) begin
+            if (enable)
                 history <= stream[22:16];
-                word <= stream[22:7];
-            end
         end
     end
 

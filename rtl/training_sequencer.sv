@@ -1,9 +1,12 @@
 module training_sequencer #(
-    parameter int SETTLE_CYCLES  = 16,
-    parameter int CAL_WORDS      = 8,
-    parameter int READ_WORDS     = 16,
-    parameter int VERTICAL_WORDS = 16,
-    parameter int ALIGN_WORDS    = 8
+    parameter int SETTLE_CYCLES    = 16,
+    parameter int CAL_WORDS        = 8,
+    parameter int READ_WORDS       = 16,
+    parameter int VERTICAL_WORDS   = 16,
+    parameter int ALIGN_WORDS      = 8,
+    parameter int DELAY_DEPTH      = 3,
+    parameter int DLL_RESET_CYCLES = 16,
+    parameter int DLL_RESTARTS     = 3
 ) (
     input  logic         clk,
     input  logic         reset_n,
@@ -12,17 +15,32 @@ module training_sequencer #(
     input  logic [3:0]   skip,
     input  logic [15:0]  timeout,
 
+    input  logic         locked,
+    output logic         reset_dll,
+
     input  logic [127:0] words,
     input  logic [7:0]   words_valid,
-    input  logic [47:0]  errors,
+    input  logic [7:0]   errors,
     input  logic [7:0]   errors_valid,
 
+    input  logic [39:0]  pi_register,
     input  logic [47:0]  trim_even_register,
     input  logic [47:0]  trim_odd_register,
     input  logic [47:0]  ctle_offset_register,
-    input  logic [39:0]  pi_register,
     input  logic [31:0]  slip_register,
-    input  logic [23:0]  delay_register,
+
+    output logic [7:0]   pi_write,
+    output logic [4:0]   pi_value,
+    output logic [7:0]   trim_even_write,
+    output logic [5:0]   trim_even_value,
+    output logic [7:0]   trim_odd_write,
+    output logic [5:0]   trim_odd_value,
+    output logic [7:0]   ctle_offset_write,
+    output logic [5:0]   ctle_offset_value,
+    output logic [7:0]   slip_write,
+    output logic [3:0]   slip_value,
+    output logic [7:0]   delay_write,
+    output logic [$clog2(DELAY_DEPTH+1)-1:0] delay_value,
 
     output logic         busy,
     output logic         done,
@@ -31,26 +49,22 @@ module training_sequencer #(
     output logic [2:0]   step,
     output logic [15:0]  failed_slicers,
     output logic [7:0]   failed_lanes,
+    output logic         dll_locked,
+    output logic         dll_timed_out,
+    output logic         dll_failed,
+    output logic         dll_lost,
 
     output logic         cal_en,
     output logic         pattern_select,
-    output logic         drive_thresholds,
-    output logic         drive_pi,
-    output logic         drive_slip,
-    output logic [47:0]  trim_even,
-    output logic [47:0]  trim_odd,
-    output logic [47:0]  ctle_offset,
     output logic [39:0]  pi_code,
-    output logic [31:0]  word_slip,
-    output logic [23:0]  word_delay,
-    output logic         commit_thresholds,
-    output logic         commit_pi,
-    output logic         commit_slip
+    output logic [47:0]  ctle_offset,
+    output logic [31:0]  word_slip
 );
 
     `include "ctle_offset_table.svh"
 
     localparam int LANES = 8;
+    localparam int DELAY_BITS = $clog2(DELAY_DEPTH + 1);
 
     localparam logic [2:0] STEP_IDLE   = 3'd0;
     localparam logic [2:0] STEP_OFFSET = 3'd1;
@@ -58,27 +72,33 @@ module training_sequencer #(
     localparam logic [2:0] STEP_READ   = 3'd3;
     localparam logic [2:0] STEP_FINE   = 3'd4;
     localparam logic [2:0] STEP_WORD   = 3'd5;
+    localparam logic [2:0] STEP_DLL    = 3'd6;
 
-    localparam logic [2:0] PHASE_APPLY    = 3'd0;
+    localparam logic [2:0] PHASE_START    = 3'd0;
     localparam logic [2:0] PHASE_SETTLE   = 3'd1;
     localparam logic [2:0] PHASE_MEASURE  = 3'd2;
     localparam logic [2:0] PHASE_EVALUATE = 3'd3;
     localparam logic [2:0] PHASE_SCAN     = 3'd4;
     localparam logic [2:0] PHASE_FINISH   = 3'd5;
     localparam logic [2:0] PHASE_VOLTS    = 3'd6;
+    localparam logic [2:0] PHASE_LOCK     = 3'd7;
 
     localparam logic [5:0] TRIM_TOP = 6'd63;
     localparam logic [5:0] TRIM_MID = 6'd32;
     // the DAC is searched by index, value + 31, so that index order is value order
     localparam logic [5:0] DAC_ZERO = 6'd31;
     localparam logic [5:0] DAC_TOP  = 6'd62;
+    localparam logic [5:0] FIRST_TRIAL = 6'd32;
+
+    // a calibration trial takes 8 decisions a word from each slicer
+    localparam logic [7:0] HALF_VOTES = 8'(4 * CAL_WORDS);
+    localparam logic [7:0] ALL_VOTES  = 8'(8 * CAL_WORDS);
 
     // 254 bits, two whole PRBS7 periods, hold exactly 128 ones
-    localparam logic [4:0] STREAM_WORDS = 5'd16;
+    localparam logic [7:0] STREAM_WORDS = 8'd16;
     localparam logic [7:0] STREAM_ONES  = 8'd128;
 
-    localparam logic [6:0] TABLE_SIZE = 7'd63;
-    localparam logic [6:0] VOLTS_LAST = 7'd126;
+    localparam logic [3:0] VOLTS_LAST = 4'd9;
 
     function automatic logic [15:0] pattern_word(input logic [2:0] index);
         case (index)
@@ -93,6 +113,17 @@ module training_sequencer #(
         endcase
     endfunction
 
+    // bits 1, 4 and 7 tell the eight pattern words apart, so a lane's first word needs one compare
+    function automatic logic [2:0] pattern_guess(input logic [15:0] word);
+        pattern_guess = '0;
+        for (int entry = 0; entry < 8; entry++) begin
+            logic [15:0] candidate;
+            candidate = pattern_word(entry[2:0]);
+            if (word[1] == candidate[1] && word[4] == candidate[4] && word[7] == candidate[7])
+                pattern_guess = entry[2:0];
+        end
+    endfunction
+
     function automatic logic [3:0] count_ones(input logic [7:0] value);
         count_ones = '0;
         for (int bit_index = 0; bit_index < 8; bit_index++)
@@ -104,13 +135,6 @@ module training_sequencer #(
                                                input logic odd);
         for (int pair = 0; pair < 8; pair++)
             slicer_bits[pair] = slip_odd ^ odd ? word[2*pair + 1] : word[2*pair];
-    endfunction
-
-    function automatic logic [7:0] distance_to_half(input logic [6:0] ones, input logic [6:0] decisions);
-        logic [7:0] doubled;
-        doubled = {ones, 1'b0};
-        distance_to_half = doubled >= {1'b0, decisions} ? doubled - {1'b0, decisions}
-                                                       : {1'b0, decisions} - doubled;
     endfunction
 
     // both vertical centrings share one skip bit
@@ -131,17 +155,25 @@ module training_sequencer #(
         code_of = index < DAC_ZERO ? {1'b1, 5'(DAC_ZERO - index)} : {1'b0, 5'(index - DAC_ZERO)};
     endfunction
 
-    // binary steps on trials 0 to 5, then the result c and c + 1 for the nearer of the two to half
-    function automatic logic [5:0] search_code(input logic [5:0] sar, input logic [5:0] trial,
-                                               input logic [5:0] top);
+    function automatic logic [5:0] trial_bit(input logic [5:0] trial);
+        trial_bit = trial < 6'd6 ? 6'd32 >> trial : 6'd0;
+    endfunction
+
+    // a successive-approximation search held in the code it drives: trials 0 to 5 keep their bit when
+    // the slicer reads low, trial 6 repeats the result c and trial 7 tries c + 1. Votes are not cleared
+    // between trials 6 and 7, so their sum below all the votes of one trial means c + 1 is nearer half.
+    function automatic logic [5:0] searched(input logic [5:0] code, input logic low, input logic [7:0] sum,
+                                            input logic [5:0] trial, input logic [5:0] top);
+        logic [5:0] kept;
         logic [5:0] raised;
-        raised = sar | (6'd32 >> trial);
+        kept = low ? code : code & ~trial_bit(trial);
+        raised = kept | trial_bit(trial + 6'd1);
         if (trial < 6'd6)
-            search_code = raised > top ? top : raised;
-        else if (trial == 6'd6 || sar >= top)
-            search_code = sar;
+            searched = raised > top ? top : raised;
+        else if (trial == 6'd6)
+            searched = code < top ? code + 6'd1 : code;
         else
-            search_code = sar + 6'd1;
+            searched = sum < ALL_VOTES ? code : code - 6'd1;
     endfunction
 
     // sequencing
@@ -151,89 +183,73 @@ module training_sequencer #(
     logic [5:0]  trial;
     logic [1:0]  stage;
     logic [1:0]  pi_step;
-    logic [6:0]  scan_index;
+    logic [2:0]  lane;
+    logic [3:0]  substep;
+    logic [5:0]  scan_index;
     logic [2:0]  cycle_phase;
+    logic [1:0]  restarts;
+    logic        locked_before;
+    logic        drive_search;
+    logic        drive_coarse;
+    logic        drive_read;
+    logic        drive_slip;
 
-    // per-lane measurement
-    logic [6:0]  ones_even [0:LANES-1];
-    logic [6:0]  ones_odd [0:LANES-1];
-    logic [6:0]  decisions [0:LANES-1];
-    logic [7:0]  stream_ones [0:LANES-1];
-    logic [4:0]  stream_words [0:LANES-1];
-    logic [15:0] error_sum [0:LANES-1];
-    logic [5:0]  words_seen [0:LANES-1];
+    // per-lane measurement, none of it reset because every step clears it before use
+    logic [7:0]       ones_even [0:LANES-1];
+    logic [7:0]       ones_odd [0:LANES-1];
+    logic [LANES-1:0] gap;
+    logic [LANES-1:0] errored;
+    logic [LANES-1:0] broken;
+    logic [2:0]       trial_phase [0:LANES-1];
+    logic [2:0]       expected_index [0:LANES-1];
 
-    // two searches a lane, even or down in the low half, odd or up in the high half
-    logic [11:0] sar [0:LANES-1];
-    logic [11:0] trial_code [0:LANES-1];
-    logic [13:0] ones_at_code [0:LANES-1];
-    logic [6:0]  decisions_at_code [0:LANES-1];
-    logic [1:0]  saw_low [0:LANES-1];
-    logic [1:0]  saw_high [0:LANES-1];
+    // per-lane search state
+    logic [1:0]       saw_low [0:LANES-1];
+    logic [1:0]       saw_high [0:LANES-1];
+    logic [5:0]       search [0:LANES-1];
+    logic [5:0]       low_edge [0:LANES-1];
+    logic [13:0]      best_width [0:LANES-1];
+    logic [15:0]      open_codes [0:LANES-1];
+    logic [LANES-1:0] found;
+    logic [2:0]       word_phase [0:LANES-1];
 
-    // DAC codes to volts and back
-    logic [5:0]         null_even [0:LANES-1];
-    logic [5:0]         null_odd [0:LANES-1];
-    logic signed [15:0] volts_low [0:LANES-1];
-    logic signed [15:0] volts_high [0:LANES-1];
-    logic [17:0]        best_distance [0:LANES-1];
-    logic [5:0]         nearest [0:LANES-1];
-    logic signed [15:0] table_entry;
-    logic [5:0]         table_index;
-
-    // vertical centring
-    logic [5:0]         base_dac [0:LANES-1];
-    logic signed [16:0] best_width [0:LANES-1];
-    logic [5:0]         best_middle [0:LANES-1];
-
-    // read centring
-    logic [31:0] open_codes [0:LANES-1];
-    logic [5:0]  run_length [0:LANES-1];
-    logic [5:0]  best_length [0:LANES-1];
-    logic [5:0]  best_end [0:LANES-1];
-
-    // word alignment
-    logic        found [0:LANES-1];
-    logic [3:0]  found_slip [0:LANES-1];
-    logic [2:0]  word_phase [0:LANES-1];
-    logic [2:0]  trial_phase [0:LANES-1];
-    logic [2:0]  expected_index [0:LANES-1];
-    logic [4:0]  matched [0:LANES-1];
-    logic        broken [0:LANES-1];
-
-    // outputs held per lane
-    logic [5:0]  out_trim_even [0:LANES-1];
-    logic [5:0]  out_trim_odd [0:LANES-1];
-    logic [5:0]  out_dac [0:LANES-1];
-    logic [4:0]  out_pi [0:LANES-1];
-    logic [3:0]  out_slip [0:LANES-1];
-    logic [2:0]  out_delay [0:LANES-1];
+    // the evaluation datapath, shared by the lanes in turn
+    logic signed [16:0] volts_low;
+    logic signed [16:0] volts_high;
+    logic signed [17:0] distance;
+    logic [5:0]         nearest;
+    logic [4:0]         run_length;
+    logic [4:0]         best_length;
+    logic [3:0]         best_end;
+    logic [2:0]         target_phase;
+    logic [3:0]         best_worst;
 
     logic [2:0]  next_step;
     logic [5:0]  last_trial;
     logic [7:0]  measure_words;
     logic        step_expired;
-    logic [2:0]  target_phase;
+    logic        lock_lost;
+    logic        vertical;
     logic [2:0]  candidate;
     logic [2:0]  candidate_worst;
-    logic [3:0]  best_worst;
 
+    // lane codes as the lanes receive them
     always_comb begin
-        for (int lane = 0; lane < LANES; lane++) begin
-            trim_even[6*lane +: 6] = out_trim_even[lane];
-            trim_odd[6*lane +: 6] = out_trim_odd[lane];
-            ctle_offset[6*lane +: 6] = code_of(out_dac[lane]);
-            pi_code[5*lane +: 5] = out_pi[lane];
-            word_slip[4*lane +: 4] = out_slip[lane];
-            word_delay[3*lane +: 3] = out_delay[lane];
+        for (int index = 0; index < LANES; index++) begin
+            pi_code[5*index +: 5] = drive_read ? trial[4:0]
+                                  : pi_register[5*index +: 5] + (drive_coarse ? {1'b0, pi_step, 2'b00} : 5'd0);
+            ctle_offset[6*index +: 6] = drive_search ? code_of(search[index]) : ctle_offset_register[6*index +: 6];
+            word_slip[4*index +: 4] = drive_slip && !found[index] ? trial[3:0] : slip_register[4*index +: 4];
         end
     end
 
-    // next step after the current one, skipping those asked to be skipped
+    // next step after the current one, skipping those asked to be skipped; the DLL comes first
     always_comb begin
+        logic [2:0] current;
+        current = step == STEP_DLL ? STEP_IDLE : step;
         next_step = STEP_IDLE;
         for (int following = 5; following >= 1; following--)
-            if (following > step && !skip[skip_bit(3'(following))])
+            if (3'(following) > current && !skip[skip_bit(3'(following))])
                 next_step = 3'(following);
     end
 
@@ -247,21 +263,25 @@ module training_sequencer #(
         endcase
     end
 
+    assign vertical = step == STEP_COARSE || step == STEP_FINE;
     assign step_expired = step != STEP_IDLE && step_cycles >= timeout;
+    assign lock_lost = step != STEP_IDLE && step != STEP_DLL && !dll_locked;
 
-    assign candidate = scan_index[2:0];
-
-    // one table read a cycle serves every lane, codes to volts on the first pass and back on the second
-    assign table_index = scan_index < TABLE_SIZE ? scan_index[5:0] : 6'(scan_index - TABLE_SIZE);
-    assign table_entry = ctle_offset_shift(table_index);
+    bit_sync lock_sync (
+        .clk(clk),
+        .reset_n(reset_n),
+        .async_in(locked),
+        .synced(dll_locked)
+    );
 
     // largest delay that the scanned target asks of a lane, as a balanced maximum
+    assign candidate = scan_index[2:0];
     always_comb begin
         logic [2:0] needed [0:LANES-1];
         logic [2:0] pairs [0:3];
         logic [2:0] quads [0:1];
-        for (int lane = 0; lane < LANES; lane++)
-            needed[lane] = found[lane] ? word_phase[lane] - candidate : 3'd0;
+        for (int index = 0; index < LANES; index++)
+            needed[index] = found[index] ? word_phase[index] - candidate : 3'd0;
         for (int index = 0; index < 4; index++)
             pairs[index] = needed[2*index] > needed[2*index+1] ? needed[2*index] : needed[2*index+1];
         for (int index = 0; index < 2; index++)
@@ -269,81 +289,220 @@ module training_sequencer #(
         candidate_worst = quads[0] > quads[1] ? quads[0] : quads[1];
     end
 
+    // evaluation of the lane in turn
+    logic        lane_gap;
+    logic [7:0]  lane_even;
+    logic [7:0]  lane_odd;
+    logic        high_even;
+    logic        high_odd;
+    logic        stuck_even;
+    logic        stuck_odd;
+    logic [5:0]  searched_even;
+    logic [5:0]  searched_odd;
+    logic [5:0]  searched_dac;
+    logic        holds;
+    logic [5:0]  held;
+    logic [5:0]  vertical_next;
+
+    always_comb begin
+        logic clean;
+        logic below;
+        logic above;
+        lane_gap = gap[lane];
+        lane_even = ones_even[lane];
+        lane_odd = ones_odd[lane];
+        high_even = !lane_gap && lane_even >= HALF_VOTES;
+        high_odd = !lane_gap && lane_odd >= HALF_VOTES;
+        stuck_even = !(saw_low[lane][0] && saw_high[lane][0]);
+        stuck_odd = !(saw_low[lane][1] && saw_high[lane][1]);
+        searched_even = searched(trim_even_register[6*lane +: 6], !lane_gap && !high_even, lane_even, trial, TRIM_TOP);
+        searched_odd = searched(trim_odd_register[6*lane +: 6], !lane_gap && !high_odd, lane_odd, trial, TRIM_TOP);
+        searched_dac = stage[0] ? searched(search[lane], !lane_gap && !high_odd, lane_odd, trial, DAC_TOP)
+                                : searched(search[lane], !lane_gap && !high_even, lane_even, trial, DAC_TOP);
+
+        // the direction of the errors comes from the ones in two whole PRBS7 periods, so that both
+        // vertical searches stay monotonic from a DAC value outside the eye
+        clean = !errored[lane] && !lane_gap;
+        below = !clean && (lane_gap || lane_even <= STREAM_ONES);
+        above = !clean && (lane_gap || lane_even >= STREAM_ONES);
+        holds = stage[0] ? !above : below;
+        held = holds ? search[lane] : search[lane] & ~trial_bit(trial);
+        vertical_next = (held | trial_bit(trial + 6'd1)) > DAC_TOP ? DAC_TOP : held | trial_bit(trial + 6'd1);
+    end
+
+    // codes to volts and back, one table read a cycle
+    logic [5:0]         volts_low_index;
+    logic [5:0]         volts_high_index;
+    logic               volts_empty;
+    logic [5:0]         table_index;
+    logic signed [15:0] table_entry;
+    logic signed [17:0] twice_entry;
+    logic signed [17:0] volts_target;
+    logic [5:0]         probe;
+    logic [5:0]         volts_result;
+    logic signed [16:0] volts_width;
+
+    always_comb begin
+        logic [6:0] low_end;
+        low_end = {1'b0, low_edge[lane]} + 7'd1;
+        volts_low_index = step == STEP_OFFSET ? index_of(ctle_offset_register[6*lane +: 6]) : low_end[5:0];
+        volts_high_index = search[lane];
+        volts_empty = step != STEP_OFFSET && low_end > {1'b0, search[lane]};
+        probe = nearest | (6'd32 >> (substep - 4'd2));
+        case (substep)
+            4'd0: table_index = volts_low_index;
+            4'd1: table_index = volts_high_index;
+            4'd8: table_index = nearest;
+            4'd9: table_index = nearest + 6'd1;
+            default: table_index = probe;
+        endcase
+        table_entry = ctle_offset_shift(table_index);
+        twice_entry = {table_entry[15], table_entry, 1'b0};
+        volts_target = 18'(volts_low) + 18'(volts_high);
+        volts_width = volts_high - volts_low;
+        // the nearer of the largest index at or below the middle and the next one, the lower on a tie
+        if (nearest < DAC_TOP && twice_entry - volts_target < (distance < 0 ? -distance : distance))
+            volts_result = nearest + 6'd1;
+        else
+            volts_result = nearest;
+    end
+
+    // the widest circular run of open codes, and each lane's word delay
+    logic [4:0] scan_length;
+    logic [4:0] scan_longest;
+    logic [3:0] scan_end;
+    logic [2:0] delay_needed;
+
+    always_comb begin
+        scan_length = open_codes[lane][scan_index[3:0]] ? (run_length == 5'd16 ? 5'd16 : run_length + 5'd1) : 5'd0;
+        scan_longest = scan_length > best_length ? scan_length : best_length;
+        scan_end = scan_length > best_length ? scan_index[3:0] : best_end;
+        delay_needed = word_phase[scan_index[2:0]] - target_phase;
+    end
+
+    // writes to the lane code registers
+    always_comb begin
+        pi_write = '0;
+        pi_value = '0;
+        trim_even_write = '0;
+        trim_even_value = TRIM_MID;
+        trim_odd_write = '0;
+        trim_odd_value = TRIM_MID;
+        ctle_offset_write = '0;
+        ctle_offset_value = '0;
+        slip_write = '0;
+        slip_value = trial[3:0];
+        delay_write = '0;
+        delay_value = '0;
+
+        if (step != STEP_IDLE && !lock_lost) begin
+            if (step_expired) begin
+                // a calibration that runs out of time leaves the trims at mid code and the DAC at zero
+                if (step == STEP_OFFSET) begin
+                    trim_even_write = '1;
+                    trim_odd_write = '1;
+                    ctle_offset_write = '1;
+                end
+            end else begin
+                case (phase)
+                    PHASE_START:
+                        if (step == STEP_OFFSET) begin
+                            trim_even_write = '1;
+                            trim_odd_write = '1;
+                        end
+
+                    PHASE_EVALUATE:
+                        case (step)
+                            STEP_OFFSET:
+                                if (stage == 2'd2) begin
+                                    trim_even_write[lane] = 1'b1;
+                                    trim_even_value = searched_even;
+                                    trim_odd_write[lane] = 1'b1;
+                                    trim_odd_value = searched_odd;
+                                end else if (stage == 2'd0 && trial == 6'd7) begin
+                                    ctle_offset_write[lane] = 1'b1;
+                                    ctle_offset_value = code_of(searched_dac);
+                                end
+                            STEP_WORD:
+                                for (int index = 0; index < LANES; index++)
+                                    slip_write[index] = !found[index] && !broken[index] && !gap[index];
+                            default: ;
+                        endcase
+
+                    PHASE_VOLTS:
+                        if (substep == VOLTS_LAST) begin
+                            ctle_offset_value = code_of(volts_result);
+                            case (step)
+                                STEP_OFFSET: ctle_offset_write[lane] = 1'b1;
+                                STEP_COARSE: ctle_offset_write[lane] = !volts_empty
+                                                                      && {volts_width[13:0] + 14'd1} > best_width[lane];
+                                default:     ctle_offset_write[lane] = !volts_empty;
+                            endcase
+                        end
+
+                    PHASE_SCAN:
+                        if (step == STEP_READ) begin
+                            pi_value = {1'b0, scan_end - ((scan_longest[3:0] - 4'd1) >> 1)};
+                            pi_write[lane] = scan_index == 6'd31 && scan_longest != 5'd0;
+                        end else if (scan_index[3]) begin
+                            delay_value = DELAY_BITS'(delay_needed);
+                            delay_write[scan_index[2:0]] = found[scan_index[2:0]] && delay_needed <= 3'(DELAY_DEPTH);
+                        end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             step <= STEP_IDLE;
-            phase <= PHASE_APPLY;
+            phase <= PHASE_START;
             wait_count <= '0;
             step_cycles <= '0;
             trial <= '0;
             stage <= '0;
             pi_step <= '0;
+            lane <= '0;
+            substep <= '0;
             scan_index <= '0;
-            target_phase <= '0;
-            best_worst <= '0;
             cycle_phase <= '0;
+            restarts <= '0;
+            locked_before <= 1'b0;
             busy <= 1'b0;
             done <= 1'b0;
             timed_out <= 1'b0;
             step_timed_out <= '0;
             failed_slicers <= '0;
             failed_lanes <= '0;
+            dll_timed_out <= 1'b0;
+            dll_failed <= 1'b0;
+            dll_lost <= 1'b0;
+            reset_dll <= 1'b0;
             cal_en <= 1'b0;
             pattern_select <= 1'b0;
-            drive_thresholds <= 1'b0;
-            drive_pi <= 1'b0;
+            drive_search <= 1'b0;
+            drive_coarse <= 1'b0;
+            drive_read <= 1'b0;
             drive_slip <= 1'b0;
-            commit_thresholds <= 1'b0;
-            commit_pi <= 1'b0;
-            commit_slip <= 1'b0;
-            for (int lane = 0; lane < LANES; lane++) begin
-                ones_even[lane] <= '0;
-                ones_odd[lane] <= '0;
-                decisions[lane] <= '0;
-                stream_ones[lane] <= '0;
-                stream_words[lane] <= '0;
-                error_sum[lane] <= '0;
-                words_seen[lane] <= '0;
-                sar[lane] <= '0;
-                trial_code[lane] <= '0;
-                ones_at_code[lane] <= '0;
-                decisions_at_code[lane] <= '0;
-                saw_low[lane] <= '0;
-                saw_high[lane] <= '0;
-                null_even[lane] <= '0;
-                null_odd[lane] <= '0;
-                volts_low[lane] <= '0;
-                volts_high[lane] <= '0;
-                best_distance[lane] <= '0;
-                nearest[lane] <= '0;
-                base_dac[lane] <= '0;
-                best_width[lane] <= '0;
-                best_middle[lane] <= '0;
-                open_codes[lane] <= '0;
-                run_length[lane] <= '0;
-                best_length[lane] <= '0;
-                best_end[lane] <= '0;
-                found[lane] <= 1'b0;
-                found_slip[lane] <= '0;
-                word_phase[lane] <= '0;
-                trial_phase[lane] <= '0;
-                expected_index[lane] <= '0;
-                matched[lane] <= '0;
-                broken[lane] <= 1'b0;
-                out_trim_even[lane] <= '0;
-                out_trim_odd[lane] <= '0;
-                out_dac[lane] <= DAC_ZERO;
-                out_pi[lane] <= '0;
-                out_slip[lane] <= '0;
-                out_delay[lane] <= '0;
-            end
+            volts_low <= '0;
+            volts_high <= '0;
+            distance <= '0;
+            nearest <= '0;
+            run_length <= '0;
+            best_length <= '0;
+            best_end <= '0;
+            target_phase <= '0;
+            best_worst <= '0;
         end else begin
             cycle_phase <= cycle_phase + 3'd1;
-            commit_thresholds <= 1'b0;
-            commit_pi <= 1'b0;
-            commit_slip <= 1'b0;
+            locked_before <= dll_locked;
 
             if (step == STEP_IDLE) begin
+                // after training a loss of lock is only reported
+                if (locked_before && !dll_locked)
+                    dll_lost <= 1'b1;
                 if (start && !busy) begin
                     busy <= 1'b1;
                     done <= 1'b0;
@@ -351,137 +510,127 @@ module training_sequencer #(
                     step_timed_out <= '0;
                     failed_slicers <= '0;
                     failed_lanes <= '0;
+                    dll_timed_out <= 1'b0;
+                    dll_failed <= 1'b0;
+                    dll_lost <= 1'b0;
+                    restarts <= '0;
                     step_cycles <= '0;
-                    phase <= PHASE_APPLY;
-                    trial <= '0;
-                    stage <= '0;
-                    pi_step <= '0;
-                    for (int lane = 0; lane < LANES; lane++) begin
-                        out_trim_even[lane] <= trim_even_register[6*lane +: 6];
-                        out_trim_odd[lane] <= trim_odd_register[6*lane +: 6];
-                        out_dac[lane] <= index_of(ctle_offset_register[6*lane +: 6]);
-                        out_pi[lane] <= pi_register[5*lane +: 5];
-                        out_slip[lane] <= slip_register[4*lane +: 4];
-                        out_delay[lane] <= delay_register[3*lane +: 3];
-                        sar[lane] <= '0;
-                        saw_low[lane] <= '0;
-                        saw_high[lane] <= '0;
-                        best_width[lane] <= -17'sd1;
-                        found[lane] <= 1'b0;
-                    end
-                    step <= next_step;
-                    if (next_step == STEP_OFFSET)
-                        cal_en <= 1'b1;
-                    if (next_step == STEP_IDLE) begin
-                        busy <= 1'b0;
-                        done <= 1'b1;
-                    end
+                    phase <= PHASE_START;
+                    step <= STEP_DLL;
                 end
-            end else if (step_expired) begin
-                // abandon the step and keep the registers as they were before it
-                step_timed_out[skip_bit(step)] <= 1'b1;
-                timed_out <= 1'b1;
-                failed_lanes <= 8'hff;
-                if (step == STEP_OFFSET)
-                    failed_slicers <= 16'hffff;
-                for (int lane = 0; lane < LANES; lane++) begin
-                    out_trim_even[lane] <= trim_even_register[6*lane +: 6];
-                    out_trim_odd[lane] <= trim_odd_register[6*lane +: 6];
-                    out_dac[lane] <= index_of(ctle_offset_register[6*lane +: 6]);
-                    out_pi[lane] <= pi_register[5*lane +: 5];
-                    out_slip[lane] <= slip_register[4*lane +: 4];
-                    out_delay[lane] <= delay_register[3*lane +: 3];
-                    sar[lane] <= '0;
-                    saw_low[lane] <= '0;
-                    saw_high[lane] <= '0;
-                end
-                phase <= PHASE_APPLY;
-                trial <= '0;
-                stage <= '0;
-                pi_step <= '0;
-                step_cycles <= '0;
-                step <= next_step;
-                cal_en <= next_step == STEP_OFFSET;
-                pattern_select <= 1'b0;
-                drive_thresholds <= 1'b0;
-                drive_pi <= 1'b0;
+            end else if (lock_lost) begin
+                // restart from the DLL, at most DLL_RESTARTS times
+                drive_search <= 1'b0;
+                drive_coarse <= 1'b0;
+                drive_read <= 1'b0;
                 drive_slip <= 1'b0;
-                if (next_step == STEP_IDLE) begin
+                cal_en <= 1'b0;
+                pattern_select <= 1'b0;
+                step_cycles <= '0;
+                phase <= PHASE_START;
+                if (restarts == 2'(DLL_RESTARTS)) begin
+                    dll_failed <= 1'b1;
+                    failed_lanes <= '1;
+                    step <= STEP_IDLE;
                     busy <= 1'b0;
                     done <= 1'b1;
+                end else begin
+                    restarts <= restarts + 2'd1;
+                    timed_out <= 1'b0;
+                    step_timed_out <= '0;
+                    failed_slicers <= '0;
+                    failed_lanes <= '0;
+                    step <= STEP_DLL;
+                end
+            end else if (step_expired) begin
+                // abandon the step; a DLL that never locks ends training
+                timed_out <= 1'b1;
+                failed_lanes <= '1;
+                if (step == STEP_OFFSET)
+                    failed_slicers <= '1;
+                if (step == STEP_DLL)
+                    dll_timed_out <= 1'b1;
+                else
+                    step_timed_out[skip_bit(step)] <= 1'b1;
+                drive_search <= 1'b0;
+                drive_coarse <= 1'b0;
+                drive_read <= 1'b0;
+                drive_slip <= 1'b0;
+                pattern_select <= 1'b0;
+                reset_dll <= 1'b0;
+                step_cycles <= '0;
+                phase <= PHASE_START;
+                if (step == STEP_DLL || next_step == STEP_IDLE) begin
+                    cal_en <= 1'b0;
+                    step <= STEP_IDLE;
+                    busy <= 1'b0;
+                    done <= 1'b1;
+                end else begin
+                    cal_en <= next_step == STEP_OFFSET;
+                    step <= next_step;
                 end
             end else begin
                 step_cycles <= step_cycles + 16'd1;
 
                 case (phase)
-                    PHASE_APPLY: begin
+                    PHASE_START: begin
                         wait_count <= '0;
+                        trial <= '0;
+                        stage <= '0;
+                        pi_step <= '0;
+                        lane <= '0;
+                        substep <= '0;
+                        phase <= PHASE_SETTLE;
+                        for (int index = 0; index < LANES; index++) begin
+                            search[index] <= FIRST_TRIAL;
+                            saw_low[index] <= '0;
+                            saw_high[index] <= '0;
+                            best_width[index] <= '0;
+                            found[index] <= 1'b0;
+                        end
                         case (step)
-                            // the DAC on each slicer's own votes with both trims at mid code, then both trims at once
-                            STEP_OFFSET: begin
-                                drive_thresholds <= 1'b1;
-                                for (int lane = 0; lane < LANES; lane++) begin
-                                    logic [5:0] even_code;
-                                    logic [5:0] odd_code;
-                                    if (stage == 2'd2) begin
-                                        even_code = search_code(sar[lane][5:0], trial, TRIM_TOP);
-                                        odd_code = search_code(sar[lane][11:6], trial, TRIM_TOP);
-                                        out_trim_even[lane] <= even_code;
-                                        out_trim_odd[lane] <= odd_code;
-                                    end else begin
-                                        even_code = search_code(stage[0] ? sar[lane][11:6] : sar[lane][5:0], trial, DAC_TOP);
-                                        odd_code = even_code;
-                                        out_dac[lane] <= even_code;
-                                        out_trim_even[lane] <= TRIM_MID;
-                                        out_trim_odd[lane] <= TRIM_MID;
-                                    end
-                                    trial_code[lane] <= {odd_code, even_code};
-                                end
+                            STEP_DLL: begin
+                                reset_dll <= 1'b1;
+                                phase <= PHASE_LOCK;
                             end
-                            STEP_COARSE, STEP_FINE: begin
-                                drive_thresholds <= 1'b1;
-                                if (step == STEP_COARSE)
-                                    drive_pi <= 1'b1;
-                                for (int lane = 0; lane < LANES; lane++) begin
-                                    logic [5:0] code;
-                                    code = search_code(stage[0] ? sar[lane][11:6] : sar[lane][5:0], trial, DAC_TOP);
-                                    if (trial == 6'd0 && stage == 2'd0 && pi_step == 2'd0)
-                                        base_dac[lane] <= out_dac[lane];
-                                    trial_code[lane] <= {code, code};
-                                    out_dac[lane] <= code;
-                                    if (step == STEP_COARSE)
-                                        out_pi[lane] <= pi_register[5*lane +: 5] + {1'b0, pi_step, 2'b00};
-                                end
+                            STEP_OFFSET: drive_search <= 1'b1;
+                            STEP_COARSE: begin
+                                drive_search <= 1'b1;
+                                drive_coarse <= 1'b1;
                             end
-                            STEP_READ: begin
-                                drive_pi <= 1'b1;
-                                for (int lane = 0; lane < LANES; lane++)
-                                    out_pi[lane] <= trial[4:0];
-                            end
+                            STEP_READ: drive_read <= 1'b1;
+                            STEP_FINE: drive_search <= 1'b1;
                             STEP_WORD: begin
                                 drive_slip <= 1'b1;
                                 pattern_select <= 1'b1;
-                                for (int lane = 0; lane < LANES; lane++)
-                                    if (!found[lane])
-                                        out_slip[lane] <= trial[3:0];
                             end
                             default: ;
                         endcase
-                        phase <= PHASE_SETTLE;
                     end
 
+                    // reset_dll for DLL_RESET_CYCLES, then the synchronised lock flag
+                    PHASE_LOCK:
+                        if (wait_count != DLL_RESET_CYCLES[7:0])
+                            wait_count <= wait_count + 8'd1;
+                        else begin
+                            reset_dll <= 1'b0;
+                            if (dll_locked && !reset_dll)
+                                phase <= PHASE_FINISH;
+                        end
+
+                    // the votes of trial 6 stay for the sum with trial 7
                     PHASE_SETTLE: begin
                         wait_count <= wait_count + 8'd1;
-                        for (int lane = 0; lane < LANES; lane++) begin
-                            ones_even[lane] <= '0;
-                            ones_odd[lane] <= '0;
-                            decisions[lane] <= '0;
-                            stream_ones[lane] <= '0;
-                            stream_words[lane] <= '0;
-                            error_sum[lane] <= '0;
-                            words_seen[lane] <= '0;
-                            matched[lane] <= '0;
-                            broken[lane] <= 1'b0;
+                        if (!(step == STEP_OFFSET && trial == 6'd7)) begin
+                            for (int index = 0; index < LANES; index++) begin
+                                ones_even[index] <= '0;
+                                ones_odd[index] <= '0;
+                                gap[index] <= 1'b0;
+                            end
+                        end
+                        for (int index = 0; index < LANES; index++) begin
+                            errored[index] <= 1'b0;
+                            broken[index] <= 1'b0;
                         end
                         if (wait_count == SETTLE_CYCLES[7:0] - 8'd1) begin
                             wait_count <= '0;
@@ -492,282 +641,224 @@ module training_sequencer #(
                     // every cycle of the window counts, up to its last
                     PHASE_MEASURE: begin
                         wait_count <= wait_count + 8'd1;
-                        for (int lane = 0; lane < LANES; lane++) begin
+                        for (int index = 0; index < LANES; index++) begin
                             logic [15:0] word;
-                            logic [15:0] counted;
-                            word = words[16*lane +: 16];
-                            if (words_valid[lane]) begin
-                                ones_even[lane] <= ones_even[lane] + {3'd0, count_ones(slicer_bits(word, out_slip[lane][0], 1'b0))};
-                                ones_odd[lane] <= ones_odd[lane] + {3'd0, count_ones(slicer_bits(word, out_slip[lane][0], 1'b1))};
-                                decisions[lane] <= decisions[lane] + 7'd8;
-                                if (stream_words[lane] != STREAM_WORDS) begin
-                                    counted = stream_words[lane] == STREAM_WORDS - 5'd1 ? word & 16'h3fff : word;
-                                    stream_ones[lane] <= stream_ones[lane] + {4'd0, count_ones(counted[7:0])}
-                                                                           + {4'd0, count_ones(counted[15:8])};
-                                    stream_words[lane] <= stream_words[lane] + 5'd1;
-                                end
-                                if (!found[lane]) begin
-                                    logic       hit;
-                                    logic [2:0] index;
-                                    hit = 1'b0;
-                                    index = '0;
-                                    for (int entry = 0; entry < 8; entry++)
-                                        if (word == pattern_word(entry[2:0])) begin
-                                            hit = 1'b1;
-                                            index = entry[2:0];
-                                        end
-                                    if (!hit || (matched[lane] != 5'd0 && index != expected_index[lane]))
-                                        broken[lane] <= 1'b1;
-                                    if (matched[lane] == 5'd0)
-                                        trial_phase[lane] <= index - cycle_phase;
-                                    expected_index[lane] <= index + 3'd1;
-                                    matched[lane] <= matched[lane] + 5'd1;
-                                end
-                            end
-                            if (errors_valid[lane]) begin
-                                words_seen[lane] <= words_seen[lane] + 6'd1;
-                                error_sum[lane] <= error_sum[lane] + {10'd0, errors[6*lane +: 6]};
-                            end
+                            logic [3:0]  even_ones;
+                            logic [3:0]  odd_ones;
+                            logic [2:0]  expected;
+                            word = words[16*index +: 16];
+                            if (vertical && wait_count == STREAM_WORDS - 8'd1)
+                                word = word & 16'h3fff;
+                            even_ones = count_ones(slicer_bits(word, word_slip[4*index], 1'b0));
+                            odd_ones = count_ones(slicer_bits(word, word_slip[4*index], 1'b1));
+                            if (!words_valid[index])
+                                gap[index] <= 1'b1;
+                            else if (step == STEP_OFFSET) begin
+                                ones_even[index] <= ones_even[index] + {4'd0, even_ones};
+                                ones_odd[index] <= ones_odd[index] + {4'd0, odd_ones};
+                            end else if (wait_count < STREAM_WORDS)
+                                ones_even[index] <= ones_even[index] + {4'd0, even_ones} + {4'd0, odd_ones};
+                            if (errors_valid[index] && errors[index])
+                                errored[index] <= 1'b1;
+
+                            // the read-training pattern, from whichever of its words comes first
+                            expected = wait_count == 8'd0 ? pattern_guess(word) : expected_index[index];
+                            if (word != pattern_word(expected))
+                                broken[index] <= 1'b1;
+                            if (wait_count == 8'd0)
+                                trial_phase[index] <= expected - cycle_phase;
+                            expected_index[index] <= expected + 3'd1;
                         end
-                        if (wait_count == measure_words - 8'd1)
+                        if (wait_count == measure_words - 8'd1) begin
+                            wait_count <= '0;
+                            lane <= '0;
                             phase <= PHASE_EVALUATE;
+                        end
                     end
 
-                    PHASE_EVALUATE: begin
-                        phase <= PHASE_APPLY;
-                        trial <= trial + 6'd1;
+                    PHASE_EVALUATE:
                         case (step)
+                            // one lane a cycle
                             STEP_OFFSET: begin
-                                for (int lane = 0; lane < LANES; lane++) begin
-                                    for (int path = 0; path < 2; path++) begin
-                                        logic [6:0] ones;
-                                        logic       high;
-                                        logic       low;
-                                        logic [5:0] result;
-                                        logic [5:0] tried;
-                                        logic       stuck;
-                                        ones = path == 1 ? ones_odd[lane] : ones_even[lane];
-                                        high = decisions[lane] != 7'd0 && {ones, 1'b0} >= {1'b0, decisions[lane]};
-                                        low = decisions[lane] != 7'd0 && !high;
-                                        tried = trial_code[lane][6*path +: 6];
-                                        if (stage == 2'd2 || stage[0] == path[0]) begin
-                                            if (high)
-                                                saw_high[lane][path] <= 1'b1;
-                                            if (low)
-                                                saw_low[lane][path] <= 1'b1;
-                                            if (trial < 6'd6 && low)
-                                                sar[lane][6*path +: 6] <= tried;
-                                            if (trial == 6'd6) begin
-                                                ones_at_code[lane][7*path +: 7] <= ones;
-                                                decisions_at_code[lane] <= decisions[lane];
-                                            end
-                                            if (trial == 6'd7) begin
-                                                // the nearer of c and c+1 to half
-                                                if (tried != sar[lane][6*path +: 6]
-                                                    && distance_to_half(ones, decisions[lane])
-                                                       < distance_to_half(ones_at_code[lane][7*path +: 7], decisions_at_code[lane]))
-                                                    result = tried;
-                                                else
-                                                    result = sar[lane][6*path +: 6];
-                                                stuck = !((saw_low[lane][path] || low) && (saw_high[lane][path] || high));
-                                                if (stage == 2'd2) begin
-                                                    if (path == 1)
-                                                        out_trim_odd[lane] <= result;
-                                                    else
-                                                        out_trim_even[lane] <= result;
-                                                    if (stuck)
-                                                        failed_slicers[2*lane + path] <= 1'b1;
-                                                end else begin
-                                                    if (path == 1)
-                                                        null_odd[lane] <= result;
-                                                    else
-                                                        null_even[lane] <= result;
-                                                    if (stuck)
-                                                        failed_lanes[lane] <= 1'b1;
-                                                end
-                                                sar[lane][6*path +: 6] <= '0;
-                                                saw_low[lane][path] <= 1'b0;
-                                                saw_high[lane][path] <= 1'b0;
-                                            end
-                                        end
+                                lane <= lane + 3'd1;
+                                if (trial < 6'd7) begin
+                                    if (stage == 2'd2 || stage == 2'd0) begin
+                                        saw_low[lane][0] <= saw_low[lane][0] || (!lane_gap && !high_even);
+                                        saw_high[lane][0] <= saw_high[lane][0] || high_even;
+                                    end
+                                    if (stage == 2'd2 || stage == 2'd1) begin
+                                        saw_low[lane][1] <= saw_low[lane][1] || (!lane_gap && !high_odd);
+                                        saw_high[lane][1] <= saw_high[lane][1] || high_odd;
                                     end
                                 end
+                                if (stage != 2'd2)
+                                    search[lane] <= trial == 6'd7 && stage == 2'd0 ? FIRST_TRIAL : searched_dac;
                                 if (trial == 6'd7) begin
-                                    trial <= '0;
-                                    stage <= stage + 2'd1;
-                                    if (stage == 2'd1) begin
-                                        phase <= PHASE_VOLTS;
-                                        scan_index <= '0;
-                                    end else if (stage == 2'd2)
-                                        phase <= PHASE_FINISH;
+                                    case (stage)
+                                        2'd0: failed_lanes[lane] <= failed_lanes[lane] || stuck_even;
+                                        2'd1: begin
+                                            failed_lanes[lane] <= failed_lanes[lane] || stuck_odd;
+                                            saw_low[lane] <= '0;
+                                            saw_high[lane] <= '0;
+                                        end
+                                        default: begin
+                                            failed_slicers[2*lane] <= failed_slicers[2*lane] || stuck_even;
+                                            failed_slicers[2*lane + 1] <= failed_slicers[2*lane + 1] || stuck_odd;
+                                        end
+                                    endcase
                                 end
-                            end
-
-                            // the direction of the errors comes from the ones in two whole PRBS7 periods,
-                            // so that both searches stay monotonic from a DAC value outside the eye
-                            STEP_COARSE, STEP_FINE: begin
-                                for (int lane = 0; lane < LANES; lane++) begin
-                                    logic clean;
-                                    logic complete;
-                                    logic below;
-                                    logic above;
-                                    logic holds;
-                                    clean = error_sum[lane] == 16'd0 && words_seen[lane] >= VERTICAL_WORDS[5:0] / 2;
-                                    complete = stream_words[lane] == STREAM_WORDS;
-                                    below = !clean && (!complete || stream_ones[lane] <= STREAM_ONES);
-                                    above = !clean && (!complete || stream_ones[lane] >= STREAM_ONES);
-                                    holds = stage[0] ? !above : below;
-                                    if (holds) begin
-                                        saw_low[lane][stage[0]] <= 1'b1;
-                                        if (stage[0])
-                                            sar[lane][11:6] <= trial_code[lane][11:6];
-                                        else
-                                            sar[lane][5:0] <= trial_code[lane][5:0];
-                                    end else
-                                        saw_high[lane][stage[0]] <= 1'b1;
-                                end
-                                if (trial == last_trial) begin
-                                    trial <= '0;
-                                    if (stage[0]) begin
-                                        stage <= '0;
-                                        phase <= PHASE_VOLTS;
-                                        scan_index <= '0;
-                                    end else
-                                        stage <= 2'd1;
-                                end
-                            end
-
-                            STEP_READ: begin
-                                for (int lane = 0; lane < LANES; lane++)
-                                    open_codes[lane][trial[4:0]] <= error_sum[lane] == 16'd0
-                                                                    && words_seen[lane] >= READ_WORDS[5:0] / 2;
-                                if (trial == 6'd31) begin
-                                    phase <= PHASE_SCAN;
-                                    scan_index <= '0;
-                                    for (int lane = 0; lane < LANES; lane++) begin
-                                        run_length[lane] <= '0;
-                                        best_length[lane] <= '0;
-                                        best_end[lane] <= '0;
+                                if (lane == 3'(LANES - 1)) begin
+                                    trial <= trial + 6'd1;
+                                    phase <= PHASE_SETTLE;
+                                    if (trial == 6'd7) begin
+                                        trial <= '0;
+                                        stage <= stage + 2'd1;
+                                        if (stage == 2'd1)
+                                            phase <= PHASE_VOLTS;
+                                        else if (stage == 2'd2)
+                                            phase <= PHASE_FINISH;
                                     end
+                                end
+                            end
+
+                            STEP_COARSE, STEP_FINE: begin
+                                lane <= lane + 3'd1;
+                                saw_low[lane][stage[0]] <= saw_low[lane][stage[0]] || holds;
+                                saw_high[lane][stage[0]] <= saw_high[lane][stage[0]] || !holds;
+                                search[lane] <= vertical_next;
+                                if (trial == 6'd5 && !stage[0]) begin
+                                    low_edge[lane] <= held;
+                                    search[lane] <= FIRST_TRIAL;
+                                end
+                                if (lane == 3'(LANES - 1)) begin
+                                    trial <= trial + 6'd1;
+                                    phase <= PHASE_SETTLE;
+                                    if (trial == 6'd5) begin
+                                        trial <= '0;
+                                        stage <= stage[0] ? 2'd0 : 2'd1;
+                                        if (stage[0])
+                                            phase <= PHASE_VOLTS;
+                                    end
+                                end
+                            end
+
+                            // a code counts as open only when code + 16, one UI later, is open too,
+                            // because a marginal code missed at one UI boundary would join the two runs
+                            // and put the centre of the joined run on the other boundary
+                            STEP_READ: begin
+                                for (int index = 0; index < LANES; index++)
+                                    open_codes[index][trial[3:0]] <= !errored[index] && !gap[index]
+                                                                     && (!trial[4] || open_codes[index][trial[3:0]]);
+                                trial <= trial + 6'd1;
+                                phase <= PHASE_SETTLE;
+                                if (trial == last_trial) begin
+                                    drive_read <= 1'b0;
+                                    lane <= '0;
+                                    scan_index <= '0;
+                                    run_length <= '0;
+                                    best_length <= '0;
+                                    best_end <= '0;
+                                    phase <= PHASE_SCAN;
                                 end
                             end
 
                             STEP_WORD: begin
-                                for (int lane = 0; lane < LANES; lane++)
-                                    if (!found[lane] && !broken[lane] && matched[lane] >= ALIGN_WORDS[4:0] / 2) begin
-                                        found[lane] <= 1'b1;
-                                        found_slip[lane] <= out_slip[lane];
-                                        word_phase[lane] <= trial_phase[lane];
+                                for (int index = 0; index < LANES; index++)
+                                    if (!found[index] && !broken[index] && !gap[index]) begin
+                                        found[index] <= 1'b1;
+                                        word_phase[index] <= trial_phase[index];
                                     end
+                                trial <= trial + 6'd1;
+                                phase <= PHASE_SETTLE;
                                 if (trial == last_trial) begin
-                                    phase <= PHASE_SCAN;
                                     scan_index <= '0;
                                     best_worst <= 4'd8;
+                                    phase <= PHASE_SCAN;
                                 end
                             end
 
-                            default: ;
+                            default: phase <= PHASE_FINISH;
+                        endcase
+
+                    // the middle of two DAC codes in volts, for one lane at a time: both ends from the
+                    // table, a binary search for the largest index at or below their mean, then the nearer
+                    // of it and the next index
+                    PHASE_VOLTS: begin
+                        substep <= substep + 4'd1;
+                        case (substep)
+                            4'd0: volts_low <= 17'(table_entry);
+                            4'd1: begin
+                                volts_high <= 17'(table_entry);
+                                nearest <= '0;
+                            end
+                            4'd8: distance <= twice_entry - volts_target;
+                            VOLTS_LAST: begin
+                                substep <= '0;
+                                lane <= lane + 3'd1;
+                                case (step)
+                                    STEP_COARSE: begin
+                                        if (!volts_empty && volts_width[13:0] + 14'd1 > best_width[lane])
+                                            best_width[lane] <= volts_width[13:0] + 14'd1;
+                                        search[lane] <= FIRST_TRIAL;
+                                        saw_low[lane] <= '0;
+                                        saw_high[lane] <= '0;
+                                    end
+                                    STEP_FINE:
+                                        if (volts_empty || saw_low[lane] != 2'b11 || saw_high[lane] != 2'b11)
+                                            failed_lanes[lane] <= 1'b1;
+                                    default: ;
+                                endcase
+                                if (lane == 3'(LANES - 1)) begin
+                                    pi_step <= pi_step + 2'd1;
+                                    phase <= PHASE_SETTLE;
+                                    if (step == STEP_OFFSET)
+                                        drive_search <= 1'b0;
+                                    else if (step == STEP_FINE || pi_step == 2'd3)
+                                        phase <= PHASE_FINISH;
+                                end
+                            end
+                            default:
+                                if (probe <= DAC_TOP && twice_entry <= volts_target)
+                                    nearest <= probe;
                         endcase
                     end
 
-                    // the middle of two DAC codes in volts, the first pass reading both ends from the
-                    // table, the second finding the index nearest their mean and the last cycle using it
-                    PHASE_VOLTS: begin
-                        scan_index <= scan_index + 7'd1;
-                        for (int lane = 0; lane < LANES; lane++) begin
-                            logic [5:0]         low_end;
-                            logic [5:0]         high_end;
-                            logic               empty;
-                            logic signed [16:0] target;
-                            logic signed [16:0] twice;
-                            logic [17:0]        distance;
-                            logic signed [16:0] width;
-                            low_end = step == STEP_OFFSET ? null_even[lane] : sar[lane][5:0] + 6'd1;
-                            high_end = step == STEP_OFFSET ? null_odd[lane] : sar[lane][11:6];
-                            empty = step != STEP_OFFSET && low_end > high_end;
-                            target = 17'(volts_low[lane]) + 17'(volts_high[lane]);
-                            twice = {table_entry, 1'b0};
-                            distance = twice >= target ? 18'(twice - target) : 18'(target - twice);
-                            width = 17'(volts_high[lane]) - 17'(volts_low[lane]);
-                            if (scan_index < TABLE_SIZE) begin
-                                if (table_index == low_end)
-                                    volts_low[lane] <= table_entry;
-                                if (table_index == high_end)
-                                    volts_high[lane] <= table_entry;
-                            end else if (scan_index < VOLTS_LAST) begin
-                                if (scan_index == TABLE_SIZE || distance < best_distance[lane]) begin
-                                    best_distance[lane] <= distance;
-                                    nearest[lane] <= table_index;
-                                end
-                            end else begin
-                                case (step)
-                                    STEP_OFFSET: out_dac[lane] <= nearest[lane];
-                                    STEP_COARSE:
-                                        if (!empty && width > best_width[lane]) begin
-                                            best_width[lane] <= width;
-                                            best_middle[lane] <= nearest[lane];
-                                        end
-                                    default: begin
-                                        out_dac[lane] <= empty ? base_dac[lane] : nearest[lane];
-                                        if (empty || saw_low[lane] != 2'b11 || saw_high[lane] != 2'b11)
-                                            failed_lanes[lane] <= 1'b1;
-                                    end
-                                endcase
-                                if (step != STEP_OFFSET) begin
-                                    sar[lane] <= '0;
-                                    saw_low[lane] <= '0;
-                                    saw_high[lane] <= '0;
-                                end
+                    PHASE_SCAN:
+                        if (step == STEP_READ) begin
+                            scan_index <= scan_index + 6'd1;
+                            run_length <= scan_length;
+                            best_length <= scan_longest;
+                            best_end <= scan_end;
+                            if (scan_index == 6'd31) begin
+                                if (scan_longest == 5'd0)
+                                    failed_lanes[lane] <= 1'b1;
+                                run_length <= '0;
+                                best_length <= '0;
+                                best_end <= '0;
+                                lane <= lane + 3'd1;
+                                if (lane == 3'(LANES - 1))
+                                    phase <= PHASE_FINISH;
                             end
-                        end
-                        if (scan_index == VOLTS_LAST) begin
-                            scan_index <= '0;
-                            trial <= '0;
-                            pi_step <= pi_step + 2'd1;
-                            if (step == STEP_OFFSET || (step == STEP_COARSE && pi_step != 2'd3))
-                                phase <= PHASE_APPLY;
-                            else
+                        end else begin
+                            // the alignment target is the latest lane, so that no lane needs more than
+                            // DELAY_DEPTH words, then each lane's delay
+                            scan_index <= scan_index + 6'd1;
+                            if (!scan_index[3] && {1'b0, candidate_worst} < best_worst) begin
+                                best_worst <= {1'b0, candidate_worst};
+                                target_phase <= candidate;
+                            end
+                            if (scan_index[3] && (!found[scan_index[2:0]] || delay_needed > 3'(DELAY_DEPTH)))
+                                failed_lanes[scan_index[2:0]] <= 1'b1;
+                            if (scan_index == 6'd15)
                                 phase <= PHASE_FINISH;
                         end
-                    end
-
-                    // the alignment target is the latest lane, so that no lane needs more than 7 words
-                    PHASE_SCAN: if (step == STEP_WORD) begin
-                        scan_index <= scan_index + 7'd1;
-                        if ({1'b0, candidate_worst} < best_worst) begin
-                            best_worst <= {1'b0, candidate_worst};
-                            target_phase <= candidate;
-                        end
-                        if (scan_index == 7'd7)
-                            phase <= PHASE_FINISH;
-                    end else begin
-                        // a code counts as open only when code + 16, one UI later, is open too,
-                        // because a marginal code missed at one UI boundary would join the two runs
-                        // and put the centre of the joined run on the other boundary
-                        scan_index <= scan_index + 7'd1;
-                        for (int lane = 0; lane < LANES; lane++) begin
-                            logic [5:0] length;
-                            logic       open;
-                            open = open_codes[lane][{1'b0, scan_index[3:0]}] && open_codes[lane][{1'b1, scan_index[3:0]}];
-                            length = open ? (run_length[lane] == 6'd16 ? 6'd16 : run_length[lane] + 6'd1) : 6'd0;
-                            run_length[lane] <= length;
-                            if (length > best_length[lane]) begin
-                                best_length[lane] <= length;
-                                best_end[lane] <= scan_index[5:0];
-                            end
-                        end
-                        if (scan_index == 7'd31)
-                            phase <= PHASE_FINISH;
-                    end
 
                     PHASE_FINISH: begin
-                        phase <= PHASE_APPLY;
-                        trial <= '0;
-                        stage <= '0;
-                        pi_step <= '0;
+                        phase <= PHASE_START;
                         step_cycles <= '0;
-                        drive_thresholds <= 1'b0;
-                        drive_pi <= 1'b0;
+                        drive_search <= 1'b0;
+                        drive_coarse <= 1'b0;
+                        drive_read <= 1'b0;
                         drive_slip <= 1'b0;
                         pattern_select <= 1'b0;
                         cal_en <= next_step == STEP_OFFSET;
@@ -776,48 +867,13 @@ module training_sequencer #(
                             busy <= 1'b0;
                             done <= 1'b1;
                         end
-                        case (step)
-                            STEP_OFFSET, STEP_FINE:
-                                commit_thresholds <= 1'b1;
-                            STEP_COARSE: begin
-                                commit_thresholds <= 1'b1;
-                                for (int lane = 0; lane < LANES; lane++) begin
-                                    out_pi[lane] <= pi_register[5*lane +: 5];
-                                    if (best_width[lane] < 0) begin
-                                        failed_lanes[lane] <= 1'b1;
-                                        out_dac[lane] <= base_dac[lane];
-                                    end else
-                                        out_dac[lane] <= best_middle[lane];
-                                end
-                            end
-                            STEP_READ: begin
-                                commit_pi <= 1'b1;
-                                for (int lane = 0; lane < LANES; lane++) begin
-                                    if (best_length[lane] == 6'd0) begin
-                                        failed_lanes[lane] <= 1'b1;
-                                        out_pi[lane] <= pi_register[5*lane +: 5];
-                                    end else
-                                        out_pi[lane] <= {1'b0, best_end[lane][3:0] - ((best_length[lane][3:0] - 4'd1) >> 1)};
-                                end
-                            end
-                            STEP_WORD: begin
-                                commit_slip <= 1'b1;
-                                for (int lane = 0; lane < LANES; lane++) begin
-                                    if (found[lane]) begin
-                                        out_slip[lane] <= found_slip[lane];
-                                        out_delay[lane] <= word_phase[lane] - target_phase;
-                                    end else begin
-                                        failed_lanes[lane] <= 1'b1;
-                                        out_slip[lane] <= slip_register[4*lane +: 4];
-                                        out_delay[lane] <= delay_register[3*lane +: 3];
-                                    end
-                                end
-                            end
-                            default: ;
-                        endcase
+                        if (step == STEP_COARSE)
+                            for (int index = 0; index < LANES; index++)
+                                if (best_width[index] == '0)
+                                    failed_lanes[index] <= 1'b1;
                     end
 
-                    default: phase <= PHASE_APPLY;
+                    default: phase <= PHASE_START;
                 endcase
             end
         end

@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import subprocess
 import sys
 from dataclasses import asdict, dataclass
@@ -30,8 +31,18 @@ WARM_UP_BITS = 32
 CHUNK_BITS = 512
 POLL_CYCLES = 16
 CHECK_CYCLES = 256
+COUNT_CYCLES = 64
 SAMPLE_CYCLES = 48
 LATE_PERIODS = 6
+
+# the DLL as the logic sees it: lock this many byte cycles after reset_dll falls, and a lost lock
+# that nobody resets comes back by itself after LOSS_CYCLES
+LOCK_CYCLES = 24
+LOSS_CYCLES = 40
+
+# the code sweep after training: cycles at each code, and the first of them left for the FIFO
+SWEEP_CYCLES = 24
+SWEEP_SETTLE = 8
 
 PATTERN = (0xB13A, 0x8A6E, 0x2AAE, 0x92BA, 0xB598, 0xCA5C, 0x4A6D, 0x74E4)
 PATTERN_BITS = np.array([(word >> index) & 1 for word in PATTERN for index in range(16)], dtype=np.int8)
@@ -51,6 +62,8 @@ ADDRESS = {
     "word_slip": 0x20,
     "word_delay": 0x28,
     "prbs_errors": 0x30,
+    "prbs_select": 0x31,
+    "prbs_sticky": 0x32,
     "ctle_offset": 0x38,
 }
 STEP_OFFSET = 1
@@ -58,8 +71,10 @@ STEP_COARSE = 2
 STEP_READ = 3
 STEP_FINE = 4
 STEP_WORD = 5
+STEP_DLL = 6
 PHASE_MEASURE = 2
 PHASE_EVALUATE = 3
+DELAY_DEPTH = 3
 
 
 class TrainingError(RuntimeError):
@@ -94,6 +109,10 @@ class Case:
     timeout: int = 4096
     trace_lane: int = 0
     measure_latency: bool = False
+    lock_cycles: int | None = LOCK_CYCLES
+    # (step, cycles into it) at which lock is lost, in order; step 0 counts from the end of training
+    lock_losses: tuple = ()
+    sweep_codes: bool = False
 
 
 def lane_setups(seed, sigma_v=0.025, offsets_v=None, ideal_lanes=(), block=0, common_sigma_v=0.05):
@@ -209,6 +228,22 @@ class ByteBench:
         self.dut = dut
         self.case = case
         self.lanes = [LaneModel(responses, case, lane, setup) for lane, setup in enumerate(case.lanes)]
+        # clk_div follows the slicer clock, so each lane's clock moves with its interpolator code
+        edges = self.lanes[0].receiver.corner.clk
+        self.shift_fs = [int(round((edge - edges[0]) * 1e15)) for edge in edges]
+        self.clock = 0
+        self.data = 0
+        self.locked = 0
+        self.lock_count = 0
+        self.loss_left = 0
+        self.losses = list(case.lock_losses)
+        self.losses_fired = 0
+        self.dll_resets = 0
+        self.reset_dll = 0
+        self.step_since = 0
+        self.done_at = None
+        self.dll_cycle = 0
+        self.sweep = None
         self.settings = [(0, 32, 32, 0, 0, case.dfe)] * LANES
         self.pattern = 0
         self.cycle = 0
@@ -232,49 +267,84 @@ class ByteBench:
 
     # clocks and data
 
-    async def lane_clocks(self):
+    async def lane_clock(self, lane):
+        """One lane's clk_div and data, each event at its place in the lane period moved by the clk_s
+        shift of the code that the lane receives at that moment."""
         from cocotb.triggers import Timer
 
-        events = {}
-        for lane, setup in enumerate(self.case.lanes):
-            rise = setup.phase_fs
-            fall = (rise + LANE_PERIOD_FS // 2) % LANE_PERIOD_FS
-            data = (fall + DATA_DELAY_FS) % LANE_PERIOD_FS
-            for offset, kind in ((rise, "rise"), (fall, "fall"), (data, "data")):
-                events.setdefault(offset, []).append((kind, lane))
-        schedule = sorted(events.items())
-        clock = 0
-        data = 0
+        setup = self.case.lanes[lane]
+        rise = setup.phase_fs
+        fall = (rise + LANE_PERIOD_FS // 2) % LANE_PERIOD_FS
+        data = (fall + DATA_DELAY_FS) % LANE_PERIOD_FS
+        events = sorted(((rise, "rise"), (fall, "fall"), (data, "data")))
         now = 0
         period = 0
         while True:
-            for offset, group in schedule:
-                at = period * LANE_PERIOD_FS + offset
-                if at > now:
-                    await Timer(at - now, unit="fs")
-                    now = at
-                clock_changed = False
-                data_changed = False
-                for kind, lane in group:
-                    running = period >= self.case.lanes[lane].start_cycles
-                    if kind == "rise" and running:
-                        clock |= 1 << lane
-                        clock_changed = True
-                    elif kind == "fall":
-                        clock &= ~(1 << lane)
-                        clock_changed = True
-                    elif kind == "data":
-                        if lane in self.forced:
-                            value = self.forced[lane](period)
-                        else:
-                            value = self.lanes[lane].byte(period, self.settings[lane])
-                        data = (data & ~(0xFF << (8 * lane))) | (value << (8 * lane))
-                        data_changed = True
-                if clock_changed:
-                    self.dut.lane_clk_div.value = clock
-                if data_changed:
-                    self.dut.lane_data.value = data
+            for offset, kind in events:
+                at = period * LANE_PERIOD_FS + offset + self.shift_fs[self.settings[lane][0]]
+                at = max(at, now + 1)
+                await Timer(at - now, unit="fs")
+                now = at
+                if kind == "rise":
+                    if period >= setup.start_cycles:
+                        self.clock |= 1 << lane
+                        self.dut.lane_clk_div.value = self.clock
+                elif kind == "fall":
+                    self.clock &= ~(1 << lane)
+                    self.dut.lane_clk_div.value = self.clock
+                else:
+                    if lane in self.forced:
+                        value = self.forced[lane](period)
+                    else:
+                        value = self.lanes[lane].byte(period, self.settings[lane])
+                    self.data = (self.data & ~(0xFF << (8 * lane))) | (value << (8 * lane))
+                    self.dut.lane_data.value = self.data
             period += 1
+
+    async def dll_model(self):
+        from cocotb.triggers import RisingEdge
+
+        cycle = 0
+        current = 0
+        while True:
+            await RisingEdge(self.dut.clk)
+            cycle += 1
+            self.dll_cycle = cycle
+            step, reset_dll = self.dut.step.value, self.dut.reset_dll.value
+            if not (step.is_resolvable and reset_dll.is_resolvable):
+                continue
+            if int(step) != current:
+                current = int(step)
+                self.step_since = cycle
+            self.dll(cycle, current, int(reset_dll))
+
+    def dll(self, cycle, step, reset_dll):
+        """The lock flag: low under reset_dll, up LOCK_CYCLES after it falls, and dropped at each loss."""
+        if reset_dll and not self.reset_dll:
+            self.dll_resets += 1
+        self.reset_dll = reset_dll
+        if reset_dll:
+            self.locked = 0
+            self.lock_count = 0
+            self.loss_left = 0
+        elif self.loss_left:
+            self.loss_left -= 1
+            if not self.loss_left:
+                self.locked = 1
+        elif not self.locked and self.case.lock_cycles is not None:
+            self.lock_count += 1
+            if self.lock_count >= self.case.lock_cycles:
+                self.locked = 1
+        if self.losses and self.locked:
+            target, cycles = self.losses[0]
+            since = cycle - (self.done_at if target == 0 else self.step_since)
+            current = 0 if self.done_at is not None else step
+            if current == target and (target != 0 or self.done_at is not None) and since >= cycles:
+                self.losses.pop(0)
+                self.losses_fired += 1
+                self.locked = 0
+                self.loss_left = LOSS_CYCLES
+        self.dut.locked.value = self.locked
 
     # outputs, sampled once a byte clock
 
@@ -308,7 +378,7 @@ class ByteBench:
             if self.snapshot_at is not None and self.cycle == self.snapshot_at[0]:
                 self.snapshots[str(self.snapshot_at[1])] = self.registers()
                 self.snapshot_at = None
-            errors = int(dut.lane_errors.value)
+            errors = _known(dut.lane_errors.value)
             errors_valid = int(dut.lane_errors_valid.value)
             busy = int(dut.busy.value)
             if busy:
@@ -319,7 +389,7 @@ class ByteBench:
                 self.trace["trim_odd"].append(self.settings[lane][2])
                 self.trace["ctle_offset"].append(model.dac_value(self.settings[lane][4]))
                 self.trace["cal_en"].append(cal)
-                self.trace["errors"].append((errors >> (6 * lane)) & 63 if (errors_valid >> lane) & 1 else 0)
+                self.trace["errors"].append((errors >> lane) & (errors_valid >> lane) & 1)
                 self.trace["step"].append(step)
             if cal:
                 self.cal_cycles.append(self.cycle)
@@ -334,7 +404,7 @@ class ByteBench:
                 for index, model_lane in enumerate(self.lanes):
                     if not model_lane.setup.late_error_codes:
                         continue
-                    fresh = ((errors >> (6 * index)) & 63) and (errors_valid >> index) & 1
+                    fresh = (errors >> index) & (errors_valid >> index) & 1
                     code = int(dut.sequencer.trial.value) & 31
                     key = (index, code)
                     # a code change disturbs the stream, so its settling time is left out
@@ -344,9 +414,11 @@ class ByteBench:
                         self.marker_seen[key] = True
                         self.late_arrivals.append((index, code, phase, count))
             if self.sampling and int(dut.byte_valid.value):
-                self.words.append((self.cycle, int(dut.byte_words.value)))
+                self.words.append((self.cycle, _known(dut.byte_words.value)))
+            if self.sweep is not None:
+                self.sweep_sample(_known(dut.aligned_words.value), _known(dut.aligned_valid.value))
             if self.forced:
-                aligned = int(dut.aligned_words.value)
+                aligned = _known(dut.aligned_words.value)
                 for index in self.forced:
                     if self.cycle > self.marker_after and index not in self.marker_seen \
                             and (aligned >> (16 * index)) & 0xFFFF:
@@ -422,6 +494,64 @@ class ByteBench:
         return latency
 
 
+    # words through the FIFO while the code moves clk_div, from counting bytes at the lane pins
+
+    def sweep_sample(self, aligned, valid):
+        sweep = self.sweep
+        sweep["cycles"] += 1
+        if sweep["cycles"] <= SWEEP_SETTLE:
+            return
+        for lane in range(LANES):
+            if not (valid >> lane) & 1:
+                sweep["gaps"][lane] += 1
+                continue
+            word = (aligned >> (16 * lane)) & 0xFFFF
+            low, high = word & 0xFF, word >> 8
+            last = sweep["last"][lane]
+            if high != (low + 1) & 0xFF or (last is not None and low != (last + 2) & 0xFF):
+                sweep["slips"][lane] += 1
+            sweep["last"][lane] = low
+            sweep["words"][lane] += 1
+
+    async def sweep_codes(self, trained):
+        """Every interpolator code on every lane, one code step at a time from the trained code round
+        to it again, with counting bytes at the pins so that a lost or repeated word shows."""
+        for lane in range(LANES):
+            await self.write("word_slip", 0, lane)
+            self.forced[lane] = lambda period: period & 0xFF
+        self.sweep = {"cycles": 0, "last": [None] * LANES, "words": [0] * LANES, "slips": [0] * LANES,
+                      "gaps": [0] * LANES}
+        for step in range(1, 33):
+            for lane in range(LANES):
+                await self.write("pi_code", (trained[lane] + step) % 32, lane)
+            await self.cycles(SWEEP_CYCLES)
+        sweep, self.sweep = self.sweep, None
+        self.forced = {}
+        return {"codes": 32, "words": sweep["words"], "slips": sweep["slips"], "gaps": sweep["gaps"]}
+
+
+def _known(value):
+    """A data signal as an integer, its unknown bits as 0, because data registers have no reset."""
+    if value.is_resolvable:
+        return int(value)
+    return int(re.sub("[^01]", "0", str(value)), 2)
+
+
+def _status(raw):
+    return {
+        "raw": raw,
+        "busy": bool(raw & 1),
+        "done": bool(raw & 2),
+        "timed_out": bool(raw & 4),
+        "step_timed_out": (raw >> 3) & 15,
+        "dll_locked": bool(raw & (1 << 7)),
+        "step": (raw >> 8) & 7,
+        "dll_timed_out": bool(raw & (1 << 11)),
+        "dll_failed": bool(raw & (1 << 12)),
+        "dll_lost": bool(raw & (1 << 13)),
+    }
+
+
 def _ui_of(word, lane_model):
     """DRAM UI (modulo 127) of a 16-bit PRBS7 word, or None when the word is not in the sequence."""
     bits = word_bits(word)
@@ -448,9 +578,12 @@ async def train(dut, case, responses):
     dut.reg_write_data.value = 0
     dut.lane_clk_div.value = 0
     dut.lane_data.value = 0
+    dut.locked.value = 0
     Clock(dut.clk, BYTE_PERIOD_FS, unit="fs").start()
-    cocotb.start_soon(bench.lane_clocks())
+    for lane in range(LANES):
+        cocotb.start_soon(bench.lane_clock(lane))
     cocotb.start_soon(bench.monitor())
+    cocotb.start_soon(bench.dll_model())
     await ClockCycles(dut.clk, RESET_CYCLES)
     dut.reset_n.value = 1
     await ClockCycles(dut.clk, 16)
@@ -487,13 +620,10 @@ async def train(dut, case, responses):
     else:
         raise TrainingError(f"training did not finish in {limit} cycles")
 
-    record["status"] = {
-        "raw": status,
-        "timed_out": bool(status & 4),
-        "step_timed_out": (status >> 3) & 15,
-        "failed_slicers": await bench.read("failed_slicers"),
-        "failed_lanes": await bench.read("failed_lanes"),
-    }
+    bench.done_at = bench.dll_cycle
+    record["status"] = _status(status)
+    record["status"]["failed_slicers"] = await bench.read("failed_slicers")
+    record["status"]["failed_lanes"] = await bench.read("failed_lanes")
     record["cycles"] = len(bench.busy_cycles)
     lanes = []
     for lane in range(LANES):
@@ -509,22 +639,30 @@ async def train(dut, case, responses):
         })
     record["lanes"] = lanes
 
-    # PRBS7 after training, counted by the logic
+    # PRBS7 after training: every lane's sticky flag over the whole window, then each lane's count
     await bench.write("train_ctrl", 1 << 5)
     await bench.cycles(SETTLE_CYCLES)
-    for lane in range(LANES):
-        await bench.read("prbs_errors", lane)
+    await bench.read("prbs_sticky")
     await bench.cycles(CHECK_CYCLES)
-    record["prbs_errors"] = [await bench.read("prbs_errors", lane) for lane in range(LANES)]
+    sticky = await bench.read("prbs_sticky")
+    record["prbs_sticky"] = [(sticky >> lane) & 1 for lane in range(LANES)]
+    counts = []
+    for lane in range(LANES):
+        await bench.write("prbs_select", lane)
+        await bench.cycles(4)
+        await bench.read("prbs_errors")
+        await bench.cycles(COUNT_CYCLES)
+        counts.append(await bench.read("prbs_errors"))
+    record["prbs_errors"] = counts
     record["prbs_bits"] = 16 * CHECK_CYCLES
 
     # the checkers on the logic's own generator
     await bench.write("prbs_loopback", 1)
     await bench.cycles(SETTLE_CYCLES)
-    for lane in range(LANES):
-        await bench.read("prbs_errors", lane)
+    await bench.read("prbs_sticky")
     await bench.cycles(CHECK_CYCLES // 4)
-    record["loopback_errors"] = [await bench.read("prbs_errors", lane) for lane in range(LANES)]
+    sticky = await bench.read("prbs_sticky")
+    record["loopback_errors"] = [(sticky >> lane) & 1 for lane in range(LANES)]
     await bench.write("prbs_loopback", 0)
     await bench.cycles(SETTLE_CYCLES)
 
@@ -536,6 +674,15 @@ async def train(dut, case, responses):
     for _, value in bench.words:
         rows.append([_ui_of((value >> (16 * lane)) & 0xFFFF, bench.lanes[lane]) for lane in range(LANES)])
     record["word_ui"] = rows
+
+    if case.sweep_codes:
+        record["sweep"] = await bench.sweep_codes([lane["pi"] for lane in lanes])
+
+    # a loss of lock after training only sets status
+    record["final_status"] = _status(await bench.read("train_status"))
+    record["busy_after"] = len(bench.busy_cycles) - record["cycles"]
+    record["dll_resets"] = bench.dll_resets
+    record["losses_fired"] = bench.losses_fired
 
     record["trace"] = bench.trace
     record["cal_cycles"] = [bench.cal_cycles[0], bench.cal_cycles[-1], len(bench.cal_cycles)] if bench.cal_cycles else []
@@ -622,6 +769,7 @@ def _load_case():
                                   "late_error_codes": tuple(lane["late_error_codes"]),
                                   "trims": tuple(lane["trims"]) if lane["trims"] is not None else None})
                      for lane in data["lanes"]]
+    data["lock_losses"] = tuple(tuple(loss) for loss in data["lock_losses"])
     return Case(**data)
 
 
@@ -664,7 +812,7 @@ def run(responses_path, folder, offsets_v=None, seed=1, victim_ideal=True):
     status = record["status"]
     if status["failed_lanes"] & 1 or status["failed_slicers"] & 3 or status["timed_out"]:
         raise TrainingError(f"training flagged lane 0 or timed out: {status}")
-    if record["prbs_errors"][0]:
+    if record["prbs_errors"][0] or record["prbs_sticky"][0]:
         raise TrainingError(f"lane 0 counted {record['prbs_errors'][0]} PRBS7 errors after training")
     return {
         "cycles": record["cycles"],

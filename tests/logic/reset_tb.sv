@@ -12,8 +12,10 @@ module reset_tb;
     logic         reg_read = 1'b0;
     logic [7:0]   reg_address = '0;
     logic [15:0]  reg_write_data = '0;
+    logic         locked = 1'b0;
 
     logic [15:0]  reg_read_data;
+    logic         reset_dll;
     logic [39:0]  pi_code;
     logic [47:0]  trim_even;
     logic [47:0]  trim_odd;
@@ -58,6 +60,7 @@ module reset_tb;
             #100;
             samples = samples + 1;
             check("reg_read_data", $isunknown(reg_read_data));
+            check("reset_dll", $isunknown(reset_dll));
             check("pi_code", $isunknown(pi_code));
             check("trim_even", $isunknown(trim_even));
             check("trim_odd", $isunknown(trim_odd));
