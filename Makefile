@@ -37,10 +37,13 @@ characterise:
 	$(PYTHON) benches/summer_char.py --corner ff
 	$(PYTHON) benches/dll_range.py --corner ff
 
-signoff:
+# signoff starts every bench with the python3 first on PATH, which must be the venv's
+BENCH_PATH = $(CURDIR)/$(VENV)/bin:$(PATH)
+
+signoff: install
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	PATH="$(BENCH_PATH)" signoff run $(CONFIG)
 
 # the unit tests take about a minute beside the first sign-off runs, so they go side by side
 test:
