@@ -84,6 +84,8 @@ module byte_receiver #(
     logic [7:0]   checked_valid;
     logic [7:0]   lane_errors;
     logic [7:0]   lane_errors_valid;
+    logic [15:0]  selected_word;
+    logic         selected_word_valid;
     logic [5:0]   selected_errors;
     logic         selected_valid;
     logic [127:0] delayed_words;
@@ -162,12 +164,22 @@ module byte_receiver #(
         );
     end
 
-    // one counting checker on the lane that prbs_select names
+    // one counting checker on the lane that prbs_select names, a register behind the lane select
+    always_ff @(posedge clk)
+        selected_word <= checked_words[16*prbs_select +: 16];
+
+    always_ff @(posedge clk or negedge core_reset_n) begin
+        if (!core_reset_n)
+            selected_word_valid <= 1'b0;
+        else
+            selected_word_valid <= checked_valid[prbs_select];
+    end
+
     prbs7_checker #(.COUNT(1'b1)) selected_checker (
         .clk(clk),
         .reset_n(core_reset_n),
-        .word(checked_words[16*prbs_select +: 16]),
-        .valid(checked_valid[prbs_select]),
+        .word(selected_word),
+        .valid(selected_word_valid),
         .error(),
         .errors(selected_errors),
         .errors_valid(selected_valid)

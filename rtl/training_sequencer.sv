@@ -124,17 +124,15 @@ module training_sequencer #(
         end
     endfunction
 
-    function automatic logic [3:0] count_ones(input logic [7:0] value);
-        count_ones = '0;
-        for (int bit_index = 0; bit_index < 8; bit_index++)
-            count_ones = count_ones + {3'd0, value[bit_index]};
-    endfunction
-
-    // one slicer's eight decisions of a word; word bit j came from the even slicer when slip + j is even
-    function automatic logic [7:0] slicer_bits(input logic [15:0] word, input logic slip_odd,
-                                               input logic odd);
-        for (int pair = 0; pair < 8; pair++)
-            slicer_bits[pair] = slip_odd ^ odd ? word[2*pair + 1] : word[2*pair];
+    // ones among the word bits of one parity, as an adder tree
+    function automatic logic [3:0] count_ones(input logic [15:0] word, input logic odd);
+        logic [1:0] pairs [0:3];
+        logic [2:0] halves [0:1];
+        for (int index = 0; index < 4; index++)
+            pairs[index] = {1'b0, word[4*index + odd]} + {1'b0, word[4*index + 2 + odd]};
+        for (int index = 0; index < 2; index++)
+            halves[index] = {1'b0, pairs[2*index]} + {1'b0, pairs[2*index + 1]};
+        count_ones = {1'b0, halves[0]} + {1'b0, halves[1]};
     endfunction
 
     // both vertical centrings share one skip bit
@@ -213,10 +211,12 @@ module training_sequencer #(
     logic [LANES-1:0] found;
     logic [2:0]       word_phase [0:LANES-1];
 
-    // the evaluation datapath, shared by the lanes in turn
+    // the evaluation datapath, shared by the lanes in turn and set up by each step before use
+    logic [5:0]         table_index;
     logic signed [16:0] volts_low;
-    logic signed [16:0] volts_high;
-    logic signed [17:0] distance;
+    logic signed [17:0] volts_target;
+    logic [13:0]        volts_span;
+    logic [17:0]        distance;
     logic [5:0]         nearest;
     logic [4:0]         run_length;
     logic [4:0]         best_length;
@@ -330,41 +330,36 @@ module training_sequencer #(
         vertical_next = (held | trial_bit(trial + 6'd1)) > DAC_TOP ? DAC_TOP : held | trial_bit(trial + 6'd1);
     end
 
-    // codes to volts and back, one table read a cycle
-    logic [5:0]         volts_low_index;
-    logic [5:0]         volts_high_index;
+    // codes to volts and back, one registered table read a cycle
+    logic [5:0]         next_low_index;
     logic               volts_empty;
-    logic [5:0]         table_index;
     logic signed [15:0] table_entry;
     logic signed [17:0] twice_entry;
-    logic signed [17:0] volts_target;
-    logic [5:0]         probe;
-    logic [5:0]         volts_result;
-    logic signed [16:0] volts_width;
+    logic signed [17:0] offset_from_middle;
+    logic               probe_kept;
+    logic [5:0]         probe_result;
+    logic [5:0]         volts_code;
 
     always_comb begin
+        logic [2:0] following;
         logic [6:0] low_end;
+        following = lane + 3'd1;
+        next_low_index = step == STEP_OFFSET ? index_of(ctle_offset_register[6*following +: 6])
+                                             : low_edge[following] + 6'd1;
         low_end = {1'b0, low_edge[lane]} + 7'd1;
-        volts_low_index = step == STEP_OFFSET ? index_of(ctle_offset_register[6*lane +: 6]) : low_end[5:0];
-        volts_high_index = search[lane];
         volts_empty = step != STEP_OFFSET && low_end > {1'b0, search[lane]};
-        probe = nearest | (6'd32 >> (substep - 4'd2));
-        case (substep)
-            4'd0: table_index = volts_low_index;
-            4'd1: table_index = volts_high_index;
-            4'd8: table_index = nearest;
-            4'd9: table_index = nearest + 6'd1;
-            default: table_index = probe;
-        endcase
+
         table_entry = ctle_offset_shift(table_index);
         twice_entry = {table_entry[15], table_entry, 1'b0};
-        volts_target = 18'(volts_low) + 18'(volts_high);
-        volts_width = volts_high - volts_low;
+        offset_from_middle = twice_entry - volts_target;
+        probe_kept = table_index <= DAC_TOP && (offset_from_middle[17] || offset_from_middle == '0);
+        probe_result = probe_kept ? table_index : nearest;
+
         // the nearer of the largest index at or below the middle and the next one, the lower on a tie
-        if (nearest < DAC_TOP && twice_entry - volts_target < (distance < 0 ? -distance : distance))
-            volts_result = nearest + 6'd1;
+        if (nearest < DAC_TOP && offset_from_middle < signed'({1'b0, distance}))
+            volts_code = code_of(nearest + 6'd1);
         else
-            volts_result = nearest;
+            volts_code = code_of(nearest);
     end
 
     // the widest circular run of open codes, and each lane's word delay
@@ -431,11 +426,10 @@ module training_sequencer #(
 
                     PHASE_VOLTS:
                         if (substep == VOLTS_LAST) begin
-                            ctle_offset_value = code_of(volts_result);
+                            ctle_offset_value = volts_code;
                             case (step)
                                 STEP_OFFSET: ctle_offset_write[lane] = 1'b1;
-                                STEP_COARSE: ctle_offset_write[lane] = !volts_empty
-                                                                      && {volts_width[13:0] + 14'd1} > best_width[lane];
+                                STEP_COARSE: ctle_offset_write[lane] = !volts_empty && volts_span > best_width[lane];
                                 default:     ctle_offset_write[lane] = !volts_empty;
                             endcase
                         end
@@ -486,15 +480,6 @@ module training_sequencer #(
             drive_coarse <= 1'b0;
             drive_read <= 1'b0;
             drive_slip <= 1'b0;
-            volts_low <= '0;
-            volts_high <= '0;
-            distance <= '0;
-            nearest <= '0;
-            run_length <= '0;
-            best_length <= '0;
-            best_end <= '0;
-            target_phase <= '0;
-            best_worst <= '0;
         end else begin
             cycle_phase <= cycle_phase + 3'd1;
             locked_before <= dll_locked;
@@ -643,21 +628,22 @@ module training_sequencer #(
                         wait_count <= wait_count + 8'd1;
                         for (int index = 0; index < LANES; index++) begin
                             logic [15:0] word;
-                            logic [3:0]  even_ones;
-                            logic [3:0]  odd_ones;
+                            logic [3:0]  even_bits;
+                            logic [3:0]  odd_bits;
                             logic [2:0]  expected;
                             word = words[16*index +: 16];
                             if (vertical && wait_count == STREAM_WORDS - 8'd1)
                                 word = word & 16'h3fff;
-                            even_ones = count_ones(slicer_bits(word, word_slip[4*index], 1'b0));
-                            odd_ones = count_ones(slicer_bits(word, word_slip[4*index], 1'b1));
+                            // word bit j came from the even slicer when slip + j is even
+                            even_bits = count_ones(word, 1'b0);
+                            odd_bits = count_ones(word, 1'b1);
                             if (!words_valid[index])
                                 gap[index] <= 1'b1;
                             else if (step == STEP_OFFSET) begin
-                                ones_even[index] <= ones_even[index] + {4'd0, even_ones};
-                                ones_odd[index] <= ones_odd[index] + {4'd0, odd_ones};
+                                ones_even[index] <= ones_even[index] + {4'd0, word_slip[4*index] ? odd_bits : even_bits};
+                                ones_odd[index] <= ones_odd[index] + {4'd0, word_slip[4*index] ? even_bits : odd_bits};
                             end else if (wait_count < STREAM_WORDS)
-                                ones_even[index] <= ones_even[index] + {4'd0, even_ones} + {4'd0, odd_ones};
+                                ones_even[index] <= ones_even[index] + {4'd0, even_bits} + {4'd0, odd_bits};
                             if (errors_valid[index] && errors[index])
                                 errored[index] <= 1'b1;
 
@@ -713,8 +699,10 @@ module training_sequencer #(
                                     if (trial == 6'd7) begin
                                         trial <= '0;
                                         stage <= stage + 2'd1;
-                                        if (stage == 2'd1)
+                                        if (stage == 2'd1) begin
                                             phase <= PHASE_VOLTS;
+                                            table_index <= next_low_index;
+                                        end
                                         else if (stage == 2'd2)
                                             phase <= PHASE_FINISH;
                                     end
@@ -736,8 +724,10 @@ module training_sequencer #(
                                     if (trial == 6'd5) begin
                                         trial <= '0;
                                         stage <= stage[0] ? 2'd0 : 2'd1;
-                                        if (stage[0])
+                                        if (stage[0]) begin
                                             phase <= PHASE_VOLTS;
+                                            table_index <= next_low_index;
+                                        end
                                     end
                                 end
                             end
@@ -781,24 +771,38 @@ module training_sequencer #(
                         endcase
 
                     // the middle of two DAC codes in volts, for one lane at a time: both ends from the
-                    // table, a binary search for the largest index at or below their mean, then the nearer
-                    // of it and the next index
+                    // table, a binary search for the largest index at or below their mean, then the
+                    // nearer of it and the next index. The table index is registered, so each step
+                    // sets the index that the next one reads.
                     PHASE_VOLTS: begin
                         substep <= substep + 4'd1;
                         case (substep)
-                            4'd0: volts_low <= 17'(table_entry);
-                            4'd1: begin
-                                volts_high <= 17'(table_entry);
-                                nearest <= '0;
+                            4'd0: begin
+                                volts_low <= 17'(table_entry);
+                                table_index <= search[lane];
                             end
-                            4'd8: distance <= twice_entry - volts_target;
+                            4'd1: begin
+                                volts_target <= 18'(volts_low) + 18'(table_entry);
+                                volts_span <= 14'(17'(table_entry) - volts_low + 17'sd1);
+                                nearest <= '0;
+                                table_index <= FIRST_TRIAL;
+                            end
+                            4'd7: begin
+                                nearest <= probe_result;
+                                table_index <= probe_result;
+                            end
+                            4'd8: begin
+                                distance <= offset_from_middle[17] ? 18'(-offset_from_middle) : 18'(offset_from_middle);
+                                table_index <= nearest + 6'd1;
+                            end
                             VOLTS_LAST: begin
                                 substep <= '0;
                                 lane <= lane + 3'd1;
+                                table_index <= next_low_index;
                                 case (step)
                                     STEP_COARSE: begin
-                                        if (!volts_empty && volts_width[13:0] + 14'd1 > best_width[lane])
-                                            best_width[lane] <= volts_width[13:0] + 14'd1;
+                                        if (!volts_empty && volts_span > best_width[lane])
+                                            best_width[lane] <= volts_span;
                                         search[lane] <= FIRST_TRIAL;
                                         saw_low[lane] <= '0;
                                         saw_high[lane] <= '0;
@@ -817,9 +821,10 @@ module training_sequencer #(
                                         phase <= PHASE_FINISH;
                                 end
                             end
-                            default:
-                                if (probe <= DAC_TOP && twice_entry <= volts_target)
-                                    nearest <= probe;
+                            default: begin
+                                nearest <= probe_result;
+                                table_index <= probe_result | (6'd32 >> (substep - 4'd1));
+                            end
                         endcase
                     end
 
