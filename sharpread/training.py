@@ -153,6 +153,12 @@ def word_bits(value):
     return [(value >> index) & 1 for index in range(16)]
 
 
+def clock_shifts(corner):
+    """clk_div's shift in fs at each interpolator code against code 0. The divider counts slicer clock
+    edges, so clk_div moves with clk_s, whose codes lie within one WCK period."""
+    return [int(round((edge - corner.clk[0]) * 1e15)) for edge in corner.clk]
+
+
 # stimulus on the model
 
 class LaneModel:
@@ -228,9 +234,7 @@ class ByteBench:
         self.dut = dut
         self.case = case
         self.lanes = [LaneModel(responses, case, lane, setup) for lane, setup in enumerate(case.lanes)]
-        # clk_div follows the slicer clock, so each lane's clock moves with its interpolator code
-        edges = self.lanes[0].receiver.corner.clk
-        self.shift_fs = [int(round((edge - edges[0]) * 1e15)) for edge in edges]
+        self.shift_fs = clock_shifts(self.lanes[0].receiver.corner)
         self.clock = 0
         self.data = 0
         self.locked = 0
@@ -262,6 +266,7 @@ class ByteBench:
         self.late_watch = False
         self.marker_after = 0
         self.step = 0
+        self.steps = []
         self.snapshot_at = None
         self.snapshots = {}
 
@@ -337,9 +342,11 @@ class ByteBench:
                 self.locked = 1
         if self.losses and self.locked:
             target, cycles = self.losses[0]
-            since = cycle - (self.done_at if target == 0 else self.step_since)
-            current = 0 if self.done_at is not None else step
-            if current == target and (target != 0 or self.done_at is not None) and since >= cycles:
+            if target == 0:
+                due = self.done_at is not None and cycle - self.done_at >= cycles
+            else:
+                due = self.done_at is None and step == target and cycle - self.step_since >= cycles
+            if due:
                 self.losses.pop(0)
                 self.losses_fired += 1
                 self.locked = 0
@@ -374,6 +381,7 @@ class ByteBench:
             step = int(dut.step.value)
             if step != self.step:
                 self.step = step
+                self.steps.append(step)
                 self.snapshot_at = (self.cycle + 3, step)
             if self.snapshot_at is not None and self.cycle == self.snapshot_at[0]:
                 self.snapshots[str(self.snapshot_at[1])] = self.registers()
@@ -682,6 +690,7 @@ async def train(dut, case, responses):
     record["final_status"] = _status(await bench.read("train_status"))
     record["busy_after"] = len(bench.busy_cycles) - record["cycles"]
     record["dll_resets"] = bench.dll_resets
+    record["steps"] = bench.steps
     record["losses_fired"] = bench.losses_fired
 
     record["trace"] = bench.trace

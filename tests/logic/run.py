@@ -24,6 +24,7 @@ FAULT_SEED = 13
 BEYOND_SEED = 14
 TAP_SEED = 15
 OFFCENTRE_SEED = 16
+SWEEP_SEED = 17
 TAP_CODE = 6
 MID_SHIFT_V = 0.024
 OFFCENTRE_EYE_V = 0.044
@@ -32,6 +33,11 @@ BEYOND_RANGE_V = 0.08
 BEYOND_OFFSET_V = 0.15
 SMALL_EYE_V = 0.09
 TIMEOUT_CYCLES = 200
+LOCK_TIMEOUT_CYCLES = 400
+LOSS_IN_READ_CYCLES = 200
+LOSS_IN_OFFSET_CYCLES = 40
+LOSS_AFTER_CYCLES = 30
+SWEPT_WORDS = 1000
 RESIDUAL_LIMIT_V = 0.010
 NOISE_ALLOWANCE_V = 0.003
 REACH_MARGIN_V = 0.012
@@ -162,7 +168,29 @@ def build_cases(path, small_path, offcentre_path, offcentre_shift_v):
     expired = training.Case(name="timeout", responses=str(path), ctle=ctle, dfe=dfe,
                             lanes=training.lane_setups(MAIN_SEED, block=0), seed=MAIN_SEED,
                             timeout=TIMEOUT_CYCLES)
-    return [main, tap, shifted, offcentre, faulty, beyond, expired]
+
+    # clk_div of the eight lanes spread over the lane period, then every code after training
+    sweep_lanes = training.lane_setups(SWEEP_SEED, block=0)
+    for lane, setup in enumerate(sweep_lanes):
+        setup.phase_fs = 1 + lane * training.LANE_PERIOD_FS // training.LANES
+    sweep = training.Case(name="sweep", responses=str(path), ctle=ctle, dfe=dfe, lanes=sweep_lanes,
+                          seed=SWEEP_SEED, sweep_codes=True)
+
+    # the DLL: no lock at all, lock lost in read centring, lost four times, lost after training
+    never = training.Case(name="lock_never", responses=str(path), ctle=ctle, dfe=dfe,
+                          lanes=training.lane_setups(MAIN_SEED, block=0), seed=MAIN_SEED,
+                          lock_cycles=None, timeout=LOCK_TIMEOUT_CYCLES)
+    restart = training.Case(name="lock_lost_read", responses=str(path), ctle=ctle, dfe=dfe,
+                            lanes=training.lane_setups(MAIN_SEED, block=0), seed=MAIN_SEED,
+                            lock_losses=((training.STEP_READ, LOSS_IN_READ_CYCLES),))
+    four = training.Case(name="lock_lost_four", responses=str(path), ctle=ctle, dfe=dfe,
+                         lanes=training.lane_setups(MAIN_SEED, block=0), seed=MAIN_SEED,
+                         lock_losses=((training.STEP_OFFSET, LOSS_IN_OFFSET_CYCLES),) * 4)
+    after = training.Case(name="lock_lost_after", responses=str(path), ctle=ctle, dfe=dfe,
+                          lanes=training.lane_setups(MAIN_SEED, block=0, ideal_lanes=range(8)), seed=MAIN_SEED,
+                          skip=0b1101,
+                          lock_losses=((0, LOSS_AFTER_CYCLES),))
+    return [main, tap, shifted, offcentre, faulty, beyond, expired, sweep, never, restart, four, after]
 
 
 # checks
@@ -271,6 +299,8 @@ def check_trained(checks, case, record, lanes, unflagged=None):
                       f"{name}: lane {lane} counted {record['prbs_errors'][lane]} PRBS7 errors after training")
     rows = record["word_ui"]
     checks.expect(len(rows) >= 16, f"{name}: only {len(rows)} valid words sampled after training")
+    for lane in lanes:
+        checks.expect(not record["prbs_sticky"][lane], f"{name}: lane {lane} set its PRBS7 error flag after training")
     for index, row in enumerate(rows):
         values = [row[lane] for lane in lanes]
         if not checks.expect(None not in values, f"{name}: word {index} of a lane is not PRBS7 as sent: {row}"):
@@ -450,6 +480,67 @@ def evaluate(case, record, responses, checks):
         expired = status["timed_out"] and status["step_timed_out"] & 1 and status["failed_slicers"] == 0xFFFF
         if checks.expect(expired, f"{name}: offset calibration under a {TIMEOUT_CYCLES}-cycle time-out was not flagged ({status})"):
             checks.flagged += 1
+    elif name == "sweep":
+        checks.expect(not status["timed_out"], f"{name}: a step timed out")
+        check_trained(checks, case, record, good_lanes(responses, case))
+        check_sweep(checks, case, record)
+    else:
+        check_lock(checks, case, record, responses)
+
+
+def check_sweep(checks, case, record):
+    """No word lost, repeated or missing at any lane while every code moves clk_div."""
+    sweep = record["sweep"]
+    for lane in range(training.LANES):
+        checks.expect(sweep["words"][lane] >= SWEPT_WORDS,
+                      f"{case.name}: lane {lane} passed only {sweep['words'][lane]} words in the code sweep")
+        checks.expect(sweep["slips"][lane] == 0,
+                      f"{case.name}: lane {lane} lost or repeated {sweep['slips'][lane]} words in the code sweep")
+        checks.expect(sweep["gaps"][lane] == 0,
+                      f"{case.name}: lane {lane} had {sweep['gaps'][lane]} cycles without a word in the code sweep")
+
+
+def check_lock(checks, case, record, responses):
+    """Training waits for lock, restarts on its loss at most three times, and after training only reports it."""
+    name = case.name
+    status, final = record["status"], record["final_status"]
+    checks.expect(status["done"] and not status["busy"], f"{name}: training did not end ({status})")
+    steps = record["steps"]
+    checks.expect(steps[:1] == [training.STEP_DLL], f"{name}: training did not begin with the DLL: steps {steps}")
+    if name == "lock_never":
+        checks.expect(status["dll_timed_out"] and status["timed_out"] and status["failed_lanes"] == 0xFF,
+                      f"{name}: a DLL that never locks was not flagged ({status})")
+        checks.expect(set(steps) <= {0, training.STEP_DLL} and record["dll_resets"] == 1,
+                      f"{name}: training went on without lock: steps {steps}, {record['dll_resets']} resets")
+    elif name == "lock_lost_read":
+        checks.expect(record["losses_fired"] == 1 and record["dll_resets"] == 2,
+                      f"{name}: {record['losses_fired']} losses gave {record['dll_resets']} DLL resets, not 1 and 2")
+        read = steps.index(training.STEP_READ) if training.STEP_READ in steps else len(steps)
+        checks.expect(steps[read + 1:read + 3] == [training.STEP_DLL, training.STEP_OFFSET],
+                      f"{name}: a loss in read centring did not restart training from the DLL: steps {steps}")
+        checks.expect(not status["dll_failed"] and not status["timed_out"],
+                      f"{name}: a single loss of lock failed training ({status})")
+        lanes = good_lanes(responses, case)
+        check_calibration_flags(checks, case, record, responses)
+        check_trained(checks, case, record, lanes, check_vertical(checks, case, record, responses, lanes))
+    elif name == "lock_lost_four":
+        checks.expect(record["losses_fired"] == 4 and record["dll_resets"] == 4,
+                      f"{name}: {record['losses_fired']} losses gave {record['dll_resets']} DLL resets, not 4 and 4")
+        checks.expect(status["dll_failed"] and status["failed_lanes"] == 0xFF,
+                      f"{name}: a fourth loss of lock was not reported as a DLL failure ({status})")
+        checks.expect(training.STEP_COARSE not in steps,
+                      f"{name}: training went past calibration after the DLL failed: steps {steps}")
+    elif name == "lock_lost_after":
+        checks.expect(record["losses_fired"] == 1, f"{name}: the loss after training never came")
+        checks.expect(final["dll_lost"] and not final["busy"] and final["done"],
+                      f"{name}: a loss after training was not reported ({final})")
+        checks.expect(record["dll_resets"] == 1 and record["busy_after"] == 0,
+                      f"{name}: a loss after training retrained ({record['dll_resets']} DLL resets, "
+                      f"{record['busy_after']} busy cycles after the first end)")
+        checks.expect(not status["dll_lost"], f"{name}: lock was reported lost during training ({status})")
+        for lane in range(training.LANES):
+            checks.expect(not record["prbs_sticky"][lane] and not record["prbs_errors"][lane],
+                          f"{name}: lane {lane} counted PRBS7 errors after read centring")
 
 
 # reset test
@@ -503,7 +594,7 @@ def plot(record, case, source, target):
     axes[3].legend(loc="upper center")
 
     # step boundaries
-    names = {1: "offset", 2: "coarse", 3: "read", 4: "fine", 5: "word"}
+    names = {1: "offset", 2: "coarse", 3: "read", 4: "fine", 5: "word", 6: "dll"}
     changes = np.flatnonzero(np.diff(steps)) + 1
     edges = np.concatenate([[0], changes, [steps.size]])
     for begin, end in zip(edges[:-1], edges[1:]):
@@ -574,6 +665,12 @@ def main(argv=None):
     print(f"training_cycles = {main_record['cycles']}")
     print(f"training_us = {main_record['cycles'] / training.CLOCK_HZ * 1e6:.3f}")
     print(f"prbs_bits_checked = {main_record['prbs_bits']}")
+    for case, record in zip(cases, records):
+        if case.sweep_codes:
+            sweep = record["sweep"]
+            print(f"sweep_codes = {sweep['codes']}")
+            print(f"sweep_words = {sum(sweep['words'])}")
+            print(f"sweep_word_faults = {sum(sweep['slips']) + sum(sweep['gaps'])}")
     print(f"failures = {len(checks.failures)}")
     print(f"failed_calibrations_flagged = {checks.flagged}")
     print(f"unknown_outputs = {unknown}")

@@ -197,3 +197,99 @@ def test_dac_table_needs_the_field():
     del responses["ctle_offset"]
     with pytest.raises(model.ModelError):
         dac_table.entries(responses)
+
+
+def test_clk_div_moves_with_the_code_within_one_period():
+    # synthetic clk_s: 91.67 ps at code 0, 5.21 ps a code, wrapping past one WCK period at code 15
+    shifts = training.clock_shifts(model.Corner(synthetic_responses()))
+    assert shifts[0] == 0
+    assert shifts[1] == pytest.approx(5208, abs=2)
+    assert shifts[14] == pytest.approx(14 * 5208.3, abs=2)
+    assert shifts[15] == pytest.approx(15 * 5208.3 - 166667, abs=2)
+    assert max(shifts) - min(shifts) == pytest.approx(31 * 5208.3, abs=2)
+
+
+def sweep_bench():
+    bench = type("Bench", (), {})()
+    bench.sweep = {"cycles": training.SWEEP_SETTLE, "last": [None] * 8, "words": [0] * 8, "slips": [0] * 8,
+                   "gaps": [0] * 8}
+    return bench
+
+
+def counting_words(starts):
+    return sum((((start + 1) & 0xFF) << 8 | (start & 0xFF)) << (16 * lane) for lane, start in enumerate(starts))
+
+
+def test_sweep_counts_lost_repeated_and_missing_words():
+    # byte pairs counting on by two a word: lane 1 loses a word, lane 2 repeats one, lane 3 misses a
+    # cycle and then goes on, and lane 4 wraps through 255
+    base = [0, 40, 80, 120, 248, 10, 20, 30]
+    lost = [0, 2, 4, 8, 10, 12]
+    repeated = [0, 2, 4, 4, 6, 8]
+    missing = [0, 2, None, 4, 6, 8]
+    bench = sweep_bench()
+    for cycle in range(6):
+        starts = [start + 2 * cycle for start in base]
+        starts[1] = base[1] + lost[cycle]
+        starts[2] = base[2] + repeated[cycle]
+        starts[3] = base[3] + (missing[cycle] or 0)
+        valid = 0xFF & ~(1 << 3) if missing[cycle] is None else 0xFF
+        training.ByteBench.sweep_sample(bench, counting_words(starts), valid)
+    sweep = bench.sweep
+    assert sweep["slips"] == [0, 1, 1, 0, 0, 0, 0, 0]
+    assert sweep["gaps"] == [0, 0, 0, 1, 0, 0, 0, 0]
+    assert sweep["words"] == [6, 6, 6, 5, 6, 6, 6, 6]
+
+
+def test_sweep_check_flags_each_fault():
+    case = training.Case(name="sweep", responses="", ctle=0, dfe=0, lanes=training.lane_setups(2))
+    clean = {"codes": 32, "words": [bench.SWEPT_WORDS] * 8, "slips": [0] * 8, "gaps": [0] * 8}
+    checks = bench.Checks()
+    bench.check_sweep(checks, case, {"sweep": clean})
+    assert checks.failures == []
+    for key, value in (("words", bench.SWEPT_WORDS - 1), ("slips", 1), ("gaps", 1)):
+        faulty = {**clean, key: [value] + clean[key][1:]}
+        checks = bench.Checks()
+        bench.check_sweep(checks, case, {"sweep": faulty})
+        assert len(checks.failures) == 1 and "lane 0" in checks.failures[0]
+
+
+def lock_record(steps, resets, losses, **status):
+    flags = {"done": True, "busy": False, "timed_out": False, "dll_timed_out": False, "dll_failed": False,
+             "dll_lost": False, "failed_lanes": 0, "failed_slicers": 0}
+    return {"status": {**flags, **status}, "final_status": {**flags, **status}, "steps": steps,
+            "dll_resets": resets, "losses_fired": losses, "busy_after": 0,
+            "prbs_sticky": [0] * 8, "prbs_errors": [0] * 8}
+
+
+def test_lock_checks():
+    case = training.Case(name="lock_never", responses="", ctle=0, dfe=0, lanes=training.lane_setups(2))
+    checks = bench.Checks()
+    bench.check_lock(checks, case, lock_record([6, 0], 1, 0, dll_timed_out=True, timed_out=True,
+                                               failed_lanes=0xFF), None)
+    assert checks.failures == []
+    checks = bench.Checks()
+    bench.check_lock(checks, case, lock_record([6, 1, 0], 1, 0, dll_timed_out=True, timed_out=True,
+                                               failed_lanes=0xFF), None)
+    assert len(checks.failures) == 1 and "without lock" in checks.failures[0]
+
+    case.name = "lock_lost_four"
+    checks = bench.Checks()
+    bench.check_lock(checks, case, lock_record([6, 1, 6, 1, 6, 1, 6, 1, 0], 4, 4, dll_failed=True,
+                                               failed_lanes=0xFF), None)
+    assert checks.failures == []
+    checks = bench.Checks()
+    bench.check_lock(checks, case, lock_record([6, 1, 6, 1, 6, 1, 6, 1, 0], 4, 4, failed_lanes=0xFF), None)
+    assert len(checks.failures) == 1 and "DLL failure" in checks.failures[0]
+
+    case.name = "lock_lost_after"
+    record = lock_record([6, 3, 0], 1, 1)
+    record["final_status"]["dll_lost"] = True
+    checks = bench.Checks()
+    bench.check_lock(checks, case, record, None)
+    assert checks.failures == []
+    record["busy_after"] = 100
+    record["dll_resets"] = 2
+    checks = bench.Checks()
+    bench.check_lock(checks, case, record, None)
+    assert len(checks.failures) == 1 and "retrained" in checks.failures[0]
