@@ -3,7 +3,8 @@ module training_sequencer #(
     parameter int CAL_WORDS        = 8,
     parameter int READ_WORDS       = 16,
     parameter int VERTICAL_WORDS   = 16,
-    parameter int ALIGN_WORDS      = 8,
+    parameter int ALIGN_WORDS      = 4,
+    parameter int ALIGN_SETTLE     = 4,
     parameter int DELAY_DEPTH      = 3,
     parameter int DLL_RESET_CYCLES = 16,
     parameter int DLL_RESTARTS     = 3
@@ -65,6 +66,7 @@ module training_sequencer #(
 
     localparam int LANES = 8;
     localparam int DELAY_BITS = $clog2(DELAY_DEPTH + 1);
+    localparam int ALIGN_BITS = $clog2(ALIGN_WORDS);
 
     localparam logic [2:0] STEP_IDLE   = 3'd0;
     localparam logic [2:0] STEP_OFFSET = 3'd1;
@@ -197,9 +199,6 @@ module training_sequencer #(
     logic [7:0]       ones_odd [0:LANES-1];
     logic [LANES-1:0] gap;
     logic [LANES-1:0] errored;
-    logic [LANES-1:0] broken;
-    logic [2:0]       trial_phase [0:LANES-1];
-    logic [2:0]       expected_index [0:LANES-1];
 
     // per-lane search state
     logic [1:0]       saw_low [0:LANES-1];
@@ -210,6 +209,11 @@ module training_sequencer #(
     logic [15:0]      open_codes [0:LANES-1];
     logic [LANES-1:0] found;
     logic [2:0]       word_phase [0:LANES-1];
+
+    // the read-training pattern, checked on one lane at a time
+    logic             broken;
+    logic [2:0]       trial_phase;
+    logic [2:0]       expected_index;
 
     // the evaluation datapath, shared by the lanes in turn and set up by each step before use
     logic [5:0]         table_index;
@@ -259,7 +263,7 @@ module training_sequencer #(
             STEP_READ:   begin measure_words = READ_WORDS[7:0];     last_trial = 6'd31; end
             STEP_COARSE,
             STEP_FINE:   begin measure_words = VERTICAL_WORDS[7:0]; last_trial = 6'd5; end
-            default:     begin measure_words = ALIGN_WORDS[7:0];    last_trial = 6'd15; end
+            default:     begin measure_words = 8'(ALIGN_WORDS * LANES); last_trial = 6'd15; end
         endcase
     end
 
@@ -289,10 +293,26 @@ module training_sequencer #(
         candidate_worst = quads[0] > quads[1] ? quads[0] : quads[1];
     end
 
+    // the pattern check on the lane whose turn it is
+    logic [15:0] word_in_turn;
+    logic [2:0]  word_expected;
+    logic        word_broken;
+    logic        word_found;
+
+    always_comb begin
+        logic [2:0] turn;
+        turn = wait_count[ALIGN_BITS +: 3];
+        word_in_turn = words[16*turn +: 16];
+        word_expected = wait_count[ALIGN_BITS-1:0] == '0 ? pattern_guess(word_in_turn) : expected_index;
+        word_broken = (wait_count[ALIGN_BITS-1:0] != '0 && broken) || word_in_turn != pattern_word(word_expected);
+        word_found = !found[turn] && !word_broken && !gap[turn] && words_valid[turn];
+    end
+
     // evaluation of the lane in turn
     logic        lane_gap;
     logic [7:0]  lane_even;
     logic [7:0]  lane_odd;
+    logic [7:0]  lane_stream;
     logic        high_even;
     logic        high_odd;
     logic        stuck_even;
@@ -309,8 +329,9 @@ module training_sequencer #(
         logic below;
         logic above;
         lane_gap = gap[lane];
-        lane_even = ones_even[lane];
-        lane_odd = ones_odd[lane];
+        lane_even = slip_register[4*lane] ? ones_odd[lane] : ones_even[lane];
+        lane_odd = slip_register[4*lane] ? ones_even[lane] : ones_odd[lane];
+        lane_stream = ones_even[lane] + ones_odd[lane];
         high_even = !lane_gap && lane_even >= HALF_VOTES;
         high_odd = !lane_gap && lane_odd >= HALF_VOTES;
         stuck_even = !(saw_low[lane][0] && saw_high[lane][0]);
@@ -323,8 +344,8 @@ module training_sequencer #(
         // the direction of the errors comes from the ones in two whole PRBS7 periods, so that both
         // vertical searches stay monotonic from a DAC value outside the eye
         clean = !errored[lane] && !lane_gap;
-        below = !clean && (lane_gap || lane_even <= STREAM_ONES);
-        above = !clean && (lane_gap || lane_even >= STREAM_ONES);
+        below = !clean && (lane_gap || lane_stream <= STREAM_ONES);
+        above = !clean && (lane_gap || lane_stream >= STREAM_ONES);
         holds = stage[0] ? !above : below;
         held = holds ? search[lane] : search[lane] & ~trial_bit(trial);
         vertical_next = (held | trial_bit(trial + 6'd1)) > DAC_TOP ? DAC_TOP : held | trial_bit(trial + 6'd1);
@@ -418,11 +439,12 @@ module training_sequencer #(
                                     ctle_offset_write[lane] = 1'b1;
                                     ctle_offset_value = code_of(searched_dac);
                                 end
-                            STEP_WORD:
-                                for (int index = 0; index < LANES; index++)
-                                    slip_write[index] = !found[index] && !broken[index] && !gap[index];
                             default: ;
                         endcase
+
+                    PHASE_MEASURE:
+                        if (step == STEP_WORD && wait_count[ALIGN_BITS-1:0] == ALIGN_BITS'(ALIGN_WORDS - 1))
+                            slip_write[wait_count[ALIGN_BITS +: 3]] = word_found;
 
                     PHASE_VOLTS:
                         if (substep == VOLTS_LAST) begin
@@ -613,11 +635,10 @@ module training_sequencer #(
                                 gap[index] <= 1'b0;
                             end
                         end
-                        for (int index = 0; index < LANES; index++) begin
+                        for (int index = 0; index < LANES; index++)
                             errored[index] <= 1'b0;
-                            broken[index] <= 1'b0;
-                        end
-                        if (wait_count == SETTLE_CYCLES[7:0] - 8'd1) begin
+                        // a new rotation only needs the words through the rotator to change
+                        if (wait_count == (step == STEP_WORD && trial != '0 ? ALIGN_SETTLE[7:0] : SETTLE_CYCLES[7:0]) - 8'd1) begin
                             wait_count <= '0;
                             phase <= PHASE_MEASURE;
                         end
@@ -628,32 +649,28 @@ module training_sequencer #(
                         wait_count <= wait_count + 8'd1;
                         for (int index = 0; index < LANES; index++) begin
                             logic [15:0] word;
-                            logic [3:0]  even_bits;
-                            logic [3:0]  odd_bits;
-                            logic [2:0]  expected;
                             word = words[16*index +: 16];
                             if (vertical && wait_count == STREAM_WORDS - 8'd1)
                                 word = word & 16'h3fff;
-                            // word bit j came from the even slicer when slip + j is even
-                            even_bits = count_ones(word, 1'b0);
-                            odd_bits = count_ones(word, 1'b1);
                             if (!words_valid[index])
                                 gap[index] <= 1'b1;
-                            else if (step == STEP_OFFSET) begin
-                                ones_even[index] <= ones_even[index] + {4'd0, word_slip[4*index] ? odd_bits : even_bits};
-                                ones_odd[index] <= ones_odd[index] + {4'd0, word_slip[4*index] ? even_bits : odd_bits};
-                            end else if (wait_count < STREAM_WORDS)
-                                ones_even[index] <= ones_even[index] + {4'd0, even_bits} + {4'd0, odd_bits};
+                            else if (!vertical || wait_count < STREAM_WORDS) begin
+                                ones_even[index] <= ones_even[index] + {4'd0, count_ones(word, 1'b0)};
+                                ones_odd[index] <= ones_odd[index] + {4'd0, count_ones(word, 1'b1)};
+                            end
                             if (errors_valid[index] && errors[index])
                                 errored[index] <= 1'b1;
+                        end
 
-                            // the read-training pattern, from whichever of its words comes first
-                            expected = wait_count == 8'd0 ? pattern_guess(word) : expected_index[index];
-                            if (word != pattern_word(expected))
-                                broken[index] <= 1'b1;
-                            if (wait_count == 8'd0)
-                                trial_phase[index] <= expected - cycle_phase;
-                            expected_index[index] <= expected + 3'd1;
+                        // the read-training pattern, ALIGN_WORDS words of each lane in turn, from
+                        // whichever of its words comes first
+                        if (wait_count[ALIGN_BITS-1:0] == '0)
+                            trial_phase <= word_expected - cycle_phase;
+                        expected_index <= word_expected + 3'd1;
+                        broken <= word_broken;
+                        if (step == STEP_WORD && wait_count[ALIGN_BITS-1:0] == ALIGN_BITS'(ALIGN_WORDS - 1) && word_found) begin
+                            found[wait_count[ALIGN_BITS +: 3]] <= 1'b1;
+                            word_phase[wait_count[ALIGN_BITS +: 3]] <= trial_phase;
                         end
                         if (wait_count == measure_words - 8'd1) begin
                             wait_count <= '0;
@@ -753,11 +770,6 @@ module training_sequencer #(
                             end
 
                             STEP_WORD: begin
-                                for (int index = 0; index < LANES; index++)
-                                    if (!found[index] && !broken[index] && !gap[index]) begin
-                                        found[index] <= 1'b1;
-                                        word_phase[index] <= trial_phase[index];
-                                    end
                                 trial <= trial + 6'd1;
                                 phase <= PHASE_SETTLE;
                                 if (trial == last_trial) begin
