@@ -390,7 +390,7 @@ module training_sequencer #(
     logic [2:0] delay_needed;
 
     always_comb begin
-        scan_length = open_codes[lane][scan_index[3:0]] ? (run_length == 5'd16 ? 5'd16 : run_length + 5'd1) : 5'd0;
+        scan_length = open_codes[lane][0] ? (run_length == 5'd16 ? 5'd16 : run_length + 5'd1) : 5'd0;
         scan_longest = scan_length > best_length ? scan_length : best_length;
         scan_end = scan_length > best_length ? scan_index[3:0] : best_end;
         delay_needed = word_phase[scan_index[2:0]] - target_phase;
@@ -751,11 +751,12 @@ module training_sequencer #(
 
                             // a code counts as open only when code + 16, one UI later, is open too,
                             // because a marginal code missed at one UI boundary would join the two runs
-                            // and put the centre of the joined run on the other boundary
+                            // and put the centre of the joined run on the other boundary. Each lane's
+                            // codes rotate through bit 0, so code trial - 16 is there when code trial comes.
                             STEP_READ: begin
                                 for (int index = 0; index < LANES; index++)
-                                    open_codes[index][trial[3:0]] <= !errored[index] && !gap[index]
-                                                                     && (!trial[4] || open_codes[index][trial[3:0]]);
+                                    open_codes[index] <= {!errored[index] && !gap[index] && (!trial[4] || open_codes[index][0]),
+                                                          open_codes[index][15:1]};
                                 trial <= trial + 6'd1;
                                 phase <= PHASE_SETTLE;
                                 if (trial == last_trial) begin
@@ -842,7 +843,9 @@ module training_sequencer #(
 
                     PHASE_SCAN:
                         if (step == STEP_READ) begin
+                            // two turns of the lane's codes through bit 0 close a run across code 0
                             scan_index <= scan_index + 6'd1;
+                            open_codes[lane] <= {open_codes[lane][0], open_codes[lane][15:1]};
                             run_length <= scan_length;
                             best_length <= scan_longest;
                             best_end <= scan_end;
