@@ -17,7 +17,14 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.60
+
+# global routing keeps signal wiring off M2 and M3 where it can
+export FASTROUTE_TCL = $(FLOW_SOURCE)/fastroute.tcl
+
+# a site of space each side of every cell leaves the router room to reach the pins on M1
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # the kit's full-adder cells are slow at the slow corner, and without them abc builds shorter
 # carry logic for the error counters
@@ -31,10 +38,7 @@ export TNS_END_PERCENT = 5
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_SOURCE)/post_cts.tcl
 
-# timing- and routability-driven placement and the per-stage metrics each cost minutes on this
-# block, while the repair steps after placement still see both corners
-export GPL_TIMING_DRIVEN = 0
-export GPL_ROUTABILITY_DRIVEN = 0
+# the per-stage metrics cost minutes and add nothing that flow/run.py does not report
 export SKIP_REPORT_METRICS = 1
 
 # the floorplan's setup repair runs before the reset and clock nets are buffered and only chases

@@ -50,10 +50,19 @@ set_output_delay {*}$controller -max 400 [all_outputs]
 # so its own arrival is not timed
 set_false_path -from [get_ports reset_n]
 
+# the lock flag comes from the DLL at any time and is synchronised, so only its setup into the
+# first stage is timed
+set_input_delay -clock clk 0 [get_ports locked]
+set_false_path -hold -from [get_ports locked]
+
 # mesochronous FIFO crossing into the byte clock. The write pointer reaches the reader in Gray
-# code through a two-stage synchroniser, and the reader stays two words behind the writer, so
-# every path only has to arrive within one lane period whatever the phase between the clocks.
+# code through a two-stage synchroniser and the reader starts at the first entry it sees, so it
+# runs three entries behind the writer. Every path then has to arrive within one lane period
+# whatever the phase between the clocks, and an entry is rewritten no sooner than one word period
+# after its read, less the 162 ps that the interpolator can move clk_div over its codes.
+set pi_range 162
 for {set lane 0} {$lane < $lanes} {incr lane} {
     set_max_delay -ignore_clock_latency -from [get_clocks lane_clk_div_$lane] -to [get_clocks clk] $lane_period
-    set_false_path -hold -from [get_clocks lane_clk_div_$lane] -to [get_clocks clk]
+    set_min_delay -ignore_clock_latency -from [get_clocks lane_clk_div_$lane] -to [get_clocks clk] \
+        [expr {$pi_range - $byte_period}]
 }
