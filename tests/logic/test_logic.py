@@ -122,11 +122,18 @@ def test_vertical_check_wants_a_flag_past_the_dac():
 def test_checks_catch_lanes_on_different_words():
     case = training.Case(name="unit", responses="", ctle=0, dfe=0, lanes=training.lane_setups(2))
     lanes = [{"word_slip": lane} for lane in range(8)]
-    record = {"status": {"failed_lanes": 0, "failed_slicers": 0}, "prbs_errors": [0] * 8, "lanes": lanes,
+    record = {"status": {"failed_lanes": 0, "failed_slicers": 0}, "prbs_errors": [0] * 8, "prbs_sticky": [0] * 8,
+              "lanes": lanes,
               "word_ui": [[(16 * row) % 127] * 8 for row in range(20)]}
     checks = bench.Checks()
     bench.check_trained(checks, case, record, range(8))
     assert checks.failures == []
+
+    record["prbs_sticky"][2] = 1
+    checks = bench.Checks()
+    bench.check_trained(checks, case, record, range(8))
+    assert len(checks.failures) == 1 and "lane 2 set its PRBS7 error flag" in checks.failures[0]
+    record["prbs_sticky"][2] = 0
 
     for row in record["word_ui"][5:]:
         row[3] = (row[3] + 16) % 127
