@@ -586,10 +586,10 @@ def plot(record, case, source, target):
     steps = np.array(trace["step"])
     prbs_steps = (training.STEP_COARSE, training.STEP_READ, training.STEP_FINE)
     errors = np.where(np.isin(steps, prbs_steps), np.array(trace["errors"], dtype=float), np.nan)
-    axes[3].plot(time_us, errors, color="tab:red", linewidth=0.8, label="PRBS7 checker errors per word")
+    axes[3].plot(time_us, errors, color="tab:red", linewidth=0.8, label="PRBS7 checker error flag")
     axes[3].step(time_us, np.array(trace["cal_en"]) * max(1, np.nanmax(errors)), where="post",
                  color="tab:gray", label="cal_en")
-    axes[3].set_ylabel("errors")
+    axes[3].set_ylabel("error flag")
     axes[3].set_xlabel("time from start (us)")
     axes[3].legend(loc="upper center")
 
