@@ -1,5 +1,4 @@
 import argparse
-import csv
 import json
 import math
 import os
@@ -14,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sharpread import spice  # noqa: E402
+from sharpread import spice, tables  # noqa: E402
 
 TABLE = ROOT / "doc" / "crossed_corners.csv"
 RUNS = ROOT / "build" / "crossed"
@@ -199,6 +198,7 @@ def environment(values, folder, bench):
         "SIGNOFF_CAP_SCALE": repr(float(values["cap_scale"])),
         "SIGNOFF_WIRE_CAP": repr(float(values["wire_cap"])),
         "SIGNOFF_DIR": str(folder),
+        "CLOCK_WORKERS": str(PROCESSES["clock"]),
     })
     if bench == "offset":
         env["OFFSET_SEEDS"] = str(OFFSET_SEEDS)
@@ -295,14 +295,7 @@ def outcome(case, rows, pending):
 
 
 def write_table(path, rows):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    spare = path.with_suffix(".tmp")
-    with open(spare, "w", newline="") as handle:
-        handle.write("# written by benches/crossed.py (make crossed); edits are lost on the next run\n")
-        writer = csv.DictWriter(handle, COLUMNS)
-        writer.writeheader()
-        writer.writerows(rows)
-    os.replace(spare, path)
+    tables.write_csv(path, "written by benches/crossed.py (make crossed); edits are lost on the next run", COLUMNS, rows)
 
 
 def main(argv=None):

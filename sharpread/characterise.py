@@ -181,14 +181,19 @@ def tap_amplitude(time, one, zero, start, stop):
     return (window_mean(time, zero, start, stop) - window_mean(time, one, start, stop)) / 2
 
 
-def edge_wander(edges, launch, period=PERIOD):
-    """Spread of the edges about their circular mean phase, in seconds."""
+def _circular(edges, launch, period):
+    """Circular mean angle of (edge - launch) over the period, and each edge's deviation from it in seconds."""
     edges = np.asarray(edges, dtype=float)
     if edges.size == 0 or not np.all(np.isfinite(edges)):
         raise CharacteriseError("no edges to take a phase from")
     angle = 2 * np.pi * (edges - launch) / period
     mean = np.angle(np.mean(np.exp(1j * angle)))
-    return float(np.ptp(np.mod(angle - mean + np.pi, 2 * np.pi) - np.pi) * period / (2 * np.pi))
+    return mean, (np.mod(angle - mean + np.pi, 2 * np.pi) - np.pi) * period / (2 * np.pi)
+
+
+def edge_wander(edges, launch, period=PERIOD):
+    """Spread of the edges about their circular mean phase, in seconds."""
+    return float(np.ptp(_circular(edges, launch, period)[1]))
 
 
 def edge_phase(edges, launch, period=PERIOD, spread=None):
@@ -196,12 +201,7 @@ def edge_phase(edges, launch, period=PERIOD, spread=None):
 
     With spread, the edges must agree within it, or the clock has not settled.
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.size == 0 or not np.all(np.isfinite(edges)):
-        raise CharacteriseError("no edges to take a phase from")
-    angle = 2 * np.pi * (edges - launch) / period
-    mean = np.angle(np.mean(np.exp(1j * angle)))
-    deviation = (np.mod(angle - mean + np.pi, 2 * np.pi) - np.pi) * period / (2 * np.pi)
+    mean, deviation = _circular(edges, launch, period)
     if spread is not None and np.ptp(deviation) > spread:
         raise CharacteriseError(f"edges wander {np.ptp(deviation) * 1e12:.2f} ps over the window")
     return float(np.mod(mean, 2 * np.pi) * period / (2 * np.pi))

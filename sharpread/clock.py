@@ -115,12 +115,17 @@ def lock_time(time, flag, level, release):
 
 # interpolator
 
+def _edge_pair(first, second):
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.size == 0 or second.size == 0:
+        raise ClockError("no edges to compare")
+    return first, second
+
+
 def phase_deg(reference, edge, period=PERIOD):
     """Mean phase of edge after reference edges, in degrees 0..360, over paired cycles."""
-    reference = np.asarray(reference, dtype=float)
-    edge = np.asarray(edge, dtype=float)
-    if reference.size == 0 or edge.size == 0:
-        raise ClockError("no edges to compare")
+    reference, edge = _edge_pair(reference, edge)
     lags = []
     for time in edge:
         before = reference[reference <= time]
@@ -169,10 +174,7 @@ def linearity(phases, step=STEP_DEG):
 def duty_error(clk_rise, clkb_rise, period=PERIOD):
     """Per cycle (t(clkb rising) - t(clk rising)) / period - 0.5, pairing each clk edge with
     the next clkb edge. A clkb edge that is missing or comes a full period late is an error."""
-    clk_rise = np.asarray(clk_rise, dtype=float)
-    clkb_rise = np.asarray(clkb_rise, dtype=float)
-    if clk_rise.size == 0 or clkb_rise.size == 0:
-        raise ClockError("no edges to compare")
+    clk_rise, clkb_rise = _edge_pair(clk_rise, clkb_rise)
     errors = []
     for time in clk_rise:
         after = clkb_rise[clkb_rise > time]

@@ -106,7 +106,7 @@ def control_error(time, wave, start, stop, final=DCC_FINAL, period=PERIOD):
 
 def recover(table, vdd, settle_from):
     """Bits of the demultiplexer, sampled at the rising edges of clk_div, in time order."""
-    edges = eye.crossings(table["time"], table["v(clk_div)"], vdd / 2, rising=True)
+    edges = clock.edges(table["time"], table["v(clk_div)"], vdd / 2)
     edges = edges[edges > settle_from]
     if edges.size < 4:
         raise LaneError("clk_div has too few edges")
@@ -120,8 +120,8 @@ def measure(table, vdd, victim, launch, stop, thresholds):
     if table["v(locked)"][-1] < vdd / 2:
         raise LaneError("the DLL lock flag is low at the end of the lane run")
     time = table["time"]
-    reference = eye.crossings(time, table["v(xclock.ref)"], vdd / 2)
-    feedback = eye.crossings(time, table["v(xclock.fb)"], vdd / 2)
+    reference = clock.edges(time, table["v(xclock.ref)"], vdd / 2)
+    feedback = clock.edges(time, table["v(xclock.fb)"], vdd / 2)
     tap_error = clock.tap_error(reference, feedback, PERIOD, settle_from)
     dcc_error = control_error(time, table["v(dcc_ctrl)"], settle_from, stop)
     if dcc_error > DCC_WINDOW:
@@ -131,7 +131,7 @@ def measure(table, vdd, victim, launch, stop, thresholds):
     _, errors, compared = prbs.align(received, victim, period=127, minimum=MIN_BITS)
     heights, widths, openings, centres = [], [], [], {}
     for path, edge, threshold in (("even", "v(xlane.clk)", thresholds[0]), ("odd", "v(xlane.clkb)", thresholds[1])):
-        edges = eye.crossings(time, table[edge], vdd / 2, rising=True)
+        edges = clock.edges(time, table[edge], vdd / 2)
         edges = edges[(edges > settle_from) & (edges < launch + victim.size * UNIT)]
         wave = table[f"v(xlane.sum_{path}_p)"] - table[f"v(xlane.sum_{path}_n)"]
         height, width, _ = eye.sampled_eye(time, wave, edges, victim, launch, UNIT, threshold)

@@ -118,7 +118,7 @@ def test_table_says_it_is_generated(tmp_path):
     path = tmp_path / "clock_cases.csv"
     cases.write_table(path, cases.corner_rows("tt", output(), 0, ""))
     lines = path.read_text().splitlines()
-    assert lines[0] == cases.HEADER and "make clock-cases" in lines[0]
+    assert lines[0] == "# " + cases.NOTE and "make clock-cases" in lines[0]
     rows = list(csv.DictReader(lines[1:]))
     assert rows[0] == {"corner": "tt", "case": "wck_held", "figure": "flag_peak_v", "value": "0.01",
                        "result": "pass", "check": "idle_locked = 0", "note": ""}
