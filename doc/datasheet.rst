@@ -155,8 +155,10 @@ Logic
 
 The byte's logic (``rtl/``, top module ``byte_receiver``) takes each lane's eight bits on the lane's
 own ``clk_div``, assembles 16-bit words on that clock and moves them through a four-entry
-mesochronous FIFO with Gray-coded pointers to the controller's 750 MHz clock. A word rotator
-(``word_slip``) and a word delay of up to seven words after the FIFO line all eight lanes up on the
+mesochronous FIFO with Gray-coded pointers to the controller's 750 MHz clock. The FIFO starts
+reading after one entry, so with its two-flop pointer synchroniser it holds three words at each read
+and a word is rewritten no sooner than a whole word after it is read. A word rotator
+(``word_slip``) and a word delay of up to three words after the FIFO line all eight lanes up on the
 same unit interval. Each lane has a self-synchronising PRBS7 checker that also counts every run of
 seven zeros as an error, because PRBS7 never holds one and a dead lane would otherwise pass.
 
@@ -183,6 +185,14 @@ seven zeros as an error, because PRBS7 never holds one and a dead lane would oth
      - out
      - 16
      - valid the cycle after ``reg_read``
+   * - ``locked``
+     - in
+     - 1
+     - the DLL's lock flag, synchronised into the controller clock
+   * - ``reset_dll``
+     - out
+     - 1
+     - holds the DLL in reset for 16 cycles at the start of training and after a loss of lock
    * - ``pi_code``, ``trim_even``, ``trim_odd``
      - out
      - 40, 48, 48
@@ -234,9 +244,9 @@ seven zeros as an error, because PRBS7 never holds one and a dead lane would oth
      - cycles allowed for each training step, 4096 after reset
    * - 0x04
      - ``train_status``
-     - 11
+     - 14
      - ro
-     - bit 0 busy, bit 1 done, bit 2 timed out, bits 6:3 the step that timed out, bits 10:8 the current step
+     - bit 0 busy, bit 1 done, bit 2 timed out, bits 6:3 the step that timed out, bit 7 DLL locked, bits 10:8 the current step, bit 11 no lock within the time-out, bit 12 DLL failed (a fourth loss of lock during training), bit 13 lock lost after training
    * - 0x05
      - ``failed_slicers``
      - 16
@@ -269,14 +279,24 @@ seven zeros as an error, because PRBS7 never holds one and a dead lane would oth
      - word rotation, written by word alignment
    * - 0x28 + l
      - ``word_delay[l]``
-     - 3
+     - 2
      - rw
-     - words of delay after the FIFO, written by word alignment
-   * - 0x30 + l
-     - ``prbs_errors[l]``
+     - words of delay after the FIFO (0 to 3), written by word alignment
+   * - 0x30
+     - ``prbs_errors``
      - 16
      - ro, clear on read
-     - saturating count of checker errors
+     - saturating count of the selected lane's checker errors
+   * - 0x31
+     - ``prbs_select``
+     - 3
+     - rw
+     - the lane whose errors ``prbs_errors`` counts
+   * - 0x32
+     - ``prbs_sticky``
+     - 8
+     - ro, clear on read
+     - bit l is set by any checker error on lane l
    * - 0x38 + l
      - ``ctle_offset[l]``
      - 6
@@ -284,8 +304,11 @@ seven zeros as an error, because PRBS7 never holds one and a dead lane would oth
      - CTLE offset DAC, bit 5 the sign, 0 after reset, written by calibration and both vertical centring steps
 
 Host writes to the lane code registers are ignored while training runs. The CTLE setting and the
-DFE tap are written before training starts. Training then runs five steps, each under the
-``timeout`` count, and every trial applies its codes, waits 16 cycles and counts over a fixed
+DFE tap are written before training starts. Training first resets the DLL and waits for its
+synchronised lock flag, then runs five steps, each under the ``timeout`` count. A loss of lock
+during training restarts it from the DLL, at most three times, and a fourth loss ends it with the
+DLL failure bit and every lane flagged. After training a loss of lock only sets its status bit. One
+evaluation datapath serves the eight lanes in turn, and every trial applies its codes, waits 16 cycles and counts over a fixed
 window that includes its last cycle. Every search is binary. The vertical searches count the ones
 among the first 254 bits of PRBS7 (two whole periods, 128 ones when clean), so a threshold above
 the signal gives fewer ones and one below it more, and the search can start anywhere.
@@ -296,24 +319,27 @@ the signal gives fewer ones and one below it more, and the search can start anyw
    * - Step
      - Work
      - Cycles
+   * - DLL lock
+     - ``reset_dll`` for 16 cycles, then the lock flag through its synchroniser
+     - 46
    * - offset calibration
      - ``cal_en`` asserted and the tap at code 0 throughout. The offset DAC is searched on the even slicer's votes and then on the odd slicer's, with both trims at 32, each over 64 decisions a trial, and set at the midpoint of the two nulls in volts from the code table. Both trims are then searched, each ending on the code whose vote is nearer one half.
-     - 752
+     - 850
    * - coarse vertical centring
      - at four interpolator codes a quarter UI apart, the lower and upper edges of the error-free DAC range by bisection, the widest range kept and the DAC set at its middle in volts
-     - 2141
+     - 2242
    * - read centring
      - all 32 interpolator codes, 256 bits each. A code counts as open when it and the code one unit interval later are both error-free, and the widest circular run of the 16 folded codes is centred.
-     - 1121
+     - 1538
    * - fine vertical centring
      - the same edge searches at the chosen code, the DAC set at the middle of the range in volts. A search that ends at a range end flags the lane.
-     - 536
+     - 562
    * - word alignment
-     - the read-training pattern (eight distinct 16-bit words, any wrong window at least 3 bits from every word) finds each lane's rotation among 16 and its word delay
-     - 425
+     - the read-training pattern (eight distinct 16-bit words, any wrong window at least 3 bits from every word) finds each lane's rotation among 16 and its word delay, one lane at a time over four words a rotation
+     - 622
    * - total
-     - 6.63 us at 750 MHz
-     - 4975
+     - 7.81 us at 750 MHz
+     - 5860
 
 The code table (``rtl/ctle_offset_table.svh``) holds the DAC's shift at each signed value in steps
 of 0.1 mV. It is generated from the tt responses by ``python3 -m sharpread.dac_table``, so at ss
@@ -350,9 +376,21 @@ PRBS7 patterns at the chosen code. Its cases are:
      - thresholds beyond the signal, calibration and vertical centring skipped, are flagged
    * - timeout
      - a 200-cycle time-out is flagged
+   * - sweep
+     - after training, every lane's interpolator code is stepped through all 32 codes with its ``clk_div`` moved by the code's measured clock time, and a counting pattern crosses the FIFO with no word lost, repeated or out of order
+   * - lock_never
+     - a DLL that never locks ends training with the time-out and the DLL's time-out bit
+   * - lock_lost_read
+     - a loss of lock in read centring restarts training from the DLL, which then completes
+   * - lock_lost_four
+     - four losses of lock end training with the DLL failure bit and every lane flagged
+   * - lock_lost_after
+     - a loss of lock after training sets its status bit and starts no training
 
-Its last run on the tt responses of this tree printed 0 failures, 7 flagged calibrations, 16 word
-rotations reached and 0 unknown outputs after reset (RTL).
+Its last run on the tt responses of this tree (``python3 tests/logic/run.py``, RTL) printed 0
+failures in 12 cases, 7 flagged calibrations, 16 word rotations reached, 10,176 words through the
+FIFO over the 32-code sweep with 0 faults, 4,096 PRBS7 bits checked and 0 unknown outputs after
+reset.
 
 Model
 -----

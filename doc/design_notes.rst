@@ -780,4 +780,21 @@ Run store in sign-off
   calibration, trim, DAC and clock runs copied. In the sign-off run of 27b3f5a no run was shared
   between the two benches, because the netlist that sign-off supplies begins with a comment naming
   the bench (``* The cells of bench lane``), which the kept top-level lines carried into every key.
-  Comment lines are to be left out of the kept netlist and of the key.
+  Whole-line comments and blank lines are now left out of the kept cells and of the key, so two
+  netlists that differ only in their comments give the same runs.
+
+Lane FIFO occupancy
+  The FIFO began reading at two entries, and its two-flop pointer synchroniser added two more, so
+  the write pointer led the read pointer by the whole depth of four at every read and an entry
+  could be rewritten one write phase after it was read. Moving ``clk_div`` earlier lost words at 5
+  of 54 write phases for a 166.7 ps move. The logic bench never moved ``clk_div`` and the flow
+  declared the crossing's hold path false, so neither saw it. The FIFO now starts at one entry,
+  the hold path is timed against its rewrite margin, and the logic bench moves each lane's
+  ``clk_div`` with its interpolator code.
+
+Offset bench ramps at ss
+  The ramps stop as soon as the slicer under test decides 1. At ss a decision close to the flip can
+  resolve after its read, so ``q`` passed the stop level on a decision read as 0 and the run ended
+  without the 1 it stopped for. Such a run is now repeated to its end. A DAC midpoint that falls
+  within a microvolt of two codes went to whichever side rounding favoured, which moved seed 2 at
+  tt and ff by one code from run to run of the table, and now goes to the lower value.

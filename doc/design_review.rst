@@ -495,3 +495,50 @@ below was shown by a run and fixed at its cause, or is listed as open.
        at tt, ss and ff and records every case in ``doc/clock_cases.csv``.
      - ``tests/test_clock.py`` (crossings both ways, repeated and backwards time, non-finite
        values), ``tests/test_clock_cases.py``. Every case passed at the three corners.
+   * - T17
+     - The lane FIFO started reading at two entries, and its two-flop pointer synchroniser added
+       two more, so it ran full: an entry could be rewritten one write phase after it was read.
+       With ``clk_div`` moved earlier in 32 steps, words were lost at 5 of 54 write phases for
+       166.7 ps. The crossing's hold path was declared false and the logic bench held ``clk_div``
+       still whatever the code, so nothing saw it.
+     - serious
+     - The FIFO starts at one entry and holds three words at each read. The crossing's hold path
+       is timed in ``flow/constraint.sdc`` against its rewrite margin. The logic bench moves each
+       lane's ``clk_div`` with the code that the logic sets, by the measured clock time of that
+       code.
+     - Logic bench case ``sweep``: every code after training on all eight lanes, 10,176 words with
+       0 lost, repeated or out of order.
+   * - T18
+     - Synthesis gave 4,738 registers: each trim stored five times, an evaluation datapath per
+       lane, seven word-delay stages where the byte's skew needs three, and eight 17-bit error
+       counters whose adders carried the slowest setup path from the clear-on-read decode.
+     - serious for the flow
+     - One evaluation datapath serves the lanes in turn, each code is held once, the word delay is
+       three words deep, one error counter counts a selected lane beside eight sticky error flags,
+       and the clear is decoded into a register ahead of the counter. Synthesis gives 2,712
+       registers and training takes 5,860 cycles (7.81 us) against 4,975.
+     - The logic bench (12 cases, 0 failures) and ``tests/logic/test_logic.py``.
+   * - T19
+     - Every register mapped to the kit's one flop with set and reset, so each unused set pin and
+       reset pin took a tie cell of its own.
+     - serious for the flow
+     - Reset goes to control state, the register block and status only. Data registers, FIFO
+       entries and delay stages have none, and one reset-valid register gates the data outputs, so
+       no output is unknown after reset. 602 tie cells remain.
+     - Logic bench (``unknown_outputs = 0`` over 400 samples after reset).
+   * - T20
+     - ``flow/config.mk`` turned off routability- and timing-driven placement, and the detailed
+       route of the 36,000-instance logic had 7,712 violations after 38 minutes.
+     - serious
+     - Both placement modes are on, with 40% utilisation, one site of cell padding and global
+       routing kept off M2 and M3.
+     - ``make flow``.
+   * - T21
+     - ``byte_receiver`` had no ``reset_dll`` output and no ``locked`` input, so training started
+       in whatever state the DLL was in.
+     - serious
+     - Training resets the DLL and waits for its synchronised lock flag under the time-out,
+       restarts from the DLL on a loss of lock at most three times and then reports a DLL
+       failure, and after training a loss of lock only sets status (DR15).
+     - Logic bench cases ``lock_never``, ``lock_lost_read``, ``lock_lost_four`` and
+       ``lock_lost_after``.
