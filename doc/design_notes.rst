@@ -796,5 +796,6 @@ Offset bench ramps at ss
   The ramps stop as soon as the slicer under test decides 1. At ss a decision close to the flip can
   resolve after its read, so ``q`` passed the stop level on a decision read as 0 and the run ended
   without the 1 it stopped for. Such a run is now repeated to its end. A DAC midpoint that falls
-  within a microvolt of two codes went to whichever side rounding favoured, which moved seed 2 at
-  tt and ff by one code from run to run of the table, and now goes to the lower value.
+  within a microvolt of two codes went to whichever side floating-point rounding favoured, against
+  the documented rule, and now goes to the lower value. Seed 2 at tt and ff takes the lower code
+  since.
