@@ -781,7 +781,11 @@ Run store in sign-off
   between the two benches, because the netlist that sign-off supplies begins with a comment naming
   the bench (``* The cells of bench lane``), which the kept top-level lines carried into every key.
   Whole-line comments and blank lines are now left out of the kept cells and of the key, so two
-  netlists that differ only in their comments give the same runs.
+  netlists that differ only in their comments give the same runs. In the next whole run the model
+  bench copied every run of the lane bench, but the planted interpolator fault's copy still
+  simulated all 18 of its characterisations, because sign-off's init file adds the project folder
+  to ngspice's source path and that folder differs in each copy. The source-path line is now left
+  out of the simulator's part of the key, since every include is keyed by its content.
 
 Lane FIFO occupancy
   The FIFO began reading at two entries, and its two-flop pointer synchroniser added two more, so

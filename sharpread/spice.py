@@ -228,7 +228,10 @@ def _tool_digest():
     """ngspice's version and the text and model library of the init file."""
     if "tool" not in _digests:
         version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-        init = Path(_init_dir(), ".spiceinit").read_text()
+        # sign-off's init file adds the project's own folder to the source path, which differs in
+        # each copy that a planted fault runs in; every include is keyed by its content instead
+        init = "\n".join(line for line in Path(_init_dir(), ".spiceinit").read_text().splitlines()
+                         if not line.split()[:2] == ["setcs", "sourcepath"])
         digest = hashlib.sha256((STORE_FORMAT + version + init).encode())
         for line in init.splitlines():
             if line.startswith("osdi "):

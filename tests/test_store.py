@@ -135,3 +135,20 @@ def test_comments_change_neither_kept_cells_nor_key(tmp_path):
     noted = plain.replace("v1 a 0 1", "* supply\nv1 a 0 1\n\n")
     assert spice.run_key(noted, part.parent, "run") == spice.run_key(plain, part.parent, "run")
     assert spice.run_key(plain.replace("v1 a 0 1", "v1 a 0 2"), part.parent, "run") != spice.run_key(plain, part.parent, "run")
+
+
+def test_source_path_of_the_init_file_leaves_the_key(tmp_path, monkeypatch):
+    part = write_part(tmp_path / "a", "1k")
+    deck = DIVIDER.format(part=part, name="run")
+    keys = []
+    for folder, extra in (("one", "setcs sourcepath = ( $sourcepath '/work/a' )"),
+                          ("two", "setcs sourcepath = ( $sourcepath '/var/tmp/copy/a' )"),
+                          ("three", "set numdgt=12")):
+        init = tmp_path / folder
+        init.mkdir()
+        (init / ".spiceinit").write_text(f"set num_threads=1\n{extra}\n")
+        monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+        monkeypatch.setattr(spice, "_digests", {})
+        keys.append(spice.run_key(deck, part.parent, "run"))
+    assert keys[0] == keys[1]
+    assert keys[2] != keys[0]
