@@ -69,8 +69,11 @@ logic: install
 
 .PHONY: flow
 
+# the flow's figures are quoted for 3 threads
+FLOW_CORES ?= 3
+
 flow:
-	python3 flow/run.py
+	python3 flow/run.py --cores $(FLOW_CORES)
 
 .PHONY: margin-scan
 

@@ -22,9 +22,12 @@ export PLACE_DENSITY = 0.60
 # global routing keeps signal wiring off M2 and M3 where it can
 export FASTROUTE_TCL = $(FLOW_SOURCE)/fastroute.tcl
 
-# a site of space each side of every cell leaves the router room to reach the pins on M1
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# two sites of space each side of every cell leave the router room to reach the pins on M1
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+
+# the ports face the controller and the lane macros, not a pad ring, so they are not buffered
+export DONT_BUFFER_PORTS = 1
 
 # the kit's full-adder cells are slow at the slow corner, and without them abc builds shorter
 # carry logic for the error counters
@@ -37,6 +40,9 @@ export TNS_END_PERCENT = 5
 # repair after the tree runs in the hook, once the port budgets have moved to the tree
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_SOURCE)/post_cts.tcl
+
+# no filler cells, since the routed database and its timing are all that the flow hands on
+export FILL_CELLS =
 
 # the per-stage metrics cost minutes and add nothing that flow/run.py does not report
 export SKIP_REPORT_METRICS = 1
