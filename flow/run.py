@@ -26,6 +26,23 @@ foreach lib $::env(FAST_LIB_FILES) { read_liberty -corner fast $lib }
 read_db $::env(ROUTED_DB)
 set_cmd_units -time ps -capacitance fF
 
+# the tree builder names its buffers and nets after the lane clock ports' bits, and read_spef
+# finds no object of such a name again, so their wires would go without parasitics. They are
+# renamed here.
+set block [ord::get_db_block]
+foreach inst [$block getInsts] {
+    set name [$inst getName]
+    if {[regexp {^[^\\]*\[} $name]} {
+        $inst rename [string map {[ _ ] _} $name]
+    }
+}
+foreach net [$block getNets] {
+    set name [$net getName]
+    if {[regexp {^[^\\]*\[} $name] && [llength [$net getBTerms]] == 0} {
+        $net rename [string map {[ _ ] _} $name]
+    }
+}
+
 # parasitics from the routed wires
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(RCX_RULES)
@@ -196,6 +213,13 @@ def cell_totals(text):
     return count, area
 
 
+def check_parasitics(text):
+    """The timer's log must hold no warning about a line of the extracted parasitics."""
+    misses = [line.strip() for line in text.splitlines() if re.search(r"\.spef line \d+", line)]
+    if misses:
+        raise ReportError(f"{len(misses)} lines of the parasitics were not annotated, first: {misses[0]}")
+
+
 def route_violations(text):
     try:
         metrics = json.loads(text)
@@ -267,6 +291,7 @@ def main():
         command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)]
         run_logged(command, reports / "timing.log", env)
 
+        check_parasitics(read_report(reports / "timing.log"))
         figures = {}
         for corner in CORNERS:
             figures[f"setup_slack_{corner}_ps"] = worst_slack(read_report(reports / f"setup_{corner}.rpt"))

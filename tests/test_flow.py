@@ -165,3 +165,16 @@ def test_route_violations():
 def test_route_violations_garbled_raises(text):
     with pytest.raises(flow.ReportError):
         flow.route_violations(text)
+
+
+def test_parasitics_all_annotated():
+    flow.check_parasitics("read_spef /w/timing/routed.spef\n[INFO ORD-0030] Using 1 thread(s).\n")
+
+
+@pytest.mark.parametrize("line", [
+    "[WARNING STA-1650] /w/timing/routed.spef line 45772, net clkbuf_3_7__f_lane_clk_div\\[0\\] not found.",
+    "[WARNING STA-1648] /w/timing/routed.spef line 781154, instance clkbuf_0_lane_clk_div\\[7\\]:A not found.",
+])
+def test_parasitics_not_annotated_raise(line):
+    with pytest.raises(flow.ReportError, match="1 lines"):
+        flow.check_parasitics(f"read_spef /w/timing/routed.spef\n{line}\n")
