@@ -894,11 +894,35 @@ Logic flow
 ``flow/constraint.sdc``. The lane clocks are 1.5 GHz, the controller clock 750 MHz, and each lane's
 data arrive within the demultiplexer's window after its ``clk_div`` falls at ff and ss (section
 Demultiplexer).
-The flow has not routed the logic yet. At global route the logic holds about 36,000 instances in
-4,840 um2. Timed there with a 5% derate, setup slack is -132 ps at the slow library and 254 ps at
-the fast one, hold slack 39.5 and 11.4 ps, with no unconstrained endpoint. The detailed route was
-stopped in its second pass after 38 minutes on 3 threads with 7,712 violations left from its
-first. The flow rows therefore stay open.
+In the flow run of commit c69126a (``make flow``, 3 threads) the logic was routed with no
+detailed-route violation after four passes. Ports are left unbuffered, every cell has two sites of
+padding each side, utilisation is 40%, and global routing is kept off M2 and M3.
+
+.. list-table:: Flow run of c69126a
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - instances (no tap or filler cells)
+     - 19,339
+   * - registers
+     - 2,712 (2,119 without reset, 593 with)
+   * - cell area
+     - 2,684 um2
+   * - setup slack, slow and fast library, 5% derate on cells and nets
+     - 30.63 ps, 274.46 ps
+   * - hold slack, slow and fast library, 5% derate
+     - 42.09 ps, 15.63 ps
+   * - unconstrained endpoints
+     - 0
+   * - detailed-route violations
+     - 0
+   * - run time on 3 threads
+     - 19 min 55 s wall (15 min 8 s of it detailed route), 46 min 43 s CPU
+
+The run time was taken with a load average of 5 to 10 on the 8-core machine. Two runs of the same
+placement on a busier machine took 23 min 48 s and 39 min 14 s. The flow is not yet a sign-off
+bench, so its rows stay open.
 
 Open items
 ----------
@@ -913,7 +937,8 @@ The slicer offset after calibration holds in data mode over the seeds that can b
 4 or 5 of the 20 seeds need about +-160 mV of trim at each corner, more than the slicer's
 +-120 mV, so ``slicer_offset_seeds`` stays pending. The trim step is uneven (about 1.5 mV a code at
 mid range and 8 mV at the ends at tt). The duty-cycle corrector has not been simulated with
-mismatch, and the clock path has no mismatch sweep. The logic has not been routed (above). The
+mismatch, and the clock path has no mismatch sweep. The logic routes and meets timing at both
+libraries (above), but the flow is not yet a sign-off bench. The
 planted logic fault (the seven-zero rule dropped) is caught by ``logic_failures`` and the planted
 circuit fault (the DFE tap polarity swapped) by ``dfe_tap_sign``. The interpolator fault
 (quadrant bits swapped at the decoder) is aimed at ``pi_inl_slow``, because a fault reruns its row

@@ -691,23 +691,41 @@ Size of the logic
   Synthesis gives about 28,500 cells with 4,738 registers, and the placed logic about 36,000
   instances (4,840 um2). Global route takes 12 minutes on 3 threads. The first detailed-route pass
   ended with 7,712 violations after 38 minutes on 3 threads and peaked near 10 GB, and the run was
-  stopped in its second pass, so the logic has not been routed and the flow is not in sign-off.
+  stopped in its second pass. The logic was then cut to 2,712 registers and about 19,300
+  instances (one evaluation datapath for the eight lanes, each code held once, a three-word delay,
+  one error counter, no reset on data), and with timing- and routability-driven placement back on
+  it routes without violations.
 
 Slow setup through the register decode
   At global route the slow setup slack is -132 ps. Every failing path runs from ``reg_address``
   through the clear-on-read decode of ``register_block`` into the 17-bit saturating add of the
-  error count. Adding first and selecting afterwards would keep the decode out of the carry chain;
-  it has not been tried.
+  error count. The clear is now decoded into a register ahead of the single counter, and the
+  slow setup slack of the routed logic is +30.63 ps.
 
 Flow settings
   The floorplan's setup repair spent minutes on -23.7 ns over 4,099 endpoints, because the reset
   and clock nets are not buffered yet at that point, so it is skipped (``REMOVE_ABC_BUFFERS``).
-  Timing- and routability-driven placement and the per-stage metrics cost about 7 minutes and are
-  off. The kit's full-adder cells are slow at the slow corner, so the adders are built from plain
+  Timing- and routability-driven placement were off at first to save about 7 minutes, and the
+  detailed route of the larger logic then failed (above), so both are on again. The kit's full-adder cells are slow at the slow corner, so the adders are built from plain
   gates (worst slack after placement -571 ps against -812 ps). Hold repair stuck at -126.5 ps on
   the register-bus inputs while their delays counted from the ideal clock edge. They now count from
   the mean clock arrival at the registers, and repair after the clock tree runs in
   ``flow/post_cts.tcl`` after the constraints are read again.
+
+Detailed-route time
+  Each full pass of the detailed router costs about 15 CPU minutes on the logic, and the router
+  always makes two. Placement density, the global-route layer settings and the top routing layer
+  did not change that cost. Two sites of padding each side of every cell cut the violations after
+  the first pass from 4,077 to 3,731 and the passes from seven to four, and unbuffered ports removed
+  425 cells, which brought the flow to 19 min 55 s on 3 threads. The global-route layer settings
+  are read at floorplan, so a change to them needs a rerun from floorplan.
+
+Clock-tree parasitics
+  The clock-tree builder names its buffers after the lane clock port bits
+  (``clkbuf_3_7__f_lane_clk_div[0]``), and ``read_spef`` could not find these names again, so 72
+  clock buffers and their nets were timed without wire parasitics while only warnings were printed.
+  The timing step now renames them before extraction and fails on any parasitics line it cannot
+  read.
 
 Lane on the trained codes
 -------------------------

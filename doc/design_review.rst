@@ -530,9 +530,10 @@ below was shown by a run and fixed at its cause, or is listed as open.
      - ``flow/config.mk`` turned off routability- and timing-driven placement, and the detailed
        route of the 36,000-instance logic had 7,712 violations after 38 minutes.
      - serious
-     - Both placement modes are on, with 40% utilisation, one site of cell padding and global
-       routing kept off M2 and M3.
-     - ``make flow``.
+     - Both placement modes are on, with 40% utilisation, two sites of padding each side of every
+       cell, ports left unbuffered, no filler cells and global routing kept off M2 and M3.
+     - ``make flow`` on c69126a: 0 violations after four passes in 19 min 55 s on 3 threads, setup
+       and hold slack +30.63 and +42.09 ps slow, +274.46 and +15.63 ps fast with the 5% derate.
    * - T21
      - ``byte_receiver`` had no ``reset_dll`` output and no ``locked`` input, so training started
        in whatever state the DLL was in.
@@ -542,3 +543,11 @@ below was shown by a run and fixed at its cause, or is listed as open.
        failure, and after training a loss of lock only sets status (DR15).
      - Logic bench cases ``lock_never``, ``lock_lost_read``, ``lock_lost_four`` and
        ``lock_lost_after``.
+   * - T22
+     - The clock-tree builder names its buffers after the lane clock port bits, which
+       ``read_spef`` could not find again, so 72 clock buffers and their nets were timed without
+       wire parasitics and only warnings were printed.
+     - serious for ``flow_setup_fast``
+     - The flow's timing step renames those buffers and nets before extraction and fails on any
+       parasitics line that it cannot read. Fast setup slack moved from 271.46 to 274.46 ps.
+     - ``tests/test_flow.py`` (an unread parasitics line fails the run).
