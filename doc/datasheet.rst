@@ -683,7 +683,7 @@ alignment, and a run that compares fewer than 254 bits fails. The eye is measure
 clock edges about the threshold that the trained trim sets (from the characterised trim table),
 beside the eye's own centre (the mean of the lowest one and the highest zero at those edges), and
 the model's eye is computed for the same victim and aggressor patterns and codes. Each figure below
-is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit 27b3f5a on a
+is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit 071b0c0 on a
 clean clone. A run this short proves no error rate.
 
 .. list-table::
@@ -704,39 +704,39 @@ clean clone. A run this short proves no error rate.
    * - Summer eye height at the slicer clock edge about the trained threshold, worse path (mV, schematic)
      - 258
      - 231
-     - 235
-     - 125
-     - 260
+     - 194
+     - 132
+     - 259
    * - Summer eye opening about its own centre, worse path (mV, schematic)
      - 274
      - 232
-     - 248
-     - 135
+     - 245
+     - 136
      - 273
    * - Eye centre less trained threshold, even and odd path (mV, schematic)
      - -7.6, -7.5
      - -1.5, -0.1
-     - 6.5, 3.0
-     - 4.3, 5.0
-     - -7.6, -6.4
+     - 25.2, 21.3
+     - -2.1, -1.6
+     - -9.1, -6.4
    * - Summer eye width about the slicer clock edge at the trained threshold, worse path (UI, schematic)
      - 0.90
      - 0.90
-     - 0.88
-     - 0.88
+     - 0.81
+     - 0.90
      - 0.90
    * - Model eye height on the same pattern and codes (mV, model)
      - 246
      - 221
-     - 233
-     - 126
-     - 248
+     - 202
+     - 124
+     - 247
    * - Model against schematic eye height (%)
      - 4.7
      - 4.5
-     - 1.0
-     - 1.5
-     - 4.9
+     - 3.8
+     - 6.2
+     - 4.8
    * - Energy, clock path charged whole (pJ/bit, schematic)
      - 0.21
      - 0.16
@@ -758,13 +758,21 @@ clean clone. A run this short proves no error rate.
    * - CTLE, DFE, interpolator, even and odd trim codes, CTLE offset code (RTL on the model)
      - 3, 0, 3, 31, 32, 0
      - 3, 1, 8, 31, 31, 3
-     - 3, 0, 11, 31, 31, 33
-     - 3, 1, 7, 32, 31, 0
+     - 3, 0, 11, 31, 31, 0
+     - 3, 1, 7, 32, 31, 33
      - 3, 0, 15, 32, 32, 0
 
 The lane bench also prints each slicer's upper and lower half about its threshold beside the
 model's on the same pattern. At ss the transistor halves are 116.3 and 119.2 mV (even) against
-the model's 116.8 and 112.4 mV, and at ff 130.7 and 117.6 mV against 116.5 and 122.1 mV.
+the model's 116.8 and 112.4 mV, and at ff 147.6 and 97.2 mV against 137.8 and 100.8 mV.
+
+At ff the trained threshold sits 25 mV below the centre of the eye, against 6.5 mV in the
+sign-off run of 27b3f5a with the earlier, larger logic. Trained on the same ff responses, that
+logic set the CTLE offset code to 33 (one step negative) and the present logic leaves it at 0,
+so fine vertical centring now ends one DAC step away at ff. The logic bench judges centring at tt
+only, where it holds. Every row is still met at ff, but the eye about the threshold fell from 235
+to 194 mV and the model margin from 0.406 to 0.368 UI. The cause in the centring search is not yet
+found.
 
 The aggressor delays that the model chose were 53, 64, 49, 59 and 54 ps for the first aggressor in
 the five runs. The energy excludes the termination supply ``vtt`` and includes the clock receiver,
@@ -780,7 +788,7 @@ Timing margin
 
 The model bench (``python3 -m sharpread.lane --until model``) prints the margin at the code that
 the logic trained, split into its terms, for the worse slicer at its trained threshold. The figures
-are from the ``signoff run`` of commit 27b3f5a on a clean clone. They are model estimates that
+are from the ``signoff run`` of commit 071b0c0 on a clean clone. They are model estimates that
 assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred noise at 1e-12 (Q = 7.03).
 
 .. list-table::
@@ -793,7 +801,7 @@ assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred noise at 1e-1
    * - worst-case eye width about the sampling instant at the trained threshold at 1e-12
      - 0.812
      - 0.841
-     - 0.770
+     - 0.732
    * - random jitter, 2 x 7.03 x 0.7 ps
      - 0.118
      - 0.118
@@ -813,15 +821,15 @@ assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred noise at 1e-1
    * - timing margin
      - 0.507
      - 0.503
-     - 0.406
+     - 0.368
    * - trained thresholds, even and odd (mV)
      - 0.72, -0.61
      - -31.4, -31.4
-     - 21.9, 21.9
+     - 0.56, 0.56
    * - worst-case eye height at the code's instants (mV)
      - 204
      - 194
-     - 174
+     - 163
    * - crosstalk closure of the eye height (%)
      - 14.7
      - 12.7
@@ -835,9 +843,9 @@ assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred noise at 1e-1
      - 3.66
      - 6.22
    * - training time of the byte (us, RTL on the model)
-     - 6.63
-     - 6.63
-     - 6.63
+     - 7.81
+     - 7.81
+     - 7.81
    * - CTLE, DFE and interpolator codes
      - 3, 0, 3
      - 3, 1, 8
@@ -928,26 +936,23 @@ Open items
 ----------
 
 The offset bench (20 fixed seeds, every device its own 12 mV sigma draw, CTLE and both summers and
-slicers) calibrated every seed at every corner in the sign-off run of 229c428: worst residuals of
-8.53 mV at tt (seed 18, even), 5.91 mV at ss (seed 13, even) and 9.34 mV at ff (seed 16, odd), with
-the CTLE offset DAC at values up to 11, 12 and 9 (schematic). The residual grows with the trim's
-distance from mid code, which the design notes describe and which is not mended.
+slicers) calibrated every seed at every corner in the sign-off run of 071b0c0: worst residuals of
+8.53 mV at tt (seed 18, even), 5.91 mV at ss (seed 13, even) and 9.34 mV at ff (seed 16, odd)
+(schematic). The residual grows with the trim's distance from mid code, which the design notes
+describe and which is not mended.
 
-The slicer offset after calibration holds in data mode over the seeds that can be calibrated, but
-4 or 5 of the 20 seeds need about +-160 mV of trim at each corner, more than the slicer's
-+-120 mV, so ``slicer_offset_seeds`` stays pending. The trim step is uneven (about 1.5 mV a code at
-mid range and 8 mV at the ends at tt). The duty-cycle corrector has not been simulated with
-mismatch, and the clock path has no mismatch sweep. The logic routes and meets timing at both
-libraries (above), but the flow is not yet a sign-off bench. The
-planted logic fault (the seven-zero rule dropped) is caught by ``logic_failures`` and the planted
-circuit fault (the DFE tap polarity swapped) by ``dfe_tap_sign``. The interpolator fault
-(quadrant bits swapped at the decoder) is aimed at ``pi_inl_slow``, because a fault reruns its row
-at every corner that the row names, and the pi bench ran in 6 minutes at ss in the sign-off run of
-commit bb3b6f1, against about 25 minutes a corner for the model bench. In that run the fault gave
-90.53 degrees of INL at ss (1.74 degrees and 32 codes without it).
-Outside sign-off, on a patched copy of commit 475168c, the model bench at tt gave a timing margin
-of -0.392 UI with 91.31 degrees of INL on real phases (0.584 UI and 3.50 degrees on that commit
-itself), so the fault also moves ``timing_margin``; sign-off itself reruns only ``pi_inl_slow``. The flow fault (the derate
-dropped) is written but not run by sign-off until the flow routes. The CTLE does not yet stay linear over
+The duty-cycle row asks for the worst of all 32 interpolator codes on the DLL's phases from a 45%
+and a 55% WCK, while the dcc bench still measures one code on bench phases. The duty-cycle
+corrector has not been simulated with mismatch, and the clock path has no mismatch sweep. The DLL
+does not lock at ss with doubled wire loads, so the lane has no figures there. The logic routes and
+meets timing at both libraries (above), but the flow is not yet a sign-off bench, and the flow
+fault (the derate dropped) is written but not run by sign-off. At ff the trained threshold sits
+one DAC step from the eye's centre (section Lane results). The CTLE does not yet stay linear over
 Vref - 180 mV to Vref + 140 mV at ss: its incremental gain changes by about 20% at both ends of
 that range (ctle bench), and by up to 32% at ff, 100 C, 0.665 V.
+
+Four faults are planted in sign-off and each was caught in the run of 071b0c0: the seven-zero rule
+dropped from the checker (``logic_failures``), the DFE tap polarity swapped (``dfe_tap_sign``), the
+interpolator's quadrant bits swapped at the decoder (``pi_inl_slow``), and the interpolator's
+four-unit and two-unit branches on each other's weight bits (``pi_inl_real_phases``, a row of the
+model bench, with 25.25 to 26.83 degrees of INL over the three corners).
