@@ -40,14 +40,10 @@ characterise:
 # signoff starts every bench with the python3 first on PATH, which must be the venv's
 BENCH_PATH = $(CURDIR)/$(VENV)/bin:$(PATH)
 
-# the characterisation runs of the lane and model benches, and of the planted faults' copies,
-# share one run store keyed by the content of every deck and the files it includes
-STORE = $(CURDIR)/build/store
-
 signoff: install
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	PATH="$(BENCH_PATH)" SHARPREAD_STORE="$(STORE)" signoff run $(CONFIG)
+	PATH="$(BENCH_PATH)" signoff run $(CONFIG)
 
 # the unit tests take about a minute beside the first sign-off runs, so they go side by side
 test:

@@ -76,7 +76,9 @@ def main():
         results.append(result)
         for key, value in result.items():
             print(f"# duty {duty}: {key} {value:.4g}")
-    print(f"duty_error_pct = {max(result['duty_error_pct'] for result in results):.4g}")
+    # one code on bench phases does not answer the duty_error row, which takes the worst of all 32
+    # codes on the DLL's phases, so the figure goes out under a name of its own
+    print(f"duty_error_one_code_pct = {max(result['duty_error_pct'] for result in results):.4g}")
     print(f"vctrl_v = {results[-1]['vctrl_v']:.4g}")
     print(f"settle_ns = {max(result['settle_ns'] for result in results):.4g}")
     print(f"idd_ua = {max(result['idd_ua'] for result in results):.4g}")

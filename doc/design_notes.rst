@@ -790,20 +790,17 @@ Clock sweep under an interpolator fault
   raise (25.3 degrees at tt and 26.8 degrees at ff from the same sweep). The sweep now lists such
   codes and the model bench prints their count under its own row.
 
-Run store in sign-off
-  The characterisation runs go through a store keyed by each deck's text with every included file
-  replaced by a digest of its content, and each run's ``cells.spice`` holds only the cells that its
-  deck instantiates, so the model and lane benches at one corner would characterise once. Outside
-  sign-off the model bench at tt took 122 CPU seconds beside the lane bench, with the summer,
-  calibration, trim, DAC and clock runs copied. In the sign-off run of 27b3f5a no run was shared
-  between the two benches, because the netlist that sign-off supplies begins with a comment naming
-  the bench (``* The cells of bench lane``), which the kept top-level lines carried into every key.
-  Whole-line comments and blank lines are now left out of the kept cells and of the key, so two
-  netlists that differ only in their comments give the same runs. In the next whole run the model
-  bench copied every run of the lane bench, but the planted interpolator fault's copy still
-  simulated all 18 of its characterisations, because sign-off's init file adds the project folder
-  to ngspice's source path and that folder differs in each copy. The source-path line is now left
-  out of the simulator's part of the key, since every include is keyed by its content.
+Shared characterisation runs
+  For a while the characterisation runs went through a store keyed by each deck's content, so that
+  the model and lane benches at one corner, and a planted fault's copy, simulated each run once.
+  In the sign-off run of 071b0c0 every model-bench row at tt, ss and ff was then judged on the lane
+  bench's simulations, and the copy that carried the interpolator fault took five of its six
+  characterisation runs from the unpatched tree. A row must rest on the runs of its own bench, so
+  the store was removed. Each bench now simulates everything it reports, and the cost is held in
+  the bench instead: the clock, summer, calibration and DAC runs of a characterisation go side by
+  side as separate ngspice processes (the trim runs follow the summer run, whose operating point
+  they take), and the interpolator fault is aimed at a copy of the real-phase INL row held at ss
+  alone, so its copy characterises once rather than at three corners.
 
 Lane FIFO occupancy
   The FIFO began reading at two entries, and its two-flop pointer synchroniser added two more, so

@@ -86,7 +86,7 @@ class Deck(LaneDeck):
             lines += [*actions, "resume"]
         lines += ["rusage time", f"wrdata {name}.txt " + " ".join(self.saves), ".endc", ".end"]
         self.write_cells(lines)
-        log = spice.run("\n".join(lines) + "\n", self.folder, name, minutes=75, store=True)
+        log = spice.run("\n".join(lines) + "\n", self.folder, name, minutes=75)
         table = spice.read_table(self.folder / f"{name}.txt", self.saves, final_time=stop)
         table["log"] = log
         return table
@@ -126,10 +126,7 @@ class Deck(LaneDeck):
 
 
 def analysis_seconds(log):
-    """CPU seconds that ngspice reports for its analyses, 0 for a run copied from the run store, or
-    nan when the log does not say."""
-    if log.endswith(spice.STORED):
-        return 0.0
+    """CPU seconds that ngspice reports for its analyses, or nan when the log does not say."""
     found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
     return float(found[-1]) if found else float("nan")
 
@@ -792,7 +789,7 @@ def run_calibration(values, folder, cpu):
 def run_offset(values, folder, cpu):
     deck, control = offset_deck(values, Path(folder) / "offset")
     deck.write_cells(deck.lines + control)
-    log = spice.run("\n".join(deck.lines + control) + "\n", deck.folder, "offset", store=True)
+    log = spice.run("\n".join(deck.lines + control) + "\n", deck.folder, "offset")
     cpu["offset"] = analysis_seconds(log)
     return offset_shifts(log)
 
@@ -810,33 +807,40 @@ def run_trim(values, folder, operating, cpu):
 
 
 def characterise(values, folder, jobs=None):
-    """Run the summer, clock and trim benches at one corner and write responses.json in folder.
+    """Run the summer, calibration, offset, trim and clock benches at one corner and write
+    responses.json in folder.
 
-    Inside signoff the runs go one after another. Outside it the clock run goes alongside the
-    other two unless jobs is 1.
+    The runs are separate ngspice processes, each in a folder of its own. Up to jobs of them go
+    side by side (four unless given): the clock run, the summer run followed by the two trim runs
+    that take its operating point, the calibration run and the offset run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    jobs = jobs or (1 if os.environ.get("SIGNOFF_DIR") else 2)
+    jobs = jobs or 4
     cpu = {}
 
-    def front():
+    def summer_and_trim():
         settings, operating = run_summer(values, folder, cpu)
-        for entry, level in zip(settings, run_calibration(values, folder, cpu)):
-            entry["cal_v"] = level
         operating["tap"] = float(settings[0]["tap_v"][PULSE_DFE])
-        return settings, run_trim(values, folder, operating, cpu), run_offset(values, folder, cpu)
+        return settings, run_trim(values, folder, operating, cpu)
 
-    if jobs == 1:
-        settings, trim, offset = front()
-        edges, checks = run_clock(values, folder, cpu)
-    else:
-        # one init file for both runs, so they do not race to write it
-        os.environ.setdefault("SPICE_USERINIT_DIR", spice._init_dir())
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            clocked = pool.submit(run_clock, values, folder, cpu)
-            settings, trim, offset = front()
-            edges, checks = clocked.result()
+    # one init file for every run, so they do not race to write it
+    os.environ.setdefault("SPICE_USERINIT_DIR", spice._init_dir())
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        clocked = pool.submit(run_clock, values, folder, cpu)
+        front = pool.submit(summer_and_trim)
+        calibrated = pool.submit(run_calibration, values, folder, cpu)
+        shifted = pool.submit(run_offset, values, folder, cpu)
+        # every run is waited for, so a failed one never leaves another running unseen
+        failures = [job.exception() for job in (clocked, front, calibrated, shifted)]
+        for failure in failures:
+            if failure is not None:
+                raise failure
+        settings, trim = front.result()
+        edges, checks = clocked.result()
+        offset = shifted.result()
+        for entry, level in zip(settings, calibrated.result()):
+            entry["cal_v"] = level
 
     responses = assemble(values, settings, edges, trim, offset)
     (folder / "responses.json").write_text(json.dumps(responses, separators=(",", ":")) + "\n")
@@ -876,7 +880,7 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(spice.MODELS))
     parser.add_argument("--out", default=None, help="copy responses.json to this path")
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--jobs", type=int, choices=(1, 2), default=None)
+    parser.add_argument("--jobs", type=int, choices=(1, 2, 3, 4), default=None)
     args = parser.parse_args(argv)
     given = os.environ.get("SIGNOFF_CORNER")
     if args.corner and given and args.corner != given:
@@ -895,7 +899,7 @@ def main(argv=None):
           f"unsettled codes {checks['unsettled_codes'] or 'none'}")
     print("# trim hysteresis (rising less falling flip) " +
           ", ".join(f"{value * 1e3:.1f}" for value in checks["trim_hysteresis_v"]) + " mV")
-    print("# CPU s (0 for a run copied from the run store): " + ", ".join(f"{name} {value:.0f}" for name, value in checks["cpu_s"].items()))
+    print("# CPU s: " + ", ".join(f"{name} {value:.0f}" for name, value in checks["cpu_s"].items()))
     return 0
 
 

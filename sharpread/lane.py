@@ -191,8 +191,6 @@ def model_bench(values, folder):
     lines.append(f"clock_unsettled_codes = {len(unsettled)}")
     if unsettled:
         lines.append(f"# the DCC had not settled at interpolator codes {unsettled} of the clock sweep")
-    copied = [name for name, seconds in checks["cpu_s"].items() if seconds == 0.0]
-    lines.append(f"# characterisation runs copied from the run store: {', '.join(copied) or 'none'}")
     return responses, corner, codes, delays, lines
 
 

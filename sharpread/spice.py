@@ -1,10 +1,6 @@
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
-import tempfile
 import tomllib
 from pathlib import Path
 
@@ -193,110 +189,15 @@ def fatal_line(text):
     return found.group(0).strip() if found else None
 
 
-# run store
-# the model bench and the lane bench characterise the same blocks at the same corner side by side
-# in sign-off; a run whose deck, included files, simulator and model library are the same is made
-# once and its outputs copied to the other run folder
-STORE_FORMAT = "1"
-_INCLUDE = re.compile(r"(?i)^\s*\.(include|inc|lib)\s+(\S+)")
-_digests = {}
-STORED = "\n* outputs copied from the run store\n"
-
-
-def store_folder():
-    return Path(os.environ.get("SHARPREAD_STORE") or ROOT / "build" / "store")
-
-
-def _file_digest(path, seen=()):
-    """Digest of a file's text and, in turn, of every file that it includes."""
-    path = Path(path).resolve()
-    if path in seen:
-        raise SimulationError(f"{path} includes itself")
-    try:
-        text = path.read_bytes()
-    except OSError as error:
-        raise SimulationError(f"{path} cannot be read for the run store: {error}") from error
-    digest = hashlib.sha256(text)
-    for line in text.decode(errors="replace").splitlines():
-        found = _INCLUDE.match(line)
-        if found:
-            digest.update(_file_digest(path.parent / found.group(2).strip("'\""), seen + (path,)).encode())
-    return digest.hexdigest()
-
-
-def _tool_digest():
-    """ngspice's version and the text and model library of the init file."""
-    if "tool" not in _digests:
-        version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-        # sign-off's init file adds the project's own folder to the source path, which differs in
-        # each copy that a planted fault runs in; every include is keyed by its content instead
-        init = "\n".join(line for line in Path(_init_dir(), ".spiceinit").read_text().splitlines()
-                         if not line.split()[:2] == ["setcs", "sourcepath"])
-        digest = hashlib.sha256((STORE_FORMAT + version + init).encode())
-        for line in init.splitlines():
-            if line.startswith("osdi "):
-                digest.update(_file_digest(line.split(None, 1)[1]).encode())
-        _digests["tool"] = digest.hexdigest()
-    return _digests["tool"]
-
-
-def run_key(deck, folder, name):
-    """Digest of everything that a deck's outputs depend on: its lines with each included file
-    replaced by the digest of its content, the run's name, the simulator and the model library.
-    Whole-line comments and blank lines of the deck change no output and are left out."""
-    digest = hashlib.sha256((_tool_digest() + name).encode())
-    for line in deck.splitlines():
-        if _comment(line):
-            continue
-        found = _INCLUDE.match(line)
-        if found:
-            line = f".{found.group(1)} {_file_digest(Path(folder) / found.group(2).strip(chr(39) + chr(34)))}"
-        digest.update(line.encode() + b"\n")
-    return digest.hexdigest()
-
-
-def _listing(folder):
-    return {entry.name: (entry.stat().st_mtime_ns, entry.stat().st_size) for entry in folder.iterdir() if entry.is_file()}
-
-
-def run(deck, folder, name="run", minutes=30, final_time=None, store=False):
+def run(deck, folder, name="run", minutes=30, final_time=None):
     """Run one ngspice deck in batch mode and return its log.
 
     Raises SimulationError on a non-zero exit, a fatal line in the log, or (when final_time is
     given) a transient that stopped short, because ngspice can abort with exit code 0.
-
-    With store, a run whose key (run_key) is in the run store is not made again: its log and the
-    files that it wrote are copied into folder. A failed run is never stored.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if not store:
-        return _run(deck, folder, name, minutes, final_time)
-    key = run_key(deck, folder, name)
-    shelf = store_folder()
-    shelf.mkdir(parents=True, exist_ok=True)
-    entry = shelf / key
-    with open(shelf / f"{key}.lock", "w") as lock:
-        # a second bench waits here while the first makes the run
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / "log").exists():
-            (folder / f"{name}.sp").write_text(deck)
-            for stored in (entry / "files").iterdir():
-                shutil.copyfile(stored, folder / stored.name)
-            text = (entry / "log").read_text() + STORED
-            (folder / f"{name}.log").write_text(text)
-            return text
-        before = _listing(folder)
-        text = _run(deck, folder, name, minutes, final_time)
-        written = [item for item, stamp in _listing(folder).items()
-                   if before.get(item) != stamp and item not in (f"{name}.sp", f"{name}.log")]
-        spare = Path(tempfile.mkdtemp(dir=shelf, prefix=f".{key[:12]}."))
-        (spare / "files").mkdir()
-        for item in written:
-            shutil.copyfile(folder / item, spare / "files" / item)
-        (spare / "log").write_text(text)
-        os.replace(spare, entry)
-        return text
+    return _run(deck, folder, name, minutes, final_time)
 
 
 def _run(deck, folder, name, minutes, final_time):

@@ -200,7 +200,7 @@ def stand_ins(monkeypatch, lane_codes, unsettled=()):
         folder.mkdir(parents=True, exist_ok=True)
         responses = synthetic_responses()
         (folder / "responses.json").write_text(json.dumps(responses))
-        (folder / "checks.json").write_text(json.dumps({"cpu_s": {"summer": 12.0, "clock": 0.0},
+        (folder / "checks.json").write_text(json.dumps({"cpu_s": {"summer": 12.0, "clock": 30.0},
                                                         "unsettled_codes": unsettled}))
         return responses
 
@@ -217,7 +217,6 @@ def test_model_bench_prints_the_margin_at_the_trained_codes(monkeypatch, tmp_pat
                             "ctle_offset": 34})
     _, _, codes, delays, lines = lane.model_bench({"name": "tt"}, tmp_path)
     printed = dict(line.split(" = ") for line in lines if not line.startswith("#"))
-    assert lines[-1] == "# characterisation runs copied from the run store: clock"
     assert int(printed["clock_unsettled_codes"]) == 0
     assert codes == {"ctle": ctle, "dfe": dfe, "pi": 8, "trim_even": 31, "trim_odd": 32, "ctle_offset": 34}
     assert int(printed["pi_code"]) == 8
