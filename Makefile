@@ -83,3 +83,9 @@ margin-scan: install
 # outside sign-off; writes doc/clock_cases.csv
 clock-cases: install
 	$(PYTHON) benches/clock_cases.py tt ss ff
+
+.PHONY: clock-mismatch
+
+# outside sign-off, about 10 CPU minutes a seed at tt; writes doc/clock_mismatch.csv
+clock-mismatch: install
+	$(PYTHON) benches/clock_mismatch.py --corner tt --seeds 20 --jobs 2

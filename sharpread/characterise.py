@@ -500,13 +500,13 @@ def clock_plan():
     return list(zip(starts, ends))
 
 
-def clock_deck(values, folder):
+def clock_deck(values, folder, duty=0.5, deck_type=None):
     plan = clock_plan()
     stop = plan[-1][1]
     vdd = values["vdd"]
-    deck = Deck(folder, values, "sharpread slicer clock edges for every interpolator code")
+    deck = (deck_type or Deck)(folder, values, "sharpread slicer clock edges for every interpolator code")
     deck.common()
-    deck.clock_channel(int((stop - LAUNCH) / PERIOD) + 2)
+    deck.clock_channel(int((stop - LAUNCH) / PERIOD) + 2, duty=duty)
     deck.clock_path(reset_until=2e-9)
     code = deck.levels("pi", 0, 5)
     deck.lines += [
