@@ -14,8 +14,9 @@ EDGE = 15e-12
 FIRST = 50e-12
 CYCLES = 12
 STAGES = 4
-# the line stops passing a 6 GHz clock near the low end at ff, and vdd is added as the reset setting
-CONTROLS = np.round(np.arange(0.26, 0.461, 0.02), 3)
+# down to 0 V, where a restart after WCK stops leaves the control, and vdd is added as the reset
+# setting; the line stops passing a 6 GHz clock somewhere near the low end
+CONTROLS = np.round(np.concatenate([[0.0, 0.1, 0.15], np.arange(0.2, 0.461, 0.02)]), 3)
 LAST = 3
 STEADY = 2e-12
 SWING = 0.1
@@ -87,11 +88,22 @@ def delays(time, source, output, vdd, period=PERIOD, last=LAST):
     return found
 
 
-def main(argv=None):
-    values, folder = spice.development_bench("dll_range", argv)
-    vdd = values["vdd"]
-    header = spice.prepare(folder, values)
+def lock_point(passing, period=PERIOD):
+    """Control voltage at which the rising delay crosses one period, and the line's slope there in
+    seconds per volt, from the passing settings; None when the range does not span the period."""
+    controls = sorted(passing)
+    for low, high in zip(controls, controls[1:]):
+        slow, fast = passing[low], passing[high]
+        if fast <= period <= slow and slow > fast:
+            slope = (slow - fast) / (high - low)
+            return low + (slow - period) / slope, slope
+    return None
 
+
+def sweep(values, folder, wire_cap):
+    """Rising and falling delays at each control voltage with every wire load at wire_cap."""
+    vdd = values["vdd"]
+    header = spice.prepare(folder, values, {"wire_cap": wire_cap})
     controls = [vdd] + [float(vctrl) for vctrl in CONTROLS if vctrl < vdd]
     stop = FIRST + CYCLES * PERIOD
     names = ["in"] + [f"out{index}" for index in range(len(controls))]
@@ -102,23 +114,48 @@ def main(argv=None):
                        stop=f"{stop:.5e}", probes=probes)
     spice.run(deck, folder, "range", final_time=stop)
     table = spice.read_table(folder / "range.txt", names, final_time=stop)
+    return {vctrl: delays(table["time"], table["in"], table[f"out{index}"], vdd)
+            for index, vctrl in enumerate(controls)}
 
-    results = {}
-    for index, vctrl in enumerate(controls):
-        results[vctrl] = delays(table["time"], table["in"], table[f"out{index}"], vdd)
-        shown = "does not pass the clock" if results[vctrl] is None else \
-            f"rise {results[vctrl]['rise'] * 1e12:.1f} ps, fall {results[vctrl]['fall'] * 1e12:.1f} ps"
-        print(f"# vctrl {vctrl:.3f} V: {shown}")
-    if results[vdd] is None:
-        print("the line does not pass the clock at its shortest setting", file=sys.stderr)
-        return 1
+
+def figures(results, vdd):
+    """Shortest and longest rising delay, the control of the longest, and the lock point."""
+    if results.get(vdd) is None:
+        raise spice.SimulationError("the line does not pass the clock at its shortest setting")
     # the phase detector compares rising edges, so the range is quoted on them
     passing = {vctrl: result["rise"] for vctrl, result in results.items() if result is not None}
     longest = max(passing, key=passing.get)
-    print(f"shortest_ps = {results[vdd]['rise'] * 1e12:.2f}")
-    print(f"longest_ps = {passing[longest] * 1e12:.2f}")
-    print(f"longest_vctrl_v = {longest:.3f}")
-    return 0
+    found = {"shortest_ps": results[vdd]["rise"] * 1e12, "longest_ps": passing[longest] * 1e12,
+             "longest_vctrl_v": longest}
+    lock = lock_point(passing)
+    if lock is not None:
+        found["lock_vctrl_v"] = lock[0]
+        found["lock_slope_ps_per_mv"] = lock[1] * 1e9
+    return found
+
+
+def main(argv=None):
+    values, folder = spice.development_bench("dll_range", argv)
+    vdd = values["vdd"]
+    # the corner's own wire loads and every wire load doubled
+    loads = (("", values["wire_cap"]), ("doubled_", 2 * values["wire_cap"]))
+    failed = False
+    for prefix, wire_cap in loads:
+        results = sweep(values, folder / (prefix.rstrip("_") or "nominal"), wire_cap)
+        for vctrl, result in results.items():
+            shown = "does not pass the clock" if result is None else \
+                f"rise {result['rise'] * 1e12:.1f} ps, fall {result['fall'] * 1e12:.1f} ps"
+            print(f"# wire_cap {wire_cap:.3g} F, vctrl {vctrl:.3f} V: {shown}")
+        try:
+            found = figures(results, vdd)
+        except spice.SimulationError as error:
+            print(f"wire_cap {wire_cap:.3g} F: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for name, value in found.items():
+            digits = 3 if name.endswith("_v") else 2
+            print(f"{prefix}{name} = {value:.{digits}f}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
