@@ -28,11 +28,10 @@ N15 dnmid ndiode sink vss nmos_lvt nfin=32
 N16 sink dn vss vss nmos_lvt nfin=8
 
 * up inverter
-* skewed 2 to 4 fins to stretch the up switch's pulse: the detector's pulses are under 20 ps
-* wide, and with 4 to 2 fins up gave so much less charge than dn that the line settled 1.5 ps
-* long at tt
-N17 upb up vdd vdd pmos_lvt nfin=2
-N18 upb up vss vss nmos_lvt nfin=4
+* skewed 4 fins to 2 against the detector's short reset pulses: with 2 to 4 the line settled
+* 4.8 ps short at tt, and with 1 to 8 9 ps short
+N17 upb up vdd vdd pmos_lvt nfin=4
+N18 upb up vss vss nmos_lvt nfin=2
 
 * reset: vctrl to vdd, the shortest delay
 N19 resetb reset_dll vdd vdd pmos_lvt nfin=1

@@ -20,19 +20,6 @@ Cmid2 mid2 vss {wire_cap}
 Cy y vss {wire_cap}
 .ends dll_pfd_nand3
 
-* y = not(a and b or c)
-.subckt dll_pfd_aoi21 a b c y vdd vss
-N1 top a vdd vdd pmos_lvt nfin=2
-N2 top b vdd vdd pmos_lvt nfin=2
-N3 y c top vdd pmos_lvt nfin=2
-N4 y a mid vss nmos_lvt nfin=2
-N5 mid b vss vss nmos_lvt nfin=2
-N6 y c vss vss nmos_lvt nfin=2
-Ctop top vss {wire_cap}
-Cmid mid vss {wire_cap}
-Cy y vss {wire_cap}
-.ends dll_pfd_aoi21
-
 .subckt dll_pfd_inv a y vdd vss
 N1 y a vdd vdd pmos_lvt nfin=2
 N2 y a vss vss nmos_lvt nfin=2
@@ -55,6 +42,38 @@ Cq q vss {wire_cap}
 Cqb qb vss {wire_cap}
 .ends dll_pfd_flop
 
+* single-phase half of the detector: x is precharged while clk, rst and masked are low, setb
+* falls at a rising clk edge that finds x high, and rst discharges x, so setb rises again and
+* stays high until the next rising edge
+.subckt dll_pfd_half clk rst masked setb vdd vss
+N1 xmask masked vdd vdd pmos_lvt nfin=2
+N2 xtop rst xmask vdd pmos_lvt nfin=2
+N3 x clk xtop vdd pmos_lvt nfin=2
+* 4 fins on the reset path (3 to discharge x), which cut the blind window at ss with doubled
+* wire loads from 49 to 43 ps
+N4 x rst vss vss nmos_lvt nfin=3
+N5 x masked vss vss nmos_lvt nfin=1
+N6 setb x vdd vdd pmos_lvt nfin=4
+N7 setb clk mid vss nmos_lvt nfin=4
+N8 mid x vss vss nmos_lvt nfin=4
+Cxmask xmask vss {wire_cap}
+Cxtop xtop vss {wire_cap}
+Cx x vss {wire_cap}
+Cmid mid vss {wire_cap}
+Csetb setb vss {wire_cap}
+.ends dll_pfd_half
+
+* reset when both halves are set; its parallel pull-down ends the reset one gate after the first
+* setb rises
+.subckt dll_pfd_nor2 a b y vdd vss
+N1 top a vdd vdd pmos_lvt nfin=6
+N2 y b top vdd pmos_lvt nfin=6
+N3 y a vss vss nmos_lvt nfin=3
+N4 y b vss vss nmos_lvt nfin=3
+Ctop top vss {wire_cap}
+Cy y vss {wire_cap}
+.ends dll_pfd_nor2
+
 .subckt dll_pfd ref fb reset_dll up dn vdd vss
 * mask: the detector stays cleared until the first reference edge after reset has passed,
 * so the first delayed edge is paired with the next reference edge
@@ -70,13 +89,14 @@ X7 fbb fbin vdd vss dll_pfd_inv
 X8 fbb fbdummy vdd vss dll_pfd_inv
 
 * detector
-X9 refin clrb qup qupb vdd vss dll_pfd_flop
-X10 fbin clrb qdn qdnb vdd vss dll_pfd_flop
-X11 qup qdn masked clrb vdd vss dll_pfd_aoi21
+* the reset path is three gates long (setb, rst, x), which keeps the blind window short
+X9 refin rst masked upb vdd vss dll_pfd_half
+X10 fbin rst masked dnb vdd vss dll_pfd_half
+X11 upb dnb rst vdd vss dll_pfd_nor2
 
 * outputs
-X12 qupb up vdd vss dll_pfd_inv
-X13 qdnb dn vdd vss dll_pfd_inv
+X12 upb up vdd vss dll_pfd_inv
+X13 dnb dn vdd vss dll_pfd_inv
 
 Cresetb resetb vss {wire_cap}
 Crefb refb vss {wire_cap}
@@ -87,11 +107,9 @@ Cfbin fbin vss {wire_cap}
 Cfbdummy fbdummy vss {wire_cap}
 Cenable enable vss {wire_cap}
 Cmasked masked vss {wire_cap}
-Cqup qup vss {wire_cap}
-Cqupb qupb vss {wire_cap}
-Cqdn qdn vss {wire_cap}
-Cqdnb qdnb vss {wire_cap}
-Cclrb clrb vss {wire_cap}
+Cupb upb vss {wire_cap}
+Cdnb dnb vss {wire_cap}
+Crst rst vss {wire_cap}
 Cup up vss {wire_cap}
 Cdn dn vss {wire_cap}
 .ends dll_pfd
