@@ -13,45 +13,143 @@ Cmid mid vss {wire_cap}
 Cy y vss {wire_cap}
 .ends dll_lock_nand2
 
-* lock detector: every reference edge tips a small bucket of charge onto the settle node, each
-* up/dn mismatch pulse drains it and a resistor bleeds it away, so the flag needs running
-* reference edges with the phase error under a few picoseconds for about ten cycles
-.subckt dll_lock ref up dn reset_dll locked vdd vss
-* mismatch: up xor dn
-X1 up upb vdd vss dll_lock_inv
-X2 dn dnb vdd vss dll_lock_inv
-X3 up dnb early vdd vss dll_lock_nand2
-X4 upb dn late vdd vss dll_lock_nand2
-X5 early late mismatch vdd vss dll_lock_nand2
+.subckt dll_lock_nor2 a b y vdd vss
+N1 top a vdd vdd pmos_lvt nfin=2
+N2 y b top vdd pmos_lvt nfin=2
+N3 y a vss vss nmos_lvt nfin=2
+N4 y b vss vss nmos_lvt nfin=2
+Ctop top vss {wire_cap}
+Cy y vss {wire_cap}
+.ends dll_lock_nor2
 
-* bucket: filled from vdd while ref is low, emptied onto settle while ref is high
-X6 ref refb vdd vss dll_lock_inv
-X7 refb refd vdd vss dll_lock_inv
-N1 bucket refd vdd vdd pmos_lvt nfin=1
-N2 settle refb bucket vdd pmos_lvt nfin=1
-* 2 fF against 25 fF: about a fourteenth of the gap to vdd per cycle
+.subckt dll_lock_nand3 a b c y vdd vss
+N1 y a vdd vdd pmos_lvt nfin=2
+N2 y b vdd vdd pmos_lvt nfin=2
+N3 y c vdd vdd pmos_lvt nfin=2
+* 3 fins: three-high stack
+N4 y a mid1 vss nmos_lvt nfin=3
+N5 mid1 b mid2 vss nmos_lvt nfin=3
+N6 mid2 c vss vss nmos_lvt nfin=3
+Cmid1 mid1 vss {wire_cap}
+Cmid2 mid2 vss {wire_cap}
+Cy y vss {wire_cap}
+.ends dll_lock_nand3
+
+* rising-edge flop with an active-low clear
+.subckt dll_lock_flop clk d clrb q qb vdd vss
+X1 n4 n2 n1 vdd vss dll_lock_nand2
+X2 n1 clrb clk n2 vdd vss dll_lock_nand3
+X3 n2 clk n4 n3 vdd vss dll_lock_nand3
+X4 n3 clrb d n4 vdd vss dll_lock_nand3
+X5 n2 qb q vdd vss dll_lock_nand2
+X6 q clrb n3 qb vdd vss dll_lock_nand3
+Cn1 n1 vss {wire_cap}
+Cn2 n2 vss {wire_cap}
+Cn3 n3 vss {wire_cap}
+Cn4 n4 vss {wire_cap}
+Cq q vss {wire_cap}
+Cqb qb vss {wire_cap}
+.ends dll_lock_flop
+
+* two inverters, the first loaded by cload
+.subckt dll_lock_delay in out vdd vss cload=0
+X1 in mid vdd vss dll_lock_inv
+X2 mid out vdd vss dll_lock_inv
+Cmid mid vss {wire_cap}
+Cload mid vss {cload*cap_scale}
+.ends dll_lock_delay
+
+* window detector: the reference samples the feedback about 12 ps early and late through
+* matched delays, and the flag changes state after 32 reference edges in a row that disagree
+* with it; reference edges also keep an activity node charged, whose loss clears the flag
+.subckt dll_lock ref fb reset_dll locked dll_reset vdd vss
+* early and late copies, two inverter loads on each input
+* 1.6 fF on the first inverter: about 12 ps at tt
+Xref_short ref ref_short vdd vss dll_lock_delay
+Xref_long ref ref_long vdd vss dll_lock_delay cload=1.6f
+Xfb_short fb fb_short vdd vss dll_lock_delay
+Xfb_long fb fb_long vdd vss dll_lock_delay cload=1.6f
+
+* samplers: early is high when feedback leads by more than the window, late is high while the
+* feedback has not risen by the end of the window
+Xearly ref_short fb_long vdd early earlyb vdd vss dll_lock_flop
+Xlate ref_long fb_short vdd risen late vdd vss dll_lock_flop
+X1 early late inside vdd vss dll_lock_nor2
+
+* count clock, with the same load on ref_short as on ref_long
+X2 ref_long countb vdd vss dll_lock_inv
+X3 ref_short dummy vdd vss dll_lock_inv
+X4 countb count vdd vss dll_lock_inv
+
+* the counter runs only while the sample disagrees with the flag
+X5 inside insideb vdd vss dll_lock_inv
+X6 inside flagb differ1 vdd vss dll_lock_nand2
+X7 insideb flag differ2 vdd vss dll_lock_nand2
+X8 differ1 differ2 differ vdd vss dll_lock_nand2
+X9 differ active hold vdd vss dll_lock_nand2
+X10 hold clearb vdd vss dll_lock_inv
+
+* ripple counter; bit 5 rises only by counting, because a clear only lowers it
+Xbit0 count q0b clearb q0 q0b vdd vss dll_lock_flop
+Xbit1 q0b q1b clearb q1 q1b vdd vss dll_lock_flop
+Xbit2 q1b q2b clearb q2 q2b vdd vss dll_lock_flop
+Xbit3 q2b q3b clearb q3 q3b vdd vss dll_lock_flop
+Xbit4 q3b q4b clearb q4 q4b vdd vss dll_lock_flop
+Xbit5 q4b vdd clearb q5 q5b vdd vss dll_lock_flop
+Xflag q5 flagb active flag flagb vdd vss dll_lock_flop
+X11 flagb locked vdd vss dll_lock_inv
+
+* activity: every count edge tips a 2 fF bucket charged from vdd onto the 25 fF settle node
+* and 200 kohm drains it, so it rests near 0.7 vdd with a running clock and falls through the
+* inverter threshold about 2 ns after the last edge
+N1 bucket count vdd vdd pmos_lvt nfin=1
+N2 settle countb bucket vdd pmos_lvt nfin=1
 C1 bucket vss {2f*cap_scale}
-
-* settle node
-* 2 fins: one mismatch pulse of about 10 ps takes back what a cycle's bucket gave
-N3 settle mismatch vss vss nmos_lvt nfin=2
-N4 settle reset_dll vss vss nmos_lvt nfin=2
+N3 settle reset_dll vss vss nmos_lvt nfin=2
 C2 settle vss {25f*cap_scale}
-* 400 kohm: settles near 0.8 vdd with a running clock and drains in about 11 ns without one
-R1 settle vss {400k*res_scale}
+R1 settle vss {200k*res_scale}
+X12 settle idle vdd vss dll_lock_inv
+X13 reset_dll idle active vdd vss dll_lock_nor2
+* the loop restarts from its shortest delay whenever WCK has stopped, because the last feedback
+* edge leaves dn asserted and would otherwise run the control voltage to 0 V
+X14 active dll_reset vdd vss dll_lock_inv
 
-X8 settle flagb vdd vss dll_lock_inv
-X9 flagb locked vdd vss dll_lock_inv
-
-Cupb upb vss {wire_cap}
-Cdnb dnb vss {wire_cap}
+Cref_short ref_short vss {wire_cap}
+Cref_long ref_long vss {wire_cap}
+Cfb_short fb_short vss {wire_cap}
+Cfb_long fb_long vss {wire_cap}
 Cearly early vss {wire_cap}
+Cearlyb earlyb vss {wire_cap}
+Crisen risen vss {wire_cap}
 Clate late vss {wire_cap}
-Cmismatch mismatch vss {wire_cap}
-Crefb refb vss {wire_cap}
-Crefd refd vss {wire_cap}
+Cinside inside vss {wire_cap}
+Ccountb countb vss {wire_cap}
+Cdummy dummy vss {wire_cap}
+Ccount count vss {wire_cap}
+Cinsideb insideb vss {wire_cap}
+Cdiffer1 differ1 vss {wire_cap}
+Cdiffer2 differ2 vss {wire_cap}
+Cdiffer differ vss {wire_cap}
+Chold hold vss {wire_cap}
+Cclearb clearb vss {wire_cap}
+Cq0 q0 vss {wire_cap}
+Cq0b q0b vss {wire_cap}
+Cq1 q1 vss {wire_cap}
+Cq1b q1b vss {wire_cap}
+Cq2 q2 vss {wire_cap}
+Cq2b q2b vss {wire_cap}
+Cq3 q3 vss {wire_cap}
+Cq3b q3b vss {wire_cap}
+Cq4 q4 vss {wire_cap}
+Cq4b q4b vss {wire_cap}
+Cq5 q5 vss {wire_cap}
+Cq5b q5b vss {wire_cap}
+Cflag flag vss {wire_cap}
+Cflagb flagb vss {wire_cap}
 Cbucket bucket vss {wire_cap}
 Csettle settle vss {wire_cap}
-Cflagb flagb vss {wire_cap}
+Cidle idle vss {wire_cap}
+Cactive active vss {wire_cap}
 Clocked locked vss {wire_cap}
+Cdll_reset dll_reset vss {wire_cap}
 .ends dll_lock

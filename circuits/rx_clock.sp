@@ -21,14 +21,14 @@ Xb3 line3 ph270 vdd vss dll_buffer
 * detector inputs through the same buffers as the taps
 Xbref line0 ref vdd vss dll_buffer
 Xbfb line4 fb vdd vss dll_buffer
-Xpfd ref fb reset_dll up dn vdd vss dll_pfd
-Xcp up dn reset_dll vctrl nbias vdd vss dll_cp
-* loop capacitor: with the pump's 39 uA at tt and 53 uA at ff each cycle corrects about an
-* eighth of the error at tt and under a half at ff, where the line is steepest
-Cloop vctrl vss {300f*cap_scale}
-Xlock ref up dn reset_dll locked vdd vss dll_lock
-* the lock detector's input inverter on ref, matched on fb so the detector sees equal loads
-Xfbload fb fbload vdd vss dll_lock_inv
+Xpfd ref fb dll_reset up dn vdd vss dll_pfd
+Xcp up dn dll_reset vctrl nbias vdd vss dll_cp
+* loop capacitor: 150 fF, because with 300 fF the loop took 20 ns at ss to slew the control
+* voltage over the flat top of the line's curve; at ff, where the line is steepest, each cycle
+* still corrects under three quarters of the error
+Cloop vctrl vss {150f*cap_scale}
+* the lock detector also holds the loop in reset while no WCK arrives
+Xlock ref fb reset_dll locked dll_reset vdd vss dll_lock
 
 Cline0 line0 vss {wire_cap}
 Cline1 line1 vss {wire_cap}
@@ -38,7 +38,7 @@ Cline4 line4 vss {wire_cap}
 Cloaddummy loaddummy vss {wire_cap}
 Cref ref vss {wire_cap}
 Cfb fb vss {wire_cap}
-Cfbload fbload vss {wire_cap}
+Cdll_reset dll_reset vss {wire_cap}
 Cup up vss {wire_cap}
 Cdn dn vss {wire_cap}
 Cph0 ph0 vss {wire_cap}
