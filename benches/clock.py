@@ -22,13 +22,21 @@ CYCLES = 150
 WINDOW = 10
 STEP = 2e-12
 DUTIES = (0.45, 0.55)
-# after the measured window the far-end drivers are held and the lock flag must fall
+# after the measured window the far-end drivers are held and the lock flag must fall, and
+# then WCK starts again and the flag must rise once more
 HOLD = 8e-9
+RESTART_CYCLES = 140
+# the pinned run holds the control voltage at vdd and then at 0 V through a bench resistor, each
+# for this many cycles, with WCK running
+PINNED_CYCLES = 60
+PINNING = 100
 
 # interpolator inputs of this lane and its routing, as the bench load on each tap
 TAP_LOAD = 12e-15
 
-PROBES = ["wck_t", "wck_c", "ref", "fb", "ph0", "ph90", "ph180", "ph270", "vctrl", "locked", "idd"]
+PROBES = ["wck_t", "wck_c", "ref", "fb", "ph0", "ph90", "ph180", "ph270", "vctrl", "locked", "idd",
+          "ref_short", "ref_long", "fb_short", "fb_long"]
+WINDOW_NODES = ("ref_short", "ref_long", "fb_short", "fb_long")
 
 
 def control(first, second, fraction, pulses=None):
@@ -41,8 +49,11 @@ def control(first, second, fraction, pulses=None):
     return f"pulse({first} {second} {EDGE:.4e} {EDGE:.4e} {EDGE:.4e} {width:.4e} {PERIOD:.6e}{count})"
 
 
-def stimulus(duty, pulses=None):
-    """Far-end drivers and the channel; without a duty cycle both drivers are held from the start."""
+def stimulus(duty, pulses=None, restart=None):
+    """Far-end drivers and the channel; without a duty cycle both drivers are held from the start.
+
+    restart is a pair (start, pulses) of a second burst after the drivers have been held.
+    """
     if not CHANNEL.exists():
         raise spice.SimulationError(f"{CHANNEL} is missing (python3 -m sharpread.channel --write makes it)")
     # a sinking driver pulls its pad low, so wck_t's driver is on while wck_t is low; the
@@ -53,6 +64,13 @@ def stimulus(duty, pulses=None):
     else:
         controls = [f"vctl_t ctl_t 0 {control(0, 1, 1 - duty, pulses)}",
                     f"vctl_c ctl_c 0 {control(1, 0, 1 - duty, pulses)}"]
+    if restart is not None:
+        # the second burst in series with the first, which rests at its held level by then
+        start, count = restart
+        controls = [f"vctl_t ctl_t burst_t {control(0, 1, 1 - duty, pulses)}",
+                    f"vctl_c ctl_c burst_c {control(1, 0, 1 - duty, pulses)}",
+                    f"vburst_t burst_t 0 {delayed(control(0, 1, 1 - duty, count), start)}",
+                    f"vburst_c burst_c 0 {delayed(control(0, -1, 1 - duty, count), start)}"]
     return controls + [f".include {CHANNEL}",
             "xdrv_t ctl_t far_t 0 far_driver",
             "xdrv_c ctl_c far_c 0 far_driver",
@@ -61,24 +79,36 @@ def stimulus(duty, pulses=None):
             "xesd_c wck_c 0 pad_esd"]
 
 
-def deck(values, header, netlist, duty, stop, pulses=None):
+def delayed(source, start):
+    """A pulse source from control() that begins start seconds later."""
+    words = source[len("pulse("):-1].split()
+    words[2] = f"{float(words[2]) + start:.6e}"
+    return "pulse(" + " ".join(words) + ")"
+
+
+def deck(values, header, netlist, duty, stop, pulses=None, restart=None, pinned=None):
+    """The clock path from reset; pinned is the time at which a control pinned at vdd is moved to 0 V."""
     if ".subckt bias_gen " not in netlist.lower():
         raise spice.SimulationError("the netlist has no bias_gen, which the clock receiver needs")
     probes = " ".join(["v(wck_t)", "v(wck_c)", "v(xclk.ref)", "v(xclk.fb)", "v(ph0)", "v(ph90)",
-                       "v(ph180)", "v(ph270)", "v(vctrl)", "v(locked)", "i(vdd)"])
+                       "v(ph180)", "v(ph270)", "v(vctrl)", "v(locked)", "i(vdd)"]
+                      + [f"v(xclk.xlock.{node})" for node in WINDOW_NODES])
     lines = ["clock path from reset", f".include {header}", netlist, f".include {LEVEL}",
              "vdd vdd 0 {vdd}",
              "vtt vtt 0 {vdd}",
              "vbias vbias 0 {vdd}",
              f"vreset reset_dll 0 pwl(0 {{vdd}} {RESET:.4e} {{vdd}} {RESET + EDGE:.4e} 0)"]
-    lines += stimulus(duty, pulses)
+    lines += stimulus(duty, pulses, restart)
+    if pinned is not None:
+        lines += [f"vpin pin 0 pwl(0 {{vdd}} {pinned:.4e} {{vdd}} {pinned + EDGE:.4e} 0)",
+                  f"rpin pin vctrl {PINNING}"]
     lines.append("xbias nbias vbias 0 bias_gen")
     lines.append("xclk wck_t wck_c vtt reset_dll ph0 ph90 ph180 ph270 locked vctrl nbias vdd 0 rx_clock")
     for tap in ("ph0", "ph90", "ph180", "ph270"):
         lines.append(f"cload_{tap} {tap} 0 {TAP_LOAD}")
     # uic: with the narrower latch of the receiver the operating point no longer converges, and
     # reset_dll holds the loop for the first 2 ns anyway
-    lines += [f".tran {STEP:.3e} {stop:.4e} uic", ".control", "run", f"wrdata clock.txt {probes}", ".endc", ".end"]
+    lines += [f".tran {STEP:.3e} {stop:.7e} uic", ".control", "run", f"wrdata clock.txt {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -99,7 +129,12 @@ def measure(table, values, stop):
     pad_rise = clock.edges(time, pad, 0.0, True)
     pad_fall = clock.edges(time, pad, 0.0, False)
     locked = table["locked"][-1] > half
+    lag = {node: clock.mean_lag(ref if node.startswith("ref") else fb,
+                                clock.edges(time, table[node], half), start, finish, PERIOD / 2)
+           for node in WINDOW_NODES}
     return {
+        "window_low_ps": (lag["ref_short"] - lag["fb_long"]) * 1e12,
+        "window_high_ps": (lag["ref_long"] - lag["fb_short"]) * 1e12,
         "locked": float(locked),
         "lock_ns": clock.lock_time(time, table["locked"], half, RESET) * 1e9 if locked else float("nan"),
         "tap_error_ps": clock.tap_error(ref, fb, PERIOD, start) * 1e12,
@@ -159,20 +194,47 @@ def run_duty(values, root, netlist, duty, found):
     folder = Path(root) / f"duty{round(duty * 100)}"
     header = spice.prepare(folder, values)
     stop = RESET + CYCLES * PERIOD
-    # the clock runs two cycles past the measured stretch and is then held
+    # the clock runs two cycles past the measured stretch, is held, and then starts again
     pulses = int(np.ceil(stop / PERIOD)) + 2
-    final = stop + HOLD
-    spice.run(deck(values, header, netlist, duty, final, pulses), folder, "clock", final_time=final)
+    again = (pulses + int(np.ceil(HOLD / PERIOD))) * PERIOD
+    final = again + RESTART_CYCLES * PERIOD
+    spice.run(deck(values, header, netlist, duty, final, pulses, (again, RESTART_CYCLES)), folder, "clock",
+              final_time=final)
     table = spice.read_table(folder / "clock.txt", PROBES, final_time=final)
     measured = _until(table, stop)
+    held = _until(table, again)
     found["flag_end_v"] = float(measured["locked"][-1])
-    found["flag_stopped_v"] = float(table["locked"][-1])
+    found["flag_stopped_v"] = float(held["locked"][-1])
     found["locked"] = float(found["flag_end_v"] > values["vdd"] / 2)
     found.update(measure(measured, values, stop))
     found["unlock_ns"] = float("nan")
     if found["locked"]:
-        unlock = unlock_time(table["time"], table["wck_t"] - table["wck_c"], table["locked"], values["vdd"] / 2)
+        unlock = unlock_time(held["time"], held["wck_t"] - held["wck_c"], held["locked"], values["vdd"] / 2)
         found["unlock_ns"] = unlock * 1e9
+    found["restart_locked"] = float(table["locked"][-1] > values["vdd"] / 2)
+    found["relock_ns"] = float("nan")
+    if found["restart_locked"] and found["flag_stopped_v"] < values["vdd"] / 2:
+        found["relock_ns"] = clock.lock_time(table["time"], table["locked"], values["vdd"] / 2, again) * 1e9
+
+
+def run_pinned(values, root, netlist, found):
+    """The clock path from reset with WCK running and the control pinned at vdd, then at 0 V."""
+    folder = Path(root) / "pinned"
+    header = spice.prepare(folder, values)
+    moved = RESET + PINNED_CYCLES * PERIOD
+    stop = moved + PINNED_CYCLES * PERIOD
+    pulses = int(np.ceil(stop / PERIOD)) + 2
+    spice.run(deck(values, header, netlist, 0.5, stop, pulses, pinned=moved), folder, "clock", final_time=stop)
+    table = spice.read_table(folder / "clock.txt", PROBES, final_time=stop)
+    release = RESET + EDGE
+    short = _until(table, moved)
+    found["pinned_short_locked"] = idle_flag(short["time"], short["locked"], values["vdd"] / 2, release)
+    found["pinned_long_locked"] = idle_flag(table["time"], table["locked"], values["vdd"] / 2, moved)
+    half = values["vdd"] / 2
+    ref = clock.edges(short["time"], short["ref"], half)
+    fb = clock.edges(short["time"], short["fb"], half)
+    # the feedback at the short end leads the next reference edge by one period less the line
+    found["short_end_lead_ps"] = clock.mean_lag(fb, ref, moved - 20 * PERIOD, moved - 2 * PERIOD, PERIOD) * 1e12
 
 
 def run_idle(values, root, netlist, found):
@@ -203,7 +265,7 @@ def main():
     netlist = spice.cells(CELLS)
     given = os.environ.get("SIGNOFF_CLOCK_DUTY")
     duties = [float(given)] if given else list(DUTIES)
-    workers = int(os.environ.get("CLOCK_WORKERS", len(duties) + 1))
+    workers = int(os.environ.get("CLOCK_WORKERS", 3))
     if workers < 1:
         raise spice.SimulationError(f"CLOCK_WORKERS={workers} leaves no worker")
     # one init folder for every run, so parallel runs do not race to write it
@@ -211,7 +273,9 @@ def main():
     with ThreadPoolExecutor(max_workers=workers) as pool:
         idle = pool.submit(attempt, run_idle, values, root, netlist)
         runs = [pool.submit(attempt, run_duty, values, root, netlist, duty) for duty in duties]
-        cases = [("idle", *idle.result())] + [(f"duty {duty:.2f}", *run.result()) for duty, run in zip(duties, runs)]
+        pinned = pool.submit(attempt, run_pinned, values, root, netlist)
+        cases = [("idle", *idle.result()), ("pinned", *pinned.result())] + \
+            [(f"duty {duty:.2f}", *run.result()) for duty, run in zip(duties, runs)]
 
     for name, found, error in cases:
         if found:
@@ -222,19 +286,32 @@ def main():
     if failed:
         raise spice.SimulationError("; ".join(failed))
     idle_locked = cases[0][1]["idle_locked"]
-    results = [result for _, result, _ in cases[1:]]
+    pinned = cases[1][1]
+    results = [result for _, result, _ in cases[2:]]
     print(f"locked = {int(min(result['locked'] for result in results))}")
     print(f"idle_locked = {idle_locked}")
+    print(f"pinned_short_locked = {pinned['pinned_short_locked']}")
+    print(f"pinned_long_locked = {pinned['pinned_long_locked']}")
+    print(f"short_end_lead_ps = {pinned['short_end_lead_ps']:.2f}")
+    print(f"restart_locked = {int(min(result['restart_locked'] for result in results))}")
     if not all(result["locked"] for result in results):
         print("the DLL did not lock", file=sys.stderr)
         return 1
     stopped = [np.isfinite(result["unlock_ns"]) for result in results]
     print(f"stop_unlocked = {int(all(stopped))}")
-    if idle_locked or not all(stopped):
+    pinned_high = pinned["pinned_short_locked"] or pinned["pinned_long_locked"]
+    if idle_locked or pinned_high or not all(stopped) or not all(result["restart_locked"] for result in results):
         print("the lock flag does not follow WCK", file=sys.stderr)
         return 1
     print(f"unlock_ns = {max(result['unlock_ns'] for result in results):.3f}")
     print(f"lock_ns = {max(result['lock_ns'] for result in results):.3f}")
+    print(f"relock_ns = {max(result['relock_ns'] for result in results):.3f}")
+    print(f"window_low_ps = {max(result['window_low_ps'] for result in results):.2f}")
+    print(f"window_high_ps = {min(result['window_high_ps'] for result in results):.2f}")
+    narrowest = min(min(-result["window_low_ps"], result["window_high_ps"]) for result in results)
+    widest = max(max(-result["window_low_ps"], result["window_high_ps"]) for result in results)
+    print(f"window_ps = {narrowest:.2f}")
+    print(f"short_end_margin_ps = {pinned['short_end_lead_ps'] - widest:.2f}")
     print(f"tap_error_ps = {max(result['tap_error_ps'] for result in results):.3f}")
     phase = max(max(result["phase_error_ps"], result["phase_error_fall_ps"]) for result in results)
     print(f"phase_error_ps = {phase:.3f}")

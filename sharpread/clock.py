@@ -68,6 +68,22 @@ def tap_error(reference, feedback, period, start):
     return worst
 
 
+def mean_lag(first, second, start, stop, limit):
+    """Mean time from each edge of first between start and stop to the next edge of second.
+
+    A lag of limit or more means a missing edge and is an error.
+    """
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    chosen = first[(first >= start) & (first <= stop)]
+    if chosen.size == 0:
+        raise ClockError("no edge in the window")
+    lags = np.array([_next_after(second, moment) - moment for moment in chosen])
+    if np.any(lags >= limit):
+        raise ClockError(f"an edge lags by {lags.max() * 1e12:.1f} ps, at least the limit")
+    return float(np.mean(lags))
+
+
 def phase_spacings(taps, start, stop):
     """Spacings between successive taps, cycle by cycle, from start to stop.
 
@@ -217,3 +233,53 @@ def settling(time, wave, band, period=None):
     if outside[-1] == time.size - 1:
         raise ClockError("the wave has not settled by the end of the run")
     return float(time[outside[-1] + 1])
+
+
+# phase detector
+
+def blind_window(ref_in, fb_in, clears):
+    """Largest time from the later of the two input edges at the detector's flops to the end of
+    the reset that follows them, over the given clear edges (the moments its reset clears).
+
+    Each clear is paired with the last reference and feedback edge before it; a clear without
+    both is an error.
+    """
+    ref_in = np.asarray(ref_in, dtype=float)
+    fb_in = np.asarray(fb_in, dtype=float)
+    clears = np.asarray(clears, dtype=float)
+    if clears.size == 0:
+        raise ClockError("the detector's reset never cleared")
+    worst = 0.0
+    for moment in clears:
+        before_ref = ref_in[ref_in < moment]
+        before_fb = fb_in[fb_in < moment]
+        if before_ref.size == 0 or before_fb.size == 0:
+            raise ClockError(f"no pair of input edges before the clear at {moment:.4g} s")
+        worst = max(worst, moment - max(before_ref[-1], before_fb[-1]))
+    return float(worst)
+
+
+def dead_zone(offsets, charges, span):
+    """Largest tested offset at which the detector and pump fail to answer, in seconds, or 0.
+
+    offsets are feedback-after-reference delays and charges the net charge per cycle into the
+    control node at each; the offset 0 and the two offsets of +-span must be among them. The gain
+    is taken between -span and +span, and an offset inside the span fails when its charge, less
+    that at 0, has the wrong sign or is under half of the gain times the offset.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.ndim != 1 or not np.all(np.isfinite(charges)):
+        raise ClockError("offsets and charges must be equal finite lists")
+    def at(offset):
+        hits = np.nonzero(np.isclose(offsets, offset, rtol=0, atol=1e-15))[0]
+        if hits.size != 1:
+            raise ClockError(f"the offset {offset:.3g} s is not measured exactly once")
+        return charges[hits[0]]
+    zero = at(0.0)
+    gain = (at(span) - at(-span)) / (2 * span)
+    if gain == 0:
+        raise ClockError("the detector gives no charge across its span")
+    failed = [abs(offset) for offset, charge in zip(offsets, charges)
+              if 0 < abs(offset) < span and (charge - zero) / (gain * offset) < 0.5]
+    return float(max(failed, default=0.0))
