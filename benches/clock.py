@@ -211,9 +211,10 @@ def run_duty(values, root, netlist, duty, found):
     if found["locked"]:
         unlock = unlock_time(held["time"], held["wck_t"] - held["wck_c"], held["locked"], values["vdd"] / 2)
         found["unlock_ns"] = unlock * 1e9
-    found["restart_locked"] = float(table["locked"][-1] > values["vdd"] / 2)
+    # a restart counts only when the flag had fallen while WCK was stopped
+    found["restart_locked"] = float(table["locked"][-1] > values["vdd"] / 2 > found["flag_stopped_v"])
     found["relock_ns"] = float("nan")
-    if found["restart_locked"] and found["flag_stopped_v"] < values["vdd"] / 2:
+    if found["restart_locked"]:
         found["relock_ns"] = clock.lock_time(table["time"], table["locked"], values["vdd"] / 2, again) * 1e9
 
 
@@ -309,9 +310,10 @@ def main():
     print(f"window_low_ps = {max(result['window_low_ps'] for result in results):.2f}")
     print(f"window_high_ps = {min(result['window_high_ps'] for result in results):.2f}")
     narrowest = min(min(-result["window_low_ps"], result["window_high_ps"]) for result in results)
-    widest = max(max(-result["window_low_ps"], result["window_high_ps"]) for result in results)
     print(f"window_ps = {narrowest:.2f}")
-    print(f"short_end_margin_ps = {pinned['short_end_lead_ps'] - widest:.2f}")
+    # at the short end the feedback leads, so the early side of the window decides
+    early = max(-result["window_low_ps"] for result in results)
+    print(f"short_end_margin_ps = {pinned['short_end_lead_ps'] - early:.2f}")
     print(f"tap_error_ps = {max(result['tap_error_ps'] for result in results):.3f}")
     phase = max(max(result["phase_error_ps"], result["phase_error_fall_ps"]) for result in results)
     print(f"phase_error_ps = {phase:.3f}")

@@ -12,11 +12,11 @@ CELLS = ["circuits/dll_delay.sp", "circuits/dll_buffer.sp"]
 PERIOD = 1 / 6e9
 EDGE = 15e-12
 FIRST = 50e-12
-CYCLES = 12
+CYCLES = 10
 STAGES = 4
-# down to 0 V, where a restart after WCK stops leaves the control, and vdd is added as the reset
-# setting; the line stops passing a 6 GHz clock somewhere near the low end
-CONTROLS = np.round(np.concatenate([[0.0, 0.1, 0.15], np.arange(0.2, 0.461, 0.02)]), 3)
+# down to 0 V, with fine steps where the line stops passing a 6 GHz clock and its delay climbs
+# steeply; vdd is added as the reset setting
+CONTROLS = np.array([0.0, 0.1, 0.2, 0.24, 0.26, 0.27, 0.28, 0.29, 0.30, 0.32, 0.34, 0.36, 0.38, 0.40, 0.44, 0.50])
 LAST = 3
 STEADY = 2e-12
 SWING = 0.1

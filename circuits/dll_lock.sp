@@ -51,24 +51,33 @@ Cq q vss {wire_cap}
 Cqb qb vss {wire_cap}
 .ends dll_lock_flop
 
-* two inverters, the first loaded by cload
-.subckt dll_lock_delay in out vdd vss cload=0
+.subckt dll_lock_delay in out vdd vss
 X1 in mid vdd vss dll_lock_inv
 X2 mid out vdd vss dll_lock_inv
 Cmid mid vss {wire_cap}
-Cload mid vss {cload*cap_scale}
 .ends dll_lock_delay
+
+* the same two inverters with a 20-fin inverter as extra load, which adds about 12 ps at ff and
+* 18 ps at ss with doubled wire loads. A gate load tracks the corners less than a capacitor:
+* 1.6 fF gave 6.3 and 15.3 ps there, too little at ff and too much for the short end at ss
+.subckt dll_lock_delay_long in out vdd vss
+X1 in mid vdd vss dll_lock_inv
+X2 mid out vdd vss dll_lock_inv
+N1 load mid vdd vdd pmos_lvt nfin=20
+N2 load mid vss vss nmos_lvt nfin=20
+Cmid mid vss {wire_cap}
+Cload load vss {wire_cap}
+.ends dll_lock_delay_long
 
 * window detector: the reference samples the feedback about 12 ps early and late through
 * matched delays, and the flag changes state after 32 reference edges in a row that disagree
 * with it; reference edges also keep an activity node charged, whose loss clears the flag
 .subckt dll_lock ref fb reset_dll locked dll_reset vdd vss
 * early and late copies, two inverter loads on each input
-* 1.6 fF on the first inverter: about 12 ps at tt
 Xref_short ref ref_short vdd vss dll_lock_delay
-Xref_long ref ref_long vdd vss dll_lock_delay cload=1.6f
+Xref_long ref ref_long vdd vss dll_lock_delay_long
 Xfb_short fb fb_short vdd vss dll_lock_delay
-Xfb_long fb fb_long vdd vss dll_lock_delay cload=1.6f
+Xfb_long fb fb_long vdd vss dll_lock_delay_long
 
 * samplers: early is high when feedback leads by more than the window, late is high while the
 * feedback has not risen by the end of the window
