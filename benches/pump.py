@@ -10,11 +10,11 @@ from sharpread import spice  # noqa: E402
 
 CELLS = ["circuits/bias_gen.sp", "circuits/dll_cp.sp"]
 # settled control voltage of the clock bench (python3 benches/clock.py) at each corner
-LOCK = {"tt": 0.3522, "ss": 0.3968, "ff": 0.3356}
+LOCK = {"tt": 0.3467, "ss": 0.3676, "ff": 0.3351}
 # the sweep spans every corner's lock point, so each corner is checked over the whole range
-LOW = min(LOCK.values()) - 0.02
-HIGH = max(LOCK.values()) + 0.02
 STEP = 0.005
+LOW = round(np.floor((min(LOCK.values()) - 0.02) / STEP) * STEP, 4)
+HIGH = round(np.ceil((max(LOCK.values()) + 0.02) / STEP) * STEP, 4)
 NAMES = ["up", "dn", "source_margin", "sink_margin"]
 
 DECK = """dll charge pump currents

@@ -551,19 +551,296 @@ Lock flag without WCK
   stayed locked through the interpolator sweep (fourth-tap error 0.58 ps at ss and 1.31 ps at
   ff, 1358 and 1445 CPU seconds).
 
+Delay line too slow with doubled wire loads
+  With 2-fin inverters and 4-fin starving devices the wire loads were about a third of each
+  node's capacitance, so doubling them lengthened the shortest line at ss from 125.9 to
+  163.8 ps, 3 ps under one period, and the DLL at ss with doubled loads never locked. The stage
+  keeps its four inverters starved on both sides, now with 4-fin inverters and 6-fin starving
+  devices, so the devices outweigh the wire loads. 8-fin starving devices gave 118 ps at ss with
+  doubled loads but moved the ff lock point down to about 0.31 V, close to threshold, so 6 fins
+  were kept. The range bench (``python3 benches/dll_range.py``, schematic) now sweeps down to
+  0 V and reports the corner's wire loads and doubled ones, in about 2 to 3 CPU minutes a
+  corner:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - ss
+       - ff
+       - tt, loads x2
+       - ss, loads x2
+       - ff, loads x2
+     * - Shortest, control at vdd (ps)
+       - 84.94
+       - 112.04
+       - 69.65
+       - 99.80
+       - 133.41
+       - 80.44
+     * - Longest that passes the clock (ps)
+       - 318.27
+       - 299.85
+       - 304.08
+       - 308.10
+       - 309.02
+       - 504.08
+     * - Control of the longest (V)
+       - 0.290
+       - 0.290
+       - 0.290
+       - 0.300
+       - 0.300
+       - 0.290
+     * - Control at one period (V)
+       - 0.340
+       - 0.359
+       - 0.331
+       - 0.359
+       - 0.406
+       - 0.342
+     * - Slope at one period (ps/mV)
+       - 1.25
+       - 1.04
+       - 2.02
+       - 1.41
+       - 0.36
+       - 1.36
+
+  The line passes the clock down to 0.29 V (0.30 V at tt and ss with doubled loads), and just
+  above that point its delay climbs steeply. At ff with doubled loads it passed 504 ps there,
+  three periods, so the line alone does not keep under two periods everywhere, and the restart
+  below is what keeps the loop from a false lock after WCK stops. The ff lock point (0.331 V)
+  is about 40 mV above the control at which the line stops passing, no higher than before
+  (0.336 V).
+
+  The loop sees the line between the reference and feedback buffers, and ``line0`` carries the
+  receiver's edge and three loads. In the clock bench at ss with doubled loads the feedback led
+  the next reference edge by 25.0 ps with the control pinned at vdd, so the loop's shortest
+  line is about 141.7 ps there, against the range bench's figure for the four stages alone.
+
+Restart after WCK stops
+  When WCK stops, the last feedback edge leaves ``dn`` asserted and the pump runs the control
+  voltage to 0 V. A line whose delay passes two periods near the bottom of its range could then
+  lock to two or three periods when WCK returns. The lock detector's activity node now also
+  holds the loop in reset (``dll_reset`` in ``rx_clock``) while no reference edges arrive, so
+  the pump holds the control voltage at vdd, the detector's mask is set again and a restart is a
+  cold start from the shortest line. The node falls through its inverter 1.6 to 3.6 ns after the
+  last edge and recovers about 1.5 ns after the first.
+
+Phase detector blind window
+  The detector was built from six-NAND flops cleared through an AOI gate. It is now two
+  single-phase halves (a precharged node ``x`` and an evaluating node ``setb`` a side) reset by
+  one NOR gate, so the path from the later edge to the end of the reset is three gates long.
+  The first try, with 3-fin devices on that path, left a blind window of 49.3 ps at ss with
+  doubled loads, so they are now 4 fins. The detector bench (``python3 benches/pfd.py``,
+  schematic) drives both inputs through tap buffers into the detector and pump, holds the
+  control node at 0.55 vdd, and measures the window at +-20 ps, the gain across +-10 ps, the
+  dead zone at 1 and 2 ps, and the offset at which the pump's charge per cycle is nil. It takes
+  about 2 CPU minutes a corner.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - ss
+       - ff
+       - tt, loads x2
+       - ss, loads x2
+       - ff, loads x2
+     * - Blind window (ps)
+       - 24.97
+       - 32.80
+       - 20.24
+       - 31.88
+       - 42.50
+       - 25.21
+     * - Dead zone (ps)
+       - 0
+       - 0
+       - 0
+       - 0
+       - 0
+       - 0
+     * - Gain (fC/ps)
+       - 0.04
+       - 0.03
+       - 0.059
+       - 0.05
+       - 0.04
+       - 0.064
+     * - Offset, feedback after reference (ps)
+       - 0.59
+       - 0.72
+       - 0.70
+       - 1.18
+       - 1.78
+       - 1.12
+
+  The shorter reset pulses upset the pump's balance. With the up inverter skewed 2 fins to 4 the
+  loop settled 4.8 ps short at tt, in both the clock bench and the detector bench, and with 1 to
+  8 it settled 9 ps short, so the skew is now 4 fins to 2.
+
+Lock flag as a window detector
+  The lock flag was a charge bucket drained by the up/dn mismatch pulses, so it followed the
+  detector's pulse widths rather than the phase and had no hysteresis. It is now a window
+  detector. The reference samples the feedback through matched two-inverter delays, early
+  (reference short, feedback long) and late (reference long, feedback short). A 6-bit ripple
+  counter of rising-edge flops with clear counts the reference edges whose sample disagrees with
+  the flag and is cleared by any edge that agrees. Its top bit sets after 32 such edges in a row
+  and toggles the flag, and because a clear only lowers that bit, a clear never toggles the flag.
+  The activity node clears the flag and the counter when WCK stops. The long delays were first
+  loaded by 1.6 fF, which gave an early side of only 4.6 ps at ff and 13.0 ps at ss with
+  doubled loads, because a capacitor that scales with ``cap_scale`` spreads 2.4 times between
+  those corners. A 20-fin inverter as load spreads less. The window figures are from the
+  locked runs of the clock bench. The reference path is about 2 ps slower than the feedback
+  path, because ``ref`` and ``fb`` come from buffers driven by edges of different shape, so the
+  window sits about 2 ps late.
+
+  The narrower side must hold the loop's rest error and dead zone, the jitter over 32 edges and
+  the samplers' own mismatch, so the project row asks 8 ps. At the short end the feedback leads
+  the reference, and only the early side counts there.
+
+Loop capacitor and lock time
+  With the new flag the DLL at ss took 20.4 ns from reset to lock, because with 300 fF the pump
+  slewed the control voltage at under 30 mV/ns over the flat top of the line's curve, and the
+  flag adds 32 edges once the loop has settled. The loop capacitor is now 150 fF. The clock
+  bench starts from reset at both input duties, stops WCK for 8 ns and starts it again, and
+  also runs with WCK held and with the control pinned at vdd and then at 0 V through 100 ohm:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure (worse of the two duties)
+       - tt
+       - ss
+       - ff
+       - ss, loads x2
+     * - Lock flag from reset (ns)
+       - 11.62
+       - 14.71
+       - 10.06
+       - 11.82
+     * - Lock flag after the restart (ns)
+       - 11.45
+       - 14.03
+       - 10.23
+       - 10.99
+     * - Flag fall after the last WCK edge (ns)
+       - 2.56
+       - 3.45
+       - 1.61
+       - 3.62
+     * - Flag with WCK held, pinned at vdd, pinned at 0 V
+       - low
+       - low
+       - low
+       - low
+     * - Fourth-tap error (ps)
+       - 0.46
+       - 0.60
+       - 0.43
+       - 1.81
+     * - Tap spacing error, rising and falling (ps)
+       - 2.97, 4.08
+       - 2.97, 1.39
+       - 3.51, 5.63
+       - 4.27, 2.24
+     * - Lock window, early and late side (ps)
+       - -13.10, 17.98
+       - -15.26, 21.53
+       - -11.38, 15.48
+       - -15.20, 20.64
+     * - Feedback lead at the short end (ps)
+       - 79.56
+       - 52.19
+       - 95.25
+       - 25.02
+     * - Control voltage (V), ripple (mV)
+       - 0.3467, 1.12
+       - 0.3676, 0.91
+       - 0.3351, 1.60
+       - 0.4299, 1.11
+     * - Supply current of the clock path (uA)
+       - 1640
+       - 1341
+       - 2066
+       - 1436
+     * - CPU seconds of the bench, user and system
+       - 744
+       - 869
+       - 926
+       - 806
+
+  The bench runs its four transients on three workers. The supply current at tt rose from 1559 to
+  1640 uA, about 5 fJ a bit at 12 Gb/s. The tap spacing error rose from 1.64 and 1.26 ps at tt
+  and 1.87 and 2.17 ps at ff, and the interpolator's INL with it (below). The pump bench's lock
+  points are now the control voltages above. Over 0.315 to 0.450 V, which reaches the lock point
+  at ss with doubled loads, the pump's up mirror at ss was 5 mV short of saturation at the top.
+
+  The characterisation's clock sweep now starts 120 cycles after the WCK launch (``LOCK_CYCLES``,
+  75 before), because the flag rose 12.8 ns after the release of reset_dll at ss with doubled
+  loads. ``run_clock`` alone at each corner (schematic) gave:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - ss
+       - ff
+       - ss, loads x2
+     * - Control voltage in the sweep (V)
+       - 0.3468
+       - 0.3676
+       - 0.3351
+       - 0.4298
+     * - Fourth-tap error before the sweep, at its end (ps)
+       - 0.38, 0.38
+       - 0.56, 0.56
+       - 0.42, 0.42
+       - 1.69, 1.82
+     * - Codes, unsettled codes
+       - 32, none
+       - 32, none
+       - 32, none
+       - 32, none
+     * - INL of the clk edges (degrees)
+       - 7.25
+       - 4.50
+       - 10.53
+       - 3.40
+     * - Worst duty error after the corrector (%)
+       - 0.19
+       - 2.02
+       - 0.10
+       - 2.91
+     * - CPU seconds of the run
+       - 1128
+       - 901
+       - 1171
+       - 838
+
+  The runs at tt, ss and ff were made with the long lock delays still loaded by 1.6 fF, which
+  changes only the flag's window, and the run at ss with doubled loads with the final circuits.
+  The INL of the clk edges at tt was 3.34 degrees before (the committed tt responses), and the
+  difference is mostly one sinusoid over the 32 codes, the mark of uneven tap spacing rather than
+  of the interpolator. A likely cause is that ``line0`` comes from the receiver's buffer while
+  the other taps come from starved stages, so the ph0 buffer sees a different edge. A starved
+  dummy stage ahead of ``line0`` would give every tap the same edge, and it has not been tried.
+
 Wire loads
 ----------
 
 DLL at ss with doubled wire loads
   The characterisation at ss with every wire load doubled (``--wire-cap 3e-16``) failed before the
-  interpolator sweep, because the DLL's lock flag never rose. The feedback edge trailed the
-  reference by 93 to 100 ps for the whole run while the control voltage sat at 355 mV (395 mV at
-  nominal loads). The delay-line bench (``benches/dll_range.py`` at ss) gives the shortest line as
-  162.8 ps with doubled loads against 125.1 ps at nominal loads, so the line is left with 4 ps of
-  range under one WCK period (166.7 ps) before the lane's phase loads are added, and misses the
-  150 ps the plan asks at ss. That is the likely cause, and the control voltage standing at
-  355 mV is not explained yet. No lane or model figures exist at ss with doubled loads. The
-  wire-load rows of the specification are at tt, where the DLL locks.
+  interpolator sweep, because the DLL's lock flag never rose. The delay line was 162.8 ps at its
+  shortest with doubled loads, 4 ps under one period before the lane's phase loads were added.
+  The line's larger devices (see DLL) fixed it, and the DLL now locks there in the clock bench
+  and in the characterisation's clock sweep. The lane has not yet been run at ss with doubled
+  loads.
 
 Crossed corners
 ---------------

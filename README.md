@@ -73,7 +73,7 @@ the ff eye about the threshold fell from 235 to 194 mV (still far above every li
 routes at both libraries in under 20 minutes (`make flow`), but the flow is not yet a sign-off
 bench. Still open, and listed in `signoff/pending`:
 the duty-cycle corrector under mismatch, the flow rows and the flow fault, the clock-path
-mismatch sweep, the DLL at ss with doubled wire loads, and two crossed CTLE cases (the DAC's reach
+mismatch sweep, the lane at ss with doubled wire loads (the DLL now locks there), and two crossed CTLE cases (the DAC's reach
 at ss with resistors and capacitors low, and the boost at the pad's high level at ff, 100 C,
 0.665 V). The duty-cycle row's text asks for the worst of all 32 interpolator codes on the DLL's
 phases, while the dcc bench still measures one code on bench phases, so its figure does not yet
