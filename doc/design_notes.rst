@@ -556,7 +556,7 @@ Delay line too slow with doubled wire loads
   node's capacitance, so doubling them lengthened the shortest line at ss from 125.9 to
   163.8 ps, 3 ps under one period, and the DLL at ss with doubled loads never locked. The stage
   keeps its four inverters starved on both sides, now with 4-fin inverters and 6-fin starving
-  devices, so the devices outweigh the wire loads. 8-fin starving devices gave 118 ps at ss with
+  devices, so the devices outweigh the wire loads. 8-fin starving devices gave 119 ps at ss with
   doubled loads but moved the ff lock point down to about 0.31 V, close to threshold, so 6 fins
   were kept. The range bench (``python3 benches/dll_range.py``, schematic) now sweeps down to
   0 V and reports the corner's wire loads and doubled ones, in about 2 to 3 CPU minutes a
