@@ -131,13 +131,18 @@ class Deck:
             self.lines.append(f"cload_{phase} {phase} 0 {PHASE_LOAD:.4g}")
 
     def settled_clock(self, dll_ctrl, dcc_ctrl):
-        """Start the DLL and the lane's DCC at the control voltages that the clock path settles to.
+        """Start the DLL and the lane's DCC at the control voltages that the clock path settles to,
+        with the lock detector's activity node charged.
 
         The DCC's loop capacitor starts at its control voltage and its filters at three quarters of
         VDD, their level at a 50% duty cycle.
         """
         vdd = self.values["vdd"]
+        # the lock detector's activity node starts charged as a running WCK keeps it, because a
+        # discharged node holds the loop in reset and the DLL would relock from its shortest delay
         self.ics.update({
+            "xclock.xlock.settle": 0.7 * vdd, "xclock.xlock.idle": 0.0, "xclock.xlock.active": vdd,
+            "xclock.dll_reset": 0.0,
             "dll_ctrl": dll_ctrl, "dcc_ctrl": dcc_ctrl, "xlane.xdcc.lz": dcc_ctrl,
             "xlane.xdcc.fa1": 0.75 * vdd, "xlane.xdcc.fa2": 0.75 * vdd,
             "xlane.xdcc.fb1": 0.75 * vdd, "xlane.xdcc.fb2": 0.75 * vdd,
