@@ -886,6 +886,44 @@ doubled loads (125.1 ps at nominal loads), only 4 ps under one period, which is 
 loads. The phase routing load is a fixed capacitance
 that does not yet follow ``wire_cap``.
 
+Clock path under mismatch
+-------------------------
+
+``make clock-mismatch`` runs the characterisation's clock sweep (WCK at 50% from the far-end
+drivers through the channel pair, the DLL from reset, then all 32 interpolator codes in one
+transient) with every device of the clock receiver, delay line, detector, pump, lock flag,
+interpolator, corrector and splitter given its own fixed-seed threshold offset of 12 mV sigma.
+Each seed's figures and failures are written to ``doc/clock_mismatch.csv``. The table is from the
+run on commit 0c93a60, at tt over seeds 1 to 20 (schematic), before the DLL repair described in the
+design notes. The nominal column is the model bench's sweep at tt on commit d3da550.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal devices
+     - Worst seed
+   * - Tap spacing error, rising and falling edges (ps)
+     - not measured in this sweep
+     - 12.17 (seed 3)
+   * - Interpolator INL over 32 codes (degrees)
+     - 3.34
+     - 13.05 (seed 17)
+   * - Duty-cycle error after correction, worst code (%)
+     - 0.17 (code 21)
+     - 4.05 (seed 18, code 9)
+   * - Seeds whose DLL did not lock before the sweep
+     - 0
+     - 3 of 20 (seeds 5, 6 and 10)
+   * - Seeds with a code still moving at its end
+     - 0
+     - 5 of 20
+
+The corrector's detector is a pair of NAND latches and a plain preamplifier, so its device offsets
+are not divided down, and 7 of the 17 seeds that locked exceed the 2% duty-cycle limit. The
+seeds that did not lock and those left unsettled count as failures. The mismatch INL is not yet
+charged in the model's timing margin.
+
 Crossed corners
 ---------------
 

@@ -551,6 +551,24 @@ Lock flag without WCK
   stayed locked through the interpolator sweep (fourth-tap error 0.58 ps at ss and 1.31 ps at
   ff, 1358 and 1445 CPU seconds).
 
+Duty-cycle row on real phases
+  The row takes the worst of all 32 codes on the DLL's phases from a 45% and a 55% WCK, while the
+  dcc bench measured one code on bench phases, so the bench's figure no longer stands for the row.
+  A first attempt at both parts was made and not taken into the tree. Its bench stepped the 32
+  codes in one transient from DLL reset on the WCK of the row's duty, with 62 lock cycles, 10
+  cycles a code (14 at a quadrant step) and the sweep's settling test per code. Its corrector had
+  a skewed stage with a weak branch beside the controlled one, a two-stage preamplifier of
+  one-fin units (16 and 8 a side, gain 20 to 40) and a degenerated transconductor into 350 fF.
+  It kept its range at every corner (2.9 to 13.6 points to spare) and read 0.29 and 0.69% at tt
+  (45 and 55%), 0.58 and 2.00% at ff, and 1.38 and 2.54% at ss (schematic, one hand run each). It
+  did not settle at 17 and 23 codes at ss and at 5 and 8 codes at 55% at tt and ff, because the
+  loop rings: the control voltage waits 2 to 4 cycles after a code step, and near its operating
+  point the skewed stage is about twice as steep at ss as at tt (230 against 110 points a volt).
+  Its detector balance was 0.8 to 14 mV, mostly filter lag on codes still moving. Both duties
+  took 950 to 1050 CPU seconds a corner. A corrector for the row needs less delay in the
+  detector path or a skewed stage whose slope moves less with the corner, and a bench cheap
+  enough to sit beside the clock bench in CI's CPU time.
+
 Wire loads
 ----------
 
