@@ -551,3 +551,117 @@ below was shown by a run and fixed at its cause, or is listed as open.
      - The flow's timing step renames those buffers and nets before extraction and fails on any
        parasitics line that it cannot read. Fast setup slack moved from 271.46 to 274.46 ps.
      - ``tests/test_flow.py`` (an unread parasitics line fails the run).
+
+Review of the clock path and the benches
+----------------------------------------
+
+The clock path and the way the benches were run were reviewed after the data path, model and logic
+repairs, with a clean-clone sign-off run and a held-out lane at tt, ss and ff. The lane carried data
+at every locked corner, and the findings below are those of the clock path and the benches. DR23
+is the plan's own finding on the CI time that the fix of C1 costs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The characterisation runs went through a store keyed by each deck's content. In the sign-off
+       run every model-bench row at tt, ss and ff was judged on the lane bench's simulations, and
+       the copy that carried the interpolator fault took five of its six characterisation runs
+       from the unpatched tree.
+     - serious
+     - The store is removed, so every bench and every fault copy simulates what it reports. The
+       clock, summer, calibration and DAC runs of a characterisation go side by side as separate
+       ngspice processes, and the trim runs follow the summer run. The clock sweep steps the 32
+       codes in one transient as before, with the same settling test per code.
+     - ``.ci/run`` on a clean clone, wall and CPU time stated in the README. ``tests/test_cells.py``.
+   * - C2
+     - ``duty_error`` was read from one interpolator code on four bench phases, while the row takes
+       the worst of all 32 codes on the DLL's phases from a 45% and a 55% WCK.
+     - serious
+     - The dcc bench prints its one-code figure under a name of its own, so the row has no figure
+       and stands in ``signoff/pending``. An all-code bench and a rebuilt corrector were tried
+       (design notes, Duty-cycle row on real phases) and not taken into the tree: the corrector
+       kept its range but rang at ss and read 2.54% at ss with a 55% WCK.
+     - Row ``duty_error``, pending, not met. First of the recorded attempts.
+   * - C3
+     - The corrector's detector divides no device offset down, and its range and settling were
+       never shown at every code on real phases.
+     - serious
+     - Not mended. The rebuilt corrector of C2 reached a gain of 20 to 40 ahead of its
+       transconductor and two points of range to spare, but not its balance or its settling.
+     - Rows ``duty_error``, ``duty_error_mismatch`` and ``duty_error_mismatch_seeds``, pending.
+   * - C4
+     - The delay line's shortest delay at ss with doubled wire loads was 162.8 ps, 4 ps under one
+       period, so the DLL never locked there and the lane had no figures at ss with doubled loads.
+     - fatal at ss with doubled loads
+     - 4-fin inverters and 6-fin starving devices, so the devices outweigh the wire loads:
+       133.4 ps at ss with doubled loads.
+     - ``python3 benches/dll_range.py`` (design notes, Delay line too slow with doubled wire
+       loads). Clock bench rows ``dll_lock_wire_load``, ``dll_restart_wire_load`` and
+       ``dll_lock_window_short_end_wire_load``. The lane at ss with doubled loads now locks, calibrates and trains, but its DCC control voltage
+       was 9.0 mV off its final level inside the compared window (C3), so ``wire_load_ss`` stays
+       pending.
+   * - C5
+     - The line must stay under two periods, because a restart after WCK stops drives the control
+       voltage to 0 V.
+     - serious
+     - At ff with doubled loads the line passes 504 ps, so the line alone does not hold it. The lock
+       detector's activity node holds the loop in reset while no WCK arrives, so a restart is a
+       cold start from the shortest line.
+     - Row ``dll_restart`` (ss, ff) and ``dll_restart_wire_load``. The line's length stands in
+       ``signoff/pending`` (``dll_longest_ff_wire_load``).
+   * - C6
+     - The phase detector's blind window must stay under 50 ps at ss with doubled loads with a dead
+       zone of at most 2 ps.
+     - serious
+     - Two single-phase halves reset by one NOR gate, a three-gate reset path: 42.5 ps at ss with
+       doubled loads, dead zone under 1 ps at every corner.
+     - ``python3 benches/pfd.py`` (recorded in the design notes, outside sign-off) and
+       ``tests/test_clock_detector.py``.
+   * - C7
+     - The lock flag was a charge bucket drained by up/dn mismatch pulses, with no hysteresis and
+       no window.
+     - serious
+     - A window detector with matched early and late delays and a 6-bit counter: the flag changes
+       after 32 consecutive reference edges that disagree with it. Cleared while WCK is stopped.
+     - Clock bench rows ``dll_flag_wck_held``, ``dll_flag_pinned_short``, ``dll_flag_pinned_long``,
+       ``dll_flag_wck_stopped``, ``dll_restart``, ``dll_lock_window`` and
+       ``dll_lock_window_short_end`` at ss and ff, four of them also at ss with doubled loads.
+   * - C8
+     - With the new lock detector the lane started with its activity node discharged, so the loop
+       was held in reset at the start of the run and the DLL relocked from its shortest delay.
+       The three lane runs at ss then failed, the DCC control voltage 6.8 to 19.4 mV off its final
+       level inside the compared window.
+     - serious
+     - The lane starts the activity node charged, as a running WCK keeps it.
+     - Lane rows at ss and at ss with resistors 15% low: 0 errors in 272 bits each after the fix.
+   * - C9
+     - The clock path had never been simulated with mismatch.
+     - serious
+     - ``make clock-mismatch`` runs the whole clock path, delay line included, over 20 seeds at tt
+       (datasheet, Clock path under mismatch). On the clock path before the DLL repair it gave INL
+       up to 13.05 degrees, duty-cycle error up to 4.05% and 3 seeds whose DLL did not lock, all
+       recorded. The mismatch INL is not yet charged in the model's margin.
+     - ``doc/clock_mismatch.csv``, ``tests/test_own_copies.py``. Rows ``duty_error_mismatch`` and
+       ``duty_error_mismatch_seeds`` pending.
+   * - C10
+     - The DLL repair raised the interpolator INL on real phases from 3.34 to 7.25 degrees at tt
+       and from 6.22 to 10.53 degrees at ff, and the tap spacing error at tt from 1.64 to 2.97 ps.
+     - minor
+     - Not mended. Every figure is within the 15 degree limit. ``ph0`` likely sees a different
+       edge from the starved-stage taps.
+     - Rows ``pi_inl_real_phases`` and ``timing_margin``.
+   * - DR23
+     - With no shared runs the plan's CI came to about 400 CPU minutes.
+     - serious
+     - The interpolator fault is aimed at ``pi_inl_real_phases_slow``, the same figure at ss alone,
+       so its copy characterises once. The flow carries no planted fault, because no block is
+       drawn on ASAP7, so the flow fault left the pending list. The clock bench rows are held at ss
+       and ff.
+     - ``.ci/run`` wall and CPU time, stated in the README.
