@@ -128,7 +128,7 @@ Clock path
      - quadrature phases at 6 GHz
    * - ``locked``
      - out
-     - asserted once reference edges have arrived with a small phase error for about ten cycles, and low while WCK is stopped
+     - asserted after 32 consecutive reference edges with the feedback inside the lock window, deasserted after 32 outside it, and low while WCK is stopped
    * - ``vctrl``
      - out
      - DLL control voltage, for start-up and probing
@@ -138,12 +138,15 @@ Clock path
 
 The clock receiver is a two-stage differential amplifier whose first stage is degenerated with a
 capacitor, so it undoes the channel's extra loss at 6 GHz and keeps the input duty cycle. Four
-delay stages, each of four inverters starved on both sides from a replica, are locked to one
-period by a phase-frequency detector and a charge pump of about 39 uA each way at tt into a 300 fF
-loop capacitor. The first reference edge after ``reset_dll`` is masked, so any shortest delay below
-one period locks to exactly one period. Each reference edge charges the lock detector a little and
-each up/dn mismatch drains it, so ``locked`` needs a running WCK and falls within 0.5 ns when WCK
-stops, because the last feedback edge then leaves ``dn`` asserted. Each lane's interpolator picks two adjacent phases with its two high code bits
+delay stages, each of four 4-fin inverters starved on both sides by 6-fin devices from a replica,
+are locked to one period by a phase-frequency detector of two single-phase halves reset by one NOR
+gate (a blind window of 42.5 ps at ss with doubled wire loads) and a charge pump into a 150 fF loop
+capacitor. The first reference edge after ``reset_dll`` is masked, so any shortest delay below one
+period locks to exactly one period. The lock flag is a window detector: the reference samples the
+feedback through matched delays about 13 to 15 ps early and 16 to 21 ps late, and a 6-bit counter
+changes the flag after 32 consecutive reference edges that disagree with it. An activity node,
+charged by every reference edge, clears the flag and holds the loop in reset within 1.6 to 3.6 ns
+after WCK stops, so a restart is a cold start from the shortest line. Each lane's interpolator picks two adjacent phases with its two high code bits
 and mixes them in eight steps of tri-state units on a 24 fF node, which is then restored through an
 AC-coupled self-biased inverter. The duty-cycle corrector skews the falling edge only, so it never
 moves the interpolator's phase. Its detector is a NAND SR latch set by the rising edge of ``clk``
@@ -878,13 +881,14 @@ Wire loads
 No block is drawn, so the layout is stood in for by doubling the wire load of every local net
 (``wire_cap`` from 0.15 to 0.3 fF). At tt the lane bench runs with doubled loads in sign-off, and
 its figures are in the lane results above beside the nominal run. At ss with doubled loads the
-characterisation stopped before the interpolator sweep, because the DLL's lock flag never rose:
-the feedback edge trailed the reference by 93 to 100 ps while the control voltage sat at 355 mV
-(395 mV at nominal loads). The delay-line bench gives the shortest line at ss as 162.8 ps with
-doubled loads (125.1 ps at nominal loads), only 4 ps under one period, which is the likely cause
-(design notes, section Wire loads). So there are no lane or model figures at ss with doubled
-loads. The phase routing load is a fixed capacitance
-that does not yet follow ``wire_cap``.
+delay line's shortest delay is 133.4 ps, and the DLL locks from reset and after a restart (clock
+bench rows at ss with doubled loads). In a hand run of the lane there
+(``python3 -m sharpread.lane --corner ss --wire-cap 3e-16`` on commit f51f048, schematic) the lane
+calibrated and trained, but the run failed because the DCC control voltage was still 9.0 mV off its
+final level inside the compared window. The corrector's worst duty error on that run's 50% clock
+sweep was 2.91% (2.02% at nominal loads), so the lane at ss with doubled loads waits for the
+corrector's rebuild. The phase routing load is a fixed capacitance that does not yet follow
+``wire_cap``.
 
 Clock path under mismatch
 -------------------------
@@ -980,14 +984,17 @@ slicers) calibrated every seed at every corner in the sign-off run of 071b0c0: w
 describe and which is not mended.
 
 The duty-cycle row asks for the worst of all 32 interpolator codes on the DLL's phases from a 45%
-and a 55% WCK, while the dcc bench still measures one code on bench phases. The duty-cycle
-corrector has not been simulated with mismatch, and the clock path has no mismatch sweep. The DLL
-does not lock at ss with doubled wire loads, so the lane has no figures there. The logic routes and
-meets timing at both libraries (above), but the flow is not yet a sign-off bench, and the flow
-fault (the derate dropped) is written but not run by sign-off. At ff the trained threshold sits
-one DAC step from the eye's centre (section Lane results). The CTLE does not yet stay linear over
-Vref - 180 mV to Vref + 140 mV at ss: its incremental gain changes by about 20% at both ends of
-that range (ctle bench), and by up to 32% at ff, 100 C, 0.665 V.
+and a 55% WCK, while the dcc bench still measures one code on bench phases, so the row has no
+figure in sign-off. A rebuilt corrector with an all-code bench kept its range but did not settle at
+ss (design notes, Duty-cycle row on real phases), and the corrector under mismatch misses the 2%
+limit at 7 of 20 seeds (section Clock path under mismatch). The lane at ss with doubled wire loads
+waits for the same corrector. At ff with doubled loads the delay line passes the clock up to
+504 ps, three periods, and the lock detector's restart from the shortest line stands in for the
+two-period limit. The logic routes and meets timing at both libraries (above), but the flow is not
+yet a sign-off bench. No block is drawn on ASAP7, so the flow carries no planted fault. At ff the
+trained threshold sits one DAC step from the eye's centre (section Lane results). The CTLE does not
+yet stay linear over Vref - 180 mV to Vref + 140 mV at ss: its incremental gain changes by about
+20% at both ends of that range (ctle bench), and by up to 32% at ff, 100 C, 0.665 V.
 
 Four faults are planted in sign-off and each was caught in the run of 071b0c0: the seven-zero rule
 dropped from the checker (``logic_failures``), the DFE tap polarity swapped (``dfe_tap_sign``), the

@@ -830,6 +830,16 @@ Loop capacitor and lock time
   of the interpolator. A likely cause is that ``line0`` comes from the receiver's buffer while
   the other taps come from starved stages, so the ph0 buffer sees a different edge. A starved
   dummy stage ahead of ``line0`` would give every tap the same edge, and it has not been tried.
+Lane start with the window lock detector
+  The lane run starts the DLL at its settled control voltage after a short rest with
+  ``reset_dll`` asserted. With the window lock detector the rest also discharged the activity node,
+  so at the start of the run the node held the loop in reset, the pump drove the control voltage
+  to vdd and the DLL relocked from its shortest delay over about 12 ns. At tt and ff the corrector
+  recovered in time, but the three ss runs failed with the DCC control voltage 6.8 to 19.4 mV off
+  its final level inside the compared window. The lane now starts the activity node charged, as a
+  running WCK keeps it, and the ss and ss low-resistor runs passed (0 errors in 272 bits each, DCC
+  control within 2.6 and 3.1 mV, schematic, hand runs on commit f51f048).
+
 Duty-cycle row on real phases
   The row takes the worst of all 32 codes on the DLL's phases from a 45% and a 55% WCK, while the
   dcc bench measured one code on bench phases, so the bench's figure no longer stands for the row.

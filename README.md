@@ -71,13 +71,14 @@ the victim's threshold 25 mV below its eye's centre: on the same ff responses th
 sets the CTLE offset DAC one step away from where the logic before the size reduction set it, so
 the ff eye about the threshold fell from 235 to 194 mV (still far above every limit). The logic
 routes at both libraries in under 20 minutes (`make flow`), but the flow is not yet a sign-off
-bench. Still open, and listed in `signoff/pending`:
-the duty-cycle corrector under mismatch, the flow rows and the flow fault, the clock-path
-mismatch sweep, the lane at ss with doubled wire loads (the DLL now locks there), and two crossed CTLE cases (the DAC's reach
-at ss with resistors and capacitors low, and the boost at the pad's high level at ff, 100 C,
-0.665 V). The duty-cycle row's text asks for the worst of all 32 interpolator codes on the DLL's
-phases, while the dcc bench still measures one code on bench phases, so its figure does not yet
-answer that row.
+bench, and no block is drawn on ASAP7, so the flow carries no planted fault. Still open, and
+listed in `signoff/pending` with their figures: the duty-cycle row on all 32 codes of the DLL's
+phases (the dcc bench still measures one code on bench phases, and a rebuilt corrector did not
+settle at ss), the corrector under mismatch (up to 4.05% over 20 seeds at tt in `make
+clock-mismatch`), the lane at ss with doubled wire loads (the DLL locks there now, but the
+corrector has not settled inside the compared window), the delay line's length at ff with doubled
+loads (504 ps, three periods), the flow rows, and two crossed CTLE cases (the DAC's reach at ss
+with resistors and capacitors low, and the boost at the pad's high level at ff, 100 C, 0.665 V).
 
 ## Sign-off
 
@@ -101,6 +102,7 @@ items stand in `signoff/pending` the run ends in SIGNOFF OPEN, and nothing is re
 | `make channel` | regenerates `benches/channel_model.sp` and `doc/channel_loss.png` from `sharpread/channel.py` |
 | `make margin-scan` | draws `doc/margin_scan.png`, the model's vertical margin over the sampling phase at tt, ss and ff, from the responses that `make model` leaves |
 | `make crossed` | runs each block bench once at four crossed corners and writes `doc/crossed_corners.csv` (outside sign-off, about 2.5 CPU hours) |
+| `make clock-mismatch` | runs the whole clock path, DLL included, over 20 fixed mismatch seeds at tt and writes `doc/clock_mismatch.csv` (outside sign-off, about 3.5 CPU hours) |
 | `make flow` | takes the logic through the stock OpenROAD flow for ASAP7 and times it at the slow and fast libraries (not yet in sign-off, see below) |
 
 The tools come from the design machine: ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`,
