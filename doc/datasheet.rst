@@ -686,7 +686,7 @@ alignment, and a run that compares fewer than 254 bits fails. The eye is measure
 clock edges about the threshold that the trained trim sets (from the characterised trim table),
 beside the eye's own centre (the mean of the lowest one and the highest zero at those edges), and
 the model's eye is computed for the same victim and aggressor patterns and codes. Each figure below
-is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit 071b0c0 on a
+is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit eaecb10 on a
 clean clone. A run this short proves no error rate.
 
 .. list-table::
@@ -703,71 +703,71 @@ clean clone. A run this short proves no error rate.
      - 0 / 272
      - 0 / 272
      - 0 / 272
-     - 0 / 272
+     - 0 / 264
    * - Summer eye height at the slicer clock edge about the trained threshold, worse path (mV, schematic)
-     - 258
-     - 231
+     - 255
+     - 230
      - 194
      - 132
      - 259
    * - Summer eye opening about its own centre, worse path (mV, schematic)
-     - 274
-     - 232
-     - 245
-     - 136
-     - 273
+     - 270
+     - 233
+     - 247
+     - 135
+     - 272
    * - Eye centre less trained threshold, even and odd path (mV, schematic)
-     - -7.6, -7.5
-     - -1.5, -0.1
-     - 25.2, 21.3
-     - -2.1, -1.6
-     - -9.1, -6.4
+     - -7.7, -7.5
+     - -2.8, -1.5
+     - 26.2, 20.7
+     - -2.2, -1.8
+     - -9.1, -6.2
    * - Summer eye width about the slicer clock edge at the trained threshold, worse path (UI, schematic)
      - 0.90
-     - 0.90
-     - 0.81
-     - 0.90
+     - 0.89
+     - 0.82
+     - 0.89
      - 0.90
    * - Model eye height on the same pattern and codes (mV, model)
      - 246
-     - 221
-     - 202
-     - 124
-     - 247
+     - 224
+     - 200
+     - 125
+     - 246
    * - Model against schematic eye height (%)
+     - 3.7
+     - 2.4
+     - 3.0
      - 4.7
-     - 4.5
-     - 3.8
-     - 6.2
-     - 4.8
+     - 5.2
    * - Energy, clock path charged whole (pJ/bit, schematic)
      - 0.21
-     - 0.16
+     - 0.17
      - 0.28
-     - 0.19
+     - 0.20
      - 0.22
    * - DLL fourth-tap error during the run (ps, schematic)
-     - 0.36
-     - 0.60
-     - 1.46
-     - 0.67
-     - 2.50
-   * - DCC control voltage off its final level in the window, period average (mV, schematic)
+     - 0.44
      - 0.56
-     - 1.14
-     - 1.41
-     - 3.04
-     - 0.60
+     - 0.57
+     - 0.72
+     - 0.95
+   * - DCC control voltage off its final level in the window, period average (mV, schematic)
+     - 0.42
+     - 2.59
+     - 2.70
+     - 3.06
+     - 0.43
    * - CTLE, DFE, interpolator, even and odd trim codes, CTLE offset code (RTL on the model)
      - 3, 0, 3, 31, 32, 0
      - 3, 1, 8, 31, 31, 3
-     - 3, 0, 11, 31, 31, 0
+     - 3, 0, 10, 31, 31, 0
      - 3, 1, 7, 32, 31, 33
-     - 3, 0, 15, 32, 32, 0
+     - 3, 0, 14, 31, 32, 0
 
 The lane bench also prints each slicer's upper and lower half about its threshold beside the
-model's on the same pattern. At ss the transistor halves are 116.3 and 119.2 mV (even) against
-the model's 116.8 and 112.4 mV, and at ff 147.6 and 97.2 mV against 137.8 and 100.8 mV.
+model's on the same pattern. At ss the transistor halves are 115.8 and 121.4 mV (even) against
+the model's 116.3 and 114.0 mV, and at ff 149.5 and 97.1 mV against 138.1 and 100.0 mV.
 
 At ff the trained threshold sits 25 mV below the centre of the eye, against 6.5 mV in the
 sign-off run of 27b3f5a with the earlier, larger logic. Trained on the same ff responses, that
@@ -791,7 +791,7 @@ Timing margin
 
 The model bench (``python3 -m sharpread.lane --until model``) prints the margin at the code that
 the logic trained, split into its terms, for the worse slicer at its trained threshold. The figures
-are from the ``signoff run`` of commit 071b0c0 on a clean clone. They are model estimates that
+are from the ``signoff run`` of commit eaecb10 on a clean clone. They are model estimates that
 assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred noise at 1e-12 (Q = 7.03).
 
 .. list-table::
@@ -814,37 +814,37 @@ assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred noise at 1e-1
      - 0.018
      - 0.001
    * - twice the interpolator INL
-     - 0.037
-     - 0.041
-     - 0.069
+     - 0.081
+     - 0.050
+     - 0.117
    * - twice the largest measured interpolator step (even and odd clock, ps)
-     - 0.149 (6.19, 6.16)
-     - 0.160 (6.23, 6.69)
-     - 0.176 (7.34, 7.28)
+     - 0.157 (6.54, 6.50)
+     - 0.175 (5.83, 7.28)
+     - 0.183 (7.61, 7.52)
    * - timing margin
-     - 0.507
-     - 0.503
-     - 0.368
+     - 0.455
+     - 0.480
+     - 0.313
    * - trained thresholds, even and odd (mV)
      - 0.72, -0.61
      - -31.4, -31.4
      - 0.56, 0.56
    * - worst-case eye height at the code's instants (mV)
-     - 204
-     - 194
-     - 163
+     - 203
+     - 198
+     - 165
    * - crosstalk closure of the eye height (%)
-     - 14.7
-     - 12.7
-     - 18.1
+     - 14.8
+     - 12.5
+     - 17.9
    * - duty-cycle error at the trained code (%)
-     - 0.05
-     - -0.92
+     - 0.06
+     - -0.88
      - 0.05
    * - interpolator INL (degrees)
-     - 3.34
-     - 3.66
-     - 6.22
+     - 7.25
+     - 4.51
+     - 10.53
    * - training time of the byte (us, RTL on the model)
      - 7.81
      - 7.81
@@ -852,7 +852,7 @@ assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred noise at 1e-1
    * - CTLE, DFE and interpolator codes
      - 3, 0, 3
      - 3, 1, 8
-     - 3, 0, 11
+     - 3, 0, 10
    * - interpolator codes whose DCC had not settled in the clock sweep
      - 0
      - 0
@@ -978,7 +978,7 @@ Open items
 ----------
 
 The offset bench (20 fixed seeds, every device its own 12 mV sigma draw, CTLE and both summers and
-slicers) calibrated every seed at every corner in the sign-off run of 071b0c0: worst residuals of
+slicers) calibrated every seed at every corner in the sign-off run of eaecb10: worst residuals of
 8.53 mV at tt (seed 18, even), 5.91 mV at ss (seed 13, even) and 9.34 mV at ff (seed 16, odd)
 (schematic). The residual grows with the trim's distance from mid code, which the design notes
 describe and which is not mended.
@@ -996,8 +996,8 @@ trained threshold sits one DAC step from the eye's centre (section Lane results)
 yet stay linear over Vref - 180 mV to Vref + 140 mV at ss: its incremental gain changes by about
 20% at both ends of that range (ctle bench), and by up to 32% at ff, 100 C, 0.665 V.
 
-Four faults are planted in sign-off and each was caught in the run of 071b0c0: the seven-zero rule
-dropped from the checker (``logic_failures``), the DFE tap polarity swapped (``dfe_tap_sign``), the
-interpolator's quadrant bits swapped at the decoder (``pi_inl_slow``), and the interpolator's
-four-unit and two-unit branches on each other's weight bits (``pi_inl_real_phases``, a row of the
-model bench, with 25.25 to 26.83 degrees of INL over the three corners).
+Four faults are planted in sign-off and each was caught in the run of eaecb10: the seven-zero rule
+dropped from the checker (``logic_failures``, 110 failures), the DFE tap polarity swapped
+(``dfe_tap_sign``, -1), the interpolator's quadrant bits swapped at the decoder (``pi_inl_slow``,
+90.5 degrees), and the interpolator's four-unit and two-unit branches on each other's weight bits
+(``pi_inl_real_phases_slow``, the model bench's real-phase INL held at ss alone, 24.56 degrees).

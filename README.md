@@ -41,9 +41,11 @@ responses, predicts the timing margin and closes the logic's loops in its testbe
 Each figure below names its source. A schematic figure is from ngspice 45 with the ASAP7 BSIM-CMG
 models, a model figure is from the peak-distortion model built from transistor runs at the same
 corner, and none comes from an extracted layout (no block is drawn). The figures are from the
-`signoff run` of commit 071b0c0 on a clean clone with an empty HOME, which `.ci/run` finished in
-44 min 56 s on 8 cores, using 197.4 CPU minutes (user 11788 s plus system 59 s) and ending in
-SIGNOFF OPEN, with every failing item on the pending list and 4 of 4 planted faults caught. The lane bench (`python3 -m
+`signoff run` of commit eaecb10 on a clean clone with an empty HOME, which `.ci/run` finished in
+50 min 25 s on 8 cores, using 310.1 CPU minutes (user 18540 s plus system 68 s) and ending in
+SIGNOFF OPEN, with 60 of 70 items passed, every failing item on the pending list and 4 of 4 planted
+faults caught. Every bench, and every planted fault's copy, simulates what it reports, so the lane and
+model benches each characterise the blocks at their corner. The lane bench (`python3 -m
 sharpread.lane`) characterises the blocks on transistors at its corner, builds the model, trains
 the byte's RTL in Icarus on it, and then runs the whole lane on transistors with the codes that the
 logic chose, from the far-end drivers through the coupled route with both aggressors switching at
@@ -54,22 +56,22 @@ jitter and 1 mV rms input-referred noise.
 
 | figure | source | specification | tt | ss | ff | ss, resistors -15% | tt, wire loads x2 |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared | schematic | 0 errors, 254 bits or more | 0 / 264 | 0 / 272 | 0 / 272 | 0 / 272 | 0 / 272 |
-| summer eye height at the slicer edge about the trained threshold, worse path (mV) | schematic | 44 or more at ss | 258 | 231 | 194 | 132 | 259 |
-| eye centre less trained threshold, even path (mV) | schematic | | -7.6 | -1.5 | 25.2 | -2.1 | -9.1 |
-| summer eye width about the slicer edge at the trained threshold, worse path (UI) | schematic | 0.40 or more at ss | 0.90 | 0.90 | 0.81 | 0.90 | 0.90 |
-| model eye height on the lane's pattern against the schematic (%) | model and schematic | 20 or less | 4.7 | 4.5 | 3.8 | 6.2 | 4.8 |
-| energy, clock path included, termination excluded (pJ/bit) | schematic | 1.5 or less at tt | 0.21 | 0.16 | 0.28 | 0.19 | 0.22 |
-| timing margin at the trained threshold and code (UI) | model | 0.10 or more | 0.507 | 0.503 | 0.368 | | |
-| interpolator INL on the DLL's real phases (degrees) | model on schematic edges | 15 or less | 3.34 | 3.66 | 6.22 | | |
+| PRBS7 errors / bits compared | schematic | 0 errors, 254 bits or more | 0 / 264 | 0 / 272 | 0 / 272 | 0 / 272 | 0 / 264 |
+| summer eye height at the slicer edge about the trained threshold, worse path (mV) | schematic | 44 or more at ss | 255 | 230 | 194 | 132 | 259 |
+| eye centre less trained threshold, even path (mV) | schematic | | -7.7 | -2.8 | 26.2 | -2.2 | -9.1 |
+| summer eye width about the slicer edge at the trained threshold, worse path (UI) | schematic | 0.40 or more at ss | 0.90 | 0.89 | 0.82 | 0.89 | 0.90 |
+| model eye height on the lane's pattern against the schematic (%) | model and schematic | 20 or less | 3.7 | 2.4 | 3.0 | 4.7 | 5.2 |
+| energy, clock path included, termination excluded (pJ/bit) | schematic | 1.5 or less at tt | 0.21 | 0.17 | 0.28 | 0.20 | 0.22 |
+| timing margin at the trained threshold and code (UI) | model | 0.10 or more | 0.455 | 0.480 | 0.313 | | |
+| interpolator INL on the DLL's real phases (degrees) | model on schematic edges | 15 or less | 7.25 | 4.51 | 10.53 | | |
 | slicer residual offset after trim, 20 seeds (mV), seeds calibrated | schematic | 10 or less, 20 of 20 | 8.53, 20 | 5.91, 20 | 9.34, 20 | | |
 
 The block figures (CTLE boost, offset DAC reach, interpolator and DCC, channel loss, DFE loop), the
 margin split into its terms and the clock cases of `make clock-cases` are in the datasheet. The
 logic bench (RTL on the tt model) prints 0 failures in 12 cases. At ff the byte's training leaves
-the victim's threshold 25 mV below its eye's centre: on the same ff responses the present logic
+the victim's threshold 26 mV below its eye's centre: on the same ff responses the present logic
 sets the CTLE offset DAC one step away from where the logic before the size reduction set it, so
-the ff eye about the threshold fell from 235 to 194 mV (still far above every limit). The logic
+the ff eye about the threshold fell from 235 to 194 mV (still far above every limit). The DLL's repair for doubled wire loads raised the interpolator INL on real phases from 3.34 to 7.25 degrees at tt and from 6.22 to 10.53 degrees at ff, which took the timing margin from 0.507 to 0.455 UI at tt and from 0.368 to 0.313 UI at ff. The logic
 routes at both libraries in under 20 minutes (`make flow`), but the flow is not yet a sign-off
 bench, and no block is drawn on ASAP7, so the flow carries no planted fault. Still open, and
 listed in `signoff/pending` with their figures: the duty-cycle row on all 32 codes of the DLL's
