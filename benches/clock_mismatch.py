@@ -25,22 +25,20 @@ TAPS = ("ph0", "ph90", "ph180", "ph270")
 class SeededDeck(characterise.Deck):
     """The characterisation's clock deck with the clock path's devices drawn from one seed."""
 
-    seed = None
+    drawn = ""
 
     def write_cells(self, lines):
         super().write_cells(lines)
-        text = spice.cells(LEAVES) + "\n" + "\n".join(Path(ROOT, path).read_text() for path in LEVELS)
-        copies, _ = mismatch.own_copies(text, INSTANCES)
-        drawn, _ = mismatch.add_delvtrand(copies, self.seed)
         with open(self.folder / "cells.spice", "a") as cells:
-            cells.write(f"* clock path of seed {self.seed}\n{drawn}")
+            cells.write(self.drawn)
 
 
 def seeded_deck(values, folder, seed, duty):
     deck, plan, pauses = characterise.clock_deck(values, folder, duty=duty, deck_type=SeededDeck)
-    deck.seed = seed
-    _, renamed = mismatch.own_copies(
-        spice.cells(LEAVES) + "\n" + "\n".join(Path(ROOT, path).read_text() for path in LEVELS), INSTANCES)
+    text = spice.cells(LEAVES) + "\n" + "\n".join(Path(ROOT, path).read_text() for path in LEVELS)
+    copies, renamed = mismatch.own_copies(text, INSTANCES)
+    drawn, _ = mismatch.add_delvtrand(copies, seed)
+    deck.drawn = f"* clock path of seed {seed}\n{drawn}"
     for index, line in enumerate(deck.lines):
         words = line.split()
         if words and words[0].lower() in renamed:
