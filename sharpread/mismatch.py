@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 from sharpread.clock import edges as clock_edges
-from sharpread.spice import SimulationError
+from sharpread.spice import SimulationError, _blocks
 
 
 class CalibrationError(SimulationError):
@@ -275,25 +275,6 @@ def sample_decisions(time, clock, q, vdd, delay, count):
     return (np.interp(times[:count] + delay, time, q) > vdd / 2).astype(int), times[:count]
 
 
-def _subcircuits(netlist):
-    """Subcircuit definitions of a netlist by name: (header words, body lines)."""
-    found = {}
-    lines = netlist.splitlines()
-    index = 0
-    while index < len(lines):
-        words = lines[index].split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            end = index + 1
-            while end < len(lines) and not lines[end].strip().lower().startswith(".ends"):
-                end += 1
-            if end == len(lines):
-                raise SimulationError(f"subcircuit {words[1]} has no .ends")
-            found[words[1].lower()] = (words, lines[index + 1:end])
-            index = end
-        index += 1
-    return found
-
-
 def _instance_target(words):
     """Position and name of the subcircuit that an instance line's words name."""
     plain = [position for position, word in enumerate(words) if "=" not in word]
@@ -310,23 +291,22 @@ def own_copies(netlist, instances):
     a draw of delvtrand added to one copy's device belongs to that device alone. Returns the
     copies' text and the subcircuit name each instance must now use.
     """
-    known = _subcircuits(netlist)
+    known = _blocks(netlist)[0]
     copies, renamed = [], {}
 
     def copy(name, path):
         if name.lower() not in known:
             raise SimulationError(f"the netlist does not define {name}")
-        header, body = known[name.lower()]
+        block = known[name.lower()]
+        header = block[0].split()
         own = f"{header[1]}__{path}"
         lines = [" ".join([header[0], own] + header[2:])]
-        for line in body:
+        for line in block[1:-1]:
             words = line.split()
             if words and words[0][0] in "Xx":
                 position, child = _instance_target(words)
                 words[position] = copy(child, f"{path}_{words[0].lower()}")
                 line = " ".join(words)
-            elif line.lstrip().startswith("+"):
-                raise SimulationError(f"continuation line in {name} is not supported: {line.strip()}")
             lines.append(line)
         lines.append(f".ends {own}")
         copies.append("\n".join(lines))

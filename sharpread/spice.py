@@ -197,10 +197,6 @@ def run(deck, folder, name="run", minutes=30, final_time=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    return _run(deck, folder, name, minutes, final_time)
-
-
-def _run(deck, folder, name, minutes, final_time):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
