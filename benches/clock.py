@@ -31,8 +31,8 @@ RESTART_CYCLES = 140
 PINNED_CYCLES = 60
 PINNING = 100
 
-# interpolator inputs of this lane and its routing, as the bench load on each tap
-TAP_LOAD = 12e-15
+# the byte's eight interpolator inputs with margin, and its routing, which scales with wire_cap
+TAP_LOAD = "{7f + 5f*wire_cap/0.15f}"
 
 PROBES = ["wck_t", "wck_c", "ref", "fb", "ph0", "ph90", "ph180", "ph270", "vctrl", "locked", "idd",
           "ref_short", "ref_long", "fb_short", "fb_long"]

@@ -23,8 +23,9 @@ LEAVES = [
 LEVELS = ["circuits/rx_clock.sp", "circuits/rx_lane.sp"]
 CHANNEL = "benches/channel_model.sp"
 
-# phase loads of the seven other lanes' interpolators and the byte routing
-PHASE_LOAD = 7 * 0.63e-15 + 5e-15
+# phase loads of the seven other lanes' interpolators and the byte routing; the routing is wire, so
+# it scales with wire_cap from its 5 fF at the nominal 0.15 fF a net
+PHASE_LOAD = "{7*0.63f + 5f*wire_cap/0.15f}"
 
 # far-end launch of the first WCK rising edge
 LAUNCH = 400e-12
@@ -128,7 +129,7 @@ class Deck:
                                             (reset_until + EDGE, 0.0)] if reset_until > 0 else [(0.0, 0.0)])
         self.lines.append("xclock wck_t wck_c vtt reset_dll ph0 ph90 ph180 ph270 locked dll_ctrl nbias shared 0 rx_clock")
         for phase in ("ph0", "ph90", "ph180", "ph270"):
-            self.lines.append(f"cload_{phase} {phase} 0 {PHASE_LOAD:.4g}")
+            self.lines.append(f"cload_{phase} {phase} 0 {PHASE_LOAD}")
 
     def settled_clock(self, dll_ctrl, dcc_ctrl):
         """Start the DLL and the lane's DCC at the control voltages that the clock path settles to,
