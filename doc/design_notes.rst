@@ -828,8 +828,44 @@ Loop capacitor and lock time
   The INL of the clk edges at tt was 3.34 degrees before (the committed tt responses), and the
   difference is mostly one sinusoid over the 32 codes, the mark of uneven tap spacing rather than
   of the interpolator. A likely cause is that ``line0`` comes from the receiver's buffer while
-  the other taps come from starved stages, so the ph0 buffer sees a different edge. A starved
-  dummy stage ahead of ``line0`` would give every tap the same edge, and it has not been tried.
+  the other taps come from starved stages, so the ph0 buffer sees a different edge.
+
+Tap spacing and the line's loads
+  Three rebuilt lines were tried and none was taken into the tree. The rising-edge tap errors
+  below are each tap's offset from its quarter period against ph0, after 100 cycles from reset
+  at 50% duty (schematic, the clock bench's deck with a changed ``rx_clock``, one run each on
+  commit 88f72b6). ph0 leads the other taps by about 3 ps, and a second part of the error grows
+  stage by stage because ``line4`` carries two buffer inputs while ``line1`` to ``line3`` each
+  carry a stage input and a buffer.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Line
+       - tt (ps)
+       - ss (ps)
+       - ff (ps)
+     * - As built
+       - 2.95, 2.99, 2.84
+       - 1.97, 2.43, 2.83
+       - 3.42, 3.36, 3.21
+     * - Starved stage ahead of ``line0``
+       - 0.32, 1.20, 1.96
+       - 0.73, 1.83, 2.82
+       - 0.39, 1.37, 2.18
+     * - Stage ahead of ``line0``, every line node with a stage input, a tap buffer and a
+         detector buffer of one-fin input
+       - 0.03, 0.19, 0.23
+       - 0.36, 0.80, 1.20
+       - 0.03, 0.32, 0.32
+
+  The last line removes nearly all of the spacing error, but the extra two fins on every line
+  node lengthen the shortest line at ss with doubled loads from 133.4 to 137.6 ps
+  (``benches/dll_range.py --corner ss``), and the clock bench there then found the lock flag high
+  with the control pinned at either end: the feedback led the next reference edge by 20.8 ps,
+  inside the 22.6 ps window, and the longest line (319 ps) came within the window of two periods.
+  The line loads stay as built until the window has more room at the short end, and the INL
+  stays within its 15 degree limit.
 Lane start with the window lock detector
   The lane run starts the DLL at its settled control voltage after a short rest with
   ``reset_dll`` asserted. With the window lock detector the rest also discharged the activity node,
