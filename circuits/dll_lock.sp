@@ -51,6 +51,63 @@ Cq q vss {wire_cap}
 Cqb qb vss {wire_cap}
 .ends dll_lock_flop
 
+* the same flop without the clear, for the samplers
+.subckt dll_lock_sampler clk d q qb vdd vss
+X1 n4 n2 n1 vdd vss dll_lock_nand2
+X2 n1 clk n2 vdd vss dll_lock_nand2
+X3 n2 clk n4 n3 vdd vss dll_lock_nand3
+X4 n3 d n4 vdd vss dll_lock_nand2
+X5 n2 qb q vdd vss dll_lock_nand2
+X6 q n3 qb vdd vss dll_lock_nand2
+Cn1 n1 vss {wire_cap}
+Cn2 n2 vss {wire_cap}
+Cn3 n3 vss {wire_cap}
+Cn4 n4 vss {wire_cap}
+Cq q vss {wire_cap}
+Cqb qb vss {wire_cap}
+.ends dll_lock_sampler
+
+* single-phase toggle flop; qb falls and rises on alternate rising clk edges. clear holds y low,
+* which holds qb high, and the first rising edge after the clear lowers qb
+.subckt dll_lock_toggle clk clear qb vdd vss
+N1 a qb vdd vdd pmos_lvt nfin=2
+N2 x clk a vdd pmos_lvt nfin=2
+N3 x qb vss vss nmos_lvt nfin=2
+* the clear device sits at the supply, so the charge between the two never reaches a y that
+* floats low; rvt precharge device, because the clear device must outleak it
+N4 b clear vdd vdd pmos_lvt nfin=2
+N5 y clk b vdd pmos_rvt nfin=2
+N6 y x c vss nmos_lvt nfin=2
+N7 c clk vss vss nmos_lvt nfin=2
+N8 y clear vss vss nmos_lvt nfin=2
+N9 qb y vdd vdd pmos_lvt nfin=2
+* rvt: qb floats high while clk is low
+N10 qb clk d vss nmos_rvt nfin=2
+N11 d y vss vss nmos_lvt nfin=2
+Ca a vss {wire_cap}
+Cx x vss {wire_cap}
+Cb b vss {wire_cap}
+Cy y vss {wire_cap}
+Cc c vss {wire_cap}
+Cd d vss {wire_cap}
+Cqb qb vss {wire_cap}
+.ends dll_lock_toggle
+
+* the toggle flop with its input held high: qb falls at the first rising clk edge after a clear
+* and stays low until the next clear
+.subckt dll_lock_set clk clear qb vdd vss
+N1 b clear vdd vdd pmos_lvt nfin=2
+N2 y clk b vdd pmos_rvt nfin=2
+N3 y clear vss vss nmos_lvt nfin=2
+N4 qb y vdd vdd pmos_lvt nfin=2
+N5 qb clk d vss nmos_rvt nfin=2
+N6 d y vss vss nmos_lvt nfin=2
+Cb b vss {wire_cap}
+Cy y vss {wire_cap}
+Cd d vss {wire_cap}
+Cqb qb vss {wire_cap}
+.ends dll_lock_set
+
 .subckt dll_lock_delay in out vdd vss
 X1 in mid vdd vss dll_lock_inv
 X2 mid out vdd vss dll_lock_inv
@@ -81,8 +138,8 @@ Xfb_long fb fb_long vdd vss dll_lock_delay_long
 
 * samplers: early is high when feedback leads by more than the window, late is high while the
 * feedback has not risen by the end of the window
-Xearly ref_short fb_long vdd early earlyb vdd vss dll_lock_flop
-Xlate ref_long fb_short vdd risen late vdd vss dll_lock_flop
+Xearly ref_short fb_long early earlyb vdd vss dll_lock_sampler
+Xlate ref_long fb_short risen late vdd vss dll_lock_sampler
 X1 early late inside vdd vss dll_lock_nor2
 
 * count clock, with the same load on ref_short as on ref_long
@@ -96,15 +153,16 @@ X6 inside flagb differ1 vdd vss dll_lock_nand2
 X7 insideb flag differ2 vdd vss dll_lock_nand2
 X8 differ1 differ2 differ vdd vss dll_lock_nand2
 X9 differ active hold vdd vss dll_lock_nand2
-X10 hold clearb vdd vss dll_lock_inv
 
-* ripple counter; bit 5 rises only by counting, because a clear only lowers it
-Xbit0 count q0b clearb q0 q0b vdd vss dll_lock_flop
-Xbit1 q0b q1b clearb q1 q1b vdd vss dll_lock_flop
-Xbit2 q1b q2b clearb q2 q2b vdd vss dll_lock_flop
-Xbit3 q2b q3b clearb q3 q3b vdd vss dll_lock_flop
-Xbit4 q3b q4b clearb q4 q4b vdd vss dll_lock_flop
-Xbit5 q4b vdd clearb q5 q5b vdd vss dll_lock_flop
+* ripple counter of dynamic toggle flops, each clocked by the rise of the last one's qb; bit 5
+* only falls by counting, because a clear only raises it, so a clear never clocks the flag
+Xbit0 count hold q0b vdd vss dll_lock_toggle
+Xbit1 q0b hold q1b vdd vss dll_lock_toggle
+Xbit2 q1b hold q2b vdd vss dll_lock_toggle
+Xbit3 q2b hold q3b vdd vss dll_lock_toggle
+Xbit4 q3b hold q4b vdd vss dll_lock_toggle
+Xbit5 q4b hold q5b vdd vss dll_lock_set
+X10 q5b q5 vdd vss dll_lock_inv
 Xflag q5 flagb active flag flagb vdd vss dll_lock_flop
 X11 flagb locked vdd vss dll_lock_inv
 
@@ -140,16 +198,10 @@ Cdiffer1 differ1 vss {wire_cap}
 Cdiffer2 differ2 vss {wire_cap}
 Cdiffer differ vss {wire_cap}
 Chold hold vss {wire_cap}
-Cclearb clearb vss {wire_cap}
-Cq0 q0 vss {wire_cap}
 Cq0b q0b vss {wire_cap}
-Cq1 q1 vss {wire_cap}
 Cq1b q1b vss {wire_cap}
-Cq2 q2 vss {wire_cap}
 Cq2b q2b vss {wire_cap}
-Cq3 q3 vss {wire_cap}
 Cq3b q3b vss {wire_cap}
-Cq4 q4 vss {wire_cap}
 Cq4b q4b vss {wire_cap}
 Cq5 q5 vss {wire_cap}
 Cq5b q5b vss {wire_cap}
