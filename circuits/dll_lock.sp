@@ -73,15 +73,16 @@ Cqb qb vss {wire_cap}
 N1 a qb vdd vdd pmos_lvt nfin=2
 N2 x clk a vdd pmos_lvt nfin=2
 N3 x qb vss vss nmos_lvt nfin=2
-* the clear device sits at the supply, so the charge between the two never reaches a y that
-* floats low; rvt precharge device, because the clear device must outleak it
+* clear device at the supply, because below the clock device its stored charge reached y at the
+* release of a clear and lifted it by 0.17 V at ss. The precharge device is rvt, so that the
+* clear device outleaks it while y floats low
 N4 b clear vdd vdd pmos_lvt nfin=2
 N5 y clk b vdd pmos_rvt nfin=2
 N6 y x c vss nmos_lvt nfin=2
 N7 c clk vss vss nmos_lvt nfin=2
 N8 y clear vss vss nmos_lvt nfin=2
 N9 qb y vdd vdd pmos_lvt nfin=2
-* rvt: qb floats high while clk is low
+* rvt, because qb floats high while clk is low
 N10 qb clk d vss nmos_rvt nfin=2
 N11 d y vss vss nmos_lvt nfin=2
 Ca a vss {wire_cap}
