@@ -38,11 +38,11 @@ OFFSET_TOP = (1 << OFFSET_BITS - 1) - 1
 OFFSET_VALUES = tuple(range(-OFFSET_TOP, OFFSET_TOP + 1))
 
 # clock run
-# the lock flag needs 32 reference edges in a row inside its window after the loop has settled,
-# and in the clock bench it rose 12.8 ns after the release of reset_dll at ss with doubled wire
-# loads; the sweep starts 120 cycles after the WCK launch, and the flag is checked one period
-# before
-LOCK_CYCLES = 120
+# the lock flag needs 32 reference edges in a row inside its window after the loop has settled.
+# It rose at most 14.6 ns after the release of reset_dll in the clock bench (ss, 45% WCK), and
+# the flag is checked one period before the sweep, 112 cycles after the WCK launch, which leaves
+# 2.3 ns (14 cycles) for the configurations that the bench does not run
+LOCK_CYCLES = 112
 # after a one-code step the clk edge is within 0.1 ps of where it settles after 9 cycles and the
 # duty cycle within 0.1 point after 11 (tt); a quadrant change at code 16 takes 23 cycles. At ss
 # 12 cycles left the duty cycle moving 0.08 point between the two measured cycles, close to
