@@ -840,6 +840,88 @@ Lane start with the window lock detector
   running WCK keeps it, and the ss and ss low-resistor runs passed (0 errors in 272 bits each, DCC
   control within 2.6 and 3.1 mV, schematic, hand runs on commit f51f048).
 
+
+Lock detector cost
+  A transient costs about its device count times its time points, and the lock detector's 351
+  devices, 288 of them in nine static flops, made it the largest block in the characterisation's
+  clock sweep. The counter bits are now single-phase toggle flops with a clear
+  (``dll_lock_toggle``, 11 devices), each clocked by the rise of the previous bit's ``qb``. Bit 5,
+  whose input is held high, keeps only the precharged node and the output stage
+  (``dll_lock_set``, 6 devices) and drives the flag's clock through an inverter. A clear holds the
+  precharged node ``y`` low and so ``qb`` high, so a clear can only lower bit 5 and never clocks
+  the flag. The samplers are the static flop without its unused clear (26 devices). The
+  flag keeps the static flop with clear, because it must hold its state for as long as the loop
+  stays locked, with the counter cleared and no edge at its clock. The detector now has 208
+  devices. The window delays, which are the detector's only load on ``ref`` and ``fb``, the
+  activity node and the node names that the lane's initial conditions use are unchanged, so the
+  phase detector's dead zone and blind window (whose bench has no lock detector) are too.
+
+  The dynamic nodes hold state only while the counter runs, that is, for at most 32 reference
+  edges, or until the activity node clears the counter after WCK stops. The longest hold is in
+  bit 5. Its ``y`` floats low from the release of a clear until bit 4 first falls 16 edges later,
+  while bit 4's ``qb`` keeps the output stage's clocked device on, and its ``qb`` then floats high
+  for 16 more. In the first version the clear pmos sat between the precharge pmos and ``y``, and
+  the charge stored between them reached ``y`` when a clear was released, which lifted it to
+  174 mV at ss. The clear device now sits at the supply. The precharge pmos and the clocked nmos of
+  the output stage are rvt, so that the floating nodes leak toward their held levels. The
+  detector alone, driven through two tap buffers by sources with 20 ps edges and the feedback
+  stepped in and out of the window (hand runs, schematic), then kept bit 5's ``y`` under 12 mV
+  and its ``qb`` within 14 mV of vdd at ss with a 500 ps reference period, which triples every
+  hold time, and under 6 mV and within 13 mV of vdd at ff at 6 GHz. At tt and 6 GHz it changed
+  the flag on the 34th reference edge after the first one that disagreed, as the old detector
+  did, and both raised it on the 44th edge after an 8 ns stop, while the activity node
+  recovered.
+
+  The clock bench (``python3 benches/clock.py --corner tt``, ``ss`` and ``ff``, and ``signoff
+  sim signoff/sharpread.toml clock --corner ss --at wire_cap=3e-16``) and the sweep
+  (``run_clock`` in ``sharpread.characterise`` alone, at tt) gave, before and after (schematic):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - ss
+       - ff
+       - ss, loads x2
+     * - Lock flag from reset, before and after (ns)
+       - 11.62, 11.55
+       - 14.71, 14.62
+       - 10.06, 10.01
+       - 11.82, 11.37
+     * - Flag fall after the last WCK edge, before and after (ns)
+       - 2.56, 2.54
+       - 3.45, 3.43
+       - 1.61, 1.58
+       - 3.62, 3.61
+     * - Lock window, early and late side, after (ps)
+       - -13.00, 17.89
+       - -15.15, 21.45
+       - -11.31, 15.41
+       - -15.15, 20.68
+     * - Clock bench CPU seconds, user and system, before and after
+       - 833, 567
+       - 814, 602
+       - 860, 671
+       - 778, 668
+     * - Sweep CPU seconds, before and after
+       - 837, 723
+       - not run
+       - not run
+       - not run
+
+  Every row of ``signoff/parts/clock.toml`` passed at ss, at ff and at ss with doubled loads, and
+  the window's sides moved by at most 0.11 ps from before. The sweep's two tt figures both start it 120 cycles after the WCK launch. Its flag then rose
+  11.54 ns after the release of ``reset_dll`` before and 11.47 ns after, and the fourth-tap error
+  before the sweep was 0.38 ps in both. The bench's figures before are from commit 88f72b6 on the
+  same shared machine, where the CPU time of a run moves by a few percent from one run to the
+  next.
+
+  ``LOCK_CYCLES`` is now 112. The latest flag rise is at ss (14.62 ns after the release in the
+  bench, 14.55 ns in the sweep), and the sweep checks the flag 2.3 ns (14 cycles) after the bench's
+  figure. With it ``run_clock`` passed at tt, ss and ff, with every code settled and a fourth-tap
+  error before the sweep of 0.38, 0.55 and 0.42 ps, in 722, 697 and 728 CPU seconds.
+
 Duty-cycle row on real phases
   The row takes the worst of all 32 codes on the DLL's phases from a 45% and a 55% WCK, while the
   dcc bench measured one code on bench phases, so the bench's figure no longer stands for the row.
