@@ -493,16 +493,18 @@ def summer_fields(table, plan):
 
 # clock edges
 
-def clock_plan():
+def clock_plan(lock=LOCK_CYCLES, code=CODE_CYCLES, quadrant=QUADRANT_CYCLES):
     """Start and end of each interpolator code's stretch; code 0 also covers reset and lock."""
-    cycles = [LOCK_CYCLES] + [QUADRANT_CYCLES if code % 8 == 0 else CODE_CYCLES for code in range(1, PI_CODES)]
+    cycles = [lock] + [quadrant if index % 8 == 0 else code for index in range(1, PI_CODES)]
     ends = LAUNCH + np.cumsum(cycles) * PERIOD
     starts = np.concatenate([[0.0], ends[:-1]])
     return list(zip(starts, ends))
 
 
-def clock_deck(values, folder, duty=0.5, deck_type=None):
-    plan = clock_plan()
+def clock_deck(values, folder, duty=0.5, deck_type=None, plan=None):
+    """The clock path from a WCK of the given duty to the loaded slicer clock pins, with the
+    interpolator code stepped through plan (clock_plan by default) in one transient."""
+    plan = plan or clock_plan()
     stop = plan[-1][1]
     vdd = values["vdd"]
     deck = (deck_type or Deck)(folder, values, "sharpread slicer clock edges for every interpolator code")
@@ -535,7 +537,7 @@ def clock_deck(values, folder, duty=0.5, deck_type=None):
         "cdemux_ck demux_ck 0 {wire_cap}",
         "cdemux_ckb demux_ckb 0 {wire_cap}",
     ]
-    deck.ics["dcc_ctrl"] = 0.4 * vdd
+    deck.ics.update({"dcc_ctrl": 0.55 * vdd, "xdcc.fa": 2 / 3 * vdd, "xdcc.fb": 2 / 3 * vdd})
     # the lane's relative tolerance, which moved no edge by 0.01 ps at tt
     deck.options = ".options klu reltol=2e-3"
     deck.save("v(clk)", "v(clkb)", "v(locked)", "v(dll_ctrl)", "v(dcc_ctrl)", "v(xclock.ref)", "v(xclock.fb)")
@@ -543,8 +545,11 @@ def clock_deck(values, folder, duty=0.5, deck_type=None):
     return deck, plan, pauses
 
 
-def clock_fields(table, plan, vdd):
+def clock_fields(table, plan, vdd, flag_code=0):
     """Edge times per code referred to the WCK launch, with the lock and settling checks.
+
+    The lock flag must be high one period before the end of code flag_code's stretch and stay
+    high to the end of the run.
 
     A code whose duty cycle still moves more than SETTLED_DUTY, or whose clk or clkb edge still
     moves more than SETTLED_PHASE, over its measured cycles is listed
@@ -554,9 +559,10 @@ def clock_fields(table, plan, vdd):
     time = table["time"]
     half = vdd / 2
     sweep = plan[0][1]
-    if np.interp(sweep - PERIOD, time, table["v(locked)"]) <= half:
-        raise CharacteriseError("the DLL had not locked when the interpolator sweep began")
-    if table["v(locked)"][-1] <= half:
+    flagged = plan[flag_code][1] - PERIOD
+    if np.interp(flagged, time, table["v(locked)"]) <= half:
+        raise CharacteriseError(f"the DLL had not locked by the end of code {flag_code}")
+    if np.min(table["v(locked)"][time >= flagged]) <= half:
         raise CharacteriseError("the DLL lost lock during the interpolator sweep")
     reference = clock.edges(time, table["v(xclock.ref)"], half)
     feedback = clock.edges(time, table["v(xclock.fb)"], half)
@@ -568,7 +574,7 @@ def clock_fields(table, plan, vdd):
 
     rising = clock.edges(time, table["v(clk)"], half)
     rising_b = clock.edges(time, table["v(clkb)"], half)
-    clk_s, clkb_s, dcc, duty_drift, wander = [], [], [], [], []
+    clk_s, clkb_s, dcc, duty, duty_drift, wander = [], [], [], [], [], []
     for code, (_, end) in enumerate(plan):
         # the last clkb edges of the stretch, each with the clk edge before it
         picked_b = rising_b[rising_b <= end - GUARD][-MEASURED:]
@@ -582,6 +588,7 @@ def clock_fields(table, plan, vdd):
                 raise CharacteriseError(f"code {code}: a clock edge is missing near {edges[0]:.4g} s")
         clk_s.append(edge_phase(picked, LAUNCH))
         clkb_s.append(edge_phase(picked_b, LAUNCH))
+        duty.append(float(errors[np.argmax(np.abs(errors))]))
         duty_drift.append(float(np.ptp(errors)))
         wander.append(max(edge_wander(picked, LAUNCH), edge_wander(picked_b, LAUNCH)))
         dcc.append(window_mean(time, table["v(dcc_ctrl)"], end - GUARD - PERIOD, end - GUARD))
@@ -591,7 +598,8 @@ def clock_fields(table, plan, vdd):
         "dll_ctrl_v": window_mean(time, table["v(dll_ctrl)"], sweep, plan[-1][1]),
         "dcc_ctrl_v": dcc,
     }, {"lock_error_s": lock_error, "end_lock_error_s": end_error, "duty_drift": max(duty_drift),
-        "edge_wander_s": max(wander),
+        "edge_wander_s": max(wander), "duty_error": duty, "code_duty_drift": duty_drift,
+        "code_edge_wander_s": wander,
         "unsettled_codes": [code for code, (drift, moved) in enumerate(zip(duty_drift, wander))
                             if drift > SETTLED_DUTY or moved > SETTLED_PHASE]}
 

@@ -146,6 +146,41 @@ def test_clock_lists_a_code_whose_duty_cycle_still_moves():
     assert len(edges["clk_s"]) == 32
 
 
+@pytest.mark.parametrize("late, early", [(0.513, 0.507), (0.507, 0.513)])
+def test_clock_per_code_duty_error_keeps_the_larger_of_the_measured_cycles(late, early):
+    plan, table = synthetic_clock(known_phase)
+    end = plan[5][1]
+    time = table["time"]
+    last = (time > end - characterise.GUARD - 0.6 * PERIOD) & (time < end)
+    before = (time > end - characterise.GUARD - 1.6 * PERIOD) & (time <= end - characterise.GUARD - 0.6 * PERIOD)
+    table["v(clkb)"][last] = square(time[last], LAUNCH + known_phase(5) + late * PERIOD)
+    table["v(clkb)"][before] = square(time[before], LAUNCH + known_phase(5) + early * PERIOD)
+    _, checks = characterise.clock_fields(table, plan, VDD)
+    assert checks["duty_error"][5] == pytest.approx(0.013, abs=2e-4)
+    assert checks["code_duty_drift"][5] == pytest.approx(0.006, abs=2e-4)
+    assert checks["duty_error"][4] == pytest.approx(0.01, abs=2e-4)
+    assert len(checks["duty_error"]) == len(checks["code_edge_wander_s"]) == 32
+
+
+def test_clock_lock_flag_checked_at_a_later_code():
+    plan, table = synthetic_clock(known_phase, lock_at=plan_end(2) - 2 * PERIOD)
+    with pytest.raises(CharacteriseError, match="not locked by the end of code 0"):
+        characterise.clock_fields(table, plan, VDD)
+    assert characterise.clock_fields(table, plan, VDD, flag_code=2)[1]["unsettled_codes"] == []
+
+
+def test_clock_fails_when_the_lock_flag_drops():
+    plan, table = synthetic_clock(known_phase)
+    time = table["time"]
+    table["v(locked)"][(time > plan[20][0]) & (time < plan[20][0] + PERIOD)] = 0.0
+    with pytest.raises(CharacteriseError, match="lost lock"):
+        characterise.clock_fields(table, plan, VDD)
+
+
+def plan_end(code):
+    return characterise.clock_plan()[code][1]
+
+
 def test_edge_wander_across_the_period_wrap():
     edges = LAUNCH + np.array([PERIOD - 0.2e-12, 10 * PERIOD + 0.3e-12, 20 * PERIOD])
     assert characterise.edge_wander(edges, LAUNCH) == pytest.approx(0.5e-12, abs=1e-15)
