@@ -30,8 +30,8 @@ def segments():
 
 def deck(header, netlist, values):
     vdd = values["vdd"]
-    guess = {"vctrl": 0.4 * vdd, "xdcc.lz": 0.4 * vdd, "xdcc.fa1": 0.75 * vdd, "xdcc.fa2": 0.75 * vdd,
-             "xdcc.fb1": 0.75 * vdd, "xdcc.fb2": 0.75 * vdd, "xpi.mix": 0.45 * vdd, "xpi.rin": 0.48 * vdd}
+    guess = {"vctrl": 0.55 * vdd, "xdcc.fa": 2 / 3 * vdd, "xdcc.fb": 2 / 3 * vdd,
+             "xpi.mix": 0.45 * vdd, "xpi.rin": 0.48 * vdd}
     spans = segments()
     lines = [
         clock_deck.lane_clock_deck(header, netlist, vdd, 0.5, 0, loads=False),

@@ -85,7 +85,9 @@ Cmix mix vss {24f*cap_scale}
 * restore, ac coupled and self-biased at its own trip point so the slow edge
 * is cut at its centre whatever the pull-up to pull-down ratio
 Cc mix rin {20f*cap_scale}
-Rc rin r1 {30k*res_scale}
+* 10k: a self-bias time constant near one cycle, so the restore recentres within a few cycles
+* of a code step
+Rc rin r1 {10k*res_scale}
 Nr1p r1 rin vdd vdd pmos_lvt nfin=2
 Nr1n r1 rin vss vss nmos_lvt nfin=2
 Nr2p out r1 vdd vdd pmos_lvt nfin=4

@@ -134,8 +134,8 @@ class Deck:
         """Start the DLL and the lane's DCC at the control voltages that the clock path settles to,
         with the lock detector's activity node charged.
 
-        The DCC's loop capacitor starts at its control voltage and its filters at three quarters of
-        VDD, their level at a 50% duty cycle.
+        The DCC's control node starts at its settled voltage and its integrating filters at two
+        thirds of VDD, their level at a 50% duty cycle.
         """
         vdd = self.values["vdd"]
         # the lock detector's activity node starts charged as a running WCK keeps it, because a
@@ -143,9 +143,8 @@ class Deck:
         self.ics.update({
             "xclock.xlock.settle": 0.7 * vdd, "xclock.xlock.idle": 0.0, "xclock.xlock.active": vdd,
             "xclock.dll_reset": 0.0,
-            "dll_ctrl": dll_ctrl, "dcc_ctrl": dcc_ctrl, "xlane.xdcc.lz": dcc_ctrl,
-            "xlane.xdcc.fa1": 0.75 * vdd, "xlane.xdcc.fa2": 0.75 * vdd,
-            "xlane.xdcc.fb1": 0.75 * vdd, "xlane.xdcc.fb2": 0.75 * vdd,
+            "dll_ctrl": dll_ctrl, "dcc_ctrl": dcc_ctrl,
+            "xlane.xdcc.fa": 2 / 3 * vdd, "xlane.xdcc.fb": 2 / 3 * vdd,
         })
 
     def rest(self, until=REST):
