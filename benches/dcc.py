@@ -12,13 +12,12 @@ from sharpread.characterise import CharacteriseError, PERIOD, PI_CODES
 from sharpread.deck import LAUNCH
 
 DUTIES = (0.45, 0.55)
-# the DLL's fourth tap is within 1 ps of lock about 45 cycles after the WCK launch at tt, while
-# its lock flag, which needs 32 edges in a row inside its window, rose 79 cycles after it, so the
-# sweep starts before the flag and the flag is checked at the end of the first code stretch that
-# ends FLAG_CYCLES after the launch
-LOCK_CYCLES = 70
-CODE_CYCLES = 10
-QUADRANT_CYCLES = 14
+# the DLL's fourth tap was still 22.6 ps off 70 cycles after the WCK launch at ss, so the sweep
+# starts as late as the characterisation's. Its lock flag, which needs 32 edges in a row inside its
+# window, is checked at the end of the first code stretch that ends FLAG_CYCLES after the launch
+LOCK_CYCLES = characterise.LOCK_CYCLES
+CODE_CYCLES = characterise.CODE_CYCLES
+QUADRANT_CYCLES = characterise.QUADRANT_CYCLES
 FLAG_CYCLES = 110
 # the filters pass this fraction of each latch output's swing to the preamplifier
 DIVIDER = 2 / 3

@@ -150,8 +150,9 @@ after WCK stops, so a restart is a cold start from the shortest line. Each lane'
 and mixes them in eight steps of tri-state units on a 24 fF node, which is then restored through an
 AC-coupled self-biased inverter. The duty-cycle corrector skews the falling edge only, so it never
 moves the interpolator's phase. Its detector is a NAND SR latch set by the rising edge of ``clk``
-and reset by the rising edge of ``clkb``, both at the slicer pins, filtered on both outputs and
-integrated onto ``dcc_ctrl``. A splitter with equal stage counts drives ``clk`` and ``clkb``.
+and reset by the rising edge of ``clkb``, both at the slicer pins. Each latch output is integrated
+on a 700 fF capacitor, and a preamplifier of sixteen one-fin units a side and a transconductor turn
+the difference into ``dcc_ctrl``. A splitter with equal stage counts drives ``clk`` and ``clkb``.
 
 Logic
 -----
@@ -923,8 +924,8 @@ design notes. The nominal column is the model bench's sweep at tt on commit d3da
      - 0
      - 5 of 20
 
-The corrector's detector is a pair of NAND latches and a plain preamplifier, so its device offsets
-are not divided down, and 7 of the 17 seeds that locked exceed the 2% duty-cycle limit. The
+These runs predate the integrating corrector. The corrector measured here had a plain preamplifier
+behind its latch, so its device offsets were not divided down, and 7 of the 17 seeds that locked exceed the 2% duty-cycle limit. The
 seeds that did not lock and those left unsettled count as failures. The mismatch INL is not yet
 charged in the model's timing margin.
 

@@ -43,12 +43,13 @@ OFFSET_VALUES = tuple(range(-OFFSET_TOP, OFFSET_TOP + 1))
 # loads; the sweep starts 120 cycles after the WCK launch, and the flag is checked one period
 # before
 LOCK_CYCLES = 120
-# after a one-code step the clk edge is within 0.1 ps of where it settles after 9 cycles and the
-# duty cycle within 0.1 point after 11 (tt); a quadrant change at code 16 takes 23 cycles. At ss
-# 12 cycles left the duty cycle moving 0.08 point between the two measured cycles, close to
-# SETTLED_DUTY, so each code stands 14
-CODE_CYCLES = 14
-QUADRANT_CYCLES = 24
+# with the integrating corrector and the interpolator's faster self-bias, 8 cycles a code and 12 at
+# a quadrant step left 23 codes at ss with the duty cycle moving up to 0.41 point or an edge 0.48 ps
+# between the two measured cycles (the limits are 0.1 point and 0.5 ps). With 12 and 16 the worst
+# code step moved 0.055 point and the quadrant step into code 24 0.096, so a quadrant step stands
+# 20; the motion falls by about 0.6 a cycle
+CODE_CYCLES = 12
+QUADRANT_CYCLES = 20
 MEASURED = 2
 LOCK_WINDOW = 8
 TAP_ERROR_LIMIT = 3e-12
@@ -493,8 +494,13 @@ def summer_fields(table, plan):
 
 # clock edges
 
-def clock_plan(lock=LOCK_CYCLES, code=CODE_CYCLES, quadrant=QUADRANT_CYCLES):
-    """Start and end of each interpolator code's stretch; code 0 also covers reset and lock."""
+def clock_plan(lock=None, code=None, quadrant=None):
+    """Start and end of each interpolator code's stretch; code 0 also covers reset and lock.
+
+    The cycle counts default to LOCK_CYCLES, CODE_CYCLES and QUADRANT_CYCLES."""
+    lock = LOCK_CYCLES if lock is None else lock
+    code = CODE_CYCLES if code is None else code
+    quadrant = QUADRANT_CYCLES if quadrant is None else quadrant
     cycles = [lock] + [quadrant if index % 8 == 0 else code for index in range(1, PI_CODES)]
     ends = LAUNCH + np.cumsum(cycles) * PERIOD
     starts = np.concatenate([[0.0], ends[:-1]])
