@@ -570,14 +570,22 @@ ones that a row of the specification holds.
      - 1.74
      - 4.93
      - ``pi``
-   * - Duty-cycle error after correction, 45% and 55% input (%)
-     - 0.10, 0.02
-     - 0.79, 0.98
-     - 0.08, 0.07
+   * - Duty-cycle error after correction, worst of 32 codes on the DLL's phases, 45% and 55% WCK (%)
+     - 0.135, 0.182
+     - 0.170, 0.244
+     - 0.175, 0.417
      - ``dcc``, absolute value
+   * - DCC range to spare, worst code and side, 45% and 55% WCK (points)
+     - 6.7, 4.1
+     - 20.9, 17.0
+     - 2.3, 0.9
+     - ``dcc``
 
 The benches named by file are development benches (``make characterise``) and are not part of
-``signoff run``. The DLL figures were remade by ``make clock-cases`` on this tree, which runs the
+``signoff run``. The ``dcc`` figures are from hand runs of the dcc bench at each corner and duty on
+this tree (schematic), each one transient from DLL reset through all 32 codes on the WCK of its
+duty; the design notes (Duty-cycle row on real phases) give each run's settling, detector balance
+and CPU time. The DLL figures were remade by ``make clock-cases`` on this tree, which runs the
 clock bench at each corner and writes every case, the lock-flag cases among them, to
 ``doc/clock_cases.csv`` (schematic). Every case passed at tt, ss and ff: the flag stayed low with
 WCK held (peak at most 19 uV) and fell 0.38, 0.49 and 0.32 ns after the last WCK edge. The ``dfe`` figures are from one ``signoff sim`` run at each corner on the schematic. The longest delay at ff is a lower bound from a 20 mV grid of control voltages.
@@ -881,15 +889,19 @@ Wire loads
 
 No block is drawn, so the layout is stood in for by doubling the wire load of every local net
 (``wire_cap`` from 0.15 to 0.3 fF). At tt the lane bench runs with doubled loads in sign-off, and
-its figures are in the lane results above beside the nominal run. At ss with doubled loads the
-delay line's shortest delay is 133.4 ps, and the DLL locks from reset and after a restart (clock
-bench rows at ss with doubled loads). In a hand run of the lane there
-(``python3 -m sharpread.lane --corner ss --wire-cap 3e-16`` on commit f51f048, schematic) the lane
-calibrated and trained, but the run failed because the DCC control voltage was still 9.0 mV off its
-final level inside the compared window. The corrector's worst duty error on that run's 50% clock
-sweep was 2.91% (2.02% at nominal loads), so the lane at ss with doubled loads waits for the
-corrector's rebuild. The phase routing load is a fixed capacitance that does not yet follow
-``wire_cap``.
+its figures are in the lane results above beside the nominal run. The byte's routing load on each
+DLL phase follows ``wire_cap`` too (five times it, beside seven lane inputs), so it doubles with
+the rest. The clock bench passed every case, lock from reset, flag low with WCK held and with the
+loop pinned at either end, flag falling when WCK stops and lock after a restart, at tt, ss and ff
+with doubled loads and at tt with nominal loads (hand runs of ``python3 benches/clock.py`` with the
+corner's values, ``wire_cap`` at 0.3 fF for doubled loads, schematic; sign-off runs ss and ff with nominal loads
+and ss with doubled loads). At ss with doubled loads the shortest line leads the reference by
+25.0 ps against a 15.2 ps early window, and the flag rose 11.4 ns after the release of
+``reset_dll``. In a hand run of the lane there (``python3 -m sharpread.lane --corner ss
+--wire-cap 3e-16``, schematic) the characterisation stopped, because its 50% clock sweep left 14
+codes of the duty-cycle corrector still moving by more than 0.1 point (up to 0.29 point), with a
+worst duty error of 0.58%. The lane at ss with doubled loads therefore has no figures yet, and
+the design notes (Duty-cycle row on real phases) give the three attempts at the corrector.
 
 Clock path under mismatch
 -------------------------
@@ -984,12 +996,12 @@ slicers) calibrated every seed at every corner in the sign-off run of eaecb10: w
 (schematic). The residual grows with the trim's distance from mid code, which the design notes
 describe and which is not mended.
 
-The duty-cycle row asks for the worst of all 32 interpolator codes on the DLL's phases from a 45%
-and a 55% WCK, while the dcc bench still measures one code on bench phases, so the row has no
-figure in sign-off. A rebuilt corrector with an all-code bench kept its range but did not settle at
-ss (design notes, Duty-cycle row on real phases), and the corrector under mismatch misses the 2%
-limit at 7 of 20 seeds (section Clock path under mismatch). The lane at ss with doubled wire loads
-waits for the same corrector. At ff with doubled loads the delay line passes the clock up to
+The duty-cycle row holds at every corner, 0.42% at worst (ff, 55% WCK, code 21), but the
+corrector keeps only 0.9 points of range in hand at ff with a 55% WCK, and at ss with doubled wire
+loads it does not settle at every code within the clock sweep, so the lane there has no figures
+(design notes, Duty-cycle row on real phases). The corrector under mismatch missed the 2% limit at
+7 of 20 seeds before the integrating corrector, and it has not been rerun since (section Clock
+path under mismatch); the dcc bench's mismatch rows are not built. At ff with doubled loads the delay line passes the clock up to
 504 ps, three periods, and the lock detector's restart from the shortest line stands in for the
 two-period limit. The logic routes and meets timing at both libraries (above), but the flow is not
 yet a sign-off bench. No block is drawn on ASAP7, so the flow carries no planted fault. At ff the

@@ -976,6 +976,159 @@ Duty-cycle row on real phases
   detector path or a skewed stage whose slope moves less with the corner, and a bench cheap
   enough to sit beside the clock bench in CI's CPU time.
 
+  The second attempt, now in the tree, kept the skewed stage and the latch and rebuilt the path
+  behind them. The loop was measured first, on bench phases at code 0 with the control voltage
+  forced (the dcc bench's range run, schematic). Near its operating point the skewed stage moves
+  114 points a volt at tt (0.35 to 0.40 V) and 82 just above, 220 to 225 at ss (0.30 to 0.40 V),
+  and after a step of the control voltage it takes 2 to 3 cycles to settle at ss, because the weak
+  pull-down does not finish its edge within the half period (under one cycle at tt). The first
+  attempt's transconductor carried about 9 uA into 350 fF, so it slewed 4 mV a cycle against the
+  27 mV that a one-code step needs, which is the control voltage's wait of 2 to 4 cycles.
+
+  A single 106 ps filter section, a preamplifier of gain 7 and an undegenerated transconductor
+  into 150 fF were tried next and left +2.6% at tt and +1.7% at ss at every code (bench phases,
+  45%, hand runs). The clock ripple behind one filter section drives the transconductor to its
+  current limits, which were +17 and -33 uA at 0.35 V, so its mean output is not zero at a 50%
+  latch duty. The integration therefore comes first: each latch output charges 700 fF through a
+  divider that passes two thirds of its swing (26.7k), so the preamplifier and the transconductor
+  work on a signal with well under a millivolt of ripple. Behind the integrator the loop has the
+  preamplifier's output pole and the control node (about 50 ps each, 30k and about 160k against
+  1.5 and 0.6 fF) and the skewed stage's memory at ss. From dc operating points of the
+  preamplifier and transconductor (schematic, hand runs) the gain from the filters' difference to
+  ``dcc_ctrl`` is 91 at tt, 58 at ss and 97 at ff (preamplifier 7.2, 5.1 and 7.8, output
+  resistance 164k, 213k and 123k). The lower gain at ss offsets the steeper skewed stage, so the
+  loop gain is about 93 at tt and 113 at ss, and with 22.7 ns (tt) and 30 ns (ss) of integrator
+  time constant the crossover is 4.1e9 and 3.8e9 rad/s. With no zero the loop rang at tt and ss
+  and settled within 5 cycles at ff (450 fF). A 250 ohm zero in series with each integrating
+  capacitor adds the phase that the skewed stage's memory takes, and 150 fF across it shunts the
+  clock ripple that the resistor passes. A 750 ohm zero overcorrected each cycle, and the loop then
+  toggled at half the clock rate. The interpolator's self-bias resistor is 10k (30k before), a time
+  constant near one cycle, and the pi bench gives 32 codes and 2.77 degrees INL at ss (``python3
+  benches/pi.py --corner ss``, schematic). The corrector has 88 devices against 57 before, the 31 more
+  being the preamplifier's one-fin units that divide its offset down. Its preamplifier and
+  transconductor tails draw about 37 uA at tt (dc operating point), about 26 uW.
+
+  The figures below are from the dcc bench on the tree with this corrector (``SIGNOFF_CLOCK_DUTY``
+  at 0.45 and 0.55, ``python3 benches/dcc.py`` with the corner's values, schematic, one hand run
+  each), with the characterisation's cycle counts: 112 lock cycles, 12 cycles a code and 20 at a
+  quadrant step. Each run is one transient from DLL reset through all 32 codes on the WCK of its
+  duty through the channel pair and the clock receiver.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt 45%
+       - tt 55%
+       - ss 45%
+       - ss 55%
+       - ff 45%
+       - ff 55%
+     * - Worst duty error (%), code
+       - +0.135, 16
+       - +0.182, 7
+       - -0.170, 15
+       - -0.244, 10
+       - +0.175, 12
+       - +0.417, 21
+     * - Unsettled codes
+       - 0
+       - 0
+       - 0
+       - 0
+       - 0
+       - 0
+     * - Detector balance, worst code (mV)
+       - 0.88
+       - 0.66
+       - 1.43
+       - 1.43
+       - 0.73
+       - 2.02
+     * - Range spare, worst code and side (points)
+       - 6.7
+       - 4.1
+       - 20.9
+       - 17.0
+       - 2.3
+       - 0.9
+     * - Transconductor headroom (mV)
+       - 248
+       - 208
+       - 291
+       - 272
+       - 214
+       - 159
+     * - CPU seconds, sweep and range run
+       - 820 and 60
+       - 800 and 63
+       - 576 and 50
+       - 596 and 48
+       - 638 and 52
+       - 644 and 51
+
+  The duty-cycle row holds at every corner and both duties, 0.42% at worst against 2%. Two of the
+  corrector's own aims are missed. At ff with a 55% WCK the control voltage settles at 0.47 to
+  0.55 V, and the skewed stage flattens there (2.2 points between 0.50 and 0.60 V on bench phases),
+  so the corrector keeps 0.9 points in hand towards an earlier falling edge at codes 22 and 23 against the
+  2 points aimed at; at code 0 the real phases need 3.3 points more correction than the bench
+  phases.
+  The detector balance is the filters' difference less what the duty error at the pins explains.
+  With the integration first it reads the detector's own imbalance only on a code that has
+  settled, where it is 0.0 to 0.6 mV; on a code still moving after a step (ss codes 4, 9 and 24,
+  ff codes 5, 13 and 21) it also holds the remaining error, which is why it reaches 1.4 and
+  2.0 mV there against the 1 mV aimed at.
+
+  At ss with doubled wire loads the corrector does not settle. The lane bench there
+  (``python3 -m sharpread.lane --corner ss --wire-cap 3e-16``, schematic) stopped after its
+  characterisation because the 50% clock sweep left 14 codes moving by more than 0.1 point, up to
+  0.29 point at code 14, with a worst duty error of 0.58%.
+
+  A third attempt aimed at both misses: four fins instead of three in the controlled branch, to
+  reach the ff correction at a lower control voltage, and a lower loop crossover for the doubled
+  loads, from larger integrating capacitors. The dcc bench's sweep ran at ss with doubled loads
+  (hand runs of the sweep alone, schematic); range runs at ff with four fins, read against the second
+  attempt's control voltages, gave an estimate of 2.4 points to spare at 55%.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Controlled branch, integrating capacitor, zero resistor
+       - ss x2, 45%: worst duty error (%), largest drift (points), unsettled codes
+       - ss x2, 55%
+     * - 4 fins, 1000 fF, 250 ohm
+       - 0.30, 0.21, 11
+       - a clkb edge missing at code 8
+     * - 4 fins, 1000 fF, 175 ohm
+       - 0.28, 0.084, 0
+       - a clkb edge missing at code 4
+     * - 4 fins, 1000 fF, 120 ohm
+       - 0.23, 0.029, 0
+       - a clkb edge missing at code 2
+     * - 4 fins, 1400 fF, 250 ohm
+       - 0.49, 0.22, 15
+       - a clkb edge missing at code 8
+     * - 4 fins, 1400 fF, 125 ohm
+       - 0.38, 0.070, 0
+       - 1.72, 1.25, 19
+     * - 3 fins, 1000 fF, 250 ohm
+       - 0.25, 0.15, 5
+       - 4.15, 5.35, 29
+     * - 3 fins, 1000 fF, 175 ohm
+       - 0.27, 0.071, 0
+       - 5.42, 8.78, 22
+     * - 3 fins, 1000 fF, 120 ohm
+       - 0.20, 0.053, 0
+       - a clkb edge missing at code 2
+
+  With a 55% WCK the control voltage at ss with doubled loads sits at 0.27 to 0.32 V and moves
+  up to 22 mV from one code to the next, on the steepest part of the skewed stage (170 to 280
+  points a volt with four fins), while with a 45% WCK it stays within 0.313 to 0.326 V. The loop
+  gain there is highest where the steps are largest, and the loop swings until the corrected
+  clock loses an edge. None of the variants was taken. The corrector needs a skewed stage whose
+  slope moves less with the corner and the control voltage, so that the ff range and the ss loop
+  gain stop pulling against each other; the tree keeps the second attempt.
+
 Wire loads
 ----------
 

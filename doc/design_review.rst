@@ -584,18 +584,24 @@ is the plan's own finding on the CI time that the fix of C1 costs.
      - ``duty_error`` was read from one interpolator code on four bench phases, while the row takes
        the worst of all 32 codes on the DLL's phases from a 45% and a 55% WCK.
      - serious
-     - The dcc bench prints its one-code figure under a name of its own, so the row has no figure
-       and stands in ``signoff/pending``. An all-code bench and a rebuilt corrector were tried
-       (design notes, Duty-cycle row on real phases) and not taken into the tree: the corrector
-       kept its range but rang at ss and read 2.54% at ss with a 55% WCK.
-     - Row ``duty_error``, pending, not met. First of the recorded attempts.
+     - The dcc bench steps all 32 codes in one transient from DLL reset on the WCK of the row's
+       duty through the channel pair and clock receiver, with the sweep's settling test per code,
+       and prints the worst code and its figure. The first attempt's corrector rang at ss; the
+       second, an integrating corrector, is in the tree (design notes, Duty-cycle row on real
+       phases): 0.135 to 0.417% at tt, ss and ff in hand runs, every code settled.
+     - Row ``duty_error`` at tt, ss and ff, 45% and 55% WCK, in sign-off. ``tests/test_dcc.py``.
    * - C3
      - The corrector's detector divides no device offset down, and its range and settling were
        never shown at every code on real phases.
      - serious
-     - Not mended. The rebuilt corrector of C2 reached a gain of 20 to 40 ahead of its
-       transconductor and two points of range to spare, but not its balance or its settling.
-     - Rows ``duty_error``, ``duty_error_mismatch`` and ``duty_error_mismatch_seeds``, pending.
+     - Partly mended, after three recorded attempts. The integrating corrector divides its
+       preamplifier's offset over sixteen one-fin units a side and settles at every code at the
+       three corners with nominal loads. It keeps 0.9 points of range at ff with a 55% WCK
+       against 2 aimed at, its detector balance reaches 1.4 to 2.0 mV on codes still moving after
+       a step (0.0 to 0.6 mV on settled codes), and at ss with doubled loads it does not settle;
+       the third attempt's variants lost clkb edges there at 55%.
+     - dcc bench hand runs (design notes, Duty-cycle row on real phases). Rows
+       ``duty_error_mismatch`` and ``duty_error_mismatch_seeds`` and ``wire_load_ss``, pending.
    * - C4
      - The delay line's shortest delay at ss with doubled wire loads was 162.8 ps, 4 ps under one
        period, so the DLL never locked there and the lane had no figures at ss with doubled loads.
@@ -604,9 +610,9 @@ is the plan's own finding on the CI time that the fix of C1 costs.
        133.4 ps at ss with doubled loads.
      - ``python3 benches/dll_range.py`` (design notes, Delay line too slow with doubled wire
        loads). Clock bench rows ``dll_lock_wire_load``, ``dll_restart_wire_load`` and
-       ``dll_lock_window_short_end_wire_load``. The lane at ss with doubled loads now locks, calibrates and trains, but its DCC control voltage
-       was 9.0 mV off its final level inside the compared window (C3), so ``wire_load_ss`` stays
-       pending.
+       ``dll_lock_window_short_end_wire_load``. The clock bench passes every case at tt, ss and ff with doubled loads (hand runs, datasheet,
+       Wire loads). The lane at ss with doubled loads stops because the corrector does not
+       settle there (C3), so ``wire_load_ss`` stays pending.
    * - C5
      - The line must stay under two periods, because a restart after WCK stops drives the control
        voltage to 0 V.
@@ -656,7 +662,23 @@ is the plan's own finding on the CI time that the fix of C1 costs.
      - minor
      - Not mended. Every figure is within the 15 degree limit. ``ph0`` likely sees a different
        edge from the starved-stage taps.
-     - Rows ``pi_inl_real_phases`` and ``timing_margin``.
+     - Rows ``pi_inl_real_phases`` and ``timing_margin``. The cause was traced to ``ph0``'s edge
+       and the line's unequal loads, and a line with matched loads was tried and not taken
+       (design notes, Tap spacing and the line's loads).
+   * - C11
+     - The byte's routing load on the DLL phases was a fixed capacitance, so the runs with doubled
+       wire loads did not double it.
+     - minor
+     - The load is five times ``wire_cap`` beside the seven lane inputs, in the lane deck and the
+       clock bench.
+     - Clock bench rows at ss with doubled loads; hand runs at tt and ff with doubled loads.
+   * - C12
+     - The lock detector's counter of static flops with clears took 351 devices and most of the
+       clock bench's CPU time.
+     - minor
+     - Single-phase toggle flops with a clear and samplers without one: 208 devices, the clock
+       bench 14 to 32% cheaper a corner and the sweep 14% (design notes, Lock detector cost).
+     - Clock bench rows at ss and ff; ``.ci/run`` CPU time in the README.
    * - DR23
      - With no shared runs the plan's CI came to about 400 CPU minutes.
      - serious
