@@ -120,15 +120,10 @@ def shift_curve(table, ends, vdd):
 
 def simulate_range(values, folder, duty):
     folder = Path(folder) / f"range{round(duty * 100)}"
-    for step in RANGE_STEPS:
-        deck, ends = range_deck(values, folder, duty, step)
-        try:
-            log = spice.run(deck, folder, "range", final_time=ends[-1])
-            break
-        except spice.SimulationError as error:
-            # ngspice can stall where the splitter's cross-coupled pairs switch
-            if "timestep too small" not in str(error).lower() or step == RANGE_STEPS[-1]:
-                raise
+    ends = range_deck(values, folder, duty, RANGE_STEPS[0])[1]
+    # ngspice can stall where the splitter's cross-coupled pairs switch
+    _, log = spice.run_stepped(lambda step: range_deck(values, folder, duty, step)[0], RANGE_STEPS, folder,
+                               "range", final_time=ends[-1])
     table = spice.read_table(folder / "range.txt", ["clk", "clkb"], final_time=ends[-1])
     return shift_curve(table, ends, values["vdd"]), characterise.analysis_seconds(log)
 

@@ -28,7 +28,17 @@ def segments():
     return list(zip(starts, ends))
 
 
-def deck(header, netlist, values):
+def steps(values):
+    """Largest transient steps to try in turn: the clock decks' step, then 1.5 and 1 ps below it.
+
+    ngspice can stall inside the interpolator's decoder and restoring stage at one step and run
+    through at another."""
+    first = clock_deck.max_step(values)
+    picoseconds = lambda step: float(step.removesuffix("p"))
+    return [first] + [step for step in ("1.5p", "1p") if picoseconds(step) < picoseconds(first)]
+
+
+def deck(header, netlist, values, step=None):
     vdd = values["vdd"]
     guess = {"vctrl": 0.55 * vdd, "xdcc.fa": 2 / 3 * vdd, "xdcc.fb": 2 / 3 * vdd,
              "xpi.mix": 0.45 * vdd, "xpi.rin": 0.48 * vdd}
@@ -41,7 +51,7 @@ def deck(header, netlist, values):
     ]
     lines += [f"stop when time = {end:.6e}" for _, end in spans[:-1]]
     # uic: the operating point of the chain of self-biased stages does not converge reliably
-    lines.append(f"tran {clock_deck.max_step(values)} {spans[-1][1]:.6e} uic")
+    lines.append(f"tran {step or clock_deck.max_step(values)} {spans[-1][1]:.6e} uic")
 
     # the code changes as a dc level while the transient is paused
     for code in range(1, CODES):
@@ -70,7 +80,10 @@ def main():
     vdd = values["vdd"]
     header = spice.prepare(folder, values)
     stop = segments()[-1][1]
-    spice.run(deck(header, spice.cells(CELLS), values), folder, "pi", final_time=stop)
+    netlist = spice.cells(CELLS)
+    step, _ = spice.run_stepped(lambda step: deck(header, netlist, values, step), steps(values), folder, "pi",
+                                final_time=stop)
+    print(f"# largest time step {step}")
     table = spice.read_table(folder / "clock.txt", ["ph0", "clk", "vctrl", "rin"], final_time=stop)
     measured = phases(table, vdd)
     for code, phase in enumerate(measured):

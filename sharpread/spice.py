@@ -218,6 +218,21 @@ def run(deck, folder, name="run", minutes=30, final_time=None):
     return text
 
 
+def run_stepped(write, steps, folder, name="run", **options):
+    """Run the deck that write(step) gives for each largest time step of steps in turn, while
+    ngspice stalls with a time step too small; return the step used and the log.
+
+    Any other failure, and the stall at the last step, stands.
+    """
+    for index, step in enumerate(steps):
+        try:
+            return step, run(write(step), folder, name, **options)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
+                raise
+    raise SimulationError("run_stepped was given no step")
+
+
 def measures(log, names):
     """Values of 'name = number' lines in a log; every name must be present and finite."""
     found = {}

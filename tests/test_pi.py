@@ -102,3 +102,52 @@ def test_code_sources_set_the_bits_and_reject_a_bad_code():
     assert "Vpi4 pi4 0 0.7" in text and "Vpi1 pi1 0 0.7" in text and "Vpi0 pi0 0 0" in text
     with pytest.raises(SimulationError):
         clock_deck.code_sources(32, 0.7)
+
+
+def test_stepped_run_retries_only_a_stall(monkeypatch, tmp_path):
+    from sharpread import spice
+
+    tried = []
+
+    def fake_run(deck, folder, name="run", **options):
+        tried.append(deck)
+        if deck == "2p":
+            raise SimulationError("pi.sp: doAnalyses: TRAN:  Timestep too small; time = 2e-09")
+        return f"log of {deck}"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    assert spice.run_stepped(str, ["2p", "1.5p", "1p"], tmp_path) == ("1.5p", "log of 1.5p")
+    assert tried == ["2p", "1.5p"]
+
+
+def test_stepped_run_keeps_other_failures_and_the_last_stall(monkeypatch, tmp_path):
+    from sharpread import spice
+
+    def stalls(deck, folder, name="run", **options):
+        raise SimulationError("Timestep too small")
+
+    def breaks(deck, folder, name="run", **options):
+        raise SimulationError("pi.sp exited 1")
+
+    monkeypatch.setattr(spice, "run", stalls)
+    with pytest.raises(SimulationError, match="too small"):
+        spice.run_stepped(str, ["2p", "1p"], tmp_path)
+    tried = []
+    monkeypatch.setattr(spice, "run", lambda deck, *args, **kw: tried.append(deck) or breaks(deck, None))
+    with pytest.raises(SimulationError, match="exited 1"):
+        spice.run_stepped(str, ["2p", "1p"], tmp_path)
+    assert tried == ["2p"]
+    with pytest.raises(SimulationError):
+        spice.run_stepped(str, [], tmp_path)
+
+
+def test_pi_steps_start_at_the_corner_step_and_only_shrink():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "pi.py"
+    spec = importlib.util.spec_from_file_location("pi_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    assert bench.steps({"process": "ss"}) == ["2p", "1.5p", "1p"]
+    assert bench.steps({"process": "ff"}) == ["1p"]

@@ -74,11 +74,10 @@ sets the CTLE offset DAC one step away from where the logic before the size redu
 the ff eye about the threshold fell from 235 to 194 mV (still far above every limit). The DLL's repair for doubled wire loads raised the interpolator INL on real phases from 3.34 to 7.25 degrees at tt and from 6.22 to 10.53 degrees at ff, which took the timing margin from 0.507 to 0.455 UI at tt and from 0.368 to 0.313 UI at ff. The logic
 routes at both libraries in under 20 minutes (`make flow`), but the flow is not yet a sign-off
 bench, and no block is drawn on ASAP7, so the flow carries no planted fault. Still open, and
-listed in `signoff/pending` with their figures: the duty-cycle row on all 32 codes of the DLL's
-phases (the dcc bench still measures one code on bench phases, and a rebuilt corrector did not
-settle at ss), the corrector under mismatch (up to 4.05% over 20 seeds at tt in `make
-clock-mismatch`), the lane at ss with doubled wire loads (the DLL locks there now, but the
-corrector has not settled inside the compared window), the delay line's length at ff with doubled
+listed in `signoff/pending` with their figures: the corrector under mismatch (the dcc bench's
+mismatch mode is not built, and `make clock-mismatch` read up to 4.05% over 20 seeds at tt before
+the integrating corrector), the lane at ss with doubled wire loads (the DLL locks there, but the
+corrector does not settle at every code of the clock sweep), the delay line's length at ff with doubled
 loads (504 ps, three periods), the flow rows, and two crossed CTLE cases (the DAC's reach at ss
 with resistors and capacitors low, and the boost at the pad's high level at ff, 100 C, 0.665 V).
 
