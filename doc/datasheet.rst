@@ -1009,8 +1009,8 @@ trained threshold sits one DAC step from the eye's centre (section Lane results)
 yet stay linear over Vref - 180 mV to Vref + 140 mV at ss: its incremental gain changes by about
 20% at both ends of that range (ctle bench), and by up to 32% at ff, 100 C, 0.665 V.
 
-Four faults are planted in sign-off and each was caught in the run of eaecb10: the seven-zero rule
+Four faults are planted in sign-off and each was caught in the sign-off run of e7339c8: the seven-zero rule
 dropped from the checker (``logic_failures``, 110 failures), the DFE tap polarity swapped
 (``dfe_tap_sign``, -1), the interpolator's quadrant bits swapped at the decoder (``pi_inl_slow``,
-90.5 degrees), and the interpolator's four-unit and two-unit branches on each other's weight bits
-(``pi_inl_real_phases_slow``, the model bench's real-phase INL held at ss alone, 24.56 degrees).
+92.6 degrees), and the interpolator's four-unit and two-unit branches on each other's weight bits
+(``pi_inl_real_phases_slow``, the model bench's real-phase INL held at ss alone, 25.93 degrees).

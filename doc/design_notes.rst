@@ -1365,6 +1365,17 @@ Clock sweep under an interpolator fault
   raise (25.3 degrees at tt and 26.8 degrees at ff from the same sweep). The sweep now lists such
   codes and the model bench prints their count under its own row.
 
+Interpolator bench stall under the quadrant fault
+  In the copy with the quadrant bits swapped at the interpolator's decoder, the pi bench at ss
+  stalled at 2 ps while code 0 was still settling (2.36 ns, the error naming ``vpi4#branch``), so
+  the copy printed no INL and the fault was not caught (clean-clone ``.ci/run`` of 3a5aa4b).
+  At 1 and 0.5 ps it stalled too, at 5.86 and 2.01 ns; at 1.5 ps it ran through and read 92.6
+  degrees INL. The unpatched interpolator runs through at 2 ps at tt and ss and at 1 ps at ff.
+  The pi bench now repeats a stalled transient at 1.5 ps and then at 1 ps, as the lane deck does,
+  and prints the step it used; it and the dcc bench's range run share one helper for this,
+  ``spice.run_stepped``. The nominal figures at tt, ss and ff are unchanged, since each runs
+  through at its first step.
+
 Shared characterisation runs
   For a while the characterisation runs went through a store keyed by each deck's content, so that
   the model and lane benches at one corner, and a planted fault's copy, simulated each run once.
