@@ -82,7 +82,7 @@ def run_seed(values, root, seed, duty):
     row = {"corner": values["name"], "duty": duty, "seed": seed}
     deck, plan, pauses = seeded_deck(values, folder, seed, duty)
     try:
-        table = deck.run("clock", plan[-1][1], cold=True, pause=pauses)
+        table = characterise.run_sweep(deck, "clock", plan, pauses)
         row.update(figures(table, plan, values["vdd"]))
     except (characterise.CharacteriseError, clock.ClockError, spice.SimulationError) as error:
         return {**row, "result": "failed", "note": str(error).splitlines()[0]}

@@ -12,13 +12,10 @@ from sharpread.characterise import CharacteriseError, PERIOD, PI_CODES
 from sharpread.deck import LAUNCH
 
 DUTIES = (0.45, 0.55)
-# the DLL's fourth tap was still 22.6 ps off 70 cycles after the WCK launch at ss, so the sweep
-# starts as late as the characterisation's. Its lock flag, which needs 32 edges in a row inside its
-# window, is checked at the end of the first code stretch that ends FLAG_CYCLES after the launch
+# the sweep starts the DLL near lock as the characterisation's does, and its lock flag is checked
+# at the end of the first code stretch that ends FLAG_CYCLES after the WCK launch
 LOCK_CYCLES = characterise.LOCK_CYCLES
-CODE_CYCLES = characterise.CODE_CYCLES
-QUADRANT_CYCLES = characterise.QUADRANT_CYCLES
-FLAG_CYCLES = 110
+FLAG_CYCLES = LOCK_CYCLES
 # the filters pass this fraction of each latch output's swing to the preamplifier
 DIVIDER = 2 / 3
 DETECTOR = ("v(xdcc.fa)", "v(xdcc.fb)", "v(xdcc.tg)", "v(xdcc.dmb)")
@@ -33,8 +30,8 @@ RANGE_STEPS = ("2p", "1.5p", "1p")
 SATURATION = 0.1
 
 
-def plan():
-    return characterise.clock_plan(LOCK_CYCLES, CODE_CYCLES, QUADRANT_CYCLES)
+def plan(values):
+    return characterise.sweep_plan(values)
 
 
 def flag_code(steps):
@@ -49,9 +46,9 @@ def flag_code(steps):
 def simulate(values, folder, duty):
     """One transient from DLL reset through every interpolator code at one WCK duty."""
     folder = Path(folder) / f"duty{round(duty * 100)}"
-    deck, steps, pauses = characterise.clock_deck(values, folder, duty, plan=plan())
+    deck, steps, pauses = characterise.clock_deck(values, folder, duty, plan=plan(values))
     deck.save(*DETECTOR)
-    table = deck.run("dcc", steps[-1][1], cold=True, pause=pauses)
+    table = characterise.run_sweep(deck, "dcc", steps, pauses)
     edges, checks = characterise.clock_fields(table, steps, values["vdd"], flag_code(steps))
     checks.update(detector(table, steps))
     checks["cpu_s"] = characterise.analysis_seconds(table["log"])
@@ -151,8 +148,8 @@ def range_spare(curve, controls, sources, tops, levels=RANGE_LEVELS):
 
 
 def measure(checks, curve, vdd):
-    """Worst code and its signed duty error, the unsettled codes, the detector balance and the
-    range left each way."""
+    """Worst code and its signed duty error, the unsettled codes, the detector balance and, with a
+    shift curve from a range run, the range left each way."""
     errors = np.asarray(checks["duty_error"], dtype=float)
     if errors.shape != (PI_CODES,) or not np.all(np.isfinite(errors)):
         raise CharacteriseError(f"expected {PI_CODES} finite duty errors, got {errors.shape}")
@@ -160,33 +157,36 @@ def measure(checks, curve, vdd):
     # a duty error e at the slicer pins leaves -2 * DIVIDER * vdd * e between the filtered latch
     # outputs, so what remains is the detector's own imbalance, which the loop cannot see
     balance = np.asarray(checks["detector_v"], dtype=float) + 2 * DIVIDER * vdd * errors
-    late, early = range_spare(curve, checks["control_v"], checks["source_v"], checks["top_v"])
     headroom = np.minimum(np.asarray(checks["control_v"]) - np.asarray(checks["source_v"]),
                           np.asarray(checks["top_v"]) - np.asarray(checks["control_v"]))
-    return {
+    result = {
         "worst_code": worst,
         "worst_error": float(errors[worst]),
         "duty_error_pct": 100 * float(np.abs(errors[worst])),
         "unsettled": list(checks["unsettled_codes"]),
         "balance_v": balance,
         "balance_mv": 1e3 * float(np.max(np.abs(balance))),
-        "late_pct": 100 * late,
-        "early_pct": 100 * early,
-        "spare_pct": 100 * float(min(np.min(late), np.min(early))),
         "headroom_mv": 1e3 * float(np.min(headroom)),
     }
+    if curve is not None:
+        late, early = range_spare(curve, checks["control_v"], checks["source_v"], checks["top_v"])
+        result.update({"late_pct": 100 * late, "early_pct": 100 * early,
+                       "spare_pct": 100 * float(min(np.min(late), np.min(early)))})
+    return result
 
 
 def report(duty, edges, checks, result):
+    ranged = "spare_pct" in result
     for code in range(PI_CODES):
+        spare = f", range {result['late_pct'][code]:.1f} and {result['early_pct'][code]:.1f} points" if ranged else ""
         print(f"# duty {duty}: code {code:2d} duty error {checks['duty_error'][code] * 100:+.3f} %, "
               f"drift {checks['code_duty_drift'][code] * 100:.3f} points, "
               f"wander {checks['code_edge_wander_s'][code] * 1e12:.2f} ps, dcc_ctrl {edges['dcc_ctrl_v'][code]:.4f} V, "
-              f"balance {result['balance_v'][code] * 1e3:+.2f} mV, range {result['late_pct'][code]:.1f} "
-              f"and {result['early_pct'][code]:.1f} points")
+              f"balance {result['balance_v'][code] * 1e3:+.2f} mV{spare}")
+    spare = f"range spare {result['spare_pct']:.2f} points, " if ranged else ""
     print(f"# duty {duty}: worst code {result['worst_code']} at {result['worst_error'] * 100:+.3f} %, "
           f"DLL tap error {checks['lock_error_s'] * 1e12:.2f} ps, detector balance {result['balance_mv']:.2f} mV, "
-          f"range spare {result['spare_pct']:.2f} points, transconductor headroom {result['headroom_mv']:.0f} mV, "
+          f"{spare}transconductor headroom {result['headroom_mv']:.0f} mV, "
           f"unsettled codes {result['unsettled'] or 'none'}, {checks['cpu_s']:.0f} CPU s")
 
 
@@ -200,23 +200,27 @@ def main():
               file=sys.stderr)
         return 1
     duties = [float(given)] if given else list(DUTIES)
-    # inside sign-off each bench holds one slot, so its runs go one after another; by hand they go
+    # inside sign-off the bench holds one slot and gives only the duty row's figures, so it runs its
+    # one sweep and no range run, which serves a design aim that no row holds. By hand the runs go
     # side by side with one init file, so that they do not race to write it
-    workers = 1 if os.environ.get("SIGNOFF_DIR") else min(3, 2 * len(duties))
+    signed = bool(os.environ.get("SIGNOFF_DIR"))
+    workers = 1 if signed else min(3, 2 * len(duties))
     os.environ.setdefault("SPICE_USERINIT_DIR", spice._init_dir())
     with ThreadPoolExecutor(max_workers=workers) as pool:
         sweeps = [pool.submit(simulate, values, folder, duty) for duty in duties]
-        ranges = [pool.submit(simulate_range, values, folder, duty) for duty in duties]
+        ranges = [] if signed else [pool.submit(simulate_range, values, folder, duty) for duty in duties]
         # every run is waited for, so a failed one never leaves another running unseen
         failures = [job.exception() for job in sweeps + ranges]
         for failure in failures:
             if failure is not None:
                 raise failure
-        runs = [(sweep.result(), spread.result()) for sweep, spread in zip(sweeps, ranges)]
+        runs = [(sweep.result(), spread.result() if ranges else (None, 0.0))
+                for sweep, spread in zip(sweeps, ranges or sweeps)]
     results, cpu = [], 0.0
     for duty, ((edges, checks), (curve, range_cpu)) in zip(duties, runs):
-        print(f"# duty {duty}: duty error at code 0 against the forced control voltage: " +
-              ", ".join(f"{level:.2f} V {100 * error:+.2f} %" for level, error in zip(RANGE_LEVELS, curve)))
+        if curve is not None:
+            print(f"# duty {duty}: duty error at code 0 against the forced control voltage: " +
+                  ", ".join(f"{level:.2f} V {100 * error:+.2f} %" for level, error in zip(RANGE_LEVELS, curve)))
         result = measure(checks, curve, values["vdd"])
         report(duty, edges, checks, result)
         results.append(result)
@@ -227,7 +231,8 @@ def main():
     print(f"worst_code = {worst['worst_code']}")
     print(f"unsettled_codes = {unsettled}")
     print(f"detector_balance_mv = {max(result['balance_mv'] for result in results):.4g}")
-    print(f"range_spare_pct = {min(result['spare_pct'] for result in results):.4g}")
+    if not signed:
+        print(f"range_spare_pct = {min(result['spare_pct'] for result in results):.4g}")
     print(f"transconductor_headroom_mv = {min(result['headroom_mv'] for result in results):.4g}")
     print(f"cpu_s = {cpu:.0f}")
     if unsettled:

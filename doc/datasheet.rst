@@ -290,7 +290,7 @@ seven zeros as an error, because PRBS7 never holds one and a dead lane would oth
      - ``prbs_errors``
      - 16
      - ro, clear on read
-     - saturating count of the selected lane's checker errors
+     - saturating count of the selected lane's checker errors. After a change of ``prbs_select``, read it once and discard that count, because the checker first sees the previous lane's bits.
    * - 0x31
      - ``prbs_select``
      - 3
@@ -307,7 +307,9 @@ seven zeros as an error, because PRBS7 never holds one and a dead lane would oth
      - rw
      - CTLE offset DAC, bit 5 the sign, 0 after reset, written by calibration and both vertical centring steps
 
-Host writes to the lane code registers are ignored while training runs. The CTLE setting and the
+Host writes to the lane code registers are ignored while training runs. A change of ``pi_code``
+can lose or add a slicer clock edge, which moves the lane's bits within its word, so word alignment
+must be run again after any write of ``pi_code`` outside training. The CTLE setting and the
 DFE tap are written before training starts. Training first resets the DLL and waits for its
 synchronised lock flag, then runs five steps, each under the ``timeout`` count. A loss of lock
 during training restarts it from the DLL, at most three times, and a fourth loss ends it with the
@@ -381,7 +383,7 @@ PRBS7 patterns at the chosen code. Its cases are:
    * - timeout
      - a 200-cycle time-out is flagged
    * - sweep
-     - after training, every lane's interpolator code is stepped through all 32 codes with its ``clk_div`` moved by the code's measured clock time, and a counting pattern crosses the FIFO with no word lost, repeated or out of order
+     - after training, every lane's interpolator code is stepped through all 32 codes with its ``clk_div`` moved by the code's measured clock time (``clk_div`` moved by the code's clock time only; the slicer clock edge that a code change can lose is not modelled), and a counting pattern crosses the FIFO with no word lost, repeated or out of order
    * - lock_never
      - a DLL that never locks ends training with the time-out and the DLL's time-out bit
    * - lock_lost_read
@@ -410,7 +412,7 @@ aggressor by peak distortion, keeps the eye's upper and lower halves apart again
 chooses the CTLE setting and DFE tap with the largest worst-case eye, and gives the timing margin at
 1e-12 for each slicer at its trained threshold (the trim table less the CTLE offset DAC's shift)
 about its own sampling instant at the trained interpolator code. The margin is the worst-case eye
-width where both halves clear 7.03 mV (1 mV rms input noise, Q = 7.03) less four separate terms:
+width where both halves clear 7.03 mV (1 mV rms at the slicer input (the summer output), Q = 7.03) less four separate terms:
 random jitter (2 x 7.03 x 0.7 ps rms), the absolute duty-cycle error at the trained code, twice the
 interpolator INL, and twice the largest measured step between neighbouring codes of that slicer's
 clock, because read centring finds both edges of the open run only to a step. The eye height, eye
@@ -515,30 +517,35 @@ ones that a row of the specification holds.
      - 0
      - 0
      - ``dfe``; with the tap polarity swapped, 32 errors at tt
-   * - Slicer residual offset after trim in data mode, calibrated seeds only (mV)
-     - 7.09 (15 of 20 seeds)
-     - 5.48 (16 of 20 seeds)
-     - 9.43 (15 of 20 seeds)
-     - ``offset``, the other seeds cannot be calibrated (open items)
-   * - DLL lock flag from reset (ns, schematic)
-     - 8.14
-     - 5.31
-     - 6.38
-     - ``make clock-cases``, 45% and 55% input
+   * - Slicer residual offset after trim in data mode, worst of 20 seeds (mV)
+     - 8.53 (20 of 20 seeds)
+     - 5.91 (20 of 20 seeds)
+     - 9.34 (20 of 20 seeds)
+     - ``offset``, every seed calibrated
+   * - DLL lock flag from the release of ``reset_dll`` (ns, schematic)
+     - 11.55
+     - 14.62
+     - 10.01
+     - ``make clock-cases``, worse of 45% and 55% input
    * - DLL fourth-tap error after lock (ps, schematic)
-     - 0.34
+     - 0.46
      - 0.60
-     - 1.41
+     - 0.42
      - ``make clock-cases``
    * - DLL tap spacing error, rising and falling (ps, schematic)
-     - 1.64, 1.26
-     - 1.70, 5.43
-     - 1.87, 2.17
+     - 2.97, 4.08
+     - 2.97, 1.39
+     - 3.51, 5.63
      - ``make clock-cases``
    * - DLL control voltage ripple after lock (mV, schematic)
-     - 0.39
-     - 0.10
-     - 0.83
+     - 1.12
+     - 0.91
+     - 1.61
+     - ``make clock-cases``
+   * - DLL lock window, early and late side (ps, schematic)
+     - 13.0, 17.9
+     - 15.2, 21.5
+     - 11.3, 15.4
      - ``make clock-cases``
    * - DLL lock flag with WCK held at the far end from reset (schematic)
      - low
@@ -546,9 +553,9 @@ ones that a row of the specification holds.
      - low
      - ``make clock-cases``, ``idle_locked``
    * - DLL lock flag fall after WCK stops (ns, schematic)
-     - 0.38
-     - 0.49
-     - 0.32
+     - 2.54
+     - 3.43
+     - 1.58
      - ``make clock-cases``, ``unlock_ns``
    * - DLL charge pump up and down at the lock point (uA, schematic)
      - 38.6, 39.0
@@ -585,10 +592,10 @@ The benches named by file are development benches (``make characterise``) and ar
 ``signoff run``. The ``dcc`` figures are from hand runs of the dcc bench at each corner and duty on
 this tree (schematic), each one transient from DLL reset through all 32 codes on the WCK of its
 duty; the design notes (Duty-cycle row on real phases) give each run's settling, detector balance
-and CPU time. The DLL figures were remade by ``make clock-cases`` on this tree, which runs the
+and CPU time. The DLL figures are from ``make clock-cases`` on this tree, which runs the
 clock bench at each corner and writes every case, the lock-flag cases among them, to
 ``doc/clock_cases.csv`` (schematic). Every case passed at tt, ss and ff: the flag stayed low with
-WCK held (peak at most 19 uV) and fell 0.38, 0.49 and 0.32 ns after the last WCK edge. The ``dfe`` figures are from one ``signoff sim`` run at each corner on the schematic. The longest delay at ff is a lower bound from a 20 mV grid of control voltages.
+WCK held (peak at most 22 uV) and fell 2.54, 3.43 and 1.58 ns after the last WCK edge. The ``dfe`` figures are from one ``signoff sim`` run at each corner on the schematic. The longest delay at ff is a lower bound from a 20 mV grid of control voltages.
 
 Demultiplexer
 -------------
@@ -801,7 +808,7 @@ Timing margin
 The model bench (``python3 -m sharpread.lane --until model``) prints the margin at the code that
 the logic trained, split into its terms, for the worse slicer at its trained threshold. The figures
 are from the ``signoff run`` of commit eaecb10 on a clean clone. They are model estimates that
-assume 0.7 ps rms clock-to-data jitter and 1 mV rms input-referred noise at 1e-12 (Q = 7.03).
+assume 0.7 ps rms clock-to-data jitter and 1 mV rms at the slicer input (the summer output) at 1e-12 (Q = 7.03).
 
 .. list-table::
    :header-rows: 1
@@ -876,7 +883,7 @@ through the whole clock path to the slicer pins. The project's own row ``pi_inl_
 holds it to the specification's 15 degrees at every corner.
 
 The margin scan below is the model's vertical margin at 1e-12 (worse half, centred threshold,
-aggressors at their worst phase, less 7.03 x 1 mV of noise) over the sampling phase at each
+aggressors at their worst phase, less 7.03 x 1 mV rms of noise at the slicer input, the summer output) over the sampling phase at each
 corner's chosen settings, with the even and odd sampling instants of the chosen code dotted. It
 is a model estimate from the responses of the three model benches of the sign-off run above, drawn
 by ``python3 -m sharpread.margin_scan`` (``make margin-scan`` draws it from the responses that

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from sharpread import clock, spice, stimulus
-from sharpread.deck import EDGE, LAUNCH, PERIOD, UNIT, Deck as LaneDeck
+from sharpread.deck import EDGE, LAUNCH, PERIOD, RECEIVER, UNIT, Deck as LaneDeck, ics_lines
 
 GRID = 1e-12
 GENERATOR = "written by sharpread.characterise (make responses); do not edit"
@@ -38,11 +38,23 @@ OFFSET_TOP = (1 << OFFSET_BITS - 1) - 1
 OFFSET_VALUES = tuple(range(-OFFSET_TOP, OFFSET_TOP + 1))
 
 # clock run
-# the lock flag needs 32 reference edges in a row inside its window after the loop has settled.
-# It rose at most 14.6 ns after the release of reset_dll in the clock bench (ss, 45% WCK), and
-# the flag is checked one period before the sweep, 112 cycles after the WCK launch, which leaves
-# 2.3 ns (14 cycles) for the configurations that the bench does not run
-LOCK_CYCLES = 112
+# At the locked corners the DLL starts at the control voltage that the clock bench locks to, with
+# the lock detector charged, because a lock from reset took 112 of the run's 508 cycles. Other
+# loads and resistor scales move the lock point a little and the loop settles from there. The
+# sweep fails unless the lock flag is up and the fourth tap within TAP_ERROR_LIMIT before the first
+# code step. The flag, which needs 32 reference edges in a row inside its window, rose 35 to 38
+# cycles after the WCK launch at tt, ss and ff, at ss with resistors low and at tt with doubled
+# loads. Any other corner starts from reset_dll, whose flag rose at most 14.6 ns after the release
+# in the clock bench (ss, 45% WCK)
+LOCK_START = {"tt": 0.347, "ss": 0.368, "ff": 0.335}
+LOCK_CYCLES = 48
+RESET_UNTIL = 2e-9
+RESET_LOCK_CYCLES = 112
+# the DCC control starts here and settles during the lock stretch
+DCC_START = 0.55
+# every node of the clock run but the channel's starts where its rest left it
+CLOCK_NODES = RECEIVER + ("xpi.", "xdcc.", "xbuf.", "xslice_", "xdemux_", "pi", "dcc_out", "clk", "q_", "qb_", "sum_",
+                          "demux_", "trim")
 # with the integrating corrector and the interpolator's faster self-bias, 8 cycles a code and 12 at
 # a quadrant step left 23 codes at ss with the duty cycle moving up to 0.41 point or an edge 0.48 ps
 # between the two measured cycles (the limits are 0.1 point and 0.5 ps). With 12 and 16 the worst
@@ -50,6 +62,9 @@ LOCK_CYCLES = 112
 # 20; the motion falls by about 0.6 a cycle
 CODE_CYCLES = 12
 QUADRANT_CYCLES = 20
+# The corrector settles faster at tt and ff. Within 80% of both limits it took up to 7 cycles a
+# code and 10 at a quadrant step at tt, and 8 and 8 at ff, against 12 and 13 at ss
+SWEEP_CYCLES = {"tt": (10, 15), "ss": (CODE_CYCLES, QUADRANT_CYCLES), "ff": (10, 15)}
 MEASURED = 2
 LOCK_WINDOW = 8
 TAP_ERROR_LIMIT = 3e-12
@@ -77,8 +92,7 @@ class Deck(LaneDeck):
 
     def _run(self, name, stop, cold, step, pause):
         lines = list(self.lines)
-        if self.ics:
-            lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in self.ics.items()))
+        lines += ics_lines(self.ics)
         # only the saved vectors are kept in memory
         lines += [".save " + " ".join(self.saves), self.options, ".control"]
         pauses = pause or []
@@ -507,16 +521,27 @@ def clock_plan(lock=None, code=None, quadrant=None):
     return list(zip(starts, ends))
 
 
+def sweep_plan(values):
+    """The clock run's plan at a corner: its lock stretch by how the DLL starts, its code stretches
+    by process."""
+    if values["process"] not in SWEEP_CYCLES:
+        raise CharacteriseError(f"no sweep plan for process {values['process']}")
+    lock = LOCK_CYCLES if values["name"] in LOCK_START else RESET_LOCK_CYCLES
+    return clock_plan(lock, *SWEEP_CYCLES[values["process"]])
+
+
 def clock_deck(values, folder, duty=0.5, deck_type=None, plan=None):
     """The clock path from a WCK of the given duty to the loaded slicer clock pins, with the
-    interpolator code stepped through plan (clock_plan by default) in one transient."""
-    plan = plan or clock_plan()
+    interpolator code stepped through plan (sweep_plan of the corner by default) in one transient.
+    The deck is run by run_sweep."""
+    plan = plan or sweep_plan(values)
     stop = plan[-1][1]
     vdd = values["vdd"]
     deck = (deck_type or Deck)(folder, values, "sharpread slicer clock edges for every interpolator code")
     deck.common()
     deck.clock_channel(int((stop - LAUNCH) / PERIOD) + 2, duty=duty)
-    deck.clock_path(reset_until=2e-9)
+    start = LOCK_START.get(values["name"])
+    deck.clock_path(reset_until=RESET_UNTIL if start is None else 0)
     code = deck.levels("pi", 0, 5)
     deck.lines += [
         f"xpi ph0 ph90 ph180 ph270 {code} pi_out vdd 0 pi",
@@ -543,7 +568,10 @@ def clock_deck(values, folder, duty=0.5, deck_type=None, plan=None):
         "cdemux_ck demux_ck 0 {wire_cap}",
         "cdemux_ckb demux_ckb 0 {wire_cap}",
     ]
-    deck.ics.update({"dcc_ctrl": 0.55 * vdd, "xdcc.fa": 2 / 3 * vdd, "xdcc.fb": 2 / 3 * vdd})
+    if start is None:
+        deck.ics.update({"dcc_ctrl": DCC_START * vdd, "xdcc.fa": 2 / 3 * vdd, "xdcc.fb": 2 / 3 * vdd})
+    else:
+        deck.settled_clock(start, DCC_START * vdd, dcc="xdcc")
     # the lane's relative tolerance, which moved no edge by 0.01 ps at tt
     deck.options = ".options klu reltol=2e-3"
     deck.save("v(clk)", "v(clkb)", "v(locked)", "v(dll_ctrl)", "v(dcc_ctrl)", "v(xclock.ref)", "v(xclock.fb)")
@@ -787,9 +815,18 @@ def run_summer(values, folder, cpu):
     return summer_fields(table, plan)
 
 
+def run_sweep(deck, name, plan, pauses):
+    """Run a clock deck: from a rest with the DLL near lock, or powered up cold from reset when the
+    deck gives the DLL no starting control voltage."""
+    cold = "dll_ctrl" not in deck.ics
+    if not cold:
+        deck.rest(keep=CLOCK_NODES)
+    return deck.run(name, plan[-1][1], cold=cold, pause=pauses)
+
+
 def run_clock(values, folder, cpu):
     deck, plan, pauses = clock_deck(values, Path(folder) / "clock")
-    table = deck.run("clock", plan[-1][1], cold=True, pause=pauses)
+    table = run_sweep(deck, "clock", plan, pauses)
     cpu["clock"] = analysis_seconds(table["log"])
     return clock_fields(table, plan, values["vdd"])
 
@@ -826,12 +863,13 @@ def characterise(values, folder, jobs=None):
     responses.json in folder.
 
     The runs are separate ngspice processes, each in a folder of its own. Up to jobs of them go
-    side by side (four unless given): the clock run, the summer run followed by the two trim runs
-    that take its operating point, the calibration run and the offset run.
+    side by side: the clock run, the summer run followed by the two trim runs that take its
+    operating point, the calibration run and the offset run. Two unless given, because the clock
+    run outlasts the others put end to end, so more workers only crowd the machine.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    jobs = jobs or 4
+    jobs = jobs or 2
     cpu = {}
 
     def summer_and_trim():

@@ -131,9 +131,9 @@ class Deck:
         for phase in ("ph0", "ph90", "ph180", "ph270"):
             self.lines.append(f"cload_{phase} {phase} 0 {PHASE_LOAD}")
 
-    def settled_clock(self, dll_ctrl, dcc_ctrl):
-        """Start the DLL and the lane's DCC at the control voltages that the clock path settles to,
-        with the lock detector's activity node charged.
+    def settled_clock(self, dll_ctrl, dcc_ctrl, dcc="xlane.xdcc"):
+        """Start the DLL and the DCC instance dcc at the control voltages that the clock path
+        settles to, with the lock detector's activity node charged.
 
         The DCC's control node starts at its settled voltage and its integrating filters at two
         thirds of VDD, their level at a 50% duty cycle.
@@ -145,13 +145,13 @@ class Deck:
             "xclock.xlock.settle": 0.7 * vdd, "xclock.xlock.idle": 0.0, "xclock.xlock.active": vdd,
             "xclock.dll_reset": 0.0,
             "dll_ctrl": dll_ctrl, "dcc_ctrl": dcc_ctrl,
-            "xlane.xdcc.fa": 2 / 3 * vdd, "xlane.xdcc.fb": 2 / 3 * vdd,
+            f"{dcc}.fa": 2 / 3 * vdd, f"{dcc}.fb": 2 / 3 * vdd,
         })
 
-    def rest(self, until=REST):
+    def rest(self, until=REST, keep=RECEIVER):
         """Hold every source at its starting level and reset_dll asserted, and start the run from
-        the node voltages reached at until, with the values already set in ics kept and reset_dll
-        released.
+        the voltages reached at until of the nodes whose names start with one of keep, with the
+        values already set in ics kept and reset_dll released.
 
         The whole lane has no operating point that ngspice finds, and a cold start with reset_dll
         released lets the phase detector's power-up edges pump the DLL control voltage 80 mV off.
@@ -169,7 +169,7 @@ class Deck:
         self.write_cells(lines)
         spice.run("\n".join(lines) + "\n", self.folder, "rest", final_time=until)
         raw = self.folder / "rest.raw"
-        nodes = {node: value for node, value in last_point(raw).items() if node.startswith(RECEIVER)}
+        nodes = {node: value for node, value in last_point(raw).items() if node.startswith(keep)}
         raw.unlink()
         vdd = self.values["vdd"]
         self.ics = {**nodes, "xclock.xpfd.resetb": vdd, "xclock.xcp.resetb": vdd, **self.ics}

@@ -495,3 +495,29 @@ def test_offset_shifts_fail_when_the_dac_turns_back_or_a_value_is_missing():
     log = offset_log(lambda value: 0.009 * value)
     with pytest.raises(spice.SimulationError, match="p17"):
         characterise.offset_shifts(log.replace("ctle_p17", "ctle_q17"))
+
+
+@pytest.mark.parametrize("name, process, lock, cycles", [("tt", "tt", 48, 373), ("ss", "ss", 48, 444),
+                                                         ("ff", "ff", 48, 373), ("ss_cold", "ss", 112, 508)])
+def test_sweep_plan_by_corner(name, process, lock, cycles):
+    values = {**spice.corner(process), "name": name}
+    plan = characterise.sweep_plan(values)
+    assert len(plan) == 32
+    assert (plan[0][1] - LAUNCH) / PERIOD == pytest.approx(lock)
+    assert (plan[-1][1] - LAUNCH) / PERIOD == pytest.approx(cycles)
+
+
+def test_sweep_plan_refuses_an_unknown_process():
+    with pytest.raises(CharacteriseError):
+        characterise.sweep_plan({**spice.corner("tt"), "process": "nokit"})
+
+
+def test_clock_deck_starts_near_lock_at_a_locked_corner_and_from_reset_elsewhere(tmp_path):
+    warm, _, _ = characterise.clock_deck(spice.corner("ss"), tmp_path / "warm")
+    assert warm.ics["dll_ctrl"] == pytest.approx(characterise.LOCK_START["ss"])
+    assert warm.ics["xclock.xlock.active"] == pytest.approx(0.665)
+    assert next(line for line in warm.lines if line.startswith("vreset ")).endswith("pwl(0.000p 0)")
+    cold, _, _ = characterise.clock_deck({**spice.corner("ss"), "name": "ss_cold", "temp": 0}, tmp_path / "cold")
+    assert "dll_ctrl" not in cold.ics
+    reset = next(line for line in cold.lines if line.startswith("vreset "))
+    assert "2000.000p 0.665" in reset

@@ -112,6 +112,17 @@ def test_measure_refuses_a_garbled_error(bench):
         bench.measure(checks_with(errors), LINEAR_CURVE, 0.7)
 
 
+def test_measure_without_a_range_run_keeps_the_duty_figures(bench):
+    errors = np.full(32, 0.002)
+    errors[11] = -0.007
+    ranged = bench.measure(checks_with(errors), LINEAR_CURVE, 0.7)
+    bare = bench.measure(checks_with(errors), None, 0.7)
+    assert "spare_pct" in ranged and "spare_pct" not in bare
+    assert bare["worst_code"] == 11
+    assert bare["duty_error_pct"] == pytest.approx(0.7)
+    assert bare["balance_mv"] == pytest.approx(ranged["balance_mv"])
+
+
 def test_measure_lists_the_unsettled_codes(bench):
     result = bench.measure(checks_with(np.zeros(32), unsettled=[4, 17]), LINEAR_CURVE, 0.7)
     assert result["unsettled"] == [4, 17]

@@ -58,7 +58,7 @@ logic chose, from the far-end drivers through the coupled route with both aggres
 the model's worst phases. Every PRBS result is one run of 284 PRBS7 bits sent, of which the bits
 after the first 24 are compared; transient noise is absent in ngspice, so no error rate is claimed
 from it. The timing margin is a model estimate at 1e-12 that assumes 0.7 ps rms clock-to-data
-jitter and 1 mV rms input-referred noise.
+jitter and 1 mV rms at the slicer input (the summer output).
 
 | figure | source | specification | tt | ss | ff | ss, resistors -15% | tt, wire loads x2 |
 |---|---|---|---|---|---|---|---|
