@@ -329,6 +329,54 @@ Length of the sign-off run
   characterisation (1114 the clock run). So the ff lane is just under 35 CPU minutes with the
   machine partly free and about 41 with all eight cores busy.
 
+Clock sweeps over CI's limits
+  The ``.ci/run`` of e7339c8 took 62 minutes and 416 CPU minutes, over both limits. Fifteen clock
+  sweeps, nine in characterisations and six in the dcc bench, were about half of it. Each ran 508
+  cycles of the 732-device clock path at the 2 ps step, 112 of them a lock from reset, and took
+  819 to 847 CPU seconds at tt, ss and ff in hand runs beside four to seven other simulations.
+  Read off those runs, the fourth tap came within 1 ps of lock by cycle 50 at tt, 40 at ff and 80
+  at ss, and the flag rose at 78.6, 69.3 and 97.0 cycles after the WCK launch. The following were
+  changed:
+
+  * at tt, ss and ff the sweep starts the DLL at the control voltage that the clock bench locks to
+    (0.347, 0.368 and 0.335 V), with the lock detector charged and every node but the channel's
+    taken from a 1 ns rest with ``reset_dll`` asserted, as the lane does. The flag rose 35.3 to
+    38.0 cycles after the WCK launch at tt, ss and ff, at ss with resistors 15% low and at tt with
+    doubled wire loads, and the fourth tap was within 1 ps by cycle 20. At tt the 32 codes' edges
+    moved by at most 0.015 ps against the start from reset. The lock stretch is 48 cycles. Any other
+    corner, such as those of ``make crossed``, still starts from reset with 112;
+  * within 80% of both settling limits the corrector took up to 7 cycles a code and 10 at a
+    quadrant step at tt, 8 and 8 at ff, and 12 and 17 at ss, so tt and ff now take 10 and 15 and ss
+    keeps 12 and 20. Against the 12-cycle figures, 10 cycles leave the duty cycle within 0.034
+    point and the edges within 0.057 ps at tt and ff. The sweep is 373 cycles at tt and ff and 444
+    at ss;
+  * under sign-off the dcc bench runs its sweep alone. The range run, which forces the control
+    voltage on bench phases and serves the corrector's range aim that no row holds, runs only by
+    hand;
+  * the characterisation runs two ngspice processes at a time, the clock run beside the others in
+    turn, which end well before it.
+
+  A 2.5 ps largest step was tried on the sweep and not taken. At ff the sweep and the dcc run at
+  45% stalled at 1.59 and 1.25 ns (a time step of 3e-24 s, at ``xpi.mix`` in the sweep), at tt
+  and ss it saved 2 to 20% of the CPU time a cycle by figures that moved with the machine's load,
+  and it moved the tt edges by 0.21 ps on average. Every hand run that checked the new plans
+  settled at every code. With the 48-cycle lock stretch they were the sweep at tt, at tt with
+  doubled loads, at ss, at ss with resistors low and at ff, and the dcc bench at 45% at ss and ff
+  and at 55% at tt, all at the 2.5 ps step but those at ff, which went on at 2 ps after the stall.
+  With a 56-cycle stretch at 2 ps they were the same five sweeps and the dcc bench at 55% at ss and
+  ff and at 45% at tt, at tt and ff with 9 cycles a code and 14 at a quadrant step. The sign-off
+  run is the check at 2 ps with the plans as they stand.
+
+  The first clean-clone ``.ci/run`` with these changes (commit 51f4994) still took 65.1 minutes and
+  440 CPU minutes. Sign-off gives each bench one of the 8 cores, but the lane and model benches ran
+  two simulations each and the clock bench three, so up to 14 ngspice processes shared the cores.
+  Under that crowding the tt clock sweep of the lane took 1000 CPU seconds for 373 cycles and its
+  summer run 425, against 746 for 452 cycles and 210 in hand runs with eight simulations or fewer,
+  and the ss sweeps took 1077 to
+  1167 against 670 in the planted fault's copy, which ran with the machine nearly idle. Each simulation now first takes one of the
+  machine's cores from lock files that every bench shares, so no more simulations run at once
+  than there are cores, and a bench's runs go side by side only where cores are free.
+
 Model agreement at ss
   In the sign-off run of bb3b6f1 the model's eye on the ss lane's own pattern is 217.4 mV against
   182.4 mV on transistors (19.2%, against the bar of 20%), where the run of dd8c04f gave 213 and

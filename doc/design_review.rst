@@ -685,5 +685,12 @@ is the plan's own finding on the CI time that the fix of C1 costs.
      - The interpolator fault is aimed at ``pi_inl_real_phases_slow``, the same figure at ss alone,
        so its copy characterises once. The flow carries no planted fault, because no block is
        drawn on ASAP7, so the flow fault left the pending list. The clock bench rows are held at ss
-       and ff.
+       and ff. The clock sweeps start the DLL at its lock point and take fewer cycles a code at tt
+       and ff (design notes, Clock sweeps over CI's limits).
      - ``.ci/run`` wall and CPU time, stated in the README.
+   * - C13
+     - Six statements read false: ``pi_code`` writes after training, DLL rows from before the
+       redesign, where the margin's noise acts, the offset row, two tables' run, ``prbs_select``.
+     - minor
+     - Corrected from the project's own runs.
+     - Datasheet and README.

@@ -863,9 +863,9 @@ def characterise(values, folder, jobs=None):
     responses.json in folder.
 
     The runs are separate ngspice processes, each in a folder of its own. Up to jobs of them go
-    side by side: the clock run, the summer run followed by the two trim runs that take its
-    operating point, the calibration run and the offset run. Two unless given, because the clock
-    run outlasts the others put end to end, so more workers only crowd the machine.
+    side by side, each as a core comes free: the clock run, the summer run followed by the two trim
+    runs that take its operating point, the calibration run and the offset run. Two unless given,
+    because the clock run outlasts the others put end to end.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

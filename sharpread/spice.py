@@ -1,6 +1,9 @@
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -189,6 +192,34 @@ def fatal_line(text):
     return found.group(0).strip() if found else None
 
 
+# Sign-off gives each bench one of the machine's cores, but a characterisation runs several
+# simulations side by side. Every run takes one of the machine's cores here first, from lock files
+# shared by all benches, so the machine never runs more simulations than it has cores: with twice
+# as many, each took up to 1.7 times the CPU time.
+CORES = Path(os.environ.get("SHARPREAD_CORES", "/tmp/sharpread-cores"))
+
+
+@contextlib.contextmanager
+def core(poll=0.5):
+    """Hold one of the machine's cores for a simulation, waiting for one to come free."""
+    CORES.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(os.cpu_count() or 1):
+            handle = open(CORES / str(index), "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll)
+
+
 def run(deck, folder, name="run", minutes=30, final_time=None):
     """Run one ngspice deck in batch mode and return its log.
 
@@ -202,8 +233,9 @@ def run(deck, folder, name="run", minutes=30, final_time=None):
     log = folder / f"{name}.log"
     env = dict(os.environ, SPICE_USERINIT_DIR=_init_dir(), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=minutes * 60)
+        with core():
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
+                                  text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{path} ran past {minutes} minutes") from exc
     text = done.stdout + done.stderr

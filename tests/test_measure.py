@@ -1,3 +1,6 @@
+import threading
+import time
+
 import numpy as np
 import pytest
 
@@ -363,3 +366,37 @@ def test_eye_centre_sees_the_post_cursor_and_fails_on_one_valued_bits():
         eye.eye_centre(time, wave, edges, np.ones_like(bits), launch, UNIT, 0.3)
     with pytest.raises(eye.EyeError):
         eye.eye_centre(time, wave[:-1], edges, bits, launch, UNIT, 0.3)
+
+
+def test_simulations_never_outnumber_the_cores(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CORES", tmp_path / "cores")
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 3)
+    held, peak, guard = set(), [0], threading.Lock()
+
+    def job():
+        with spice.core(poll=0.005) as index:
+            with guard:
+                assert index not in held
+                held.add(index)
+                peak[0] = max(peak[0], len(held))
+            time.sleep(0.02)
+            with guard:
+                held.remove(index)
+
+    workers = [threading.Thread(target=job) for _ in range(12)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    assert peak[0] == 3
+    assert sorted(path.name for path in (tmp_path / "cores").iterdir()) == ["0", "1", "2"]
+
+
+def test_a_core_is_given_back_when_the_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CORES", tmp_path / "cores")
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 1)
+    with pytest.raises(RuntimeError):
+        with spice.core(poll=0.005):
+            raise RuntimeError("simulation failed")
+    with spice.core(poll=0.005) as index:
+        assert index == 0
