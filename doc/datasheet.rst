@@ -558,10 +558,10 @@ ones that a row of the specification holds.
      - 1.58
      - ``make clock-cases``, ``unlock_ns``
    * - DLL charge pump up and down at the lock point (uA, schematic)
-     - 38.6, 39.0
-     - 28.3, 29.2
+     - 38.7, 38.9
+     - 28.5, 29.1
      - 52.7, 52.7
-     - ``python3 benches/pump.py``
+     - ``pump``
    * - DLL line delay, shortest at ss and longest at ff (ps)
      -
      - 125
@@ -578,21 +578,23 @@ ones that a row of the specification holds.
      - 4.93
      - ``pi``
    * - Duty-cycle error after correction, worst of 32 codes on the DLL's phases, 45% and 55% WCK (%)
-     - 0.135, 0.182
-     - 0.170, 0.244
-     - 0.175, 0.417
+     - 0.177, 0.190
+     - 0.169, 0.244
+     - 0.196, 0.488
      - ``dcc``, absolute value
    * - DCC range to spare, worst code and side, 45% and 55% WCK (points)
      - 6.7, 4.1
      - 20.9, 17.0
      - 2.3, 0.9
-     - ``dcc``
+     - ``dcc`` by hand, commit e7339c8
 
 The benches named by file are development benches (``make characterise``) and are not part of
-``signoff run``. The ``dcc`` figures are from hand runs of the dcc bench at each corner and duty on
-this tree (schematic), each one transient from DLL reset through all 32 codes on the WCK of its
-duty; the design notes (Duty-cycle row on real phases) give each run's settling, detector balance
-and CPU time. The DLL figures are from ``make clock-cases`` on this tree, which runs the
+``signoff run``. The duty-cycle, pump and ss interpolator figures are from the ``signoff run`` that
+the README quotes (schematic). Each dcc run is one transient from the DLL started near lock through
+all 32 codes on the WCK of its duty. The range to spare comes from the dcc bench's range run, which
+sign-off leaves out, in hand runs of commit e7339c8, when the sweep started from reset with 12 cycles
+a code at every corner; the design notes (Duty-cycle row on real phases) give those runs'
+settling, detector balance and CPU time. The DLL figures are from ``make clock-cases`` on this tree, which runs the
 clock bench at each corner and writes every case, the lock-flag cases among them, to
 ``doc/clock_cases.csv`` (schematic). Every case passed at tt, ss and ff: the flag stayed low with
 WCK held (peak at most 22 uV) and fell 2.54, 3.43 and 1.58 ns after the last WCK edge. The ``dfe`` figures are from one ``signoff sim`` run at each corner on the schematic. The longest delay at ff is a lower bound from a 20 mV grid of control voltages.
@@ -702,8 +704,8 @@ alignment, and a run that compares fewer than 254 bits fails. The eye is measure
 clock edges about the threshold that the trained trim sets (from the characterised trim table),
 beside the eye's own centre (the mean of the lowest one and the highest zero at those edges), and
 the model's eye is computed for the same victim and aggressor patterns and codes. Each figure below
-is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` of commit eaecb10 on a
-clean clone. A run this short proves no error rate.
+is from ``python3 -m sharpread.lane`` at the corner in the ``signoff run`` that the README quotes.
+A run this short proves no error rate.
 
 .. list-table::
    :header-rows: 1
@@ -719,43 +721,43 @@ clean clone. A run this short proves no error rate.
      - 0 / 272
      - 0 / 272
      - 0 / 272
-     - 0 / 264
+     - 0 / 272
    * - Summer eye height at the slicer clock edge about the trained threshold, worse path (mV, schematic)
-     - 255
+     - 256
      - 230
-     - 194
-     - 132
-     - 259
+     - 193
+     - 124
+     - 256
    * - Summer eye opening about its own centre, worse path (mV, schematic)
-     - 270
+     - 271
      - 233
-     - 247
-     - 135
-     - 272
+     - 244
+     - 134
+     - 271
    * - Eye centre less trained threshold, even and odd path (mV, schematic)
-     - -7.7, -7.5
-     - -2.8, -1.5
-     - 26.2, 20.7
-     - -2.2, -1.8
-     - -9.1, -6.2
+     - -7.5, -7.5
+     - -1.9, -1.3
+     - 25.7, 21.1
+     - 4.4, 5.0
+     - 4.8, 7.4
    * - Summer eye width about the slicer clock edge at the trained threshold, worse path (UI, schematic)
      - 0.90
-     - 0.89
-     - 0.82
-     - 0.89
      - 0.90
+     - 0.82
+     - 0.88
+     - 0.88
    * - Model eye height on the same pattern and codes (mV, model)
-     - 246
+     - 244
      - 224
      - 200
-     - 125
-     - 246
+     - 126
+     - 254
    * - Model against schematic eye height (%)
-     - 3.7
-     - 2.4
-     - 3.0
      - 4.7
-     - 5.2
+     - 2.5
+     - 3.9
+     - 1.6
+     - 0.8
    * - Energy, clock path charged whole (pJ/bit, schematic)
      - 0.21
      - 0.17
@@ -769,23 +771,23 @@ clean clone. A run this short proves no error rate.
      - 0.72
      - 0.95
    * - DCC control voltage off its final level in the window, period average (mV, schematic)
-     - 0.42
-     - 2.59
-     - 2.70
-     - 3.06
-     - 0.43
+     - 1.51
+     - 1.08
+     - 2.03
+     - 1.12
+     - 1.29
    * - CTLE, DFE, interpolator, even and odd trim codes, CTLE offset code (RTL on the model)
      - 3, 0, 3, 31, 32, 0
      - 3, 1, 8, 31, 31, 3
-     - 3, 0, 10, 31, 31, 0
-     - 3, 1, 7, 32, 31, 33
-     - 3, 0, 14, 31, 32, 0
+     - 3, 0, 11, 31, 31, 0
+     - 3, 1, 5, 32, 31, 0
+     - 3, 0, 14, 31, 32, 1
 
 The lane bench also prints each slicer's upper and lower half about its threshold beside the
-model's on the same pattern. At ss the transistor halves are 115.8 and 121.4 mV (even) against
-the model's 116.3 and 114.0 mV, and at ff 149.5 and 97.1 mV against 138.1 and 100.0 mV.
+model's on the same pattern. At ss the transistor halves are 115.9 and 119.7 mV (even) against
+the model's 117.2 and 112.9 mV, and at ff 147.7 and 96.4 mV against 138.3 and 100.1 mV.
 
-At ff the trained threshold sits 25 mV below the centre of the eye, against 6.5 mV in the
+At ff the trained threshold sits 26 mV below the centre of the eye, against 6.5 mV in the
 sign-off run of 27b3f5a with the earlier, larger logic. Trained on the same ff responses, that
 logic set the CTLE offset code to 33 (one step negative) and the present logic leaves it at 0,
 so fine vertical centring now ends one DAC step away at ff. The logic bench judges centring at tt
@@ -807,7 +809,7 @@ Timing margin
 
 The model bench (``python3 -m sharpread.lane --until model``) prints the margin at the code that
 the logic trained, split into its terms, for the worse slicer at its trained threshold. The figures
-are from the ``signoff run`` of commit eaecb10 on a clean clone. They are model estimates that
+are from the ``signoff run`` that the README quotes. They are model estimates that
 assume 0.7 ps rms clock-to-data jitter and 1 mV rms at the slicer input (the summer output) at 1e-12 (Q = 7.03).
 
 .. list-table::
@@ -826,41 +828,41 @@ assume 0.7 ps rms clock-to-data jitter and 1 mV rms at the slicer input (the sum
      - 0.118
      - 0.118
    * - absolute duty-cycle error at the trained code
-     - 0.001
-     - 0.018
-     - 0.001
+     - 0.002
+     - 0.000
+     - 0.002
    * - twice the interpolator INL
-     - 0.081
-     - 0.050
-     - 0.117
+     - 0.101
+     - 0.062
+     - 0.150
    * - twice the largest measured interpolator step (even and odd clock, ps)
-     - 0.157 (6.54, 6.50)
-     - 0.175 (5.83, 7.28)
-     - 0.183 (7.61, 7.52)
+     - 0.173 (7.20, 7.17)
+     - 0.149 (6.22, 6.22)
+     - 0.245 (10.20, 10.18)
    * - timing margin
-     - 0.455
-     - 0.480
-     - 0.313
+     - 0.417
+     - 0.511
+     - 0.217
    * - trained thresholds, even and odd (mV)
      - 0.72, -0.61
      - -31.4, -31.4
      - 0.56, 0.56
    * - worst-case eye height at the code's instants (mV)
-     - 203
+     - 206
      - 198
-     - 165
+     - 164
    * - crosstalk closure of the eye height (%)
-     - 14.8
+     - 14.7
      - 12.5
      - 17.9
    * - duty-cycle error at the trained code (%)
-     - 0.06
-     - -0.88
-     - 0.05
+     - 0.12
+     - -0.02
+     - 0.10
    * - interpolator INL (degrees)
-     - 7.25
-     - 4.51
-     - 10.53
+     - 9.09
+     - 5.61
+     - 13.49
    * - training time of the byte (us, RTL on the model)
      - 7.81
      - 7.81
@@ -868,14 +870,14 @@ assume 0.7 ps rms clock-to-data jitter and 1 mV rms at the slicer input (the sum
    * - CTLE, DFE and interpolator codes
      - 3, 0, 3
      - 3, 1, 8
-     - 3, 0, 10
+     - 3, 0, 11
    * - interpolator codes whose DCC had not settled in the clock sweep
      - 0
      - 0
      - 0
 
 The crosstalk closure at ff, now taken at the trained code's instants with the aggressor delays
-worst there, is 18.1%, over the specification's stretch figure of 15%. That row is a stretch goal
+worst there, is 17.9%, over the specification's stretch figure of 15%. That row is a stretch goal
 and gates nothing.
 
 The interpolator INL in this table is measured on the DLL's real phases, from the far-end WCK
@@ -998,13 +1000,13 @@ Open items
 ----------
 
 The offset bench (20 fixed seeds, every device its own 12 mV sigma draw, CTLE and both summers and
-slicers) calibrated every seed at every corner in the sign-off run of eaecb10: worst residuals of
+slicers) calibrated every seed at every corner in the sign-off run that the README quotes: worst residuals of
 8.53 mV at tt (seed 18, even), 5.91 mV at ss (seed 13, even) and 9.34 mV at ff (seed 16, odd)
 (schematic). The residual grows with the trim's distance from mid code, which the design notes
 describe and which is not mended.
 
-The duty-cycle row holds at every corner, 0.42% at worst (ff, 55% WCK, code 21), but the
-corrector keeps only 0.9 points of range in hand at ff with a 55% WCK, and at ss with doubled wire
+The duty-cycle row holds at every corner, 0.49% at worst (ff, 55% WCK, code 21), but the
+corrector kept only 0.9 points of range in hand at ff with a 55% WCK in the last range run, and at ss with doubled wire
 loads it does not settle at every code within the clock sweep, so the lane there has no figures
 (design notes, Duty-cycle row on real phases). The corrector under mismatch missed the 2% limit at
 7 of 20 seeds before the integrating corrector, and it has not been rerun since (section Clock
@@ -1016,8 +1018,8 @@ trained threshold sits one DAC step from the eye's centre (section Lane results)
 yet stay linear over Vref - 180 mV to Vref + 140 mV at ss: its incremental gain changes by about
 20% at both ends of that range (ctle bench), and by up to 32% at ff, 100 C, 0.665 V.
 
-Four faults are planted in sign-off and each was caught in the sign-off run of e7339c8: the seven-zero rule
+Four faults are planted in sign-off and each was caught in the sign-off run that the README quotes: the seven-zero rule
 dropped from the checker (``logic_failures``, 110 failures), the DFE tap polarity swapped
 (``dfe_tap_sign``, -1), the interpolator's quadrant bits swapped at the decoder (``pi_inl_slow``,
 92.6 degrees), and the interpolator's four-unit and two-unit branches on each other's weight bits
-(``pi_inl_real_phases_slow``, the model bench's real-phase INL held at ss alone, 25.93 degrees).
+(``pi_inl_real_phases_slow``, the model bench's real-phase INL held at ss alone, 25.91 degrees).

@@ -3,6 +3,7 @@ import fcntl
 import os
 import re
 import subprocess
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -195,29 +196,65 @@ def fatal_line(text):
 # Sign-off gives each bench one of the machine's cores, but a characterisation runs several
 # simulations side by side. Every run takes one of the machine's cores here first, from lock files
 # shared by all benches, so the machine never runs more simulations than it has cores: with twice
-# as many, each took up to 1.7 times the CPU time.
+# as many, each took up to 1.7 times the CPU time. A process that holds no core goes first, so a
+# bench's second run never keeps another bench from its first.
 CORES = Path(os.environ.get("SHARPREAD_CORES", "/tmp/sharpread-cores"))
+_held = [0]
+_count = threading.Lock()
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _first_waiting():
+    """True while a live process that holds no core waits for one."""
+    for marker in (CORES / "waiting").glob("*"):
+        pid = int(marker.name.split(".")[0])
+        if pid != os.getpid() and _alive(pid):
+            return True
+    return False
 
 
 @contextlib.contextmanager
 def core(poll=0.5):
     """Hold one of the machine's cores for a simulation, waiting for one to come free."""
-    CORES.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(os.cpu_count() or 1):
-            handle = open(CORES / str(index), "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(poll)
+    (CORES / "waiting").mkdir(parents=True, exist_ok=True)
+    with _count:
+        first = _held[0] == 0
+    marker = CORES / "waiting" / f"{os.getpid()}.{threading.get_ident()}"
+    if first:
+        marker.touch()
+    try:
+        while True:
+            if first or not _first_waiting():
+                for index in range(os.cpu_count() or 1):
+                    handle = open(CORES / str(index), "a")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    marker.unlink(missing_ok=True)
+                    with _count:
+                        _held[0] += 1
+                    try:
+                        yield index
+                    finally:
+                        with _count:
+                            _held[0] -= 1
+                        fcntl.flock(handle, fcntl.LOCK_UN)
+                        handle.close()
+                    return
+            time.sleep(poll)
+    finally:
+        marker.unlink(missing_ok=True)
 
 
 def run(deck, folder, name="run", minutes=30, final_time=None):

@@ -389,7 +389,7 @@ def test_simulations_never_outnumber_the_cores(tmp_path, monkeypatch):
     for worker in workers:
         worker.join()
     assert peak[0] == 3
-    assert sorted(path.name for path in (tmp_path / "cores").iterdir()) == ["0", "1", "2"]
+    assert sorted(path.name for path in (tmp_path / "cores").iterdir() if path.is_file()) == ["0", "1", "2"]
 
 
 def test_a_core_is_given_back_when_the_run_fails(tmp_path, monkeypatch):
@@ -400,3 +400,38 @@ def test_a_core_is_given_back_when_the_run_fails(tmp_path, monkeypatch):
             raise RuntimeError("simulation failed")
     with spice.core(poll=0.005) as index:
         assert index == 0
+
+
+def _hold(seconds, ready, stamp=None, go=None, poll=0.005):
+    if go is not None:
+        go.wait(5)
+    with spice.core(poll=poll):
+        if stamp is not None:
+            stamp.value = time.monotonic()
+        ready.set()
+        time.sleep(seconds)
+
+
+def test_a_process_without_a_core_goes_before_a_second_run(tmp_path, monkeypatch):
+    import multiprocessing
+
+    monkeypatch.setattr(spice, "CORES", tmp_path / "cores")
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 2)
+    fork = multiprocessing.get_context("fork")
+    other_ready, first_ready, go = fork.Event(), fork.Event(), fork.Event()
+    first_stamp = fork.Value("d", 0.0)
+    other = fork.Process(target=_hold, args=(0.4, other_ready))
+    # the waiting process polls slowly, so only its priority lets it in first
+    first = fork.Process(target=_hold, args=(0.2, first_ready, first_stamp, go, 0.3))
+    other.start()
+    first.start()
+    assert other_ready.wait(5)
+    with spice.core(poll=0.005):
+        go.set()
+        time.sleep(0.1)
+        with spice.core(poll=0.005):
+            second = time.monotonic()
+    other.join(5)
+    first.join(5)
+    assert first.exitcode == 0 and other.exitcode == 0
+    assert 0 < first_stamp.value < second

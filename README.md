@@ -41,16 +41,10 @@ responses, predicts the timing margin and closes the logic's loops in its testbe
 Each figure below names its source. A schematic figure is from ngspice 45 with the ASAP7 BSIM-CMG
 models, a model figure is from the peak-distortion model built from transistor runs at the same
 corner, and none comes from an extracted layout (no block is drawn). The figures are from the
-`signoff run` of commit e7339c8 on a clean clone with an empty HOME, which `.ci/run` finished in
-62 min 9 s on 8 cores, using 416.1 CPU minutes (user 24882 s plus system 85 s) and ending in
-SIGNOFF OPEN, with 61 of 70 spec items passed, every failing item on the pending list and 4 of 4 planted
-faults caught. That is over the project's limits of 60 minutes and 360 CPU minutes. The run
-before, of commit 3a5aa4b, whose code differs only in the interpolator bench's retry at a smaller step,
-took 50 min 49 s and 336.0 CPU minutes, and ended in SIGNOFF FAIL because the interpolator-fault
-copy stalled and gave no figure; its spec stage took 2451 s against 3011 s in the later run. The
-all-code dcc bench's six runs took 764 to 1277 CPU seconds each in the later run, against 626 to
-880 in hand runs of the same decks, so the machine's load moves this cost a great deal. Bringing
-CI back under its limits with room for that is the next piece of work. Every bench, and every planted fault's copy, simulates what it reports, so the lane and
+`signoff run` of commit 7f03321 on a clean clone with an empty HOME, which `.ci/run` finished in
+WALL on 8 cores, using CPU CPU minutes (user USER s plus system SYS s) and ending in SIGNOFF OPEN,
+with 61 of 70 spec items passed, every failing item on the pending list and 4 of 4 planted faults
+caught. Every bench, and every planted fault's copy, simulates what it reports, so the lane and
 model benches each characterise the blocks at their corner. The lane bench (`python3 -m
 sharpread.lane`) characterises the blocks on transistors at its corner, builds the model, trains
 the byte's RTL in Icarus on it, and then runs the whole lane on transistors with the codes that the
@@ -68,9 +62,9 @@ jitter and 1 mV rms at the slicer input (the summer output).
 | summer eye width about the slicer edge at the trained threshold, worse path (UI) | schematic | 0.40 or more at ss | 0.90 | 0.90 | 0.82 | 0.88 | 0.88 |
 | model eye height on the lane's pattern against the schematic (%) | model and schematic | 20 or less | 4.7 | 2.5 | 3.9 | 1.6 | 0.8 |
 | energy, clock path included, termination excluded (pJ/bit) | schematic | 1.5 or less at tt | 0.21 | 0.17 | 0.28 | 0.20 | 0.22 |
-| timing margin at the trained threshold and code (UI) | model | 0.10 or more | 0.418 | 0.510 | 0.217 | | |
-| interpolator INL on the DLL's real phases (degrees) | model on schematic edges | 15 or less | 9.07 | 5.66 | 13.49 | | |
-| duty-cycle error after correction, worst of 32 codes on the DLL's phases, 45% and 55% WCK (%) | schematic | 2 or less | 0.13, 0.18 | 0.17, 0.24 | 0.18, 0.42 | | |
+| timing margin at the trained threshold and code (UI) | model | 0.10 or more | 0.417 | 0.511 | 0.217 | | |
+| interpolator INL on the DLL's real phases (degrees) | model on schematic edges | 15 or less | 9.09 | 5.61 | 13.49 | | |
+| duty-cycle error after correction, worst of 32 codes on the DLL's phases, 45% and 55% WCK (%) | schematic | 2 or less | 0.18, 0.19 | 0.17, 0.24 | 0.20, 0.49 | | |
 | slicer residual offset after trim, 20 seeds (mV), seeds calibrated | schematic | 10 or less, 20 of 20 | 8.53, 20 | 5.91, 20 | 9.34, 20 | | |
 
 The block figures (CTLE boost, offset DAC reach, interpolator and DCC, channel loss, DFE loop), the
@@ -78,7 +72,7 @@ margin split into its terms and the clock cases of `make clock-cases` are in the
 logic bench (RTL on the tt model) prints 0 failures in 12 cases. At ff the byte's training leaves
 the victim's threshold 26 mV below its eye's centre: on the same ff responses the present logic
 sets the CTLE offset DAC one step away from where the logic before the size reduction set it, so
-the ff eye about the threshold fell from 235 to 194 mV (still far above every limit). The DLL's repair for doubled wire loads raised the interpolator INL on real phases from 3.34 to 7.25 degrees at tt and from 6.22 to 10.53 degrees at ff, and with the integrating corrector and the interpolator's 10k self-bias resistor it is now 9.07 degrees at tt and 13.49 degrees at ff, within 15 but with little to spare at ff; the timing margin is 0.418 UI at tt and 0.217 UI at ff (0.455 and 0.313 before the corrector). The cause of the rise at ff has not been traced. The logic
+the ff eye about the threshold fell from 235 to 194 mV (still far above every limit). The DLL's repair for doubled wire loads raised the interpolator INL on real phases from 3.34 to 7.25 degrees at tt and from 6.22 to 10.53 degrees at ff, and with the integrating corrector and the interpolator's 10k self-bias resistor it is now 9.09 degrees at tt and 13.49 degrees at ff, within 15 but with little to spare at ff; the timing margin is 0.417 UI at tt and 0.217 UI at ff (0.455 and 0.313 before the corrector). The cause of the rise at ff has not been traced. The logic
 routes at both libraries in under 20 minutes (`make flow`), but the flow is not yet a sign-off
 bench, and no block is drawn on ASAP7, so the flow carries no planted fault. Still open, and
 listed in `signoff/pending` with their figures: the corrector under mismatch (the dcc bench's
