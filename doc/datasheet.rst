@@ -572,11 +572,11 @@ ones that a row of the specification holds.
      - 32
      - 32
      - ``pi``
-   * - Interpolator INL (degrees)
-     - 2.40
-     - 1.74
-     - 4.93
-     - ``pi``
+   * - Interpolator INL on bench phases (degrees)
+     - 3.98
+     - 2.77
+     - 8.00
+     - ``pi``, ss in sign-off, tt and ff by hand
    * - Duty-cycle error after correction, worst of 32 codes on the DLL's phases, 45% and 55% WCK (%)
      - 0.177, 0.190
      - 0.169, 0.244
@@ -887,7 +887,8 @@ holds it to the specification's 15 degrees at every corner.
 The margin scan below is the model's vertical margin at 1e-12 (worse half, centred threshold,
 aggressors at their worst phase, less 7.03 x 1 mV rms of noise at the slicer input, the summer output) over the sampling phase at each
 corner's chosen settings, with the even and odd sampling instants of the chosen code dotted. It
-is a model estimate from the responses of the three model benches of the sign-off run above, drawn
+is a model estimate from the responses of the three model benches of the sign-off run that the
+README quotes, drawn
 by ``python3 -m sharpread.margin_scan`` (``make margin-scan`` draws it from the responses that
 ``make model`` leaves under ``build/lane``).
 

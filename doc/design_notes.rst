@@ -375,7 +375,22 @@ Clock sweeps over CI's limits
   and the ss sweeps took 1077 to
   1167 against 670 in the planted fault's copy, which ran with the machine nearly idle. Each simulation now first takes one of the
   machine's cores from lock files that every bench shares, so no more simulations run at once
-  than there are cores, and a bench's runs go side by side only where cores are free.
+  than there are cores. In the next clean-clone run (commit 7f03321) the five lanes' summer and
+  trim runs took cores ahead of the offset benches, whose short runs each wait for a core again,
+  and the tt offset bench stood for minutes with six of its 20 seeds done while the lanes' second
+  runs held the cores; that run was stopped. A process that holds no core now goes first, so a
+  bench's second run takes only a core that no bench's first run is waiting for.
+
+  The clean-clone ``.ci/run`` of commit 6017f7d then took 57 min 56 s and 385.7 CPU minutes, with
+  every figure the same as in the run of 51f4994. The characterisations took 1000 to 1170 CPU
+  seconds each against 1700 to 1800 before, and the dcc runs 598 to 772 against 703 to 1130. The
+  wall time is within 60 minutes and the CPU time is 26 minutes over 360. What is left, read off
+  that run: the nine characterisations about 157 CPU minutes (600 to 780 s of clock sweep and about
+  400 s of summer, trim and calibration runs each), the six dcc runs 66, the five lane transients
+  56 (643 to 716 s each), the three clock bench runs 51 (the two duty runs 266 to 377 s each and the
+  pinned run 300 to 343 s), the three offset runs about 36, and the rest about 20. The planted
+  faults took 695 s after the spec check's 2748 s, most of it the model bench at ss in the
+  interpolator fault's copy. No further cut was made or measured.
 
 Model agreement at ss
   In the sign-off run of bb3b6f1 the model's eye on the ss lane's own pattern is 217.4 mV against
