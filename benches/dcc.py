@@ -30,10 +30,6 @@ RANGE_STEPS = ("2p", "1.5p", "1p")
 SATURATION = 0.1
 
 
-def plan(values):
-    return characterise.sweep_plan(values)
-
-
 def flag_code(steps):
     """The first code whose stretch ends FLAG_CYCLES or more after the WCK launch."""
     ends = np.asarray([end for _, end in steps])
@@ -44,9 +40,10 @@ def flag_code(steps):
 
 
 def simulate(values, folder, duty):
-    """One transient from DLL reset through every interpolator code at one WCK duty."""
+    """One transient through every interpolator code at one WCK duty, the DLL started as the
+    characterisation's clock run starts it."""
     folder = Path(folder) / f"duty{round(duty * 100)}"
-    deck, steps, pauses = characterise.clock_deck(values, folder, duty, plan=plan(values))
+    deck, steps, pauses = characterise.clock_deck(values, folder, duty)
     deck.save(*DETECTOR)
     table = characterise.run_sweep(deck, "dcc", steps, pauses)
     edges, checks = characterise.clock_fields(table, steps, values["vdd"], flag_code(steps))
@@ -214,8 +211,8 @@ def main():
         for failure in failures:
             if failure is not None:
                 raise failure
-        runs = [(sweep.result(), spread.result() if ranges else (None, 0.0))
-                for sweep, spread in zip(sweeps, ranges or sweeps)]
+        runs = [(sweep.result(), ranges[index].result() if ranges else (None, 0.0))
+                for index, sweep in enumerate(sweeps)]
     results, cpu = [], 0.0
     for duty, ((edges, checks), (curve, range_cpu)) in zip(duties, runs):
         if curve is not None:
