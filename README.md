@@ -41,13 +41,10 @@ responses, predicts the timing margin and closes the logic's loops in its testbe
 Each figure below names its source. A schematic figure is from ngspice 45 with the ASAP7 BSIM-CMG
 models, a model figure is from the peak-distortion model built from transistor runs at the same
 corner, and none comes from an extracted layout (no block is drawn). The figures are from the
-`signoff run` of commit 6017f7d (later commits change documents only) on a clean clone with an
-empty HOME, which `.ci/run` finished in 57 min 56 s on 8 cores, using 385.7 CPU minutes (user
-23059 s plus system 83 s) and ending in SIGNOFF OPEN, with 61 of 70 spec items passed, every
-failing item on the pending list and 4 of 4 planted faults caught. The wall time is within the
-project's 60 minutes, but the CPU time is over its 360 CPU minutes: the nine characterisations
-take about 157 of them, the six dcc runs 66, the five lane transients 56, the three clock bench
-runs 51 and the three offset runs about 36 (design notes, Clock sweeps over CI's limits). Every bench, and every planted fault's copy, simulates what it reports, so the lane and
+`signoff run` of commit 8188661 (later commits change documents only) on a clean clone with an
+empty HOME, which `.ci/run` finished in 51 min 17 s on 8 cores, using 327.0 CPU minutes (user
+19545 s plus system 72 s) and ending in SIGNOFF OPEN, with 61 of 70 spec items passed, every
+failing item on the pending list and 4 of 4 planted faults caught. Both are within the project's limits of 60 minutes and 360 CPU minutes; the run of 6017f7d, with the same figures, took 57 min 56 s and 385.7 CPU minutes (design notes, Clock sweeps over CI's limits). Every bench, and every planted fault's copy, simulates what it reports, so the lane and
 model benches each characterise the blocks at their corner. The lane bench (`python3 -m
 sharpread.lane`) characterises the blocks on transistors at its corner, builds the model, trains
 the byte's RTL in Icarus on it, and then runs the whole lane on transistors with the codes that the
