@@ -19,6 +19,7 @@ TABLE = ROOT / "doc" / "crossed_corners.csv"
 RUNS = ROOT / "build" / "crossed"
 PARTS = ROOT / "signoff" / "parts"
 PENDING = ROOT / "signoff" / "pending"
+# benches at once, the clock bench counting as two; every simulation still waits for a core of its own
 SLOTS = 2
 
 # crossed corners: a plain corner with some of its values taken from the other extreme
@@ -303,7 +304,10 @@ def main(argv=None):
     parser.add_argument("--only", help="benches to run, with commas between them")
     parser.add_argument("--resume", action="store_true", help="keep the results that the run folders hold")
     parser.add_argument("--table", type=Path, default=TABLE)
+    parser.add_argument("--slots", type=int, default=SLOTS, help="benches at once, the clock bench counting as two")
     args = parser.parse_args(argv)
+    if args.slots < max(PROCESSES.values()):
+        parser.error(f"--slots must be at least {max(PROCESSES.values())}")
 
     locked = [row for row in tomllib.loads(spice.LIMITS.read_text())["spec"] if not row.get("stretch")]
     project = [row for part in parts() for row in part.get("spec", []) if not row.get("stretch")]
@@ -324,7 +328,7 @@ def main(argv=None):
     while waiting or running:
         # one case at a time in queue order, so the two-process clock bench is never passed over
         busy = sum(PROCESSES.get(case.bench, 1) for case in running)
-        while waiting and busy + PROCESSES.get(waiting[0].bench, 1) <= SLOTS:
+        while waiting and busy + PROCESSES.get(waiting[0].bench, 1) <= args.slots:
             case = waiting.pop(0)
             case.start()
             running.append(case)

@@ -82,7 +82,7 @@ Lane
      - core supply and ground
 
 The pad is terminated in 40 ohm to ``vtt``. The CTLE is a pseudo-differential ``nmos_lvt`` pair
-with 1.8 kohm of degeneration and a 2-bit degeneration capacitor, referenced to Vref, with tails
+with 2.1 kohm of degeneration and a 2-bit degeneration capacitor, referenced to Vref, with tails
 that stay saturated down to a pad level of Vref - 180 mV at ss. A series PMOS opens between pad and
 CTLE gate while ``cal_en`` is asserted, and a shunt PMOS ties the gate to Vref, so the pad is never
 tied to Vref. A 6-bit offset DAC (sign and 5-bit magnitude) mirrored from ``nbias`` sources current
