@@ -13,12 +13,9 @@ N4 gate cal_enb vref vdd pmos_slvt nfin=4
 * lvt: the lower threshold lifts the sources, so the tails stay saturated with the pad at
 * vref - 180 mV at ss; above about vref + 60 mV the pad side enters triode and the gain
 * compresses, but the boost holds
-* 100 fins at about 2 uA per fin keep gm/id high, and their lower gate-source voltage keeps
-* the tails saturated at the low level with resistors 15% low at ss, where the larger
-* degeneration below moves more of the current to the pad side (7.8 mV over saturation
-* there against -1.8 mV at 80 fins)
-N5 outn gate sourcep vss nmos_lvt nfin=100
-N6 outp vref sourcen vss nmos_lvt nfin=100
+* 80 fins at about 2.5 uA per fin keep gm/id high
+N5 outn gate sourcep vss nmos_lvt nfin=80
+N6 outp vref sourcen vss nmos_lvt nfin=80
 R1 vdd outp {1k*res_scale}
 R2 vdd outn {1k*res_scale}
 
@@ -33,22 +30,15 @@ N7 sourcep tailbias vss vss nmos_lvt nfin=76
 N8 sourcen tailbias vss vss nmos_lvt nfin=76
 
 * degeneration
-* 2.1k: the dc gain falls about 0.8 dB against 1.8k, and the boost at the pad's low level
-* holds 6 dB at ss with resistors 15% low, where the low level steers less current off the
-* pad side (6.4 dB against 5.8 dB at 1.8k, with the capacitors below and 80 input fins)
-R3 sourcep sourcen {2.1k*res_scale}
+R3 sourcep sourcen {1.8k*res_scale}
 
 * boost capacitors, binary weighted, in series pairs between the sources
 * the switch sits between the pair on nodes held at ground by resistors, so it sees the full
 * gate drive, and the capacitors stay floating to keep the common mode off the outputs
-* 90 and 180 ff: the strongest setting holds 6 dB at the pad's high level at ff, 100 c,
-* 0.665 v, where the pad side is in triode (6.3 dB against 5.75 dB at 60 and 120 ff, both at
-* 1.8k and 80 input fins), and
-* the peak stays above 6 ghz at ss (6.3 ghz)
-C1 sourcep boostp0 {90f*cap_scale}
-C2 sourcen boostn0 {90f*cap_scale}
-C3 sourcep boostp1 {180f*cap_scale}
-C4 sourcen boostn1 {180f*cap_scale}
+C1 sourcep boostp0 {60f*cap_scale}
+C2 sourcen boostn0 {60f*cap_scale}
+C3 sourcep boostp1 {120f*cap_scale}
+C4 sourcen boostn1 {120f*cap_scale}
 R5 boostp0 vss {20k*res_scale}
 R6 boostn0 vss {20k*res_scale}
 R7 boostp1 vss {20k*res_scale}

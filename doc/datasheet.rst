@@ -82,7 +82,7 @@ Lane
      - core supply and ground
 
 The pad is terminated in 40 ohm to ``vtt``. The CTLE is a pseudo-differential ``nmos_lvt`` pair
-with 2.1 kohm of degeneration and a 2-bit degeneration capacitor, referenced to Vref, with tails
+with 1.8 kohm of degeneration and a 2-bit degeneration capacitor, referenced to Vref, with tails
 that stay saturated down to a pad level of Vref - 180 mV at ss. A series PMOS opens between pad and
 CTLE gate while ``cal_en`` is asserted, and a shunt PMOS ties the gate to Vref, so the pad is never
 tied to Vref. A 6-bit offset DAC (sign and 5-bit magnitude) mirrored from ``nbias`` sources current
@@ -955,10 +955,13 @@ Crossed corners
 ---------------
 
 Each block bench was run once at ss at 0 C, at ff at 100 C and 0.665 V, and with resistors and
-capacitors 15% against the transistors (``make crossed``). The table is in the design notes
-(section Crossed corners) and every printed figure in ``doc/crossed_corners.csv``. Every block
-held its rows there except the slicer offset at ff with resistors and capacitors high (10.46 mV,
-and one of five seeds not calibrated).
+capacitors 15% against the transistors (``make crossed``, schematic, on the tree of 795fcc7). The
+results are in the design notes (section Crossed corners) and every printed figure in
+``doc/crossed_corners.csv``. Of 37 cases 33 held their rows. Four did not, and are listed as
+pending: at ss with resistors and capacitors low the CTLE offset DAC reaches 199 mV against
+285 mV and the boost at the pad's low level is 5.34 dB against 6 dB; at ff, 100 C, 0.665 V the
+boost at the pad's high level is 5.75 dB; at ss, 0 C the delay-line range deck fails to start and
+the dcc bench leaves 14 codes unsettled (worst duty error 0.37%).
 
 Logic flow
 ----------

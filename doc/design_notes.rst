@@ -1287,8 +1287,8 @@ ss, 0 C (10.93 mV), and the table above replaces it.
 
 After the CTLE offset DAC and the new calibration, the offset and ctle cases were run again
 (``python3 benches/crossed.py --only offset`` and ``--only ctle``, schematic), while the other
-benches were not. The whole ``make crossed`` has not been repeated, so ``doc/crossed_corners.csv``
-still holds the pass on 2e0ecf0 and the crossed corners stay open.
+benches were not. The whole ``make crossed`` was repeated later (below), and the two tables here
+are kept as the record of those earlier runs.
 
 .. list-table::
    :header-rows: 1
@@ -1321,6 +1321,57 @@ capacitors low the summers' gain falls with their load resistors while the DAC f
 so its reach at the slicer input falls to 199 mV, and the pad-side tail is 1.3 mV above
 saturation at the low level. At ff, 100 C, 0.665 V the pad-side input device is in triode at the
 high level. A DAC whose current follows the summers' gain would mend the first.
+
+Crossed corners after the lock start
+  The whole ``make crossed`` was run again (``python3 benches/crossed.py --slots 4``, schematic)
+  on the tree of 795fcc7, after the clock sweeps began to start the DLL at its lock point. Its
+  ``ctle`` and ``offset`` cases were run a second time on a trial CTLE (below) and a third time
+  on the CTLE as it is, and ``doc/crossed_corners.csv`` holds that last run. Of 37 cases 33
+  passed:
+
+  - ``ctle`` at ss with resistors and capacitors 15% low: the offset DAC reaches 199 mV at the
+    slicer input against 285 mV, and the boost at the pad's low level is 5.34 dB against 6 dB.
+    For the reach, the summers' gain about value 0 is 1.0 there against 1.25 at ss and the
+    CTLE's load 26% lower, while the DAC current, mirrored from ``nbias`` through a resistor and
+    a diode, grows less than the load falls, so the reach goes about as R^1.4. A reference whose
+    current goes as 1/R^2 (a beta multiplier) would cancel most of it, but by estimate its
+    current moves about 24% a sigma under the specification's 12 mV device offsets, so it was
+    not tried. Listed.
+  - ``ctle`` at ff, 100 C, 0.665 V: the boost at the pad's high level is 5.75 dB against 6 dB.
+    Listed.
+  - ``dll_range`` at ss, 0 C: the range deck's transient operating point fails (timestep too
+    small after gmin and source stepping), so neither end of the line is measured. It passed on
+    2e0ecf0; the cause is not found. Listed.
+  - ``dcc`` at ss, 0 C: 14 codes still drift by more than 0.1 point at the end of their stretch
+    (worst duty error 0.37%, within the 2% limit), so the bench stops. A crossed corner keeps
+    its plain corner's name, so the sweep starts the DLL at the ss lock voltage, which was read
+    at 100 C; whether that start or the corrector causes the drift was not separated. Listed.
+
+  Every other case met its rows, among them the clock receiver at ss, 0 C with resistors 15% low
+  (locked in 13.8 ns from reset), the DLL's lock at all four crossings, the interpolator (INL 3.1
+  to 5.8 degrees) and the slicer offset (five seeds at each crossing).
+
+CTLE boost at the crossed levels
+  Attempts on the two boost cases above, each run with ``benches/ctle.py`` at both crossings
+  (schematic):
+
+  1. Boost capacitors 75 and 150 fF (from 60 and 120): high level 6.10 dB, low level 5.63 dB.
+  2. Boost capacitors 90 and 180 fF: 6.33 and 5.80 dB; the low level is held by how much current
+     the 180 mV step steers off the pad side through the degeneration.
+  3. Degeneration 2.1 kohm (from 1.8) with those capacitors: 7.17 and 6.43 dB, but the tail at
+     the low level fell to 1.8 mV under saturation, because more current stays on the pad side.
+  4. With 100 input fins (from 80) as well: 7.13 and 6.99 dB, tail 7.8 mV over saturation, and
+     every CTLE row met at tt, ss and ff, with the DC gain about 0.8 dB lower. The lane bench on
+     it gave 0 PRBS7 errors in 264, 272 and 272 bits compared at tt, ss and ff, with summer eye
+     heights of 266, 227 and 211 mV. Its sign-off run (commit 3460aab, a clean clone, 57 min 4 s)
+     then failed: at ff seed 4 of the slicer offset bench was left with its data-mode flip
+     outside the residual ramp, and at ff with resistors and capacitors high so was seed 4 of
+     five. The offset bench had been run on it only at ss (five seeds, 3.89 mV).
+
+  The CTLE is therefore as before the attempts, and both boost cases stay listed. The fourth
+  attempt's boost holds, so the next step is to find why seed 4's calibration at ff ends outside
+  the ramp with it (its DAC step about value 0 is 32.6 mV at ff with resistors and capacitors
+  high), rather than to seek more boost.
 
 Logic flow
 ----------

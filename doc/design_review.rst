@@ -311,7 +311,12 @@ Corners and the DFE tap
      - serious
      - Each block bench ran once at four crossed corners and the clock receiver at a fifth. The
        slicer offset fails at ff with resistors and capacitors high (10.46 mV), and is listed.
-     - ``make crossed`` and ``doc/crossed_corners.csv``; the table in the design notes.
+       In the later whole run (design notes, Crossed corners after the lock start) the offset
+       case passes; the CTLE at ss with resistors and capacitors low (reach and low-level boost),
+       its high-level boost at ff, 100 C, 0.665 V, and the range deck and the corrector at ss,
+       0 C fail and are listed. Four attempts on the boost are recorded in the design notes; the
+       fourth met every CTLE row but left an offset seed uncalibrated at ff, and was not kept.
+     - ``make crossed`` and ``doc/crossed_corners.csv``; the tables in the design notes.
    * - C3
      - At ss with every wire load doubled the DLL does not lock in the characterisation. The
        shortest line there is 162.8 ps, 4 ps under one period and over the 150 ps that the plan

@@ -41,7 +41,7 @@ responses, predicts the timing margin and closes the logic's loops in its testbe
 Each figure below names its source. A schematic figure is from ngspice 45 with the ASAP7 BSIM-CMG
 models, a model figure is from the peak-distortion model built from transistor runs at the same
 corner, and none comes from an extracted layout (no block is drawn). The figures are from the
-`signoff run` of commit 8188661 (later commits change documents only) on a clean clone with an
+`signoff run` of commit 8188661 (later commits change documents, the crossed-corner runner and the project's own pending items; a CTLE trial between them was reverted) on a clean clone with an
 empty HOME, which `.ci/run` finished in 51 min 17 s on 8 cores, using 327.0 CPU minutes (user
 19545 s plus system 72 s) and ending in SIGNOFF OPEN, with 61 of 70 spec items passed, every
 failing item on the pending list and 4 of 4 planted faults caught. Both are within the project's limits of 60 minutes and 360 CPU minutes; the run of 6017f7d, with the same figures, took 57 min 56 s and 385.7 CPU minutes (design notes, Clock sweeps over CI's limits). Every bench, and every planted fault's copy, simulates what it reports, so the lane and
@@ -79,8 +79,10 @@ listed in `signoff/pending` with their figures: the corrector under mismatch (th
 mismatch mode is not built, and `make clock-mismatch` read up to 4.05% over 20 seeds at tt before
 the integrating corrector), the lane at ss with doubled wire loads (the DLL locks there, but the
 corrector does not settle at every code of the clock sweep), the delay line's length at ff with doubled
-loads (504 ps, three periods), the flow rows, and two crossed CTLE cases (the DAC's reach at ss
-with resistors and capacitors low, and the boost at the pad's high level at ff, 100 C, 0.665 V).
+loads (504 ps, three periods), the flow rows, and four crossed cases of `make crossed` (the CTLE
+at ss with resistors and capacitors low, where the offset DAC's reach and the boost at the pad's low
+level fall short, the CTLE's boost at the pad's high level at ff, 100 C, 0.665 V, and the
+delay-line range deck and the corrector's settling at ss, 0 C).
 
 ## Sign-off
 
