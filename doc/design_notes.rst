@@ -343,8 +343,10 @@ Clock sweeps over CI's limits
     taken from a 1 ns rest with ``reset_dll`` asserted, as the lane does. The flag rose 35.3 to
     38.0 cycles after the WCK launch at tt, ss and ff, at ss with resistors 15% low and at tt with
     doubled wire loads, and the fourth tap was within 1 ps by cycle 20. At tt the 32 codes' edges
-    moved by at most 0.015 ps against the start from reset. The lock stretch is 48 cycles. Any other
-    corner, such as those of ``make crossed``, still starts from reset with 112;
+    moved by at most 0.015 ps against the start from reset. The lock stretch is 48 cycles. A
+    corner of any other name still starts from reset with 112. The start is chosen by the corner's
+    name alone, so the crossed corners of ``make crossed``, which keep their plain corner's name,
+    start at that corner's lock voltage (section Crossed corners after the lock start);
   * within 80% of both settling limits the corrector took up to 7 cycles a code and 10 at a
     quadrant step at tt, 8 and 8 at ff, and 12 and 17 at ss, so tt and ff now take 10 and 15 and ss
     keeps 12 and 20. Against the 12-cycle figures, 10 cycles leave the duty cycle within 0.034
@@ -1364,9 +1366,10 @@ CTLE boost at the crossed levels
      every CTLE row met at tt, ss and ff, with the DC gain about 0.8 dB lower. The lane bench on
      it gave 0 PRBS7 errors in 264, 272 and 272 bits compared at tt, ss and ff, with summer eye
      heights of 266, 227 and 211 mV. Its sign-off run (commit 3460aab, a clean clone, 57 min 4 s)
-     then failed: at ff seed 4 of the slicer offset bench was left with its data-mode flip
-     outside the residual ramp, and at ff with resistors and capacitors high so was seed 4 of
-     five. The offset bench had been run on it only at ss (five seeds, 3.89 mV).
+     then failed: at ff the slicer offset bench stopped at seed 4, whose decision did not flip
+     inside the bench's ramp (-9.42 to 14.58 mV), and at ff with resistors and capacitors high
+     it stopped at seed 4 of five in the same way (42.93 to 66.93 mV). The offset bench had been
+     run on it only at ss (five seeds, 3.89 mV).
 
   The CTLE is therefore as before the attempts, and both boost cases stay listed. The fourth
   attempt's boost holds, so the next step is to find why seed 4's calibration at ff ends outside
